@@ -1,0 +1,24 @@
+* bias: the lane's one bias line.
+* The bench's 100 uA reference (iref, from VCC through its own 1 Mohm source) runs through
+* the unit tail: npn13G2 Nx=1 over 1 kohm of rsil. vb is that device's base. Every tail in
+* the lane is N units in parallel (Nx*m = N, emitter resistor 1 kohm/N, same rsil), so it
+* carries N x 100 uA at equal current density and equal Vbe: the ratio is by device and
+* resistor, the level tracks the reference across corners and temperature.
+* Ports: iref (reference current in), vb (bias line out), vcc, vss.
+.subckt bias iref vb vcc vss
+* reference unit: the same device and resistor as one tail unit (100 uA, 100 mV on RE)
+XQref iref vb eref vss npn13G2 Nx=1
+* 1 kohm rsil: 7 ohm/sq, 0.5 um wide -> 70 um; rsil keeps the ratio to every tail's RE
+XRref eref vss vss rsil w=0.5u l=70u
+* beta helper: the line feeds about 700 units' bases (70 mA / beta ~ 0.2 mA at slow_cold);
+* a follower keeps that base current out of the reference
+XQf vcc iref vb vss npn13G2 Nx=1
+* follower pull-down: 0.9 V / 6 kohm = 150 uA, so the follower never cuts off when the
+* line's load steps; rppd 260 ohm/sq, 1 um wide -> 23 um
+XRf vb vss vss rppd w=1u l=23u
+* line decoupling: 2 pF MIM (about 1.5 fF/um2, 36 x 36 um) holds vb against the tails'
+* switching; with the follower's 1/gm it also sets the loop's dominant pole
+XCd vb vss cap_cmim w=36u l=36u
+* estimated wire load of the vb line across the core (about 600 um at 0.15 fF/um)
+Cw_vb vb vss 90f
+.ends bias

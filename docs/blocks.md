@@ -1,0 +1,98 @@
+# polder-lane block interfaces
+
+How the leaf cells in cells/ meet each other: port order, supplies, signal levels, the bias
+line, codes and wire loads. The block list, budgets and review findings are those of the
+architecture (sections "Blocks" and "Budgets") and the design review (R1 to R12); this page
+fixes what the architecture leaves to the designers so that blocks drawn apart fit together.
+
+## Files and style
+
+- One leaf block a file: `cells/NAME.spice` holds `.subckt NAME <ports> <supplies>` and only
+  that subcircuit (private sub-subcircuits may follow in the same file, prefixed `NAME_`).
+- Kit devices as subcircuit instances: `XQ.. c b e vss npn13G2 Nx=.. [m=..]`,
+  `XM.. d g s b sg13_lv_nmos w=.. l=.. [ng=..]` (sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos),
+  `XR.. 1 2 vss rsil|rppd|rhigh w=.. l=..`, `XC.. plus minus cap_cmim w=.. l=..`,
+  ESD: `XD.. vcc pad vss diodevdd_2kv` / `diodevss_2kv`. The substrate (bn) is vss.
+- MOS devices carry junction areas and perimeters where the model takes them (`as ad ps pd`
+  on sg13 devices are computed by the kit from w and ng; state ng).
+- Beside each device, a short comment with the reason for its size.
+- Wire loads: an ideal capacitor named `Cw_<net>` to vss on every net longer than 20 um,
+  0.15 fF/um of the estimated length, with the length in the comment. Nets between blocks
+  get theirs in lane/; a cell carries its internal ones.
+- No ideal source, switch, delay or amplifier inside any cell. Resistors and capacitors
+  that are designed (loads, degeneration, peaking, decoupling) are the kit's.
+- Never name a net `eq`.
+
+## Supplies and ground
+
+Supplies come last in every port list, in this order: `vcc` (2.5 V, npn13G2 CML), `vdd`
+(1.2 V, sg13_lv CMOS), `vss` (0 V, substrate). A cell lists only those it uses.
+Corners: vcc 2.375 / 2.5 / 2.625 V, vdd 1.14 / 1.2 / 1.26 V, 0 to 100 C.
+npn13G2: |Vce| <= 1.6 V and Vbe <= 1.6 V at every corner with signal (kit vce_max, vbe_max);
+Vbe is about 0.79 V at 100 uA and 0.88 V at 1 mA for Nx=1 at 25 C, 30 mV more at 0 C.
+
+## The bias line
+
+`bias iref vb vcc vss` turns the bench's 100 uA into one line, vb (about 0.89 V at 25 C).
+A tail of current I is N = I / 100 uA units of the reference: npn13G2 with Nx*m = N (Nx at
+most 10) and an rsil emitter resistor of 1 kohm / N to vss. rsil is 7 ohm/sq plus
+4.5 ohm.um/w per head (two heads): for N = 40, w = 4u, l = 13u gives 25 ohm and 4.07 mA
+(typical, checked). Never put a tail on another resistor type: the ratio must track.
+The tail's collector must stay at or above about 0.45 V at slow_cold (Vbc <= 0.45 V).
+
+## Signal levels
+
+| class | where | common mode (typical) | swing |
+|---|---|---|---|
+| analog | pad -> FE -> CTLE1 -> CTLE2 -> slicer_buffer -> slicer inputs | FE out 1.7 to 2.1 V; CTLE and buffer outputs VCC - 0.25 V +- 0.1 V | linear: 500 mVppd at CTLE out |
+| H (CML logic) | slicer, mux_latch, demux12 and retime_ff data outputs; every data and select input | high = VCC, low = VCC - 0.3 V (CM VCC - 0.15 V) | 250 to 350 mV per side |
+| L (clocks) | every ckp/ckn input: CK8 from clk_buf, 4 and 2 GHz I/Q from div2 | H shifted down by one emitter follower: about 1.45 V typical, 1.3 V slow_cold | >= 200 mV per side |
+| hv code | FE t0..t3, CTLE c0..c3 and cal (hv gates) | 0 or VCC, from level_shift | static |
+| lv code | idac sign and bits, mux_latch fa / fb | 0 or VDD, from the logic | static (H1 and thresholds step while data flows, R8) |
+
+Every data input of a latch cell is at H; every clock input at L. A cell whose internals need
+another level shifts inside (mux_latch's select, for example).
+
+## Ports of each leaf cell (supplies follow)
+
+| cell | ports | supplies |
+|---|---|---|
+| esd_pad | pad core | vcc vss |
+| fe_darlington | inp inn outp outn t0 t1 t2 t3 vb | vcc vss |
+| ctle_stage | inp inn outp outn c0 c1 c2 c3 cal vb | vcc vss |
+| slicer_buffer | inp inn outp outn vb | vcc vss |
+| slicer | inp inn ckp ckn outp outn ofsp ofsn vb | vcc vss |
+| mux_latch | ap an bp bn sp sn fa fb ckp ckn outp outn vb | vcc vdd vss |
+| idac | ofsp ofsn s u0 .. uN b0 .. bM vb (N, M per use; see below) | vcc vdd vss |
+| clk_rx | inp inn outp outn vb | vcc vss |
+| clk_buf | inp inn outp outn vb | vcc vss |
+| div2 | ckp ckn ip in qp qn vb | vcc vss |
+| demux12 | dp dn ckp ckn q0p q0n q1p q1n vb | vcc vss |
+| retime_ff | dp dn ckp ckn qp qn vb | vcc vss |
+| bias | iref vb | vcc vss |
+| level_shift | a y | vcc vdd vss |
+| cml2cmos | inp inn y | vcc vdd vss |
+| cmos_demux12 | d ck q0 q1 | vdd vss |
+| cmos_div2 | ck y | vdd vss |
+
+A cell that needs several variants (idac widths, demux12 at 4 and 2 GHz currents) takes
+subcircuit parameters with defaults, or is written as one cell per variant named
+`NAME_variant` in the same file, each listed by name in signoff/lane.toml.
+
+## Timing conventions
+
+- UI = 62.5 ps. CK8 rising (ckp - ckn > 0 going up) clocks the E slicers and the E
+  mux_latch; CKB (its falling edge) the O slicers and the O mux_latch.
+- demux12: q0 takes the bit captured on the clock's rising edge, q1 the one on its falling
+  edge (state which edge in the cell's header); outputs change once per clock period.
+- Bit grouping (architecture, "Block diagram"): word bit 8j+k comes from Sk, sample j; DE
+  carries the even UIs, DO the odd ones (UI 2i+1 follows DE's UI 2i).
+
+## Benches of a block
+
+A block bench drives the block through a real source impedance with real edges (no ideal
+step straight into a base), loads it with its next stage (the real cell where it exists,
+else a stated equivalent), and runs at typical plus the corner that limits it (slow_cold
+for headroom and speed, fast for Vce), 0 and 100 C reached. Block benches are plain ngspice
+decks under benches/ (deck per file), runnable by `python3 benches/run_block.py DECK CORNER`
+or through `signoff sim`.
