@@ -5,14 +5,22 @@
 * carries N x 100 uA at equal current density and equal Vbe: the ratio is by device and
 * resistor, the level tracks the reference across corners and temperature.
 * Ports: iref (reference current in), vb (bias line out), vcc, vss.
+* SOA (R6 rule, every HBT |Vce| <= 1.6 V): a plain beta-helper mirror puts two Vbe on the
+* reference's collector (about 1.6 V); Rc drops 0.3 V of it, Rf 0.6 V off the follower.
 .subckt bias iref vb vcc vss
 * reference unit: the same device and resistor as one tail unit (100 uA, 100 mV on RE)
-XQref iref vb eref vss npn13G2 Nx=1
+XQref cref vb eref vss npn13G2 Nx=1
 * 1 kohm rsil: 7 ohm/sq, 0.5 um wide -> 70 um; rsil keeps the ratio to every tail's RE
 XRref eref vss vss rsil w=0.5u l=70u
+* 3 kohm in the reference's collector: 0.3 V at 100 uA keeps Vce(Qref) near 1.3 V
+* (rppd about 260 ohm/sq: 0.5 um wide, 5.6 um long)
+XRc iref cref vss rppd w=0.5u l=5.6u
 * beta helper: the line feeds about 700 units' bases (70 mA / beta ~ 0.2 mA at slow_cold);
 * a follower keeps that base current out of the reference
-XQf vcc iref vb vss npn13G2 Nx=1
+XQf cf iref vb vss npn13G2 Nx=1
+* 2.4 kohm from VCC: about 0.6 V at the follower's 250 uA, so Vce(Qf) is about 1.0 V
+* at typical and 1.1 V at fast (rppd 0.5 um x 4.5 um)
+XRfc vcc cf vss rppd w=0.5u l=4.5u
 * follower pull-down: 0.9 V / 6 kohm = 150 uA, so the follower never cuts off when the
 * line's load steps; rppd 260 ohm/sq, 1 um wide -> 23 um
 XRf vb vss vss rppd w=1u l=23u

@@ -1,0 +1,85 @@
+"""Peak-distortion and pattern eyes from a pulse response, with a one-tap DFE.
+
+Notation (one UI = T; the pulse response p(t) is the slicer-input response to one
+transmitted symbol of amplitude +A, i.e. half the transmitter's peak-to-peak swing):
+
+    y(t0 + kT) = sum_n a_(k-n) p(t0 + nT),   a in {-1, +1}
+
+    cursor h_n(t0)   = p(t0 + nT)                         (h_0 is the main cursor)
+    DFE, one tap:      y_k - h1 * a_(k-1)                  (the loop-unrolled slicers
+                                                            compare y_k with +-h1)
+    worst-case eye:    H(t0) = 2 * (h0 - sum_(n != 0, 1) |h_n|) - 2 * |h1 - h1_dfe|
+    pattern eye:       the same conditioned samples over a given bit sequence,
+                       H = min_(a_k=+1) - max_(a_k=-1)
+
+Widths are the span of sampling phases t0 over which the eye stays open (H > 0).
+Everything here is linear superposition: it is the model, not the transistors.
+"""
+import numpy as np
+
+
+def cursors(t, p, t0, ui, pre=2, post=12):
+    """p sampled at t0 + nT for n = -pre .. post (linear interpolation)."""
+    n = np.arange(-pre, post + 1)
+    return n, np.interp(t0 + n * ui, t, p, left=0.0, right=0.0)
+
+
+def worst_case_height(t, p, t0, ui, h1_dfe, pre=2, post=12):
+    """Peak-distortion eye height at phase t0 with the DFE cancelling h1_dfe."""
+    n, h = cursors(t, p, t0, ui, pre, post)
+    h0 = h[n == 0][0]
+    h1 = h[n == 1][0]
+    isi = np.sum(np.abs(h[(n != 0) & (n != 1)]))
+    return 2.0 * (h0 - isi - abs(h1 - h1_dfe))
+
+
+def pattern_waveform(t, p, bits, ui, t_first):
+    """Superposed slicer-input waveform for bits (0/1), symbol k launched at t_first + kT.
+
+    t is the pulse response's time axis relative to its symbol's launch."""
+    a = 2.0 * np.asarray(bits, float) - 1.0
+    tt = np.arange(t_first, t_first + len(bits) * ui, ui / 32.0)
+    y = np.zeros_like(tt)
+    for k, ak in enumerate(a):
+        y += ak * np.interp(tt - (t_first + k * ui), t, p, left=0.0, right=0.0)
+    return tt, y
+
+
+def conditioned_eye(times, v, bits, t_bit0, ui, h1, skip=8, phases=64):
+    """DFE-conditioned eye of a waveform v(times) carrying bits (0/1).
+
+    Bit k's UI starts at t_bit0 + kT. For each phase within the UI the samples are
+    v - h1 * a_(k-1); the eye height at that phase is min over ones minus max over
+    zeros. Returns (phase_fraction array, height array); the first `skip` bits are
+    left out (start-up).
+    """
+    a = 2.0 * np.asarray(bits, float) - 1.0
+    frac = np.arange(phases) / phases
+    height = np.full(phases, -np.inf)
+    ks = np.arange(max(skip, 1), len(bits))
+    tk = t_bit0 + ks * ui
+    ok = tk + ui <= times[-1]
+    ks, tk = ks[ok], tk[ok]
+    for i, f in enumerate(frac):
+        s = np.interp(tk + f * ui, times, v) - h1 * a[ks - 1]
+        ones, zeros = s[a[ks] > 0], s[a[ks] < 0]
+        if len(ones) and len(zeros):
+            height[i] = ones.min() - zeros.max()
+    return frac, height
+
+
+def eye_summary(frac, height):
+    """Best height, its phase, and the open width (circular, in UI) around the best phase."""
+    i = int(np.argmax(height))
+    best = float(height[i])
+    n = len(height)
+    if best <= 0:
+        return best, float(frac[i]), 0.0
+    w = 1
+    while w < n and height[(i + w) % n] > 0:
+        w += 1
+    lo = 1
+    while lo < n and height[(i - lo) % n] > 0:
+        lo += 1
+    width = min(n, w + lo - 1) / n
+    return best, float(frac[i]), width
