@@ -1,0 +1,127 @@
+fe_ac: front end, AC gain and -3 dB bandwidth from the pad to the FE output, CTLE load
+* Run by hand: python3 benches/run_block.py benches/fe_ac.sp CORNER
+* Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part) ->
+* esd_pad (x2) -> fe_darlington at trim code `trim` (default 6, the typical trim; four level_shift cells from 0 / VDD
+* sources, as in the lane) -> CTLE1 (the real ctle_stage, code 8, cal low) -> CTLE2 (code 8)
+* as CTLE1's load, with the lane's estimated FE-to-CTLE wire (100 um, 15 fF a leg).
+* A second, unloaded pad pair and a second front end are driven straight by ideal AC
+* sources (no source resistance) to read the admittance they present: pad_c_ff (pad, ESD and
+* wire per leg, at the FE's input common mode) and fe_cin_ff (the FE's own input per leg:
+* Im(Y) / omega at 1 GHz, where the loop is still fast).
+* Prints: fe_gain_db (at 100 MHz, pad to FE output differential), fe_bw_ghz (-3 dB from it),
+* fe_peak_db (largest gain over fe_gain_db), fe_rin_ohm (per leg at 100 MHz), fe_icc_ma
+* (the FE's VCC current), fe_in_cm_v, fe_out_cm_v, vcas_v, pad_c_ff, fe_cin_ff,
+* fe_q1_cap_ff (Q1p's own junction capacitances at the input, cbe + cbc + cbep + cbcp from its
+* operating point, with no credit for the follower's bootstrapping: the device part of the
+* input capacitance), then with the trim code forced to 15 and to 0: trim_sw_overdrive_min_v
+* (least Vgs - Vth of the four bridge switches when on, body effect included) and
+* trim_sw_off_vgs_max_v (largest Vgs of a switch that is off).
+.param trim=6
+.csparam vddv={vdd}
+.param b0={trim - 2*floor(trim/2)}
+.param b1={floor(trim/2) - 2*floor(trim/4)}
+.param b2={floor(trim/4) - 2*floor(trim/8)}
+.param b3={floor(trim/8) - 2*floor(trim/16)}
+.option warn=1
+Vccfe vccfe 0 {vcc}
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+* ---- bias: the bench's 100 uA through its 1 Mohm source resistance
+Iref vcc iref 100u
+Rref vcc iref 1meg
+XB iref vb vcc 0 bias
+* ---- trim code: lv levels behind 1 kohm into four level shifters
+Va0 a0s 0 {vdd*b0}
+Va1 a1s 0 {vdd*b1}
+Va2 a2s 0 {vdd*b2}
+Va3 a3s 0 {vdd*b3}
+Ra0 a0s a0 1k
+Ra1 a1s a1 1k
+Ra2 a2s a2 1k
+Ra3 a3s a3 1k
+XL0 a0 t0 vcc vdd 0 level_shift
+XL1 a1 t1 vcc vdd 0 level_shift
+XL2 a2 t2 vcc vdd 0 level_shift
+XL3 a3 t3 vcc vdd 0 level_shift
+* CTLE code 8 (c3 high) and cal low, through level shifters too
+Vc3 c3s 0 {vdd}
+Rc3 c3s ca3 1k
+XLc3 ca3 c3 vcc vdd 0 level_shift
+Vlo los 0 0
+Rlo los alo 1k
+XLlo alo lo vcc vdd 0 level_shift
+* ---- source: 1 V differential AC behind 50 ohm a leg, AC coupled
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac -0.5
+Rsp sp spc 50
+Rsn sn snc 50
+Csp spc padp 100n
+Csn snc padn 100n
+XPp padp corep vcc 0 esd_pad
+XPn padn coren vcc 0 esd_pad
+XFE corep coren fop fon t0 t1 t2 t3 vb vccfe 0 fe_darlington
+* FE to CTLE1: about 100 um a leg
+Cw_fop fop 0 15f
+Cw_fon fon 0 15f
+XC1 fop fon c1p c1n lo lo lo c3 lo vb vcc 0 ctle_stage
+Cw_c1p c1p 0 15f
+Cw_c1n c1n 0 15f
+XC2 c1p c1n c2p c2n lo lo lo c3 lo vb vcc 0 ctle_stage
+* ---- admittance probes: pad pair alone at the FE's input CM, FE alone (its own CM)
+Vyp yp 0 dc 1.95 ac 0.5
+Vyn yn 0 dc 1.95 ac -0.5
+XPyp yp ycp vcc 0 esd_pad
+XPyn yn ycn vcc 0 esd_pad
+Vzp zps 0 dc 0 ac 0.5
+Vzn zns 0 dc 0 ac -0.5
+Czp zps zp 100n
+Czn zns zn 100n
+XFEz zp zn zop zon t0 t1 t2 t3 vb vcc 0 fe_darlington
+Czop zop 0 60f
+Czon zon 0 60f
+.control
+op
+let fe_icc_ma = -i(vccfe)*1000
+let fe_in_cm_v = (v(corep)+v(coren))/2
+let fe_out_cm_v = (v(fop)+v(fon))/2
+let vcas_v = v(xfe.vcas)
+let fe_q1_cap_ff = (@q.xfe.xq1p.qnpn13g2[cbe] + @q.xfe.xq1p.qnpn13g2[cbc] + @q.xfe.xq1p.qnpn13g2[cbep] + @q.xfe.xq1p.qnpn13g2[cbcp])*1e15
+print fe_q1_cap_ff
+print fe_icc_ma fe_in_cm_v fe_out_cm_v vcas_v
+ac dec 40 10Meg 100G
+let vpad = v(padp)-v(padn)
+let h = (v(fop)-v(fon))/vpad
+let hdb = vdb(h)
+let zd = 100*vpad/(1-vpad)
+let rinl = real(zd)/2
+meas ac fe_gain_db find hdb at=100Meg
+meas ac fe_rin_ohm find rinl at=100Meg
+meas ac hmax max hdb from=100Meg to=40G
+let fe_peak_db = hmax - fe_gain_db
+let lvl = fe_gain_db - 3
+meas ac f3 when hdb=lvl fall=1
+let fe_bw_ghz = f3/1e9
+print fe_peak_db fe_bw_ghz
+let ypad = -i(vyp)/0.5
+let yfe = -i(vzp)/0.5
+let cpad = imag(ypad)/(2*pi*frequency)*1e15
+let cfe = imag(yfe)/(2*pi*frequency)*1e15
+meas ac pad_c_ff find cpad at=1G
+meas ac fe_cin_ff find cfe at=1G
+* ---- trim switches: all on (code 15), then all off (code 0)
+alter va0 dc = $&vddv
+alter va1 dc = $&vddv
+alter va2 dc = $&vddv
+alter va3 dc = $&vddv
+op
+let trim_sw_overdrive_min_v = min(min(@n.xfe.xm0.nsg13_hv_nmos[vgt], @n.xfe.xm1.nsg13_hv_nmos[vgt]), min(@n.xfe.xm2.nsg13_hv_nmos[vgt], @n.xfe.xm3.nsg13_hv_nmos[vgt]))
+print trim_sw_overdrive_min_v
+alter va0 dc = 0
+alter va1 dc = 0
+alter va2 dc = 0
+alter va3 dc = 0
+op
+let trim_sw_off_vgs_max_v = max(max(@n.xfe.xm0.nsg13_hv_nmos[vgs], @n.xfe.xm1.nsg13_hv_nmos[vgs]), max(@n.xfe.xm2.nsg13_hv_nmos[vgs], @n.xfe.xm3.nsg13_hv_nmos[vgs]))
+print trim_sw_off_vgs_max_v
+.endc
+.end

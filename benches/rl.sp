@@ -1,0 +1,70 @@
+rl: differential return loss at the pads against 100 ohm, 100 MHz to 8 GHz
+* Signoff bench `rl` (row return_loss). Run by hand:
+*   python3 benches/run_block.py benches/rl.sp CORNER
+* Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part)
+* -> esd_pad (x2) -> fe_darlington -> CTLE1 (the real ctle_stage, code 8) with CTLE2 as its
+* load. The trim code `trim` (default 6, the typical corner's trimmed code from
+* benches/term.sp) reaches t0..t3 through four level_shift cells from 0 / VDD sources.
+* The source is 1 V differential open circuit behind 2 x 50 ohm, so the differential
+* reflection coefficient against 100 ohm is S11dd = 2 Vpad,diff - 1 (Vpad,diff = Zd / (Zd + 100)).
+* Prints: return_loss_db (least -20 log |S11dd| over the swept points, 100 MHz to 8 GHz
+* inclusive), rl_at_1ghz_db, rl_at_8ghz_db.
+.param trim=6
+.param b0={trim - 2*floor(trim/2)}
+.param b1={floor(trim/2) - 2*floor(trim/4)}
+.param b2={floor(trim/4) - 2*floor(trim/8)}
+.param b3={floor(trim/8) - 2*floor(trim/16)}
+Vccfe vccfe 0 {vcc}
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+* ---- bias: the bench's 100 uA through its 1 Mohm source resistance
+Iref vcc iref 100u
+Rref vcc iref 1meg
+XB iref vb vcc 0 bias
+* ---- trim code: lv levels behind 1 kohm into four level shifters
+Va0 a0s 0 {vdd*b0}
+Va1 a1s 0 {vdd*b1}
+Va2 a2s 0 {vdd*b2}
+Va3 a3s 0 {vdd*b3}
+Ra0 a0s a0 1k
+Ra1 a1s a1 1k
+Ra2 a2s a2 1k
+Ra3 a3s a3 1k
+XL0 a0 t0 vcc vdd 0 level_shift
+XL1 a1 t1 vcc vdd 0 level_shift
+XL2 a2 t2 vcc vdd 0 level_shift
+XL3 a3 t3 vcc vdd 0 level_shift
+* CTLE code 8 (c3 high) and cal low, through level shifters
+Vc3 c3s 0 {vdd}
+Rc3 c3s ca3 1k
+XLc3 ca3 c3 vcc vdd 0 level_shift
+Vlo los 0 0
+Rlo los alo 1k
+XLlo alo lo vcc vdd 0 level_shift
+* ---- source: 1 V differential AC behind 50 ohm a leg, AC coupled
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac -0.5
+Rsp sp spc 50
+Rsn sn snc 50
+Csp spc padp 100n
+Csn snc padn 100n
+XPp padp corep vcc 0 esd_pad
+XPn padn coren vcc 0 esd_pad
+XFE corep coren fop fon t0 t1 t2 t3 vb vccfe 0 fe_darlington
+* FE to CTLE1: about 100 um a leg
+Cw_fop fop 0 15f
+Cw_fon fon 0 15f
+XC1 fop fon c1p c1n lo lo lo c3 lo vb vcc 0 ctle_stage
+Cw_c1p c1p 0 15f
+Cw_c1n c1n 0 15f
+XC2 c1p c1n c2p c2n lo lo lo c3 lo vb vcc 0 ctle_stage
+.control
+ac dec 50 100Meg 8G
+let vpad = v(padp)-v(padn)
+let rldb = -db(2*vpad-1)
+let return_loss_db = vecmin(rldb)
+print return_loss_db
+meas ac rl_at_8ghz_db find rldb at=8G
+meas ac rl_at_1ghz_db find rldb at=1G
+.endc
+.end
