@@ -245,7 +245,7 @@ def decision_delay(work, vcc, vdd, codes):
                 "Xbias iref vb vcc_aux 0 bias\n"
                 "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
                 "vcc_clk 0 rx_clk\n" +
-                gen_lane.wrap("Xdfe sbp sbn cksp cksn ckmp ckmn ck2p ck2n dep den dop don sep sen " +
+                gen_lane.wrap("Xdfe sbp sbn cksp cksn ckmp ckmn c4ip c4in ck2p ck2n dep den dop don sep sen " +
                               " ".join(gen_lane.DFE_CODES) + " vb vcc_dfe vdd 0 rx_dfe") +
                 f"Vdp dsp 0 PWL(0 {lo_} {td - 5e-12:.4e} {lo_} {td + 5e-12:.4e} {hi_})\n"
                 f"Vdn dsn 0 PWL(0 {hi_} {td - 5e-12:.4e} {hi_} {td + 5e-12:.4e} {lo_})\n"

@@ -108,7 +108,7 @@ def rx_dfe():
                 "* O slicers on CK falling (clock pair swapped). mux_latch E picks E+ (a) or\n"
                 "* E- (b) by DO, mux_latch O picks O+ or O- by DE (crossed selects, R1).\n"
                 "* The error slicer samples on CK rising; retime_ff keeps one sample in four.\n")
-    s += wrap(".subckt rx_dfe sbp sbn cksp cksn ckmp ckmn ck2p ck2n dep den dop don sep sen " +
+    s += wrap(".subckt rx_dfe sbp sbn cksp cksn ckmp ckmn ck4p ck4n ck2p ck2n dep den dop don sep sen " +
               " ".join(DFE_CODES) + " vb vcc vdd vss")
     clk = {"ep": "cksp cksn", "em": "cksp cksn", "op": "cksn cksp", "om": "cksn cksp",
            "er": "cksp cksn"}
@@ -136,26 +136,32 @@ def rx_dfe():
     s += cw("dep", 200, " DE to demux and mux O") + cw("den", 200, " DE to demux and mux O")
     s += cw("dop", 200, " DO to demux and mux E") + cw("don", 200, " DO to demux and mux E")
     s += cw("qerp", 60, " error slicer to retime") + cw("qern", 60, " error slicer to retime")
-    s += "Xrt qerp qern ck2p ck2n sep sen vb vcc vss retime_ff\n"
+    s += ("* error path retimed as DE is (second review, case 1): a flip-flop on 4 GHz I takes\n"
+          "* the error slicer's output at the instant DE's first demux takes DE, a second on\n"
+          "* 2 GHz I at the instant the 2 GHz demuxes take theirs; SE word j then carries the\n"
+          "* error decision on the UI that S6 carries in word j (docs/blocks.md)\n")
+    s += "Xrt4 qerp qern ck4p ck4n e4p e4n vb vcc vss retime_ff\n"
+    s += cw("e4p", 60, " retime to retime") + cw("e4n", 60, " retime to retime")
+    s += "Xrt2 e4p e4n ck2p ck2n sep sen vb vcc vss retime_ff\n"
     s += ".ends rx_dfe\n"
     return s
 
 
 def rx_clk():
     s = HEAD + ("* rx_clk: CK8 in (100 ohm), clock buffers at L level, and the dividers.\n"
-                "* clk_buf A drives the five slicers; clk_buf B the mux-latches and the first div2.\n")
+                "* clk_buf A drives the five slicers; clk_buf_m (B) the mux-latches and the first div2.\n")
     s += ".subckt rx_clk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn c2ip c2in c2qp c2qn vb vcc vss\n"
     s += "Xrx ck8p ck8n ckhp ckhn vb vcc vss clk_rx\n"
     s += cw("ckhp", 80, " to both buffers") + cw("ckhn", 80, " to both buffers")
     s += "Xbufa ckhp ckhn cksp cksn vb vcc vss clk_buf\n"
-    s += "Xbufb ckhp ckhn ckmp ckmn vb vcc vss clk_buf\n"
-    s += cw("cksp", 300, " five slicer branches") + cw("cksn", 300, " five slicer branches")
-    s += cw("ckmp", 200, " two mux-latches and div2") + cw("ckmn", 200, " two mux-latches and div2")
+    s += "Xbufb ckhp ckhn ckmp ckmn vb vcc vss clk_buf_m\n"
+    s += cw("cksp", 750, " five slicer branches of 150 um") + cw("cksn", 750, " five slicer branches of 150 um")
+    s += cw("ckmp", 450, " mux-latches and div2, three branches") + cw("ckmn", 450, " mux-latches and div2, three branches")
     s += "Xdiv4 ckmp ckmn c4ip c4in c4qp c4qn vb vcc vss div2\n"
     s += cw("c4ip", 150, " 4 GHz I to demux E and div2") + cw("c4in", 150, " 4 GHz I")
     s += cw("c4qp", 150, " 4 GHz Q to demux O") + cw("c4qn", 150, " 4 GHz Q")
     s += "Xdiv2 c4ip c4in c2ip c2in c2qp c2qn vb vcc vss div2_2g\n"
-    s += cw("c2ip", 200, " 2 GHz I to demux and retime") + cw("c2in", 200, " 2 GHz I")
+    s += cw("c2ip", 600, " 2 GHz I to four demuxes, retime, converter") + cw("c2in", 600, " 2 GHz I")
     s += cw("c2qp", 200, " 2 GHz Q to demux") + cw("c2qn", 200, " 2 GHz Q")
     s += ".ends rx_clk\n"
     return s
@@ -165,13 +171,16 @@ def rx_clk():
 # 2 GHz phases that sit 25 % or more of their period from their inputs' transitions.
 # Stage outputs -> Sk: set from the clock cells' edge conventions (docs/blocks.md).
 DEMUX_MAP = {
-    # name: (data in, clock, q0 -> , q1 -> , current variant)
-    "d4e": ("dep den", "c4ip c4in", "e0", "e1", "demux12"),
-    "d4o": ("dop don", "c4qp c4qn", "o0", "o1", "demux12"),
-    "d2e0": ("e0p e0n", "c2ip c2in", "s0", "s4", "demux12_2g"),
-    "d2e1": ("e1p e1n", "c2ip c2in", "s2", "s6", "demux12_2g"),
-    "d2o0": ("o0p o0n", "c2qp c2qn", "s1", "s5", "demux12_2g"),
-    "d2o1": ("o1p o1n", "c2qp c2qn", "s3", "s7", "demux12_2g"),
+    # name: (data in, clock, q0 net, q1 net, cell). demux12: after each rising clock edge
+    # q1 holds the older of the two bits and q0 the newer (cells/demux12.spice).
+    # DE carries UIs 0, 2, 4, 6: the 4 GHz stage gives eo (0, 4) and en (2, 6), the 2 GHz
+    # stages S0 = eo older, S4 = eo newer, S2 = en older, S6 = en newer; DO likewise.
+    "d4e": ("dep den", "c4ip c4in", "en", "eo", "demux12"),
+    "d4o": ("dop don", "c4qp c4qn", "on", "oo", "demux12"),
+    "d2eo": ("eop eon", "c2ip c2in", "s4", "s0", "demux12_2g"),
+    "d2en": ("enp enn", "c2ip c2in", "s6", "s2", "demux12_2g"),
+    "d2oo": ("oop oon", "c2ip c2in", "s5", "s1", "demux12_2g"),
+    "d2on": ("onp onn", "c2ip c2in", "s7", "s3", "demux12_2g"),
 }
 
 
@@ -181,7 +190,7 @@ def rx_demux():
               " ".join(S_PORTS) + " vb vcc vss")
     for name, (d, ck, q0, q1, cell) in DEMUX_MAP.items():
         s += f"X{name} {d} {ck} {q0}p {q0}n {q1}p {q1}n vb vcc vss {cell}\n"
-    for n in ["e0", "e1", "o0", "o1"]:
+    for n in ["eo", "en", "oo", "on"]:
         s += cw(f"{n}p", 60, " first to second stage") + cw(f"{n}n", 60, " first to second stage")
     s += "* S0..S7 leave for the converters beside the demux (their wires are the deserialiser's)\n"
     s += ".ends rx_demux\n"
@@ -203,7 +212,7 @@ def rx_lane():
     s += "* the 2 GHz I phase is CK2: it also leaves for the deserialiser's clock converter\n"
     s += ("Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
           "vcc_clk vss rx_clk\n")
-    s += wrap("Xdfe sbp sbn cksp cksn ckmp ckmn ck2p ck2n dep den dop don sep sen " +
+    s += wrap("Xdfe sbp sbn cksp cksn ckmp ckmn c4ip c4in ck2p ck2n dep den dop don sep sen " +
               " ".join(DFE_CODES) + " vb vcc_dfe vdd vss rx_dfe")
     s += wrap("Xdmx dep den dop don c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn " +
               " ".join(S_PORTS) + " vb vcc_dmx vss rx_demux")

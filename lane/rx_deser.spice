@@ -16,10 +16,12 @@
 * CK250's next rising edge. Which 8-sample group forms a word is set by the dividers' start
 * (no reset), so the word boundary is a fixed latency of the run, found by the logic's word
 * alignment; the order inside the word is fixed by this netlist.
-* Timing: every cmos_div2 toggles on its input's falling edge, so each stage samples half a
-* parent period after its input's transitions; CK2 enters the converter in phase (ck2p on inp)
-* so the 1 GHz edges fall half a 2 GHz period after the S transitions (CML demux12 outputs
-* change after CK2 rises).
+* Timing: every cmos_div2 toggles on its input's falling edge, so each later stage samples
+* half a parent period after its input's transitions. The S outputs change just after CK2
+* rises (CML clock-to-q, then a converter delay); the first divider's output follows its
+* converted clock's falling edge by about 0.29 ns (typical), so CK2 enters its converter
+* inverted (ck2n on inp): the 1 GHz edges then land about half a bit (0.25 ns) after the
+* converted S transitions, and the two converters' delays cancel across corners.
 .subckt rx_deser s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n s7p s7n sep sen ck2p
 + ck2n d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24
 + d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47
@@ -56,7 +58,8 @@ Xcs5 s5p s5n cs5 vcc vdd vss cml2cmos
 Xcs6 s6p s6n cs6 vcc vdd vss cml2cmos
 Xcs7 s7p s7n cs7 vcc vdd vss cml2cmos
 Xcse sep sen cse vcc vdd vss cml2cmos
-Xcck ck2p ck2n c2g vcc vdd vss cml2cmos_l
+* CK2 enters inverted (ck2n on inp): see Timing above
+Xcck ck2n ck2p c2g vcc vdd vss cml2cmos_l
 * clock tree: each divider's output stage drives its stage's clock line across the rows
 Xdv1 c2g ck1g vdd vss cmos_div2
 Xdv2 ck1g ck500 vdd vss cmos_div2
