@@ -1,0 +1,193 @@
+"""R8: one-code steps of the threshold DACs move the threshold by at most 1.5 LSB
+(schematic, ngspice), and the transient glitch at the worst carry is printed.
+
+Static: one slicer (master holding, so its track pair draws nothing from the threshold
+nodes) with its h1 DAC (sign + 6, ilsb 4 uA) or error-threshold DAC (sign + 7, the same
+ilsb) on ofsp/ofsn (the offset trim DAC, at code 0, is left out of the static sweep). A dc sweep over every signed
+code (bench B sources decode it into the DAC's levels) gives the preamp's differential
+output at zero input, V(code); one dc
+sweep of the input at code 0 gives the preamp's transfer V0(vin). The threshold is the
+input that nulls the output: V0(T) = -V(code) (the load is linear and the DAC is
+cascoded, so the two add). The error DAC (sign + 7) is swept over
+its whole signed range too (one sweep; for |code| <= 63 its state is the h1 DAC's). Figures: the largest |T(c+1) - T(c)|,
+in LSB, where the LSB is h1's mean step over the middle codes (-8..+8); the mV per LSB.
+Transient: the slicer clocked at 8 GHz (bench clock, L level) with the input at 0; the h1
+code steps 31 -> 32 (b0 b1 b2 u0..u2 -> u0..u3, the worst carry) with 30 ps edges behind
+500 ohm; the glitch is the largest excursion of the threshold outside the span between
+its old and new values, against a run with the same clock and no step.
+Corner: typical for the static sweep (the ratio is by device); the transient at typical.
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import spicelib  # noqa: E402
+
+ILSB = "4u"
+
+
+def code_bits(c, nunary):
+    m = abs(c)
+    u = [1 if m >= 8 * (i + 1) else 0 for i in range(nunary)]
+    r = m - 8 * sum(u)
+    return (1 if c >= 0 else 0), u + [0] * (15 - nunary), [(r >> i) & 1 for i in range(3)]
+
+
+COMMON = """.option warn=1
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Iref vcc iref 100u
+Rref vcc iref 1Meg
+Xbias iref vb vcc 0 bias
+Vcm cm 0 {vcc-0.25}
+Vin inp0 cm 0
+Rdp inp0 inp 150
+Rdn cm inn 150
+"""
+
+DAC_PINS = "xs " + " ".join(f"xu{i}" for i in range(15)) + " xb0 xb1 xb2"
+
+
+def static_deck(corner, nunary, lo, hi):
+    """A dc sweep of the signed code: bench B sources turn the swept code into the DAC's
+    sign, thermometer and binary levels (0 or VDD), so each point starts from the last."""
+    mx = 8 * nunary + 7
+    m = "(abs(v(code)) + 0.1)"
+    r = f"({m} - 8 * floor({m} / 8))"
+    src = ["Vcode code 0 0",
+           "Bxs xs 0 V = {vdd} * (v(code) > -0.5 ? 1 : 0)"]
+    for i in range(15):
+        val = f"(floor({m} / 8) > {i + 0.5} ? 1 : 0)" if i < nunary else "0"
+        src.append(f"Bxu{i} xu{i} 0 V = {{vdd}} * {val}")
+    src.append(f"Bxb2 xb2 0 V = {{vdd}} * floor({r} / 4)")
+    src.append(f"Bxb1 xb1 0 V = {{vdd}} * (floor({r} / 2) - 2 * floor({r} / 4))")
+    src.append(f"Bxb0 xb0 0 V = {{vdd}} * floor({r} - 2 * floor({r} / 2))")
+    return (f"r8static\n{spicelib.header(corner)}{spicelib.cell_includes()}{COMMON}"
+            "* master holding: ckp above ckn (L level)\n"
+            "Vckp ckp 0 {vcc-0.9}\nVckn ckn 0 {vcc-1.2}\n"
+            "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
+            f"XD ofsp ofsn {DAC_PINS} vb vcc vdd 0 idac ilsb={ILSB}\n"
+            + "\n".join(src) + "\n"
+            "* dc sweep over code steps: allow many iterations per point\n"
+            ".option itl2=1000\n"
+            ".control\n"
+            "dc Vin -0.45 0.45 0.0025\nlet vo = v(ofsp) - v(ofsn)\nwrdata transfer.txt vo\n"
+            f"dc Vcode {lo} {hi} 1\nlet vo = v(ofsp) - v(ofsn)\nwrdata codes.txt vo\n"
+            ".endc\n.end\n")
+
+
+def static_steps(corner, nunary, folder, lo, hi):
+    spicelib.run(static_deck(corner, nunary, lo, hi), folder, "static")
+    cd = np.loadtxt(folder / "codes.txt")
+    codes, vo = np.rint(cd[:, 0]).astype(int), cd[:, 1]
+    if len(codes) != hi - lo + 1:
+        raise RuntimeError(f"static sweep: {len(codes)} of {hi - lo + 1} codes measured")
+    tr = np.loadtxt(folder / "transfer.txt")
+    vin, v0 = tr[:, 0], tr[:, 1]
+    if not np.all(np.diff(v0) > 0):
+        raise RuntimeError("preamp transfer not monotonic over the sweep")
+    vo = np.array(vo)
+    if np.any(-vo < v0[0]) or np.any(-vo > v0[-1]):
+        raise RuntimeError("threshold beyond the input sweep")
+    thr = np.interp(-vo, v0, vin)
+    codes = np.array(codes)
+    return codes, thr, vin, v0
+
+
+def lsb_of(codes, thr):
+    mid = (codes >= -8) & (codes <= 8)
+    return np.polyfit(codes[mid], thr[mid], 1)[0]
+
+
+def summary(codes, thr, vin, v0, lsb):
+    steps = np.diff(thr) / lsb
+    gain = np.interp(0.0, vin, np.gradient(v0, vin))
+    return np.max(np.abs(steps)), np.min(steps), lsb * 1e3, gain, thr[-1] * 1e3, thr[0] * 1e3
+
+
+def glitch_deck(corner, step):
+    s0, u0, b0 = code_bits(31, 7)
+    s1, u1, b1 = code_bits(32 if step else 31, 7)
+    vdd = spicelib.corners()[corner]["vdd"]
+    src = []
+    for i, p in enumerate(DAC_PINS.split()):
+        a = [s0] + u0 + b0
+        b = [s1] + u1 + b1
+        va, vb_ = a[i] * vdd, b[i] * vdd
+        src.append(f"V{p} {p}_src 0 PWL(0 {va} 400p {va} 430p {vb_})\nR{p} {p}_src {p} 500\n")
+    return (f"r8glitch\n{spicelib.header(corner)}{spicelib.cell_includes()}{COMMON}"
+            "Vckp ckhp 0 PULSE({vcc-0.3} {vcc} 20p 15p 15p 47.5p 125p)\n"
+            "Vckn ckhn 0 PULSE({vcc} {vcc-0.3} 20p 15p 15p 47.5p 125p)\n"
+            "Rckp ckhp ckbp 50\nRckn ckhn ckbn 50\n"
+            "XQce1 vcc ckbp ckp 0 npn13G2 Nx=2\nXQce2 vcc ckbn ckn 0 npn13G2 Nx=2\n"
+            "XQct1 ckp vb cet1 0 npn13G2 Nx=8\nXRct1 cet1 0 0 rsil w=2u l=33.9u\n"
+            "XQct2 ckn vb cet2 0 npn13G2 Nx=8\nXRct2 cet2 0 0 rsil w=2u l=33.9u\n"
+            "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
+            "Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u\n"
+            f"XD ofsp ofsn {DAC_PINS} vb vcc vdd 0 idac ilsb={ILSB}\n"
+            + "".join(src) +
+            "Cw_outp outp 0 9f\nCw_outn outn 0 9f\n"
+            ".control\ntran 1p 1.4n\nlet vo = v(ofsp) - v(ofsn)\nwrdata glitch.txt vo\n"
+            ".endc\n.end\n")
+
+
+def glitch(corner, folder, gain, lsb_mv):
+    w = {}
+    for step in (0, 1):
+        f = folder / f"g{step}"
+        spicelib.run(glitch_deck(corner, step), f, "glitch")
+        d = np.loadtxt(f / "glitch.txt")
+        w[step] = d
+    t = np.union1d(w[0][:, 0], w[1][:, 0])
+    diff = np.interp(t, w[1][:, 0], w[1][:, 1]) - np.interp(t, w[0][:, 0], w[0][:, 1])
+    thr = -diff / gain * 1e3 / lsb_mv             # threshold move in LSB against no step
+    before = thr[(t > 300e-12) & (t < 400e-12)]
+    after = thr[(t > 1.2e-9)]
+    if len(before) == 0 or len(after) == 0:
+        raise RuntimeError("glitch run too short")
+    lo, hi = min(0.0, after.mean()), max(0.0, after.mean())
+    win = thr[(t > 400e-12)]
+    exc = np.maximum(win - hi, lo - win).max()
+    return max(exc, 0.0), after.mean()
+
+
+def main():
+    out = ROOT / "build/dfe/r8"
+    corner = "typical"
+    worst = 0.0
+    res = {}
+    # one sweep of the error DAC (sign + 7) over its whole signed range; for |code| <= 63
+    # its state is exactly the h1 DAC's (u7..u14 low), so h1's figures are that subset
+    c, thr, vin, v0 = static_steps(corner, 15, out / "eth", -127, 127)
+    lsb = lsb_of(c, thr)
+    sub = np.abs(c) <= 63
+    for name, (codes, th) in (("h1", (c[sub], thr[sub])), ("eth", (c, thr))):
+        smax, smin, lsb_mv, gain, tmax, tmin = summary(codes, th, vin, v0, lsb)
+        res[name] = (lsb_mv, gain)
+        print(f"figure idac_step_max_lsb_{name} = {smax:.3f}")
+        print(f"figure idac_step_min_lsb_{name} = {smin:.3f}")
+        print(f"figure idac_lsb_mv_{name} = {lsb_mv:.3f}")
+        print(f"figure idac_threshold_min_mv_{name} = {tmin:.1f}")
+        print(f"figure idac_threshold_max_mv_{name} = {tmax:.1f}")
+        worst = max(worst, smax)
+    lsb_mv, gain = res["h1"]
+    print(f"figure preamp_gain = {gain:.3f}")
+    g, final = glitch(corner, out / "glitch", gain, lsb_mv)
+    print(f"figure idac_carry_step_lsb = {final:.3f}")
+    print(f"figure idac_glitch_lsb = {g:.3f}")
+    print(f"figure idac_step_max_lsb = {worst:.3f}")
+    if worst <= 1.5:
+        print("result: pass")
+    else:
+        print(f"result: miss largest one-code step {worst:.2f} LSB > 1.5")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RuntimeError as e:
+        print(f"could not run: {e}", file=sys.stderr)
+        sys.exit(2)
