@@ -1,0 +1,305 @@
+"""The deserialiser bench (signoff bench `deser`, finding R5), transistors at one corner.
+
+    python3 benches/deser.py [--corner NAME] [--words N]
+
+Under signoff it reads $SIGNOFF_HEADER (the corner's kit sections) and $SIGNOFF_NETLIST
+(the cells) and works in $SIGNOFF_DIR; otherwise it builds the header for $SIGNOFF_CORNER
+(or --corner, default typical) from benches/spicelib.py, includes every cell, and works in
+build/deser/CORNER. It always includes lane/rx_deser.spice.
+
+The bench starts where the lane ends (R5): S0..S7, SE and CK2 come from real CML cells.
+  - a 4 GHz bench clock at H level (20 ps edges behind 1 kohm, a 4 GHz demux12's load)
+    through a bench npn13G2 follower to L level, into div2_2g: its I output is CK2 and
+    clocks five demux12_2g (the lane's last CML stage) at their own current;
+  - four 4 Gb/s PRBS7 streams at H level (25 ps ramps behind 1 kohm and the 9 fF wire that
+    the lane's first-stage outputs see): stream m carries serial bit 4s+m in its slot s,
+    the odd streams (the DO half) 62.5 ps after the even ones, as in the lane. Demux m
+    gives S_m on q1 (older) and S_m+4 on q0 (newer), so after every 2 GHz rising edge
+    S0..S7 hold serial bits 8j..8j+7 (oldest on S0);
+  - SE is q1 of a fifth demux12_2g fed with stream 2's bits, so e(j) must equal d(8j+2);
+    its q0 and the div2's Q drive the loads they see in the lane (a converter, wire).
+  - iref 100 uA (1 Mohm Norton) into cells/bias.spice for the CML cells' vb.
+Supplies: vccd (bias, div2_2g, demux12_2g: the drivers), vccc (the converters' VCC part),
+vdd (the converters' CMOS and the CMOS deserialiser); the bench followers have their own.
+Each D and E output is loaded by 2 fF (a logic flip-flop's D pin) besides its wire.
+
+It samples D[63:0] and E[7:0] at each CK250 rising edge (the value held just before the
+edge, as the logic's registers do), from the first edge after the start-up time on, and
+compares them with the bits sent: word bit 8j+k = Sk sample j, e(j) = SE sample j; only
+the fixed latency (a serial-bit offset, one number for the run) is searched. Energy is
+(P(vccc) + P(vdd)) / 16 Gb/s averaged over whole CK250 periods.
+
+Prints bit_errors, bits_compared, energy_pj_per_bit, the supply currents, the latency, the
+least distance of a D transition from the sampling edge, and the converted CK2's duty
+cycle. Exits non-zero if ngspice fails, a figure is missing, or fewer bits were compared
+than asked. Schematic (transistor) figures.
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import spicelib  # noqa: E402
+
+GBPS = 16e9
+UI = 1 / GBPS
+T4 = 250e-12            # 4 GHz clock period = one 4 Gb/s slot
+R_SRC = 1000.0          # source impedance of the streams and of the bench clock (demux12 load)
+EDGE = 25e-12           # linear source ramps, before the RC of source and wire
+T_START = 7e-9          # start-up (dividers, the CK2 coupling) and one word of latency: the
+                        # first word boundary is the first CK250 edge after this
+MIN_BITS = 127
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def prbs7(n, seed=0x7f):
+    """n bits of PRBS7 (x^7 + x^6 + 1), the register shifted left, b = s6 xor s5."""
+    s, out = seed, []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7f
+        out.append(b)
+    return out
+
+
+def pwl_text(points):
+    items = [f"{t:.6g} {v:.6g}" for t, v in points]
+    lines, line = [], "+ "
+    for it in items:
+        if len(line) + len(it) > 100:
+            lines.append(line)
+            line = "+ "
+        line += it + " "
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def stream(name, bits, t0, outp, outn, vcc, swing=0.3):
+    """A CML stream at H level: bit k in [t0 + k*T4, t0 + (k+1)*T4), linear EDGE ramps
+    centred on the slot boundaries, behind R_SRC per leg (the capacitance is the wire's)."""
+    def pts(pol):
+        lv = [vcc if (b ^ pol) else vcc - swing for b in bits]
+        p = [(0.0, lv[0])]
+        for k in range(1, len(lv)):
+            if lv[k] != lv[k - 1]:
+                tb = t0 + k * T4
+                p += [(tb - EDGE / 2, lv[k - 1]), (tb + EDGE / 2, lv[k])]
+        return p
+    return (f"V{name}p {name}_sp 0 PWL(\n{pwl_text(pts(0))})\n"
+            f"V{name}n {name}_sn 0 PWL(\n{pwl_text(pts(1))})\n"
+            f"R{name}p {name}_sp {outp} {R_SRC:g}\n"
+            f"R{name}n {name}_sn {outn} {R_SRC:g}\n"
+            f"Cw_{outp} {outp} 0 9f\n"
+            f"Cw_{outn} {outn} 0 9f\n")
+
+
+def deck(hdr_lines, vcc, vdd, tstop, bits, t_clk0, t_data0):
+    n_slots = int(tstop / T4) + 2
+    s = ["deser bench: CML demux12_2g and div2_2g into rx_deser (R5)", hdr_lines,
+         f".include {ROOT / 'lane/rx_deser.spice'}",
+         f"Vccd vccd 0 {vcc}", f"Vccc vccc 0 {vcc}", f"Vccb vccb 0 {vcc}",
+         f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}",
+         "* reference: 100 uA Norton source (1 Mohm) from the drivers' vcc",
+         "Iref vccd iref 100u", "Rref vccd iref 1Meg",
+         "Xbias iref vb vccd 0 bias",
+         "* operating-point guesses for the bias line (its reference node is high impedance:",
+         "* the solver failed without them at slow_cold); guesses only, the solution is free",
+         ".nodeset v(vb)=0.9 v(iref)=1.75",
+         ".option itl1=400",
+         "* 4 GHz bench clock, H level, 20 ps ramps, 1 kohm; then a bench follower to L level",
+         f"Vckp ckh_p 0 pulse({vcc - 0.3} {vcc} {t_clk0} 20p 20p 105p 250p)",
+         f"Vckn ckh_n 0 pulse({vcc} {vcc - 0.3} {t_clk0} 20p 20p 105p 250p)",
+         "Rckp ckh_p ckhp 1k", "Rckn ckh_n ckhn 1k",
+         "Cckhp ckhp 0 9f", "Cckhn ckhn 0 9f",
+         "XQbp vccb ckhp c4p 0 npn13G2 Nx=1", "XQbn vccb ckhn c4n 0 npn13G2 Nx=1",
+         "* follower pull-down 3.3 k (about 0.45 mA) and the 150 um clock wire of rx_clk",
+         "XRbp c4p 0 0 rppd w=1u l=12.4u", "XRbn c4n 0 0 rppd w=1u l=12.4u",
+         "Cw_c4p c4p 0 22.5f", "Cw_c4n c4n 0 22.5f",
+         "* the 2 GHz divider: I is CK2 (demux12_2g x5 and the clock converter), Q as in the lane",
+         "Xdiv c4p c4n ck2p ck2n c2qp c2qn vb vccd 0 div2_2g",
+         "Cw_ck2p ck2p 0 30f", "Cw_ck2n ck2n 0 30f", "Cw_c2qp c2qp 0 30f", "Cw_c2qn c2qn 0 30f"]
+    # streams: slot s of stream m carries bit 4s+m; odd streams 62.5 ps later (DO half)
+    for m in range(4):
+        sb = [bits[(4 * k + m) % len(bits)] for k in range(n_slots)]
+        s.append(stream(f"st{m}", sb, t_data0 + (UI if m % 2 else 0.0), f"x{m}p", f"x{m}n", vcc))
+    sb = [bits[(4 * k + 2) % len(bits)] for k in range(n_slots)]
+    s.append(stream("st4", sb, t_data0, "x4p", "x4n", vcc))
+    # demux m: q0 -> S(m+4) (newer), q1 -> S(m) (older)
+    for m in range(4):
+        s.append(f"Xdm{m} x{m}p x{m}n ck2p ck2n s{m + 4}p s{m + 4}n s{m}p s{m}n vb vccd 0 demux12_2g")
+    s.append("Xdm4 x4p x4n ck2p ck2n ux_p ux_n sep sen vb vccd 0 demux12_2g")
+    s.append("* the fifth demux's unused q0: the converter input it would see, on bench supplies")
+    s.append("Xux ux_p ux_n ux_y vccb vddl 0 cml2cmos")
+    s.append("Cux ux_y 0 6f")
+    ports = []
+    for k in range(8):
+        ports += [f"s{k}p", f"s{k}n"]
+    ports += ["sep", "sen", "ck2p", "ck2n"] + [f"d{i}" for i in range(64)] + \
+        [f"e{j}" for j in range(8)] + ["ck250", "vccc", "vdd", "0"]
+    line, out = "Xrx", []
+    for p in ports:
+        if len(line) + len(p) > 95:
+            out.append(line)
+            line = "+"
+        line += " " + p
+    out.append(line + " rx_deser")
+    s += out
+    s.append("* the logic's flip-flop D pins (about 2 fF each)")
+    s += [f"Cl_d{i} d{i} 0 2f" for i in range(64)]
+    s += [f"Cl_e{j} e{j} 0 2f" for j in range(8)]
+    s.append("Cl_ck250 ck250 0 20f")
+    vec = ["v(ck250)", "v(xrx.c2g)"] + [f"v(d{i})" for i in range(64)] + \
+        [f"v(e{j})" for j in range(8)] + ["i(Vccc)", "i(Vdd)", "i(Vccd)"]
+    s += [".option warn=1",
+          ".control",
+          "set wr_singlescale",
+          "set wr_vecnames",
+          f"tran 2p {tstop:.6g} 0 5p",
+          f"wrdata deser.dat {' '.join(vec)}",
+          ".endc", ".end"]
+    return "\n".join(s) + "\n"
+
+
+def crossings(t, v, th, rising=True):
+    """Interpolated times at which v crosses th (rising or falling)."""
+    a, b = v[:-1] - th, v[1:] - th
+    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    ap.add_argument("--words", type=int, default=2, help="words compared (64 + 8 bits each)")
+    a = ap.parse_args()
+    if os.environ.get("SIGNOFF_HEADER"):
+        hdr = Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n" + \
+            Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        work = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        hdr = spicelib.header(a.corner) + spicelib.cell_includes()
+        work = ROOT / "build/deser" / a.corner
+    c = spicelib.corners()[a.corner]
+    vcc = float(os.environ.get("SIGNOFF_VCC", c["params"]["vcc"]))
+    vdd = float(os.environ.get("SIGNOFF_VDD", c["vdd"]))
+    if not re.search(r"\.param\s+vcc\s*=", hdr):
+        hdr += f"\n.param vcc={vcc}\n"
+    work.mkdir(parents=True, exist_ok=True)
+
+    bits = prbs7(127)
+    # one 4 GHz period of start, the clock's first rising source step at 100 ps; the 2 GHz
+    # edges follow the 4 GHz falling edges by the divider's delay (about 60 ps): the slots
+    # are placed so that both 2 GHz edges sit in the middle of the even and odd streams'
+    # common window (slot boundaries 125 - 31 ps before each 2 GHz edge)
+    t_clk0 = 100e-12
+    t_data0 = t_clk0 + 10e-12 + 125e-12 + 60e-12 - 125e-12 - UI / 2
+    tstop = T_START + (a.words + 1) * 4e-9 + 0.5e-9
+    text = deck(hdr, vcc, vdd, tstop, bits, t_clk0, t_data0)
+    try:
+        log = spicelib.run(text, work, "deser", timeout=4 * 3600)
+    except RuntimeError as e:
+        raise BenchError(str(e))
+    dat = work / "deser.dat"
+    if not dat.exists():
+        raise BenchError("ngspice wrote no waveforms")
+    with open(dat) as f:
+        names = f.readline().split()
+    w = np.loadtxt(dat, skiprows=1)
+    col = {n.lower(): i for i, n in enumerate(names)}
+    t = w[:, 0]
+
+    def v(n):
+        if n.lower() not in col:
+            raise BenchError(f"vector {n} missing")
+        return w[:, col[n.lower()]]
+
+    th = vdd / 2
+    edges = crossings(t, v("v(ck250)"), th)
+    edges = edges[edges > T_START]
+    if len(edges) < a.words + 1:
+        raise BenchError(f"only {len(edges)} CK250 edges after start-up")
+    edges = edges[:a.words + 1]
+
+    # words: value of each output just before the sampling edge
+    def sample(n, te):
+        return int(np.interp(te - 1e-12, t, v(n)) > th)
+    words = [[sample(f"v(d{i})", te) for i in range(64)] for te in edges[1:]]
+    ewords = [[sample(f"v(e{j})", te) for j in range(8)] for te in edges[1:]]
+
+    # expected: word bit 8j+k = serial bit L + 64 w + 8j + k; e(j) = serial bit L + 64 w + 8j + 2
+    n = len(bits)
+    best = None
+    for lat in range(n):
+        err = 0
+        for wi, (dw, ew) in enumerate(zip(words, ewords)):
+            for i in range(64):
+                err += dw[i] != bits[(lat + 64 * wi + i) % n]
+            for j in range(8):
+                err += ew[j] != bits[(lat + 64 * wi + 8 * j + 2) % n]
+        if best is None or err < best[0]:
+            best = (err, lat)
+    errors, lat = best
+    compared = a.words * 72
+    # least distance from a sampling edge to any D or E transition (setup side and hold side)
+    setup, hold = np.inf, np.inf
+    for i in list(range(64)):
+        for tc in np.concatenate([crossings(t, v(f"v(d{i})"), th, True),
+                                  crossings(t, v(f"v(d{i})"), th, False)]):
+            for te in edges:
+                if 0 <= te - tc < 4e-9:
+                    setup = min(setup, te - tc)
+                if 0 <= tc - te < 4e-9:
+                    hold = min(hold, tc - te)
+    # converted CK2 duty, over the compared words
+    ckr = crossings(t, v("v(xrx.c2g)"), th, True)
+    ckf = crossings(t, v("v(xrx.c2g)"), th, False)
+    ckr = ckr[(ckr > edges[0]) & (ckr < edges[-1])]
+    duties = []
+    for r0, r1 in zip(ckr[:-1], ckr[1:]):
+        f = ckf[(ckf > r0) & (ckf < r1)]
+        if len(f) == 1:
+            duties.append((f[0] - r0) / (r1 - r0))
+    if not duties:
+        raise BenchError("no CK2 converter periods measured")
+    # energy over whole word periods
+    m = (t >= edges[0]) & (t <= edges[-1])
+    span = edges[-1] - edges[0]
+    i_vccc = -np.trapezoid(v("i(Vccc)")[m], t[m]) / span
+    i_vdd = -np.trapezoid(v("i(Vdd)")[m], t[m]) / span
+    i_vccd = -np.trapezoid(v("i(Vccd)")[m], t[m]) / span
+    energy = (vcc * i_vccc + vdd * i_vdd) / GBPS
+    soa = len(re.findall(r"exceeded", log))
+
+    print(f"bit_errors = {errors}")
+    print(f"bits_compared = {compared}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
+    print(f"i_vcc_conv_ma = {i_vccc * 1e3:.4f}")
+    print(f"i_vdd_ma = {i_vdd * 1e3:.4f}")
+    print(f"i_vcc_drivers_ma = {i_vccd * 1e3:.4f}")
+    print(f"latency_bits = {lat}")
+    print(f"setup_ns = {setup * 1e9:.4f}")
+    print(f"hold_ns = {hold * 1e9:.4f}")
+    print(f"ck2_duty_min_pct = {100 * min(duties):.3f}")
+    print(f"ck2_duty_max_pct = {100 * max(duties):.3f}")
+    print(f"soa_warnings = {soa}")
+    if compared < MIN_BITS:
+        raise BenchError(f"{compared} bits compared, fewer than {MIN_BITS}")
+    if not np.isfinite(setup) or not np.isfinite(hold):
+        raise BenchError("no D transition found")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as e:
+        print(f"deser bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
