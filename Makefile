@@ -12,6 +12,7 @@ all: build
 build:
 	$(PY) channel/gen_channel.py
 	$(PY) lane/gen_lane.py
+	$(PY) lane/gen_rx_deser.py
 
 check-generated: build
 	git diff --exit-code -- channel lane
