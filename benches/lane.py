@@ -58,25 +58,34 @@ def setting():
     ap.add_argument("--channel", default="long", choices=["short", "long", "20db"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     ap.add_argument("--bits", type=int, default=0, help="PRBS bits sent (default: enough for 128 compared)")
+    ap.add_argument("--ck-delay-ps", type=float, default=None,
+                    help="design aid: skip the characterisation and run the PRBS at this clock "
+                         "delay (the figures R2 needs are then not printed)")
+    ap.add_argument("--work", default=None, help="run folder outside signoff")
     a = ap.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
-        hdr = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        # signoff's own header and netlist, included where they are
         work = Path(os.environ["SIGNOFF_DIR"])
         vcc = float(os.environ["SIGNOFF_VCC"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        work.mkdir(parents=True, exist_ok=True)
+        return a, work, vcc, vdd, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     else:
         c = spicelib.corners()[a.corner]
         hdr = spicelib.header(a.corner)
         cells = "".join((ROOT / "cells" / f).read_text() + "\n"
                         for f in sorted(os.listdir(ROOT / "cells")) if f.endswith(".spice"))
-        work = ROOT / "build/lane" / f"{a.corner}_{a.channel}"
+        work = Path(a.work) if a.work else ROOT / "build/lane" / f"{a.corner}_{a.channel}"
         vcc = float(c["params"]["vcc"])
         vdd = float(c["vdd"])
     work.mkdir(parents=True, exist_ok=True)
     (work / "cells.spice").write_text(cells)
     (work / "header.spice").write_text(hdr)
-    return a, work, vcc, vdd
+    return a, work, vcc, vdd, work / "header.spice", work / "cells.spice"
+
+
+HEADER = None   # the corner's header and the cells' netlist, set by main()
+NETLIST = None
 
 
 def codes_for(corner):
@@ -93,7 +102,7 @@ def idac_bits(code, nunary):
     mag = abs(int(code))
     if mag > 8 * nunary + 7:
         raise BenchError(f"code {code} beyond the DAC's range")
-    out = {"s": 1 if code < 0 else 0}
+    out = {"s": 0 if code < 0 else 1}          # s = 1: threshold up (cells/idac.spice)
     for i in range(3):
         out[f"b{i}"] = (mag >> i) & 1
     for i in range(nunary):
@@ -128,19 +137,46 @@ def code_sources(levels, vdd, steps=None):
         if steps and net in steps and steps[net][1] != v:
             t, nv = steps[net]
             a, b = v * vdd, nv * vdd
-            s += (f"Vc_{net} cd_{net} 0 PWL(0 {a} {t:.4e} {a} {t + 40e-12:.4e} {b})\n")
+            s += (f"Vc_{net} cd_{net} 0 PWL(0 0 {T_RAMP:.4e} {a} {t:.4e} {a} "
+                  f"{t + 40e-12:.4e} {b})\n")
         else:
-            s += f"Vc_{net} cd_{net} 0 {v * vdd}\n"
+            s += f"Vc_{net} cd_{net} 0 {ramp(v * vdd)}\n"
         s += f"Rc_{net} cd_{net} {net} 1k\n"
     return s
 
 
 # ---------------------------------------------------------------- decks
+# ---- power-up: every run starts from all nodes at 0 V (uic) and ramps the supplies, the
+# reference and the code levels over T_RAMP; the clock starts at T_CK, once the bias line
+# and the dividers have settled, and data follow. The AC coupling capacitors start charged
+# to the common mode they will hold (their 10 us and 10 ns time constants are far beyond a
+# run): the transmitter's to the front end's input CM, the clock's to the clock receiver's.
+# A full-lane operating point in ngspice takes minutes and fails at some corners; a ramp
+# from zero is what the silicon does.
+T_RAMP = 300e-12
+T_CK = 1.5e-9
+FE_CM = 1.95        # front-end input CM, about 1.87 to 2.03 V over the corners (fe bench)
+CK_CM_FRAC = 0.72   # clk_rx biases its input at 0.72 VCC (cells/clk_rx.spice)
+
+
+def ramp(v, t=T_RAMP):
+    return f"PWL(0 0 {t:.4e} {v})"
+
+
 def supplies(vcc, vdd):
-    s = "* supplies by block group (bench)\n"
+    s = "* supplies by block group (bench), ramped from 0 at power-up\n"
     for g in ["fe", "eq", "dfe", "clk", "dmx", "aux"]:
-        s += f"Vcc_{g} vcc_{g} 0 {vcc}\n"
-    s += f"Vdd vdd 0 {vdd}\nVccb vcc 0 {vcc}\n"
+        s += f"Vcc_{g} vcc_{g} 0 {ramp(vcc)}\n"
+    s += f"Vdd vdd 0 {ramp(vdd)}\nVccb vcc 0 {ramp(vcc)}\nVccref vccb_ref 0 {ramp(vcc)}\n"
+    s += ("* reference: 100 uA from a Norton source of 1 Mohm (ramped with the supplies)\n"
+          f"Iiref vccb_ref iref {ramp('100u')}\nRiref vccb_ref iref 1Meg\n")
+    return s
+
+
+def coupling_ic(vcc, tx=True):
+    s = f".ic v(ck_padp)={-CK_CM_FRAC * vcc:.4f} v(ck_padn)={-CK_CM_FRAC * vcc:.4f}\n"
+    if tx:
+        s += f".ic v(tx_padp)={-FE_CM:.4f} v(tx_padn)={-FE_CM:.4f}\n"
     return s
 
 
@@ -165,14 +201,14 @@ def s_loads():
 def deck(title, work, body, tstop, save, tstep="0.5p", maxstep="2p"):
     work = Path(work).resolve()
     return (f"* {title}\n"
-            f".include {work / 'header.spice'}\n"
-            f".include {work / 'cells.spice'}\n"
+            f".include {Path(HEADER).resolve()}\n"
+            f".include {Path(NETLIST).resolve()}\n"
             + "".join(f".include {ROOT / 'lane' / f}\n" for f in
                       ["rx_afe.spice", "rx_dfe.spice", "rx_clk.spice", "rx_demux.spice",
                        "rx_lane.spice"])
             + body +
             ".options warn=1 maxwarns=1000\n"
-            f".tran {tstep} {tstop:.4e} 0 {maxstep}\n"
+            f".tran {tstep} {tstop:.4e} 0 {maxstep} uic\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"save {' '.join(save)}\nrun\n"
             f"wrdata {work / (title + '.dat')} {' '.join(save)}\n"
@@ -195,13 +231,13 @@ def channel_block(kind):
 def pulse_response(work, vcc, vdd, codes, kind, ck_delay):
     pre, post = 24, 40
     bits = [0] * pre + [1] + [0] * post
-    t0 = 200e-12
-    body = (supplies(vcc, vdd) + sources.iref_netlist("iref", vcc="vccb_ref") +
-            f"Vccref vccb_ref 0 {vcc}\n" +
-            sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx", start_mid=False) +
+    t0 = T_CK + 0.5e-9
+    body = (supplies(vcc, vdd) +
+            sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx") +
             channel_block(kind) +
-            sources.clock_netlist("ck8p", "ck8n", delay=ck_delay, name="ck") +
-            code_sources(code_levels(codes), vdd) + lane_instance() + s_loads())
+            sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck") +
+            code_sources(code_levels(codes), vdd) + lane_instance() + s_loads() +
+            coupling_ic(vcc))
     tstop = t0 + len(bits) * UI
     save = ["v(xlane.sbp)", "v(xlane.sbn)"]
     log = spicelib.run(deck("pulse", work, body, tstop, save), work, "pulse")
@@ -219,89 +255,91 @@ def pulse_response(work, vcc, vdd, codes, kind, ck_delay):
 
 
 # ---------------------------------------------------------------- 2. CK8 pin -> decision
-def decision_delay(work, vcc, vdd, codes):
-    """Instant of the E slicer's decision after the CK8 pin's rising zero crossing.
+def decision_delay(work, vcc, vdd, codes, coarse_only=False, coarse_result=None):
+    """Instant of the E slicer's decision after the CK8 pin's rising zero crossing (R2).
 
-    The slicer inputs are driven from a 100 ohm-per-leg source (about the slicer
-    buffer's output) that steps from -150 mV to +150 mV at td, with 10 ps edges. The E+
-    slicer (threshold 0 here: h1 and offsets at code 0) then shows a rising output after
-    the first clock edge whose decision instant is later than td. Searching td finds that
-    instant; it is printed relative to the CK8 pin's edge.
+    The clock path, the DFE and the demultiplexer run from power-up; the slicer inputs are
+    driven from 100 ohm per leg (about the slicer buffer's output) that rests at -150 mV
+    and, once every two clock periods, steps to +150 mV (10 ps edges) at a chosen offset
+    from the CK8 pin's rising edge, returning low half a period after that edge. The E+
+    slicer (threshold 0 here: h1 and offsets at code 0) decides 1 at that edge only when its
+    input crossed zero before its decision instant. A coarse scan (10 ps) and a fine one
+    (1 ps) over the bracket give the instant, as the slicer input's own zero crossing
+    relative to the pin's edge.
     """
     z = dict(codes, h1=0, eth=0, offsets=[0] * 5)
-    crossings = {}
     levels = code_levels(z)
     period = 2 * UI
-    n_edge = 6                                    # the clock edge probed (settled clocks)
-    t_edge = sources.clock_first_rise(0.0) + n_edge * period
-
+    first = sources.clock_first_rise(T_CK)
     lo_, hi_ = vcc - 0.25 - 0.075, vcc - 0.25 + 0.075   # slicer-input CM, +-150 mV diff
 
-    def run(td, tag):
-        body = (supplies(vcc, vdd) + sources.iref_netlist("iref", vcc="vccb_ref") +
-                f"Vccref vccb_ref 0 {vcc}\n" +
-                sources.clock_netlist("ck8p", "ck8n", delay=0.0, name="ck") +
+    def run(offsets, tag):
+        edges = [first + (8 + 2 * k) * period for k in range(len(offsets))]
+        pts_p, pts_n = [(0.0, 0.0), (T_RAMP, lo_)], [(0.0, 0.0), (T_RAMP, hi_)]
+        for te, off in zip(edges, offsets):
+            up, down = te + off, te + period / 2
+            pts_p += [(up - 5e-12, lo_), (up + 5e-12, hi_), (down - 5e-12, hi_), (down + 5e-12, lo_)]
+            pts_n += [(up - 5e-12, hi_), (up + 5e-12, lo_), (down - 5e-12, lo_), (down + 5e-12, hi_)]
+        pwl = lambda pts: " ".join(f"{t:.5e} {v:.5f}" for t, v in pts)
+        body = (supplies(vcc, vdd) + coupling_ic(vcc, tx=False) +
+                sources.clock_netlist("ck8p", "ck8n", delay=T_CK, name="ck") +
                 code_sources(levels, vdd) +
                 "Xbias iref vb vcc_aux 0 bias\n"
                 "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
                 "vcc_clk 0 rx_clk\n" +
-                gen_lane.wrap("Xdfe sbp sbn cksp cksn ckmp ckmn c4ip c4in ck2p ck2n dep den dop don sep sen " +
-                              " ".join(gen_lane.DFE_CODES) + " vb vcc_dfe vdd 0 rx_dfe") +
-                f"Vdp dsp 0 PWL(0 {lo_} {td - 5e-12:.4e} {lo_} {td + 5e-12:.4e} {hi_})\n"
-                f"Vdn dsn 0 PWL(0 {hi_} {td - 5e-12:.4e} {hi_} {td + 5e-12:.4e} {lo_})\n"
+                gen_lane.wrap("Xdfe sbp sbn cksp cksn ckmp ckmn c4ip c4in ck2p ck2n dep den dop don "
+                              "sep sen " + " ".join(gen_lane.DFE_CODES) + " vb vcc_dfe vdd 0 rx_dfe") +
+                gen_lane.wrap(f"Vdp dsp 0 PWL({pwl(pts_p)})") +
+                gen_lane.wrap(f"Vdn dsn 0 PWL({pwl(pts_n)})") +
                 "Rdp dsp sbp 100\nRdn dsn sbn 100\n"
                 "Xdmx dep den dop don c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn " +
                 " ".join(gen_lane.S_PORTS) + " vb vcc_dmx 0 rx_demux\n")
-        tstop = t_edge + 2.5 * period
+        tstop = edges[-1] + 2 * period
         save = ["v(xdfe.qepp)", "v(xdfe.qepn)", "v(sbp)", "v(sbn)"]
         spicelib.run(deck(f"dly_{tag}", work, body, tstop, save, maxstep="1p"), work, f"dly_{tag}")
         d = read_dat(work / f"dly_{tag}.dat")
         t, q = d["time"], d["v(xdfe.qepp)"] - d["v(xdfe.qepn)"]
         vin = d["v(sbp)"] - d["v(sbn)"]
-        up = np.nonzero((t > td - 20e-12) & (vin > 0))[0]
-        after = np.nonzero((t > td) & (q > 0))[0]
-        if len(after) == 0 or len(up) == 0:
-            raise BenchError("decision-delay run: the E+ slicer never decided 1")
-        crossings[tag] = t[up[0]]          # the slicer input's own zero crossing
-        return t[after[0]]
+        out = []
+        for te, off in zip(edges, offsets):
+            w = np.nonzero((t > te + off - 20e-12) & (vin > 0))[0]
+            if len(w) == 0:
+                raise BenchError("decision-delay run: the slicer input never crossed")
+            t_cross = t[w[0]]
+            # the E+ output after this edge (clk-to-q and clock delay are under 110 ps) and
+            # before the next edge's decision reaches it
+            dec = np.interp(te + 110e-12, t, q) > 0
+            out.append((t_cross - te, bool(dec)))
+        return out
 
-    # grid over one clock period before t_edge + 60 ps: the output's rise time jumps by a
-    # clock period where td crosses the decision instant
-    grid = [t_edge - 40e-12 + i * period / 8 for i in range(9)]
-    rises = [run(td, f"g{i}") for i, td in enumerate(grid)]
-    jump = None
-    for i in range(len(grid) - 1):
-        if rises[i + 1] - rises[i] > period / 2:
-            jump = i
-            break
-    if jump is None:
-        raise BenchError("decision-delay search found no jump over one clock period")
-    lo, hi, r_lo = grid[jump], grid[jump + 1], rises[jump]
-    tags = {lo: f"g{jump}", hi: f"g{jump + 1}"}
-    for k in range(5):                                 # bisection to period/8/32 ~ 0.5 ps
-        mid = 0.5 * (lo + hi)
-        r = run(mid, f"b{k}")
-        if r - r_lo > period / 2:
-            hi = mid
-        else:
-            lo = mid
-        tags[mid] = f"b{k}"
-    # the decision instant, as the slicer input's own crossing time (not the source's)
-    t_dec = 0.5 * (crossings[tags[lo]] + crossings[tags[hi]])
-    # which pin edge does this decision belong to: the latest pin rising edge before it
-    first = sources.clock_first_rise(0.0)
-    n = np.floor((t_dec - first) / period)
-    return t_dec - (first + n * period)
+    coarse = coarse_result if coarse_result is not None else \
+        run([-70e-12 + 10e-12 * k for k in range(11)], "coarse")
+    if coarse_only:
+        return coarse
+    ones = [r for r, d in coarse if d]
+    zeros = [r for r, d in coarse if not d]
+    if not ones or not zeros or max(ones) > min(zeros):
+        raise BenchError(f"decision-delay coarse scan not monotonic: {coarse}")
+    lo, hi = max(ones), min(zeros)
+    # offsets are source-step times; the input crosses about 5 ps later, so start lower
+    fine = run([lo - 8e-12 + (hi - lo + 8e-12) * k / 10 for k in range(11)], "fine")
+    ones = [r for r, d in fine if d] + [lo]
+    zeros = [r for r, d in fine if not d] + [hi]
+    if max(ones) > min(zeros):
+        raise BenchError(f"decision-delay fine scan not monotonic: {fine}")
+    return 0.5 * (max(ones) + min(zeros))
 
 
 # ---------------------------------------------------------------- 4. the PRBS run
-def s_sample(t, streams, period=8 * UI):
+def s_sample(t, streams, t_from, period=8 * UI):
     """All eight streams at one instant a 2 GHz period: the instant farthest from every
-    stream's transitions (as the deserialiser's one clock would take them)."""
+    stream's transitions after t_from (as the deserialiser's one clock would take them;
+    transitions during power-up are left out)."""
     phases = []
     for v in streams:
         s = np.sign(v)
         idx = np.nonzero(np.diff(s) != 0)[0]
+        idx = idx[t[idx] > t_from]
         phases.extend(list(np.mod(t[idx], period)))
     if len(phases) < 8:
         raise BenchError("S0..S7 hardly switch: no data reached the demultiplexer outputs")
@@ -330,19 +368,57 @@ def compare(sent, rx_words, max_latency):
     return best
 
 
+def prbs_only(a, work, vcc, vdd, codes, kind, ck_delay):
+    """Design aid: the PRBS run at a given clock delay, bits compared, nothing else."""
+    nsend = a.bits or 168
+    bits = sources.prbs7(nsend)
+    t0 = T_CK + 0.5e-9
+    body = (supplies(vcc, vdd) +
+            sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx") +
+            channel_block(kind) +
+            sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck") +
+            code_sources(code_levels(codes), vdd) + lane_instance() + s_loads() + coupling_ic(vcc))
+    svec = [f"v(s{k}{p})" for k in range(8) for p in "pn"]
+    save = ["v(xlane.sbp)", "v(xlane.sbn)", "v(xlane.dep)", "v(xlane.den)", "v(xlane.dop)",
+            "v(xlane.don)", "v(xlane.vb)"] + svec
+    spicelib.run(deck("prbs", work, body, t0 + nsend * UI, save), work, "prbs")
+    d = read_dat(work / "prbs.dat")
+    t = d["time"]
+    streams = [d[f"v(s{k}p)"] - d[f"v(s{k}n)"] for k in range(8)]
+    ph, dist = s_sample(t, streams, t0 + 24 * UI)
+    times = np.arange(ph, t[-1] - 10e-12, 8 * UI)
+    times = times[times > t0 + 24 * UI]
+    words = [[1 if np.interp(tj, t, s_) > 0 else 0 for s_ in streams] for tj in times]
+    errors, compared, lat = compare(bits, words, max_latency=len(bits))
+    print(f"bit_errors = {errors}\nbits_compared = {compared}\nlatency_bits = {lat}\n"
+          f"s_sample_distance_ps = {dist * 1e12:.3g}")
+
+
 def main():
-    a, work, vcc, vdd = setting()
+    global HEADER, NETLIST
+    a, work, vcc, vdd, HEADER, NETLIST = setting()
     codes = codes_for(a.corner)
     kind = a.channel
     fig = {}
 
-    # 2. the CK8 pin to decision delay
-    t_dec = decision_delay(work, vcc, vdd, codes)
-    fig["ck_to_decision_ps"] = t_dec * 1e12
+    if a.ck_delay_ps is not None:
+        return prbs_only(a, work, vcc, vdd, codes, kind, a.ck_delay_ps * 1e-12)
 
-    # 1. pulse response (clock at an arbitrary phase: the slicer inputs do not depend on it
-    #    but for the clock's coupling, which the later run sees at its own phase)
-    tp, p, _ = pulse_response(work, vcc, vdd, codes, kind, ck_delay=0.0)
+    # 1 and 2 run side by side (two ngspice processes, one thread each): the pulse response
+    # (clock at an arbitrary phase: the slicer inputs do not depend on it but for the clock's
+    # coupling, which the later run sees at its own phase) and the coarse scan of the CK8
+    # pin to decision delay; then the fine scan.
+    from concurrent.futures import ThreadPoolExecutor
+    w_pulse, w_dly = work / "pulse", work / "decision"      # one run folder a worker
+    w_pulse.mkdir(exist_ok=True)
+    w_dly.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(2) as ex:
+        f_pulse = ex.submit(pulse_response, w_pulse, vcc, vdd, codes, kind, 0.0)
+        f_coarse = ex.submit(decision_delay, w_dly, vcc, vdd, codes, True)
+        tp, p, _ = f_pulse.result()
+        coarse = f_coarse.result()
+    t_dec = decision_delay(w_dly, vcc, vdd, codes, coarse_result=coarse)
+    fig["ck_to_decision_ps"] = t_dec * 1e12
     h1_mv = codes["h1"] * codes["h1_lsb_mv"]
 
     # 3. eye centre from the model's pattern eye (PRBS7, one-tap DFE at the coded h1).
@@ -361,25 +437,25 @@ def main():
         fig[f"cursor_{'m' if n_ < 0 else ''}{abs(n_)}_mv"] = hv * 1e3
 
     # the PRBS run
-    nsend = a.bits or 200
+    nsend = a.bits or 168
     bits = sources.prbs7(nsend)
-    t0 = 200e-12
+    t0 = T_CK + 0.5e-9
     # clock: a rising pin edge at (centre of some bit) - t_dec
-    first = sources.clock_first_rise(0.0)
+    first = sources.clock_first_rise(T_CK)
     want = (t0 + t_centre_rel - t_dec - first) % UI
     ck_delay = want
+    first = sources.clock_first_rise(T_CK + ck_delay)
     fig["ck_delay_ps"] = ck_delay * 1e12
     levels = code_levels(codes)
     t_step = t0 + (nsend // 2) * UI
     lo = code_levels(dict(codes, h1=codes["h1"] - 1))
     steps = {n: (t_step, levels[n]) for n in levels if n.startswith("h1")}
     start = {n: (lo[n] if n.startswith("h1") else v) for n, v in levels.items()}
-    body = (supplies(vcc, vdd) + sources.iref_netlist("iref", vcc="vccb_ref") +
-            f"Vccref vccb_ref 0 {vcc}\n" +
+    body = (supplies(vcc, vdd) +
             sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx") +
             channel_block(kind) +
-            sources.clock_netlist("ck8p", "ck8n", delay=ck_delay, name="ck") +
-            code_sources(start, vdd, steps) + lane_instance() + s_loads())
+            sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck") +
+            code_sources(start, vdd, steps) + lane_instance() + s_loads() + coupling_ic(vcc))
     tstop = t0 + nsend * UI
     svec = [f"v(s{k}{p})" for k in range(8) for p in "pn"]
     sup = [f"i(vcc_{g})" for g in ["fe", "eq", "dfe", "clk", "dmx", "aux"]] + ["i(vdd)", "i(vccref)"]
@@ -393,9 +469,9 @@ def main():
 
     # bits at S0..S7
     streams = [d[f"v(s{k}p)"] - d[f"v(s{k}n)"] for k in range(8)]
-    ph, dist = s_sample(t, streams)
+    t_settle = t0 + 24 * UI
+    ph, dist = s_sample(t, streams, t_settle)
     fig["s_sample_distance_ps"] = dist * 1e12
-    t_settle = t0 + 40 * UI
     times = np.arange(ph, t[-1] - 10e-12, 8 * UI)
     times = times[times > t_settle]
     words = [[1 if np.interp(tj, t, s) > 0 else 0 for s in streams] for tj in times]
@@ -403,6 +479,20 @@ def main():
     fig["bit_errors"] = errors
     fig["bits_compared"] = compared
     fig["latency_bits"] = lat
+    # SE (second review, case 1): word j's SE sample is the error slicer's decision on the UI
+    # that S6 carries in word j (docs/blocks.md). With the error threshold at code 0 that
+    # decision is the sign of the slicer input, i.e. the bit sent, wherever the eye is open:
+    # compare it, at the latency the data found (not searched again).
+    se = d["v(sep)"] - d["v(sen)"]
+    se_err = se_n = 0
+    if codes["eth"] == 0:
+        for j, tj in enumerate(times):
+            m = 8 * j + 6 - lat
+            if 0 <= m < len(bits):
+                se_n += 1
+                se_err += int((np.interp(tj, t, se) > 0) != bool(bits[m]))
+        fig["se_pairing_errors"] = se_err
+        fig["se_pairing_compared"] = se_n
 
     # DFE-conditioned eye at the slicer input (transistors); h1 as coded (second half)
     vsb = d["v(xlane.sbp)"] - d["v(xlane.sbn)"]
@@ -412,7 +502,7 @@ def main():
     fig["eye_height_mv"] = e_h * 1e3
     fig["eye_width_ui"] = e_w
     # sample position against the transistor eye's centre (R2)
-    t_sample = (first + ck_delay + t_dec)
+    t_sample = (first + t_dec)
     s_phase = ((t_sample - (t0 + w0)) / UI) % 1.0
     off = ((s_phase - e_phase + 0.5) % 1.0) - 0.5
     fig["sample_offset_ui"] = off
@@ -444,8 +534,9 @@ def main():
 
     np.savez(work / "lane_result.npz", t=t[w], vsb=vsb[w], tp=tp, p=p, bits=np.array(bits),
              t0=t0, h1=h1_mv * 1e-3)
-    for k, v in fig.items():
-        print(f"{k} = {v:.6g}")
+    text = "".join(f"{k} = {v:.6g}\n" for k, v in fig.items())
+    (work / "figures.txt").write_text(text)
+    print(text, end="")
 
 
 if __name__ == "__main__":

@@ -91,14 +91,20 @@ def edge_filter(name, points, out, t2080, repeat=None):
             f"E{name}_o {out} 0 {name}_f2 0 1\n")
 
 
-def _steps(levels, t_edges, t_start=0.0, rise=1e-15):
-    """PWL points of a waveform with sharp steps: levels[0] from t_start, levels[k+1] from
-    t_edges[k] (each step 1 fs long)."""
+STEP = 1e-12          # length of each source step before the edge filter
+
+
+def _steps(levels, t_edges, t_start=0.0, rise=STEP):
+    """PWL points of a waveform with fast steps: levels[0] from t_start, levels[k+1] from
+    t_edges[k]. Each step is a 1 ps ramp centred on its time, so its 50 % point is where a
+    sharp step's would be; the 1 ps changes the filtered edge by well under 0.1 ps, and it
+    keeps ngspice's breakpoints 1 ps apart (1 fs steps cut its time step to nothing when the
+    whole lane hangs on them)."""
     pts = [(t_start, levels[0])]
     for t, a, b in zip(t_edges, levels[:-1], levels[1:]):
         if a != b:
-            pts.append((t, a))
-            pts.append((t + rise, b))
+            pts.append((t - rise / 2, a))
+            pts.append((t + rise / 2, b))
     return pts
 
 
@@ -159,11 +165,12 @@ def clock_netlist(outp, outn, freq=8e9, delay=0.0, vppd=0.6, edge=CK_EDGE, name=
     clock receiver's pads) delays the crossings by its own RC."""
     t_rise, per = clock_edge_times(freq, delay)
     lv = [0.0, -0.5, 0.5, -0.5]
-    edges = [max(delay, 1e-15), t_rise, t_rise + per / 2]
-    pts = _steps(lv, edges, t_start=0.0) + [(t_rise + per, -0.5)]
+    edges = [max(delay, 1e-12), t_rise, t_rise + per / 2]
+    # the repeated section runs from the first rising ramp's start for one period
+    pts = _steps(lv, edges, t_start=0.0) + [(t_rise + per - STEP / 2, -0.5)]
     head = (f"* {name}: bench clock {freq/1e9:g} GHz, {vppd*1e3:g} mVppd into 100 ohm, "
             f"{edge*1e12:g} ps edges, delay {delay*1e12:g} ps, {C_AC_CK*1e12:g} pF AC coupling\n")
-    return (head + edge_filter(name, pts, f"{name}_v", edge, repeat=t_rise)
+    return (head + edge_filter(name, pts, f"{name}_v", edge, repeat=t_rise - STEP / 2)
             + _diff_driver(name, f"{name}_v", outp, outn, vppd, 0.0, C_AC_CK))
 
 

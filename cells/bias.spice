@@ -24,6 +24,10 @@ XRfc vcc cf vss rppd w=0.5u l=4.5u
 * follower pull-down: 0.9 V / 6 kohm = 150 uA, so the follower never cuts off when the
 * line's load steps; rppd 260 ohm/sq, 1 um wide -> 23 um
 XRf vb vss vss rppd w=1u l=23u
+* the reference pin's own clamp: the kit's ESD diode to VCC keeps iref within a diode of
+* VCC when the reference device is off (power-up, a missing reference), where the 1 Mohm
+* Norton source would otherwise lift it far above every device's rating
+XDiref vcc iref vss diodevdd_2kv
 * line decoupling: 2 pF MIM (about 1.5 fF/um2, 36 x 36 um) holds vb against the tails'
 * switching; with the follower's 1/gm it also sets the loop's dominant pole
 XCd vb vss cap_cmim w=36u l=36u
