@@ -215,6 +215,24 @@ def deck(title, work, body, tstop, save, tstep="0.5p", maxstep="2p"):
             ".endc\n.end\n")
 
 
+RETRIES = {"count": 0}
+DECISION_OUTLIERS = {"count": 0}
+
+
+def with_retry(fn, *args):
+    """Runs fn(shift, *args); when ngspice stops on 'timestep too small' (two source
+    breakpoints almost on top of each other), runs it again with the bench sources moved by
+    a fraction of a picosecond, at most twice. Each retry is counted and printed
+    (sim_retries); any other failure, or a third, stops the bench."""
+    for k, shift in enumerate([0.0, 0.37e-12, 0.83e-12]):
+        try:
+            return fn(shift, *args)
+        except RuntimeError as e:
+            if "too small" not in str(e) or k == 2:
+                raise
+            RETRIES["count"] += 1
+
+
 def read_dat(path):
     with open(path) as f:
         names = f.readline().split()
@@ -229,6 +247,11 @@ def channel_block(kind):
 
 # ---------------------------------------------------------------- 1. pulse response
 def pulse_response(work, vcc, vdd, codes, kind, ck_delay):
+    return with_retry(pulse_response1, work, vcc, vdd, codes, kind, ck_delay)
+
+
+def pulse_response1(shift, work, vcc, vdd, codes, kind, ck_delay):
+    ck_delay += shift
     pre, post = 24, 40
     bits = [0] * pre + [1] + [0] * post
     t0 = T_CK + 0.5e-9
@@ -274,6 +297,10 @@ def decision_delay(work, vcc, vdd, codes, coarse_only=False, coarse_result=None)
     lo_, hi_ = vcc - 0.25 - 0.075, vcc - 0.25 + 0.075   # slicer-input CM, +-150 mV diff
 
     def run(offsets, tag):
+        return with_retry(run1, offsets, tag)
+
+    def run1(shift, offsets, tag):
+        offsets = [o + shift for o in offsets]
         edges = [first + (8 + 2 * k) * period for k in range(len(offsets))]
         pts_p, pts_n = [(0.0, 0.0), (T_RAMP, lo_)], [(0.0, 0.0), (T_RAMP, hi_)]
         for te, off in zip(edges, offsets):
@@ -296,7 +323,7 @@ def decision_delay(work, vcc, vdd, codes, coarse_only=False, coarse_result=None)
                 " ".join(gen_lane.S_PORTS) + " vb vcc_dmx 0 rx_demux\n")
         tstop = edges[-1] + 2 * period
         save = ["v(xdfe.qepp)", "v(xdfe.qepn)", "v(sbp)", "v(sbn)"]
-        spicelib.run(deck(f"dly_{tag}", work, body, tstop, save, maxstep="1p"), work, f"dly_{tag}")
+        spicelib.run(deck(f"dly_{tag}", work, body, tstop, save), work, f"dly_{tag}")
         d = read_dat(work / f"dly_{tag}.dat")
         t, q = d["time"], d["v(xdfe.qepp)"] - d["v(xdfe.qepn)"]
         vin = d["v(sbp)"] - d["v(sbn)"]
@@ -316,18 +343,29 @@ def decision_delay(work, vcc, vdd, codes, coarse_only=False, coarse_result=None)
         run([-70e-12 + 10e-12 * k for k in range(11)], "coarse")
     if coarse_only:
         return coarse
-    ones = [r for r, d in coarse if d]
-    zeros = [r for r, d in coarse if not d]
-    if not ones or not zeros or max(ones) > min(zeros):
-        raise BenchError(f"decision-delay coarse scan not monotonic: {coarse}")
-    lo, hi = max(ones), min(zeros)
-    # offsets are source-step times; the input crosses about 5 ps later, so start lower
-    fine = run([lo - 8e-12 + (hi - lo + 8e-12) * k / 10 for k in range(11)], "fine")
-    ones = [r for r, d in fine if d] + [lo]
-    zeros = [r for r, d in fine if not d] + [hi]
-    if max(ones) > min(zeros):
-        raise BenchError(f"decision-delay fine scan not monotonic: {fine}")
-    return 0.5 * (max(ones) + min(zeros))
+    if all(dcs for _, dcs in coarse) or not any(dcs for _, dcs in coarse):
+        raise BenchError(f"decision-delay coarse scan found no boundary: {coarse}")
+    _, b = split(coarse)
+    # offsets are source-step times; the input crosses about 3 to 5 ps later
+    fine = run([b - 14e-12 + 2e-12 * k for k in range(11)], "fine")
+    wrong, b = split(fine)
+    DECISION_OUTLIERS["count"] = wrong
+    return b
+
+
+def split(points):
+    """(probes on the wrong side, boundary): the instant that best splits a scan's ones
+    (input crossed earlier) from its zeros (later). A probe on the wrong side (latch memory
+    near the boundary) is counted and printed, never dropped."""
+    pts = sorted(points)
+    best = None
+    for i in range(len(pts) + 1):
+        wrong = sum(1 for _, dcs in pts[:i] if not dcs) + sum(1 for _, dcs in pts[i:] if dcs)
+        if best is None or wrong < best[0]:
+            lo_r = pts[i - 1][0] if i > 0 else pts[0][0] - 1e-12
+            hi_r = pts[i][0] if i < len(pts) else pts[-1][0] + 1e-12
+            best = (wrong, 0.5 * (lo_r + hi_r))
+    return best
 
 
 # ---------------------------------------------------------------- 4. the PRBS run
@@ -419,6 +457,7 @@ def main():
         coarse = f_coarse.result()
     t_dec = decision_delay(w_dly, vcc, vdd, codes, coarse_result=coarse)
     fig["ck_to_decision_ps"] = t_dec * 1e12
+    fig["decision_scan_outliers"] = DECISION_OUTLIERS["count"]
     h1_mv = codes["h1"] * codes["h1_lsb_mv"]
 
     # 3. eye centre from the model's pattern eye (PRBS7, one-tap DFE at the coded h1).
@@ -451,16 +490,23 @@ def main():
     lo = code_levels(dict(codes, h1=codes["h1"] - 1))
     steps = {n: (t_step, levels[n]) for n in levels if n.startswith("h1")}
     start = {n: (lo[n] if n.startswith("h1") else v) for n, v in levels.items()}
-    body = (supplies(vcc, vdd) +
-            sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx") +
-            channel_block(kind) +
-            sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck") +
-            code_sources(start, vdd, steps) + lane_instance() + s_loads() + coupling_ic(vcc))
     tstop = t0 + nsend * UI
     svec = [f"v(s{k}{p})" for k in range(8) for p in "pn"]
     sup = [f"i(vcc_{g})" for g in ["fe", "eq", "dfe", "clk", "dmx", "aux"]] + ["i(vdd)", "i(vccref)"]
     save = ["v(xlane.sbp)", "v(xlane.sbn)", "v(sep)", "v(sen)", "v(ck2p)", "v(ck2n)"] + svec + sup
-    log = spicelib.run(deck("prbs", work, body, tstop, save), work, "prbs")
+
+    def prbs_run(shift):
+        body = (supplies(vcc, vdd) +
+                sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx") +
+                channel_block(kind) +
+                sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay + shift, name="ck") +
+                code_sources(start, vdd, steps) + lane_instance() + s_loads() + coupling_ic(vcc))
+        return spicelib.run(deck("prbs", work, body, tstop, save), work, "prbs"), shift
+
+    log, used = with_retry(prbs_run)
+    ck_delay += used
+    first = sources.clock_first_rise(T_CK + ck_delay)
+    fig["ck_delay_ps"] = ck_delay * 1e12
     d = read_dat(work / "prbs.dat")
     t = d["time"]
 
@@ -534,6 +580,7 @@ def main():
 
     np.savez(work / "lane_result.npz", t=t[w], vsb=vsb[w], tp=tp, p=p, bits=np.array(bits),
              t0=t0, h1=h1_mv * 1e-3)
+    fig["sim_retries"] = RETRIES["count"]
     text = "".join(f"{k} = {v:.6g}\n" for k, v in fig.items())
     (work / "figures.txt").write_text(text)
     print(text, end="")

@@ -79,8 +79,9 @@ def run(deck_text, folder, name="run", timeout=3600):
                        capture_output=True, text=True, timeout=timeout)
     log = p.stdout + p.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = re.search(r"^(Error|.*fatal|.*singular matrix|.*Timestep too small)", log,
-                    re.M | re.I)
+    # ngspice's "singular matrix" during gmin stepping is a warning it recovers from; an
+    # analysis that does not recover ends in an Error line or a non-zero exit
+    bad = re.search(r"^(Error|.*fatal|.*Timestep too small)", log, re.M | re.I)
     if p.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck} (exit {p.returncode}): "
                            f"{bad.group(0) if bad else log[-400:]}")

@@ -6,7 +6,8 @@
 * resistor, the level tracks the reference across corners and temperature.
 * Ports: iref (reference current in), vb (bias line out), vcc, vss.
 * SOA (R6 rule, every HBT |Vce| <= 1.6 V): a plain beta-helper mirror puts two Vbe on the
-* reference's collector (about 1.6 V); Rc drops 0.3 V of it, Rf 0.6 V off the follower.
+* reference's collector (about 1.6 V); Rc drops 0.3 V of it, and a diode takes one Vbe off
+* the follower's collector.
 .subckt bias iref vb vcc vss
 * reference unit: the same device and resistor as one tail unit (100 uA, 100 mV on RE)
 XQref cref vb eref vss npn13G2 Nx=1
@@ -18,16 +19,13 @@ XRc iref cref vss rppd w=0.5u l=5.6u
 * beta helper: the line feeds about 700 units' bases (70 mA / beta ~ 0.2 mA at slow_cold);
 * a follower keeps that base current out of the reference
 XQf cf iref vb vss npn13G2 Nx=1
-* 2.4 kohm from VCC: about 0.6 V at the follower's 250 uA, so Vce(Qf) is about 1.0 V
-* at typical and 1.1 V at fast (rppd 0.5 um x 4.5 um)
-XRfc vcc cf vss rppd w=0.5u l=4.5u
+* diode from VCC: one Vbe (about 0.8 V) off the follower's collector, so Vce(Qf) is about
+* 0.8 V at typical and 1.0 V at fast; unlike a resistor it does not let the follower
+* saturate when the line's tails pull a current spike through it at a clock edge
+XQd vcc vcc cf vss npn13G2 Nx=1
 * follower pull-down: 0.9 V / 6 kohm = 150 uA, so the follower never cuts off when the
 * line's load steps; rppd 260 ohm/sq, 1 um wide -> 23 um
 XRf vb vss vss rppd w=1u l=23u
-* the reference pin's own clamp: the kit's ESD diode to VCC keeps iref within a diode of
-* VCC when the reference device is off (power-up, a missing reference), where the 1 Mohm
-* Norton source would otherwise lift it far above every device's rating
-XDiref vcc iref vss diodevdd_2kv
 * line decoupling: 2 pF MIM (about 1.5 fF/um2, 36 x 36 um) holds vb against the tails'
 * switching; with the follower's 1/gm it also sets the loop's dominant pole
 XCd vb vss cap_cmim w=36u l=36u

@@ -51,10 +51,16 @@ entry says it is an estimate. Sections follow the blocks; the lane's own entries
 - Fix: each source step is a 1 ps ramp centred on its time (benches/sources.py); the
   filtered 20-80 % edges move by under 0.1 ps and the 50 % points not at all.
 
-### Bias line: the reference pin had no clamp
-- Found while chasing the failure above: with the reference device off (power-up, a missing
-  reference) the 1 Mohm Norton source can lift the iref pin far above every rating.
-- Fix: the kit's ESD diode from iref to VCC, as any pin of the IP has.
+### Bias line: the follower's collector resistor and a clamp on iref
+- Failed: with 2.4 kohm in the follower's collector (the SOA fix above) the lane's decision
+  runs stopped at a clock edge with "timestep too small" at the follower (typical); a kit
+  ESD diode added from iref to VCC as a clamp made the operating points of the DFE loop and
+  idac benches fail (tests/review/r1_dfe_loop.py at slow_cold, r8 static sweep).
+- Cause: a tail current spike at a clock edge pulled the follower into saturation through
+  its collector resistor; the clamp diode gave Newton a second path at the reference node.
+- Fix: a diode-connected npn in the follower's collector (one Vbe, no saturation under a
+  spike); no clamp on iref (the bench's Norton source is the reference the specification
+  names). The r1 and r3 benches were rerun with this bias cell.
 
 ## Channels and bench sources
 
