@@ -154,6 +154,7 @@ def code_sources(levels, vdd, steps=None):
 # A full-lane operating point in ngspice takes minutes and fails at some corners; a ramp
 # from zero is what the silicon does.
 T_RAMP = 300e-12
+MAXWARNS = 100000
 T_CK = 1.5e-9
 FE_CM = 1.95        # front-end input CM, about 1.87 to 2.03 V over the corners (fe bench)
 CK_CM_FRAC = 0.72   # clk_rx biases its input at 0.72 VCC (cells/clk_rx.spice)
@@ -207,7 +208,7 @@ def deck(title, work, body, tstop, save, tstep="0.5p", maxstep="2p"):
                       ["rx_afe.spice", "rx_dfe.spice", "rx_clk.spice", "rx_demux.spice",
                        "rx_lane.spice"])
             + body +
-            ".options warn=1 maxwarns=1000\n"
+            f".options warn=1 maxwarns={MAXWARNS}\n"
             f".tran {tstep} {tstop:.4e} 0 {maxstep} uic\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"save {' '.join(save)}\nrun\n"
@@ -389,10 +390,13 @@ def s_sample(t, streams, t_from, period=8 * UI):
 
 
 def compare(sent, rx_words, max_latency):
-    """rx_words[j][k] is Sk at word j; received bit 8j+k. Returns (errors, compared, L)."""
+    """rx_words[j][k] is Sk at word j; received bit 8j+k. Returns (errors, compared, L):
+    received bit n is sent bit n - L at the one latency L with fewest errors (L < 0 when the
+    first word compared is later than the first bit sent; the stream order is never
+    searched)."""
     r = np.array([b for w in rx_words for b in w], int)
     best = None
-    for L in range(0, max_latency):
+    for L in range(-len(r), max_latency):
         n = np.arange(len(r))
         m = n - L
         ok = (m >= 0) & (m < len(sent))
@@ -510,8 +514,17 @@ def main():
     d = read_dat(work / "prbs.dat")
     t = d["time"]
 
-    # SOA warnings (.option warn=1)
-    fig["soa_violations"] = len(re.findall(r"exceeded\s+V\w*_max", log, re.I))
+    # SOA warnings (.option warn=1), with signal: from the clock's start on. The power-up
+    # ramp (tails still off while the bias line settles) is counted apart and printed.
+    warn_t = [float(m.group(1)) for m in
+              re.finditer(r"Time:\s*([-+0-9.eE]+)\s*\|V\w+\|=\S+\s+has exceeded", log)]
+    n_warn = len(re.findall(r"has exceeded\s+V\w*_max", log))
+    if n_warn != len(warn_t):
+        raise BenchError("an SOA warning line could not be read")
+    if n_warn >= MAXWARNS:
+        raise BenchError(f"ngspice's warning cap ({MAXWARNS}) was reached: SOA count unknown")
+    fig["soa_violations"] = sum(1 for x in warn_t if x >= T_CK)
+    fig["soa_powerup_warnings"] = sum(1 for x in warn_t if x < T_CK)
 
     # bits at S0..S7
     streams = [d[f"v(s{k}p)"] - d[f"v(s{k}n)"] for k in range(8)]

@@ -69,7 +69,10 @@ def conditioned_eye(times, v, bits, t_bit0, ui, h1, skip=8, phases=64):
 
 
 def eye_summary(frac, height):
-    """Best height, its phase, and the open width (circular, in UI) around the best phase."""
+    """Best height, the eye's centre and its open width (circular, in UI).
+
+    The centre is the middle of the open span (height > 0) around the best phase: a flat-
+    topped eye's highest point can sit anywhere on its plateau, its middle cannot."""
     i = int(np.argmax(height))
     best = float(height[i])
     n = len(height)
@@ -81,5 +84,6 @@ def eye_summary(frac, height):
     lo = 1
     while lo < n and height[(i - lo) % n] > 0:
         lo += 1
-    width = min(n, w + lo - 1) / n
-    return best, float(frac[i]), width
+    span = min(n, w + lo - 1)
+    centre = (i - (lo - 1) + (span - 1) / 2.0) % n
+    return best, float(centre / n), span / n

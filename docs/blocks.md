@@ -86,7 +86,15 @@ subcircuit parameters with defaults, or is written as one cell per variant named
 - demux12: q0 takes the bit captured on the clock's rising edge, q1 the one on its falling
   edge (state which edge in the cell's header); outputs change once per clock period.
 - Bit grouping (architecture, "Block diagram"): word bit 8j+k comes from Sk, sample j; DE
-  carries the even UIs, DO the odd ones (UI 2i+1 follows DE's UI 2i).
+  carries the even UIs, DO the odd ones (UI 2i+1 follows DE's UI 2i). All eight S outputs
+  change together after a 2 GHz I rising edge (every demux12_2g runs on 2 GHz I), S0 the
+  oldest UI of the eight.
+- The error stream (second review, case 1): the error slicer samples on CK rising like E; a
+  retime_ff on 4 GHz I takes its output at the instant DE's first demux takes DE (so it keeps
+  the UIs that reach S2 and S6), a second retime_ff on 2 GHz I at the instant the 2 GHz
+  demuxes take theirs (keeping S6's). SE word j is therefore the error decision on the UI
+  that S6 carries in word j: E[j] pairs with D[8j+6]. The lane bench checks this pairing at
+  every corner with the error threshold at code 0 (se_pairing_errors).
 
 ## Benches of a block
 

@@ -43,6 +43,26 @@ entry says it is an estimate. Sections follow the blocks; the lane's own entries
   hold (their time constants are 10 us and 10 ns). The ramp also starts the dividers from
   power-up, with no reset, at every corner.
 
+### Lane bench: the S0..S7 sampling instant and the latency search
+- Failed: the first lane runs compared 50 % of the bits wrong at typical and slow although
+  S0..S7 carried every slicer decision in order (checked against the slicer input's sign at
+  each decision instant: 0 differences, typical).
+- Cause: two bench faults. The instant at which all eight streams are read was chosen from
+  every transition in the run, power-up glitches included; and the latency search allowed
+  only received-after-sent offsets, while the first word compared (after settling) is a
+  later bit than the first sent.
+- Fix: the reading instant is chosen from transitions after the settling time only, and the
+  one fixed latency is searched over both signs; the stream order is still never searched.
+
+### Lane bench: SOA warnings during power-up
+- Failed: the SOA count hit ngspice's warning cap (1000) at every corner.
+- Cause: during the 300 ps supply ramp and the bias line's settling the tails are still off
+  and their collectors float up: Vce of 1.61 to 1.72 V on tails, followers and cascodes
+  until about 0.9 ns (typical).
+- Fix: the row counts warnings with signal, from the clock's start on; the power-up count is
+  printed apart (soa_powerup_warnings) and the cap raised so that it is never reached (a run
+  that reaches it stops the bench).
+
 ### Bench sources: 1 fs steps stopped the lane at the clock's first edge
 - Failed: with the power-up start, the lane stopped ("timestep too small", time step 2.5e-24 s)
   exactly at the clock's first edge, whatever that edge's time (0.5 ns, 3 ns).
@@ -61,6 +81,14 @@ entry says it is an estimate. Sections follow the blocks; the lane's own entries
 - Fix: a diode-connected npn in the follower's collector (one Vbe, no saturation under a
   spike); no clamp on iref (the bench's Norton source is the reference the specification
   names). The r1 and r3 benches were rerun with this bias cell.
+
+### Deser bench: no operating point at slow_cold with the new bias cell
+- Failed: after the bias follower's collector resistor became a diode, the deser bench's
+  operating point failed at slow_cold ("timestep too small" at the bias reference, whole run
+  in the working tree); typical, slow and fast still give 0 errors in 144 bits.
+- Cause: the same as the lane's: a large circuit's operating point found by Newton from a
+  cold guess; the deser bench still starts from one.
+- Fix (open, on signoff/pending): power the deser bench up from zero as the lane bench does.
 
 ## Channels and bench sources
 
