@@ -68,7 +68,45 @@ signoff/pending.
 
 ## Results
 
-RESULTS_TABLE
+Runs named below:
+- **W1**: `signoff run signoff/lane.toml` in the working tree at commit 9dc22f2 (every bench,
+  every corner), 2026-12-19. Its lane bench still had two bench faults (the S0..S7 reading
+  instant and the latency search; docs/design-notes.md), so W1's bit counts are not quoted;
+  its eyes, currents, cursors and block figures are.
+- **CI1**: `.ci/run` on a fresh clone of commit 8e1ed41 with an empty HOME (signoff run whole,
+  then `make test`); see "CI1" below for what it gave.
+- **T1**: the review tests (`python3 tests/review/NAME.py`) at commits 9dc22f2 to 1696b0e.
+
+All figures are from ngspice on the transistor circuits: schematic, nothing drawn or
+extracted yet (the channel rows are the channel models alone).
+
+| what | figure | limit or target | run |
+|---|---|---|---|
+| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | W1, bench channel (channel model) |
+| channel pulse vs inverse FFT of S21, long | 0.012 % | <= 5 % | W1, bench channel (channel model) |
+| termination after trim at 25 C, held at 0 C / 100 C | typical 48.7 / 51.4, slow and slow_cold 49.7 / 52.9, fast 49.8 / 51.6 ohm (codes 6, 10, 10, 2) | 45-55 ohm | W1, bench term |
+| return loss at the pad, 0.1 to 8 GHz (worst) | 16.8 typ, 13.9 slow, 15.1 slow_cold, 16.5 fast dB | >= 8 dB | W1, bench rl |
+| CTLE boost at 8 GHz, least / most code | slow 1.90 / 15.40, slow_cold 2.00 / 18.17 dB | <= 3 / >= 13 dB | W1, bench ctle |
+| CTLE least switch overdrive | 0.94 V (slow_cold) | >= 0.5 V (R9) | W1, bench ctle; T1 r9 |
+| DFE-conditioned eye at the slicer input, long channel | typical 512 mV / 0.81 UI, slow 508 / 0.80, slow_cold 537 / 0.78 | >= 40 mV and 0.35 UI (design target 90 mV, 0.5 UI) | W1, bench lane |
+| model pattern eye against the transistor eye | 0.1 % typical, 2.9 % slow, 28.5 % slow_cold | <= 20 % | W1, bench lane (model vs schematic); pending |
+| pulse cursors at the slicer, long channel, CTLE code 8 (h0, h1, h2) | typical 350 / -67 / -28 mV, slow_cold 352 / -109 / -50 mV | - | W1, bench lane |
+| CK8 pin to E-slicer decision (R2) | 10.0 typical, 16.0 slow, 12.0 slow_cold ps | - | W1, bench lane |
+| lane supply current (VCC groups FE / EQ / DFE / CLK / DMX / AUX; VDD) | 15.8 / 11.8 / 17.9 / 10.8 / 6.2 / 0.7 mA; 1.8 mA (typical) | energy table (R11) | W1, bench lane |
+| energy, lane bench + deser bench (typical) | 10.03 + 0.73 = 10.76 pJ/bit | <= 12 (stretch 8) | W1, benches lane and deser |
+| deser bench, PRBS7 through converters and CMOS 1:8 | 0 errors in 144 bits at typical, slow, fast; slow_cold no operating point | 0 errors, >= 127 bits | W1, bench deser; pending at slow_cold |
+| S0..S7 against the slicer decisions (typical, slow, slow_cold) | 0 differences; SE = the decision on S6's UI | - | W1's saved waveforms, checked by hand-run analysis |
+| R1 DFE loop, both phases in the +-h1 band | 0 wrong of 72 (slow, slow_cold); loop 29.7 ps at slow | 0; <= 62.5 ps | T1 r1 |
+| R3 demux sampling distance | least 0.353 of the input bit (fast), 0.385 (slow_cold) | >= 0.25 | T1 r3 |
+| R6 front-end Vce at 800 mVppd | max 1.45 V (fast), min 0.69 V with Vbc 0.25 V (slow_cold) | <= 1.6 V, no saturation | T1 r6 |
+| R8 idac one-code step | 1.26 LSB (worst carry 0.94 LSB); glitch 4.7 LSB | <= 1.5 LSB | T1 r8 |
+| PRBS7 errors at S0..S7, long channel, 16 Gb/s | see CI1 | 0, >= 127 bits | CI1, bench lane |
+| npn13G2 SOA warnings with signal | see CI1 | 0 | CI1, bench lane |
+
+### CI1
+
+CI1_RESULT
+
 
 Every figure above comes from ngspice on the transistor circuits (schematic: nothing is
 drawn or extracted yet), or from the channel models where it says so. A transistor run
