@@ -14,14 +14,14 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 
 
-def main(src=None):
+def main(src=None, run="benches/lane.py"):
     src = Path(src) if src else ROOT / "build/lane/typical_long/lane_result.npz"
     r = np.load(src)
     t, v, bits, t0, h1 = r["t"], r["vsb"], r["bits"], float(r["t0"]), float(r["h1"])
     tp, p = r["tp"], r["p"]
     t_pk = tp[int(np.argmax(p))]
     a = 2 * bits - 1
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
     for k in range(1, len(bits) - 2):
         ts = t0 + k * UI + t_pk - UI
         m = (t >= ts) & (t <= ts + 2 * UI)
@@ -32,7 +32,7 @@ def main(src=None):
     ax.set_xlabel("time (UI)")
     ax.set_ylabel("v - h1 d(k-1) (mV)")
     ax.set_title("DFE-conditioned eye, slicer input, long channel,\ntypical (transistors, "
-                 "benches/lane.py)", fontsize=8)
+                 f"run {run})", fontsize=8)
     fig.tight_layout()
     fig.savefig(ROOT / "docs/img/eye_typical.png")
     fig, ax = plt.subplots(figsize=(5, 3.0), dpi=100)
@@ -40,7 +40,7 @@ def main(src=None):
     ax.set_xlabel("time after launch (UI)")
     ax.set_ylabel("mV")
     ax.set_title("pulse response at the slicer input, long channel, typical\n"
-                 "(transistors, benches/lane.py)", fontsize=8)
+                 f"(transistors, run {run})", fontsize=8)
     fig.tight_layout()
     fig.savefig(ROOT / "docs/img/pulse_typical.png")
 

@@ -54,6 +54,15 @@ entry says it is an estimate. Sections follow the blocks; the lane's own entries
 - Fix: the reading instant is chosen from transitions after the settling time only, and the
   one fixed latency is searched over both signs; the stream order is still never searched.
 
+### Lane bench: the clock sat a quarter UI from the eye's centre (R2)
+- Failed: W1 put the E decision 0.25 UI (typical), 0.14 UI (slow) and 0.23 UI (slow_cold)
+  from the transistor eye's centre, against R2's 0.1 UI.
+- Cause: the eye centre was taken as the phase of greatest height; on a flat-topped eye
+  (0.8 UI open, heights within a few mV over half of it) that phase can sit anywhere on the
+  plateau, in the model's eye and the transistor's alike.
+- Fix: the centre is the middle of the open span around the highest point (model/pda.py),
+  for both the clock's placement and the reported offset.
+
 ### Lane bench: SOA warnings during power-up
 - Failed: the SOA count hit ngspice's warning cap (1000) at every corner.
 - Cause: during the 300 ps supply ramp and the bias line's settling the tails are still off
