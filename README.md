@@ -95,7 +95,7 @@ extracted yet (the channel rows are the channel models alone).
 | lane supply current (VCC groups FE / EQ / DFE / CLK / DMX / AUX; VDD) | 15.8 / 11.8 / 17.9 / 10.8 / 6.2 / 0.7 mA; 1.8 mA (typical) | energy table (R11) | W1, bench lane |
 | energy, lane bench + deser bench (typical) | 10.03 + 0.73 = 10.76 pJ/bit | <= 12 (stretch 8) | W1, benches lane and deser |
 | deser bench, PRBS7 through converters and CMOS 1:8 | 0 errors in 144 bits at typical, slow, fast; slow_cold no operating point | 0 errors, >= 127 bits | W1, bench deser; pending at slow_cold |
-| S0..S7 against the slicer decisions (typical, slow, slow_cold) | 0 differences; SE = the decision on S6's UI | - | W1's saved waveforms, checked by hand-run analysis |
+| S0..S7 against the slicer decisions (typical, slow, slow_cold) | 0 differences; SE = the decision on S6's UI | - | W1's saved waveforms, compared by a one-off script (not in the tree) |
 | R1 DFE loop, both phases in the +-h1 band | 0 wrong of 72 (slow, slow_cold); loop 29.7 ps at slow | 0; <= 62.5 ps | T1 r1 |
 | R3 demux sampling distance | least 0.353 of the input bit (fast), 0.385 (slow_cold) | >= 0.25 | T1 r3 |
 | R6 front-end Vce at 800 mVppd | max 1.45 V (fast), min 0.69 V with Vbc 0.25 V (slow_cold) | <= 1.6 V, no saturation | T1 r6 |
