@@ -154,7 +154,7 @@ def code_sources(levels, vdd, steps=None):
 # A full-lane operating point in ngspice takes minutes and fails at some corners; a ramp
 # from zero is what the silicon does.
 T_RAMP = 300e-12
-MAXWARNS = 100000
+MAXWARNS = 2000000
 T_CK = 1.5e-9
 FE_CM = 1.95        # front-end input CM, about 1.87 to 2.03 V over the corners (fe bench)
 CK_CM_FRAC = 0.72   # clk_rx biases its input at 0.72 VCC (cells/clk_rx.spice)
@@ -521,9 +521,15 @@ def main():
     n_warn = len(re.findall(r"has exceeded\s+V\w*_max", log))
     if n_warn != len(warn_t):
         raise BenchError("an SOA warning line could not be read")
-    if n_warn >= MAXWARNS:
-        raise BenchError(f"ngspice's warning cap ({MAXWARNS}) was reached: SOA count unknown")
-    fig["soa_violations"] = sum(1 for x in warn_t if x >= T_CK)
+    with_signal = sum(1 for x in warn_t if x >= T_CK)
+    capped = n_warn >= MAXWARNS
+    if capped and with_signal == 0:
+        raise BenchError(f"ngspice's warning cap ({MAXWARNS}) was reached during power-up: "
+                         "the count with signal is unknown")
+    # when the cap is reached after the clock started, the count is a lower bound: printed
+    # as such (soa_warnings_capped = 1); the row fails either way
+    fig["soa_violations"] = with_signal
+    fig["soa_warnings_capped"] = int(capped)
     fig["soa_powerup_warnings"] = sum(1 for x in warn_t if x < T_CK)
 
     # bits at S0..S7
