@@ -75,6 +75,7 @@ Runs named below:
   its eyes, currents, cursors and block figures are.
 - **CI1**: `.ci/run` on a fresh clone of commit 8e1ed41 with an empty HOME (signoff run whole,
   then `make test`); see "CI1" below for what it gave.
+- **L1**: `python3 benches/lane.py --corner typical` at the final commit (see "L1" below).
 - **T1**: the review tests (`python3 tests/review/NAME.py`) at commits 9dc22f2 to 1696b0e.
 
 All figures are from ngspice on the transistor circuits: schematic, nothing drawn or
@@ -105,7 +106,20 @@ extracted yet (the channel rows are the channel models alone).
 
 ### CI1
 
-CI1_RESULT
+CI1 installed, rebuilt the generated netlists (equal to the committed ones) and ran
+`signoff run signoff/lane.toml`. Its channel, term, rl, ctle and deser benches gave the W1
+figures again (deser: 0 errors in 144 bits at typical, slow and fast; no operating point at
+slow_cold). Its lane bench stopped at typical and slow with "ngspice's warning cap (100000)
+was reached": the ten idacs' level-generator and cascode npn13G2 exceed vce_max throughout
+the run (Vce up to 2.48 V, signoff/pending row soa). The run was ended there, before its
+slow_cold and fast lanes and `make test`; **CI1 was not green**. The bench now prints the
+count with signal as a lower bound when the cap is reached after the clock starts, and the
+cap is 2,000,000; signoff/pending holds every lane row not yet seen met in a completed whole
+run.
+
+### L1
+
+L1_RESULT
 
 
 Every figure above comes from ngspice on the transistor circuits (schematic: nothing is
