@@ -101,8 +101,8 @@ extracted yet (the channel rows are the channel models alone).
 | R3 demux sampling distance | least 0.353 of the input bit (fast), 0.385 (slow_cold) | >= 0.25 | T1 r3 |
 | R6 front-end Vce at 800 mVppd | max 1.45 V (fast), min 0.69 V with Vbc 0.25 V (slow_cold) | <= 1.6 V, no saturation | T1 r6 |
 | R8 idac one-code step | 1.26 LSB (worst carry 0.94 LSB); glitch 4.7 LSB | <= 1.5 LSB | T1 r8 |
-| PRBS7 errors at S0..S7, long channel, 16 Gb/s | see CI1 | 0, >= 127 bits | CI1, bench lane |
-| npn13G2 SOA warnings with signal | see CI1 | 0 | CI1, bench lane |
+| PRBS7 errors at S0..S7, long channel, 16 Gb/s | 0 in 144 bits (typical) | 0, >= 127 bits | L1, bench lane |
+| npn13G2 SOA warnings with signal | 225,956 (typical; the idacs' level generator and cascode) | 0 | L1, bench lane; pending |
 
 ### CI1
 
@@ -119,7 +119,13 @@ run.
 
 ### L1
 
-L1_RESULT
+`python3 benches/lane.py --corner typical` at commit d3e11cb (the final bench), transistors,
+schematic: **0 bit errors in 144 bits compared** at S0..S7 (PRBS7, long channel, 16 Gb/s,
+168 bits sent, H1 stepped across its carry mid-run); SE matched the bit on S6's UI in 18 of
+18 words; DFE-conditioned eye 511 mV / 0.81 UI; sample 0.03 UI from the eye's centre (R2);
+model pattern eye within 0.09 %; CK8 pin to decision 10.0 ps; 63.3 mA from VCC, 1.8 mA
+from VDD, 10.03 pJ/bit; 225,956 SOA warnings with signal (the idacs; pending). 144 bits
+simulated prove no low error rate.
 
 
 Every figure above comes from ngspice on the transistor circuits (schematic: nothing is
