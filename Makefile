@@ -22,11 +22,11 @@ lane:
 	$(SIGNOFF) sim signoff/lane.toml lane --corner typical --samples 0
 
 # Longer sweep (not in CI): the lane at every corner, one after another; each result is
-# recorded in docs/runs/lane-CORNER.txt, failures too.
+# recorded in doc/runs/lane-CORNER.txt, failures too.
 lane-corners:
-	mkdir -p docs/runs
+	mkdir -p doc/runs
 	for c in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/lane.toml lane --corner $$c --samples 0 > docs/runs/lane-$$c.txt 2>&1 || true; \
+	  $(SIGNOFF) sim signoff/lane.toml lane --corner $$c --samples 0 > doc/runs/lane-$$c.txt 2>&1 || true; \
 	done
 
 deser:

@@ -1,7 +1,7 @@
 """Command bench `channel`: the three board channels' loss and pulse check, in ngspice.
 
     python3 benches/channel.py           # prints loss_*_db and pulse_error_*_pct
-    python3 benches/channel.py --plot    # the same, and writes docs/img/channel_loss.png
+    python3 benches/channel.py --plot    # the same, and writes doc/img/channel_loss.png
 
 For each channel (channel/ch_short, ch_long, ch_20db), ladder alone between 50 ohm per leg:
   AC:    legs driven +1 / -1 behind 50 ohm, loaded by 50 ohm; SDD21 = v(outp) - v(outn)
@@ -131,7 +131,7 @@ def plot(ac):
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    out = ROOT / "docs/img/channel_loss.png"
+    out = ROOT / "doc/img/channel_loss.png"
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)
     print(f"# wrote {out}", file=sys.stderr)

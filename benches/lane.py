@@ -545,7 +545,7 @@ def main():
     fig["bits_compared"] = compared
     fig["latency_bits"] = lat
     # SE (second review, case 1): word j's SE sample is the error slicer's decision on the UI
-    # that S6 carries in word j (docs/blocks.md). With the error threshold at code 0 that
+    # that S6 carries in word j (doc/blocks.md). With the error threshold at code 0 that
     # decision is the sign of the slicer input, i.e. the bit sent, wherever the eye is open:
     # compare it, at the latency the data found (not searched again).
     se = d["v(sep)"] - d["v(sen)"]

@@ -1,6 +1,6 @@
 """Plots of a lane run (make plots): the DFE-conditioned eye at the slicer input and the
 pulse response, from build/lane/typical_long/lane_result.npz written by benches/lane.py.
-Writes docs/img/eye_typical.png and docs/img/pulse_typical.png (small PNGs); each plot's
+Writes doc/img/eye_typical.png and doc/img/pulse_typical.png (small PNGs); each plot's
 title names the run and says it is a transistor (schematic) run."""
 import sys
 from pathlib import Path
@@ -34,7 +34,7 @@ def main(src=None, run="benches/lane.py"):
     ax.set_title("DFE-conditioned eye, slicer input, long channel,\ntypical (transistors, "
                  f"run {run})", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/img/eye_typical.png")
+    fig.savefig(ROOT / "doc/img/eye_typical.png")
     fig, ax = plt.subplots(figsize=(5, 3.0), dpi=100)
     ax.plot(tp / UI, p * 1e3)
     ax.set_xlabel("time after launch (UI)")
@@ -42,7 +42,7 @@ def main(src=None, run="benches/lane.py"):
     ax.set_title("pulse response at the slicer input, long channel, typical\n"
                  f"(transistors, run {run})", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/img/pulse_typical.png")
+    fig.savefig(ROOT / "doc/img/pulse_typical.png")
 
 
 if __name__ == "__main__":

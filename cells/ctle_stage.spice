@@ -21,7 +21,7 @@
 * VCC/4), so the steering pair is off with at most about 1.1 V of reverse Vbe.
 * Why not the shunt switch of the plan (R12): an hv pmos shorting inp to inn (32 um) took only
 * 1.7 dB off fe_darlington's differential (about 30 ohm a leg of output impedance), and one
-* wide enough to matter would load the input with over 100 fF (docs/notes/ctle.md).
+* wide enough to matter would load the input with over 100 fF (doc/notes/ctle.md).
 * Ports: inp inn (analog in, CM 1.85 to 2.125 V: front-end output or CTLE1 output; CTLE1's
 *        input CM must stay >= about 1.95 V at fast to keep Vce <= 1.6 V with swing),
 *        outp outn (analog out, CM VCC - 0.25 V, linear to >= 500 mVppd),

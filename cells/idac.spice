@@ -37,7 +37,7 @@ XMnd nd nd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=8
 * ---- unit sinks (W/L = 2u/1u, ilsb each, Vdsat ~0.1 V). Each unit's current is always on
 * and steered: to isum when its bit is high, else to idump, a node held at the same
 * voltage (vdd - Vbe), so no sink drain ever collapses and recharges from the output at a
-* code step (that glitch was 33 LSB at the 31 -> 32 carry; see docs/notes/dfe.md).
+* code step (that glitch was 33 LSB at the 31 -> 32 carry; see doc/notes/dfe.md).
 * Switches: 0.3u/0.13u nmos per unit (same current density, charge in proportion to
 * weight); the dump switch is driven by a small inverter of the bit.
 XMb0 nb0 nd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1

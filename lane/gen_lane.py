@@ -145,7 +145,7 @@ def rx_dfe():
     s += ("* error path retimed as DE is (second review, case 1): a flip-flop on 4 GHz I takes\n"
           "* the error slicer's output at the instant DE's first demux takes DE, a second on\n"
           "* 2 GHz I at the instant the 2 GHz demuxes take theirs; SE word j then carries the\n"
-          "* error decision on the UI that S6 carries in word j (docs/blocks.md)\n")
+          "* error decision on the UI that S6 carries in word j (doc/blocks.md)\n")
     s += "Xrt4 qerp qern ck4p ck4n e4p e4n vb vcc vss retime_ff\n"
     s += cw("e4p", 60, " retime to retime") + cw("e4n", 60, " retime to retime")
     s += "Xrt2 e4p e4n ck2p ck2n sep sen vb vcc vss retime_ff\n"
@@ -175,7 +175,7 @@ def rx_clk():
 
 # The 1:4 demultiplexer: DE on 4 GHz I, DO on 4 GHz Q (R3); the second stages on the
 # 2 GHz phases that sit 25 % or more of their period from their inputs' transitions.
-# Stage outputs -> Sk: set from the clock cells' edge conventions (docs/blocks.md).
+# Stage outputs -> Sk: set from the clock cells' edge conventions (doc/blocks.md).
 DEMUX_MAP = {
     # name: (data in, clock, q0 net, q1 net, cell). demux12: after each rising clock edge
     # q1 holds the older of the two bits and q0 the newer (cells/demux12.spice).

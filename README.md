@@ -34,7 +34,7 @@ datasheet come next (signoff/pending lists what is open).
  iref 100 uA (bench, 1 Mohm) --> bias --> one line vb to every tail; level_shift 1.2 V -> 2.5 V
 ```
 
-Word bit 8j+k comes from Sk, sample j (docs/blocks.md, "Timing conventions").
+Word bit 8j+k comes from Sk, sample j (doc/blocks.md, "Timing conventions").
 
 ## Layout of the repository
 
@@ -47,7 +47,7 @@ Word bit 8j+k comes from Sk, sample j (docs/blocks.md, "Timing conventions").
 | model/ | the pattern-eye and peak-distortion model the lane bench needs now |
 | tests/ | tests/review/ (one test a review finding), tests/cases/, tests/fixtures/ |
 | signoff/ | lane.toml (kind models), the locked lane.limits.toml, pending |
-| docs/ | blocks.md (interfaces), review.md (review table), design-notes.md, img/ |
+| doc/ | blocks.md (interfaces), review.md (review table), design-notes.md, img/ |
 
 ## Commands
 
@@ -71,7 +71,7 @@ signoff/pending.
 Runs named below:
 - **W1**: `signoff run signoff/lane.toml` in the working tree at commit 9dc22f2 (every bench,
   every corner), 2026-12-19. Its lane bench still had two bench faults (the S0..S7 reading
-  instant and the latency search; docs/design-notes.md), so W1's bit counts are not quoted;
+  instant and the latency search; doc/design-notes.md), so W1's bit counts are not quoted;
   its eyes, currents, cursors and block figures are.
 - **CI1**: `.ci/run` on a fresh clone of commit 8e1ed41 with an empty HOME (signoff run whole,
   then `make test`); see "CI1" below for what it gave.

@@ -28,6 +28,6 @@ in README's results table with the run that made them.
 
 | case | what held | what is done here | state |
 |---|---|---|---|
-| 1. The error stream's alignment to the data bits | held: the plan pairs no E[j] with a data bit, and the retime flip-flop on the 2 GHz clock sat on the error slicer's transitions (the clock cells' timing run puts every 2 GHz edge 6 to 31 ps after CK8 rising at the mux-latches, where the error slicer's output changes) | the error stream is retimed as DE is: a flip-flop on 4 GHz I, then one on 2 GHz I (lane/rx_dfe.spice); E[j] pairs with D[8j+6] (docs/blocks.md, "Timing conventions"); the lane bench compares SE with the bit sent at every corner (se_pairing_errors, error threshold at code 0) | fixed; W1's waveforms show SE equal to the decision on S6's UI at typical, slow and slow_cold (18 words each) |
+| 1. The error stream's alignment to the data bits | held: the plan pairs no E[j] with a data bit, and the retime flip-flop on the 2 GHz clock sat on the error slicer's transitions (the clock cells' timing run puts every 2 GHz edge 6 to 31 ps after CK8 rising at the mux-latches, where the error slicer's output changes) | the error stream is retimed as DE is: a flip-flop on 4 GHz I, then one on 2 GHz I (lane/rx_dfe.spice); E[j] pairs with D[8j+6] (doc/blocks.md, "Timing conventions"); the lane bench compares SE with the bit sent at every corner (se_pairing_errors, error threshold at code 0) | fixed; W1's waveforms show SE equal to the decision on S6's UI at typical, slow and slow_cold (18 words each) |
 | 2. The ramp re-centres the sampling clock at each temperature | held for the plan as written | rule for the ramp (model, not built yet): the CK8 phase is set once at the ramp's starting temperature and held; the characterised clock and data delays move the sampling point within the eye for both the tracking and the frozen margins | pending with the ramp |
 | 3. Offsets are trimmed before the CTLE code that changes them is chosen | held: the CTLE's DC gain is the same at every code in this design (RS fixed, R9), so the trimmed offset does not move with the code through the gain; the CTLE's own offset can still move with the CS legs' mismatch | rule for the sequencer (logic, not built yet): repeat offset calibration at the chosen CTLE code with H1 and ETH at zero, before LMS starts and after any later code change; the offset bench includes both CTLE stages and that sequence | pending with the logic and the offset bench |

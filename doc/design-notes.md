@@ -142,7 +142,7 @@ by 3.3 x; a real board of this loss is ns long, the ladder is 40 to 160 ps. Node
 loss_short_db = 5.2500, loss_long_db = 16.2500, loss_20db_db = 20.2500,
 pulse_error_pct = 0.0116 (long), pulse_error_short_pct = 0.0237, pulse_error_20db_pct = 0.0104
 (limit 5). The check is sensitive: shifting S21 by 1 ps gives 1.8 %, scaling it by 2 % gives 2.0 %.
-It writes docs/img/channel_loss.png.
+It writes doc/img/channel_loss.png.
 
 `python3 benches/sources.py --test` (build/channel/sources/; exits 1 on a failed check or an
 ngspice warning): TX into 100 ohm 800.0 mVppd,
