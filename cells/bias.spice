@@ -1,13 +1,4 @@
-* bias: the lane's one bias line.
-* The bench's 100 uA reference (iref, from VCC through its own 1 Mohm source) runs through
-* the unit tail: npn13G2 Nx=1 over 1 kohm of rsil. vb is that device's base. Every tail in
-* the lane is N units in parallel (Nx*m = N, emitter resistor 1 kohm/N, same rsil), so it
-* carries N x 100 uA at equal current density and equal Vbe: the ratio is by device and
-* resistor, the level tracks the reference across corners and temperature.
-* Ports: iref (reference current in), vb (bias line out), vcc, vss.
-* SOA (R6 rule, every HBT |Vce| <= 1.6 V): a plain beta-helper mirror puts two Vbe on the
-* reference's collector (about 1.6 V); Rc drops 0.3 V of it, and a diode takes one Vbe off
-* the follower's collector.
+* bias line
 .subckt bias iref vb vcc vss
 * reference unit: the same device and resistor as one tail unit (100 uA, 100 mV on RE)
 XQref cref vb eref vss npn13G2 Nx=1

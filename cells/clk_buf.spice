@@ -1,12 +1,4 @@
-* clk_buf: CK8 buffer. A CML pair (H-level input from clk_rx) and two emitter followers
-* that shift its output one Vbe down to L level (CM about VCC - 1.0 V: 1.5 V typical) and
-* drive the latch clock pairs of its branch with their wires.
-* Ports: inp inn (H level), outp outn (L level, in phase with inp - inn), vb, vcc, vss.
-* Two variants, same ports, differing only in the followers' current:
-*   clk_buf    (A) the five slicers: ten latch clock pairs (Nx 2, 1.25 mA each) and five
-*              150 um branches (about 0.35 pF a side): followers 1.2 mA each; 3.4 mA.
-*   clk_buf_m  (B) the two mux-latches and the first div2 (four clock pairs, three 150 um
-*              branches, about 0.15 pF a side): followers 0.7 mA each; 2.4 mA.
+* CK8 buffers
 .subckt clk_buf inp inn outp outn vb vcc vss
 * followers' tails: 12 units (Nx=6 m=2, RE 83 ohm = rsil 1.2 x 13 um); series drop
 * 0.3 V / 1.2 mA = 250 ohm (rppd 1 um: 260 x 0.69 + 70)

@@ -1,10 +1,4 @@
-* clk_rx: CK8 receiver. 100 ohm differential termination to a biased common-mode node
-* (the bench clock is AC coupled, so this cell sets the input CM), then one CML pair to
-* H level (high = VCC, low = VCC - 0.3 V) for the two clk_buf inputs.
-* Ports: inp inn (CK8 pin side), outp outn (H level, in phase with inp - inn), vb, vcc, vss.
-* Input CM = 0.72 VCC (VCC - 0.70 V typical): the pair's emitters then sit near
-* VCC - 1.42 V, so the off device's Vce stays <= 1.5 V at fast and the tail collector
-* >= 0.85 V at slow_cold (no emitter-side drop needed). Current 1.1 mA (typical).
+* CK8 receiver
 .subckt clk_rx inp inn outp outn vb vcc vss
 * termination: 50 ohm per leg, rppd 260 ohm/sq + 2 x 35 ohm.um heads: 6 um x 0.88 um
 XRtp inp cm vss rppd w=6u l=0.88u

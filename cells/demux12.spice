@@ -1,26 +1,4 @@
-* demux12: CML 1:2 demultiplexer, master-slave-slave (one path a master-slave flip-flop,
-* the other a master-slave-slave, so both outputs change together).
-* Ports: dp dn (data, H level), ckp ckn (clock, L level), q0p q0n q1p q1n (H level:
-* high VCC, low VCC - 0.3 V, CM VCC - 0.15 V), vb, vcc, vss.
-* q0 takes the bit captured on the clock's rising edge (ckp - ckn going up): latch B1,
-*    transparent while the clock is low, closes on it; B2 passes it while the clock is high.
-* q1 takes the bit captured on the falling edge before: A1 (transparent while high) closes
-*    on the falling edge, A2 holds it from the rising edge, A3 passes it while high.
-* Both outputs change shortly after the rising edge, once per clock period; after each
-* rising edge q1 holds the older of the two bits, q0 the newer.
-* Lane use (R3; checked by tests/review/r3_demux_timing.py, 0 S bit errors):
-*   DE -> demux12 on 4 GHz I (div2 ip/in, changes after CK8 falls; its edges fall mid-way
-*   in DE's bits), DO -> demux12 on 4 GHz Q (div2 qp/qn, changes after CK8 rises).
-*   All four demux12_2g on 2 GHz I (div2_2g ip/in), whose edges fall between the DE and
-*   DO first stages' transitions (62.5 ps apart). With b the DE bit taken by the last
-*   4 GHz I rising edge before a 2 GHz I rising edge, the word after that edge is
-*   S0..S7 = UI 2(b-3), 2(b-3)+1, ..., 2b, 2b+1:
-*     E first stage q1 -> demux12_2g: q1 = S0, q0 = S4;  E q0 -> q1 = S2, q0 = S6
-*     O first stage q1 -> demux12_2g: q1 = S1, q0 = S5;  O q0 -> q1 = S3, q0 = S7
-* Two variants, same ports:
-*   demux12     4 GHz: five latches at 0.3 mA (1.5 mA), 1 k loads.
-*   demux12_2g  2 GHz: sampling latches A1 B1 and A2 at 0.2 mA, output latches A3 B2 at
-*               0.1 mA (0.8 mA).
+* CML 1:2 demultiplexer
 .subckt demux12 dp dn ckp ckn q0p q0n q1p q1n vb vcc vss
 XA1 dp dn ckp ckn a1p a1n vb vcc vss demux12_latch nx=3 rel=22.52u rll=3.577u
 XA2 a1p a1n ckn ckp a2p a2n vb vcc vss demux12_latch nx=3 rel=22.52u rll=3.577u

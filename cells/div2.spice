@@ -1,19 +1,4 @@
-* div2: CML master-slave toggle divider with I and Q outputs 90 degrees apart (R3).
-* Ports: ckp ckn (L level), ip in (I, L level), qp qn (Q, L level), vb, vcc, vss.
-* The master is transparent while ckp is low and the slave while ckp is high; the slave
-* copies the master and the master takes the slave's inverse. I is the master's output:
-* it changes after each falling edge of ckp - ckn. Q is the slave's: it changes after
-* each rising edge and lags I by half an input period (90 degrees of the output).
-* Latch outputs sit at H level (the other latch's data input); four emitter followers
-* shift them to L level for the clock pairs they drive. No reset: a clocked toggle loop
-* has no stable state, so it divides from power-up (benches/div2.sp checks it).
-* Two variants, same ports:
-*   div2      8 -> 4 GHz (the lane's first divider): latches 0.4 mA, followers 0.3 mA; 2.0 mA.
-*             I drives the DE demux12 and div2_2g, Q the DO demux12 (150 um each).
-*   div2_2g   4 -> 2 GHz, clocked by the first divider's I: latches 0.3 mA, I followers
-*             0.5 mA, Q followers 0.2 mA; 2.0 mA. I drives all four demux12_2g, the retime
-*             flip-flop and the clock converter; its delay places the 2 GHz edges between
-*             the DE and DO first-stage transitions (see demux12.spice).
+* divide-by-two with I and Q outputs
 .subckt div2 ckp ckn ip in qp qn vb vcc vss
 * master: transparent while ckn is high, data = slave's inverse (sn on d, sp on dn)
 Xm sn sp ckn ckp mp mn vb vcc vss div2_latch nx=4 rel=16.57u rll=2.615u

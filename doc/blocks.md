@@ -104,3 +104,75 @@ else a stated equivalent), and runs at typical plus the corner that limits it (s
 for headroom and speed, fast for Vce), 0 and 100 C reached. Block benches are plain ngspice
 decks under benches/ (deck per file), runnable by `python3 benches/run_block.py DECK CORNER`
 or through `signoff sim`.
+
+## Clock, demultiplexer and bias cells
+
+### bias
+
+The bench's 100 uA reference (iref, from VCC through its own 1 Mohm source) runs through the
+unit tail, an npn13G2 Nx=1 over 1 kohm of rsil, and vb is that device's base. Every tail in
+the lane is N units in parallel (Nx x m = N, emitter resistor 1 kohm / N, the same rsil), so
+it carries N x 100 uA at equal current density and equal Vbe. The ratio is set by device and
+resistor, and the level tracks the reference across corners and temperature. A plain
+beta-helper mirror would put two Vbe (about 1.6 V) on the reference's collector, so 3 kohm
+in that collector drops 0.3 V of it, and a diode takes one Vbe off the follower's collector.
+
+### clk_rx
+
+The CK8 receiver terminates the clock in 100 ohm to a biased common-mode node (the bench
+clock is AC coupled, so this cell sets the input common mode) and drives one CML pair to H
+level (high VCC, low VCC - 0.3 V) for the two clock buffers. The input common mode is
+0.72 VCC: the pair's emitters then sit near VCC - 1.42 V, so the off device's Vce stays at
+or below 1.5 V at fast and the tail collector at or above 0.85 V at slow_cold. It draws
+1.1 mA at typical.
+
+### clk_buf and clk_buf_m
+
+Each buffer is a CML pair on clk_rx's H-level output and two emitter followers that shift
+its output one Vbe down to L level (common mode about VCC - 1.0 V) for the latch clock pairs
+of its branch. The two variants differ only in the followers' current:
+
+| variant | drives | followers | total |
+|---|---|---|---|
+| clk_buf | five slicers: ten latch clock pairs and five 150 um branches (about 0.35 pF a side) | 1.2 mA each | 3.4 mA |
+| clk_buf_m | two mux-latches and the first div2: four clock pairs, three 150 um branches (about 0.15 pF a side) | 0.7 mA each | 2.4 mA |
+
+### div2 and div2_2g
+
+A CML master-slave toggle divider with I and Q outputs 90 degrees apart (R3). The master is
+transparent while ckp is low and the slave while ckp is high. I is the master's output and
+changes after each falling edge of ckp - ckn, and Q is the slave's, changing after each
+rising edge. Four emitter followers shift the H-level latch outputs to L level. There is no
+reset, because a clocked toggle loop has no stable state and divides from power-up
+(benches/div2.sp).
+
+| variant | use | currents |
+|---|---|---|
+| div2 | 8 to 4 GHz. I drives the DE demux12 and div2_2g, Q the DO demux12 (150 um each) | latches 0.4 mA, followers 0.3 mA, 2.0 mA in all |
+| div2_2g | 4 to 2 GHz on the first divider's I. I drives the four demux12_2g, the retime flip-flop and the clock converter | latches 0.3 mA, I followers 0.5 mA, Q followers 0.2 mA, 2.0 mA in all |
+
+The delay of div2_2g places the 2 GHz edges between the DE and DO first-stage transitions.
+
+### demux12 and demux12_2g
+
+A CML 1:2 demultiplexer, master-slave-slave: one path is a master-slave flip-flop and the
+other a master-slave-slave, so both outputs change together, shortly after the clock's
+rising edge. q0 takes the bit captured on the rising edge (latch B1 closes on it, B2 passes
+it while the clock is high). q1 takes the bit captured on the falling edge before (A1 closes
+on the falling edge, A2 holds it from the rising edge, A3 passes it). After each rising
+edge q1 holds the older of the two bits and q0 the newer.
+
+In the lane, DE goes to a demux12 on 4 GHz I and DO to one on 4 GHz Q. All four demux12_2g
+run on 2 GHz I, whose edges fall between the DE and DO first stages' transitions (62.5 ps
+apart). With b the DE bit taken by the last 4 GHz I rising edge before a 2 GHz I rising
+edge, the word after that edge is S0..S7 = UI 2(b-3), 2(b-3)+1, ..., 2b, 2b+1:
+
+| first stage | output | second stage q1 | second stage q0 |
+|---|---|---|---|
+| E | q1 | S0 | S4 |
+| E | q0 | S2 | S6 |
+| O | q1 | S1 | S5 |
+| O | q0 | S3 | S7 |
+
+demux12 (4 GHz) has five latches at 0.3 mA (1.5 mA) with 1 kohm loads. demux12_2g (2 GHz)
+has sampling latches A1, B1 and A2 at 0.2 mA and output latches A3 and B2 at 0.1 mA (0.8 mA).
