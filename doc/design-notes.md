@@ -3,7 +3,6 @@
 Each design failure met while building the lane: what failed, its cause, its fix. Figures
 are schematic (transistor) figures from the deck and corner named in each entry, unless an
 entry says it is an estimate. Sections follow the blocks; the lane's own entries come first.
-(The block sections were collected from the notes kept while each block was designed.)
 
 ## Lane integration, bias line and benches
 
@@ -248,7 +247,7 @@ Figures are schematic (transistor) figures from the decks named, at the corner n
   gain at 800 mVppd (benches/fe_lin.sp at each corner's trim code): typical 0.67 dB, fast
   0.24 dB, slow 1.15 dB, slow_cold 2.7 dB.
 - Cause: the self-bias of F3 (current falls with VCC - 2 Vbe) and the current budget.
-- Options (for the lead): more current (about +5 mA typical for 6.5 mA a leg at slow_cold), or
+- Options left open: more current (about +5 mA typical for 6.5 mA a leg at slow_cold), or
   a part of the termination passive (a differential resistor between the inputs, no bias
   current), which halves the feedback's peak current.
 
@@ -403,7 +402,7 @@ from the deck and corner named.
   to 0.2 mA; 2.0 mA, the pair of dividers within its 4 mA): 0.386 to 0.392 at slow_cold,
   0.353 (DO) to 0.418 (DE) at fast, 0.372 to 0.401 at typical (r3_demux_timing.py).
 
-### 6. The error path's retime flip-flop cannot sample on 2 GHz I (architecture, open)
+### 6. The error path's retime flip-flop cannot sample on 2 GHz I (architecture, fixed)
 
 - Found: every 2 GHz edge (either div2_2g phase) falls 21 ps (typical), 31 ps (slow_cold),
   6 ps (fast) after CK8 rising at the mux-latches, modulo 125 ps (r3_demux_timing.py
@@ -411,7 +410,7 @@ from the deck and corner named.
   flip-flop on 2 GHz I sampling it directly sits on its transitions.
 - Cause: the 2 GHz edges are 4 GHz I edges plus div2_2g's delay (about 50 ps), chosen
   for the second demux stage, whose input has already been retimed by 4 GHz I.
-- Fix proposed to the lead (not my cell): retime the error stream as DE is, a demux12 on
+- Fix: retime the error stream as DE is, a demux12 on
   4 GHz I first (one output kept), then the retime flip-flop on 2 GHz I, which then sees
   the same 0.39 to 0.42 margin as DE's second stage.
 
@@ -462,8 +461,9 @@ from the deck and corner named.
 - Fix: run to 8 ns and judge from 6 ns. All four corners then divide: 250.0 to 250.2 ps
   and 500.1 to 501.0 ps, Q lagging I by 78 to 82 degrees (4 GHz) and 72 to 79 degrees
   (2 GHz; I is the more loaded phase).
-- For the lead: cells/bias.spice's follower XQf sits at Vce = VCC - vb = 1.61 V at
-  typical (kit warning in every bench that includes it), more at fast.
+- Seen in passing: cells/bias.spice's follower XQf sat at Vce = VCC - vb = 1.61 V at
+  typical (kit warning in every bench that includes it), more at fast; the collector diode of
+  the bias entry above removed it.
 
 ### 8. Operating point at slow (bench)
 
