@@ -7,7 +7,9 @@ lane/rx_afe.spice    pads to slicer inputs: esd_pad x2, fe_darlington, ctle_stag
 lane/rx_dfe.spice    five slicers, ten idacs, two mux_latches, retime_ff
 lane/rx_clk.spice    clk_rx, clk_buf x2, div2 x2
 lane/rx_demux.spice  the CML 1:4: demux12 x2 at 4 GHz, x4 at 2 GHz
-lane/rx_lane.spice   bias and the four above: pad to S0..S7, SE and CK2
+lane/rx_lane.spice   bias, rx_afe, rx_clk and rx_demux: pad to S0..S7 and CK2
+
+A bench places rx_lane and rx_dfe side by side (top_instances() writes both lines).
 
 The files are generated (each says so) because the code buses are long and mechanical;
 the block choices and the wire estimates are written here, once. Wire loads: 0.15 fF/um
@@ -68,7 +70,7 @@ def idac_inst(name, ofsp, ofsn, code, used, use):
     """One idac; code maps idac port -> net; ports not in `used` are tied low."""
     ports = ["s"] + bus("u", 15) + bus("b", 3)
     nets = [code[p] if p in used else "vss" for p in ports]
-    return wrap(f"X{name} {ofsp} {ofsn} " + " ".join(nets) + f" vb vcc vdd vss idac {IDAC_USE[use]}")
+    return wrap(f"X{name} {ofsp} {ofsn} " + " ".join(nets) + f" vb vcc25 vdd12 vss idac {IDAC_USE[use]}")
 
 
 def wrap(line, width=92):
@@ -86,16 +88,16 @@ def wrap(line, width=92):
 def rx_afe():
     s = HEAD + "* rx_afe: pads to the slicer inputs.\n"
     s += wrap(".subckt rx_afe rxp rxn sbp sbn " + " ".join(AFE_CODES) +
-              " vb vcc_fe vcc_eq vcc vdd vss")
+              " vb vcc_fe vcc_eq vcc25 vdd12 vss")
     s += "* pads, kit ESD and pad capacitance (200 fF per leg in all); ESD on the FE's supply\n"
     s += "Xpadp rxp corep vcc_fe vss esd_pad\nXpadn rxn coren vcc_fe vss esd_pad\n"
     s += "* hv levels for the trim and CTLE switches (one shifter a gate net)\n"
     for b in ["t0", "t1", "t2", "t3"]:
-        s += f"Xls_{b} {b} {b}h vcc vdd vss level_shift\n"
+        s += f"Xls_{b} {b} {b}h vcc25 vdd12 vss level_shift\n"
     for st in (1, 2):
         for b in ["c0", "c1", "c2", "c3"]:
-            s += f"Xls_{b}_{st} {b} {b}h{st} vcc vdd vss level_shift\n"
-    s += "Xls_cal cal calh vcc vdd vss level_shift\n"
+            s += f"Xls_{b}_{st} {b} {b}h{st} vcc25 vdd12 vss level_shift\n"
+    s += "Xls_cal cal calh vcc25 vdd12 vss level_shift\n"
     s += "* front end: Darlington with shunt feedback; its trim sets Rin = 50 ohm per leg\n"
     s += "Xfe corep coren fep fen t0h t1h t2h t3h vb vcc_fe vss fe_darlington\n"
     s += cw("fep", 60, " FE to CTLE1") + cw("fen", 60, " FE to CTLE1")
@@ -115,11 +117,11 @@ def rx_dfe():
                 "* E- (b) by DO, mux_latch O picks O+ or O- by DE (crossed selects, R1).\n"
                 "* The error slicer samples on CK rising; retime_ff keeps one sample in four.\n")
     s += wrap(".subckt rx_dfe sbp sbn cksp cksn ckmp ckmn ck4p ck4n ck2p ck2n dep den dop don sep sen " +
-              " ".join(DFE_CODES) + " vb vcc vdd vss")
+              " ".join(DFE_CODES) + " vb vcc25 vdd12 vss")
     clk = {"ep": "cksp cksn", "em": "cksp cksn", "op": "cksn cksp", "om": "cksn cksp",
            "er": "cksp cksn"}
     for sl in SLICERS:
-        s += f"Xsl_{sl} sbp sbn {clk[sl]} q{sl}p q{sl}n ofp_{sl} ofn_{sl} vb vcc vss slicer\n"
+        s += f"Xsl_{sl} sbp sbn {clk[sl]} q{sl}p q{sl}n ofp_{sl} ofn_{sl} vb vcc25 vss slicer\n"
         s += cw(f"ofp_{sl}", 40, " idacs to slicer") + cw(f"ofn_{sl}", 40, " idacs to slicer")
     s += "* offset trims (sign + 5), one a slicer\n"
     for i, sl in enumerate(SLICERS):
@@ -137,8 +139,8 @@ def rx_dfe():
     for sl in SLICERS[:4]:
         s += cw(f"q{sl}p", 50, " slicer to mux") + cw(f"q{sl}n", 50, " slicer to mux")
     s += "* speculation mux-latches (R1, R4): E latches on CK, O on CK falling\n"
-    s += "Xml_e qepp qepn qemp qemn dop don fae fbe ckmp ckmn dep den vb vcc vdd vss mux_latch\n"
-    s += "Xml_o qopp qopn qomp qomn dep den fao fbo ckmn ckmp dop don vb vcc vdd vss mux_latch\n"
+    s += "Xml_e qepp qepn qemp qemn dop don fae fbe ckmp ckmn dep den vb vcc25 vdd12 vss mux_latch\n"
+    s += "Xml_o qopp qopn qomp qomn dep den fao fbo ckmn ckmp dop don vb vcc25 vdd12 vss mux_latch\n"
     s += cw("dep", 200, " DE to demux and mux O") + cw("den", 200, " DE to demux and mux O")
     s += cw("dop", 200, " DO to demux and mux E") + cw("don", 200, " DO to demux and mux E")
     s += cw("qerp", 60, " error slicer to retime") + cw("qern", 60, " error slicer to retime")
@@ -146,9 +148,9 @@ def rx_dfe():
           "* the error slicer's output at the instant DE's first demux takes DE, a second on\n"
           "* 2 GHz I at the instant the 2 GHz demuxes take theirs; SE word j then carries the\n"
           "* error decision on the UI that S6 carries in word j (doc/blocks.md)\n")
-    s += "Xrt4 qerp qern ck4p ck4n e4p e4n vb vcc vss retime_ff\n"
+    s += "Xrt4 qerp qern ck4p ck4n e4p e4n vb vcc25 vss retime_ff\n"
     s += cw("e4p", 60, " retime to retime") + cw("e4n", 60, " retime to retime")
-    s += "Xrt2 e4p e4n ck2p ck2n sep sen vb vcc vss retime_ff\n"
+    s += "Xrt2 e4p e4n ck2p ck2n sep sen vb vcc25 vss retime_ff\n"
     s += ".ends rx_dfe\n"
     return s
 
@@ -156,17 +158,17 @@ def rx_dfe():
 def rx_clk():
     s = HEAD + ("* rx_clk: CK8 in (100 ohm), clock buffers at L level, and the dividers.\n"
                 "* clk_buf A drives the five slicers; clk_buf_m (B) the mux-latches and the first div2.\n")
-    s += ".subckt rx_clk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn c2ip c2in c2qp c2qn vb vcc vss\n"
-    s += "Xrx ck8p ck8n ckhp ckhn vb vcc vss clk_rx\n"
+    s += ".subckt rx_clk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn c2ip c2in c2qp c2qn vb vcc25 vss\n"
+    s += "Xrx ck8p ck8n ckhp ckhn vb vcc25 vss clk_rx\n"
     s += cw("ckhp", 80, " to both buffers") + cw("ckhn", 80, " to both buffers")
-    s += "Xbufa ckhp ckhn cksp cksn vb vcc vss clk_buf\n"
-    s += "Xbufb ckhp ckhn ckmp ckmn vb vcc vss clk_buf_m\n"
+    s += "Xbufa ckhp ckhn cksp cksn vb vcc25 vss clk_buf\n"
+    s += "Xbufb ckhp ckhn ckmp ckmn vb vcc25 vss clk_buf_m\n"
     s += cw("cksp", 750, " five slicer branches of 150 um") + cw("cksn", 750, " five slicer branches of 150 um")
     s += cw("ckmp", 450, " mux-latches and div2, three branches") + cw("ckmn", 450, " mux-latches and div2, three branches")
-    s += "Xdiv4 ckmp ckmn c4ip c4in c4qp c4qn vb vcc vss div2\n"
+    s += "Xdiv4 ckmp ckmn c4ip c4in c4qp c4qn vb vcc25 vss div2\n"
     s += cw("c4ip", 150, " 4 GHz I to demux E and div2") + cw("c4in", 150, " 4 GHz I")
     s += cw("c4qp", 150, " 4 GHz Q to demux O") + cw("c4qn", 150, " 4 GHz Q")
-    s += "Xdiv2 c4ip c4in c2ip c2in c2qp c2qn vb vcc vss div2_2g\n"
+    s += "Xdiv2 c4ip c4in c2ip c2in c2qp c2qn vb vcc25 vss div2_2g\n"
     s += cw("c2ip", 600, " 2 GHz I to four demuxes, retime, converter") + cw("c2in", 600, " 2 GHz I")
     s += cw("c2qp", 200, " 2 GHz Q to demux") + cw("c2qn", 200, " 2 GHz Q")
     s += ".ends rx_clk\n"
@@ -193,9 +195,9 @@ DEMUX_MAP = {
 def rx_demux():
     s = HEAD + "* rx_demux: CML 1:4, DE -> S0 S2 S4 S6, DO -> S1 S3 S5 S7 (R3).\n"
     s += wrap(".subckt rx_demux dep den dop don c4ip c4in c4qp c4qn c2ip c2in c2qp c2qn " +
-              " ".join(S_PORTS) + " vb vcc vss")
+              " ".join(S_PORTS) + " vb vcc25 vss")
     for name, (d, ck, q0, q1, cell) in DEMUX_MAP.items():
-        s += f"X{name} {d} {ck} {q0}p {q0}n {q1}p {q1}n vb vcc vss {cell}\n"
+        s += f"X{name} {d} {ck} {q0}p {q0}n {q1}p {q1}n vb vcc25 vss {cell}\n"
     for n in ["eo", "en", "oo", "on"]:
         s += cw(f"{n}p", 60, " first to second stage") + cw(f"{n}n", 60, " first to second stage")
     s += "* S0..S7 leave for the converters beside the demux (their wires are the deserialiser's)\n"
@@ -203,30 +205,52 @@ def rx_demux():
     return s
 
 
+# rx_lane leaves the DFE out and the bench places rx_dfe beside it: the whole lane on one
+# instance line needs at least 106 nodes, and ngspice 45 detaches a node named like a
+# .param on a line of more than 100 (F1). Inside, no net is named like a corner parameter.
+LANE_LINKS = ["sbp", "sbn", "cksp", "cksn", "ckmp", "ckmn", "c4ip", "c4in", "dep", "den",
+              "dop", "don", "vb"]
+LANE_SUPPLIES = ["vcc_fe", "vcc_eq", "vcc_clk", "vcc_dmx", "vcc_aux", "vdd12", "vss"]
+LANE_PORTS = (["rxp", "rxn", "ck8p", "ck8n", "iref"] + AFE_CODES + S_PORTS + ["ck2p", "ck2n"] +
+              LANE_LINKS + LANE_SUPPLIES)
+DFE_PORTS = (["sbp", "sbn", "cksp", "cksn", "ckmp", "ckmn", "c4ip", "c4in", "ck2p", "ck2n",
+              "dep", "den", "dop", "don", "sep", "sen"] + DFE_CODES +
+             ["vb", "vcc_dfe", "vdd12", "vss"])
+MAX_PORTS = 100
+
+
 def rx_lane():
-    s = HEAD + ("* rx_lane: the transistor lane from the pads to S0..S7, SE and CK2.\n"
+    s = HEAD + ("* rx_lane: the transistor lane from the pads to S0..S7 and CK2, but the DFE.\n"
+                "* rx_dfe sits beside it at the bench's top level on the nets of LANE_LINKS.\n"
                 "* Supplies by block group so that the bench can print each group's current:\n"
-                "* vcc_fe (pads, front end), vcc_eq (CTLEs, slicer buffer), vcc_dfe (slicers,\n"
-                "* DACs, mux-latches, retime), vcc_clk (clock receiver, buffers, dividers),\n"
-                "* vcc_dmx (CML demux), vcc_aux (bias, level shifters), vdd (1.2 V logic levels).\n")
-    ports = (["rxp", "rxn", "ck8p", "ck8n", "iref"] + AFE_CODES + DFE_CODES + S_PORTS +
-             ["sep", "sen", "ck2p", "ck2n", "vcc_fe", "vcc_eq", "vcc_dfe", "vcc_clk",
-              "vcc_dmx", "vcc_aux", "vdd", "vss"])
-    s += wrap(".subckt rx_lane " + " ".join(ports))
+                "* vcc_fe (pads, front end), vcc_eq (CTLEs, slicer buffer), vcc_clk (clock\n"
+                "* receiver, buffers, dividers), vcc_dmx (CML demux), vcc_aux (bias, level\n"
+                "* shifters), vdd12 (1.2 V logic levels); rx_dfe's own is vcc_dfe.\n")
+    s += wrap(".subckt rx_lane " + " ".join(LANE_PORTS))
     s += "Xbias iref vb vcc_aux vss bias\n"
-    s += wrap("Xafe rxp rxn sbp sbn " + " ".join(AFE_CODES) + " vb vcc_fe vcc_eq vcc_aux vdd vss rx_afe")
+    s += wrap("Xafe rxp rxn sbp sbn " + " ".join(AFE_CODES) + " vb vcc_fe vcc_eq vcc_aux vdd12 vss rx_afe")
     s += "* the 2 GHz I phase is CK2: it also leaves for the deserialiser's clock converter\n"
     s += ("Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
           "vcc_clk vss rx_clk\n")
-    s += wrap("Xdfe sbp sbn cksp cksn ckmp ckmn c4ip c4in ck2p ck2n dep den dop don sep sen " +
-              " ".join(DFE_CODES) + " vb vcc_dfe vdd vss rx_dfe")
     s += wrap("Xdmx dep den dop don c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn " +
               " ".join(S_PORTS) + " vb vcc_dmx vss rx_demux")
     s += ".ends rx_lane\n"
     return s
 
 
+def top_instances(net=None):
+    """The bench's two instance lines, Xlane (rx_lane) and Xdfe (rx_dfe); net maps a port
+    name to the bench's net (default: the port's own name, vss to 0)."""
+    net = net or {}
+    name = lambda p: net.get(p, "0" if p == "vss" else p)
+    return (wrap("Xlane " + " ".join(name(p) for p in LANE_PORTS) + " rx_lane") +
+            wrap("Xdfe " + " ".join(name(p) for p in DFE_PORTS) + " rx_dfe"))
+
+
 def main():
+    for ports in (LANE_PORTS, DFE_PORTS):
+        if len(ports) > MAX_PORTS:
+            raise SystemExit(f"{len(ports)} ports: more than {MAX_PORTS} (F1)")
     for name, fn in [("rx_afe", rx_afe), ("rx_dfe", rx_dfe), ("rx_clk", rx_clk),
                      ("rx_demux", rx_demux), ("rx_lane", rx_lane)]:
         (HERE / f"{name}.spice").write_text(fn())
