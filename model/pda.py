@@ -87,3 +87,49 @@ def eye_summary(frac, height):
     span = min(n, w + lo - 1)
     centre = (i - (lo - 1) + (span - 1) / 2.0) % n
     return best, float(centre / n), span / n
+
+
+# DFE tap as trained
+def quantise_h1(h1, lsb, full_code=63):
+    """(code, value): the h1 DAC's nearest code to h1 (same units as lsb), clamped."""
+    code = int(np.clip(np.round(h1 / lsb), -full_code, full_code))
+    return code, code * lsb
+
+
+# peak distortion over sampling phases
+def cursor_scan(t, p, phases, ui, pre, post):
+    """(n, h): h[i, j] = p(phases[i] + n[j] T)."""
+    n = np.arange(-pre, post + 1)
+    return n, np.interp(np.asarray(phases)[:, None] + n[None, :] * ui, t, p, left=0.0, right=0.0)
+
+
+def dfe_half_eye(n, h, h1_dfe):
+    """Worst-case inner half-eye per phase: h0 - sum_(n != 0, 1) |h_n| - |h1 - h1_dfe|.
+
+    h1_dfe is a number (the tap as trained) or an array per phase."""
+    h0 = h[:, n == 0][:, 0]
+    h1 = h[:, n == 1][:, 0]
+    isi = np.sum(np.abs(h[:, (n != 0) & (n != 1)]), axis=1)
+    return h0 - isi - np.abs(h1 - h1_dfe)
+
+
+def open_span(phases, height, start):
+    """(first, last, centre): the contiguous span of phases around index `start` where
+    height > 0, its edges at the interpolated zero crossings; the centre is the span's
+    middle (a flat-topped eye's highest point can sit anywhere on its plateau, its middle
+    cannot). None when height[start] <= 0."""
+    if height[start] <= 0:
+        return None
+    lo = start
+    while lo > 0 and height[lo - 1] > 0:
+        lo -= 1
+    hi = start
+    while hi < len(height) - 1 and height[hi + 1] > 0:
+        hi += 1
+
+    def crossing(i, j):
+        return phases[i] + (phases[j] - phases[i]) * height[i] / (height[i] - height[j])
+
+    first = crossing(lo, lo - 1) if lo > 0 else phases[0]
+    last = crossing(hi, hi + 1) if hi < len(height) - 1 else phases[-1]
+    return first, last, 0.5 * (first + last)
