@@ -17,7 +17,7 @@ import spicelib   # noqa: E402
 from model import budget, channel_s21, pda   # noqa: E402
 from model.pulse import UI, Pulse, on_grid, pulse   # noqa: E402
 
-CODES = {"short": range(0, 8), "long": range(8, 16), "20db": range(8, 16)}
+MODE_CODES = {"short": range(0, 8), "long": range(8, 16), "20db": range(8, 16)}
 EXPORT_CURSORS = range(-1, 9)         # h_-1 .. h_8
 PDA_PRE, PDA_POST = 8, 48             # cursors summed as ISI: the pulse's whole tail
 PHASE_STEP = UI / 256
@@ -42,9 +42,14 @@ def receiver(blocks, f):
 
 
 def noise_sigma_mv(blocks, code):
-    """Noise rms at the slicer input for a code, as characterised."""
-    s = np.atleast_1d(np.asarray(blocks["sigma_noise_mv"], float))
-    return float(s[code] if len(s) == 16 else s[0])
+    """Noise rms at the slicer input for a code: as characterised, else the PSD's integral
+    over the characterised band."""
+    if "sigma_noise_mv" in blocks:
+        s = np.atleast_1d(np.asarray(blocks["sigma_noise_mv"], float))
+        return float(s[code] if len(s) == 16 else s[0])
+    psd = np.asarray(blocks["noise_psd_v2_hz"], float)
+    psd = psd[code] if psd.ndim == 2 else psd
+    return float(np.sqrt(np.trapezoid(psd, blocks["f"]))) * 1e3
 
 
 def dc_gain(blocks, code):
@@ -136,11 +141,13 @@ def analyse(blocks, work, channels=("short", "long", "20db"), extra_delay=0.0):
         _, abcd = channel_s21.channel(ch, work / "channel")
         h_pad = channel_s21.pad_response(abcd, f, zin)
         per_code = {}
-        for c in CODES[ch]:
+        for c in range(16):
             pl = pulse(f, h_pad * h_rx[c], ch, c, extra_delay)
             result["pulses"][(ch, c)] = pl
             per_code[c] = analyse_pulse(pl, blocks)
-        best = max(per_code, key=lambda c: (per_code[c]["margin_ui"], per_code[c]["eye_height_mv"]))
+        # the best code within the channel's mode: largest margin, then the taller eye
+        best = max(MODE_CODES[ch],
+                   key=lambda c: (per_code[c]["margin_ui"], per_code[c]["eye_height_mv"]))
         result["channels"][ch] = {"best_code": best, "codes": per_code}
         b = per_code[best]
         progress(f"{ch}: best code {best}, margin {b['margin_ui']:.3f} UI, "
@@ -275,26 +282,34 @@ def figures(result):
 def run_model(header, netlist, work, corner, vcc, vdd, blocks=None):
     """Bench `model`: characterise (unless blocks are given), analyse, export, plot.
 
-    Writes work/model_params.json (export_params), work/model_pulses.npz (every pulse, for
-    the lane's pattern eye at its trained codes), work/bathtub_long.png; returns the figures."""
+    Writes work/model_params.json (export_params), work/model_pulses.npz (every pulse) and
+    work/bathtub_long.png. Returns the figures, and under "result" the whole analysis
+    (model_pulse reads it)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     t_start = time.time()
     if blocks is None:
         from model import characterise
-        blocks = characterise.run(header, netlist, work, corner, vcc, vdd, jobs=2)
+        blocks = characterise.run(header, netlist, work / "characterise", corner, vcc, vdd, jobs=2)
     blocks = dict(blocks, corner=corner)
     result = analyse(blocks, work)
     export_params(result, work / "model_params.json")
     save_pulses(result, work / "model_pulses.npz")
     plot_bathtub(result, "long", work / "bathtub_long.png",
-                 f"bathtub, long channel, model at {corner} (bench model)")
+                 f"long channel, model at {corner}: bench model (benches/lane.py --part model)")
     fig = figures(result)
     for k, v in fig.items():
         if not np.isfinite(v):
             raise RuntimeError(f"model figure {k} is not finite")
     progress(f"done in {time.time() - t_start:.0f} s")
-    return fig
+    return dict(fig, result=result)
+
+
+def model_pulse(model, channel, code):
+    """(t, p) of the model's pulse at a channel and CTLE code, from run_model's return:
+    t in s after the symbol's launch at the transmitter's source, p in V at the slicer."""
+    pl = model["result"]["pulses"][(channel, int(code))]
+    return pl.t, pl.p
 
 
 def setting(corner, work=None):
@@ -313,16 +328,19 @@ def main():
     ap = argparse.ArgumentParser(prog="python3 -m model.analysis")
     ap.add_argument("--corner", default="typical")
     ap.add_argument("--work", default=None)
-    ap.add_argument("--plot", action="store_true",
-                    help="also write doc/img/bathtub_long_CORNER.png")
+    ap.add_argument("--plot", action="store_true", help="write doc/img/bathtub_long_CORNER.png")
     a = ap.parse_args()
     work, header, netlist, vcc, vdd = setting(a.corner, a.work)
-    fig = run_model(header, netlist, work, a.corner, vcc, vdd)
-    for k, v in fig.items():
-        print(f"{k} = {v:.6g}")
+    model = run_model(header, netlist, work, a.corner, vcc, vdd)
+    for k, v in model.items():
+        if k != "result":
+            print(f"{k} = {v:.6g}")
     if a.plot:
-        import shutil
-        shutil.copy(work / "bathtub_long.png", ROOT / f"doc/img/bathtub_long_{a.corner}.png")
+        out = ROOT / f"doc/img/bathtub_long_{a.corner}.png"
+        plot_bathtub(model["result"], "long", out,
+                     f"long channel, model at {a.corner}: python3 -m model.analysis "
+                     f"--corner {a.corner} --plot")
+        progress(f"wrote {out}")
     return 0
 
 
