@@ -1,0 +1,290 @@
+// Lane domain
+`timescale 1ns/1ps
+
+module rx_lane (
+    input  logic         clock,
+    input  logic         reset_n,
+    input  logic [63:0]  d,
+    input  logic [7:0]   e,
+    input  logic [42:0]  control,
+    output logic [73:0]  report,
+    output logic         clock_toggle,
+    output logic         h1_s,
+    output logic [6:0]   h1_u,
+    output logic [2:0]   h1_b,
+    output logic         eth_s,
+    output logic [14:0]  eth_u,
+    output logic [2:0]   eth_b,
+    output logic         prbs_lock,
+    output logic         prbs_err,
+    output logic         word_valid,
+    output logic [127:0] word
+);
+
+    // Commands
+    localparam logic [2:0] FLUSH       = 3'd0;
+    localparam logic [2:0] ONES_EVEN   = 3'd1;
+    localparam logic [2:0] ONES_ODD    = 3'd2;
+    localparam logic [2:0] ONES_ERROR  = 3'd3;
+    localparam logic [2:0] SETTLE      = 3'd4;
+    localparam logic [2:0] MISSES      = 3'd5;
+
+    // Control fields
+    logic [1:0] lms_mode;
+    logic       command_tag;
+    logic [2:0] command;
+    logic [3:0] decimation_log2;
+    logic [3:0] stretch_log2;
+    logic       dlev_override;
+    logic [7:0] dlev_value;
+    logic       h1_override;
+    logic [6:0] h1_value;
+    logic       eth_override;
+    logic [7:0] eth_value;
+    logic       prbs_select_31;
+    logic       prbs_check;
+    logic       clear_tag;
+
+    assign {lms_mode, command_tag, command, decimation_log2, stretch_log2,
+            dlev_override, dlev_value, h1_override, h1_value, eth_override, eth_value,
+            prbs_select_31, prbs_check, clear_tag} = control;
+
+    // Clock presence toggle
+    logic [3:0] toggle_count;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n)
+            toggle_count <= '0;
+        else
+            toggle_count <= toggle_count + 4'd1;
+    end
+
+    assign clock_toggle = toggle_count[3];
+
+    // Capture and 64-to-128 fold
+    // CK125 is every second CK250 edge, carried as word_valid, so the lane needs no
+    // divided clock; word stays still for two CK250 cycles.
+    logic [63:0]  d_capture;
+    logic [7:0]   e_capture;
+    logic [63:0]  d_older;
+    logic [7:0]   e_older;
+    logic         fold_phase;
+    logic [15:0]  error_word;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            d_capture  <= '0;
+            e_capture  <= '0;
+            d_older    <= '0;
+            e_older    <= '0;
+            fold_phase <= 1'b0;
+            word_valid <= 1'b0;
+            word       <= '0;
+            error_word <= '0;
+        end else begin
+            d_capture  <= d;
+            e_capture  <= e;
+            fold_phase <= ~fold_phase;
+            word_valid <= fold_phase;
+            if (!fold_phase) begin
+                d_older <= d_capture;
+                e_older <= e_capture;
+            end else begin
+                word       <= {d_capture, d_older};
+                error_word <= {e_capture, e_older};
+            end
+        end
+    end
+
+    // Error count clear
+    logic last_clear_tag;
+    logic count_clear;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n)
+            last_clear_tag <= 1'b0;
+        else
+            last_clear_tag <= clear_tag;
+    end
+
+    assign count_clear = (clear_tag != last_clear_tag);
+
+    // PRBS checker
+    logic [31:0] error_count;
+
+    rx_prbs_checker prbs (
+        .clock       (clock),
+        .reset_n     (reset_n),
+        .word_valid  (word_valid),
+        .word        (word),
+        .check       (prbs_check),
+        .select_31   (prbs_select_31),
+        .count_clear (count_clear),
+        .lock        (prbs_lock),
+        .word_error  (prbs_err),
+        .error_count (error_count)
+    );
+
+    // SS-LMS
+    logic [7:0]  dlev;
+    logic [6:0]  h1;
+    logic [7:0]  threshold;
+    logic        lms_update;
+    logic        lms_saturated;
+    logic        lms_settled;
+    logic [15:0] misses;
+    logic        misses_clear;
+
+    rx_lms lms (
+        .clock           (clock),
+        .reset_n         (reset_n),
+        .word_valid      (word_valid),
+        .word            (word),
+        .error           (error_word),
+        .mode            (lms_mode),
+        .decimation_log2 (decimation_log2),
+        .stretch_log2    (stretch_log2),
+        .dlev_override   (dlev_override),
+        .dlev_value      (dlev_value),
+        .h1_override     (h1_override),
+        .h1_value        (h1_value),
+        .misses_clear    (misses_clear),
+        .dlev            (dlev),
+        .h1              (h1),
+        .threshold       (threshold),
+        .update          (lms_update),
+        .saturated       (lms_saturated),
+        .settled         (lms_settled),
+        .misses          (misses)
+    );
+
+    // Threshold in use
+    logic [7:0] eth_in_use;
+    logic       eth_clipped;
+
+    assign eth_clipped = eth_override & (eth_value == 8'h80);
+    assign eth_in_use  = !eth_override ? threshold : eth_clipped ? 8'h81 : eth_value;
+
+    // Command engine
+    // Offset samples are counted after two dropped words, so the code set before the
+    // command has reached the slicer and the deserialiser.
+    logic        seen_tag;
+    logic        busy;
+    logic [2:0]  active;
+    logic [8:0]  word_count;
+    logic [8:0]  update_count;
+    logic [15:0] ones;
+    logic        response_tag;
+    logic [15:0] result;
+    logic [5:0]  even_ones;
+    logic [5:0]  odd_ones;
+    logic [4:0]  error_ones;
+
+    always_comb begin
+        even_ones  = '0;
+        odd_ones   = '0;
+        error_ones = '0;
+        for (int i = 32; i < 64; i++) begin
+            even_ones = even_ones + 6'(word[2*i]);
+            odd_ones  = odd_ones + 6'(word[2*i+1]);
+        end
+        for (int j = 0; j < 16; j++)
+            error_ones = error_ones + 5'(error_word[j]);
+    end
+
+    assign misses_clear = (command_tag != seen_tag) & (command == MISSES);
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            seen_tag     <= 1'b0;
+            busy         <= 1'b0;
+            active       <= FLUSH;
+            word_count   <= '0;
+            update_count <= '0;
+            ones         <= '0;
+            response_tag <= 1'b0;
+            result       <= '0;
+        end else if (command_tag != seen_tag) begin
+            seen_tag     <= command_tag;
+            busy         <= 1'b1;
+            active       <= command;
+            word_count   <= '0;
+            update_count <= '0;
+            ones         <= '0;
+        end else if (busy) begin
+            if (lms_update && update_count != 9'h1FF)
+                update_count <= update_count + 9'd1;
+            if (word_valid) begin
+                word_count <= word_count + 9'd1;
+                case (active)
+                    ONES_EVEN, ONES_ODD, ONES_ERROR: begin
+                        if (word_count >= 9'd2) begin
+                            ones <= ones + ((active == ONES_EVEN) ? 16'(even_ones)
+                                          : (active == ONES_ODD)  ? 16'(odd_ones)
+                                          :                          16'(error_ones));
+                        end
+                    end
+                    default: ;
+                endcase
+            end
+
+            // Completion
+            case (active)
+                FLUSH: if (word_count == 9'd2) begin
+                    busy         <= 1'b0;
+                    response_tag <= seen_tag;
+                    result       <= '0;
+                end
+                ONES_EVEN, ONES_ODD: if (word_count == 9'd3) begin
+                    busy         <= 1'b0;
+                    response_tag <= seen_tag;
+                    result       <= ones;
+                end
+                ONES_ERROR: if (word_count == 9'd4) begin
+                    busy         <= 1'b0;
+                    response_tag <= seen_tag;
+                    result       <= ones;
+                end
+                SETTLE: if (lms_settled || update_count == 9'd256) begin
+                    busy         <= 1'b0;
+                    response_tag <= seen_tag;
+                    result       <= {lms_settled, 6'd0, update_count};
+                end
+                MISSES: if (word_count == 9'd256) begin
+                    busy         <= 1'b0;
+                    response_tag <= seen_tag;
+                    result       <= misses;
+                end
+                default: begin
+                    busy         <= 1'b0;
+                    response_tag <= seen_tag;
+                    result       <= '0;
+                end
+            endcase
+        end
+    end
+
+    // Report to the host
+    assign report = {dlev, h1, eth_in_use, lms_saturated | eth_clipped,
+                     response_tag, result, error_count, prbs_lock};
+
+    // Idac pins
+    rx_idac #(.UNARY(7), .CODE_WIDTH(7)) h1_idac (
+        .clock   (clock),
+        .reset_n (reset_n),
+        .code    (h1),
+        .sign    (h1_s),
+        .unary   (h1_u),
+        .binary  (h1_b)
+    );
+
+    rx_idac #(.UNARY(15), .CODE_WIDTH(8)) eth_idac (
+        .clock   (clock),
+        .reset_n (reset_n),
+        .code    (eth_in_use),
+        .sign    (eth_s),
+        .unary   (eth_u),
+        .binary  (eth_b)
+    );
+
+endmodule

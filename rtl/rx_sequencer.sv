@@ -1,0 +1,392 @@
+// Training sequencer
+`timescale 1ns/1ps
+
+module rx_sequencer (
+    input  logic        clock,
+    input  logic        reset_n,
+    input  logic        enable,
+    input  logic        mode_long,
+    input  logic        train,
+    input  logic        lms_enable,
+    input  logic        prbs_check,
+    input  logic [15:0] timeout,
+    input  logic        lane_clock_ok,
+    input  logic        prbs_lock,
+    input  logic        response_tag,
+    input  logic [15:0] result,
+    input  logic [7:0]  dlev,
+    output logic [3:0]  ctle_code,
+    output logic        cal,
+    output logic [3:0]  force_mux,
+    output logic [29:0] ofs_code,
+    output logic [1:0]  lms_mode,
+    output logic        command_tag,
+    output logic [2:0]  command,
+    output logic [3:0]  state,
+    output logic        done,
+    output logic [4:0]  cal_fail,
+    output logic        timed_out
+);
+
+    // Lane commands and LMS modes
+    localparam logic [2:0] FLUSH      = 3'd0;
+    localparam logic [2:0] ONES_EVEN  = 3'd1;
+    localparam logic [2:0] ONES_ODD   = 3'd2;
+    localparam logic [2:0] ONES_ERROR = 3'd3;
+    localparam logic [2:0] SETTLE     = 3'd4;
+    localparam logic [2:0] MISSES     = 3'd5;
+    localparam logic [1:0] HOLD       = 2'd0;
+    localparam logic [1:0] ZERO       = 2'd1;
+    localparam logic [1:0] ADAPT      = 2'd2;
+    localparam logic [1:0] MEASURE    = 2'd3;
+
+    // Steps, as STATUS reports them
+    localparam logic [3:0] IDLE        = 4'd0;
+    localparam logic [3:0] WAIT_CLOCK  = 4'd1;
+    localparam logic [3:0] CALIBRATE   = 4'd2;
+    localparam logic [3:0] CTLE_SEARCH = 4'd3;
+    localparam logic [3:0] RECALIBRATE = 4'd4;
+    localparam logic [3:0] LMS         = 4'd5;
+    localparam logic [3:0] PRBS_LOCK   = 4'd6;
+    localparam logic [3:0] DONE        = 4'd7;
+
+    // Actions within a step
+    typedef enum logic [3:0] {
+        ENTER,
+        FLUSHED,
+        SLICER,
+        APPROXIMATE,
+        RAIL,
+        TRIAL_ZEROED,
+        TRIAL_SETTLED,
+        TRIAL_MEASURED,
+        LMS_ZEROED,
+        LMS_SETTLED,
+        WAITING
+    } action_t;
+
+    action_t action;
+
+    // Step timer
+    // Restarted at each command or step; expiry is a time-out of the step.
+    logic [23:0] timer;
+    logic        restart_timer;
+    logic        expired;
+
+    assign expired = (timer >= {timeout, 8'd0});
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n)
+            timer <= '0;
+        else if (restart_timer)
+            timer <= '0;
+        else if (timer != 24'hFF_FFFF)
+            timer <= timer + 24'd1;
+    end
+
+    // Rail timer for a slicer beyond its trim range
+    logic [23:0] rail_timer;
+    logic        restart_rail;
+    logic        rail_expired;
+
+    assign rail_expired = (rail_timer >= {timeout, 8'd0});
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n)
+            rail_timer <= '0;
+        else if (restart_rail)
+            rail_timer <= '0;
+        else if (rail_timer != 24'hFF_FFFF)
+            rail_timer <= rail_timer + 24'd1;
+    end
+
+    // Response to the last command
+    logic answered;
+
+    assign answered = (response_tag == command_tag);
+
+    // Calibration of one slicer
+    // Slicers 0..3 are E+, E-, O+, O-, reached through the mux forces; 4 is the error slicer.
+    logic [2:0]        slicer;
+    logic [2:0]        approximation;
+    logic              majority;
+    logic              first_majority;
+    logic              one_sided;
+    logic signed [5:0] code;
+    logic signed [5:0] step;
+    logic signed [5:0] next_code;
+    logic [2:0]        ones_command;
+
+    assign majority     = (result > 16'd16);
+    assign code         = signed'(ofs_code[6*slicer +: 6]);
+    assign step         = 6'sd16 >>> approximation;
+    assign next_code    = majority ? code + step : code - step;
+    assign ones_command = (slicer < 3'd2) ? ONES_EVEN : (slicer < 3'd4) ? ONES_ODD : ONES_ERROR;
+
+    // CTLE score
+    // Each code trains dLev and h1 from zero, then counts the d_k = 1 samples that fall below
+    // three quarters of dLev with the h1 speculation: the fewest such misses wins, and a tie
+    // goes to the larger dLev. This is the eye after the DFE, seen by the error slicer alone.
+    logic [3:0]        trial;
+    logic [3:0]        best_code;
+    logic [15:0]       best_misses;
+    logic signed [7:0] best_dlev;
+    logic              have_best;
+    logic              better;
+    logic [3:0]        last_trial;
+
+    assign better = !have_best || (result < best_misses)
+                 || (result == best_misses && signed'(dlev) > best_dlev);
+    assign last_trial = mode_long ? 4'd15 : 4'd7;
+
+    // Sequencer
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            state          <= IDLE;
+            action         <= ENTER;
+            ctle_code      <= '0;
+            cal            <= 1'b0;
+            force_mux      <= '0;
+            ofs_code       <= '0;
+            lms_mode       <= HOLD;
+            command_tag    <= 1'b0;
+            command        <= FLUSH;
+            done           <= 1'b0;
+            cal_fail       <= '0;
+            timed_out      <= 1'b0;
+            restart_timer  <= 1'b1;
+            restart_rail   <= 1'b1;
+            slicer         <= '0;
+            approximation  <= '0;
+            first_majority <= 1'b0;
+            one_sided      <= 1'b0;
+            trial          <= '0;
+            best_code      <= '0;
+            best_misses    <= '0;
+            best_dlev      <= '0;
+            have_best      <= 1'b0;
+        end else begin
+            restart_timer <= 1'b0;
+            restart_rail  <= 1'b0;
+
+            if (!enable) begin
+                state     <= IDLE;
+                action    <= ENTER;
+                cal       <= 1'b0;
+                force_mux <= '0;
+                lms_mode  <= HOLD;
+            end else if (train) begin
+                state         <= WAIT_CLOCK;
+                action        <= ENTER;
+                done          <= 1'b0;
+                cal_fail      <= '0;
+                timed_out     <= 1'b0;
+                cal           <= 1'b0;
+                force_mux     <= '0;
+                lms_mode      <= HOLD;
+                restart_timer <= 1'b1;
+            end else begin
+                case (state)
+                    WAIT_CLOCK: begin
+                        if (lane_clock_ok) begin
+                            state  <= CALIBRATE;
+                            action <= ENTER;
+                        end else if (expired) begin
+                            state     <= IDLE;
+                            timed_out <= 1'b1;
+                        end
+                    end
+
+                    // Offset calibration, before and after the CTLE search
+                    CALIBRATE, RECALIBRATE: begin
+                        case (action)
+                            ENTER: begin
+                                cal           <= 1'b1;
+                                force_mux     <= '0;
+                                lms_mode      <= ZERO;
+                                slicer        <= '0;
+                                command       <= FLUSH;
+                                command_tag   <= ~command_tag;
+                                restart_timer <= 1'b1;
+                                action        <= FLUSHED;
+                            end
+                            FLUSHED, APPROXIMATE, RAIL: begin
+                                if (answered) begin
+                                    if (action == FLUSHED) begin
+                                        action <= SLICER;
+                                    end else if (action == APPROXIMATE) begin
+                                        ofs_code[6*slicer +: 6] <= next_code;
+                                        if (approximation == 3'd0) begin
+                                            first_majority <= majority;
+                                            one_sided      <= 1'b1;
+                                        end else if (majority != first_majority) begin
+                                            one_sided <= 1'b0;
+                                        end
+                                        if (approximation == 3'd4
+                                            && !(one_sided && majority == first_majority)) begin
+                                            action <= SLICER;
+                                            slicer <= slicer + 3'd1;
+                                        end else begin
+                                            if (approximation == 3'd4) begin
+                                                restart_rail <= 1'b1;
+                                                action       <= RAIL;
+                                            end else begin
+                                                approximation <= approximation + 3'd1;
+                                            end
+                                            command       <= ones_command;
+                                            command_tag   <= ~command_tag;
+                                            restart_timer <= 1'b1;
+                                        end
+                                    end else if (majority != first_majority || rail_expired) begin
+                                        cal_fail[slicer] <= (majority == first_majority);
+                                        action           <= SLICER;
+                                        slicer           <= slicer + 3'd1;
+                                    end else begin
+                                        command       <= ones_command;
+                                        command_tag   <= ~command_tag;
+                                        restart_timer <= 1'b1;
+                                    end
+                                end else if (expired) begin
+                                    state     <= IDLE;
+                                    cal       <= 1'b0;
+                                    force_mux <= '0;
+                                    lms_mode  <= HOLD;
+                                    timed_out <= 1'b1;
+                                end
+                            end
+                            SLICER: begin
+                                if (slicer == 3'd5) begin
+                                    cal       <= 1'b0;
+                                    force_mux <= '0;
+                                    state     <= (state == CALIBRATE) ? CTLE_SEARCH : LMS;
+                                    action    <= ENTER;
+                                end else begin
+                                    force_mux <= (slicer == 3'd4) ? 4'd0 : 4'(1) << slicer;
+                                    ofs_code[6*slicer +: 6] <= '0;
+                                    approximation <= '0;
+                                    command       <= ones_command;
+                                    command_tag   <= ~command_tag;
+                                    restart_timer <= 1'b1;
+                                    action        <= APPROXIMATE;
+                                end
+                            end
+                            default: action <= ENTER;
+                        endcase
+                    end
+
+                    // CTLE search over the mode's range
+                    CTLE_SEARCH: begin
+                        case (action)
+                            ENTER: begin
+                                trial     <= mode_long ? 4'd8 : 4'd0;
+                                have_best <= 1'b0;
+                                action    <= WAITING;
+                            end
+                            WAITING: begin
+                                ctle_code     <= trial;
+                                lms_mode      <= ZERO;
+                                command       <= FLUSH;
+                                command_tag   <= ~command_tag;
+                                restart_timer <= 1'b1;
+                                action        <= TRIAL_ZEROED;
+                            end
+                            TRIAL_ZEROED, TRIAL_SETTLED, TRIAL_MEASURED: begin
+                                if (answered) begin
+                                    restart_timer <= 1'b1;
+                                    if (action == TRIAL_ZEROED) begin
+                                        lms_mode    <= ADAPT;
+                                        command     <= SETTLE;
+                                        command_tag <= ~command_tag;
+                                        action      <= TRIAL_SETTLED;
+                                    end else if (action == TRIAL_SETTLED) begin
+                                        lms_mode    <= MEASURE;
+                                        command     <= MISSES;
+                                        command_tag <= ~command_tag;
+                                        action      <= TRIAL_MEASURED;
+                                    end else begin
+                                        if (better) begin
+                                            have_best   <= 1'b1;
+                                            best_code   <= trial;
+                                            best_misses <= result;
+                                            best_dlev   <= signed'(dlev);
+                                        end
+                                        if (trial == last_trial) begin
+                                            action <= ENTER;
+                                            state  <= RECALIBRATE;
+                                        end else begin
+                                            trial  <= trial + 4'd1;
+                                            action <= WAITING;
+                                        end
+                                    end
+                                end else if (expired) begin
+                                    state     <= IDLE;
+                                    lms_mode  <= HOLD;
+                                    timed_out <= 1'b1;
+                                end
+                            end
+                            default: action <= ENTER;
+                        endcase
+                    end
+
+                    // SS-LMS at the chosen code until settled
+                    LMS: begin
+                        case (action)
+                            ENTER: begin
+                                ctle_code     <= best_code;
+                                lms_mode      <= ZERO;
+                                command       <= FLUSH;
+                                command_tag   <= ~command_tag;
+                                restart_timer <= 1'b1;
+                                action        <= LMS_ZEROED;
+                            end
+                            LMS_ZEROED, LMS_SETTLED: begin
+                                if (answered) begin
+                                    if (action == LMS_ZEROED) begin
+                                        restart_timer <= 1'b1;
+                                        lms_mode      <= ADAPT;
+                                        command       <= SETTLE;
+                                        command_tag   <= ~command_tag;
+                                        action        <= LMS_SETTLED;
+                                    end else if (result[15]) begin
+                                        state         <= PRBS_LOCK;
+                                        action        <= ENTER;
+                                        restart_timer <= 1'b1;
+                                    end else begin
+                                        command     <= SETTLE;
+                                        command_tag <= ~command_tag;
+                                    end
+                                end else if (expired) begin
+                                    state     <= IDLE;
+                                    lms_mode  <= HOLD;
+                                    timed_out <= 1'b1;
+                                end
+                            end
+                            default: action <= ENTER;
+                        endcase
+                    end
+
+                    // PRBS lock, when the checker is on
+                    PRBS_LOCK: begin
+                        if (!prbs_check || prbs_lock) begin
+                            state <= DONE;
+                            done  <= 1'b1;
+                        end else if (expired) begin
+                            state     <= IDLE;
+                            lms_mode  <= HOLD;
+                            timed_out <= 1'b1;
+                        end
+                    end
+
+                    // Background LMS
+                    DONE: lms_mode <= lms_enable ? ADAPT : HOLD;
+
+                    default: begin
+                        state  <= IDLE;
+                        action <= ENTER;
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule
