@@ -3,7 +3,7 @@ PY ?= python3
 SIGNOFF ?= signoff
 CORNERS := typical slow slow_cold fast
 
-.PHONY: all build check-generated lane lane-corners deser test signoff plots clean
+.PHONY: all setup build check-generated model lane lane-corners deser test test-unit signoff plots clean
 
 all: build
 
@@ -17,13 +17,27 @@ build:
 check-generated: build
 	git diff --exit-code -- channel lane
 
-# The lane at typical, through signoff's own runner (one bench, one corner).
-lane:
+# Python packages from requirements.txt, installed once (the stamp records it).
+SETUP := build/setup.stamp
+setup: $(SETUP)
+$(SETUP): requirements.txt
+	@mkdir -p build
+	@echo "[setup] python3 -m pip install -r requirements.txt" >&2
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+	@echo "[setup] done" >&2
+
+# The model at typical, then the lane at typical (about 25 minutes), through signoff's own
+# runner (one bench, one corner); each step prints its start and end on stderr.
+model: $(SETUP)
+	$(SIGNOFF) sim signoff/lane.toml model --corner typical --samples 0
+
+lane: $(SETUP)
 	$(SIGNOFF) sim signoff/lane.toml lane --corner typical --samples 0
 
 # Longer sweep (not in CI): the lane at every corner, one after another; each result is
 # recorded in doc/runs/lane-CORNER.txt, failures too.
-lane-corners:
+lane-corners: $(SETUP)
 	mkdir -p doc/runs
 	for c in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/lane.toml lane --corner $$c --samples 0 > doc/runs/lane-$$c.txt 2>&1 || true; \
@@ -32,16 +46,20 @@ lane-corners:
 deser:
 	$(SIGNOFF) sim signoff/lane.toml deser --corner typical --samples 0
 
-# The project's own tests: the review findings' benches (tests/review/).
-test:
+# The project's own tests: known answers of the measurement code (tests/unit/), then the
+# review findings' tests (tests/review/), which read the last `make signoff` run.
+test: $(SETUP)
 	$(PY) tests/run_tests.py
+
+test-unit: $(SETUP)
+	$(PY) tests/run_tests.py --only unit
 
 signoff:
 	$(SIGNOFF) run signoff/lane.toml
 
 plots:
 	$(PY) benches/channel.py --plot
-	$(PY) benches/plot_lane.py
+	$(PY) benches/plot_lane.py --corner typical --run "make lane"
 
 clean:
 	rm -rf build

@@ -1,8 +1,5 @@
-"""Plots of a lane run (make plots): the DFE-conditioned eye at the slicer input and the
-pulse response, from build/lane/typical_long/lane_result.npz written by benches/lane.py.
-Writes doc/img/eye_typical.png and doc/img/pulse_typical.png (small PNGs); each plot's
-title names the run and says it is a transistor (schematic) run."""
-import sys
+"""Lane run plots"""
+import argparse
 from pathlib import Path
 
 import numpy as np
@@ -14,36 +11,46 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 
 
-def main(src=None, run="benches/lane.py"):
-    src = Path(src) if src else ROOT / "build/lane/typical_long/lane_result.npz"
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default="typical")
+    ap.add_argument("--source", default=None, help="lane_result.npz of the run")
+    ap.add_argument("--run", required=True, help="the run's name, printed in each title")
+    a = ap.parse_args()
+    src = Path(a.source) if a.source else ROOT / f"build/lane/{a.corner}_long/lane_result.npz"
     r = np.load(src)
-    t, v, bits, t0, h1 = r["t"], r["vsb"], r["bits"], float(r["t0"]), float(r["h1"])
-    tp, p = r["tp"], r["p"]
-    t_pk = tp[int(np.argmax(p))]
-    a = 2 * bits - 1
+    t, v, bits, t_bit0, h1 = r["t"], r["vsb"], r["bits"], float(r["t0"]), float(r["h1"])
+
+    # eye at the slicer input
+    levels = 2 * bits - 1
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
-    for k in range(1, len(bits) - 2):
-        ts = t0 + k * UI + t_pk - UI
-        m = (t >= ts) & (t <= ts + 2 * UI)
+    for k in range(1, len(bits) - 1):
+        start = t_bit0 + (k - 0.5) * UI
+        m = (t >= start) & (t <= start + 2 * UI)
         if m.sum() < 4:
             continue
-        ax.plot((t[m] - ts) / UI, (v[m] - h1 * a[k - 1]) * 1e3, lw=0.4,
-                color="tab:blue" if a[k] > 0 else "tab:red", alpha=0.5)
+        ax.plot((t[m] - start) / UI - 0.5, (v[m] - h1 * levels[k - 1]) * 1e3, lw=0.4,
+                color="tab:blue" if levels[k] > 0 else "tab:red", alpha=0.5)
     ax.set_xlabel("time (UI)")
-    ax.set_ylabel("v - h1 d(k-1) (mV)")
-    ax.set_title("DFE-conditioned eye, slicer input, long channel,\ntypical (transistors, "
-                 f"run {run})", fontsize=8)
+    ax.set_ylabel("v - h1 a(k-1) (mV)")
+    ax.set_title(f"DFE-conditioned eye at the slicer input, long channel, {a.corner}\n"
+                 f"(schematic transistors, run {a.run})", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "doc/img/eye_typical.png")
-    fig, ax = plt.subplots(figsize=(5, 3.0), dpi=100)
-    ax.plot(tp / UI, p * 1e3)
+    fig.savefig(ROOT / f"doc/img/eye_{a.corner}.png")
+
+    # pulses: the model's and the fit to the run
+    fig, ax = plt.subplots(figsize=(5, 3.0), dpi=90)
+    ax.plot(r["delay_model"] / UI, r["pulse_model"] * 1e3, label="model (block characterisation)")
+    ax.plot(r["delay_fit"] / UI, r["pulse_fit"] * 1e3, ".", ms=2,
+            label="transistors (least-squares fit to the PRBS run)")
+    ax.set_xlim(r["delay_fit"][0] / UI, r["delay_fit"][-1] / UI)
     ax.set_xlabel("time after launch (UI)")
     ax.set_ylabel("mV")
-    ax.set_title("pulse response at the slicer input, long channel, typical\n"
-                 f"(transistors, run {run})", fontsize=8)
+    ax.legend(fontsize=7)
+    ax.set_title(f"pulse at the slicer input, long channel, {a.corner}\n(run {a.run})", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / "doc/img/pulse_typical.png")
+    fig.savefig(ROOT / f"doc/img/pulse_{a.corner}.png")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    main()

@@ -1,12 +1,4 @@
-"""Run a plain block deck at one corner outside signoff.
-
-    python3 benches/run_block.py benches/DECK.sp CORNER [FOLDER]
-
-The deck is written as signoff's decks are: a title line, the cells instantiated by name,
-no model or cell includes. This adds the corner's kit sections and every cell in cells/
-(and lane/ hierarchy files when the deck names them with .include), runs ngspice in FOLDER
-(default build/blocks/DECK/CORNER) and prints the log's 'name = value' lines.
-"""
+"""Plain block deck runner"""
 import sys
 from pathlib import Path
 

@@ -1,21 +1,4 @@
-"""Bench sources of polder-lane: transmitter, 8 GHz clock, reference current, channels.
-
-Every function returns ngspice netlist text (bench parts, outside the IP). Sources are ideal
-voltage sources shaped by a two-pole edge filter (two RC sections, a unity buffer between)
-and driven through a real 50 ohm per leg; the reference `0` is the bench ground.
-
-    prbs7(n, seed=0x7f)          n bits of PRBS7, x^7 + x^6 + 1
-    prbs7_period()               the 127-bit period from seed 0x7f
-    edge_filter(...)             the two-pole edge shaper shared by the sources
-    tx_netlist(bits, outp, outn) the bench transmitter, 800 mVppd into 100 ohm, 20 ps edges
-    clock_netlist(outp, outn)    8 GHz, 600 mVppd into 100 ohm, 15 ps edges
-    clock_first_rise(delay)      when outp - outn first crosses zero going up
-    iref_netlist(node)           100 uA Norton source (1 Mohm) from vcc
-    channel_include(kind)        (path of the channel file, subcircuit name)
-
-    python3 benches/sources.py --test    runs the sources' own checks in ngspice and prints
-                                         the long channel's pulse cursors and PRBS7 eye
-"""
+"""Bench sources"""
 import sys
 from pathlib import Path
 

@@ -1,13 +1,9 @@
-"""Plain ngspice runs outside signoff: block benches, the project's tests and sweeps.
-
-signoff gives its own runs a header ($SIGNOFF_HEADER) and a start-up file; this module
-writes the same kit sections for a corner of the specification, so that a block bench
-can be run by hand or by `make test` with the same models. The corner table is read
-from the locked limits file, never restated here.
-"""
+"""Plain ngspice runner and corner header"""
 import os
 import re
 import subprocess
+import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -64,22 +60,34 @@ def cell_includes(names=None):
     return "".join(f".include {f}\n" for f in files)
 
 
-def run(deck_text, folder, name="run", timeout=3600):
-    """Write deck into folder, run ngspice in batch there, return its log text.
+def run(deck_text, folder, name="run", timeout=3600, heartbeat=120):
+    """Writes the deck into folder, runs ngspice in batch there and returns its log.
 
-    Raises RuntimeError when ngspice fails or prints an error, so that no failed
-    simulation ever reads as a figure.
-    """
+    A line on stderr every `heartbeat` seconds tells that a long run is alive. A failed
+    run, an Error line or a time-out raises, so that no failed simulation reads as a
+    figure."""
     folder = Path(folder)
     spiceinit(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                       capture_output=True, text=True, timeout=timeout)
-    log = p.stdout + p.stderr
-    (folder / f"{name}.log").write_text(log)
-    # ngspice's "singular matrix" during gmin stepping is a warning it recovers from; an
+    start = time.monotonic()
+    with open(folder / f"{name}.log", "w") as out:
+        p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                             stdout=out, stderr=subprocess.STDOUT, text=True)
+        while True:
+            try:
+                p.wait(timeout=heartbeat)
+                break
+            except subprocess.TimeoutExpired:
+                elapsed = time.monotonic() - start
+                if elapsed > timeout:
+                    p.kill()
+                    p.wait()
+                    raise RuntimeError(f"ngspice timed out after {timeout} s on {deck}")
+                print(f"[ngspice] {name} running, {elapsed:.0f} s", file=sys.stderr, flush=True)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    # "singular matrix" during gmin stepping is a warning ngspice recovers from; an
     # analysis that does not recover ends in an Error line or a non-zero exit
     bad = re.search(r"^(Error|.*fatal|.*Timestep too small)", log, re.M | re.I)
     if p.returncode != 0 or bad:

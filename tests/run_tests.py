@@ -1,22 +1,24 @@
-"""The project's own tests: one script a review finding in tests/review/ (make test).
-
-Each script runs its bench (plain ngspice through benches/spicelib.py), prints
-'figure NAME = VALUE' lines and ends with 'result: pass' or 'result: miss <why>'.
-A miss listed in tests/listed_misses.txt (with its reason) is printed and does not fail;
-an unlisted miss, a crash, a non-zero exit, a missing result line or a time-out fails.
-Scripts run in parallel, one ngspice thread each, at most as many as there are cores.
-"""
+"""Test runner"""
+import argparse
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 1800
+GROUPS = {"unit": "tests/unit/test_*.py", "review": "tests/review/*.py"}
+STARTED = time.monotonic()
+
+
+def progress(text):
+    print(f"[test {time.monotonic() - STARTED:7.1f} s] {text}", file=sys.stderr, flush=True)
 
 
 def listed_misses():
+    """NAME reason, one a line; a listed review test's miss is printed, never passed."""
     f = ROOT / "tests/listed_misses.txt"
     out = {}
     if f.exists():
@@ -29,59 +31,78 @@ def listed_misses():
 
 
 def run(script):
+    """(script, status, why, output); status pass, miss, fail or error."""
+    progress(f"{script.stem}: start")
     try:
         p = subprocess.run([sys.executable, str(script)], cwd=ROOT, capture_output=True,
                            text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
+        progress(f"{script.stem}: timed out")
         return script, "error", f"timed out after {TIMEOUT_S} s", ""
     out = p.stdout
     result = [l for l in out.splitlines() if l.startswith("result:")]
-    if p.returncode != 0:
-        return script, "error", f"exit {p.returncode}: {p.stderr.strip()[-600:]}", out
-    if not result:
-        return script, "error", "no result line", out
-    r = result[-1][len("result:"):].strip()
-    if r == "pass":
-        return script, "pass", "", out
-    if r.startswith("miss"):
-        return script, "miss", r[4:].strip(), out
-    return script, "error", f"unparsed result line: {r}", out
+    if p.returncode != 0 and not (result and result[-1].startswith("result: fail")):
+        status, why = "error", f"exit {p.returncode}: {p.stderr.strip()[-600:]}"
+    elif not result:
+        status, why = "error", "no result line"
+    else:
+        r = result[-1][len("result:"):].strip()
+        if r == "pass" and p.returncode == 0:
+            status, why = "pass", ""
+        elif r.startswith("miss"):
+            status, why = "miss", r[4:].strip()
+        elif r.startswith("fail"):
+            status, why = "fail", r[4:].strip()
+        else:
+            status, why = "error", f"unparsed result line: {r}"
+    progress(f"{script.stem}: {status}")
+    return script, status, why, out
 
 
 def main():
-    scripts = sorted((ROOT / "tests/review").glob("*.py"))
-    if not scripts:
-        print("no review tests found")
-        return 1
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--only", choices=sorted(GROUPS), default=None)
+    ap.add_argument("--jobs", type=int, default=int(os.environ.get("TEST_JOBS", os.cpu_count() or 1)))
+    a = ap.parse_args()
     known = listed_misses()
-    jobs = max(1, min(len(scripts), os.cpu_count() or 1))
-    with ThreadPoolExecutor(jobs) as ex:
-        results = list(ex.map(run, scripts))
-    passed = failed = 0
-    misses = []
-    for script, status, why, out in results:
-        name = script.stem
-        print(f"==== {name}: {status}{(' - ' + why) if why else ''}")
-        for line in out.splitlines():
-            if line.startswith("figure "):
-                print("   ", line[len("figure "):])
-        if status == "pass":
-            passed += 1
-        elif status == "miss" and name in known:
-            passed += 1
-            misses.append(f"{name}: {why} (listed: {known[name]})")
-        else:
-            failed += 1
-    stale = [k for k in known if k not in {s.stem for s, st, _, _ in results if st == "miss"}]
-    for k in stale:
-        print(f"listed miss {k} no longer misses: take it off tests/listed_misses.txt")
-        failed += 1
-    if misses:
-        print("listed misses (printed, not failing):")
+    totals = {"passed": 0, "failed": 0, "misses": 0}
+    for group, pattern in GROUPS.items():
+        if a.only and group != a.only:
+            continue
+        scripts = sorted(ROOT.glob(pattern))
+        if not scripts:
+            print(f"{group}: no tests found")
+            totals["failed"] += 1
+            continue
+        with ThreadPoolExecutor(max(1, min(len(scripts), a.jobs))) as ex:
+            results = list(ex.map(run, scripts))
+        passed = failed = 0
+        misses = []
+        for script, status, why, out in results:
+            name = script.stem
+            print(f"==== {group} {name}: {status}{(' - ' + why) if why else ''}")
+            for line in out.splitlines():
+                if line.startswith("figure ") or (status != "pass" and line.startswith("case ")):
+                    print("   ", line[len("figure "):] if line.startswith("figure ") else line)
+            if status == "pass":
+                passed += 1
+                if name in known:
+                    print(f"   listed miss {name} passes now: take it off tests/listed_misses.txt")
+                    failed += 1
+            elif status == "miss" and group == "review" and name in known:
+                misses.append(f"{name}: {why} (listed: {known[name]})")
+            else:
+                failed += 1
         for m in misses:
-            print("  ", m)
-    print(f"review: {passed} passed, {failed} failed")
-    return 1 if failed else 0
+            print(f"   listed miss {m}")
+        line = f"{group}: {passed} passed, {failed} failed"
+        print(line + (f", {len(misses)} listed misses" if group == "review" else ""))
+        totals["passed"] += passed
+        totals["failed"] += failed
+        totals["misses"] += len(misses)
+    print(f"tests: {totals['passed']} passed, {totals['failed']} failed, "
+          f"{totals['misses']} listed misses")
+    return 1 if totals["failed"] else 0
 
 
 if __name__ == "__main__":

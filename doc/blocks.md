@@ -176,3 +176,91 @@ edge, the word after that edge is S0..S7 = UI 2(b-3), 2(b-3)+1, ..., 2b, 2b+1:
 
 demux12 (4 GHz) has five latches at 0.3 mA (1.5 mA) with 1 kohm loads. demux12_2g (2 GHz)
 has sampling latches A1, B1 and A2 at 0.2 mA and output latches A3 and B2 at 0.1 mA (0.8 mA).
+
+## Lane bench
+
+benches/lane.py is one script for two signoff benches. As bench `model` (`python3
+benches/lane.py --part model`) it characterises the blocks at the corner and runs the model,
+prints the model's figures and stops. As bench `lane` (`python3 benches/lane.py --channel
+long`) it goes on to the transistor lane. Under signoff it reads `$SIGNOFF_HEADER`,
+`$SIGNOFF_NETLIST` and works in `$SIGNOFF_DIR`. Outside signoff you give `--corner`, and it
+writes the same header and netlist into build/lane/CORNER_CHANNEL. Nothing is shared between
+benches or runs, and nothing is cached.
+
+| step | what runs | where the result goes |
+|---|---|---|
+| characterise | model/characterise.py on the smallest circuit for each figure | blocks.npz, blocks.json |
+| model analysis | model/analysis.py: pulses per code, peak distortion, budget, bathtub | model_params.json, model_pulses.npz |
+| train | benches/train.py: the RTL in Icarus on the model, long channel, the trim code found at characterisation | codes.json |
+| listing guard | the PRBS deck's `listing e` | stops on any `{` in the expanded netlist |
+| expected VDD current | one operating point of every 1.2 V cell of lane/ at the trained codes | i_vdd_expected_ma |
+| PRBS run | the whole lane, about 200 UI from power-up, the only whole-lane deck of a corner | prbs.dat, prbs.log |
+| comparison | bits, eyes, pulse fit, currents | figures.txt, lane_result.npz |
+
+Each step prints its start and its end with the elapsed seconds on stderr, and a long
+ngspice run prints a line every two minutes, so that you can follow a 20-minute run.
+
+The PRBS deck is built as follows.
+
+- The trained codes drive the lane through 1 kohm from 0 or VDD, with force 0 and cal 0.
+- The converters of the deserialiser load S0..S7, SE and CK2, on their own supplies.
+- The bench clock is placed so that a CK8 pin edge falls at the model's eye centre less the
+  characterised CK8-to-decision delay (R2).
+- The coupling capacitors start charged to the front end's input common mode from
+  characterisation (F7).
+- Every supply ramps from zero over 300 ps. The clock starts at 1.5 ns and data follow.
+- H1 steps across the binary-to-unary carry nearest the trained code halfway through the
+  run (R8). The run ends on the code of that pair nearer the trained one.
+- `.option warn=1` makes ngspice print the npn13G2 safe-operating-area warnings.
+
+The bench prints these figures.
+
+| figure | meaning |
+|---|---|
+| bit_errors, bits_compared, latency_bits | S0..S7 against the bits sent. Word bit 8j+k comes from Sk, all eight taken at one instant a 2 GHz period. Every received bit is compared and only the fixed latency is searched |
+| se_pairing_errors, se_pairing_compared | SE word j against the slicer input on the UI of bit 8j+6 and the trained error threshold. UIs within 20 mV of the threshold are left out |
+| eye_height_mv, eye_width_ui | DFE-conditioned eye at the slicer input over the second half of the run |
+| eye_height_no_dfe_mv, dfe_decides | the same eye with no DFE term, and 1 when it is below 2 abs(h1) (F2) |
+| model_pattern_eye_mv, eye_height_error_pct | the model's pattern eye from its own pulse at the trained codes (F5), and its difference from the transistor eye |
+| sample_offset_ui | the clock's rising crossings at the pins in the PRBS run plus the characterised delay from those pins to the decision, against the transistor eye's centre (R2, F6) |
+| soa_violations, soa_powerup_warnings | SOA warnings from the clock's start on, and before it |
+| i_vcc_GROUP_ma, i_vcc_ref_ma, i_vdd_ma, i_vdd_expected_ma, energy_pj_per_bit | mean supply currents over whole 2 GHz periods after 24 UI, the cells' expected VDD sum (F1) and the energy |
+| code_trim, code_ctle, code_h1, code_dlev, code_eth, code_offset_N, h1_before_code, h1_after_code | the codes used |
+| input_cm_v, ck_delay_ps, ck8_to_decision_ps | the coupling charge and the clock placement |
+
+The bench stops with an error, and exits non-zero, in each of these cases.
+
+- A simulation fails, or a figure it needs is missing.
+- The expanded netlist carries a `{` (F1).
+- The lane draws less than half the expected VDD current.
+- The pulse fitted to the PRBS run peaks outside its window, or the window explains under
+  80 % of the waveform (F13). The window comes from the model's pulse, never from an assumed
+  channel delay.
+- Bits pass while the transistor eye or the model's pattern eye is closed (F13).
+
+The transistor pulse is for plots only. It is a least-squares fit of the slicer-input
+waveform on the bits sent (`python3 benches/plot_lane.py --run NAME`).
+
+### Bench helpers
+
+benches/sources.py gives the bench parts as ngspice text. The transmitter sends 800 mVppd
+into 100 ohm with 20 ps edges from 50 ohm a leg, 200 fF a pad and 100 nF coupling. The
+clock is 8 GHz, 600 mVppd, 15 ps edges and 100 pF coupling, and `clock_first_rise` gives
+its first rising zero crossing. The reference is 100 uA with 1 Mohm. `prbs7` gives the
+x^7 + x^6 + 1 sequence. `python3 benches/sources.py --test` checks them in ngspice.
+
+benches/spicelib.py writes a corner's kit sections from the locked limits file and runs
+ngspice with one thread in its own folder. A failed run raises.
+
+`python3 benches/run_block.py benches/DECK.sp CORNER [FOLDER]` runs a plain block deck at a
+corner outside signoff and prints its `name = value` lines.
+
+### Known-answer tests
+
+tests/unit/ checks the bench's measurement code on inputs whose answer is known: the bit
+comparison on correct, stuck, inverted and reordered streams and a short one, the
+conditioned eye of a synthetic waveform, the pulse fit on a synthetic linear channel and
+the same channel 1.5 ns later, the sample position under a shifted decision delay, and the
+guards. `make test` runs them before the review tests. The review tests read only the last
+`make signoff` run under build/signoff/lane and fail when it is missing. A listed miss is
+printed as a miss and is never counted as a pass.
