@@ -146,25 +146,25 @@ module rx_lms (
     // Threshold of the error slicer
     // MEASURE puts it at three quarters of dLev, with the same h1 speculation.
     logic              next_phase;
-    logic signed [8:0] base;
-    logic signed [8:0] threshold_sum;
+    logic signed [9:0] base;
+    logic signed [9:0] threshold_sum;
     logic signed [7:0] next_threshold;
     logic              threshold_clipped;
     logic signed [7:0] threshold_low;
 
     assign next_phase = ((mode == ADAPT) | (mode == MEASURE)) ? phase ^ stretch_end : phase;
-    assign base = (mode == MEASURE) ? (9'(next_dlev) + 9'(next_dlev) + 9'(next_dlev)) >>> 2
-                                    : 9'(next_dlev);
-    assign threshold_sum = next_phase ? base - 9'(next_h1) : base + 9'(next_h1);
+    assign base = (mode == MEASURE) ? (10'(next_dlev) + 10'(next_dlev) + 10'(next_dlev)) >>> 2
+                                    : 10'(next_dlev);
+    assign threshold_sum = next_phase ? base - 10'(next_h1) : base + 10'(next_h1);
     assign threshold_low = threshold_sum[7:0];
 
     always_comb begin
         threshold_clipped = 1'b0;
         next_threshold    = threshold_low;
-        if (threshold_sum > 9'sd127) begin
+        if (threshold_sum > 10'sd127) begin
             next_threshold    = 8'sd127;
             threshold_clipped = 1'b1;
-        end else if (threshold_sum < -9'sd127) begin
+        end else if (threshold_sum < -10'sd127) begin
             next_threshold    = -8'sd127;
             threshold_clipped = 1'b1;
         end

@@ -1,0 +1,158 @@
+"""Sign-sign LMS on dLev and h1, bit-equal to rtl/rx_lms.sv.
+
+One error slicer serves both adaptations. Its threshold alternates in stretches of
+2^S words between
+
+    phase A:  T = dLev + h1,  keeping samples with d_k = 1, d_(k-1) = 1:  e_A = +1 above, -1 below
+    phase B:  T = dLev - h1,  keeping samples with d_k = 1, d_(k-1) = 0:  e_B = +1 above, -1 below
+
+and the samples of the first word after any change of T are dropped. Over 2^D words:
+
+    dLev += sign(sum e_A + sum e_B)
+    h1   += sign(sum e_A - sum e_B)
+
+each clipped to its range (dLev and T to +-127, h1 to +-63) with the saturated flag set.
+Sample k of word slot j is d_k = word[8j + 6], d_(k-1) = word[8j + 5], its error bit e[j].
+"""
+
+HOLD, ZERO, ADAPT, MEASURE = 0, 1, 2, 3
+
+DLEV_LIMIT = 127
+H1_LIMIT = 63
+THRESHOLD_LIMIT = 127
+
+
+def sign(x):
+    return (x > 0) - (x < 0)
+
+
+def clip(x, limit):
+    """Saturate to +-limit; the second value says whether it clipped."""
+    if x > limit:
+        return limit, True
+    if x < -limit:
+        return -limit, True
+    return x, False
+
+
+def forced(value, width, limit):
+    """A register's two's-complement field as a code, its most negative value clipped."""
+    code = value - (1 << width) if value >> (width - 1) else value
+    return clip(code, limit)
+
+
+class Lms:
+    """The LMS state after each word, as the RTL holds it."""
+
+    def __init__(self):
+        self.dlev = 0
+        self.h1 = 0
+        self.threshold = 0
+        self.phase = 0
+        self.drop = True
+        self.decimation_count = 0
+        self.stretch_count = 0
+        self.sum_level = 0
+        self.sum_tap = 0
+        self.last_level_step = 0
+        self.last_tap_step = 0
+        self.level_reversals = 0
+        self.tap_reversals = 0
+        self.saturated = False
+        self.update = False
+        self.misses = 0
+
+    @property
+    def settled(self):
+        return self.level_reversals >= 4 and self.tap_reversals >= 4
+
+    def clear_misses(self):
+        self.misses = 0
+
+    def kept_samples(self, word, error):
+        """Counts above and below T of the samples this phase keeps."""
+        above = below = 0
+        if self.drop:
+            return 0, 0
+        wanted_previous = 1 - self.phase
+        for j in range(16):
+            d_k = (word >> (8 * j + 6)) & 1
+            d_previous = (word >> (8 * j + 5)) & 1
+            if d_k == 1 and d_previous == wanted_previous:
+                if (error >> j) & 1:
+                    above += 1
+                else:
+                    below += 1
+        return above, below
+
+    def step(self, word, error, mode, decimation_log2=4, stretch_log2=2,
+             dlev_override=False, dlev_value=0, h1_override=False, h1_value=0):
+        """One word of 128 data bits and 16 error bits; mode HOLD, ZERO, ADAPT or MEASURE."""
+        self.update = False
+        dlev_forced, dlev_clipped = forced(dlev_value, 8, DLEV_LIMIT)
+        h1_forced, h1_clipped = forced(h1_value, 7, H1_LIMIT)
+        override_clipped = (dlev_override and dlev_clipped) or (h1_override and h1_clipped)
+
+        # Zero: H1 and ETH at zero for calibration
+        if mode == ZERO:
+            misses = self.misses
+            self.__init__()
+            self.misses = misses
+            self.dlev = dlev_forced if dlev_override else 0
+            self.h1 = h1_forced if h1_override else 0
+            self.saturated = override_clipped
+            return
+
+        # Samples of this word
+        above, below = self.kept_samples(word, error)
+        word_sum = above - below
+        sum_level = self.sum_level + word_sum
+        sum_tap = self.sum_tap - word_sum if self.phase else self.sum_tap + word_sum
+
+        # Update at the end of the decimation
+        decimation_end = self.decimation_count == (1 << decimation_log2) - 1
+        stretch_end = self.stretch_count == (1 << stretch_log2) - 1
+        do_update = mode == ADAPT and decimation_end
+        level_step = sign(sum_level)
+        tap_step = sign(sum_tap)
+        dlev, level_clipped = clip(self.dlev + (level_step if do_update else 0), DLEV_LIMIT)
+        h1, tap_clipped = clip(self.h1 + (tap_step if do_update else 0), H1_LIMIT)
+        if dlev_override:
+            dlev = dlev_forced
+        if h1_override:
+            h1 = h1_forced
+
+        # Threshold of the next word
+        phase = self.phase ^ stretch_end if mode in (ADAPT, MEASURE) else self.phase
+        base = (3 * dlev) >> 2 if mode == MEASURE else dlev
+        threshold, threshold_clipped = clip(base - h1 if phase else base + h1, THRESHOLD_LIMIT)
+
+        # Settling: reversals, and steps clipped at a rail
+        if do_update:
+            if level_step and (level_clipped or (self.last_level_step and level_step != self.last_level_step)):
+                self.level_reversals = min(self.level_reversals + 1, 7)
+            if tap_step and (tap_clipped or (self.last_tap_step and tap_step != self.last_tap_step)):
+                self.tap_reversals = min(self.tap_reversals + 1, 7)
+            if level_step:
+                self.last_level_step = level_step
+            if tap_step:
+                self.last_tap_step = tap_step
+
+        # Accumulators and counters
+        if mode == ADAPT:
+            if decimation_end:
+                self.decimation_count = 0
+                self.sum_level = self.sum_tap = 0
+                self.update = True
+            else:
+                self.decimation_count += 1
+                self.sum_level, self.sum_tap = sum_level, sum_tap
+        if mode in (ADAPT, MEASURE):
+            self.stretch_count = 0 if stretch_end else self.stretch_count + 1
+        if mode == MEASURE:
+            self.misses = min(self.misses + below, 0xFFFF)
+
+        self.saturated = (self.saturated or threshold_clipped or override_clipped
+                          or (do_update and (level_clipped or tap_clipped)))
+        self.drop = threshold != self.threshold
+        self.dlev, self.h1, self.threshold, self.phase = dlev, h1, threshold, phase
