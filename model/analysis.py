@@ -102,8 +102,9 @@ def analyse_pulse(pl, blocks):
     eye_isi = 2 * (cur[0] - isi)
     voltage_margin = eye_isi - 2 * deterministic - 2 * budget.Q_TARGET * sigma_v
 
-    # timing: bathtub of the budgeted half-eye
-    v_budget = v - deterministic
+    # timing: bathtub of the budgeted half-eye (v holds the tap's error at every phase
+    # already, so of the h1 term only the dither is taken)
+    v_budget = v - (deterministic - abs(cur[1] - h1_dfe))
     ber = budget.bathtub(phases, v_budget, sigma_v)
     margin = budget.margin(phases, ber, centre)
     jit = budget.edge_jitter(phases, v_budget, centre, sigma_v)
