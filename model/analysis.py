@@ -180,17 +180,18 @@ def pattern_eye(pl, bits=None, h1_mv=0.0, phases=64):
 
 
 # exports
-def export_params(result, path):
+def export_params(result, path, generated_by=None):
     """JSON for the logic's lane model: cursors per channel and code, LSBs, noise."""
     b = result["blocks"]
-    out = {
+    out = {"generated_by": generated_by} if generated_by else {}
+    out.update({
         "corner": result["corner"],
         "lsb_mv": {"ofs": float(b["lsb_ofs_mv"]), "h1": float(b["lsb_h1_mv"]),
                    "eth": float(b["lsb_eth_mv"])},
         "sigma_noise_mv": float(np.max(np.atleast_1d(b["sigma_noise_mv"]))),
         "slicer_sens_mv": float(b["slicer_sens_mv"]),
         "channels": {},
-    }
+    })
     for ch, r in result["channels"].items():
         out["channels"][ch] = {
             "best_code": int(r["best_code"]),
@@ -259,6 +260,8 @@ def figures(result):
         fig[f"h0_{ch}_mv"] = x["cursors_mv"][0]
         fig[f"h1_{ch}_mv"] = x["cursors_mv"][1]
         fig[f"h1_code_{ch}"] = x["h1_code"]
+        fig[f"h1_trained_{ch}_mv"] = x["h1_mv"]
+        fig[f"dlev_{ch}_mv"] = x["dlev_mv"]
         fig[f"dlev_code_{ch}"] = x["dlev_code"]
         fig[f"voltage_margin_{ch}_mv"] = x["voltage_margin_mv"]
         fig[f"sampling_phase_{ch}_ps"] = x["centre_s"] * 1e12
@@ -330,6 +333,7 @@ def main():
     ap.add_argument("--corner", default="typical")
     ap.add_argument("--work", default=None)
     ap.add_argument("--plot", action="store_true", help="write doc/img/bathtub_long_CORNER.png")
+    ap.add_argument("--export", default=None, help="also write the parameter export here")
     a = ap.parse_args()
     work, header, netlist, vcc, vdd = setting(a.corner, a.work)
     model = run_model(header, netlist, work, a.corner, vcc, vdd)
@@ -342,6 +346,11 @@ def main():
                      f"long channel, model at {a.corner}: python3 -m model.analysis "
                      f"--corner {a.corner} --plot")
         progress(f"wrote {out}")
+    if a.export:
+        export_params(model["result"], a.export,
+                      generated_by=f"python3 -m model.analysis --corner {a.corner} --export "
+                                   f"{a.export} (model/analysis.py export_params)")
+        progress(f"wrote {a.export}")
     return 0
 
 
