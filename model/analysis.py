@@ -224,20 +224,22 @@ def plot_bathtub(result, channel, path, title):
     import matplotlib.pyplot as plt
     r = result["channels"][channel]
     fig, ax = plt.subplots(figsize=(5.2, 3.4), dpi=90)
-    for c in sorted(r["codes"]):
+    for c in MODE_CODES[channel]:
         x = r["codes"][c]
         ph = (x["phases_s"] - x["centre_s"]) / UI
         lw, alpha = (1.8, 1.0) if c == r["best_code"] else (0.8, 0.45)
-        ax.semilogy(ph, np.maximum(x["ber"], 1e-30), lw=lw, alpha=alpha,
+        ax.semilogy(ph, np.maximum(x["ber"], 1e-24), lw=lw, alpha=alpha,
                     label=f"code {c}: {x['margin_ui']:.3f} UI")
     ax.axhline(budget.BER_TARGET, color="k", lw=0.7, ls="--")
-    ax.set_ylim(1e-30, 1)
+    ax.set_ylim(1e-24, 1)
     ax.set_xlim(-1, 1)
     ax.set_xlabel("sampling phase from the eye centre (UI)")
     ax.set_ylabel("BER (estimate)")
-    ax.set_title(title, fontsize=8)
+    best = r["codes"][r["best_code"]]
+    ax.set_title(f"{title}\nworst-case ISI, noise {best['sigma_noise_mv']:.2f} mV rms, clock "
+                 f"jitter {budget.CLOCK_JITTER_RMS * 1e12:.1f} ps rms", fontsize=8)
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=6, ncol=2, loc="lower left")
+    ax.legend(fontsize=6, ncol=2, loc="lower left", title="margin at 1e-12", title_fontsize=6)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
