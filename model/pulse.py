@@ -114,4 +114,7 @@ def pulse(f, h_total, channel, code, extra_delay=0.0):
     y = impulse_to_time(f, h, symbol_spectrum(f))
     delay = group_delay(f, h) + UI / 2
     t, p = window(y, delay)
+    if p[int(np.argmax(np.abs(p)))] < 0:
+        raise RuntimeError(f"{channel} code {code}: the pulse's main cursor is negative, the "
+                           "chain inverts the data")
     return Pulse(t=t, p=p, channel=channel, code=code, delay=delay)
