@@ -156,6 +156,7 @@ module rx_logic (
         .response_tag  (response_tag),
         .result        (result),
         .dlev          (lane_dlev),
+        .ctle_in_use   (ctle_in_use),
         .ctle_code     (sequencer_ctle),
         .cal           (sequencer_cal),
         .force_mux     (sequencer_force),

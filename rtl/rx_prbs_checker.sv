@@ -60,7 +60,7 @@ module rx_prbs_checker (
     logic         received_clean;
 
     assign mismatch       = word ^ generated_stream;
-    assign received_clean = (word == received_prediction);
+    assign received_clean = (word == received_prediction) & (word != '0);
 
     always_comb begin
         mismatch_count = '0;
@@ -75,6 +75,8 @@ module rx_prbs_checker (
 
     // Lock and count
     // Four clean words in a row lock; a word with more than 32 errors has lost the sequence.
+    // An all-zero word fits both recurrences, so it never counts as clean: a lane stuck
+    // at zero must not lock.
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             received_history <= '0;

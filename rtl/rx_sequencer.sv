@@ -15,6 +15,7 @@ module rx_sequencer (
     input  logic        response_tag,
     input  logic [15:0] result,
     input  logic [7:0]  dlev,
+    input  logic [3:0]  ctle_in_use,
     output logic [3:0]  ctle_code,
     output logic        cal,
     output logic [3:0]  force_mux,
@@ -68,12 +69,13 @@ module rx_sequencer (
     action_t action;
 
     // Step timer
-    // Restarted at each command or step; expiry is a time-out of the step.
+    // Restarted at each command or step; expiry is a time-out of the step. The restart
+    // clears the count one cycle late, so it also masks the old count in that cycle.
     logic [23:0] timer;
     logic        restart_timer;
     logic        expired;
 
-    assign expired = (timer >= {timeout, 8'd0});
+    assign expired = (timer >= {timeout, 8'd0}) & ~restart_timer;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n)
@@ -89,7 +91,7 @@ module rx_sequencer (
     logic        restart_rail;
     logic        rail_expired;
 
-    assign rail_expired = (rail_timer >= {timeout, 8'd0});
+    assign rail_expired = (rail_timer >= {timeout, 8'd0}) & ~restart_rail;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n)
@@ -139,6 +141,9 @@ module rx_sequencer (
                  || (result == best_misses && signed'(dlev) > best_dlev);
     assign last_trial = mode_long ? 4'd15 : 4'd7;
 
+    // Code trained at, for recalibration after a later change
+    logic [3:0] trained_ctle;
+
     // Sequencer
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -165,6 +170,7 @@ module rx_sequencer (
             best_misses    <= '0;
             best_dlev      <= '0;
             have_best      <= 1'b0;
+            trained_ctle   <= '0;
         end else begin
             restart_timer <= 1'b0;
             restart_rail  <= 1'b0;
@@ -311,8 +317,9 @@ module rx_sequencer (
                                             best_dlev   <= signed'(dlev);
                                         end
                                         if (trial == last_trial) begin
-                                            action <= ENTER;
-                                            state  <= RECALIBRATE;
+                                            ctle_code <= better ? trial : best_code;
+                                            action    <= ENTER;
+                                            state     <= RECALIBRATE;
                                         end else begin
                                             trial  <= trial + 4'd1;
                                             action <= WAITING;
@@ -332,7 +339,6 @@ module rx_sequencer (
                     LMS: begin
                         case (action)
                             ENTER: begin
-                                ctle_code     <= best_code;
                                 lms_mode      <= ZERO;
                                 command       <= FLUSH;
                                 command_tag   <= ~command_tag;
@@ -368,8 +374,9 @@ module rx_sequencer (
                     // PRBS lock, when the checker is on
                     PRBS_LOCK: begin
                         if (!prbs_check || prbs_lock) begin
-                            state <= DONE;
-                            done  <= 1'b1;
+                            state        <= DONE;
+                            done         <= 1'b1;
+                            trained_ctle <= ctle_in_use;
                         end else if (expired) begin
                             state     <= IDLE;
                             lms_mode  <= HOLD;
@@ -377,8 +384,16 @@ module rx_sequencer (
                         end
                     end
 
-                    // Background LMS
-                    DONE: lms_mode <= lms_enable ? ADAPT : HOLD;
+                    // Background LMS, and a new calibration when the CTLE code changes
+                    DONE: begin
+                        if (ctle_in_use != trained_ctle) begin
+                            done   <= 1'b0;
+                            state  <= RECALIBRATE;
+                            action <= ENTER;
+                        end else begin
+                            lms_mode <= lms_enable ? ADAPT : HOLD;
+                        end
+                    end
 
                     default: begin
                         state  <= IDLE;
