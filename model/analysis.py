@@ -42,8 +42,10 @@ def receiver(blocks, f):
 
 
 def noise_sigma_mv(blocks, code):
-    """Noise rms at the slicer input for a code: as characterised, else the PSD's integral
-    over the characterised band."""
+    """Noise rms at the slicer input for a code: as characterised (per code where given),
+    else the PSD's integral over the characterised band."""
+    if "sigma_noise_mv_code" in blocks:
+        return float(np.asarray(blocks["sigma_noise_mv_code"], float)[code])
     if "sigma_noise_mv" in blocks:
         s = np.atleast_1d(np.asarray(blocks["sigma_noise_mv"], float))
         return float(s[code] if len(s) == 16 else s[0])
@@ -162,7 +164,12 @@ def pattern_eye(pl, bits=None, h1_mv=0.0, phases=64):
 
     bits (0/1, default the 127 PRBS7 bits) repeat without end; the sample of bit k at phase
     x is y_k = sum_n a_(k-n) p(w0 + x T + n T), w0 half a UI before the pulse's peak, less
-    h1 a_(k-1). centre_s is the eye's centre after its symbol's launch."""
+    h1 a_(k-1). centre_s is the eye's centre after its symbol's launch. pl is a Pulse or
+    the pair (t, p) that model_pulse gives."""
+    if not isinstance(pl, Pulse):
+        t, p = pl
+        pl = Pulse(t=np.asarray(t, float), p=np.asarray(p, float), channel="", code=-1,
+                   delay=float(t[int(np.argmax(p))]))
     bits = sources.prbs7_period() if bits is None else list(bits)
     a = 2.0 * np.asarray(bits, float) - 1.0
     w0 = pl.t_peak - UI / 2
