@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import channel as channel_bench   # noqa: E402
+import sources    # noqa: E402
+import spicelib   # noqa: E402
 from model import analysis, budget, channel_s21, pda, pulse   # noqa: E402
 
 UI = pulse.UI
@@ -103,6 +105,37 @@ def case_channel():
     return f, abcd
 
 
+def case_transmitter(f, abcd):
+    print("# the bench transmitter's pulse through the channel into 50 ohm || 200 fF a leg", flush=True)
+    work = BUILD / "transmitter"
+    path, sub = sources.channel_include("long")
+    load = (f".include {path}\nXch cip cin rp rn 0 {sub}\n"
+            "Rlp rp 0 50\nRln rn 0 50\nClp rp 0 200f\nCln rn 0 200f\n")
+    first, bits = 100e-12, [0] * 8 + [1] + [0] * 40
+    t_end = first + len(bits) * UI
+
+    def tran(pattern, name):
+        deck = (f"* {name}\n" + sources.tx_netlist(pattern, "cip", "cin", t0=first, start_mid=False)
+                + load + f".control\ntran 0.25p {t_end:g} 0 0.25p\nlinearize\n"
+                f"wrdata {name}.dat v(rp)-v(rn)\n.endc\n.end\n")
+        spicelib.run(deck, work, name)
+        d = np.loadtxt(work / f"{name}.dat")
+        return d[:, 0], d[:, 1]
+
+    # one symbol: a lone one minus all zeros, halved (the circuit is linear)
+    t, one = tran(bits, "one")
+    _, zero = tran([0] * len(bits), "zero")
+    bench = (one - zero) / 2
+    zin = 1 / (1 / 100 + 2j * np.pi * f * 100e-15)
+    y = pulse.impulse_to_time(f, channel_s21.pad_response(abcd, f, zin), pulse.symbol_spectrum(f))
+    launch = first + 8 * UI
+    mine = np.interp(t, launch + np.arange(pulse.N_FFT) * pulse.DT, y)
+    err = 100 * np.max(np.abs(mine - bench)) / np.max(bench)
+    figure("pulse_vs_transmitter_tran_pct", err)
+    figure("pulse_peak_after_launch_ps", (t[int(np.argmax(bench))] - launch) * 1e12)
+    check(err < 2, f"model pulse {err:.2f} % from the bench transmitter's transient")
+
+
 def synthetic_blocks():
     """An analytic receiver: termination, one-pole stages, a CTLE zero per code."""
     f = np.geomspace(10e6, 64e9, 300)
@@ -146,6 +179,7 @@ def main():
     case_pda()
     case_bathtub()
     f, abcd = case_channel()
+    case_transmitter(f, abcd)
     case_delay(f, abcd)
     print("result: pass" if not misses else f"result: miss {'; '.join(misses)}")
     return 0
