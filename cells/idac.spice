@@ -29,9 +29,9 @@ XQr pref vb er vss npn13G2 Nx=1
 XRr er vss vss rsil w=0.5u l=70u
 * pmos diode: wide (W/L 80) so Vsg stays near Vth + 0.15 V and the npn's collector stays
 * above 0.45 V at slow_cold (a 10u/1u diode left it at 0.35 V, saturated)
-XMpr pref pref vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+XMpr pref pref vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 * pmos copy: width ratio 8*ilsb/100u (0.32 at ilsb=4u) into the nmos diode
-XMpc nd pref vdd vdd sg13_lv_pmos w={40u*8*ilsb/100u} l=0.5u ng=1
+XMpc nd pref vdd vdd sg13_lv_pmos w={80u*8*ilsb/100u} l=0.5u ng=2
 * nmos diode: eight unit devices (one unary unit's worth)
 XMnd nd nd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=8
 * ---- unit sinks (W/L = 2u/1u, ilsb each, Vdsat ~0.1 V). Each unit's current is always on

@@ -61,9 +61,9 @@ S_PORTS = [f"s{k}{p}" for k in range(8) for p in "pn"]
 
 
 # idac per use (cells/idac.spice): LSB current and the unary units in use
-IDAC_USE = {"ofs": "ilsb=2.8u nu=3",     # offset trim, sign + 5, about 1.8 mV a step
-            "h1": "ilsb=4u nu=7",        # h1, sign + 6, about 2.8 mV a step
-            "eth": "ilsb=4u nu=15"}      # error threshold, sign + 7, the h1 LSB (R7)
+IDAC_USE = {"ofs": "ilsb=2.1u nu=3",     # offset trim, sign + 5, about 1.9 mV a step
+            "h1": "ilsb=3.7u nu=7",      # h1, sign + 6, about 2.9 mV a step
+            "eth": "ilsb=3.7u nu=15"}    # error threshold, sign + 7, the h1 LSB (R7)
 
 
 def idac_inst(name, ofsp, ofsn, code, used, use):

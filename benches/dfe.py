@@ -1,0 +1,380 @@
+"""DFE bench: threshold DACs and the loop deciding a closed eye"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "lane"))
+import gen_lane  # noqa: E402
+import sources  # noqa: E402
+import spicelib  # noqa: E402
+
+UI = 62.5e-12
+T_RAMP = 300e-12
+T_CK = 1.5e-9
+MAXWARNS = 200000
+
+# synthetic channel at the slicer input (mV): h1 larger than h0, so only the DFE decides
+H0_MV = 130.0
+H1_MV = 1.3 * H0_MV
+H2_MV = 10.0
+SEED = 0x5A
+N_BITS = 176
+SETTLE_UI = 24
+
+# thresholds needed at the slicer input: h1, and dLev + |h1| with 25 % margin (F3)
+NEED_MV = {"ofs": 0.0, "h1": 120.0, "eth": 1.25 * (200.0 + 60.0)}
+
+# idac npn13G2 devices: collector, base, emitter
+IDAC_NPN = {"qr": ("pref", "vb", "er"), "qd": ("vdd", "vdd", "idump"),
+            "q2": ("sum", "vdd", "isum"), "qp": ("ofsp", "gp", "sum"),
+            "qn": ("ofsn", "gn", "sum"), "qgs": ("gn", "sbuf", "ge"),
+            "qgb": ("gp", "sneg", "ge")}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    ap.add_argument("--t-dec-ps", type=float, default=32.0,
+                    help="CK8 pin to slicer decision, where each UI is centred")
+    ap.add_argument("--work", default=None)
+    a = ap.parse_args()
+    if os.environ.get("SIGNOFF_HEADER"):
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        work.mkdir(parents=True, exist_ok=True)
+        return (a, work, float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"]),
+                Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}\n")
+    c = spicelib.corners()[a.corner]
+    work = Path(a.work or ROOT / "build/dfe" / a.corner).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    return (a, work, float(c["params"]["vcc"]), float(c["vdd"]), spicelib.header(a.corner),
+            spicelib.cell_includes())
+
+
+def idac_bits(code, nunary):
+    """Signed code -> idac bit levels (benches/lane.py's encoding)."""
+    mag = abs(int(code))
+    if mag > 8 * nunary + 7:
+        raise BenchError(f"code {code} beyond the DAC's range")
+    out = {"s": 0 if code < 0 else 1}
+    for i in range(3):
+        out[f"b{i}"] = (mag >> i) & 1
+    for i in range(nunary):
+        out[f"u{i}"] = 1 if (mag >> 3) > i else 0
+    return out
+
+
+def run(deck, work, name):
+    try:
+        return spicelib.run(deck, work, name)
+    except RuntimeError as e:
+        raise BenchError(str(e)) from e
+
+
+# ---------------------------------------------------------------- thresholds
+# h1 and the error threshold share ilsb (R7), so the error DAC's codes up to 63 are h1's
+CODES = {"ofs": [0, 8, -8, 16, -16, 31, -31],
+         "eth": [0, 8, -8, 32, -32, 63, -63, 96, -96, 127, -127]}
+NODES = ["ofsp", "ofsn", "vb", "vdd", "pref", "er", "idump", "sum", "isum", "gp", "gn", "ge",
+         "sbuf", "sneg"]
+
+
+SPAN_V = 0.3          # input swept this far either side of the expected trip point
+T_SET = 2e-9          # each code settles this long before its input ramp
+T_SWEEP = 8e-9        # input ramp: slow against every time constant of the slicer
+# ngspice can stop on "timestep too small" while the sign level generator settles at
+# power-up; the run is repeated with another supply ramp, at most twice, and counted
+RAMPS = [0.5e-9, 0.37e-9, 0.63e-9]
+RETRIES = {"count": 0}
+
+
+def threshold_deck(header, cells, use, vdd, lsb_guess, t_ramp):
+    """One slicer (master holding, so its track pair draws nothing from the threshold
+    nodes) with the DAC. A slow transient from power-up: each code in turn settles, then the
+    input ramps through its expected trip point (a DC operating point at full scale is not
+    found at every corner; a ramp from power-up always is)."""
+    nunary = 15 if use == "eth" else 3
+    pins = ["s"] + [f"u{i}" for i in range(15)] + ["b0", "b1", "b2"]
+    ilsb, nu = gen_lane.IDAC_USE[use].split()
+    t, vin_pts, code_pts = 1.5e-9, [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in pins}
+    for c in CODES[use]:
+        centre = c * lsb_guess
+        bits = idac_bits(c, nunary)
+        for p in pins:
+            code_pts[p] += [(t + 300e-12, code_pts[p][-1][1]), (t + 400e-12, bits.get(p, 0) * vdd)]
+        vin_pts += [(t, vin_pts[-1][1]), (t + 200e-12, centre - SPAN_V),
+                    (t + T_SET, centre - SPAN_V), (t + T_SET + T_SWEEP, centre + SPAN_V)]
+        t += T_SET + T_SWEEP
+    pwl = lambda pts: " ".join(f"{a:.5e} {b:.5g}" for a, b in pts)
+    save = " ".join(f"v({n})" if n in ("ofsp", "ofsn", "vb", "vdd") else f"v(xd.{n})"
+                    for n in NODES)
+    return (f"dfe thresholds {use}\n{header}{cells}"
+            f"Vcc vcc 0 PWL(0 0 {t_ramp:.4e} {{vcc}})\nVdd vdd 0 PWL(0 0 {t_ramp:.4e} {vdd})\n"
+            f"Iref vcc iref PWL(0 0 {t_ramp:.4e} 100u)\nRref vcc iref 1Meg\n"
+            "Xbias iref vb vcc 0 bias\n"
+            "* slicer input through 150 ohm a leg at CM VCC-0.25 V\n"
+            f"Vcm cm 0 PWL(0 0 {t_ramp:.4e} {{vcc-0.25}})\nEip ip cm vin 0 0.5\nEin in cm vin 0 -0.5\n"
+            + gen_lane.wrap(f"Vin vin 0 PWL({pwl(vin_pts)})") +
+            "Rip ip inp 150\nRin in inn 150\n"
+            f"Vckp ckp 0 PWL(0 0 {t_ramp:.4e} {{vcc-0.9}})\n"
+            f"Vckn ckn 0 PWL(0 0 {t_ramp:.4e} {{vcc-1.2}})\n"
+            "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
+            f"XD ofsp ofsn {' '.join('x' + p for p in pins)} vb vcc vdd 0 idac {ilsb} {nu}\n"
+            "* code pins from the logic's drivers: 0 or VDD through 1 kohm\n"
+            + "".join(gen_lane.wrap(f"Vc{p} c{p} 0 PWL({pwl(code_pts[p])})") +
+                      f"Rc{p} c{p} x{p} 1k\n" for p in pins)
+            + f".tran 1p {t:.5e} 0 20p uic\n"
+            ".control\nrun\nset wr_singlescale\n"
+            f"wrdata thr_{use}.txt v(vin) {save}\n.endc\n.end\n")
+
+
+def thresholds(work, header, cells, vdd, fig):
+    """Per DAC use: the slicer's trip point at each code, the LSB, full scale, largest
+    deviation from the line, monotonicity and the preamp's slope at the trip point against
+    code 0's; the idac's npn13G2 voltages over the inputs the slicer sees."""
+    soa = {"vce": 0.0, "vbe": 0.0, "vbc": -9.0}
+    lsb = {}
+    guess = {"ofs": 1.9e-3, "eth": 2.9e-3}
+    for use, codes in CODES.items():
+        print(f"thresholds: {use} DAC at codes {codes}", flush=True)
+        for k, t_ramp in enumerate(RAMPS):
+            try:
+                run(threshold_deck(header, cells, use, vdd, guess[use], t_ramp), work / "thr",
+                    f"thr_{use}")
+                break
+            except BenchError as e:
+                if "too small" not in str(e) or k == len(RAMPS) - 1:
+                    raise
+                RETRIES["count"] += 1
+        d = np.loadtxt(work / "thr" / f"thr_{use}.txt")
+        tt, x = d[:, 0], d[:, 1]
+        v = {n: d[:, i + 2] for i, n in enumerate(NODES)}
+        trip, slope = {}, {}
+        for k, c in enumerate(codes):
+            t_a = 1.5e-9 + k * (T_SET + T_SWEEP) + T_SET
+            w = (tt > t_a + 0.2e-9) & (tt < t_a + T_SWEEP)
+            if w.sum() < 20:
+                raise BenchError(f"{use} code {c}: the ramp was not simulated")
+            xs, vo = x[w], (v["ofsp"] - v["ofsn"])[w]
+            j = np.nonzero(np.diff(np.sign(vo)) != 0)[0]
+            if len(j) != 1:
+                raise BenchError(f"{use} code {c}: {len(j)} trip points in the input ramp")
+            j = j[0]
+            trip[c] = (xs[j] - vo[j] * (xs[j + 1] - xs[j]) / (vo[j + 1] - vo[j])) * 1e3
+            near = np.abs(xs * 1e3 - trip[c]) <= 20
+            slope[c] = np.polyfit(xs[near], vo[near], 1)[0]
+            for dev, (cn, bn, en) in IDAC_NPN.items():
+                vc, vbase, ve = v[cn][w], v[bn][w], v[en][w]
+                soa["vce"] = max(soa["vce"], float(np.max(np.abs(vc - ve))))
+                soa["vbe"] = max(soa["vbe"], float(np.max(vbase - ve)))
+                if float(np.max(vbase - vc)) > soa["vbc"]:
+                    soa["vbc"], soa["vbc_at"] = float(np.max(vbase - vc)), f"{dev} {use} {c}"
+        cs = np.array(sorted(trip))
+        tr = np.array([trip[c] for c in cs])
+        step = (trip[8] - trip[-8]) / 16
+        line = np.polyfit(cs, tr, 1)
+        top = max(cs)
+        lsb[use] = abs(step)
+        fig[f"thr_lsb_mv_{use}"] = abs(step)
+        fig[f"thr_full_scale_mv_{use}"] = min(abs(trip[top]), abs(trip[-top]))
+        fig[f"thr_inl_lsb_{use}"] = float(np.max(np.abs(tr - np.polyval(line, cs))) / abs(step))
+        fig[f"thr_monotonic_{use}"] = int(np.all(np.diff(tr) * np.sign(step) > 0))
+        fig[f"preamp_slope_ratio_{use}"] = float(min(slope.values()) / slope[0])
+        if use == "eth":
+            fig["thr_full_scale_mv_h1"] = min(abs(trip[63]), abs(trip[-63]))
+            fig["thr_need_mv_h1"] = NEED_MV["h1"]
+            fig["thr_need_mv_eth"] = NEED_MV["eth"]
+    fig["idac_vce_max_v"] = soa["vce"]
+    fig["idac_vbe_max_v"] = soa["vbe"]
+    fig["idac_vbc_max_v"] = soa["vbc"]
+    print(f"idac: largest forward Vbc on {soa['vbc_at']}")
+    lsb["h1"] = lsb["eth"]
+    return lsb
+
+
+# ---------------------------------------------------------------- the loop deciding
+def ramp(v):
+    return f"PWL(0 0 {T_RAMP:.4e} {v})"
+
+
+def data_netlist(levels_mv, t0, vcc):
+    """y_k at the slicer input: 20 ps edges, differential about VCC-0.25 V, 150 ohm a leg
+    (about the slicer buffer's output)."""
+    lv = [0.0] + [v * 1e-3 for v in levels_mv]
+    pts = sources._steps(lv, [t0 + k * UI for k in range(len(levels_mv))])
+    return (sources.edge_filter("dt", pts, "dt_v", 20e-12) +
+            f"Vdcm dcm 0 {ramp(vcc - 0.25)}\n"
+            "Edp dsp dcm dt_v 0 0.5\nEdn dsn dcm dt_v 0 -0.5\n"
+            "Rdp dsp sbp 150\nRdn dsn sbn 150\n")
+
+
+def code_sources(levels, vdd):
+    s = "* code nets from the logic's drivers: 0 or VDD through 1 kohm\n"
+    for net, v in levels.items():
+        s += f"Vc_{net} cd_{net} 0 {ramp(v * vdd)}\nRc_{net} cd_{net} {net} 1k\n"
+    return s
+
+
+def code_levels(h1, eth):
+    lv = {}
+    for i in range(5):
+        for b, v in idac_bits(0, 3).items():
+            lv[f"o{i}{b}"] = v
+    for b, v in idac_bits(h1, 7).items():
+        lv[f"h1{b}"] = v
+    for b, v in idac_bits(eth, 15).items():
+        lv[f"et{b}"] = v
+    for f in gen_lane.FORCE:
+        lv[f] = 0
+    if sorted(lv) != sorted(gen_lane.DFE_CODES):
+        raise BenchError("code levels do not cover rx_dfe's code ports")
+    return lv
+
+
+def loop_deck(header, cells, vcc, vdd, bits, levels_mv, t0, h1, eth, work):
+    s_nets = " ".join(gen_lane.S_PORTS)
+    body = ("* supplies ramped from 0 at power-up\n"
+            + "".join(f"Vcc_{g} vcc_{g} 0 {ramp(vcc)}\n" for g in ["dfe", "clk", "dmx", "aux"])
+            + f"Vdd vdd12 0 {ramp(vdd)}\n"
+            + f"Iiref vcc_aux iref {ramp('100u')}\nRiref vcc_aux iref 1Meg\n"
+            + sources.clock_netlist("ck8p", "ck8n", delay=T_CK, name="ck")
+            + f".ic v(ck_padp)={-0.72 * vcc:.4f} v(ck_padn)={-0.72 * vcc:.4f}\n"
+            + "Xbias iref vb vcc_aux 0 bias\n"
+            + "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
+              "vcc_clk 0 rx_clk\n"
+            + gen_lane.wrap("Xdfe " + " ".join("0" if p == "vss" else p for p in gen_lane.DFE_PORTS)
+                            + " rx_dfe")
+            + gen_lane.wrap(f"Xdmx dep den dop don c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn {s_nets} "
+                            "vb vcc_dmx 0 rx_demux")
+            + "* S0..S7, SE and CK2 loaded by the deserialiser's converters\n"
+            + "".join(f"Xcv_{k} s{k}p s{k}n cvo_{k} vcc_aux vdd12 0 cml2cmos\n" for k in range(8))
+            + "Xcv_e sep sen cvo_e vcc_aux vdd12 0 cml2cmos\n"
+            + "Xcv_ck ck2p ck2n cvo_ck vcc_aux vdd12 0 cml2cmos_l\n"
+            + code_sources(code_levels(h1, eth), vdd)
+            + data_netlist(levels_mv, t0, vcc))
+    save = ["v(sbp)", "v(sbn)"] + [f"v(s{k}{p})" for k in range(8) for p in "pn"]
+    tstop = t0 + len(bits) * UI + 2e-9
+    lanes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk", "rx_demux"))
+    return (f"dfe loop\n{header}{cells}{lanes}{body}"
+            f".options warn=1 maxwarns={MAXWARNS}\n"
+            f".tran 0.5p {tstop:.4e} 0 2p uic\n"
+            ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            f"save {' '.join(save)}\nrun\nwrdata {work / 'loop.dat'} {' '.join(save)}\n"
+            ".endc\n.end\n")
+
+
+def s_sample(t, streams, t_from, period=8 * UI):
+    """The instant a 2 GHz period farthest from every S stream's transitions."""
+    phases = []
+    for v in streams:
+        idx = np.nonzero(np.diff(np.sign(v)) != 0)[0]
+        phases.extend(np.mod(t[idx[t[idx] > t_from]], period))
+    if len(phases) < 8:
+        raise BenchError("S0..S7 hardly switch: no data reached the demultiplexer outputs")
+    grid = np.linspace(0, period, 200, endpoint=False)
+    ph = np.array(phases)
+    dist = np.array([np.min(np.abs(((ph - g) + period / 2) % period - period / 2)) for g in grid])
+    return grid[int(np.argmax(dist))], float(dist.max())
+
+
+def compare(sent, received):
+    """(errors, compared, latency) at the one latency with fewest errors."""
+    r, sent = np.asarray(received, int), np.asarray(sent, int)
+    n = np.arange(len(r))
+    best = None
+    for lat in range(-len(r), len(sent)):
+        m = n - lat
+        ok = (m >= 0) & (m < len(sent))
+        if ok.sum() < 127:
+            continue
+        e = int(np.sum(r[ok] != sent[m[ok]]))
+        if best is None or e < best[0]:
+            best = (e, int(ok.sum()), lat)
+    if best is None:
+        raise BenchError("fewer than 127 bits could be compared")
+    return best
+
+
+def loop(a, work, header, cells, vcc, vdd, lsb, fig):
+    bits = sources.prbs7(N_BITS, seed=SEED)
+    sym = [1 if b else -1 for b in bits]
+    levels = [H0_MV * sym[k] + H1_MV * (sym[k - 1] if k else 0) + H2_MV * (sym[k - 2] if k > 1 else 0)
+              for k in range(len(sym))]
+    h1 = int(round(H1_MV / lsb["h1"]))
+    eth = int(round(H0_MV / lsb["eth"]))
+    fig["h0_mv"], fig["h1_mv"], fig["h2_mv"] = H0_MV, H1_MV, H2_MV
+    fig["h1_code"], fig["eth_code"] = h1, eth
+    # each UI centred on its clock edge's decision instant
+    t_edge = sources.clock_first_rise(T_CK)
+    t0 = t_edge + 16 * UI + a.t_dec_ps * 1e-12 - UI / 2 - 16e-12
+    print(f"loop: {N_BITS} bits, h0 {H0_MV:g} mV, h1 {H1_MV:g} mV (code {h1}), "
+          f"dLev code {eth}", flush=True)
+    log = run(loop_deck(header, cells, vcc, vdd, bits, levels, t0, h1, eth, work),
+              work / "loop", "loop")
+    warn_t = [float(x) for x in re.findall(r"Time:\s*([-+0-9.eE]+)\s*\|V\w+\|=\S+\s+has exceeded", log)]
+    if len(warn_t) != len(re.findall(r"has exceeded", log)):
+        raise BenchError("an SOA warning line could not be read")
+    if len(warn_t) >= MAXWARNS:
+        raise BenchError("ngspice's warning cap was reached")
+    fig["soa_violations"] = sum(1 for x in warn_t if x >= T_CK)
+    fig["soa_powerup_warnings"] = sum(1 for x in warn_t if x < T_CK)
+
+    with open(work / "loop.dat") as f:
+        names = f.readline().split()
+    d = np.loadtxt(work / "loop.dat", skiprows=1)
+    d = {n: d[:, i] for i, n in enumerate(names)}
+    t = d["time"]
+
+    # the eye at the slicer input at each UI's centre, without and with the DFE
+    vin = (d["v(sbp)"] - d["v(sbn)"]) * 1e3
+    tc = t0 + 16e-12 + (np.arange(len(bits)) + 0.5) * UI
+    keep = np.arange(len(bits)) >= 8
+    ys = np.interp(tc, t, vin)
+    ones, zeros = keep & (np.array(sym) > 0), keep & (np.array(sym) < 0)
+    fig["eye_no_dfe_mv"] = float(ys[ones].min() - ys[zeros].max())
+    prev = np.array([0] + sym[:-1])
+    yd = ys - H1_MV * prev
+    fig["eye_dfe_mv"] = float(yd[ones].min() - yd[zeros].max())
+
+    streams = [d[f"v(s{k}p)"] - d[f"v(s{k}n)"] for k in range(8)]
+    t_from = t0 + SETTLE_UI * UI
+    ph, dist = s_sample(t, streams, t_from)
+    times = np.arange(ph, t[-1] - 10e-12, 8 * UI)
+    times = times[times > t_from]
+    received = [1 if np.interp(tj, t, s) > 0 else 0 for tj in times for s in streams]
+    errors, compared, lat = compare(bits, received)
+    fig["bit_errors"] = errors
+    fig["bits_compared"] = compared
+    fig["latency_bits"] = lat
+    fig["s_sample_distance_ps"] = dist * 1e12
+
+
+def main():
+    a, work, vcc, vdd, header, cells = setting()
+    print(f"dfe bench at {a.corner}: VCC {vcc:g} V, VDD {vdd:g} V", flush=True)
+    fig = {}
+    lsb = thresholds(work, header, cells, vdd, fig)
+    fig["sim_retries"] = RETRIES["count"]
+    loop(a, work, header, cells, vcc, vdd, lsb, fig)
+    for k, v in fig.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as e:
+        print(f"dfe bench failed: {e}", file=sys.stderr)
+        sys.exit(1)
