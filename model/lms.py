@@ -6,17 +6,22 @@ One error slicer serves both adaptations. Its threshold alternates in stretches 
     phase A:  T = dLev + h1,  keeping samples with d_k = 1, d_(k-1) = 1:  e_A = +1 above, -1 below
     phase B:  T = dLev - h1,  keeping samples with d_k = 1, d_(k-1) = 0:  e_B = +1 above, -1 below
 
-and the samples of the first word after any change of T are dropped. Over 2^D words:
+Over 2^D words (the counts run down and reload, so a new D or S applies from the next window):
 
     dLev += sign(sum e_A + sum e_B)
     h1   += sign(sum e_A - sum e_B)
 
 each clipped to its range (dLev and T to +-127, h1 to +-63) with the saturated flag set.
 Sample k of word slot j is d_k = word[8j + 6], d_(k-1) = word[8j + 5], its error bit e[j].
+
+The samples of the DROP_WORDS words after any event that can move T are dropped: the end
+of a stretch or of a decimation, a change of mode or of an override. T reaches the slicer
+that many words later at the earliest.
 """
 
 HOLD, ZERO, ADAPT, MEASURE = 0, 1, 2, 3
 
+DROP_WORDS = 4
 DLEV_LIMIT = 127
 H1_LIMIT = 63
 THRESHOLD_LIMIT = 127
@@ -49,7 +54,9 @@ class Lms:
         self.h1 = 0
         self.threshold = 0
         self.phase = 0
-        self.drop = True
+        self.drop_count = DROP_WORDS
+        self.last_mode = HOLD
+        self.last_overrides = (False, 0, False, 0)
         self.decimation_count = 0
         self.stretch_count = 0
         self.sum_level = 0
@@ -58,9 +65,14 @@ class Lms:
         self.last_tap_step = 0
         self.level_reversals = 0
         self.tap_reversals = 0
-        self.saturated = False
+        self.code_saturated = False
+        self.threshold_saturated = False
         self.update = False
         self.misses = 0
+
+    @property
+    def saturated(self):
+        return self.code_saturated or self.threshold_saturated
 
     @property
     def settled(self):
@@ -72,8 +84,6 @@ class Lms:
     def kept_samples(self, word, error):
         """Counts above and below T of the samples this phase keeps."""
         above = below = 0
-        if self.drop:
-            return 0, 0
         wanted_previous = 1 - self.phase
         for j in range(16):
             d_k = (word >> (8 * j + 6)) & 1
@@ -85,13 +95,29 @@ class Lms:
                     below += 1
         return above, below
 
-    def step(self, word, error, mode, decimation_log2=4, stretch_log2=2,
+    def step(self, word, error, mode, decimation_log2=4, stretch_log2=3,
              dlev_override=False, dlev_value=0, h1_override=False, h1_value=0):
         """One word of 128 data bits and 16 error bits; mode HOLD, ZERO, ADAPT or MEASURE."""
         self.update = False
         dlev_forced, dlev_clipped = forced(dlev_value, 8, DLEV_LIMIT)
         h1_forced, h1_clipped = forced(h1_value, 7, H1_LIMIT)
         override_clipped = (dlev_override and dlev_clipped) or (h1_override and h1_clipped)
+        overrides = (bool(dlev_override), dlev_value if dlev_override else 0,
+                     bool(h1_override), h1_value if h1_override else 0)
+
+        # Events that can move the threshold
+        decimation_mask = (1 << decimation_log2) - 1
+        stretch_mask = (1 << stretch_log2) - 1
+        decimation_end = self.decimation_count == 0
+        stretch_end = self.stretch_count == 0
+        drop = self.drop_count > 0
+        event = ((mode == ADAPT and decimation_end)
+                 or (mode in (ADAPT, MEASURE) and stretch_end)
+                 or mode != self.last_mode or overrides != self.last_overrides)
+        if mode == ZERO or event:
+            drop_count = DROP_WORDS
+        else:
+            drop_count = self.drop_count - 1 if drop else 0
 
         # Zero: H1 and ETH at zero for calibration
         if mode == ZERO:
@@ -100,59 +126,59 @@ class Lms:
             self.misses = misses
             self.dlev = dlev_forced if dlev_override else 0
             self.h1 = h1_forced if h1_override else 0
-            self.saturated = override_clipped
+            self.code_saturated = override_clipped
+            self.decimation_count, self.stretch_count = decimation_mask, stretch_mask
+            self.last_mode, self.last_overrides, self.drop_count = mode, overrides, drop_count
             return
+        self.last_mode, self.last_overrides, self.drop_count = mode, overrides, drop_count
 
         # Samples of this word
-        above, below = self.kept_samples(word, error)
+        above, below = (0, 0) if drop else self.kept_samples(word, error)
         word_sum = above - below
         sum_level = self.sum_level + word_sum
         sum_tap = self.sum_tap - word_sum if self.phase else self.sum_tap + word_sum
 
         # Update at the end of the decimation
-        decimation_end = self.decimation_count == (1 << decimation_log2) - 1
-        stretch_end = self.stretch_count == (1 << stretch_log2) - 1
         do_update = mode == ADAPT and decimation_end
-        level_step = sign(sum_level)
-        tap_step = sign(sum_tap)
-        dlev, level_clipped = clip(self.dlev + (level_step if do_update else 0), DLEV_LIMIT)
-        h1, tap_clipped = clip(self.h1 + (tap_step if do_update else 0), H1_LIMIT)
+        level_step = sign(sum_level) if do_update else 0
+        tap_step = sign(sum_tap) if do_update else 0
+        dlev, level_clipped = clip(self.dlev + level_step, DLEV_LIMIT)
+        h1, tap_clipped = clip(self.h1 + tap_step, H1_LIMIT)
         if dlev_override:
             dlev = dlev_forced
         if h1_override:
             h1 = h1_forced
 
-        # Threshold of the next word
+        # Threshold
         phase = self.phase ^ stretch_end if mode in (ADAPT, MEASURE) else self.phase
         base = (3 * dlev) >> 2 if mode == MEASURE else dlev
         threshold, threshold_clipped = clip(base - h1 if phase else base + h1, THRESHOLD_LIMIT)
 
         # Settling: reversals, and steps clipped at a rail
-        if do_update:
-            if level_step and (level_clipped or (self.last_level_step and level_step != self.last_level_step)):
-                self.level_reversals = min(self.level_reversals + 1, 7)
-            if tap_step and (tap_clipped or (self.last_tap_step and tap_step != self.last_tap_step)):
-                self.tap_reversals = min(self.tap_reversals + 1, 7)
-            if level_step:
-                self.last_level_step = level_step
-            if tap_step:
-                self.last_tap_step = tap_step
+        if level_step and (level_clipped or (self.last_level_step and level_step != self.last_level_step)):
+            self.level_reversals = min(self.level_reversals + 1, 7)
+        if tap_step and (tap_clipped or (self.last_tap_step and tap_step != self.last_tap_step)):
+            self.tap_reversals = min(self.tap_reversals + 1, 7)
+        if level_step:
+            self.last_level_step = level_step
+        if tap_step:
+            self.last_tap_step = tap_step
 
         # Accumulators and counters
         if mode == ADAPT:
             if decimation_end:
-                self.decimation_count = 0
+                self.decimation_count = decimation_mask
                 self.sum_level = self.sum_tap = 0
                 self.update = True
             else:
-                self.decimation_count += 1
+                self.decimation_count -= 1
                 self.sum_level, self.sum_tap = sum_level, sum_tap
         if mode in (ADAPT, MEASURE):
-            self.stretch_count = 0 if stretch_end else self.stretch_count + 1
+            self.stretch_count = stretch_mask if stretch_end else self.stretch_count - 1
         if mode == MEASURE:
             self.misses = min(self.misses + below, 0xFFFF)
 
-        self.saturated = (self.saturated or threshold_clipped or override_clipped
-                          or (do_update and (level_clipped or tap_clipped)))
-        self.drop = threshold != self.threshold
+        self.code_saturated = (self.code_saturated or override_clipped
+                               or level_clipped or tap_clipped)
+        self.threshold_saturated = self.threshold_saturated or threshold_clipped
         self.dlev, self.h1, self.threshold, self.phase = dlev, h1, threshold, phase

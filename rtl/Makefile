@@ -1,6 +1,6 @@
 # rx_logic: lint, synthesis count, LMS equality and the LMS fault
 PY ?= python3
-ROOT := ..
+ROOT := $(abspath ..)
 FAULT_COPY := $(ROOT)/build/logic/fault_copy
 
 .PHONY: all lint equal fault
@@ -22,8 +22,8 @@ fault:
 	cd $(FAULT_COPY) && patch -p1 < tests/faults/logic_lms_sign.patch
 	@cd $(FAULT_COPY) && if $(PY) tests/logic/test_lms_equal.py > fault.txt 2>&1; then \
 	    echo "fault: the LMS sign fault passed the equality test"; exit 1; \
-	elif grep -q "RTL {" fault.txt; then \
-	    grep -m1 "RTL {" fault.txt; echo "fault: the LMS sign fault is caught"; \
+	elif grep -q "AssertionError: word" fault.txt; then \
+	    grep -m1 "AssertionError: word" fault.txt; echo "fault: the LMS sign fault is caught"; \
 	else \
 	    echo "fault: the equality test did not run, see $(FAULT_COPY)/fault.txt"; exit 1; \
 	fi

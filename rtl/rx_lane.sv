@@ -179,17 +179,39 @@ module rx_lane (
     logic [5:0]  even_ones;
     logic [5:0]  odd_ones;
     logic [4:0]  error_ones;
+    logic [5:0]  even_counted;
+    logic [5:0]  odd_counted;
+    logic [4:0]  error_counted;
+    logic        word_tick;
+    logic [31:0] newer_even;
+    logic [31:0] newer_odd;
 
+    // Ones of the newer half, counted a cycle ahead
     always_comb begin
-        even_ones  = '0;
-        odd_ones   = '0;
-        error_ones = '0;
-        for (int i = 32; i < 64; i++) begin
-            even_ones = even_ones + 6'(word[2*i]);
-            odd_ones  = odd_ones + 6'(word[2*i+1]);
+        for (int i = 0; i < 32; i++) begin
+            newer_even[i] = word[64+2*i];
+            newer_odd[i]  = word[65+2*i];
         end
-        for (int j = 0; j < 16; j++)
-            error_ones = error_ones + 5'(error_word[j]);
+    end
+
+    rx_count_ones #(.WIDTH(32)) even_count (.bits(newer_even), .count(even_ones));
+    rx_count_ones #(.WIDTH(32)) odd_count (.bits(newer_odd), .count(odd_ones));
+    rx_count_ones #(.WIDTH(16)) error_count_ones (.bits(error_word), .count(error_ones));
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            even_counted  <= '0;
+            odd_counted   <= '0;
+            error_counted <= '0;
+            word_tick     <= 1'b0;
+        end else begin
+            word_tick <= word_valid;
+            if (word_valid) begin
+                even_counted  <= even_ones;
+                odd_counted   <= odd_ones;
+                error_counted <= error_ones;
+            end
+        end
     end
 
     assign misses_clear = (command_tag != seen_tag) & (command == MISSES);
@@ -214,14 +236,14 @@ module rx_lane (
         end else if (busy) begin
             if (lms_update && update_count != 9'h1FF)
                 update_count <= update_count + 9'd1;
-            if (word_valid) begin
+            if (word_tick) begin
                 word_count <= word_count + 9'd1;
                 case (active)
                     ONES_EVEN, ONES_ODD, ONES_ERROR: begin
                         if (word_count >= 9'd2) begin
-                            ones <= ones + ((active == ONES_EVEN) ? 16'(even_ones)
-                                          : (active == ONES_ODD)  ? 16'(odd_ones)
-                                          :                          16'(error_ones));
+                            ones <= ones + ((active == ONES_EVEN) ? 16'(even_counted)
+                                          : (active == ONES_ODD)  ? 16'(odd_counted)
+                                          :                          16'(error_counted));
                         end
                     end
                     default: ;

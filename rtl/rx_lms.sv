@@ -1,7 +1,9 @@
 // Sign-sign LMS on dLev and h1
 `timescale 1ns/1ps
 
-module rx_lms (
+module rx_lms #(
+    parameter int DROP_WORDS = 4
+) (
     input  logic         clock,
     input  logic         reset_n,
     input  logic         word_valid,
@@ -29,246 +31,333 @@ module rx_lms (
     localparam logic [1:0] ADAPT   = 2'd2;
     localparam logic [1:0] MEASURE = 2'd3;
 
-    // State
-    logic               phase;
-    logic               drop;
-    logic [14:0]        decimation_count;
-    logic [14:0]        stretch_count;
-    logic signed [20:0] sum_level;
-    logic signed [20:0] sum_tap;
-    logic signed [1:0]  last_level_step;
-    logic signed [1:0]  last_tap_step;
-    logic [2:0]         level_reversals;
-    logic [2:0]         tap_reversals;
+    // Five stages a word
+    // Stage 1 counts the samples, stage 2 accumulates them, stage 3 steps dLev and h1,
+    // stages 4 and 5 set the threshold. Words come every second cycle, so stage 3 of one
+    // word ends before stage 2 of the next begins; the threshold loop is cut by dropping
+    // words after every event that can move it, not by comparing thresholds.
+    logic counted;
+    logic accumulated;
+    logic stepped;
+    logic based;
 
-    // Samples kept this word
-    // Phase 0 keeps d_k = 1 after d_(k-1) = 1 (e_A), phase 1 after d_(k-1) = 0 (e_B).
-    logic [15:0] kept;
-    logic [15:0] above;
-    logic [15:0] below;
-    logic [4:0]  above_count;
-    logic [4:0]  below_count;
-
-    always_comb begin
-        above_count = '0;
-        below_count = '0;
-        for (int j = 0; j < 16; j++) begin
-            kept[j]  = word[8*j+6] & (word[8*j+5] == ~phase) & ~drop;
-            above[j] = kept[j] & error[j];
-            below[j] = kept[j] & ~error[j];
-            above_count = above_count + 5'(above[j]);
-            below_count = below_count + 5'(below[j]);
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            counted     <= 1'b0;
+            accumulated <= 1'b0;
+            stepped     <= 1'b0;
+            based       <= 1'b0;
+        end else begin
+            counted     <= word_valid;
+            accumulated <= counted;
+            stepped     <= accumulated;
+            based       <= stepped;
         end
     end
 
-    // Accumulators over the decimation
+    // Stage 1: samples kept this word
+    // Phase 0 keeps d_k = 1 after d_(k-1) = 1 (e_A), phase 1 after d_(k-1) = 0 (e_B).
+    logic              phase;
+    logic [15:0]       kept;
+    logic [15:0]       above;
+    logic [15:0]       below;
+    logic [4:0]        above_count;
+    logic [4:0]        below_count;
+    logic signed [5:0] word_sum;
+    logic [4:0]        word_below;
+
+    always_comb begin
+        for (int j = 0; j < 16; j++) begin
+            kept[j]  = word[8*j+6] & (word[8*j+5] == ~phase);
+            above[j] = kept[j] & error[j];
+            below[j] = kept[j] & ~error[j];
+        end
+    end
+
+    rx_count_ones #(.WIDTH(16)) above_ones (.bits(above), .count(above_count));
+    rx_count_ones #(.WIDTH(16)) below_ones (.bits(below), .count(below_count));
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            word_sum   <= '0;
+            word_below <= '0;
+        end else if (word_valid) begin
+            word_sum   <= 6'(above_count) - 6'(below_count);
+            word_below <= below_count;
+        end
+    end
+
+    // Stage 2: accumulators over the decimation
     // 21 bits hold 16 samples a word over 2^15 words, so they never clip.
-    logic signed [20:0] word_sum;
+    logic [2:0]         drop_count;
+    logic               drop;
+    logic signed [5:0]  kept_sum;
+    logic signed [20:0] sum_level;
+    logic signed [20:0] sum_tap;
     logic signed [20:0] next_sum_level;
     logic signed [20:0] next_sum_tap;
 
-    assign word_sum       = 21'(above_count) - 21'(below_count);
-    assign next_sum_level = sum_level + word_sum;
-    assign next_sum_tap   = phase ? sum_tap - word_sum : sum_tap + word_sum;
+    assign drop           = (drop_count != 3'd0);
+    assign kept_sum       = drop ? 6'sd0 : word_sum;
+    assign next_sum_level = sum_level + 21'(kept_sum);
+    assign next_sum_tap   = phase ? sum_tap - 21'(kept_sum) : sum_tap + 21'(kept_sum);
 
     // Window ends
-    logic [15:0] decimation_mask;
-    logic [15:0] stretch_mask;
+    // The counts run down to zero and reload, so LMS_CFG takes effect at the next window.
+    logic [14:0] decimation_count;
+    logic [14:0] stretch_count;
+    logic [14:0] decimation_mask;
+    logic [14:0] stretch_mask;
     logic        decimation_end;
     logic        stretch_end;
+    logic        next_phase;
 
-    assign decimation_mask = (16'd1 << decimation_log2) - 16'd1;
-    assign stretch_mask    = (16'd1 << stretch_log2) - 16'd1;
-    assign decimation_end  = ({1'b0, decimation_count} == decimation_mask);
-    assign stretch_end     = ({1'b0, stretch_count} == stretch_mask);
-
-    // Steps of one update
-    logic signed [1:0] level_step;
-    logic signed [1:0] tap_step;
-
-    assign level_step = (next_sum_level > 0) ? 2'sd1 : (next_sum_level < 0) ? -2'sd1 : 2'sd0;
-    assign tap_step   = (next_sum_tap > 0)   ? 2'sd1 : (next_sum_tap < 0)   ? -2'sd1 : 2'sd0;
-
-    // Saturating sums
-    logic               do_update;
-    logic signed [8:0]  level_sum;
-    logic signed [8:0]  tap_sum;
-    logic signed [7:0]  level_stepped;
-    logic signed [6:0]  tap_stepped;
-    logic               level_clipped;
-    logic               tap_clipped;
-
-    logic signed [7:0]  level_low;
-    logic signed [6:0]  tap_low;
-
-    assign do_update = (mode == ADAPT) & decimation_end;
-    assign level_sum = 9'(signed'(dlev)) + (do_update ? 9'(level_step) : 9'sd0);
-    assign tap_sum   = 9'(signed'(h1)) + (do_update ? 9'(tap_step) : 9'sd0);
-    assign level_low = level_sum[7:0];
-    assign tap_low   = tap_sum[6:0];
-
-    always_comb begin
-        level_clipped = 1'b0;
-        tap_clipped   = 1'b0;
-        level_stepped = level_low;
-        tap_stepped   = tap_low;
-        if (level_sum > 9'sd127) begin
-            level_stepped = 8'sd127;
-            level_clipped = 1'b1;
-        end else if (level_sum < -9'sd127) begin
-            level_stepped = -8'sd127;
-            level_clipped = 1'b1;
-        end
-        if (tap_sum > 9'sd63) begin
-            tap_stepped = 7'sd63;
-            tap_clipped = 1'b1;
-        end else if (tap_sum < -9'sd63) begin
-            tap_stepped = -7'sd63;
-            tap_clipped = 1'b1;
-        end
-    end
+    assign decimation_mask = (15'd1 << decimation_log2) - 15'd1;
+    assign stretch_mask    = (15'd1 << stretch_log2) - 15'd1;
+    assign decimation_end  = (decimation_count == 15'd0);
+    assign stretch_end     = (stretch_count == 15'd0);
+    assign next_phase      = ((mode == ADAPT) | (mode == MEASURE)) ? phase ^ stretch_end : phase;
 
     // Overrides
     // The register's most negative code is outside the range and clips to it.
     logic signed [7:0] dlev_forced;
     logic signed [6:0] h1_forced;
     logic              override_clipped;
-    logic signed [7:0] next_dlev;
-    logic signed [6:0] next_h1;
+    logic signed [7:0] dlev_held;
+    logic signed [6:0] h1_held;
 
     assign dlev_forced      = (dlev_value == 8'h80) ? -8'sd127 : signed'(dlev_value);
     assign h1_forced        = (h1_value == 7'h40) ? -7'sd63 : signed'(h1_value);
     assign override_clipped = (dlev_override & (dlev_value == 8'h80))
                             | (h1_override & (h1_value == 7'h40));
-    assign next_dlev        = dlev_override ? dlev_forced : level_stepped;
-    assign next_h1          = h1_override ? h1_forced : tap_stepped;
+    assign dlev_held        = dlev_override ? dlev_forced : signed'(dlev);
+    assign h1_held          = h1_override ? h1_forced : signed'(h1);
 
-    // Threshold of the error slicer
-    // MEASURE puts it at three quarters of dLev, with the same h1 speculation.
-    logic              next_phase;
-    logic signed [9:0] base;
-    logic signed [9:0] threshold_sum;
-    logic signed [7:0] next_threshold;
-    logic              threshold_clipped;
-    logic signed [7:0] threshold_low;
+    // Events that can move the threshold
+    // The threshold reaches the slicer DROP_WORDS - 1 words after the event at the earliest
+    // (stages 3 to 5, the idac register, the deserialiser and the fold), so that many words
+    // and the one it straddles are dropped.
+    logic [1:0]  stage_mode;
+    logic [16:0] override_state;
+    logic [16:0] last_override_state;
+    logic        event_seen;
 
-    assign next_phase = ((mode == ADAPT) | (mode == MEASURE)) ? phase ^ stretch_end : phase;
-    assign base = (mode == MEASURE) ? (10'(next_dlev) + 10'(next_dlev) + 10'(next_dlev)) >>> 2
-                                    : 10'(next_dlev);
-    assign threshold_sum = next_phase ? base - 10'(next_h1) : base + 10'(next_h1);
-    assign threshold_low = threshold_sum[7:0];
+    assign override_state = {dlev_override, dlev_override ? dlev_value : 8'd0,
+                             h1_override, h1_override ? h1_value : 7'd0};
+    assign event_seen = ((mode == ADAPT) & decimation_end)
+                      | (((mode == ADAPT) | (mode == MEASURE)) & stretch_end)
+                      | (mode != stage_mode) | (override_state != last_override_state);
 
-    always_comb begin
-        threshold_clipped = 1'b0;
-        next_threshold    = threshold_low;
-        if (threshold_sum > 10'sd127) begin
-            next_threshold    = 8'sd127;
-            threshold_clipped = 1'b1;
-        end else if (threshold_sum < -10'sd127) begin
-            next_threshold    = -8'sd127;
-            threshold_clipped = 1'b1;
-        end
-    end
+    // Stage 2 registers
+    logic               pending;
+    logic signed [20:0] end_level;
+    logic signed [20:0] end_tap;
+    logic signed [7:0]  dlev_base;
+    logic signed [6:0]  h1_base;
+    logic               dlev_fixed;
+    logic               h1_fixed;
+    logic               stage_clipped;
+    logic [16:0]        misses_sum;
 
-    // Reversals for settling
-    // A step clipped at a rail counts as a reversal, since the code can go no further.
-    logic [2:0] next_level_reversals;
-    logic [2:0] next_tap_reversals;
+    assign misses_sum = 17'(misses) + 17'(drop ? 5'd0 : word_below);
 
-    always_comb begin
-        next_level_reversals = level_reversals;
-        next_tap_reversals   = tap_reversals;
-        if (do_update && level_step != 0
-            && (level_clipped || (last_level_step != 0 && level_step != last_level_step))
-            && level_reversals != 3'd7)
-            next_level_reversals = level_reversals + 3'd1;
-        if (do_update && tap_step != 0
-            && (tap_clipped || (last_tap_step != 0 && tap_step != last_tap_step))
-            && tap_reversals != 3'd7)
-            next_tap_reversals = tap_reversals + 3'd1;
-    end
-
-    assign settled = (level_reversals >= 3'd4) & (tap_reversals >= 3'd4);
-
-    // Misses below the measuring threshold
-    logic [16:0] misses_sum;
-
-    assign misses_sum = 17'(misses) + 17'(below_count);
-
-    // Word update
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            dlev             <= '0;
-            h1               <= '0;
-            threshold        <= '0;
+            stage_mode       <= '0;
+            pending          <= 1'b0;
+            end_level        <= '0;
+            end_tap          <= '0;
+            dlev_base        <= '0;
+            h1_base          <= '0;
+            dlev_fixed       <= 1'b0;
+            h1_fixed         <= 1'b0;
+            stage_clipped    <= 1'b0;
+            drop_count       <= 3'(DROP_WORDS);
+            last_override_state <= '0;
             phase            <= 1'b0;
-            drop             <= 1'b1;
             decimation_count <= '0;
             stretch_count    <= '0;
             sum_level        <= '0;
             sum_tap          <= '0;
-            last_level_step  <= '0;
-            last_tap_step    <= '0;
-            level_reversals  <= '0;
-            tap_reversals    <= '0;
-            update           <= 1'b0;
-            saturated        <= 1'b0;
             misses           <= '0;
         end else begin
-            update <= 1'b0;
             if (misses_clear)
                 misses <= '0;
-            if (word_valid) begin
+            if (counted) begin
+                stage_mode     <= mode;
+                dlev_fixed     <= dlev_override;
+                h1_fixed       <= h1_override;
+                stage_clipped  <= override_clipped;
+                pending        <= 1'b0;
+                last_override_state <= override_state;
+                if (mode == ZERO || event_seen)
+                    drop_count <= 3'(DROP_WORDS);
+                else if (drop)
+                    drop_count <= drop_count - 3'd1;
                 if (mode == ZERO) begin
-                    dlev             <= dlev_override ? dlev_forced : 8'sd0;
-                    h1               <= h1_override ? h1_forced : 7'sd0;
-                    threshold        <= '0;
+                    dlev_base        <= dlev_override ? dlev_forced : 8'sd0;
+                    h1_base          <= h1_override ? h1_forced : 7'sd0;
                     phase            <= 1'b0;
-                    drop             <= 1'b1;
-                    decimation_count <= '0;
-                    stretch_count    <= '0;
+                    decimation_count <= decimation_mask;
+                    stretch_count    <= stretch_mask;
                     sum_level        <= '0;
                     sum_tap          <= '0;
-                    last_level_step  <= '0;
-                    last_tap_step    <= '0;
-                    level_reversals  <= '0;
-                    tap_reversals    <= '0;
-                    saturated        <= override_clipped;
                 end else begin
-                    dlev      <= next_dlev;
-                    h1        <= next_h1;
-                    threshold <= next_threshold;
-                    phase     <= next_phase;
-                    drop      <= (next_threshold != threshold);
-                    saturated <= saturated | threshold_clipped | override_clipped
-                                 | (do_update & (level_clipped | tap_clipped));
+                    dlev_base <= dlev_held;
+                    h1_base   <= h1_held;
 
                     // Adaptation
                     if (mode == ADAPT) begin
                         if (decimation_end) begin
-                            decimation_count <= '0;
+                            pending          <= 1'b1;
+                            end_level        <= next_sum_level;
+                            end_tap          <= next_sum_tap;
+                            decimation_count <= decimation_mask;
                             sum_level        <= '0;
                             sum_tap          <= '0;
-                            update           <= 1'b1;
-                            level_reversals  <= next_level_reversals;
-                            tap_reversals    <= next_tap_reversals;
-                            if (level_step != 0)
-                                last_level_step <= level_step;
-                            if (tap_step != 0)
-                                last_tap_step <= tap_step;
                         end else begin
-                            decimation_count <= decimation_count + 15'd1;
+                            decimation_count <= decimation_count - 15'd1;
                             sum_level        <= next_sum_level;
                             sum_tap          <= next_sum_tap;
                         end
                     end
 
                     // Stretches and misses
-                    if (mode == ADAPT || mode == MEASURE)
-                        stretch_count <= stretch_end ? '0 : stretch_count + 15'd1;
+                    if (mode == ADAPT || mode == MEASURE) begin
+                        stretch_count <= stretch_end ? stretch_mask : stretch_count - 15'd1;
+                        phase         <= next_phase;
+                    end
                     if (mode == MEASURE && !misses_clear)
                         misses <= misses_sum[16] ? 16'hFFFF : misses_sum[15:0];
                 end
+            end
+        end
+    end
+
+    // Stage 3: steps of one update, saturating
+    logic signed [1:0] level_step;
+    logic signed [1:0] tap_step;
+    logic              level_clipped;
+    logic              tap_clipped;
+    logic signed [1:0] level_move;
+    logic signed [1:0] tap_move;
+
+    assign level_step    = !pending ? 2'sd0
+                         : (end_level > 0) ? 2'sd1 : (end_level < 0) ? -2'sd1 : 2'sd0;
+    assign tap_step      = !pending ? 2'sd0
+                         : (end_tap > 0) ? 2'sd1 : (end_tap < 0) ? -2'sd1 : 2'sd0;
+    assign level_clipped = ((level_step > 0) & (signed'(dlev) == 8'sd127))
+                         | ((level_step < 0) & (signed'(dlev) == -8'sd127));
+    assign tap_clipped   = ((tap_step > 0) & (signed'(h1) == 7'sd63))
+                         | ((tap_step < 0) & (signed'(h1) == -7'sd63));
+    assign level_move    = (dlev_fixed | level_clipped) ? 2'sd0 : level_step;
+    assign tap_move      = (h1_fixed | tap_clipped) ? 2'sd0 : tap_step;
+
+    // Reversals for settling
+    // A step clipped at a rail counts as a reversal, since the code can go no further.
+    logic signed [1:0] last_level_step;
+    logic signed [1:0] last_tap_step;
+    logic [2:0]        level_reversals;
+    logic [2:0]        tap_reversals;
+    logic              level_reversed;
+    logic              tap_reversed;
+
+    assign level_reversed = (level_step != 0) && level_reversals != 3'd7
+        && (level_clipped || (last_level_step != 0 && level_step != last_level_step));
+    assign tap_reversed   = (tap_step != 0) && tap_reversals != 3'd7
+        && (tap_clipped || (last_tap_step != 0 && tap_step != last_tap_step));
+    assign settled        = (level_reversals >= 3'd4) & (tap_reversals >= 3'd4);
+
+    // Stage 3 registers
+    logic code_saturated;
+    logic threshold_saturated;
+
+    assign saturated = code_saturated | threshold_saturated;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            dlev            <= '0;
+            h1              <= '0;
+            update          <= 1'b0;
+            last_level_step <= '0;
+            last_tap_step   <= '0;
+            level_reversals <= '0;
+            tap_reversals   <= '0;
+            code_saturated  <= 1'b0;
+        end else begin
+            update <= 1'b0;
+            if (accumulated) begin
+                dlev <= dlev_base + 8'(level_move);
+                h1   <= h1_base + 7'(tap_move);
+                if (stage_mode == ZERO) begin
+                    last_level_step <= '0;
+                    last_tap_step   <= '0;
+                    level_reversals <= '0;
+                    tap_reversals   <= '0;
+                    code_saturated  <= stage_clipped;
+                end else begin
+                    update         <= pending;
+                    code_saturated <= code_saturated | stage_clipped | level_clipped
+                                      | tap_clipped;
+                    if (level_reversed)
+                        level_reversals <= level_reversals + 3'd1;
+                    if (tap_reversed)
+                        tap_reversals <= tap_reversals + 3'd1;
+                    if (level_step != 0)
+                        last_level_step <= level_step;
+                    if (tap_step != 0)
+                        last_tap_step <= tap_step;
+                end
+            end
+        end
+    end
+
+    // Stage 4: threshold base
+    // MEASURE puts it at three quarters of dLev, with the same h1 speculation.
+    logic [1:0]        based_mode;
+    logic              based_phase;
+    logic signed [9:0] base;
+    logic signed [6:0] based_h1;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            based_mode  <= '0;
+            based_phase <= 1'b0;
+            base        <= '0;
+            based_h1    <= '0;
+        end else if (stepped) begin
+            based_mode  <= stage_mode;
+            based_phase <= phase;
+            based_h1    <= signed'(h1);
+            base        <= (stage_mode == MEASURE)
+                         ? (10'(signed'(dlev)) + 10'(signed'({dlev, 1'b0}))) >>> 2
+                         : 10'(signed'(dlev));
+        end
+    end
+
+    // Stage 5: threshold of the error slicer
+    logic signed [9:0] threshold_sum;
+    logic signed [7:0] threshold_low;
+
+    assign threshold_sum = based_phase ? base - 10'(based_h1) : base + 10'(based_h1);
+    assign threshold_low = threshold_sum[7:0];
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            threshold           <= '0;
+            threshold_saturated <= 1'b0;
+        end else if (based) begin
+            if (based_mode == ZERO) begin
+                threshold           <= '0;
+                threshold_saturated <= 1'b0;
+            end else if (threshold_sum > 10'sd127) begin
+                threshold           <= 8'sd127;
+                threshold_saturated <= 1'b1;
+            end else if (threshold_sum < -10'sd127) begin
+                threshold           <= -8'sd127;
+                threshold_saturated <= 1'b1;
+            end else begin
+                threshold <= threshold_low;
             end
         end
     end

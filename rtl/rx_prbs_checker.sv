@@ -20,16 +20,43 @@ module rx_prbs_checker (
     // word[0] arrives first; neither sequence is inverted.
     localparam int HISTORY = 31;
 
+    // Generator as XOR masks over the last 31 bits
+    // Bit n of the next word is the parity of the history under mask n, fixed at elaboration,
+    // so the generator is one XOR tree a bit instead of a chain through the word.
+    localparam int MASKS_WIDTH = 128 * HISTORY;
+
+    function automatic logic [MASKS_WIDTH-1:0] generator_masks(input bit long_sequence);
+        logic [(HISTORY+128)*HISTORY-1:0] depends;
+        depends = '0;
+        for (int n = 0; n < HISTORY; n++)
+            depends[HISTORY*n +: HISTORY] = HISTORY'(1) << n;
+        for (int n = HISTORY; n < HISTORY + 128; n++)
+            depends[HISTORY*n +: HISTORY] = long_sequence
+                ? depends[HISTORY*(n-31) +: HISTORY] ^ depends[HISTORY*(n-28) +: HISTORY]
+                : depends[HISTORY*(n-7) +: HISTORY] ^ depends[HISTORY*(n-6) +: HISTORY];
+        return depends[HISTORY*HISTORY +: MASKS_WIDTH];
+    endfunction
+
+    localparam logic [MASKS_WIDTH-1:0] MASKS_7  = generator_masks(1'b0);
+    localparam logic [MASKS_WIDTH-1:0] MASKS_31 = generator_masks(1'b1);
+
     logic [HISTORY-1:0] received_history;
     logic [HISTORY-1:0] generator_state;
-    logic [2:0]         clean_words;
-    logic               last_select_31;
+    logic [127:0]       generated;
+
+    always_comb begin
+        for (int n = 0; n < 128; n++)
+            generated[n] = select_31 ? ^(generator_state & MASKS_31[HISTORY*n +: HISTORY])
+                                     : ^(generator_state & MASKS_7[HISTORY*n +: HISTORY]);
+    end
 
     // Prediction from received bits, for locking
     logic [HISTORY+127:0] received_stream;
     logic [127:0]         received_prediction;
+    logic                 received_clean;
 
     assign received_stream = {word, received_history};
+    assign received_clean  = (word == received_prediction) & (word != '0);
 
     always_comb begin
         for (int n = 0; n < 128; n++)
@@ -38,78 +65,113 @@ module rx_prbs_checker (
                 : received_stream[HISTORY+n-7]  ^ received_stream[HISTORY+n-6];
     end
 
-    // Prediction from the own generator, once locked
-    function automatic logic [127:0] extend(input logic [HISTORY-1:0] state,
-                                                    input logic long_sequence);
-        logic [HISTORY+127:0] stream;
-        stream = '0;
-        stream[HISTORY-1:0] = state;
-        for (int n = HISTORY; n < HISTORY + 128; n++)
-            stream[n] = long_sequence ? stream[n-31] ^ stream[n-28]
-                                      : stream[n-7]  ^ stream[n-6];
-        return stream[HISTORY+127:HISTORY];
-    endfunction
-
-    logic [127:0] generated_stream;
-
-    assign generated_stream = extend(generator_state, select_31);
-
-    // Bit errors this word
-    logic [127:0] mismatch;
-    logic [7:0]   mismatch_count;
-    logic         received_clean;
-
-    assign mismatch       = word ^ generated_stream;
-    assign received_clean = (word == received_prediction) & (word != '0);
-
-    always_comb begin
-        mismatch_count = '0;
-        for (int n = 0; n < 128; n++)
-            mismatch_count = mismatch_count + 8'(mismatch[n]);
-    end
-
-    // Saturating error count
-    logic [32:0] count_sum;
-
-    assign count_sum = {1'b0, error_count} + 33'(mismatch_count);
-
-    // Lock and count
-    // Four clean words in a row lock; a word with more than 32 errors has lost the sequence.
+    // Stage 1: compare
     // An all-zero word fits both recurrences, so it never counts as clean: a lane stuck
     // at zero must not lock.
+    logic [127:0] mismatch;
+    logic         compared;
+    logic         compared_clean;
+    logic         compared_locked;
+
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             received_history <= '0;
             generator_state  <= '0;
-            clean_words      <= '0;
-            last_select_31   <= 1'b0;
-            lock             <= 1'b0;
-            word_error       <= 1'b0;
-            error_count      <= '0;
+            mismatch         <= '0;
+            compared         <= 1'b0;
+            compared_clean   <= 1'b0;
+            compared_locked  <= 1'b0;
         end else begin
-            if (count_clear)
-                error_count <= '0;
+            compared <= word_valid;
             if (word_valid) begin
                 received_history <= word[127:128-HISTORY];
-                last_select_31   <= select_31;
-                word_error       <= 1'b0;
-                if (!check || select_31 != last_select_31) begin
-                    lock        <= 1'b0;
-                    clean_words <= '0;
-                end else if (!lock) begin
-                    generator_state <= word[127:128-HISTORY];
-                    clean_words     <= received_clean ? clean_words + 3'd1 : 3'd0;
-                    lock            <= received_clean && clean_words == 3'd3;
-                end else begin
-                    generator_state <= generated_stream[127:128-HISTORY];
-                    word_error      <= (mismatch_count != 0);
-                    if (!count_clear)
-                        error_count <= count_sum[32] ? 32'hFFFF_FFFF : count_sum[31:0];
-                    if (mismatch_count > 8'd32) begin
-                        lock        <= 1'b0;
-                        clean_words <= '0;
-                    end
-                end
+                generator_state  <= lock ? generated[127:128-HISTORY] : word[127:128-HISTORY];
+                mismatch         <= word ^ generated;
+                compared_clean   <= received_clean;
+                compared_locked  <= lock;
+            end
+        end
+    end
+
+    // Stage 2: counts of sixteen bits
+    logic [4:0] partial [8];
+    logic [4:0] partial_count [8];
+    logic       partial_valid;
+
+    for (genvar slice = 0; slice < 8; slice++) begin : slices
+        rx_count_ones #(.WIDTH(16)) ones (
+            .bits  (mismatch[16*slice +: 16]),
+            .count (partial_count[slice])
+        );
+    end
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            partial_valid <= 1'b0;
+            for (int slice = 0; slice < 8; slice++)
+                partial[slice] <= '0;
+        end else begin
+            partial_valid <= compared & compared_locked;
+            if (compared)
+                for (int slice = 0; slice < 8; slice++)
+                    partial[slice] <= partial_count[slice];
+        end
+    end
+
+    // Stage 3: errors this word
+    logic [7:0] word_count;
+    logic       word_counted;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            word_count   <= '0;
+            word_counted <= 1'b0;
+            word_error   <= 1'b0;
+        end else begin
+            word_counted <= partial_valid;
+            if (partial_valid) begin
+                word_count <= 8'(partial[0]) + 8'(partial[1]) + 8'(partial[2]) + 8'(partial[3])
+                            + 8'(partial[4]) + 8'(partial[5]) + 8'(partial[6]) + 8'(partial[7]);
+                word_error <= (partial[0] | partial[1] | partial[2] | partial[3]
+                             | partial[4] | partial[5] | partial[6] | partial[7]) != 5'd0;
+            end else if (compared) begin
+                word_error <= 1'b0;
+            end
+        end
+    end
+
+    // Stage 4: saturating count
+    logic [32:0] count_sum;
+
+    assign count_sum = {1'b0, error_count} + 33'(word_count);
+
+    // Lock
+    // Four clean words in a row lock; a word with more than 32 errors has lost the sequence.
+    logic [2:0] clean_words;
+    logic       last_select_31;
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            clean_words    <= '0;
+            last_select_31 <= 1'b0;
+            lock           <= 1'b0;
+            error_count    <= '0;
+        end else begin
+            last_select_31 <= select_31;
+            if (count_clear)
+                error_count <= '0;
+            else if (word_counted && lock)
+                error_count <= count_sum[32] ? 32'hFFFF_FFFF : count_sum[31:0];
+
+            if (!check || select_31 != last_select_31) begin
+                lock        <= 1'b0;
+                clean_words <= '0;
+            end else if (word_counted && lock && word_count > 8'd32) begin
+                lock        <= 1'b0;
+                clean_words <= '0;
+            end else if (compared && !lock) begin
+                clean_words <= compared_clean ? clean_words + 3'd1 : 3'd0;
+                lock        <= compared_clean && clean_words == 3'd3;
             end
         end
     end

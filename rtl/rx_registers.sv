@@ -62,7 +62,7 @@ module rx_registers (
     // Defaults
     // 64 x 256 clk_host cycles (131 us) covers a 256-update LMS step at the default LMS_CFG.
     localparam logic [15:0] TIMEOUT_DEFAULT = 16'd64;
-    localparam logic [7:0]  LMS_DEFAULT     = 8'h24;
+    localparam logic [7:0]  LMS_DEFAULT     = 8'h34;
 
     logic [15:0] error_high;
     logic [2:0]  ofs_index;

@@ -18,20 +18,21 @@ SEED = int(os.environ.get("LMS_SEED", "20261220"))
 # words, mode, decimation_log2, stretch_log2, cursor h0, post-cursor h1, noise (LSB),
 # dLev override or None, h1 override or None
 SEGMENTS = [
-    (40, ZERO, 2, 1, 40, 12, 3.0, None, None),
-    (1600, ADAPT, 2, 1, 40, 12, 3.0, None, None),
-    (1200, ADAPT, 1, 0, 40, -20, 6.0, None, None),
-    (3000, ADAPT, 0, 1, 220, 15, 2.0, None, None),
-    (6000, ADAPT, 0, 1, -220, -10, 2.0, None, None),
-    (4000, ADAPT, 1, 1, 60, 110, 2.0, None, None),
-    (6000, ADAPT, 1, 1, 60, -110, 2.0, None, None),
-    (300, ADAPT, 2, 2, 60, 20, 4.0, 0x32, None),
-    (600, ADAPT, 2, 2, 60, 20, 4.0, None, None),
-    (300, HOLD, 3, 2, 60, 20, 4.0, None, None),
-    (600, MEASURE, 3, 2, 60, 20, 12.0, None, None),
-    (200, ADAPT, 3, 2, 60, 20, 4.0, 0x80, 0x40),
-    (20, ZERO, 3, 2, 60, 20, 4.0, None, None),
-    (3000, ADAPT, 5, 3, 30, 8, 8.0, None, None),
+    (40, ZERO, 4, 3, 40, 12, 3.0, None, None),
+    (3000, ADAPT, 4, 3, 40, 12, 3.0, None, None),
+    (2000, ADAPT, 3, 3, 40, -20, 6.0, None, None),
+    (6000, ADAPT, 3, 3, 220, 15, 2.0, None, None),
+    (8000, ADAPT, 3, 3, -220, -10, 2.0, None, None),
+    (6000, ADAPT, 4, 3, 60, 110, 2.0, None, None),
+    (8000, ADAPT, 4, 3, 60, -110, 2.0, None, None),
+    (600, ADAPT, 4, 3, 60, 20, 4.0, 0x32, None),
+    (1200, ADAPT, 4, 3, 60, 20, 4.0, None, None),
+    (300, HOLD, 4, 3, 60, 20, 4.0, None, None),
+    (600, MEASURE, 4, 3, 60, 20, 12.0, None, None),
+    (200, ADAPT, 3, 3, 60, 20, 4.0, 0x80, 0x40),
+    (200, ADAPT, 0, 0, 60, 20, 4.0, None, None),
+    (20, ZERO, 3, 3, 60, 20, 4.0, None, None),
+    (3000, ADAPT, 5, 4, 30, 8, 8.0, None, None),
 ]
 
 
@@ -46,15 +47,24 @@ def error_bits(rng, word, threshold, h0, h1, noise):
     return bits
 
 
-def read_state(dut):
-    return {
-        "dlev": dut.dlev.value.to_signed(),
-        "h1": dut.h1.value.to_signed(),
-        "threshold": dut.threshold.value.to_signed(),
-        "saturated": int(dut.saturated.value),
-        "settled": int(dut.settled.value),
-        "misses": int(dut.misses.value),
+# Fields by the stage that writes them: dLev, h1 and the flags of stage 3 are ready one
+# word after the word's count, the threshold of stage 5 two words after.
+FAST = ("dlev", "h1", "settled", "update", "code_saturated", "misses")
+SLOW = ("threshold", "threshold_saturated")
+
+
+def read_state(dut, names):
+    values = {
+        "dlev": lambda: dut.dlev.value.to_signed(),
+        "h1": lambda: dut.h1.value.to_signed(),
+        "threshold": lambda: dut.threshold.value.to_signed(),
+        "settled": lambda: int(dut.settled.value),
+        "update": lambda: int(dut.update.value),
+        "code_saturated": lambda: int(dut.code_saturated.value),
+        "threshold_saturated": lambda: int(dut.threshold_saturated.value),
+        "misses": lambda: int(dut.misses.value),
     }
+    return {name: values[name]() for name in names}
 
 
 def model_state(model):
@@ -62,8 +72,10 @@ def model_state(model):
         "dlev": model.dlev,
         "h1": model.h1,
         "threshold": model.threshold,
-        "saturated": int(model.saturated),
         "settled": int(model.settled),
+        "update": int(model.update),
+        "code_saturated": int(model.code_saturated),
+        "threshold_saturated": int(model.threshold_saturated),
         "misses": model.misses,
     }
 
@@ -93,10 +105,42 @@ async def lms_bit_equal(dut):
     dut.reset_n.value = 1
     await FallingEdge(dut.clock)
 
+    # Words every second cycle as the fold gives them; each field is compared on the edge
+    # where its stage has finished the word, while later words are already in the pipeline.
     updates = 0
     words = 0
+    snapshots = []
     rails = {"dlev": set(), "h1": set()}
     limits = {"dlev": 127, "h1": 63}
+
+    def compare(expected, names):
+        nonlocal updates
+        rtl = read_state(dut, names)
+        wanted = {name: expected[name] for name in names}
+        assert rtl == wanted, f"word {words} (segment {number}): RTL {rtl}, model {wanted}"
+        if "update" in names:
+            updates += rtl["update"]
+        for name, limit in limits.items():
+            if name in rtl and abs(rtl[name]) == limit:
+                rails[name].add(rtl[name])
+
+    def compare_finished():
+        if len(snapshots) >= 1:
+            compare(snapshots[-1], FAST)
+        if len(snapshots) >= 2:
+            compare(snapshots[-2], SLOW)
+
+    async def flush():
+        await RisingEdge(dut.clock)
+        await FallingEdge(dut.clock)
+        compare_finished()
+        await RisingEdge(dut.clock)
+        await RisingEdge(dut.clock)
+        await FallingEdge(dut.clock)
+        if snapshots:
+            compare(snapshots[-1], SLOW)
+        snapshots.clear()
+
     for number, segment in enumerate(SEGMENTS):
         count, mode, decimation, stretch, h0, h1, noise, dlev_force, h1_force = segment
         dut._log.info(f"segment {number}: {count} words, mode {mode}, D {decimation}, "
@@ -110,11 +154,10 @@ async def lms_bit_equal(dut):
             "h1_override": h1_force is not None,
             "h1_value": h1_force or 0,
         }
-        for name, value in inputs.items():
-            getattr(dut, name).value = int(value)
 
         # Misses counted from zero in the measuring segment
         if mode == MEASURE:
+            await flush()
             dut.misses_clear.value = 1
             await FallingEdge(dut.clock)
             dut.misses_clear.value = 0
@@ -123,26 +166,24 @@ async def lms_bit_equal(dut):
         for _ in range(count):
             word = rng.getrandbits(128)
             error = error_bits(rng, word, model.threshold, h0, h1, noise)
+            for name, value in inputs.items():
+                getattr(dut, name).value = int(value)
             dut.word.value = word
             dut.error.value = error
             dut.word_valid.value = 1
             model.step(word, error, **inputs)
+            await RisingEdge(dut.clock)
             await FallingEdge(dut.clock)
+            compare_finished()
             dut.word_valid.value = 0
             await RisingEdge(dut.clock)
-            update = int(dut.update.value)
             await FallingEdge(dut.clock)
-
             words += 1
-            updates += update
-            rtl, expected = read_state(dut), model_state(model)
-            assert update == int(model.update), (
-                f"word {words}: update strobe {update}, model {int(model.update)}")
-            assert rtl == expected, f"word {words} (segment {number}): RTL {rtl}, model {expected}"
-            for name, limit in limits.items():
-                if abs(rtl[name]) == limit:
-                    rails[name].add(rtl[name])
-        dut._log.info(f"  equal after {words} words, {updates} updates: {read_state(dut)}")
+            snapshots.append(model_state(model))
+            del snapshots[:-2]
+        await flush()
+        dut._log.info(f"  equal after {words} words, {updates} updates: "
+                      f"{read_state(dut, FAST + SLOW)}")
 
     # Both rails reached
     dut._log.info(f"rails reached: {rails}")
@@ -157,7 +198,8 @@ def test_lms_equal():
 
     runner = get_runner("icarus")
     build = ROOT / "build" / "logic" / "lms_equal"
-    runner.build(sources=[ROOT / "rtl" / "rx_lms.sv"], hdl_toplevel="rx_lms",
+    runner.build(sources=[ROOT / "rtl" / "rx_lms.sv", ROOT / "rtl" / "rx_count_ones.sv"],
+                 hdl_toplevel="rx_lms",
                  build_dir=build, build_args=["-g2012"], always=True)
     results = runner.test(hdl_toplevel="rx_lms", test_module="test_lms_equal",
                           test_dir=Path(__file__).parent, build_dir=build)
