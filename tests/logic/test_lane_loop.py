@@ -1,0 +1,301 @@
+"""rx_logic cases closed around the lane model"""
+import copy
+import json
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from lane_loop import (CAL_FAIL, CTLE_CODE, CTRL, DLEV, DONE, ENABLE, ETH, FORCE, H1,
+                       LANE_CLOCK_OK, LMS_CFG, OFS, OUTPUTS, OVERRIDE, PRBS_CHECK, SATURATED,
+                       TERM_TRIM, TIMED_OUT, TIMEOUT, LaneLoop, offset_residuals_lsb,
+                       params_path, progress, signed)
+from model.lane_words import OFFSET_CODE_MAX, LaneWords, load_params
+
+TRAIN_LIMIT_US = 4000
+CAL_LIMIT_US = 1500
+PRBS_WORDS = 4000
+CASE_LIMIT_MS = 20
+
+
+def params():
+    return load_params(params_path())
+
+
+async def trained(dut, channel, pattern="prbs7", offsets_mv=None, seed=1):
+    """A lane on one channel, trained; returns the loop, its final status and codes."""
+    lane = LaneWords(params(), channel, pattern, offsets_mv=offsets_mv, noise_seed=seed,
+                     pattern_seed=seed)
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await loop.configure(mode_long=channel == "long", prbs31=pattern == "prbs31")
+    progress(f"training on the {channel} channel ({pattern})")
+    status, elapsed = await loop.train(TRAIN_LIMIT_US)
+    codes = await loop.read_codes()
+    progress(f"status 0x{status:04x} after {elapsed:.0f} us, codes {codes}")
+    return loop, status, codes
+
+
+def check_codes_on_pins(loop, codes):
+    pins = loop.codes
+    assert pins["ctle"] == codes["ctle"], f"CTLE pins {pins['ctle']}, register {codes['ctle']}"
+    assert pins["h1"] == codes["h1"], f"h1 pins {pins['h1']}, register {codes['h1']}"
+    assert pins["offsets"] == codes["offsets"], (
+        f"offset pins {pins['offsets']}, registers {codes['offsets']}")
+
+
+def check_fold(sent, folded):
+    """Every folded word is two consecutive words sent, older in word[63:0], none skipped."""
+    mask = (1 << 64) - 1
+    pairs = [(word & mask, word >> 64) for i, word in enumerate(folded)
+             if i == 0 or word != folded[i - 1]]
+    first = {}
+    for i in range(len(sent) - 1):
+        first.setdefault((sent[i], sent[i + 1]), i)
+    start = next((k for k, pair in enumerate(pairs) if pair in first), None)
+    assert start is not None, "no folded word is a pair of words sent"
+    index = first[pairs[start]]
+    checked = 0
+    for pair in pairs[start:]:
+        if index + 1 >= len(sent):
+            break
+        assert pair == (sent[index], sent[index + 1]), (
+            f"folded word {checked} after the first match is not words {index}, {index + 1}")
+        index += 2
+        checked += 1
+    assert checked > 100, f"only {checked} folded words checked"
+
+
+async def locked_prbs(loop, words=PRBS_WORDS, fold=False):
+    if fold:
+        loop.sent_words, loop.folded = [], []
+    errors, model_errors, locked = await loop.check_prbs(words)
+    progress(f"PRBS over {words * 64} bits: checker {errors} errors, model {model_errors}, "
+             f"lock {locked}")
+    assert locked == 1, "PRBS checker not locked"
+    assert model_errors == 0, f"{model_errors} decision errors in the lane model"
+    assert errors == 0, f"checker counted {errors} errors"
+    if fold:
+        check_fold(loop.sent_words, loop.folded)
+        loop.sent_words = loop.folded = None
+
+
+def check_training(loop, status, codes, channel):
+    best = loop.lane.params["channels"][channel]["best_code"]
+    assert status & DONE, f"training not done (status 0x{status:04x})"
+    assert not status & (TIMED_OUT | CAL_FAIL), f"status 0x{status:04x}"
+    assert status & LANE_CLOCK_OK, "lane_clock_ok low with the lane clock running"
+    assert abs(codes["ctle"] - best) <= 1, f"CTLE code {codes['ctle']}, model's best {best}"
+    residuals = offset_residuals_lsb(loop.lane, codes["offsets"])
+    assert all(abs(r) <= 1.0 for r in residuals), f"offset residuals {residuals} LSB"
+    check_codes_on_pins(loop, codes)
+
+
+async def calibration_end(loop, limit_us):
+    """Wait for the first offset calibration (cal high, then low)."""
+    seen = False
+    for _ in range(int(limit_us)):
+        await Timer(1, unit="us")
+        seen = seen or loop.codes.get("cal") == 1
+        if seen and loop.codes.get("cal") == 0:
+            return True
+    return False
+
+
+# Reset
+@cocotb.test(timeout_time=1, timeout_unit="ms")
+async def reset_outputs_known(dut):
+    """After reset, with every input known, no output bit is x or z."""
+    loop = LaneLoop(dut)
+    unknown = {}
+    checkpoints = 0
+    dut.rst_n.value = 0
+    await loop.start()
+    for phase in ("in reset", "after release"):
+        if phase == "in reset":
+            dut.rst_n.value = 0
+        else:
+            dut.rst_n.value = 1
+        await loop.host_cycles(16)
+        checkpoints += 1
+        for name in OUTPUTS:
+            text = str(getattr(loop.rtl, name).value).lower()
+            bits = {i for i, c in enumerate(reversed(text)) if c not in "01"}
+            unknown.setdefault(name, set()).update(bits)
+    count = sum(len(bits) for bits in unknown.values())
+    Path("unknown_outputs.json").write_text(json.dumps(
+        {"unknown_outputs": count, "checkpoints": checkpoints,
+         "outputs": {name: sorted(bits) for name, bits in unknown.items() if bits}}))
+    progress(f"unknown output bits after reset: {count}")
+    assert count == 0, f"{count} output bits x or z: " + ", ".join(
+        name for name, bits in unknown.items() if bits)
+
+
+# Lane clock absent (R10)
+@cocotb.test(timeout_time=1, timeout_unit="ms")
+async def lane_clock_absent(dut):
+    """With no ck250 the step's time-out fires, STATUS reports it and the registers work."""
+    loop = LaneLoop(dut)
+    await loop.start(lane_clock=False)
+    await loop.write(TERM_TRIM, 0xA)
+    assert await loop.read(TERM_TRIM) & 15 == 0xA, "TERM_TRIM does not read back"
+    await loop.host_cycles(4)
+    assert int(loop.rtl.term_trim.value) == 0xA, "term_trim pin does not follow TERM_TRIM"
+    await loop.write(TIMEOUT, 4)
+    await loop.configure(mode_long=True)
+    await loop.write(CTRL, loop.ctrl | 4)
+    status = await loop.wait_status(TIMED_OUT, limit_us=200)
+    progress(f"status 0x{status:04x} with the lane clock absent")
+    assert status & TIMED_OUT, f"no time-out (status 0x{status:04x})"
+    assert not status & LANE_CLOCK_OK, "lane_clock_ok set with no lane clock"
+    await loop.write(LMS_CFG, 0x35)
+    assert await loop.read(LMS_CFG) & 0xFF == 0x35, "LMS_CFG not writable after the time-out"
+    await loop.write(TERM_TRIM, 0x5)
+    assert await loop.read(TERM_TRIM) & 15 == 0x5, "TERM_TRIM not writable after the time-out"
+    await loop.host_cycles(4)
+    assert int(loop.rtl.term_trim.value) == 0x5, "term_trim pin does not follow TERM_TRIM"
+
+
+# Training
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def train_short_channel(dut):
+    """Short channel: within one code of the model's best, PRBS7 error-free."""
+    loop, status, codes = await trained(dut, "short")
+    check_training(loop, status, codes, "short")
+    await locked_prbs(loop, fold=True)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def train_long_channel(dut):
+    """Long channel: within one code of the model's best, PRBS7 error-free."""
+    loop, status, codes = await trained(dut, "long")
+    check_training(loop, status, codes, "long")
+    await locked_prbs(loop)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def prbs31_locked(dut):
+    """PRBS31 after training on the short channel, error-free."""
+    loop, status, codes = await trained(dut, "short", pattern="prbs31", seed=3)
+    assert status & DONE, f"training not done (status 0x{status:04x})"
+    await locked_prbs(loop)
+
+
+# Offset calibration (R4)
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def calibration_out_of_range(dut):
+    """E- beyond its trim range: cal_fail for E- alone, the others trimmed."""
+    model = params()
+    offsets = LaneWords.random_offsets(model, seed=11)
+    offsets[1] = 1.4 * OFFSET_CODE_MAX * model["lsb_mv"]["ofs"]
+    lane = LaneWords(model, "long", offsets_mv=offsets, noise_seed=11)
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await loop.configure(mode_long=True)
+    await loop.write(CTRL, loop.ctrl | 4)
+    progress(f"offsets {[round(float(o), 1) for o in offsets]} mV, E- beyond range")
+    ended = await calibration_end(loop, CAL_LIMIT_US)
+    status = await loop.status()
+    codes = await loop.read_codes()
+    residuals = offset_residuals_lsb(lane, codes["offsets"])
+    progress(f"status 0x{status:04x}, offsets {codes['offsets']}, residuals "
+             f"{[round(float(r), 2) for r in residuals]} LSB")
+    assert ended, "offset calibration did not end"
+    assert status & CAL_FAIL, f"no cal_fail (status 0x{status:04x})"
+    assert (status >> 9) & 31 == 0b00010, f"cal_fail per slicer {(status >> 9) & 31:05b}"
+    assert codes["offsets"][1] == -OFFSET_CODE_MAX, f"E- code {codes['offsets'][1]}, not at the rail"
+    for index in (0, 2, 3, 4):
+        assert abs(residuals[index]) <= 1.0, f"slicer {index} residual {residuals[index]:.2f} LSB"
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def calibration_random_offsets(dut):
+    """Seeded random offsets on all five slicers, trimmed through d and e alone."""
+    model = params()
+    offsets = LaneWords.random_offsets(model, seed=7)
+    lane = LaneWords(model, "long", offsets_mv=offsets, noise_seed=7)
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await loop.configure(mode_long=True)
+    await loop.write(CTRL, loop.ctrl | 4)
+    progress(f"offsets {[round(float(o), 1) for o in offsets]} mV")
+    ended = await calibration_end(loop, CAL_LIMIT_US)
+    status = await loop.status()
+    codes = await loop.read_codes()
+    residuals = offset_residuals_lsb(lane, codes["offsets"])
+    progress(f"status 0x{status:04x}, offsets {codes['offsets']}, residuals "
+             f"{[round(float(r), 2) for r in residuals]} LSB")
+    assert ended, "offset calibration did not end"
+    assert not status & CAL_FAIL, f"cal_fail set (status 0x{status:04x})"
+    assert loop.codes["offsets"] == codes["offsets"], "offset pins differ from the registers"
+    assert all(abs(r) <= 1.0 for r in residuals), f"residuals {residuals} LSB"
+
+
+# Threshold saturation (R7)
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def threshold_saturates(dut):
+    """dLev + h1 beyond the error DAC: held at the rail with STATUS.saturated, no wrap."""
+    model = copy.deepcopy(params())
+    for table in model["channels"]["long"]["cursors_mv"].values():
+        table[:] = [2.0 * value for value in table]
+    lane = LaneWords(model, "long")
+    loop = LaneLoop(dut, lane)
+    loop.code_log = []
+    await loop.start()
+    await loop.configure(mode_long=True)
+    progress("training with every cursor doubled")
+    await loop.write(CTRL, loop.ctrl | 4)
+    status = await loop.wait_status(SATURATED | DONE, limit_us=TRAIN_LIMIT_US, poll_us=5)
+    await loop.lane_words(2000)
+    status |= await loop.status()
+    eth = [codes["eth"] for codes in loop.code_log]
+    dlev = signed(await loop.read(DLEV), 8)
+    h1 = signed(await loop.read(H1), 7)
+    progress(f"status 0x{status:04x}, eth {min(eth)}..{max(eth)}, dLev {dlev}, h1 {h1}")
+    assert status & SATURATED, f"STATUS.saturated not set (status 0x{status:04x})"
+    assert max(eth) == 127, f"error threshold peaked at {max(eth)}, not the rail"
+    first = eth.index(127)
+    assert min(eth[first:]) >= 0, f"error threshold wrapped to {min(eth[first:])}"
+    assert dlev > 0 and h1 > 0, f"dLev {dlev} or h1 {h1} wrapped"
+
+
+# H1 across its worst carry (R8)
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def h1_carry_step(dut):
+    """H1 stepped 7 to 8 and back while PRBS7 flows: no error, no other code on the pins."""
+    model = copy.deepcopy(params())
+    best = model["channels"]["long"]["best_code"]
+    table = model["channels"]["long"]["cursors_mv"][str(best)]
+    table[2] = 7.5 * model["lsb_mv"]["h1"]
+    lane = LaneWords(model, "long")
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await loop.write(CTLE_CODE, best)
+    await loop.write(H1, 7)
+    await loop.write(DLEV, round(table[1] / model["lsb_mv"]["eth"]))
+    await loop.write(ETH, 0)
+    for address in OFS:
+        await loop.write(address, 0)
+    await loop.write(FORCE, 0)
+    await loop.write(OVERRIDE, 0x3F)
+    loop.ctrl = ENABLE | (1 << 1) | PRBS_CHECK
+    await loop.write(CTRL, loop.ctrl)
+    await loop.lane_words(400)
+    errors, model_errors, locked = await loop.check_prbs(200)
+    assert locked == 1, "PRBS checker not locked before the steps"
+
+    loop.code_log = []
+    await loop.write(CTRL, loop.ctrl | (1 << 6))
+    loop.model_errors = 0
+    loop.count_errors = True
+    for step in range(40):
+        await loop.write(H1, 8 if step % 2 == 0 else 7)
+        await loop.lane_words(37)
+    loop.count_errors = False
+    errors = await loop.error_count()
+    seen = sorted({codes["h1"] for codes in loop.code_log})
+    progress(f"h1 codes on the pins {seen}, checker {errors} errors, model {loop.model_errors}")
+    assert seen == [7, 8], f"h1 pins took codes {seen}"
+    assert loop.model_errors == 0, f"{loop.model_errors} decision errors across the steps"
+    assert errors == 0, f"checker counted {errors} errors across the steps"
+    assert int(loop.rtl.prbs_lock.value) == 1, "lock lost across the steps"
