@@ -24,8 +24,8 @@ GBPS = 16e9
 GROUPS = ["fe", "eq", "dfe", "clk", "dmx", "aux"]
 T_RAMP = 300e-12
 T_CK = 1.5e-9
+T_DATA = T_CK + 0.5e-9
 MAXWARNS = 2000000
-CK_CM_FRAC = 0.72     # clk_rx biases its input at 0.72 VCC (its cell)
 SETTLE_UI = 24
 PRBS_BITS = 200
 PULSE_PRE, PULSE_POST = 4, 12
@@ -57,7 +57,7 @@ class Step:
         return False
 
 
-# ---------------------------------------------------------------- setting
+# setting
 def setting(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("--part", default="lane", choices=["model", "lane"])
@@ -82,7 +82,7 @@ def setting(argv=None):
             work / "header.spice", work / "cells.spice")
 
 
-# ---------------------------------------------------------------- measurement
+# measurement
 def compare(sent, rx_words):
     """rx_words[j][k] is Sk at word j, received bit 8j+k. Returns (errors, compared, L) at
     the one latency L (received n is sent n - L) with fewest errors. Every received bit is
@@ -142,7 +142,7 @@ def fit_pulse(t, v, bits, t_bit0, window, skip, phases=32):
     lo, hi = window
     n0, n1 = int(np.floor(lo / UI)), int(np.ceil(hi / UI))
     taps = np.arange(n0, n1 + 1)
-    ks = np.arange(max(skip, n1), len(bits))
+    ks = np.arange(max(skip, n1), len(bits) + min(n0, 0))
     ks = ks[t_bit0 + (ks + 1) * UI <= t[-1]]
     if len(ks) < 2 * len(taps):
         raise BenchError(f"pulse fit: {len(ks)} samples for {len(taps)} taps")
@@ -248,7 +248,7 @@ def soa_warnings(log, t_signal):
     return with_signal, count - with_signal, capped
 
 
-# ---------------------------------------------------------------- codes
+# codes
 def idac_bits(code, units):
     """Signed code to idac bit levels: sign, thermometer u, three binary b."""
     magnitude = abs(int(code))
@@ -315,7 +315,7 @@ def code_sources(levels, vdd, steps=None):
     return s
 
 
-# ---------------------------------------------------------------- deck parts
+# deck parts
 def supplies(vcc, vdd):
     s = "* supplies by group, ramped from 0\n"
     for g in GROUPS:
@@ -328,11 +328,12 @@ def supplies(vcc, vdd):
     return s
 
 
-def coupling_charge(vcc, input_cm):
+def coupling_charge(data_cm, clock_cm):
     """Coupling capacitors charged to the common mode they hold (their time constants are
-    far beyond a run): the data's to the front end's input CM, the clock's to clk_rx's."""
-    return (f".ic v(ck_padp)={-CK_CM_FRAC * vcc:.4f} v(ck_padn)={-CK_CM_FRAC * vcc:.4f}\n"
-            f".ic v(tx_padp)={-input_cm:.4f} v(tx_padn)={-input_cm:.4f}\n")
+    far beyond a run): the data's to the front end's input CM, the clock's to clk_rx's,
+    both from the operating point at characterisation (F7)."""
+    return (f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n"
+            f".ic v(tx_padp)={-data_cm:.4f} v(tx_padn)={-data_cm:.4f}\n")
 
 
 def lane_instances():
@@ -366,7 +367,7 @@ def read_dat(path):
     return {n: data[:, i] for i, n in enumerate(names)}
 
 
-# ---------------------------------------------------------------- model steps
+# model steps
 def characterise_and_model(header, netlist, work, corner, vcc, vdd):
     from model import analysis, characterise
     with Step("characterise"):
@@ -392,7 +393,7 @@ def train(work, params, channel, trim):
     return codes
 
 
-# ---------------------------------------------------------------- guards and references
+# guards and references
 def vdd_expected(header, netlist, work, vcc, vdd, levels):
     """Static VDD current of every cell that the lane feeds from 1.2 V, at its codes: the
     same instance lines as in lane/, one operating point, their input nets held at the CML
@@ -450,9 +451,9 @@ def listing_guard(work, text):
         raise BenchError(f"{len(bad)} expanded lines carry a renamed node, first: {bad[0]}")
 
 
-# ---------------------------------------------------------------- the PRBS run
+# the PRBS run
 def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay, h1_pair):
-    t0 = T_CK + 0.5e-9
+    t0 = T_DATA
     before, after = h1_pair
     levels = code_levels(dict(codes, h1=after))
     start = dict(levels, **{n: v for n, v in code_levels(dict(codes, h1=before)).items()
@@ -465,9 +466,9 @@ def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay,
             f".include {path}\nXch txop txon rxp rxn 0 {sub}\n" +
             sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck") +
             code_sources(start, vdd, steps) + lane_instances() + s_loads() +
-            coupling_charge(vcc, blocks["input_cm_v"]))
+            coupling_charge(blocks["input_cm_v"], blocks["cm_clock_in_v"]))
     title = "* lane prbs\n" + f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
-    return t0, t_step, title + hierarchy() + body
+    return title + hierarchy() + body
 
 
 def prbs_control(work, tstop, save):
@@ -484,18 +485,19 @@ def clock_delay(t0, eye_centre_delay, decision_delay):
     return (t0 + eye_centre_delay - decision_delay - first) % UI
 
 
-def run_lane(a, work, vcc, vdd, header, netlist, blocks, model, fig):
-    channel = "long" if a.channel == "20db" else a.channel
-    params = work / "model" / "model_params.json"
-    codes = train(work, params, channel, int(blocks["trim_code"]))
+def plan(a, work, blocks, codes, fig):
+    """The run's plan at the trained codes: the model's pulse and eye (F5), the H1 step
+    (R8), the bits and the clock's place (R2)."""
+    from model import analysis
     for k in ["trim", "ctle", "h1", "dlev", "eth"]:
         fig[f"code_{k}"] = codes[k]
     for i, o in enumerate(codes["offsets"]):
         fig[f"code_offset_{i}"] = o
+    fig["training_words"] = codes.get("training_words", float("nan"))
     fig["input_cm_v"] = blocks["input_cm_v"]
+    fig["clock_cm_v"] = blocks["cm_clock_in_v"]
 
-    # model pulse, eye centre and clock phase at the trained codes (F5, R2)
-    from model import analysis
+    # model pulse and eye
     pulse = analysis.load_pulse(work / "model" / "model_pulses.npz", a.channel, codes["ctle"])
     h1_pair = h1_step(codes["h1"])
     fig["h1_before_code"], fig["h1_after_code"] = h1_pair
@@ -503,31 +505,50 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, model, fig):
     fig["h1_mv"] = h1_v * 1e3
     m_height, _, m_centre = analysis.pattern_eye(pulse, h1_mv=h1_v * 1e3)
     fig["model_pattern_eye_mv"] = m_height
-    ui_start = pulse.t_peak - UI / 2
-    window = pulse_window(pulse.t, pulse.p)
-    t_dec = blocks["ck8_to_decision_ps"] * 1e-12
-    bits = sources.prbs7(a.bits)
-    t0 = T_CK + 0.5e-9
-    ck_delay = clock_delay(t0, m_centre, t_dec)
-    fig["ck_delay_ps"] = ck_delay * 1e12
 
-    # decks
-    t0, t_step, text = prbs_deck(header, netlist, vcc, vdd, codes, blocks, a.channel, bits,
-                                 ck_delay, h1_pair)
+    # clock place
+    t0 = T_DATA
+    ck_delay = clock_delay(t0, m_centre, blocks["ck8_to_decision_ps"] * 1e-12)
+    fig["ck_delay_ps"] = ck_delay * 1e12
+    return dict(work=work, blocks=blocks, codes=codes, bits=sources.prbs7(a.bits), t0=t0,
+                h1_pair=h1_pair, h1_v=h1_v, pulse=pulse,
+                window=pulse_window(pulse.t, pulse.p), m_height=m_height, ck_delay=ck_delay)
+
+
+def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
+    channel = "long" if a.channel == "20db" else a.channel
+    codes = train(work, work / "model" / "model_params.json", channel, int(blocks["trim_code"]))
+    run = plan(a, work, blocks, codes, fig)
+    run.update(vcc=vcc, vdd=vdd)
+
+    # decks and guards
+    bits = run["bits"]
+    text = prbs_deck(header, netlist, vcc, vdd, codes, blocks, a.channel, bits,
+                     run["ck_delay"], run["h1_pair"])
     with Step("listing guard"):
         listing_guard(work / "listing", text)
     with Step("expected VDD current"):
-        i_expected = vdd_expected(header, netlist, work / "vdd", vcc, vdd,
-                                  code_levels(dict(codes, h1=h1_pair[1])))
-    tstop = t0 + len(bits) * UI
-    streams_saved = [f"v(s{k}{p})" for k in range(8) for p in "pn"]
-    supplies_saved = [f"i(vcc_{g})" for g in GROUPS] + ["i(vdd)", "i(vccref)"]
-    save = (["v(sbp)", "v(sbn)", "v(sep)", "v(sen)", "v(ck8p)", "v(ck8n)", "v(cksp)", "v(cksn)"] +
-            streams_saved + supplies_saved)
-    with Step(f"PRBS run, {len(bits)} UI of whole lane (about 20 CPU minutes)"):
+        run["i_expected"] = vdd_expected(header, netlist, work / "vdd", vcc, vdd,
+                                         code_levels(dict(codes, h1=run["h1_pair"][1])))
+
+    # the whole lane
+    streams = [f"v(s{k}{p})" for k in range(8) for p in "pn"]
+    currents = [f"i(vcc_{g})" for g in GROUPS] + ["i(vdd)", "i(vccref)"]
+    save = (["v(sbp)", "v(sbn)", "v(sep)", "v(sen)", "v(ck8p)", "v(ck8n)", "v(cksp)",
+             "v(cksn)"] + streams + currents)
+    tstop = run["t0"] + len(bits) * UI
+    with Step(f"PRBS run, {len(bits)} UI of the whole lane (15 to 25 CPU minutes)"):
         log = spicelib.run(text + prbs_control(work, tstop, save) + ".end\n", work, "prbs",
                            timeout=3 * 3600)
-    d = read_dat(work / "prbs.dat")
+    with Step("comparison"):
+        measure(run, read_dat(work / "prbs.dat"), log, fig)
+
+
+def measure(run, d, log, fig):
+    """Figures of one PRBS run: bits, eyes, SE pairing, sample position, pulse, currents."""
+    work, vcc, vdd, blocks, codes, bits, t0, h1_v, window, pulse, m_height, i_expected = (
+        run[k] for k in ["work", "vcc", "vdd", "blocks", "codes", "bits", "t0", "h1_v",
+                         "window", "pulse", "m_height", "i_expected"])
     t = d["time"]
     t_settle = t0 + SETTLE_UI * UI
 
@@ -545,25 +566,31 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, model, fig):
     errors, compared, latency = compare(bits, words)
     fig["bit_errors"], fig["bits_compared"], fig["latency_bits"] = errors, compared, latency
 
-    # eyes at the slicer input
+    # transistor pulse, fitted in the model's window (F5, F13)
     v_sb = d["v(sbp)"] - d["v(sbn)"]
+    delay_t, pulse_t = fit_pulse(t, v_sb, bits, t0, window, skip=SETTLE_UI)
+    peak = check_window(delay_t, pulse_t, window, "transistor pulse")
+    fig["pulse_peak_ps"] = peak * 1e12
+    fig["pulse_peak_error_ps"] = (peak - pulse.t_peak) * 1e12
+
+    # eyes at the slicer input, on the bit grid of this run's own pulse
+    grid = t0 + peak - UI / 2
     half = len(bits) // 2 + 2
-    frac, hgt = conditioned_eye(t, v_sb, bits, t0 + ui_start, h1_v, skip=half)
-    e_h, e_centre, e_w = eye_summary(frac, hgt)
+    e_h, e_centre, e_w = eye_summary(*conditioned_eye(t, v_sb, bits, grid, h1_v, skip=half))
     fig["eye_height_mv"], fig["eye_width_ui"] = e_h * 1e3, e_w
-    frac, hgt = conditioned_eye(t, v_sb, bits, t0 + ui_start, 0.0, skip=half)
-    fig["eye_height_no_dfe_mv"] = eye_summary(frac, hgt)[0] * 1e3
+    fig["eye_height_no_dfe_mv"] = eye_summary(
+        *conditioned_eye(t, v_sb, bits, grid, 0.0, skip=half))[0] * 1e3
     fig["dfe_decides"] = int(fig["eye_height_no_dfe_mv"] < 2 * abs(fig["h1_mv"]))
 
-    # SE pairing: word j's SE is the error slicer on the UI of S6 (bit 8j+6)
+    # SE pairing, word j's SE against the slicer input on the UI of S6 (bit 8j+6)
     se = d["v(sep)"] - d["v(sen)"]
     eth_v = codes["eth"] * blocks["lsb_eth_mv"] * 1e-3
     se_errors = se_compared = 0
     for j, tj in enumerate(times):
         m = 8 * j + 6 - latency
-        if not (half <= m < len(bits)):
+        if not (SETTLE_UI <= m < len(bits)):
             continue
-        y = np.interp(t0 + ui_start + (m + e_centre) * UI, t, v_sb)
+        y = np.interp(grid + (m + e_centre) * UI, t, v_sb)
         if abs(y - eth_v) < 0.02:
             continue
         se_compared += 1
@@ -571,17 +598,12 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, model, fig):
     fig["se_pairing_errors"], fig["se_pairing_compared"] = se_errors, se_compared
 
     # sample position against the transistor eye (R2, F6)
-    if "cks_to_decision_ps" in blocks:
-        pins, pin_delay = d["v(cksp)"] - d["v(cksn)"], blocks["cks_to_decision_ps"] * 1e-12
-    else:
-        progress("sample position from the CK8 pins: no slicer pin-to-decision delay characterised")
-        pins, pin_delay = d["v(ck8p)"] - d["v(ck8n)"], t_dec
-    rises = rising_crossings(t, pins, t_settle)
-    fig["sample_offset_ui"] = sample_offset_ui(rises, pin_delay, t0 + ui_start, e_centre)
-
-    # transistor pulse, for plots
-    delay_t, pulse_t = fit_pulse(t, v_sb, bits, t0, window, skip=SETTLE_UI)
-    check_window(delay_t, pulse_t, window, "transistor pulse")
+    # the slicers' own clock pins in this run, plus the slicer's characterised delay from
+    # its pins to its decision (CK8 to decision less CK8 to the slicer's clock)
+    pin_delay = (blocks["ck8_to_decision_ps"] - blocks["slicer_clock_ps"]) * 1e-12
+    rises = rising_crossings(t, d["v(cksp)"] - d["v(cksn)"], t_settle)
+    fig["slicer_pin_to_decision_ps"] = pin_delay * 1e12
+    fig["sample_offset_ui"] = sample_offset_ui(rises, pin_delay, grid, e_centre)
 
     # supplies and energy
     power = 0.0
@@ -596,7 +618,7 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, model, fig):
     fig["energy_pj_per_bit"] = power / GBPS * 1e12
 
     np.savez(work / "lane_result.npz", t=t[t >= t_settle], vsb=v_sb[t >= t_settle],
-             bits=np.array(bits), t0=t0 + ui_start, h1=h1_v, delay_model=pulse.t,
+             bits=np.array(bits), t0=grid, h1=h1_v, delay_model=pulse.t,
              pulse_model=pulse.p, delay_fit=delay_t, pulse_fit=pulse_t)
 
     # F13: a negative eye where bits pass
@@ -627,7 +649,7 @@ def main(argv=None):
         report(fig, work)
         return 0
     try:
-        run_lane(a, work, vcc, vdd, header, netlist, blocks, model, fig)
+        run_lane(a, work, vcc, vdd, header, netlist, blocks, fig)
     finally:
         report(fig, work)
     return 0

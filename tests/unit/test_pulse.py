@@ -51,6 +51,10 @@ def main():
     case("1.5 ns later, same cursors", np.allclose(h, h2, atol=1e-4) and abs(peak - peak2) < 1e-12,
          " ".join(f"{x * 1e3:.1f}" for x in h2))
 
+    # a short channel: the window opens before the launch
+    _, _, _, _, _, h3 = fitted_cursors(bits, t_bit0, 10e-12)
+    case("window before the launch", np.allclose(h, h3, atol=1e-4), " ".join(f"{x * 1e3:.1f}" for x in h3))
+
     # a window that rests on the first channel's delay misses the later pulse
     t, v = line(bits, t_bit0, 1.65e-9, 0.0)
     axis = np.arange(0, 2e-9, UI / 32)
