@@ -33,7 +33,7 @@ def fitted_cursors(bits, t_bit0, lag):
     lane.check_window(axis, truth, window, "model pulse")
     delay, fit = lane.fit_pulse(t, v, bits, t_bit0, window, skip=24)
     peak = lane.check_window(delay, fit, window, "fitted pulse")
-    n, h = lane.cursors(delay, fit, peak)
+    n, h = lane.cursors(delay, fit, lag + 50e-12)
     return delay, fit, truth, axis, peak - lag, h
 
 
