@@ -219,10 +219,11 @@ The bench prints these figures.
 |---|---|
 | bit_errors, bits_compared, latency_bits | S0..S7 against the bits sent. Word bit 8j+k comes from Sk, all eight taken at one instant a 2 GHz period. Every received bit is compared and only the fixed latency is searched |
 | se_pairing_errors, se_pairing_compared | SE word j against the slicer input on the UI of bit 8j+6 and the trained error threshold. UIs within 20 mV of the threshold are left out |
-| eye_height_mv, eye_width_ui | DFE-conditioned eye at the slicer input over the second half of the run |
+| pulse_peak_ps, pulse_peak_error_ps | the peak of the pulse fitted to the run, after launch, and its distance from the model's peak |
+| eye_height_mv, eye_width_ui | DFE-conditioned eye at the slicer input over the second half of the run, on the bit grid of the fitted pulse |
 | eye_height_no_dfe_mv, dfe_decides | the same eye with no DFE term, and 1 when it is below 2 abs(h1) (F2) |
 | model_pattern_eye_mv, eye_height_error_pct | the model's pattern eye from its own pulse at the trained codes (F5), and its difference from the transistor eye |
-| sample_offset_ui | the clock's rising crossings at the pins in the PRBS run plus the characterised delay from those pins to the decision, against the transistor eye's centre (R2, F6) |
+| sample_offset_ui, slicer_pin_to_decision_ps | the slicers' clock crossings in the PRBS run plus the slicer's own delay from its clock pins to its decision, against the transistor eye's centre (R2, F6). That delay is the characterised CK8-to-decision delay less the characterised CK8-to-slicer-clock delay |
 | soa_violations, soa_powerup_warnings | SOA warnings from the clock's start on, and before it |
 | i_vcc_GROUP_ma, i_vcc_ref_ma, i_vdd_ma, i_vdd_expected_ma, energy_pj_per_bit | mean supply currents over whole 2 GHz periods after 24 UI, the cells' expected VDD sum (F1) and the energy |
 | code_trim, code_ctle, code_h1, code_dlev, code_eth, code_offset_N, h1_before_code, h1_after_code | the codes used |
@@ -238,8 +239,9 @@ The bench stops with an error, and exits non-zero, in each of these cases.
   channel delay.
 - Bits pass while the transistor eye or the model's pattern eye is closed (F13).
 
-The transistor pulse is for plots only. It is a least-squares fit of the slicer-input
-waveform on the bits sent (`python3 benches/plot_lane.py --run NAME`).
+The transistor pulse is a least-squares fit of the slicer-input waveform on the bits sent,
+within a window around the model's pulse. It gives the bit grid of the transistor eye and
+the plots (`python3 benches/plot_lane.py --run NAME`), never the model's eye.
 
 ### Bench helpers
 
@@ -264,3 +266,81 @@ the same channel 1.5 ns later, the sample position under a shifted decision dela
 guards. `make test` runs them before the review tests. The review tests read only the last
 `make signoff` run under build/signoff/lane and fail when it is missing. A listed miss is
 printed as a miss and is never counted as a pass.
+
+## DFE cells
+
+### slicer
+
+`slicer inp inn ckp ckn outp outn ofsp ofsn vb vcc vss` is one slicer of the half-rate
+loop-unrolled DFE (E+, E-, O+, O- and the error slicer). An npn13G2 preamp with split tails
+and degeneration loads the threshold nodes ofsp / ofsn, and a CML master-slave flip-flop
+follows it. The decision is taken at the rising edge of ckp - ckn, and the output holds for
+the whole clock period (2 UI).
+
+| port | level | note |
+|---|---|---|
+| inp, inn | CM VCC - 0.25 V, up to 600 mVppd | from the slicer buffer, about 150 ohm a leg |
+| ckp, ckn | L level | CK8 (E and error slicers) or CKB (O slicers) |
+| outp, outn | H level | into one mux_latch data pair and 60 um of wire |
+| ofsp, ofsn | about VCC - 0.3 V | the preamp's collectors; idac outputs sink current here |
+
+A current drawn from ofsp moves the threshold up (positive inp - inn), a current drawn from
+ofsn moves it down. The preamp's transconductance is about 1 / 700 ohm (1.3 kohm of rppd
+between the split tails), so 1 uA moves the threshold by about 0.7 mV. Each tail carries
+0.5 mA, which keeps the preamp linear up to the error slicer's full-scale threshold of
+about 350 mV (F3): at that threshold its slope is still 95 % or more of its slope at zero.
+The master's track and hold pairs are Nx=2, so a decision held for a long run of equal bits
+heats its device half as much as an Nx=1 device would (F9). It draws 1.0 mA in the preamp,
+1.0 mA in the master and 0.9 mA in the slave, 2.9 mA from VCC at typical.
+
+### idac
+
+`idac ofsp ofsn s u0..u14 b0..b2 vb vcc vdd vss ilsb= nu=` is the signed threshold DAC.
+One cell serves three uses, chosen by parameter in lane/gen_lane.py.
+
+| use | code | ilsb | nu | threshold LSB at the slicer input |
+|---|---|---|---|---|
+| offset trim (x5) | sign + 5 | 2.1 uA | 3 | about 1.7 to 1.9 mV |
+| h1 (x4) | sign + 6 | 3.7 uA | 7 | about 2.7 to 2.9 mV |
+| error threshold (x1) | sign + 7 | 3.7 uA (the h1 LSB, R7) | 15 | about 2.7 to 2.9 mV |
+
+The code is 8 x (u0 + ... + u14) + 4 b2 + 2 b1 + b0 LSB. The logic drives the upper units
+as a thermometer, so a one-code step switches at most one 8-LSB unit against the three
+binary bits (R8). With s = 1 the current is drawn from ofsp (threshold up), with s = 0 from
+ofsn. Tie the inputs of unused units (above nu) to vss; those units shrink to one small
+device. Every unit's current always flows, steered either into the output or into a dump
+node held at the same voltage, so no sink drain collapses and recharges at a code step.
+
+A local reference (one bias unit, 100 uA) feeds a pmos mirror on VDD that copies 8 x ilsb
+into an nmos diode of eight unit devices. An npn cascode with its base on VDD holds the
+switches under 0.5 V, and the sign pair steers the sum to ofsp or ofsn. The sign levels
+(VCC - 0.65 V on, VCC - 1.0 V off) keep every npn13G2 under 1.6 V of Vce at fast and its
+base-collector junction at 0.35 V or less at slow_cold. Static current is about 100 uA
+plus 127 x ilsb from VDD and 25 uA from VCC. The code current itself comes from VCC through
+the slicer's load.
+
+### mux_latch
+
+`mux_latch ap an bp bn sp sn fa fb ckp ckn outp outn vb vcc vdd vss` is the speculation
+2:1 CML mux followed by a CML latch on its own phase (R1). The output follows a when
+sp > sn and b otherwise, passes while ckp > ckn and holds while ckp < ckn. In the lane,
+mux_latch E takes a = E+ (threshold +h1) and b = E- (-h1) with select DO on CK8, and
+mux_latch O takes O+ and O- with select DE on CKB. A previous bit of 1 selects the +h1
+slicer.
+
+| port | level | note |
+|---|---|---|
+| ap an bp bn | H level | from two slicers (333 ohm source) |
+| sp sn | H level | the other mux_latch's output, shifted down inside by a follower |
+| fa, fb | 0 or VDD | fa forces a, fb forces b, both low in normal use (R4) |
+| outp, outn | H level | into the other mux_latch's select, one demux12 and 200 um of wire |
+
+It draws 0.7 mA in the mux, 1.1 mA in the latch and 2 x 0.1 mA in the select followers,
+2.0 mA from VCC at typical. A force input adds about 0.8 mA while it is high.
+
+### retime_ff
+
+`retime_ff dp dn ckp ckn qp qn vb vcc vss` is a CML master-slave flip-flop that captures on
+the rising edge of ckp - ckn. Two of them retime the error slicer's output, first on the
+4 GHz I phase and then on the 2 GHz I phase, so SE keeps one error decision in four. It
+draws 0.8 mA from VCC and drives one converter input and 100 um of wire.
