@@ -27,6 +27,7 @@ T_CK = 1.5e-9
 T_DATA = T_CK + 0.5e-9
 MAXWARNS = 2000000
 SETTLE_UI = 24
+PIPELINE_UI = 24
 PRBS_BITS = 200
 PULSE_PRE, PULSE_POST = 4, 12
 STARTED = time.monotonic()
@@ -556,12 +557,14 @@ def measure(run, d, log, fig):
     fig["soa_violations"], fig["soa_powerup_warnings"], capped = soa_warnings(log, T_CK)
     fig["soa_warnings_capped"] = int(capped)
 
-    # bits at S0..S7
+    # bits at S0..S7, from the first word the data can have reached through the model's
+    # delay and the demultiplexer, so that every latency compares the same words
     streams = [d[f"v(s{k}p)"] - d[f"v(s{k}n)"] for k in range(8)]
     instant, distance = s_sample(t, streams, t_settle)
     fig["s_sample_distance_ps"] = distance * 1e12
+    t_words = max(t_settle, t0 + pulse.t_peak + PIPELINE_UI * UI)
     times = np.arange(instant, t[-1] - 10e-12, 8 * UI)
-    times = times[times > t_settle]
+    times = times[times > t_words]
     words = [[1 if np.interp(tj, t, s) > 0 else 0 for s in streams] for tj in times]
     errors, compared, latency = compare(bits, words)
     fig["bit_errors"], fig["bits_compared"], fig["latency_bits"] = errors, compared, latency
