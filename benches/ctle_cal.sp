@@ -1,13 +1,20 @@
-ctle_cal: CTLE1's cal steering with the real front end driving (finding R12)
-* Run by hand: python3 benches/run_block.py benches/ctle_cal.sp CORNER
+ctle_cal: CTLE1's cal steering with the real front end driving (findings R12, F8)
+* Run by hand: python3 benches/run_block.py benches/ctle_cal.sp CORNER (fast for Vce,
+* slow_cold for saturation)
 * Source: ac 1 differential behind 50 ohm a leg and 100 nF of AC coupling (bench parts) into
 * fe_darlington (trim code 5), whose outputs drive CTLE1 (code 0) loaded by CTLE2 and the
 * lane's estimated wires. cal comes from a level_shift cell (0 / VDD in).
 * Prints: cm_cal_off_v, cm_cal_on_v (CTLE1's input CM), out_cm_cal_off_v, out_cm_cal_on_v
 * (CTLE1's output CM), fe_diff_off_db (the FE's differential at CTLE1's input, 100 MHz),
 * cal_rejection_db (how far cal = 1 lowers CTLE1's differential output at 100 MHz),
-* cal_rejection_4g_db (the same at 4 GHz), cal_switch_overdrive_v.
+* cal_rejection_4g_db (the same at 4 GHz), cal_switch_overdrive_v, and for each state
+* (cal0, cal1) over the twelve npn13G2 of both stages at the operating point:
+* vce_max_calN_v, vbc_max_calN_v (forward base-collector voltage, saturation) and
+* soa_devices_calN (devices over 1.6 V |Vce|). The lines `soa_phase cal0` and
+* `soa_phase cal1` mark where each state's `.option warn=1` warnings start in the log
+* (tests/review/r9_ctle_overdrive.py counts them).
 .csparam vddv={vdd}
+.option warn=1
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Iref vcc iref 100u
@@ -32,7 +39,146 @@ Cw_o1n o1n 0 7.5f
 X2 o1p o1n o2p o2n 0 0 0 0 0 vb vcc 0 ctle_stage
 .control
 set noaskquit
+echo "soa_phase cal0"
 op
+let vcemax = 0
+let vbcmax = -10
+let nsoa = 0
+let vce = abs(v(o1n)-v(x1.e1))
+let vbc = v(fp)-v(o1n)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o1p)-v(x1.e2))
+let vbc = v(fn)-v(o1p)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(x1.e1)-v(x1.t1))
+let vbc = v(vb)-v(x1.e1)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(x1.e2)-v(x1.t2))
+let vbc = v(vb)-v(x1.e2)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o1n)-v(x1.ec1))
+let vbc = v(x1.k)-v(o1n)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o1p)-v(x1.ec2))
+let vbc = v(x1.k)-v(o1p)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o2n)-v(x2.e1))
+let vbc = v(o1p)-v(o2n)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o2p)-v(x2.e2))
+let vbc = v(o1n)-v(o2p)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(x2.e1)-v(x2.t1))
+let vbc = v(vb)-v(x2.e1)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(x2.e2)-v(x2.t2))
+let vbc = v(vb)-v(x2.e2)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o2n)-v(x2.ec1))
+let vbc = v(x2.k)-v(o2n)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o2p)-v(x2.ec2))
+let vbc = v(x2.k)-v(o2p)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+set vce0 = "$&vcemax"
+set vbc0 = "$&vbcmax"
+set soa0 = "$&nsoa"
 let cm_cal_off_v = (v(fp)+v(fn))/2
 set cmoff = "$&cm_cal_off_v"
 let out_cm_cal_off_v = (v(o1p)+v(o1n))/2
@@ -46,7 +192,146 @@ meas ac off4 find vdb(h) at=4e9
 set doff = "$&off1"
 set doff4 = "$&off4"
 alter vacal dc = $&vddv
+echo "soa_phase cal1"
 op
+let vcemax = 0
+let vbcmax = -10
+let nsoa = 0
+let vce = abs(v(o1n)-v(x1.e1))
+let vbc = v(fp)-v(o1n)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o1p)-v(x1.e2))
+let vbc = v(fn)-v(o1p)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(x1.e1)-v(x1.t1))
+let vbc = v(vb)-v(x1.e1)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(x1.e2)-v(x1.t2))
+let vbc = v(vb)-v(x1.e2)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o1n)-v(x1.ec1))
+let vbc = v(x1.k)-v(o1n)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o1p)-v(x1.ec2))
+let vbc = v(x1.k)-v(o1p)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o2n)-v(x2.e1))
+let vbc = v(o1p)-v(o2n)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o2p)-v(x2.e2))
+let vbc = v(o1n)-v(o2p)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(x2.e1)-v(x2.t1))
+let vbc = v(vb)-v(x2.e1)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(x2.e2)-v(x2.t2))
+let vbc = v(vb)-v(x2.e2)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o2n)-v(x2.ec1))
+let vbc = v(x2.k)-v(o2n)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+let vce = abs(v(o2p)-v(x2.ec2))
+let vbc = v(x2.k)-v(o2p)
+if vce > vcemax
+  let vcemax = vce
+end
+if vbc > vbcmax
+  let vbcmax = vbc
+end
+if vce > 1.6
+  let nsoa = nsoa + 1
+end
+set vce1 = "$&vcemax"
+set vbc1 = "$&vbcmax"
+set soa1 = "$&nsoa"
 let cm_cal_on_v = (v(fp)+v(fn))/2
 let out_cm_cal_on_v = (v(o1p)+v(o1n))/2
 set ocmon = "$&out_cm_cal_on_v"
@@ -64,5 +349,12 @@ let cm_cal_on_v = $cmon
 let out_cm_cal_off_v = $ocmoff
 let out_cm_cal_on_v = $ocmon
 print cm_cal_off_v cm_cal_on_v out_cm_cal_off_v out_cm_cal_on_v cal_rejection_db cal_rejection_4g_db
+let vce_max_cal0_v = $vce0
+let vbc_max_cal0_v = $vbc0
+let soa_devices_cal0 = $soa0
+let vce_max_cal1_v = $vce1
+let vbc_max_cal1_v = $vbc1
+let soa_devices_cal1 = $soa1
+print vce_max_cal0_v vbc_max_cal0_v soa_devices_cal0 vce_max_cal1_v vbc_max_cal1_v soa_devices_cal1
 .endc
 .end

@@ -3,17 +3,17 @@ rl: differential return loss at the pads against 100 ohm, 100 MHz to 8 GHz
 *   python3 benches/run_block.py benches/rl.sp CORNER
 * Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part)
 * -> esd_pad (x2) -> fe_darlington -> CTLE1 (the real ctle_stage, code 8) with CTLE2 as its
-* load. The trim code `trim` (default 6, the typical corner's trimmed code from
-* benches/term.sp) reaches t0..t3 through four level_shift cells from 0 / VDD sources.
+* load. The trim code reaches t0..t3 through four level_shift cells from 0 / VDD sources.
+* The trim code is the one written at test (finding F7): at the corner's process and supply,
+* every code 0..15 is tried at 25 C and the one whose Rin per leg at 50 MHz is nearest
+* 50 ohm is kept, as benches/term.sp does. The return loss is then measured at the corner's
+* own temperature with that code.
 * The source is 1 V differential open circuit behind 2 x 50 ohm, so the differential
 * reflection coefficient against 100 ohm is S11dd = 2 Vpad,diff - 1 (Vpad,diff = Zd / (Zd + 100)).
-* Prints: return_loss_db (least -20 log |S11dd| over the swept points, 100 MHz to 8 GHz
-* inclusive), rl_at_1ghz_db, rl_at_8ghz_db.
-.param trim=6
-.param b0={trim - 2*floor(trim/2)}
-.param b1={floor(trim/2) - 2*floor(trim/4)}
-.param b2={floor(trim/4) - 2*floor(trim/8)}
-.param b3={floor(trim/8) - 2*floor(trim/16)}
+* Prints: trim_code, input_cm_v (the FE's input common mode at the corner's temperature),
+* return_loss_db (least -20 log |S11dd| over the swept points, 100 MHz to 8 GHz inclusive),
+* rl_at_1ghz_db, rl_at_8ghz_db, all at the end.
+.csparam vddv={vdd}
 Vccfe vccfe 0 {vcc}
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
@@ -21,11 +21,11 @@ Vdd vdd 0 {vdd}
 Iref vcc iref 100u
 Rref vcc iref 1meg
 XB iref vb vcc 0 bias
-* ---- trim code: lv levels behind 1 kohm into four level shifters
-Va0 a0s 0 {vdd*b0}
-Va1 a1s 0 {vdd*b1}
-Va2 a2s 0 {vdd*b2}
-Va3 a3s 0 {vdd*b3}
+* ---- trim code: lv levels behind 1 kohm into four level shifters (set in .control)
+Va0 a0s 0 0
+Va1 a1s 0 0
+Va2 a2s 0 0
+Va3 a3s 0 0
 Ra0 a0s a0 1k
 Ra1 a1s a1 1k
 Ra2 a2s a2 1k
@@ -59,12 +59,65 @@ Cw_c1p c1p 0 15f
 Cw_c1n c1n 0 15f
 XC2 c1p c1n c2p c2n lo lo lo c3 lo vb vcc 0 ctle_stage
 .control
+set noaskquit
+set tcorner = $temp
+
+* trim search at 25 C
+let best = -1
+let besterr = 1e9
+option temp=25
+let k = 0
+while k < 16
+  let v0 = vddv*(k - 2*floor(k/2))
+  let v1 = vddv*(floor(k/2) - 2*floor(k/4))
+  let v2 = vddv*(floor(k/4) - 2*floor(k/8))
+  let v3 = vddv*(floor(k/8) - 2*floor(k/16))
+  alter va0 dc = $&v0
+  alter va1 dc = $&v1
+  alter va2 dc = $&v2
+  alter va3 dc = $&v3
+  ac lin 1 50Meg 50Meg
+  let vpad = v(padp)-v(padn)
+  let r = real(100*vpad/(1-vpad))/2
+  let err = abs(r-50)
+  if err < besterr
+    let besterr = err
+    let best = k
+  end
+  set bestc = "$&best"
+  set besterrc = "$&besterr"
+  destroy ac1
+  let k = k + 1
+  let best = $bestc
+  let besterr = $besterrc
+end
+
+* the kept code at the corner's temperature
+let v0 = vddv*(best - 2*floor(best/2))
+let v1 = vddv*(floor(best/2) - 2*floor(best/4))
+let v2 = vddv*(floor(best/4) - 2*floor(best/8))
+let v3 = vddv*(floor(best/8) - 2*floor(best/16))
+alter va0 dc = $&v0
+alter va1 dc = $&v1
+alter va2 dc = $&v2
+alter va3 dc = $&v3
+option temp=$tcorner
+op
+let cm = (v(corep)+v(coren))/2
+set cmv = "$&cm"
 ac dec 50 100Meg 8G
 let vpad = v(padp)-v(padn)
 let rldb = -db(2*vpad-1)
-let return_loss_db = vecmin(rldb)
-print return_loss_db
-meas ac rl_at_8ghz_db find rldb at=8G
-meas ac rl_at_1ghz_db find rldb at=1G
+let rlmin = vecmin(rldb)
+meas ac rl1 find rldb at=1G
+meas ac rl8 find rldb at=8G
+
+* figures
+echo "trim_code = $bestc"
+echo "input_cm_v = $cmv"
+echo "temperature_c = $tcorner"
+echo "return_loss_db = $&rlmin"
+echo "rl_at_1ghz_db = $&rl1"
+echo "rl_at_8ghz_db = $&rl8"
 .endc
 .end

@@ -4,8 +4,10 @@ sbuf: slicer_buffer into five slicers: flatness, bandwidth, CM, current, compres
 * resistance, at VCC - 0.25 V; bench parts) plus 50 um of wire. Load: the five real slicer
 * cells (clock held at L level) behind 150 um of wire each (22.5 fF a branch, lumped).
 * Prints: cm_out_v, i_sbuf_ma, dc_gain_db, g8_db and g12_db (gain at 8 and 12 GHz over DC),
-* peak_db (largest gain over DC), bw3_ghz (-3 dB from DC), and from a 1 GHz sine of 600 mVppd
-* in: out_pp_mv and compression_db against a 60 mVppd run; vce_max_v, vbc_max_v.
+* peak_db (largest gain over DC), bw3_ghz (-3 dB from DC), and from a 1 GHz sine of 900 mVppd
+* in (the most it sees: the short channel at code 0, fast): out_pp_mv and compression_db
+* against a 90 mVppd run; vce_max_v (input pair), vce_tail_max_v (tails, F3), vbc_max_v
+* (input pair) and vbc_tail_max_v (tails: saturation at slow_cold).
 .csparam vccv={vcc}
 .option warn=1
 Vcc3 vcc3 0 {vcc}
@@ -13,8 +15,8 @@ Vccl vccl 0 {vcc}
 Iref vccl iref 100u
 Rref vccl iref 1meg
 XB iref vb vccl 0 bias
-Vsp sp 0 dc {vcc-0.25} ac 0.5 sin({vcc-0.25} 0.015 1g)
-Vsn sn 0 dc {vcc-0.25} ac -0.5 sin({vcc-0.25} -0.015 1g)
+Vsp sp 0 dc {vcc-0.25} ac 0.5 sin({vcc-0.25} 0.0225 1g)
+Vsn sn 0 dc {vcc-0.25} ac -0.5 sin({vcc-0.25} -0.0225 1g)
 Rsp sp ip 124
 Rsn sn in 124
 Cw_ip ip 0 7.5f
@@ -57,8 +59,8 @@ meas tran omax max o
 meas tran omin min o
 set gs = "$&omax"
 set gsn = "$&omin"
-let am = 0.15
-let amn = -0.15
+let am = 0.225
+let amn = -0.225
 let cmv = vccv - 0.25
 alter @vsp[sin] = [ $&cmv $&am 1e9 ]
 alter @vsn[sin] = [ $&cmv $&amn 1e9 ]
@@ -78,6 +80,16 @@ let t = vecmax(v(in)-v(o3p))
 if t > vbc_max_v
   let vbc_max_v = t
 end
-print out_pp_mv compression_db vce_max_v vbc_max_v
+let vce_tail_max_v = vecmax(v(x3.tc1)-v(x3.t1))
+let t = vecmax(v(x3.tc2)-v(x3.t2))
+if t > vce_tail_max_v
+  let vce_tail_max_v = t
+end
+let vbc_tail_max_v = vecmax(v(vb)-v(x3.tc1))
+let t = vecmax(v(vb)-v(x3.tc2))
+if t > vbc_tail_max_v
+  let vbc_tail_max_v = t
+end
+print out_pp_mv compression_db vce_max_v vbc_max_v vce_tail_max_v vbc_tail_max_v
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Review finding R9: CTLE switch overdrive and boost range (schematic, benches/ctle.sp).
+"""Findings R9, F4 and F8: CTLE switches, boost range, code map and the cal state (schematic).
 
 R9: hv switches on the CTLE emitter nodes had 0.1 to 0.45 V of overdrive at slow_cold, so at
 code 15 the switch capped the boost, and wide switches lifted code 0's boost. The fix puts the
@@ -11,7 +11,12 @@ codes through level_shift) with plain ngspice at slow_cold and slow, and holds:
     switch that is on, at slow_cold: >= 0.5 V;
   - boost at 8 GHz over DC of both stages: least <= 3 dB and most >= 13 dB at slow and
     slow_cold (the rows ctle_boost_least, ctle_boost_most);
-  - the boost rises with the code (codes 0..7 short channel, 8..15 long).
+  - the boost rises with the code (codes 0..7 short channel, 8..15 long) with no hole: no
+    step between adjacent codes over 1.6 dB (F4 found 7.7 dB; the design aims at about 1.5);
+  - F8: benches/ctle_cal.sp at fast (2.625 V, 0 C) with cal = 0 and cal = 1: no npn13G2 over
+    1.6 V |Vce|, counted both from the deck's own figures and as the `.option warn=1` SOA
+    warnings that ngspice prints after each state's marker; at slow_cold no base-collector
+    junction forward by 0.4 V or more in either state.
 Exits non-zero only when ngspice fails or a figure is missing.
 """
 import sys
@@ -22,7 +27,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spicelib  # noqa: E402
 
 DECK = ROOT / "benches/ctle.sp"
+CAL_DECK = ROOT / "benches/ctle_cal.sp"
 BUILD = ROOT / "build/ctle/review_r9"
+STEP_MAX_DB = 1.6
+VBC_SAT = 0.4
 
 
 def run(corner):
@@ -37,15 +45,50 @@ def run(corner):
     return m
 
 
+def run_cal(corner):
+    """ctle_cal.sp at one corner: its figures and the SOA warnings after each state's marker."""
+    title, _, body = CAL_DECK.read_text().partition("\n")
+    text = title + "\n" + spicelib.header(corner) + spicelib.cell_includes() + body
+    log = spicelib.run(text, BUILD / f"cal_{corner}", "ctle_cal")
+    m = spicelib.measures(log)
+    need = [f"{k}_cal{n}" + u for n in (0, 1)
+            for k, u in (("vce_max", "_v"), ("vbc_max", "_v"), ("soa_devices", ""))]
+    missing = [k for k in need if k not in m]
+    if missing:
+        raise RuntimeError(f"{corner}: measures missing from {CAL_DECK.name}: {missing}")
+    warnings, state = {}, None
+    for line in log.splitlines():
+        if line.startswith("soa_phase "):
+            state = line.split()[1]
+            warnings[state] = 0
+        elif "exceeded" in line and state is not None:
+            warnings[state] += 1
+    if set(warnings) != {"cal0", "cal1"}:
+        raise RuntimeError(f"{corner}: {CAL_DECK.name} printed no soa_phase markers")
+    return m, warnings
+
+
 def main():
     misses = []
     res = {}
     try:
         for corner in ("slow_cold", "slow"):
             res[corner] = run(corner)
+        cal = {c: run_cal(c) for c in ("fast", "slow_cold")}
     except Exception as e:  # ngspice failed or a measure is missing: the check can't run
         print(f"error: {e}")
         return 2
+    for corner, (m, warnings) in cal.items():
+        for n in (0, 1):
+            vce, vbc = m[f"vce_max_cal{n}_v"], m[f"vbc_max_cal{n}_v"]
+            print(f"figure ctle_cal{n}_vce_max_{corner}_v = {vce:.3f}")
+            print(f"figure ctle_cal{n}_vbc_max_{corner}_v = {vbc:.3f}")
+            print(f"figure ctle_cal{n}_soa_warnings_{corner} = {warnings[f'cal{n}']}")
+            if corner == "fast" and (vce > 1.6 or warnings[f"cal{n}"] or m[f"soa_devices_cal{n}"]):
+                misses.append(f"cal = {n} at fast: Vce {vce:.3f} V, "
+                              f"{warnings[f'cal{n}']} SOA warnings")
+            if corner == "slow_cold" and vbc >= VBC_SAT:
+                misses.append(f"cal = {n} at slow_cold: Vbc {vbc:.3f} V (saturation)")
     sc = res["slow_cold"]
     od = sc["switch_overdrive_min_v"]
     print(f"figure ctle_switch_overdrive_min_v = {od:.3f}")
@@ -64,9 +107,13 @@ def main():
         curve = [m[f"boost_db_c{i}"] for i in range(16)]
         steps = [b - a for a, b in zip(curve, curve[1:])]
         print(f"figure ctle_boost_least_step_db_{corner} = {min(steps):.3f}")
+        print(f"figure ctle_boost_largest_step_db_{corner} = {max(steps):.3f}")
         if min(steps) <= 0:
             misses.append(f"boost does not rise with the code at {corner} "
                           f"(least step {min(steps):.3f} dB)")
+        if max(steps) > STEP_MAX_DB:
+            misses.append(f"hole in the code map at {corner} "
+                          f"(largest step {max(steps):.3f} dB)")
     if misses:
         print("result: miss " + "; ".join(misses))
     else:
