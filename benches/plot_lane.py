@@ -16,6 +16,7 @@ def main():
     ap.add_argument("--corner", default="typical")
     ap.add_argument("--source", default=None, help="lane_result.npz of the run")
     ap.add_argument("--run", required=True, help="the run's name, printed in each title")
+    ap.add_argument("--out", default=str(ROOT / "doc/img"))
     a = ap.parse_args()
     src = Path(a.source) if a.source else ROOT / f"build/lane/{a.corner}_long/lane_result.npz"
     r = np.load(src)
@@ -36,7 +37,7 @@ def main():
     ax.set_title(f"DFE-conditioned eye at the slicer input, long channel, {a.corner}\n"
                  f"(schematic transistors, run {a.run})", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / f"doc/img/eye_{a.corner}.png")
+    fig.savefig(Path(a.out) / f"eye_{a.corner}.png")
 
     # pulses: the model's and the fit to the run
     fig, ax = plt.subplots(figsize=(5, 3.0), dpi=90)
@@ -49,7 +50,7 @@ def main():
     ax.legend(fontsize=7)
     ax.set_title(f"pulse at the slicer input, long channel, {a.corner}\n(run {a.run})", fontsize=8)
     fig.tight_layout()
-    fig.savefig(ROOT / f"doc/img/pulse_{a.corner}.png")
+    fig.savefig(Path(a.out) / f"pulse_{a.corner}.png")
 
 
 if __name__ == "__main__":
