@@ -17,6 +17,11 @@ Sample k of word slot j is d_k = word[8j + 6], d_(k-1) = word[8j + 5], its error
 The samples of the DROP_WORDS words after any event that can move T are dropped: the end
 of a stretch or of a decimation, a change of mode or of an override. T reaches the slicer
 that many words later at the earliest.
+
+MEASURE scores a CTLE code: T = floor +- h1, where the floor starts at dLev and moves down
+one code after a decimation window with any kept sample below T, up one after a window
+without. It settles at a low quantile of the level of a one after the DFE, the inner edge
+of the eye as the error slicer sees it.
 """
 
 HOLD, ZERO, ADAPT, MEASURE = 0, 1, 2, 3
@@ -68,7 +73,8 @@ class Lms:
         self.code_saturated = False
         self.threshold_saturated = False
         self.update = False
-        self.misses = 0
+        self.floor = 0
+        self.window_miss = False
 
     @property
     def saturated(self):
@@ -77,9 +83,6 @@ class Lms:
     @property
     def settled(self):
         return self.level_reversals >= 4 and self.tap_reversals >= 4
-
-    def clear_misses(self):
-        self.misses = 0
 
     def kept_samples(self, word, error):
         """Counts above and below T of the samples this phase keeps."""
@@ -111,9 +114,9 @@ class Lms:
         decimation_end = self.decimation_count == 0
         stretch_end = self.stretch_count == 0
         drop = self.drop_count > 0
-        event = ((mode == ADAPT and decimation_end)
-                 or (mode in (ADAPT, MEASURE) and stretch_end)
+        event = ((mode in (ADAPT, MEASURE) and (decimation_end or stretch_end))
                  or mode != self.last_mode or overrides != self.last_overrides)
+        floor_entry = self.last_mode != MEASURE
         if mode == ZERO or event:
             drop_count = DROP_WORDS
         else:
@@ -121,9 +124,7 @@ class Lms:
 
         # Zero: H1 and ETH at zero for calibration
         if mode == ZERO:
-            misses = self.misses
             self.__init__()
-            self.misses = misses
             self.dlev = dlev_forced if dlev_override else 0
             self.h1 = h1_forced if h1_override else 0
             self.code_saturated = override_clipped
@@ -149,9 +150,23 @@ class Lms:
         if h1_override:
             h1 = h1_forced
 
+        # Floor: down after a window with a miss, up after one without
+        floor_clipped = False
+        if mode == MEASURE:
+            miss_now = below > 0
+            if floor_entry:
+                self.floor = dlev_forced if dlev_override else self.dlev
+                self.window_miss = False
+            elif decimation_end:
+                step = -1 if (self.window_miss or miss_now) else 1
+                self.floor, floor_clipped = clip(self.floor + step, DLEV_LIMIT)
+                self.window_miss = False
+            else:
+                self.window_miss = self.window_miss or miss_now
+
         # Threshold
         phase = self.phase ^ stretch_end if mode in (ADAPT, MEASURE) else self.phase
-        base = (3 * dlev) >> 2 if mode == MEASURE else dlev
+        base = self.floor if mode == MEASURE else dlev
         threshold, threshold_clipped = clip(base - h1 if phase else base + h1, THRESHOLD_LIMIT)
 
         # Settling: reversals, and steps clipped at a rail
@@ -165,20 +180,18 @@ class Lms:
             self.last_tap_step = tap_step
 
         # Accumulators and counters
+        if mode in (ADAPT, MEASURE):
+            self.decimation_count = decimation_mask if decimation_end else self.decimation_count - 1
         if mode == ADAPT:
             if decimation_end:
-                self.decimation_count = decimation_mask
                 self.sum_level = self.sum_tap = 0
                 self.update = True
             else:
-                self.decimation_count -= 1
                 self.sum_level, self.sum_tap = sum_level, sum_tap
         if mode in (ADAPT, MEASURE):
             self.stretch_count = stretch_mask if stretch_end else self.stretch_count - 1
-        if mode == MEASURE:
-            self.misses = min(self.misses + below, 0xFFFF)
 
-        self.code_saturated = (self.code_saturated or override_clipped
+        self.code_saturated = (self.code_saturated or override_clipped or floor_clipped
                                or level_clipped or tap_clipped)
         self.threshold_saturated = self.threshold_saturated or threshold_clipped
         self.dlev, self.h1, self.threshold, self.phase = dlev, h1, threshold, phase

@@ -27,7 +27,7 @@ module rx_lane (
     localparam logic [2:0] ONES_ODD    = 3'd2;
     localparam logic [2:0] ONES_ERROR  = 3'd3;
     localparam logic [2:0] SETTLE      = 3'd4;
-    localparam logic [2:0] MISSES      = 3'd5;
+    localparam logic [2:0] FLOOR       = 3'd5;
 
     // Control fields
     logic [1:0] lms_mode;
@@ -132,8 +132,7 @@ module rx_lane (
     logic        lms_update;
     logic        lms_saturated;
     logic        lms_settled;
-    logic [15:0] misses;
-    logic        misses_clear;
+    logic [7:0]  floor;
 
     rx_lms lms (
         .clock           (clock),
@@ -148,14 +147,13 @@ module rx_lane (
         .dlev_value      (dlev_value),
         .h1_override     (h1_override),
         .h1_value        (h1_value),
-        .misses_clear    (misses_clear),
         .dlev            (dlev),
         .h1              (h1),
         .threshold       (threshold),
         .update          (lms_update),
         .saturated       (lms_saturated),
         .settled         (lms_settled),
-        .misses          (misses)
+        .floor           (floor)
     );
 
     // Threshold in use
@@ -171,7 +169,7 @@ module rx_lane (
     logic        seen_tag;
     logic        busy;
     logic [2:0]  active;
-    logic [8:0]  word_count;
+    logic [10:0] word_count;
     logic [8:0]  update_count;
     logic [15:0] ones;
     logic        response_tag;
@@ -214,8 +212,6 @@ module rx_lane (
         end
     end
 
-    assign misses_clear = (command_tag != seen_tag) & (command == MISSES);
-
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             seen_tag     <= 1'b0;
@@ -237,10 +233,10 @@ module rx_lane (
             if (lms_update && update_count != 9'h1FF)
                 update_count <= update_count + 9'd1;
             if (word_tick) begin
-                word_count <= word_count + 9'd1;
+                word_count <= word_count + 11'd1;
                 case (active)
                     ONES_EVEN, ONES_ODD, ONES_ERROR: begin
-                        if (word_count >= 9'd2) begin
+                        if (word_count >= 11'd2) begin
                             ones <= ones + ((active == ONES_EVEN) ? 16'(even_counted)
                                           : (active == ONES_ODD)  ? 16'(odd_counted)
                                           :                          16'(error_counted));
@@ -252,17 +248,17 @@ module rx_lane (
 
             // Completion
             case (active)
-                FLUSH: if (word_count == 9'd2) begin
+                FLUSH: if (word_count == 11'd2) begin
                     busy         <= 1'b0;
                     response_tag <= seen_tag;
                     result       <= '0;
                 end
-                ONES_EVEN, ONES_ODD: if (word_count == 9'd3) begin
+                ONES_EVEN, ONES_ODD: if (word_count == 11'd3) begin
                     busy         <= 1'b0;
                     response_tag <= seen_tag;
                     result       <= ones;
                 end
-                ONES_ERROR: if (word_count == 9'd4) begin
+                ONES_ERROR: if (word_count == 11'd4) begin
                     busy         <= 1'b0;
                     response_tag <= seen_tag;
                     result       <= ones;
@@ -272,10 +268,10 @@ module rx_lane (
                     response_tag <= seen_tag;
                     result       <= {lms_settled, 6'd0, update_count};
                 end
-                MISSES: if (word_count == 9'd256) begin
+                FLOOR: if (word_count == 11'd1024) begin
                     busy         <= 1'b0;
                     response_tag <= seen_tag;
-                    result       <= misses;
+                    result       <= 16'(signed'(floor));
                 end
                 default: begin
                     busy         <= 1'b0;

@@ -16,14 +16,13 @@ module rx_lms #(
     input  logic [7:0]   dlev_value,
     input  logic         h1_override,
     input  logic [6:0]   h1_value,
-    input  logic         misses_clear,
     output logic [7:0]   dlev,
     output logic [6:0]   h1,
     output logic [7:0]   threshold,
     output logic         update,
     output logic         saturated,
     output logic         settled,
-    output logic [15:0]  misses
+    output logic [7:0]   floor
 );
 
     // Modes, 0 holding
@@ -144,8 +143,7 @@ module rx_lms #(
 
     assign override_state = {dlev_override, dlev_override ? dlev_value : 8'd0,
                              h1_override, h1_override ? h1_value : 7'd0};
-    assign event_seen = ((mode == ADAPT) & decimation_end)
-                      | (((mode == ADAPT) | (mode == MEASURE)) & stretch_end)
+    assign event_seen = (((mode == ADAPT) | (mode == MEASURE)) & (decimation_end | stretch_end))
                       | (mode != stage_mode) | (override_state != last_override_state);
 
     // Stage 2 registers
@@ -157,9 +155,23 @@ module rx_lms #(
     logic               dlev_fixed;
     logic               h1_fixed;
     logic               stage_clipped;
-    logic [16:0]        misses_sum;
+    // Floor of the ones for the CTLE score
+    // In MEASURE the threshold starts at dLev and steps down after a decimation window with
+    // any d_k = 1 sample below it, up after one without: it settles where about one window
+    // in two holds a miss, a low quantile of the level of a one after the DFE.
+    logic              window_miss;
+    logic              miss_now;
+    logic              floor_entry;
+    logic signed [8:0] floor_sum;
+    logic signed [7:0] floor_stepped;
+    logic              floor_clipped;
 
-    assign misses_sum = 17'(misses) + 17'(drop ? 5'd0 : word_below);
+    assign miss_now      = ~drop & (word_below != 5'd0);
+    assign floor_entry   = (stage_mode != MEASURE);
+    assign floor_sum     = 9'(signed'(floor)) + ((window_miss | miss_now) ? -9'sd1 : 9'sd1);
+    assign floor_clipped = (floor_sum > 9'sd127) | (floor_sum < -9'sd127);
+    assign floor_stepped = (floor_sum > 9'sd127) ? 8'sd127
+                         : (floor_sum < -9'sd127) ? -8'sd127 : floor_sum[7:0];
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -179,10 +191,9 @@ module rx_lms #(
             stretch_count    <= '0;
             sum_level        <= '0;
             sum_tap          <= '0;
-            misses           <= '0;
+            floor            <= '0;
+            window_miss      <= 1'b0;
         end else begin
-            if (misses_clear)
-                misses <= '0;
             if (counted) begin
                 stage_mode     <= mode;
                 dlev_fixed     <= dlev_override;
@@ -202,33 +213,48 @@ module rx_lms #(
                     stretch_count    <= stretch_mask;
                     sum_level        <= '0;
                     sum_tap          <= '0;
+                    floor            <= '0;
+                    window_miss      <= 1'b0;
                 end else begin
                     dlev_base <= dlev_held;
                     h1_base   <= h1_held;
 
                     // Adaptation
+                    if (mode == ADAPT || mode == MEASURE)
+                        decimation_count <= decimation_end ? decimation_mask
+                                                           : decimation_count - 15'd1;
                     if (mode == ADAPT) begin
                         if (decimation_end) begin
-                            pending          <= 1'b1;
-                            end_level        <= next_sum_level;
-                            end_tap          <= next_sum_tap;
-                            decimation_count <= decimation_mask;
-                            sum_level        <= '0;
-                            sum_tap          <= '0;
+                            pending   <= 1'b1;
+                            end_level <= next_sum_level;
+                            end_tap   <= next_sum_tap;
+                            sum_level <= '0;
+                            sum_tap   <= '0;
                         end else begin
-                            decimation_count <= decimation_count - 15'd1;
-                            sum_level        <= next_sum_level;
-                            sum_tap          <= next_sum_tap;
+                            sum_level <= next_sum_level;
+                            sum_tap   <= next_sum_tap;
                         end
                     end
 
-                    // Stretches and misses
+                    // Floor
+                    if (mode == MEASURE) begin
+                        if (floor_entry) begin
+                            floor       <= dlev_held;
+                            window_miss <= 1'b0;
+                        end else if (decimation_end) begin
+                            floor         <= floor_stepped;
+                            window_miss   <= 1'b0;
+                            stage_clipped <= override_clipped | floor_clipped;
+                        end else begin
+                            window_miss <= window_miss | miss_now;
+                        end
+                    end
+
+                    // Stretches
                     if (mode == ADAPT || mode == MEASURE) begin
                         stretch_count <= stretch_end ? stretch_mask : stretch_count - 15'd1;
                         phase         <= next_phase;
                     end
-                    if (mode == MEASURE && !misses_clear)
-                        misses <= misses_sum[16] ? 16'hFFFF : misses_sum[15:0];
                 end
             end
         end
@@ -313,7 +339,7 @@ module rx_lms #(
     end
 
     // Stage 4: threshold base
-    // MEASURE puts it at three quarters of dLev, with the same h1 speculation.
+    // MEASURE puts it at the floor, with the same h1 speculation.
     logic [1:0]        based_mode;
     logic              based_phase;
     logic signed [9:0] base;
@@ -329,9 +355,7 @@ module rx_lms #(
             based_mode  <= stage_mode;
             based_phase <= phase;
             based_h1    <= signed'(h1);
-            base        <= (stage_mode == MEASURE)
-                         ? (10'(signed'(dlev)) + 10'(signed'({dlev, 1'b0}))) >>> 2
-                         : 10'(signed'(dlev));
+            base        <= (stage_mode == MEASURE) ? 10'(signed'(floor)) : 10'(signed'(dlev));
         end
     end
 

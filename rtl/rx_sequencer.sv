@@ -35,7 +35,7 @@ module rx_sequencer (
     localparam logic [2:0] ONES_ODD   = 3'd2;
     localparam logic [2:0] ONES_ERROR = 3'd3;
     localparam logic [2:0] SETTLE     = 3'd4;
-    localparam logic [2:0] MISSES     = 3'd5;
+    localparam logic [2:0] FLOOR      = 3'd5;
     localparam logic [1:0] HOLD       = 2'd0;
     localparam logic [1:0] ZERO       = 2'd1;
     localparam logic [1:0] ADAPT      = 2'd2;
@@ -126,19 +126,22 @@ module rx_sequencer (
     assign ones_command = (slicer < 3'd2) ? ONES_EVEN : (slicer < 3'd4) ? ONES_ODD : ONES_ERROR;
 
     // CTLE score
-    // Each code trains dLev and h1 from zero, then counts the d_k = 1 samples that fall below
-    // three quarters of dLev with the h1 speculation: the fewest such misses wins, and a tie
-    // goes to the larger dLev. This is the eye after the DFE, seen by the error slicer alone.
+    // Each code trains dLev and h1 from zero; then the error threshold, speculating on h1 as
+    // before, tracks the floor of the ones: a low quantile of the level of a one after the DFE,
+    // the inner edge of the eye as the error slicer sees it. The highest floor wins, and a tie
+    // goes to the larger dLev.
     logic [3:0]        trial;
     logic [3:0]        best_code;
-    logic [15:0]       best_misses;
+    logic signed [7:0] best_floor;
     logic signed [7:0] best_dlev;
+    logic signed [7:0] floor;
     logic              have_best;
     logic              better;
     logic [3:0]        last_trial;
 
-    assign better = !have_best || (result < best_misses)
-                 || (result == best_misses && signed'(dlev) > best_dlev);
+    assign floor  = signed'(result[7:0]);
+    assign better = !have_best || (floor > best_floor)
+                 || (floor == best_floor && signed'(dlev) > best_dlev);
     assign last_trial = mode_long ? 4'd15 : 4'd7;
 
     // Code trained at, for recalibration after a later change
@@ -167,7 +170,7 @@ module rx_sequencer (
             one_sided      <= 1'b0;
             trial          <= '0;
             best_code      <= '0;
-            best_misses    <= '0;
+            best_floor     <= '0;
             best_dlev      <= '0;
             have_best      <= 1'b0;
             trained_ctle   <= '0;
@@ -306,14 +309,14 @@ module rx_sequencer (
                                         action      <= TRIAL_SETTLED;
                                     end else if (action == TRIAL_SETTLED) begin
                                         lms_mode    <= MEASURE;
-                                        command     <= MISSES;
+                                        command     <= FLOOR;
                                         command_tag <= ~command_tag;
                                         action      <= TRIAL_MEASURED;
                                     end else begin
                                         if (better) begin
                                             have_best   <= 1'b1;
                                             best_code   <= trial;
-                                            best_misses <= result;
+                                            best_floor  <= floor;
                                             best_dlev   <= signed'(dlev);
                                         end
                                         if (trial == last_trial) begin

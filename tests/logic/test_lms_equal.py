@@ -28,7 +28,7 @@ SEGMENTS = [
     (600, ADAPT, 4, 3, 60, 20, 4.0, 0x32, None),
     (1200, ADAPT, 4, 3, 60, 20, 4.0, None, None),
     (300, HOLD, 4, 3, 60, 20, 4.0, None, None),
-    (600, MEASURE, 4, 3, 60, 20, 12.0, None, None),
+    (1500, MEASURE, 3, 3, 60, 20, 12.0, None, None),
     (200, ADAPT, 3, 3, 60, 20, 4.0, 0x80, 0x40),
     (200, ADAPT, 0, 0, 60, 20, 4.0, None, None),
     (20, ZERO, 3, 3, 60, 20, 4.0, None, None),
@@ -49,7 +49,7 @@ def error_bits(rng, word, threshold, h0, h1, noise):
 
 # Fields by the stage that writes them: dLev, h1 and the flags of stage 3 are ready one
 # word after the word's count, the threshold of stage 5 two words after.
-FAST = ("dlev", "h1", "settled", "update", "code_saturated", "misses")
+FAST = ("dlev", "h1", "settled", "update", "code_saturated", "floor")
 SLOW = ("threshold", "threshold_saturated")
 
 
@@ -62,7 +62,7 @@ def read_state(dut, names):
         "update": lambda: int(dut.update.value),
         "code_saturated": lambda: int(dut.code_saturated.value),
         "threshold_saturated": lambda: int(dut.threshold_saturated.value),
-        "misses": lambda: int(dut.misses.value),
+        "floor": lambda: dut.floor.value.to_signed(),
     }
     return {name: values[name]() for name in names}
 
@@ -76,7 +76,7 @@ def model_state(model):
         "update": int(model.update),
         "code_saturated": int(model.code_saturated),
         "threshold_saturated": int(model.threshold_saturated),
-        "misses": model.misses,
+        "floor": model.floor,
     }
 
 
@@ -99,7 +99,6 @@ async def lms_bit_equal(dut):
     dut.dlev_value.value = 0
     dut.h1_override.value = 0
     dut.h1_value.value = 0
-    dut.misses_clear.value = 0
     for _ in range(3):
         await FallingEdge(dut.clock)
     dut.reset_n.value = 1
@@ -154,14 +153,6 @@ async def lms_bit_equal(dut):
             "h1_override": h1_force is not None,
             "h1_value": h1_force or 0,
         }
-
-        # Misses counted from zero in the measuring segment
-        if mode == MEASURE:
-            await flush()
-            dut.misses_clear.value = 1
-            await FallingEdge(dut.clock)
-            dut.misses_clear.value = 0
-            model.clear_misses()
 
         for _ in range(count):
             word = rng.getrandbits(128)
