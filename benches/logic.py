@@ -1,7 +1,9 @@
 """Logic bench"""
 import argparse
 import json
+import os
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
@@ -54,6 +56,22 @@ def results(work):
     return names, failed
 
 
+def run_child(command):
+    """Exit code of a child run in its own process group; None when it timed out.
+
+    The simulator is a grandchild, so a time-out ends the whole group."""
+    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True)
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(3))
+    try:
+        return child.wait(timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        return None
+    finally:
+        if child.poll() is None:
+            os.killpg(child.pid, signal.SIGKILL)
+            child.wait()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", type=Path, default=PARAMS)
@@ -62,7 +80,13 @@ def main():
     parser.add_argument("--simulate", action="store_true", help=argparse.SUPPRESS)
     args = parser.parse_args()
 
-    work = args.work or Path(tempfile.mkdtemp(prefix="logic-"))
+    if args.work:
+        work = args.work
+    elif os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    else:
+        work = Path(tempfile.mkdtemp(prefix="logic-"))
+    work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     if args.simulate:
         simulate(work, "test_lane_loop", args.params.resolve(), args.case)
@@ -77,12 +101,13 @@ def main():
     if args.case:
         command += ["--case", args.case]
     started = time.time()
-    try:
-        child = subprocess.run(command, cwd=ROOT, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+    returncode = run_child(command)
+    if returncode is None:
         progress(f"timed out after {TIMEOUT_S} s")
         return 2
-    progress(f"simulation exit {child.returncode} after {time.time() - started:.0f} s")
+    progress(f"simulation exit {returncode} after {time.time() - started:.0f} s")
+    if returncode != 0:
+        return 2
 
     # Cases and failures
     try:
@@ -103,7 +128,7 @@ def main():
     print(f"cases = {len(names)}")
     if unknown_file.exists():
         print(f"unknown_outputs = {json.loads(unknown_file.read_text())['unknown_outputs']}")
-    if not args.work:
+    if not args.work and not os.environ.get("SIGNOFF_DIR"):
         shutil.rmtree(work, ignore_errors=True)
     return 0
 

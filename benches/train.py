@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import signal
 import subprocess
 import sys
 import tempfile
@@ -34,6 +35,22 @@ def simulate(work, environment):
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
     runner.test(test_module="train_entry", hdl_toplevel="tb_rx_logic", build_dir=work / "build",
                 test_dir=work, results_xml="results.xml", extra_env=environment)
+
+
+def run_child(command):
+    """Exit code of a child run in its own process group; None when it timed out.
+
+    The simulator is a grandchild, so a time-out ends the whole group."""
+    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True)
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(3))
+    try:
+        return child.wait(timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        return None
+    finally:
+        if child.poll() is None:
+            os.killpg(child.pid, signal.SIGKILL)
+            child.wait()
 
 
 def main():
@@ -73,13 +90,12 @@ def main():
                                 ("--trim", args.trim), ("--out", args.out.resolve()),
                                 ("--offsets-mv", args.offsets_mv), ("--seed", args.seed))
         for item in (key, str(value))]
-    try:
-        child = subprocess.run(command, cwd=ROOT, timeout=TIMEOUT_S, env=os.environ.copy())
-    except subprocess.TimeoutExpired:
+    returncode = run_child(command)
+    if returncode is None:
         progress(f"timed out after {TIMEOUT_S} s")
         return 2
-    progress(f"simulation exit {child.returncode} after {time.time() - started:.0f} s")
-    if child.returncode != 0 or not raw.exists():
+    progress(f"simulation exit {returncode} after {time.time() - started:.0f} s")
+    if returncode != 0 or not raw.exists():
         progress("no training result")
         return 2
 

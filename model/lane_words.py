@@ -9,6 +9,7 @@ WORD_BITS = 64
 PRBS_TAPS = {7: (7, 6), 31: (31, 28)}
 EVEN = np.arange(WORD_BITS) % 2 == 0
 UI = np.arange(WORD_BITS)
+NOISE_BLOCK = 256
 
 
 # Parameters from the model's export
@@ -66,8 +67,18 @@ class Prbs:
             state[0] = 1
         self.bits = state
         self.sent = self.p
+        self.period = None
+        if order == 7:
+            # one period once, then read round it
+            self._grow(127)
+            self.period = self.bits[self.p:self.p + 127].copy()
+            self.position = 0
 
     def take(self, count):
+        if self.period is not None:
+            index = (self.position + np.arange(count)) % 127
+            self.position = (self.position + count) % 127
+            return self.period[index]
         if self.bits.size - self.sent < count:
             self._grow(max(count, self.BLOCK))
         out = self.bits[self.sent:self.sent + count]
@@ -128,7 +139,9 @@ class LaneWords:
             raise ValueError("five slicer offsets: E+, E-, O+, O-, error")
         self.source = BitSource(pattern, pattern_seed)
         self.rng = np.random.default_rng(noise_seed)
-        self.cursor_table = {code: cursors_mv(params, channel, code) for code in range(16)}
+        self.cursor_table = {int(code): cursors_mv(params, channel, code)
+                             for code in params["channels"][channel]["cursors_mv"]}
+        self.noise = np.zeros(0)
 
         # bits held: 8 post-cursor UIs before the word and one precursor UI after it
         self.window = self.source.take(9)
@@ -162,7 +175,9 @@ class LaneWords:
         fresh = self.source.take(WORD_BITS)
         bits = np.concatenate([self.window, fresh])
         symbols = 2.0 * bits - 1.0
-        noise = self.rng.normal(0.0, self.sigma, WORD_BITS)
+        if self.noise.size < WORD_BITS:
+            self.noise = self.rng.normal(0.0, self.sigma, NOISE_BLOCK * WORD_BITS)
+        noise, self.noise = self.noise[:WORD_BITS], self.noise[WORD_BITS:]
         y = noise if cal else np.convolve(symbols, h)[9:9 + WORD_BITS] + noise
         sent = bits[8:8 + WORD_BITS]
         self.window = bits[-9:]
@@ -187,7 +202,9 @@ class LaneWords:
         threshold = self.thresholds_mv(h1_code, eth_code, trims)
         force_e = self._force(force & 3, "E")
         force_o = self._force((force >> 2) & 3, "O")
-        return self.cursor_table[int(ctle_code) & 15], threshold, force_e, force_o
+        if ctle_code not in self.cursor_table:
+            raise KeyError(f"no cursors for CTLE code {ctle_code} on the {self.channel} channel")
+        return self.cursor_table[ctle_code], threshold, force_e, force_o
 
     def _mux_latches(self, plus, minus, force_e, force_o):
         """d_k = plus_k if d_(k-1) else minus_k, with a forced mux taking its slicer alone.

@@ -37,11 +37,23 @@ async def trained(dut, channel, pattern="prbs7", offsets_mv=None, seed=1):
 
 
 def check_codes_on_pins(loop, codes):
+    """Registers against the pins; h1 may have moved a code or two under background LMS."""
     pins = loop.codes
     assert pins["ctle"] == codes["ctle"], f"CTLE pins {pins['ctle']}, register {codes['ctle']}"
-    assert pins["h1"] == codes["h1"], f"h1 pins {pins['h1']}, register {codes['h1']}"
+    assert abs(pins["h1"] - codes["h1"]) <= 2, f"h1 pins {pins['h1']}, register {codes['h1']}"
     assert pins["offsets"] == codes["offsets"], (
         f"offset pins {pins['offsets']}, registers {codes['offsets']}")
+
+
+async def check_lms(loop):
+    """dLev and h1 within two codes of the model's main and first post-cursor."""
+    codes = await loop.read_codes()
+    h = loop.lane.cursor_table[codes["ctle"]]
+    lsb = loop.lane.lsb["eth"]
+    level, tap = h[1] / lsb, h[2] / lsb
+    progress(f"LMS: dLev {codes['dlev']} (model {level:.1f}), h1 {codes['h1']} (model {tap:.1f})")
+    assert abs(codes["dlev"] - level) <= 2, f"dLev {codes['dlev']}, model {level:.1f}"
+    assert abs(codes["h1"] - tap) <= 2, f"h1 {codes['h1']}, model {tap:.1f}"
 
 
 def check_fold(sent, folded):
@@ -159,18 +171,20 @@ async def lane_clock_absent(dut):
 # Training
 @cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 async def train_short_channel(dut):
-    """Short channel: within one code of the model's best, PRBS7 error-free."""
+    """Short channel: within one code of the model's best, PRBS7 error-free, LMS on the cursors."""
     loop, status, codes = await trained(dut, "short")
     check_training(loop, status, codes, "short")
     await locked_prbs(loop, fold=True)
+    await check_lms(loop)
 
 
 @cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 async def train_long_channel(dut):
-    """Long channel: within one code of the model's best, PRBS7 error-free."""
+    """Long channel: within one code of the model's best, PRBS7 error-free, LMS on the cursors."""
     loop, status, codes = await trained(dut, "long")
     check_training(loop, status, codes, "long")
     await locked_prbs(loop)
+    await check_lms(loop)
 
 
 @cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
