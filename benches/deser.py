@@ -19,6 +19,8 @@ The bench starts where the lane ends (R5): S0..S7, SE and CK2 come from real CML
   - SE is q1 of a fifth demux12_2g fed with stream 2's bits, so e(j) must equal d(8j+2);
     its q0 and the div2's Q drive the loads they see in the lane (a converter, wire).
   - iref 100 uA (1 Mohm Norton) into cells/bias.spice for the CML cells' vb.
+The run powers up from zero as the lane bench does: supplies, reference and stream levels
+ramp over 300 ps with uic, and the clock starts at 1.5 ns, once the bias line has settled.
 Supplies: vccd (bias, div2_2g, demux12_2g: the drivers), vccc (the converters' VCC part),
 vdd (the converters' CMOS and the CMOS deserialiser); the bench followers have their own.
 Each D and E output is loaded by 2 fF (a logic flip-flop's D pin) besides its wire.
@@ -52,7 +54,9 @@ UI = 1 / GBPS
 T4 = 250e-12            # 4 GHz clock period = one 4 Gb/s slot
 R_SRC = 1000.0          # source impedance of the streams and of the bench clock (demux12 load)
 EDGE = 25e-12           # linear source ramps, before the RC of source and wire
-T_START = 7e-9          # start-up (dividers, the CK2 coupling) and one word of latency: the
+T_RAMP = 300e-12        # supplies, reference and stream levels ramp from 0 (uic power-up)
+T_CK = 1.5e-9           # the bench clock starts once the bias line has settled
+T_START = T_CK + 7e-9   # start-up (dividers, the CK2 coupling) and one word of latency: the
                         # first word boundary is the first CK250 edge after this
 MIN_BITS = 127
 
@@ -83,12 +87,16 @@ def pwl_text(points):
     return "\n".join(lines)
 
 
+def ramp(v, t=T_RAMP):
+    return f"PWL(0 0 {t:.4e} {v})"
+
+
 def stream(name, bits, t0, outp, outn, vcc, swing=0.3):
     """A CML stream at H level: bit k in [t0 + k*T4, t0 + (k+1)*T4), linear EDGE ramps
     centred on the slot boundaries, behind R_SRC per leg (the capacitance is the wire's)."""
     def pts(pol):
         lv = [vcc if (b ^ pol) else vcc - swing for b in bits]
-        p = [(0.0, lv[0])]
+        p = [(0.0, 0.0), (T_RAMP, lv[0])]
         for k in range(1, len(lv)):
             if lv[k] != lv[k - 1]:
                 tb = t0 + k * T4
@@ -106,18 +114,17 @@ def deck(hdr_lines, vcc, vdd, tstop, bits, t_clk0, t_data0):
     n_slots = int(tstop / T4) + 2
     s = ["deser bench: CML demux12_2g and div2_2g into rx_deser (R5)", hdr_lines,
          f".include {ROOT / 'lane/rx_deser.spice'}",
-         f"Vccd vccd 0 {vcc}", f"Vccc vccc 0 {vcc}", f"Vccb vccb 0 {vcc}",
-         f"Vdd vdd 0 {vdd}", f"Vddl vddl 0 {vdd}",
+         "* power-up: supplies and reference ramped from 0 with uic, as the lane bench starts",
+         "* (the operating point failed at slow_cold at the bias reference)",
+         f"Vccd vccd 0 {ramp(vcc)}", f"Vccc vccc 0 {ramp(vcc)}", f"Vccb vccb 0 {ramp(vcc)}",
+         f"Vdd vdd 0 {ramp(vdd)}", f"Vddl vddl 0 {ramp(vdd)}",
          "* reference: 100 uA Norton source (1 Mohm) from the drivers' vcc",
-         "Iref vccd iref 100u", "Rref vccd iref 1Meg",
+         f"Iref vccd iref {ramp('100u')}", "Rref vccd iref 1Meg",
          "Xbias iref vb vccd 0 bias",
-         "* operating-point guesses for the bias line (its reference node is high impedance:",
-         "* the solver failed without them at slow_cold); guesses only, the solution is free",
-         ".nodeset v(vb)=0.9 v(iref)=1.75",
-         ".option itl1=400",
          "* 4 GHz bench clock, H level, 20 ps ramps, 1 kohm; then a bench follower to L level",
-         f"Vckp ckh_p 0 pulse({vcc - 0.3} {vcc} {t_clk0} 20p 20p 105p 250p)",
-         f"Vckn ckh_n 0 pulse({vcc} {vcc - 0.3} {t_clk0} 20p 20p 105p 250p)",
+         f"Vckr ckr 0 {ramp(vcc)}",
+         f"Vckp ckh_p ckr pulse(-0.3 0 {t_clk0} 20p 20p 105p 250p)",
+         f"Vckn ckh_n ckr pulse(0 -0.3 {t_clk0} 20p 20p 105p 250p)",
          "Rckp ckh_p ckhp 1k", "Rckn ckh_n ckhn 1k",
          "Cckhp ckhp 0 9f", "Cckhn ckhn 0 9f",
          "XQbp vccb ckhp c4p 0 npn13G2 Nx=1", "XQbn vccb ckhn c4n 0 npn13G2 Nx=1",
@@ -163,7 +170,7 @@ def deck(hdr_lines, vcc, vdd, tstop, bits, t_clk0, t_data0):
           ".control",
           "set wr_singlescale",
           "set wr_vecnames",
-          f"tran 2p {tstop:.6g} 0 5p",
+          f"tran 2p {tstop:.6g} 0 5p uic",
           f"wrdata deser.dat {' '.join(vec)}",
           ".endc", ".end"]
     return "\n".join(s) + "\n"
@@ -196,11 +203,11 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     bits = prbs7(127)
-    # one 4 GHz period of start, the clock's first rising source step at 100 ps; the 2 GHz
+    # the clock's first rising source step 100 ps after T_CK; the 2 GHz
     # edges follow the 4 GHz falling edges by the divider's delay (about 60 ps): the slots
     # are placed so that both 2 GHz edges sit in the middle of the even and odd streams'
     # common window (slot boundaries 125 - 31 ps before each 2 GHz edge)
-    t_clk0 = 100e-12
+    t_clk0 = T_CK + 100e-12
     t_data0 = t_clk0 + 10e-12 + 125e-12 + 60e-12 - 125e-12 - UI / 2
     tstop = T_START + (a.words + 1) * 4e-9 + 0.5e-9
     text = deck(hdr, vcc, vdd, tstop, bits, t_clk0, t_data0)
