@@ -1,0 +1,94 @@
+"""Known answers of the block characterisation (F5, F6)"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+from model import characterise as ch  # noqa: E402
+
+CORNER = "typical"
+SKEW = 10e-12
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def dc_chain_gain(ctx, result, delta=0.01):
+    """Pads to slicer input by two operating points, pads driven at the front end's own
+    input CM +- delta/2 through 50 ohm a leg, trim and CTLE code 0 as characterised."""
+    cm = result["input_cm_v"]
+    levels = ch.afe_levels(result["trim_code"], 0)
+    deck = ("* chain DC gain by two operating points\n"
+            + ch.include(ctx.header, ctx.netlist, ["rx_afe"]) + ch.rails_dc()
+            + f"Vsp sp 0 {cm:.6f}\nVsn sn 0 {cm:.6f}\nRsp sp rxp 50\nRsn sn rxn 50\n"
+            + ch.afe_instance(ctx.nl) + ch.code_sources(levels)
+            + ch.slicer_load(ctx.nl) + ch.static_clock()
+            + ".control\n")
+    for tag, sign in (("up", 1), ("down", -1)):
+        deck += (f"alter vsp dc = {cm + sign * delta / 2:.6f}\n"
+                 f"alter vsn dc = {cm - sign * delta / 2:.6f}\nop\n"
+                 f"let pad_{tag} = v(rxp) - v(rxn)\nlet out_{tag} = v(sbp) - v(sbn)\n"
+                 f"print pad_{tag} out_{tag} >> {ch.values_path(ctx, 'dc_gain')}\n")
+    deck += ".endc\n.end\n"
+    ch.run_deck(deck, ctx.work / "dc_gain", "dc_gain")
+    f = ch.values(ctx, "dc_gain", ["pad_up", "out_up", "pad_down", "out_down"])
+    return (f["out_up"] - f["out_down"]) / (f["pad_up"] - f["pad_down"])
+
+
+def main():
+    work = ROOT / "build/review/f5_characterise" / CORNER
+    header, netlist, vcc, vdd = ch.local_inputs(CORNER, work)
+    log("characterisation at typical")
+    r = ch.run(header, netlist, work, CORNER, vcc, vdd, jobs=2)
+    ctx = ch.Context(header, netlist, work / "checks", CORNER, vcc, vdd)
+    misses = []
+
+    # chain gain at the lowest frequency against two operating points
+    f = r["f"]
+    h = r["h_fe"][0] * r["h_ctle"][0][0] * r["h_sb"][0]
+    log("chain DC gain by two operating points")
+    g = dc_chain_gain(ctx, r)
+    err = abs(h.real - g) / abs(g) * 100
+    print(f"figure chain_gain_ac = {h.real:.4f}  (real part at {f[0] / 1e6:.0f} MHz, code 0)")
+    print(f"figure chain_gain_dc = {g:.4f}")
+    print(f"figure chain_gain_error_pct = {err:.2f}")
+    if g <= 0 or err > 5:
+        misses.append(f"chain gain {h.real:.4f} by AC against {g:.4f} by operating points")
+
+    # boost at 8 GHz rises with the code
+    k8 = int(np.argmin(np.abs(f - 8e9)))
+    boost = 20 * np.log10(np.abs(r["h_ctle"][:, k8]) / np.abs(r["h_ctle"][:, 0]))
+    print("figure boost_8ghz_db = " + " ".join(f"{b:.2f}" for b in boost))
+    steps = np.diff(boost)
+    if np.any(steps < -0.05) or boost[-1] - boost[0] < 3:
+        misses.append(f"the boost at 8 GHz does not rise with the code: {np.round(boost, 2)}")
+
+    # input impedance against the termination
+    z = r["zin_diff"][0]
+    print(f"figure zin_diff_ohm = {z.real:.2f}{z.imag:+.2f}j  (at {f[0] / 1e6:.0f} MHz)")
+    print(f"figure rin_ohm = {r['rin_ohm']:.2f}  (trim code {r['trim_code']})")
+    if abs(abs(z) - 2 * r["rin_ohm"]) > 0.1 * 2 * r["rin_ohm"]:
+        misses.append(f"|zin_diff| {abs(z):.1f} ohm is not 2 x rin_ohm ({2 * r['rin_ohm']:.1f})")
+
+    # a bench clock delayed by a known amount moves the decision instant by as much (F6)
+    log(f"decision scans with the clock source {SKEW * 1e12:.0f} ps late")
+    op = {k: r[k] for k in ("cm_clock_in_v", "cm_ctle1_out_v")}
+    coarse = ch.decision_coarse(ctx, op, skew=SKEW)
+    late = ch.decision_fine(ctx, op, coarse, skew=SKEW)
+    shift = late["ck8_to_decision_ps"] - r["ck8_to_decision_ps"]
+    pin = late["ck8_pin_offset_ps"] - r["ck8_pin_offset_ps"]
+    print(f"figure ck8_to_decision_ps = {r['ck8_to_decision_ps']:.2f}")
+    print(f"figure ck8_to_decision_late_ps = {late['ck8_to_decision_ps']:.2f}")
+    print(f"figure decision_shift_ps = {shift:.2f}  (clock source {SKEW * 1e12:.0f} ps late)")
+    print(f"figure pin_shift_ps = {pin:.2f}")
+    if abs(shift - SKEW * 1e12) > 1.5 or abs(pin - SKEW * 1e12) > 0.5:
+        misses.append(f"a {SKEW * 1e12:.0f} ps clock delay moved the decision by {shift:.2f} ps")
+
+    print("result: pass" if not misses else "result: miss " + "; ".join(misses))
+
+
+if __name__ == "__main__":
+    main()
