@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.lane_words import LaneWords, idac_code, offset_codes  # noqa: E402
+from model.lane_words import idac_code, offset_codes  # noqa: E402
 
 # the deserialiser's one word of latency: a word made with the pins read at one falling
 # edge of ck250 is captured on the rising edge one and a half words later

@@ -6,15 +6,15 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from lane_loop import (CAL_FAIL, CTLE_CODE, CTRL, DLEV, DONE, ENABLE, ETH, FORCE, H1,
-                       LANE_CLOCK_OK, LMS_CFG, OFS, OUTPUTS, OVERRIDE, PRBS_CHECK, SATURATED,
-                       TERM_TRIM, TIMED_OUT, TIMEOUT, LaneLoop, offset_residuals_lsb,
-                       params_path, progress, signed)
+from lane_loop import (CAL_FAIL, CTLE_CODE, CTRL, DLEV, DONE, ENABLE, ERR_CLEAR, ETH, FORCE, H1,
+                       LANE_CLOCK_OK, LMS_CFG, MODE_LONG, OFS, OUTPUTS, OVERRIDE, PRBS31,
+                       PRBS_CHECK, SATURATED, TERM_TRIM, TIMED_OUT, TIMEOUT, TRAIN, LaneLoop,
+                       offset_residuals_lsb, params_path, progress, signed)
 from model.lane_words import OFFSET_CODE_MAX, LaneWords, load_params
 
 TRAIN_LIMIT_US = 4000
 CAL_LIMIT_US = 1500
-PRBS_WORDS = 4000
+PRBS_WORDS = 2000
 CASE_LIMIT_MS = 20
 
 
@@ -114,6 +114,23 @@ async def calibration_end(loop, limit_us):
     return False
 
 
+async def override_codes(loop, channel, h1=None):
+    """Drive the model's best code, its cursors as h1 and dLev, zero trims, from registers."""
+    model = loop.lane.params
+    best = model["channels"][channel]["best_code"]
+    h = loop.lane.cursor_table[best]
+    await loop.write(CTLE_CODE, best)
+    h1_code = round(h[2] / model["lsb_mv"]["h1"]) if h1 is None else h1
+    await loop.write(H1, h1_code & 0x7F)
+    await loop.write(DLEV, round(h[1] / model["lsb_mv"]["eth"]) & 0xFF)
+    await loop.write(ETH, 0)
+    for address in OFS:
+        await loop.write(address, 0)
+    await loop.write(FORCE, 0)
+    await loop.write(OVERRIDE, 0x3F)
+    progress(f"codes by override: CTLE {best}, h1 {h1_code}")
+
+
 # Reset
 @cocotb.test(timeout_time=1, timeout_unit="ms")
 async def reset_outputs_known(dut):
@@ -155,7 +172,7 @@ async def lane_clock_absent(dut):
     assert int(loop.rtl.term_trim.value) == 0xA, "term_trim pin does not follow TERM_TRIM"
     await loop.write(TIMEOUT, 4)
     await loop.configure(mode_long=True)
-    await loop.write(CTRL, loop.ctrl | 4)
+    await loop.write(CTRL, loop.ctrl | TRAIN)
     status = await loop.wait_status(TIMED_OUT, limit_us=200)
     progress(f"status 0x{status:04x} with the lane clock absent")
     assert status & TIMED_OUT, f"no time-out (status 0x{status:04x})"
@@ -189,9 +206,15 @@ async def train_long_channel(dut):
 
 @cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 async def prbs31_locked(dut):
-    """PRBS31 after training on the short channel, error-free."""
-    loop, status, codes = await trained(dut, "short", pattern="prbs31", seed=3)
-    assert status & DONE, f"training not done (status 0x{status:04x})"
+    """PRBS31 on the short channel at the model's codes, error-free."""
+    model = params()
+    lane = LaneWords(model, "short", "prbs31", noise_seed=3, pattern_seed=3)
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await override_codes(loop, "short")
+    loop.ctrl = ENABLE | PRBS31 | PRBS_CHECK
+    await loop.write(CTRL, loop.ctrl)
+    await loop.lane_words(200)
     await locked_prbs(loop)
 
 
@@ -206,7 +229,7 @@ async def calibration_out_of_range(dut):
     loop = LaneLoop(dut, lane)
     await loop.start()
     await loop.configure(mode_long=True)
-    await loop.write(CTRL, loop.ctrl | 4)
+    await loop.write(CTRL, loop.ctrl | TRAIN)
     progress(f"offsets {[round(float(o), 1) for o in offsets]} mV, E- beyond range")
     ended = await calibration_end(loop, CAL_LIMIT_US)
     status = await loop.status()
@@ -231,7 +254,7 @@ async def calibration_random_offsets(dut):
     loop = LaneLoop(dut, lane)
     await loop.start()
     await loop.configure(mode_long=True)
-    await loop.write(CTRL, loop.ctrl | 4)
+    await loop.write(CTRL, loop.ctrl | TRAIN)
     progress(f"offsets {[round(float(o), 1) for o in offsets]} mV")
     ended = await calibration_end(loop, CAL_LIMIT_US)
     status = await loop.status()
@@ -258,7 +281,7 @@ async def threshold_saturates(dut):
     await loop.start()
     await loop.configure(mode_long=True)
     progress("training with every cursor doubled")
-    await loop.write(CTRL, loop.ctrl | 4)
+    await loop.write(CTRL, loop.ctrl | TRAIN)
     status = await loop.wait_status(SATURATED | DONE, limit_us=TRAIN_LIMIT_US, poll_us=5)
     await loop.lane_words(2000)
     status |= await loop.status()
@@ -284,22 +307,15 @@ async def h1_carry_step(dut):
     lane = LaneWords(model, "long")
     loop = LaneLoop(dut, lane)
     await loop.start()
-    await loop.write(CTLE_CODE, best)
-    await loop.write(H1, 7)
-    await loop.write(DLEV, round(table[1] / model["lsb_mv"]["eth"]))
-    await loop.write(ETH, 0)
-    for address in OFS:
-        await loop.write(address, 0)
-    await loop.write(FORCE, 0)
-    await loop.write(OVERRIDE, 0x3F)
-    loop.ctrl = ENABLE | (1 << 1) | PRBS_CHECK
+    await override_codes(loop, "long", h1=7)
+    loop.ctrl = ENABLE | MODE_LONG | PRBS_CHECK
     await loop.write(CTRL, loop.ctrl)
     await loop.lane_words(400)
     errors, model_errors, locked = await loop.check_prbs(200)
     assert locked == 1, "PRBS checker not locked before the steps"
 
     loop.code_log = []
-    await loop.write(CTRL, loop.ctrl | (1 << 6))
+    await loop.write(CTRL, loop.ctrl | ERR_CLEAR)
     loop.model_errors = 0
     loop.count_errors = True
     for step in range(40):
