@@ -1,8 +1,9 @@
 fe_ac: front end, AC gain and -3 dB bandwidth from the pad to the FE output, CTLE load
 * Run by hand: python3 benches/run_block.py benches/fe_ac.sp CORNER
 * Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part) ->
-* esd_pad (x2) -> fe_darlington at trim code `trim` (default 6, the typical trim; four level_shift cells from 0 / VDD
-* sources, as in the lane) -> CTLE1 (the real ctle_stage, code 8, cal low) -> CTLE2 (code 8)
+* esd_pad (x2) -> fe_darlington at the corner's trim code (four level_shift cells from 0 / VDD
+* sources, as in the lane; the code nearest 50 ohm a leg at 25 C at the corner's process and
+* supply, found first as benches/term.sp does: finding F7) -> CTLE1 (the real ctle_stage, code 8, cal low) -> CTLE2 (code 8)
 * as CTLE1's load, with the lane's estimated FE-to-CTLE wire (100 um, 15 fF a leg).
 * A second, unloaded pad pair and a second front end are driven straight by ideal AC
 * sources (no source resistance) to read the admittance they present: pad_c_ff (pad, ESD and
@@ -16,12 +17,7 @@ fe_ac: front end, AC gain and -3 dB bandwidth from the pad to the FE output, CTL
 * input capacitance), then with the trim code forced to 15 and to 0: trim_sw_overdrive_min_v
 * (least Vgs - Vth of the four bridge switches when on, body effect included) and
 * trim_sw_off_vgs_max_v (largest Vgs of a switch that is off).
-.param trim=6
 .csparam vddv={vdd}
-.param b0={trim - 2*floor(trim/2)}
-.param b1={floor(trim/2) - 2*floor(trim/4)}
-.param b2={floor(trim/4) - 2*floor(trim/8)}
-.param b3={floor(trim/8) - 2*floor(trim/16)}
 .option warn=1
 Vccfe vccfe 0 {vcc}
 Vcc vcc 0 {vcc}
@@ -31,10 +27,10 @@ Iref vcc iref 100u
 Rref vcc iref 1meg
 XB iref vb vcc 0 bias
 * ---- trim code: lv levels behind 1 kohm into four level shifters
-Va0 a0s 0 {vdd*b0}
-Va1 a1s 0 {vdd*b1}
-Va2 a2s 0 {vdd*b2}
-Va3 a3s 0 {vdd*b3}
+Va0 a0s 0 0
+Va1 a1s 0 0
+Va2 a2s 0 0
+Va3 a3s 0 0
 Ra0 a0s a0 1k
 Ra1 a1s a1 1k
 Ra2 a2s a2 1k
@@ -80,6 +76,47 @@ XFEz zp zn zop zon t0 t1 t2 t3 vb vcc 0 fe_darlington
 Czop zop 0 60f
 Czon zon 0 60f
 .control
+set noaskquit
+set tcorner = $temp
+
+* trim search at 25 C
+let best = -1
+let besterr = 1e9
+option temp=25
+let k = 0
+while k < 16
+  let v0 = vddv*(k - 2*floor(k/2))
+  let v1 = vddv*(floor(k/2) - 2*floor(k/4))
+  let v2 = vddv*(floor(k/4) - 2*floor(k/8))
+  let v3 = vddv*(floor(k/8) - 2*floor(k/16))
+  alter va0 dc = $&v0
+  alter va1 dc = $&v1
+  alter va2 dc = $&v2
+  alter va3 dc = $&v3
+  ac lin 1 50Meg 50Meg
+  let vpad = v(padp)-v(padn)
+  let r = real(100*vpad/(1-vpad))/2
+  let err = abs(r-50)
+  if err < besterr
+    let besterr = err
+    let best = k
+  end
+  destroy ac1
+  let k = k + 1
+end
+set bestc = "$&best"
+echo "trim_code = $bestc"
+let v0 = vddv*(best - 2*floor(best/2))
+let v1 = vddv*(floor(best/2) - 2*floor(best/4))
+let v2 = vddv*(floor(best/4) - 2*floor(best/8))
+let v3 = vddv*(floor(best/8) - 2*floor(best/16))
+alter va0 dc = $&v0
+alter va1 dc = $&v1
+alter va2 dc = $&v2
+alter va3 dc = $&v3
+option temp=$tcorner
+
+* operating point and ac at the corner's temperature
 op
 let fe_icc_ma = -i(vccfe)*1000
 let fe_in_cm_v = (v(corep)+v(coren))/2
@@ -88,7 +125,7 @@ let vcas_v = v(xfe.vcas)
 let fe_q1_cap_ff = (@q.xfe.xq1p.qnpn13g2[cbe] + @q.xfe.xq1p.qnpn13g2[cbc] + @q.xfe.xq1p.qnpn13g2[cbep] + @q.xfe.xq1p.qnpn13g2[cbcp])*1e15
 print fe_q1_cap_ff
 print fe_icc_ma fe_in_cm_v fe_out_cm_v vcas_v
-ac dec 40 10Meg 100G
+ac dec 40 10Meg 300G
 let vpad = v(padp)-v(padn)
 let h = (v(fop)-v(fon))/vpad
 let hdb = vdb(h)

@@ -2,28 +2,27 @@ fe_lin: front-end gain at 800 mVppd against its small-signal gain (linear range)
 * Run by hand: python3 benches/run_block.py benches/fe_lin.sp CORNER
 * Two equal chains side by side, each: bench source (ideal PWL behind 50 ohm a leg, 30 ps
 * edges, 100 nF coupling: bench parts) -> esd_pad (x2) -> fe_darlington at trim code `trim`
-* (default 6, the typical trim; level_shift cells from 0 / VDD sources) -> CTLE1 (code 8) ->
-* CTLE2. Chain L gets 1.6 Vppd open circuit (800 mVppd at matched pads), chain S 0.2 Vppd.
+* (level_shift cells from 0 / VDD sources) -> CTLE1 (code 8) -> CTLE2. The trim code is the
+* one written at test (finding F7): at the corner's process and supply every code is tried at
+* 25 C on chain L's pads and the one nearest 50 ohm a leg kept, as benches/term.sp does; the
+* transient then runs at the corner's own temperature. Chain L gets 1.6 Vppd open circuit (800 mVppd at matched pads), chain S 0.2 Vppd.
 * A 500 MHz square wave: the flat tops show the settled large-signal gain, where the
 * feedback carries its full Vin / Rin (4 mA peak a leg) and Q2 its largest current swing.
 * Levels are averaged over the last 230 ps of each half period of the fourth cycle.
 * Prints: fe_pad_vppd_large, fe_out_vppd_large, fe_gain_large_db, fe_gain_small_db,
-* fe_compression_db (large over small; 0 is linear), fe_out_min_v (lowest single-ended output).
-.param trim=6
-.param b0={trim - 2*floor(trim/2)}
-.param b1={floor(trim/2) - 2*floor(trim/4)}
-.param b2={floor(trim/4) - 2*floor(trim/8)}
-.param b3={floor(trim/8) - 2*floor(trim/16)}
+* fe_compression_db (large over small; 0 is linear), fe_out_min_v (lowest single-ended output),
+* trim_code.
+.csparam vddv={vdd}
 .param al=0.4 as=0.05
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Iref vcc iref 100u
 Rref vcc iref 1meg
 XB iref vb vcc 0 bias
-Va0 a0s 0 {vdd*b0}
-Va1 a1s 0 {vdd*b1}
-Va2 a2s 0 {vdd*b2}
-Va3 a3s 0 {vdd*b3}
+Va0 a0s 0 0
+Va1 a1s 0 0
+Va2 a2s 0 0
+Va3 a3s 0 0
 Ra0 a0s a0 1k
 Ra1 a1s a1 1k
 Ra2 a2s a2 1k
@@ -39,8 +38,8 @@ Vlo los 0 0
 Rlo los alo 1k
 XLlo alo lo vcc vdd 0 level_shift
 * ---- chain L: 800 mVppd at the pads
-VLp lsp 0 pwl(0 0 0.1n {-al} 0.5n {-al} 0.53n {al} 1n {al} 1.03n {-al} 1.5n {-al} r=0.5n)
-VLn lsn 0 pwl(0 0 0.1n {al} 0.5n {al} 0.53n {-al} 1n {-al} 1.03n {al} 1.5n {al} r=0.5n)
+VLp lsp 0 ac 0.5 pwl(0 0 0.1n {-al} 0.5n {-al} 0.53n {al} 1n {al} 1.03n {-al} 1.5n {-al} r=0.5n)
+VLn lsn 0 ac -0.5 pwl(0 0 0.1n {al} 0.5n {al} 0.53n {-al} 1n {-al} 1.03n {al} 1.5n {al} r=0.5n)
 RLp lsp lspc 50
 RLn lsn lsnc 50
 CLp lspc lpadp 100n
@@ -70,9 +69,48 @@ XSC1 sfop sfon sc1p sc1n lo lo lo c3 lo vb vcc 0 ctle_stage
 Cw_sc1p sc1p 0 15f
 Cw_sc1n sc1n 0 15f
 XSC2 sc1p sc1n sc2p sc2n lo lo lo c3 lo vb vcc 0 ctle_stage
-.tran 1p 4.6n 0 2p
 .control
-run
+set noaskquit
+set tcorner = $temp
+
+* trim search at 25 C
+let best = -1
+let besterr = 1e9
+option temp=25
+let k = 0
+while k < 16
+  let v0 = vddv*(k - 2*floor(k/2))
+  let v1 = vddv*(floor(k/2) - 2*floor(k/4))
+  let v2 = vddv*(floor(k/4) - 2*floor(k/8))
+  let v3 = vddv*(floor(k/8) - 2*floor(k/16))
+  alter va0 dc = $&v0
+  alter va1 dc = $&v1
+  alter va2 dc = $&v2
+  alter va3 dc = $&v3
+  ac lin 1 50Meg 50Meg
+  let vpad = v(lpadp)-v(lpadn)
+  let r = real(100*vpad/(1-vpad))/2
+  let err = abs(r-50)
+  if err < besterr
+    let besterr = err
+    let best = k
+  end
+  destroy ac1
+  let k = k + 1
+end
+set bestc = "$&best"
+let v0 = vddv*(best - 2*floor(best/2))
+let v1 = vddv*(floor(best/2) - 2*floor(best/4))
+let v2 = vddv*(floor(best/4) - 2*floor(best/8))
+let v3 = vddv*(floor(best/8) - 2*floor(best/16))
+alter va0 dc = $&v0
+alter va1 dc = $&v1
+alter va2 dc = $&v2
+alter va3 dc = $&v3
+
+* square wave at the corner's temperature
+option temp=$tcorner
+tran 1p 4.6n 0 2p
 let lpad = v(lpadp)-v(lpadn)
 let lout = v(lfop)-v(lfon)
 let spad = v(spadp)-v(spadn)
@@ -92,5 +130,6 @@ let fe_gain_large_db = 20*log10(fe_out_vppd_large/fe_pad_vppd_large)
 let fe_gain_small_db = 20*log10(abs(sout_hi - sout_lo)/abs(spad_hi - spad_lo))
 let fe_compression_db = fe_gain_large_db - fe_gain_small_db
 print fe_pad_vppd_large fe_out_vppd_large fe_gain_large_db fe_gain_small_db fe_compression_db
+echo "trim_code = $bestc"
 .endc
 .end
