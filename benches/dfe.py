@@ -93,9 +93,9 @@ NODES = ["ofsp", "ofsn", "vb", "vdd", "pref", "er", "idump", "sum", "isum", "gp"
 SPAN_V = 0.3          # input swept this far either side of the expected trip point
 T_SET = 2e-9          # each code settles this long before its input ramp
 T_SWEEP = 8e-9        # input ramp: slow against every time constant of the slicer
-# ngspice can stop on "timestep too small" while the sign level generator settles at
-# power-up; the run is repeated with another supply ramp, at most twice, and counted
-RAMPS = [0.5e-9, 0.37e-9, 0.63e-9]
+# from an operating point; where ngspice finds none, from a supply ramp (it can stop on
+# "timestep too small" while the idac's sign levels settle from power-up), at most twice
+RAMPS = [None, 0.37e-9, 0.63e-9]
 RETRIES = {"count": 0}
 
 
@@ -119,22 +119,22 @@ def threshold_deck(header, cells, use, vdd, lsb_guess, t_ramp):
     pwl = lambda pts: " ".join(f"{a:.5e} {b:.5g}" for a, b in pts)
     save = " ".join(f"v({n})" if n in ("ofsp", "ofsn", "vb", "vdd") else f"v(xd.{n})"
                     for n in NODES)
+    sup = (lambda v: v) if t_ramp is None else (lambda v: f"PWL(0 0 {t_ramp:.4e} {v})")
     return (f"dfe thresholds {use}\n{header}{cells}"
-            f"Vcc vcc 0 PWL(0 0 {t_ramp:.4e} {{vcc}})\nVdd vdd 0 PWL(0 0 {t_ramp:.4e} {vdd})\n"
-            f"Iref vcc iref PWL(0 0 {t_ramp:.4e} 100u)\nRref vcc iref 1Meg\n"
+            f"Vcc vcc 0 {sup('{vcc}')}\nVdd vdd 0 {sup(vdd)}\n"
+            f"Iref vcc iref {sup('100u')}\nRref vcc iref 1Meg\n"
             "Xbias iref vb vcc 0 bias\n"
             "* slicer input through 150 ohm a leg at CM VCC-0.25 V\n"
-            f"Vcm cm 0 PWL(0 0 {t_ramp:.4e} {{vcc-0.25}})\nEip ip cm vin 0 0.5\nEin in cm vin 0 -0.5\n"
+            f"Vcm cm 0 {sup('{vcc-0.25}')}\nEip ip cm vin 0 0.5\nEin in cm vin 0 -0.5\n"
             + gen_lane.wrap(f"Vin vin 0 PWL({pwl(vin_pts)})") +
             "Rip ip inp 150\nRin in inn 150\n"
-            f"Vckp ckp 0 PWL(0 0 {t_ramp:.4e} {{vcc-0.9}})\n"
-            f"Vckn ckn 0 PWL(0 0 {t_ramp:.4e} {{vcc-1.2}})\n"
+            f"Vckp ckp 0 {sup('{vcc-0.9}')}\nVckn ckn 0 {sup('{vcc-1.2}')}\n"
             "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
             f"XD ofsp ofsn {' '.join('x' + p for p in pins)} vb vcc vdd 0 idac {ilsb} {nu}\n"
             "* code pins from the logic's drivers: 0 or VDD through 1 kohm\n"
             + "".join(gen_lane.wrap(f"Vc{p} c{p} 0 PWL({pwl(code_pts[p])})") +
                       f"Rc{p} c{p} x{p} 1k\n" for p in pins)
-            + f".tran 1p {t:.5e} 0 20p uic\n"
+            + f".tran 1p {t:.5e} 0 20p{'' if t_ramp is None else ' uic'}\n"
             ".control\nrun\nset wr_singlescale\n"
             f"wrdata thr_{use}.txt v(vin) {save}\n.endc\n.end\n")
 
@@ -263,7 +263,8 @@ def loop_deck(header, cells, vcc, vdd, bits, levels_mv, t0, h1, eth, work):
             + "Xcv_ck ck2p ck2n cvo_ck vcc_aux vdd12 0 cml2cmos_l\n"
             + code_sources(code_levels(h1, eth), vdd)
             + data_netlist(levels_mv, t0, vcc))
-    save = ["v(sbp)", "v(sbn)"] + [f"v(s{k}{p})" for k in range(8) for p in "pn"]
+    save = (["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)", "v(cksp)", "v(cksn)"] +
+            [f"v(s{k}{p})" for k in range(8) for p in "pn"])
     tstop = t0 + len(bits) * UI + 2e-9
     lanes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk", "rx_demux"))
     return (f"dfe loop\n{header}{cells}{lanes}{body}"

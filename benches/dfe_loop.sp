@@ -1,7 +1,7 @@
 dfe_loop: half-rate loop-unrolled one-tap DFE, 16 Gb/s (schematic, one corner per run)
 * Five slicers (E+, E-, O+, O- and the error slicer as the fifth input load), each with its
-* real offset trim idac (ilsb 2.9u, code 0); the four speculative slicers with their real h1
-* idacs (ilsb 4u, code 40 = u0..u4, sign + on E+/O+, - on E-/O-); both mux_latches with
+* real offset trim idac (ilsb 2.1u, code 0); the four speculative slicers with their real h1
+* idacs (ilsb 3.7u, code 40 = u0..u4, sign + on E+/O+, - on E-/O-); both mux_latches with
 * crossed selects; the bench CK8 (15 ps edges, 50 ohm, npn followers to L level).
 * DE/DO load: 200 um of wire plus a demux12 input equivalent (npn pair Nx=2, 1.5 mA).
 * Input: a one-tap channel x_k = 60 mV d_k + 100 mV d_(k-1) (differential, +-1 symbols),
@@ -103,15 +103,15 @@ XSEM inp inn ckp ckn em emn oem oemn vb vcc 0 slicer
 XSOP inp inn ckn ckp op on oop oon vb vcc 0 slicer
 XSOM inp inn ckn ckp om omn oom oomn vb vcc 0 slicer
 * offset trims, real, at code 0
-XTEP oep oen vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u nu=3
-XTEM oem oemn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u nu=3
-XTOP oop oon vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u nu=3
-XTOM oom oomn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u nu=3
-XTX xop xon vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u nu=3
-XHEP oep oen vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=4u nu=7
-XHEM oem oemn 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=4u nu=7
-XHOP oop oon vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=4u nu=7
-XHOM oom oomn 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=4u nu=7
+XTEP oep oen vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
+XTEM oem oemn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
+XTOP oop oon vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
+XTOM oom oomn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
+XTX xop xon vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
+XHEP oep oen vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
+XHEM oem oemn 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
+XHOP oop oon vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
+XHOM oom oomn 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
 * slicer outputs to the mux_latches: 60 um a leg
 Cw_ep ep 0 9f
 Cw_en en 0 9f

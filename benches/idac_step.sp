@@ -1,6 +1,6 @@
 idac_step: the h1 idac's worst carry (code 31 -> 32) on a clocked slicer (schematic)
-* One slicer at 8 GHz (bench clock at L level) with its offset trim idac (ilsb 2.9u, code 0)
-* and its h1 idac (ilsb 4u) on ofsp/ofsn; input at 0 (CM VCC-0.25 V, 150 ohm a leg).
+* One slicer at 8 GHz (bench clock at L level) with its offset trim idac (ilsb 2.1u, code 0)
+* and its h1 idac (ilsb 3.7u) on ofsp/ofsn; input at 0 (CM VCC-0.25 V, 150 ohm a leg).
 * The h1 code goes from 31 (s, u0..u2, b0..b2) to 32 (s, u0..u3) at 400 ps: the three
 * binary bits fall as u3 rises, 30 ps edges behind 500 ohm (the logic's flops, retimed
 * together). The preamp gain comes from two operating points at +-5 mV.
@@ -30,8 +30,8 @@ Rdn cm inn 150
 X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer
 Cw_outp outp 0 9f
 Cw_outn outn 0 9f
-Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u nu=3
-XD ofsp ofsn xs xu0 xu1 xu2 xu3 xu4 xu5 xu6 xu7 xu8 xu9 xu10 xu11 xu12 xu13 xu14 xb0 xb1 xb2 vb vcc vdd 0 idac ilsb=4u nu=7
+Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
+XD ofsp ofsn xs xu0 xu1 xu2 xu3 xu4 xu5 xu6 xu7 xu8 xu9 xu10 xu11 xu12 xu13 xu14 xb0 xb1 xb2 vb vcc vdd 0 idac ilsb=3.7u nu=7
 Vxs xs 0 {vdd}
 Vxu0 xu0 0 {vdd}
 Vxu1 xu1 0 {vdd}

@@ -1,5 +1,5 @@
 slicer_tcq: slicer clk-to-q and sensitivity (schematic, one corner per run)
-* One slicer with its two real idacs (offset trim ilsb=2.9u and h1 ilsb=4u, both at code 0)
+* One slicer with its two real idacs (offset trim ilsb=2.1u and h1 ilsb=3.7u, both at code 0)
 * on ofsp/ofsn, clocked by the bench clock at 8 GHz, loaded by a real mux_latch's a input
 * plus 60 um of wire. Input: a differential pattern at CM VCC-0.25 V through 150 ohm per leg
 * (the slicer_buffer's output resistance), 15 ps edges, changing half-way between decisions
@@ -61,8 +61,8 @@ Rdp dp inp 150
 Rdn dn inn 150
 * ---- device under test with its threshold DACs at code 0
 X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer
-Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u nu=3
-Xh1 ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=4u nu=7
+Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
+Xh1 ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
 * ---- load: a real mux_latch (a input) and 60 um of wire per leg; its b input and select
 * at static H levels, its clock the bench clock
 Cw_outp outp 0 9f

@@ -1,45 +1,17 @@
-* idac: signed threshold current DAC into a slicer's threshold nodes (one cell, ten uses).
-* code = 8*(u0+..+u14) + 4*b2 + 2*b1 + b0 LSB; s=1 sinks it from ofsp (threshold up),
-* s=0 from ofsn (threshold down; see slicer.spice). The fifteen upper units are thermometer
-* coded by the logic, so a one-code step switches at most one 8-LSB unit against the three
-* binary bits (R8): the carry 8k+7 -> 8k+8 moves 1 LSB statically.
-* Ports: ofsp ofsn (to the slicer's threshold nodes, about VCC-0.2 V), s, u0..u14, b0..b2
-*        (lv level, 0 or VDD; unused units tied to vss), vb (bias line); vcc vdd vss.
-* Parameter nu: unary units in use (3 offset, 7 h1, 15 error); the units above nu shrink
-* to one 0.15u/1u device (ilsb/13, dumped), so an unused unit wastes no current. Tie their
-* inputs to vss.
-* Parameter ilsb: LSB current. Uses (slicer Gm ~ 1.6 mS, threshold = I/Gm, see datasheet):
-*   offset trim  (s + u0..u2 + b0..b2, 31 LSB): ilsb = 2.9u  -> about 1.8 mV
-*   h1           (s + u0..u6 + b0..b2, 63 LSB): ilsb = 4.0u  -> about 2.5 mV
-*   error thresh (s + u0..u14 + b0..b2, 127 LSB): ilsb = 4.0u (the h1 LSB, R7)
-* Chain: a local 100 uA reference (one bias-line unit: npn Nx=1 over 979 ohm rsil) into a
-* pmos mirror on vdd that copies 8*ilsb/100u of it (ratio by width) into an nmos diode of
-* eight unit devices; every unit device of the DAC is that nmos (ilsb each, m = its weight).
-* Above the switches: npn Q2 (base on vdd) holds the switch drains near 0.4 V; the sign pair
-* QP/QN steers the sum to ofsp or ofsn. Their bases sit near VCC-0.65 / VCC-1.0 so that no
-* HBT sees more than 1.6 V Vce with the slicer load at VCC (fast) and none saturates when
-* the full-scale current pulls ofsp down (slow_cold).
-* Static current: 100 uA reference + 8*ilsb nmos diode + the whole unit array
-* (127*ilsb: the units not in the code are dumped to vdd) from vdd; about 25 uA level
-* generator from vcc; the code current itself from vcc through the slicer's load.
+* idac
 .subckt idac ofsp ofsn s u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 vb
 + vcc vdd vss ilsb=4u nu=15
-* ---- local reference: one bias unit, 100 uA at the lane's current density
+* ---- local reference, one bias unit
 XQr pref vb er vss npn13G2 Nx=1
 XRr er vss vss rsil w=0.5u l=70u
-* pmos diode: wide (W/L 80) so Vsg stays near Vth + 0.15 V and the npn's collector stays
-* above 0.45 V at slow_cold (a 10u/1u diode left it at 0.35 V, saturated)
+* pmos diode W/L 160: low Vsg keeps the npn's Vbc under 0.35 V at slow_cold
 XMpr pref pref vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-* pmos copy: width ratio 8*ilsb/100u (0.32 at ilsb=4u) into the nmos diode
+* pmos copy, 8*ilsb
 XMpc nd pref vdd vdd sg13_lv_pmos w={80u*8*ilsb/100u} l=0.5u ng=2
-* nmos diode: eight unit devices (one unary unit's worth)
+* nmos diode, eight unit devices
 XMnd nd nd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=8
-* ---- unit sinks (W/L = 2u/1u, ilsb each, Vdsat ~0.1 V). Each unit's current is always on
-* and steered: to isum when its bit is high, else to idump, a node held at the same
-* voltage (vdd - Vbe), so no sink drain ever collapses and recharges from the output at a
-* code step (that glitch was 33 LSB at the 31 -> 32 carry; see doc/notes/dfe.md).
-* Switches: 0.3u/0.13u nmos per unit (same current density, charge in proportion to
-* weight); the dump switch is driven by a small inverter of the bit.
+* ---- unit sinks, steered to isum or idump
+* Each unit always conducts, so no sink drain collapses and recharges at a code step.
 XMb0 nb0 nd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
 XSb0 isum b0 nb0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XDb0 idump b0_n nb0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -130,36 +102,30 @@ XSu14 isum u14 nu14 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m={nu>14?8:1}
 XDu14 idump u14_n nu14 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m={nu>14?8:1}
 XIu14n u14_n u14 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XIu14p u14_n u14 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* dump: a diode-connected npn from vdd holds idump at vdd - Vbe like isum (Nx=1, up to
-* 127*ilsb); the dumped current returns to vdd
+* dump held at vdd - Vbe, like isum
 XQd vdd vdd idump vss npn13G2 Nx=1
-* keep-alive sinks, ilsb/8 each (one unit's W/8): neither isum nor idump ever floats at
-* zero current (both made the operating point hard to find); the one on isum adds a fixed
-* 1/8 LSB on the sign's side, which the offset trim takes out
+* keep-alive sinks, ilsb/8 each
+* Neither isum nor idump may float at zero current; the 1/8 LSB on isum is trimmed out.
 XMka isum nd vss vss sg13_lv_nmos w=0.25u l=1u ng=1
 XMkb idump nd vss vss sg13_lv_nmos w=0.25u l=1u ng=1
 
-* ---- cascode: base on vdd holds isum near vdd - Vbe (0.3 to 0.5 V), so the lv switches
-* never see more than about 0.5 V; Nx=1 carries up to 127*ilsb = 0.5 mA
+* ---- cascode: isum at vdd - Vbe, lv switches under 0.5 V
 XQ2 sum vdd isum vss npn13G2 Nx=1
-* ---- sign pair: emitters on sum (VCC-1.4 V), collectors on the slicer's threshold nodes
+* ---- sign pair
 XQP ofsp gp sum vss npn13G2 Nx=1
 XQN ofsn gn sum vss npn13G2 Nx=1
-* ---- sign level generator: ~24 uA steered by an npn pair whose bases take s and its
-* complement (lv CMOS); gp/gn = VCC-0.65 V (on) and VCC-1.0 V (off).
-* common drop 26 kohm rhigh (0.5u wide; R ~ 0.32k + 3.25k/um): 0.65 V, so the off
-* steering device stays under 1.6 V Vce at fast (22 kohm gave 1.60 V at typical)
+* ---- sign levels, VCC-0.65 V on and VCC-1.0 V off
+* common drop 26 kohm: the off steering device under 1.6 V Vce at fast
 XRgc vcc gtop vss rhigh w=0.5u l=7.9u
-* side loads 14 kohm rhigh: 0.35 V of steering swing
+* side loads 14 kohm, 0.35 V swing
 XRgp gtop gp vss rhigh w=0.5u l=4.2u
 XRgn gtop gn vss rhigh w=0.5u l=4.2u
-* steering pair: s high pulls gn down (QN off, QP on: current from ofsp)
+* steering pair: s high selects QP
 XQgs gn sbuf ge vss npn13G2 Nx=1
 XQgb gp sneg ge vss npn13G2 Nx=1
-* its tail: 20 kohm rhigh from the emitter node (~0.5 V) sets ~25 uA (an npn tail would
-* saturate at this emitter level); rhigh like the loads, so the swing is a resistor ratio
+* tail 20 kohm rhigh, about 25 uA (an npn tail would saturate here)
 XRge ge vss vss rhigh w=0.5u l=6.05u
-* s buffered twice (and once inverted) so that the logic's net sees one small gate
+* s buffered, one small gate on the logic's net
 XMi1n sneg s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi1p sneg s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMi2n sbuf sneg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

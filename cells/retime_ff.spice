@@ -1,13 +1,4 @@
-* retime_ff: CML master-slave flip-flop that retimes the error slicer's output (new value
-* every 125 ps) to the 2 GHz clock, keeping one sample in four (SE).
-* Captures on the rising edge of ckp - ckn (master transparent while ckp < ckn, slave
-* transparent while ckp > ckn); the output holds for the 500 ps period.
-* Ports: dp dn (H level, from the error slicer), ckp ckn (L level, 2 GHz from div2),
-*        qp qn (H level: high VCC, low VCC-0.3 V), vb (bias line); supplies vcc vss.
-* Current (typical): master 0.4 mA + slave 0.4 mA = 0.8 mA from vcc.
-* Sized for: a 333 ohm H-level source (the slicer), the 2 GHz clock follower, and a load of
-* one cml2cmos emitter-follower input (~10 fF) plus ~100 um of wire (15 fF, Cw in lane/):
-* 750 ohm x 35 fF = 26 ps, small against the 500 ps period. Internal nets < 20 um: no Cw.
+* retime_ff
 .subckt retime_ff dp dn ckp ckn qp qn vb vcc vss
 * ---- master, 0.4 mA: tracks d while ckn is high
 XQm1 mn dp mt vss npn13G2 Nx=1
@@ -16,7 +7,7 @@ XQm3 mn mp ml vss npn13G2 Nx=1
 XQm4 mp mn ml vss npn13G2 Nx=1
 XQm5 mt ckn mc vss npn13G2 Nx=1
 XQm6 ml ckp mc vss npn13G2 Nx=1
-* tail N=4: Nx=4, 979/4 = 245 ohm rsil, 1 um wide
+* tail N=4
 XQmt mc vb mte vss npn13G2 Nx=4
 XRmt mte vss vss rsil w=1u l=34.0u
 * loads 750 ohm rppd: 0.3 V per side at 0.4 mA

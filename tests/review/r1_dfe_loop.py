@@ -23,8 +23,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spicelib  # noqa: E402
 
 UI = 62.5e-12
-H1CODE = 40            # u0..u4 on: 40 LSB of the h1 idac (ilsb 4 uA)
-H1_V = 0.100           # nominal h1 at the slicer input for that code (40 x 2.5 mV)
+H1CODE = 40            # u0..u4 on: 40 LSB of the h1 idac (ilsb 3.7 uA)
+H1_V = 0.115           # nominal h1 at the slicer input for that code (40 x 2.9 mV)
 A_V = 0.060            # main cursor: in-band samples sit at +-(H1 - A) = +-40 mV
 PREAMBLE = [1, 1, 1, 1, 0, 0, 0, 0]
 N_ALT = 24
@@ -132,10 +132,10 @@ Ct_oop oop 0 3f
 Ct_oon oon 0 3f
 Ct_oom oom 0 3f
 Ct_oomn oomn 0 3f
-{idac_line('XHEP', 'oep', 'oen', 1, H1CODE, '4u')}
-{idac_line('XHEM', 'oem', 'oemn', -1, H1CODE, '4u')}
-{idac_line('XHOP', 'oop', 'oon', 1, H1CODE, '4u')}
-{idac_line('XHOM', 'oom', 'oomn', -1, H1CODE, '4u')}
+{idac_line('XHEP', 'oep', 'oen', 1, H1CODE, '3.7u')}
+{idac_line('XHEM', 'oem', 'oemn', -1, H1CODE, '3.7u')}
+{idac_line('XHOP', 'oop', 'oon', 1, H1CODE, '3.7u')}
+{idac_line('XHOM', 'oom', 'oomn', -1, H1CODE, '3.7u')}
 * slicer outputs to the mux_latches: 60 um a leg
 Cw_ep ep 0 9f
 Cw_en en 0 9f

@@ -2,7 +2,7 @@
 (schematic, ngspice), and the transient glitch at the worst carry is printed.
 
 Static: one slicer (master holding, so its track pair draws nothing from the threshold
-nodes) with its h1 DAC (sign + 6, ilsb 4 uA) or error-threshold DAC (sign + 7, the same
+nodes) with its h1 DAC (sign + 6, ilsb 3.7 uA) or error-threshold DAC (sign + 7, the same
 ilsb) on ofsp/ofsn (the offset trim DAC, at code 0, is left out of the static sweep). A dc sweep over every signed
 code (bench B sources decode it into the DAC's levels) gives the preamp's differential
 output at zero input, V(code); one dc
@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import spicelib  # noqa: E402
 
-ILSB = "4u"
+ILSB = "3.7u"
 
 
 def code_bits(c, nunary):
@@ -126,7 +126,7 @@ def glitch_deck(corner, step):
             "XQct1 ckp vb cet1 0 npn13G2 Nx=8\nXRct1 cet1 0 0 rsil w=2u l=33.9u\n"
             "XQct2 ckn vb cet2 0 npn13G2 Nx=8\nXRct2 cet2 0 0 rsil w=2u l=33.9u\n"
             "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
-            "Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.9u\n"
+            "Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u\n"
             f"XD ofsp ofsn {DAC_PINS} vb vcc vdd 0 idac ilsb={ILSB}\n"
             + "".join(src) +
             "Cw_outp outp 0 9f\nCw_outn outn 0 9f\n"
