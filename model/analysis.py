@@ -292,7 +292,7 @@ def figures(result):
     return fig
 
 
-def run_model(header, netlist, work, corner, vcc, vdd, blocks=None):
+def run_model(header, netlist, work, corner, vcc, vdd, blocks=None, jobs=2):
     """Bench `model`: characterise (unless blocks are given), analyse, export, plot.
 
     Writes work/model_params.json (export_params), work/model_pulses.npz (every pulse) and
@@ -303,7 +303,7 @@ def run_model(header, netlist, work, corner, vcc, vdd, blocks=None):
     t_start = time.time()
     if blocks is None:
         from model import characterise
-        blocks = characterise.run(header, netlist, work / "characterise", corner, vcc, vdd, jobs=2)
+        blocks = characterise.run(header, netlist, work / "characterise", corner, vcc, vdd, jobs=jobs)
     blocks = dict(blocks, corner=corner)
     result = analyse(blocks, work)
     export_params(result, work / "model_params.json")
@@ -343,9 +343,10 @@ def main():
     ap.add_argument("--work", default=None)
     ap.add_argument("--plot", action="store_true", help="write doc/img/bathtub_long_CORNER.png")
     ap.add_argument("--export", default=None, help="also write the parameter export here")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in characterisation")
     a = ap.parse_args()
     work, header, netlist, vcc, vdd = setting(a.corner, a.work)
-    model = run_model(header, netlist, work, a.corner, vcc, vdd)
+    model = run_model(header, netlist, work, a.corner, vcc, vdd, jobs=a.jobs)
     for k, v in model.items():
         if k != "result":
             print(f"{k} = {v:.6g}")
