@@ -7,9 +7,9 @@ ctle_lin: CTLE1 + CTLE2 + slicer_buffer with swing: compression and HBT voltages
 * Prints, per case, in_pp_mv (CTLE1 input, the FE's output), out_pp_mv (CTLE2 output),
 * sbuf_pp_mv (slicer_buffer output), all differential, and compression_db (gain from CTLE1's
 * input to CTLE2's output, small amplitude over full amplitude: the two CTLE stages alone), and over
-* every run vce_max_v (largest Vce of the six signal HBTs of the three cells), vbc_max_v (largest
+* every run vce_max_v (largest Vce of the six signal HBTs and the six tails of the three cells), vbc_max_v (largest
 * base-collector forward voltage: saturation), vbe_max_v, vbe_reverse_max_v (largest reverse
-* Vbe of the off cal steering pairs).
+* Vbe of the off cal steering pairs), trim_code.
 .csparam vddv={vdd}
 .option warn=1
 Vcc1 vcc1 0 {vcc}
@@ -20,17 +20,26 @@ Vdd vdd 0 {vdd}
 Iref vccl iref 100u
 Rref vccl iref 1meg
 XB iref vb vccl 0 bias
-* ---- driver: the real front end (fe_darlington, trim code 5), fed by a sine behind 50 ohm
+* ---- driver: the real front end (fe_darlington at the corner's trim code, searched at 25 C as
+* benches/term.sp does), fed by a sine behind 50 ohm
 * a leg and 100 nF of AC coupling (bench parts), so CTLE1 sees the FE's own common mode and
 * output impedance at each corner
-Vsp sp 0 sin(0 0.42 500meg)
-Vsn sn 0 sin(0 -0.42 500meg)
+Vsp sp 0 ac 0.5 sin(0 0.42 500meg)
+Vsn sn 0 ac -0.5 sin(0 -0.42 500meg)
 Rsp sp sp1 50
 Rsn sn sn1 50
 Ccp sp1 pip 100n
 Ccn sn1 pin 100n
-Vt1 t1 0 {vcc}
-XF pip pin fp fn t1 0 t1 0 vb vccl 0 fe_darlington
+* trim code from lv levels through level_shift cells (set in .control)
+Vat0 at0 0 0
+Vat1 at1 0 0
+Vat2 at2 0 0
+Vat3 at3 0 0
+XLt0 at0 t0 vccl vdd 0 level_shift
+XLt1 at1 t1 vccl vdd 0 level_shift
+XLt2 at2 t2 vccl vdd 0 level_shift
+XLt3 at3 t3 vccl vdd 0 level_shift
+XF pip pin fp fn t0 t1 t2 t3 vb vccl 0 fe_darlington
 Cw_fp fp 0 7.5f
 Cw_fn fn 0 7.5f
 Va0 a0 0 0
@@ -65,6 +74,44 @@ XS4 o3p o3n ckp ckn s4p s4n f4p f4n vb vccl 0 slicer
 XS5 o3p o3n ckp ckn s5p s5n f5p f5n vb vccl 0 slicer
 .control
 set noaskquit
+set tcorner = $temp
+
+* trim search at 25 C (F7): nearest 50 ohm a leg at the FE's input
+let best = -1
+let besterr = 1e9
+option temp=25
+let k = 0
+while k < 16
+  let v0 = vddv*(k - 2*floor(k/2))
+  let v1 = vddv*(floor(k/2) - 2*floor(k/4))
+  let v2 = vddv*(floor(k/4) - 2*floor(k/8))
+  let v3 = vddv*(floor(k/8) - 2*floor(k/16))
+  alter vat0 dc = $&v0
+  alter vat1 dc = $&v1
+  alter vat2 dc = $&v2
+  alter vat3 dc = $&v3
+  ac lin 1 50Meg 50Meg
+  let vin = v(pip)-v(pin)
+  let r = real(100*vin/(1-vin))/2
+  let err = abs(r-50)
+  if err < besterr
+    let besterr = err
+    let best = k
+  end
+  destroy ac1
+  let k = k + 1
+end
+set bestc = "$&best"
+let v0 = vddv*(best - 2*floor(best/2))
+let v1 = vddv*(floor(best/2) - 2*floor(best/4))
+let v2 = vddv*(floor(best/4) - 2*floor(best/8))
+let v3 = vddv*(floor(best/8) - 2*floor(best/16))
+alter vat0 dc = $&v0
+alter vat1 dc = $&v1
+alter vat2 dc = $&v2
+alter vat3 dc = $&v3
+option temp=$tcorner
+
 set vcemax = 0
 set vbcmax = -10
 set vbemax = 0
@@ -142,6 +189,31 @@ foreach run 1 2 3 4
   if t > vcex
     let vcex = t
   end
+  * the tails: their collectors follow the emitters (F3, F8)
+  let t = vecmax(v(x1.e1)-v(x1.t1))
+  if t > vcex
+    let vcex = t
+  end
+  let t = vecmax(v(x1.e2)-v(x1.t2))
+  if t > vcex
+    let vcex = t
+  end
+  let t = vecmax(v(x2.e1)-v(x2.t1))
+  if t > vcex
+    let vcex = t
+  end
+  let t = vecmax(v(x2.e2)-v(x2.t2))
+  if t > vcex
+    let vcex = t
+  end
+  let t = vecmax(v(x3.tc1)-v(x3.t1))
+  if t > vcex
+    let vcex = t
+  end
+  let t = vecmax(v(x3.tc2)-v(x3.t2))
+  if t > vcex
+    let vcex = t
+  end
   if vcex > $vcemax
     set vcemax = "$&vcex"
   end
@@ -214,5 +286,6 @@ let vbe_reverse_max_v = $vberev
 print lo_in_pp_mv lo_out_pp_mv lo_sbuf_pp_mv lo_compression_db
 print hi_in_pp_mv hi_out_pp_mv hi_sbuf_pp_mv hi_compression_db
 print vce_max_v vbc_max_v vbe_max_v vbe_reverse_max_v
+echo "trim_code = $bestc"
 .endc
 .end
