@@ -31,7 +31,8 @@ DATA_SWING = 0.15                # volts differential peak at CTLE2's input
 SOURCE_OHM = 100.0               # data source per leg, about CTLE1's output resistance
 COARSE = [(-60 + 10 * k) * 1e-12 for k in range(13)]
 FINE_HALF = 6                    # fine scan: +- 6 ps at 1 ps
-SENS_AMPS_MV = [50, 10, 4, 2, 1, 0.5, 0.25, 0.1]
+SENS_AMPS_MV = [50, 20, 10, 6, 4, 3, 2, 1, 0.5, 0.25]
+SENS_GROUP = 3                   # decisions an amplitude
 RAIL_VCC = "rail_vcc"
 RAIL_VDD = "rail_vdd"
 
@@ -69,12 +70,27 @@ def subckts(text):
         key = words[0].lower()
         if key == ".subckt":
             current = {"ports": [w.lower() for w in words[2:] if "=" not in w], "cards": []}
-            found[words[1].lower()] = current
+            found.setdefault(words[1].lower(), current)     # ngspice keeps the first
         elif key == ".ends":
             current = None
         elif current is not None:
             current["cards"].append(card)
     return found
+
+
+def expand(path, depth=0):
+    """The text of a netlist with its .include files written in place."""
+    if depth > 8:
+        raise CharacteriseError(f"{path}: .include nested too deep")
+    out = []
+    for line in path.read_text().splitlines():
+        m = re.match(r"^\s*\.include\s+[\"']?([^\"'\s]+)", line, re.I)
+        if m:
+            inner = Path(m.group(1))
+            out.append(expand(inner if inner.is_absolute() else path.parent / inner, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
 
 
 def element(card):
@@ -94,7 +110,7 @@ class Netlists:
     """The cells (from the corner's netlist) and the lane hierarchy (lane/), parsed."""
 
     def __init__(self, netlist):
-        self.cells = subckts(Path(netlist).read_text())
+        self.cells = subckts(expand(Path(netlist)))
         self.lane = {}
         for name in ("rx_afe", "rx_dfe", "rx_clk"):
             self.lane.update(subckts((ROOT / "lane" / f"{name}.spice").read_text()))
@@ -186,11 +202,11 @@ def include(header, netlist, lane=()):
     return text + "".join(f".include {ROOT / 'lane' / f'{n}.spice'}\n" for n in lane)
 
 
-def header_temperature(header):
-    m = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M)
-    if not m:
-        raise CharacteriseError(f"no .temp line in the corner header {header}")
-    return float(m.group(1))
+def header_value(header, pattern, what):
+    found = re.findall(pattern, Path(header).read_text(), re.M | re.I)
+    if not found:
+        raise CharacteriseError(f"the corner header {header} sets no {what}")
+    return float(found[-1])           # the last .param wins
 
 
 def rails_dc():
@@ -534,7 +550,7 @@ def thresholds(ctx, op):
             + "Eip in_p in_cm in_d 0 0.5\nEin in_n in_cm in_d 0 -0.5\n"
             + "Rip in_p sbp 100\nRin in_n sbn 100\n"
             + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\n"
-            + f"dc vcode_index 0 {len(plan) - 1} 0.05\n"
+            + f"dc vcode_index 0 {len(plan) - 1} 0.02\n"
             + "let vin = v(sbp) - v(sbn)\n"
             + f"wrdata {folder / 'trip.dat'} vin\n.endc\n.end\n")
     log = run_deck(deck, folder, "thresholds")
@@ -622,19 +638,19 @@ def edges_nominal(n):
     return [first + (SETTLE_PERIODS + 2 * k) * PERIOD for k in range(n)]
 
 
-def decision_scan(ctx, op, offsets, tag, skew=0.0):
+def probe_pattern(edges, offsets):
     """Each probe: data low, up at its pin edge + offset, down at edge + 3/4 period; the E+
     slicer decides 1 at that edge only if its input crossed zero before its decision."""
-    edges = edges_nominal(len(offsets))
     levels, times = [-DATA_SWING], []
     for te, off in zip(edges, offsets):
         times += [te + off, te + 0.75 * PERIOD]
         levels += [DATA_SWING, -DATA_SWING]
-    t, pin, cks, vin, q = timing_run(ctx, op, tag, steps(levels, times),
-                                     edges[-1] + 1.5 * PERIOD, skew)
-    pin_up = crossings(t, pin)
-    cks_up = crossings(t, cks)
-    vin_up = crossings(t, vin)
+    return levels, times
+
+
+def read_probes(wave, edges, offsets, tag):
+    t, pin, cks, vin, q = wave
+    pin_up, cks_up, vin_up = crossings(t, pin), crossings(t, cks), crossings(t, vin)
     out = []
     for te, off in zip(edges, offsets):
         after = vin_up[vin_up > te + off - 20e-12]
@@ -651,74 +667,93 @@ def decision_scan(ctx, op, offsets, tag, skew=0.0):
 def boundary(probes):
     """(wrong-side probes, crossing instant that best splits ones from zeros, source offset)."""
     pts = sorted(probes, key=lambda p: p["cross"])
+    if all(p["decided"] for p in pts) or not any(p["decided"] for p in pts):
+        raise CharacteriseError("decision scan found no boundary: " +
+                                ", ".join(f"{p['cross'] * 1e12:.1f}:{int(p['decided'])}" for p in pts))
     best = None
     for i in range(1, len(pts)):
         wrong = sum(not p["decided"] for p in pts[:i]) + sum(p["decided"] for p in pts[i:])
         if best is None or wrong < best[0]:
             best = (wrong, 0.5 * (pts[i - 1]["cross"] + pts[i]["cross"]),
                     0.5 * (pts[i - 1]["offset"] + pts[i]["offset"]))
-    if best is None or all(p["decided"] for p in pts) or not any(p["decided"] for p in pts):
-        raise CharacteriseError("decision scan found no boundary: " +
-                                ", ".join(f"{p['cross'] * 1e12:.1f}:{int(p['decided'])}" for p in pts))
     return best
 
 
 def decision_coarse(ctx, op, skew=0.0):
-    probes = decision_scan(ctx, op, COARSE, "decision_coarse", skew)
+    """Probes 10 ps apart: where the E+ slicer's decision lies, and the data path's delay."""
+    edges = edges_nominal(len(COARSE))
+    levels, times = probe_pattern(edges, COARSE)
+    wave = timing_run(ctx, op, "decision_coarse", steps(levels, times),
+                      edges[-1] + 1.5 * PERIOD, skew)
+    probes = read_probes(wave, edges, COARSE, "decision_coarse")
     wrong, cross, offset = boundary(probes)
     delay = float(np.median([p["cross"] - p["offset"] for p in probes]))
     return {"probes": probes, "cross": cross, "offset": offset, "path": delay, "wrong": wrong}
 
 
-def decision_fine(ctx, op, coarse, skew=0.0):
-    offsets = [coarse["offset"] + k * 1e-12 for k in range(-FINE_HALF, FINE_HALF + 1)]
-    probes = decision_scan(ctx, op, offsets, "decision_fine", skew)
-    wrong, cross, _ = boundary(probes)
-    pin = float(np.mean([p["pin"] for p in probes]))
-    return {"ck8_to_decision_ps": cross * 1e12, "decision_scan_wrong": wrong,
-            "ck8_pin_offset_ps": pin * 1e12,
-            "slicer_clock_ps": float(np.mean([p["slicer_clock"] for p in probes])) * 1e12}
-
-
-def sensitivity(ctx, op, coarse):
-    """Alternating data, each level held from half a period before an E decision to half
-    a period after it, in groups of four decisions at falling amplitude."""
-    n = 4 * len(SENS_AMPS_MV)
-    first = sources.clock_first_rise(T_CK) + SETTLE_PERIODS * PERIOD
-    edges = [first + k * PERIOD for k in range(n)]
-    lead = coarse["cross"] - coarse["path"] - PERIOD / 2
-    levels, times = [0.0], []
+def sensitivity_pattern(edges, lead):
+    """Alternating data, each level held from half a period before an E decision to half a
+    period after it, SENS_GROUP decisions an amplitude, amplitudes falling."""
+    levels, times, signs = [0.0], [], []
     for k, te in enumerate(edges):
-        amp = SENS_AMPS_MV[k // 4] * 1e-3
-        levels.append(amp if k % 2 == 0 else -amp)
+        amp = SENS_AMPS_MV[k // SENS_GROUP] * 1e-3
+        signs.append(1 if k % 2 == 0 else -1)
+        levels.append(signs[-1] * amp)
         times.append(te + lead)
-    t, pin, cks, vin, q = timing_run(ctx, op, "sensitivity", steps(levels, times),
-                                     edges[-1] + 1.5 * PERIOD, 0.0)
+    return levels, times, signs
+
+
+def read_sensitivity(wave, edges, signs, cross):
+    """A group resolves when every decision but its first (which follows a larger input)
+    reaches half the full swing with the right sign one UI after the slicer's clock edge."""
+    t, pin, cks, vin, q = wave
     cks_up = crossings(t, cks)
     q_cross = np.sort(np.concatenate([crossings(t, q), crossings(t, q, rising=False)]))
     results = []
-    for k, te in enumerate(edges):
+    for te, sign in zip(edges, signs):
         slicer_edge = cks_up[cks_up > te][0]
-        v = np.interp(te + coarse["cross"], t, vin)
-        out = np.interp(slicer_edge + UI, t, q)
         after = q_cross[(q_cross > slicer_edge) & (q_cross < slicer_edge + PERIOD)]
-        results.append({"amp": abs(v), "sign": np.sign(levels[k + 1]), "v": v, "out": out,
+        results.append({"v": np.interp(te + cross, t, vin), "sign": sign,
+                        "out": np.interp(slicer_edge + UI, t, q),
                         "tcq": (after[0] - slicer_edge) if len(after) else None})
-    swing = np.median([abs(r["out"]) for r in results[1:4]])
-    tcq = [r["tcq"] for r in results[1:4]]
-    if swing < 0.05 or any(x is None for x in tcq):
-        raise CharacteriseError(f"slicer did not follow the largest inputs (swing {swing:.3f} V)")
+    largest = results[1:SENS_GROUP]
+    swing = float(np.median([abs(r["out"]) for r in largest]))
+    if swing < 0.05 or any(r["tcq"] is None for r in largest):
+        raise CharacteriseError(f"the slicer did not follow the largest inputs (swing {swing:.3f} V)")
     sens = None
     for g in range(len(SENS_AMPS_MV)):
-        group = results[4 * g + 1: 4 * g + 4]
-        good = all(r["out"] * r["sign"] >= 0.5 * swing and r["v"] * r["sign"] > 0 for r in group)
-        if not good:
+        group = results[g * SENS_GROUP + 1:(g + 1) * SENS_GROUP]
+        if not all(r["out"] * r["sign"] >= 0.5 * swing and r["v"] * r["sign"] > 0 for r in group):
             break
-        sens = float(np.mean([r["amp"] for r in group])) * 1e3
+        sens = float(np.mean([abs(r["v"]) for r in group])) * 1e3
     if sens is None:
         raise CharacteriseError("the slicer missed even the largest input group")
-    return {"slicer_sens_mv": sens, "clk_to_q_ps": float(np.mean(tcq)) * 1e12,
-            "slicer_swing_v": float(swing)}
+    return {"slicer_sens_mv": sens, "slicer_sens_floor": int(sens < SENS_AMPS_MV[-1] * 1.5),
+            "clk_to_q_ps": float(np.mean([r["tcq"] for r in largest])) * 1e12,
+            "slicer_swing_v": swing}
+
+
+def decision_fine(ctx, op, coarse, skew=0.0):
+    """One run: probes 1 ps apart around the coarse boundary (the CK8 pin to decision delay,
+    R2), then the sensitivity sequence, placed by the coarse result."""
+    offsets = [coarse["offset"] + k * 1e-12 for k in range(-FINE_HALF, FINE_HALF + 1)]
+    probe_edges = edges_nominal(len(offsets))
+    first = probe_edges[-1] + 2 * PERIOD
+    sens_edges = [first + k * PERIOD for k in range(SENS_GROUP * len(SENS_AMPS_MV))]
+    levels, times = probe_pattern(probe_edges, offsets)
+    lead = coarse["cross"] - coarse["path"] - PERIOD / 2
+    s_levels, s_times, signs = sensitivity_pattern(sens_edges, lead)
+    levels += s_levels[1:]
+    times += s_times
+    wave = timing_run(ctx, op, "decision_fine", steps(levels, times),
+                      sens_edges[-1] + 1.5 * PERIOD, skew)
+    probes = read_probes(wave, probe_edges, offsets, "decision_fine")
+    wrong, cross, _ = boundary(probes)
+    out = {"ck8_to_decision_ps": cross * 1e12, "decision_scan_wrong": wrong,
+           "ck8_pin_offset_ps": float(np.mean([p["pin"] for p in probes])) * 1e12,
+           "slicer_clock_ps": float(np.mean([p["slicer_clock"] for p in probes])) * 1e12}
+    out.update(read_sensitivity(wave, sens_edges, signs, cross))
+    return out
 
 
 # ---------------------------------------------------------------- the whole characterisation
@@ -730,7 +765,11 @@ class Context:
         self.work.mkdir(parents=True, exist_ok=True)
         self.corner, self.vcc, self.vdd = corner, float(vcc), float(vdd)
         self.cleared = set()
-        self.temp = header_temperature(header)
+        self.temp = header_value(header, r"^\s*\.temp\s+([-+0-9.eE]+)", "temperature")
+        for name, given in (("vcc", self.vcc), ("vdd", self.vdd)):
+            value = header_value(header, rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)", name)
+            if abs(value - given) > 1e-3:
+                raise CharacteriseError(f"{name} = {given} given, the header sets {value}")
         self.nl = Netlists(netlist)
         self.chain = Chain(self.nl)
         ctle2 = self.nl.pins(self.nl.one("rx_afe", name=self.chain.ctle2_name))
@@ -766,7 +805,18 @@ def schedule(tasks, jobs):
 def run(header, netlist, work, corner, vcc, vdd, jobs=2):
     """Characterise the blocks at the corner; every figure from ngspice through the
     corner's header and the cells' netlist. Returns the dict, also saved as
-    work/blocks.npz (arrays) and work/blocks.json (scalars)."""
+    work/blocks.npz (arrays) and work/blocks.json (scalars).
+
+    f is 125 MHz to 64 GHz in 125 MHz steps (no DC point: the chain is DC coupled from the
+    pad, so its first point stands for DC). zin_diff and h_fe are taken at CTLE code 0;
+    h_ctle[code] also carries the front end's change with CTLE1's load, so that
+    h_fe * h_ctle[code] * h_sb is the pad-to-slicer response at that code. sigma_noise_mv is
+    the slicer-input noise integrated from 0 to the slicer preamp's -3 dB frequency
+    (slicer_bw_ghz), the largest over the codes (per code in sigma_noise_mv_code).
+    ck8_to_decision_ps runs from the CK8 pin's rising zero crossing as
+    sources.clock_first_rise() states it (ck8_pin_offset_ps is the measured pin's
+    difference from it) to the last instant at which the E slicer's input may cross zero
+    and still be decided at that edge."""
     start = time.time()
     ctx = Context(header, netlist, work, corner, vcc, vdd)
     half = CODES // 2
@@ -777,8 +827,6 @@ def run(header, netlist, work, corner, vcc, vdd, jobs=2):
         "thresholds": (lambda r: thresholds(ctx, r["operating"]), ["operating"]),
         "decision_fine": (lambda r: decision_fine(ctx, r["operating"], r["decision_coarse"]),
                           ["decision_coarse"]),
-        "sensitivity": (lambda r: sensitivity(ctx, r["operating"], r["decision_coarse"]),
-                        ["decision_coarse"]),
         "ac_low": (lambda r: ac_codes(ctx, r["trim"]["trim_code"], list(range(half)), "low"),
                    ["trim"]),
         "ac_high": (lambda r: ac_codes(ctx, r["trim"]["trim_code"], list(range(half, CODES)),
@@ -801,6 +849,7 @@ def assemble(ctx, done):
     h_ctle = np.zeros((CODES, len(f)), complex)
     psd = np.zeros((CODES, len(f)))
     sigma = np.zeros(CODES)
+    zin_code = np.zeros((CODES, len(f)), complex)
     zin = h_fe = h_sb = h_pre = None
     slicer_bw = None
     for code in range(CODES):
@@ -809,10 +858,13 @@ def assemble(ctx, done):
         if len(freq) != len(f) or np.max(np.abs(freq - f) / f) > 1e-6:
             raise CharacteriseError(f"code {code}: AC grid differs from the stated one")
         z, pad, fe, c2, sb, pre = (ac[n] for n in ("zin", "pad", "fe", "c2", "sb", "pre"))
-        h_ctle[code] = c2 / fe
         if code == 0:
             zin, h_fe, h_sb, h_pre = z, fe / pad, sb / c2, pre / sb
             slicer_bw = bandwidth(f, h_pre)
+        # CTLE1's code also moves the front end's response through its load (4 % at 16 GHz):
+        # that part goes into h_ctle, so h_fe * h_ctle[code] * h_sb is the chain at the code
+        h_ctle[code] = (c2 / fe) * (fe / pad) / h_fe
+        zin_code[code] = z
         s = noise[:, 1]
         if len(s) != len(f) or not np.all(np.isfinite(s)) or np.any(s <= 0):
             raise CharacteriseError(f"code {code}: noise spectrum not finite and positive")
@@ -823,7 +875,7 @@ def assemble(ctx, done):
         "corner": ctx.corner, "vcc": ctx.vcc, "vdd": ctx.vdd, "temp": ctx.temp,
         "f": f, "trim_code": trim_code, "rin_ohm": float(done["ac_low"]["rin_ohm"]),
         "rin_25c_ohm": done["trim"]["rin_25c_ohm"],
-        "zin_diff": zin, "h_fe": h_fe, "h_ctle": h_ctle, "h_sb": h_sb, "h_preamp": h_pre,
+        "zin_diff": zin, "zin_diff_code": zin_code, "h_fe": h_fe, "h_ctle": h_ctle, "h_sb": h_sb, "h_preamp": h_pre,
         "noise_psd_v2_hz": psd, "sigma_noise_mv_code": sigma,
         "sigma_noise_mv": float(sigma.max()), "slicer_bw_ghz": slicer_bw / 1e9,
         "input_cm_v": done["operating"]["input_cm_v"],
@@ -831,7 +883,6 @@ def assemble(ctx, done):
     result.update({k: v for k, v in done["operating"].items() if k != "input_cm_v"})
     result.update(done["thresholds"])
     result.update(done["decision_fine"])
-    result.update(done["sensitivity"])
     check_ranges(result)
     return result
 

@@ -16,26 +16,34 @@ def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def dc_chain_gain(ctx, result, delta=0.01):
-    """Pads to slicer input by two operating points, pads driven at the front end's own
-    input CM +- delta/2 through 50 ohm a leg, trim and CTLE code 0 as characterised."""
+def step_chain_gain(ctx, result, delta=0.01):
+    """Pads to slicer input by a small step from the operating point: the pads are driven
+    at the front end's own input CM through 50 ohm a leg, a +-delta/2 step follows, and the
+    gain is read 0.3 ns later: the chain has settled, and self-heating (whose operating-point
+    gain is 7 % higher at typical) has hardly begun to move it."""
     cm = result["input_cm_v"]
     levels = ch.afe_levels(result["trim_code"], 0)
-    deck = ("* chain DC gain by two operating points\n"
+    t0, t1 = 1e-9, 1.3e-9
+
+    def leg(sign):
+        return f"PWL(0 {cm:.6f} {t0:.4e} {cm:.6f} {t0 + 20e-12:.4e} {cm + sign * delta / 2:.6f})"
+
+    deck = ("* chain gain by a small step from the operating point\n"
             + ch.include(ctx.header, ctx.netlist, ["rx_afe"]) + ch.rails_dc()
-            + f"Vsp sp 0 {cm:.6f}\nVsn sn 0 {cm:.6f}\nRsp sp rxp 50\nRsn sn rxn 50\n"
+            + f"Vsp sp 0 {leg(1)}\nVsn sn 0 {leg(-1)}\nRsp sp rxp 50\nRsn sn rxn 50\n"
             + ch.afe_instance(ctx.nl) + ch.code_sources(levels)
             + ch.slicer_load(ctx.nl) + ch.static_clock()
-            + ".control\n")
-    for tag, sign in (("up", 1), ("down", -1)):
-        deck += (f"alter vsp dc = {cm + sign * delta / 2:.6f}\n"
-                 f"alter vsn dc = {cm - sign * delta / 2:.6f}\nop\n"
-                 f"let pad_{tag} = v(rxp) - v(rxn)\nlet out_{tag} = v(sbp) - v(sbn)\n"
-                 f"print pad_{tag} out_{tag} >> {ch.values_path(ctx, 'dc_gain')}\n")
+            + f".tran 0.5p {t1 + 10e-12:.4e}\n.control\nrun\n"
+            + "let pad = v(rxp) - v(rxn)\nlet out = v(sbp) - v(sbn)\n")
+    path = ch.values_path(ctx, "step_gain")
+    for name, t in (("before", t0 - 10e-12), ("after", t1)):
+        deck += (f"meas tran pad_{name} find pad at={t:.4e}\n"
+                 f"meas tran out_{name} find out at={t:.4e}\n"
+                 f"print pad_{name} out_{name} >> {path}\n")
     deck += ".endc\n.end\n"
-    ch.run_deck(deck, ctx.work / "dc_gain", "dc_gain")
-    f = ch.values(ctx, "dc_gain", ["pad_up", "out_up", "pad_down", "out_down"])
-    return (f["out_up"] - f["out_down"]) / (f["pad_up"] - f["pad_down"])
+    ch.run_deck(deck, ctx.work / "step_gain", "step_gain")
+    f = ch.values(ctx, "step_gain", ["pad_before", "out_before", "pad_after", "out_after"])
+    return (f["out_after"] - f["out_before"]) / (f["pad_after"] - f["pad_before"])
 
 
 def main():
@@ -49,14 +57,14 @@ def main():
     # chain gain at the lowest frequency against two operating points
     f = r["f"]
     h = r["h_fe"][0] * r["h_ctle"][0][0] * r["h_sb"][0]
-    log("chain DC gain by two operating points")
-    g = dc_chain_gain(ctx, r)
+    log("chain gain by a small step from the operating point")
+    g = step_chain_gain(ctx, r)
     err = abs(h.real - g) / abs(g) * 100
     print(f"figure chain_gain_ac = {h.real:.4f}  (real part at {f[0] / 1e6:.0f} MHz, code 0)")
-    print(f"figure chain_gain_dc = {g:.4f}")
+    print(f"figure chain_gain_step = {g:.4f}  (0.3 ns after a 10 mV step from the operating point)")
     print(f"figure chain_gain_error_pct = {err:.2f}")
     if g <= 0 or err > 5:
-        misses.append(f"chain gain {h.real:.4f} by AC against {g:.4f} by operating points")
+        misses.append(f"chain gain {h.real:.4f} by AC against {g:.4f} by a step")
 
     # boost at 8 GHz rises with the code
     k8 = int(np.argmin(np.abs(f - 8e9)))
