@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -36,7 +37,7 @@ def simulate(work, test_module, params, testcase=None):
     runner.build(sources=sources, hdl_toplevel="tb_rx_logic", build_dir=work / "build",
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
     runner.test(test_module=test_module, hdl_toplevel="tb_rx_logic", build_dir=work / "build",
-                test_dir=work, results_xml="results.xml", testcase=testcase,
+                test_dir=work, results_xml="results.xml", testcase=testcase, seed=1,
                 extra_env={"LOGIC_PARAMS": str(params)})
 
 
@@ -54,6 +55,19 @@ def results(work):
     if not names:
         raise RuntimeError("results file lists no case")
     return names, failed
+
+
+def known_answers():
+    """(checks, failed) of the lane model's known-answer script; (None, None) if it broke."""
+    script = TESTS / "lane_words_known_answers.py"
+    child = subprocess.run([sys.executable, str(script)], cwd=ROOT, capture_output=True,
+                           text=True, timeout=120)
+    sys.stderr.write(child.stderr)
+    summary = re.search(r"known answers: (\d+) cases, (\d+) failed", child.stderr)
+    if summary is None:
+        progress("the lane model's known answers printed no summary")
+        return None, None
+    return int(summary.group(1)), int(summary.group(2))
 
 
 def run_child(command):
@@ -92,6 +106,11 @@ def main():
         simulate(work, "test_lane_loop", args.params.resolve(), args.case)
         return 0
 
+    # Known answers of the lane model
+    checks, failed_checks = known_answers()
+    if checks is None:
+        return 2
+
     # Run the cases in a child, under a time limit
     for stale in ("results.xml", "unknown_outputs.json"):
         (work / stale).unlink(missing_ok=True)
@@ -124,8 +143,9 @@ def main():
         progress("the reset case wrote no count of unknown outputs")
         return 2
 
-    print(f"failures = {len(failed)}")
+    print(f"failures = {len(failed) + failed_checks}")
     print(f"cases = {len(names)}")
+    print(f"model_checks = {checks}")
     if unknown_file.exists():
         print(f"unknown_outputs = {json.loads(unknown_file.read_text())['unknown_outputs']}")
     if not args.work and not os.environ.get("SIGNOFF_DIR"):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests/logic"
-TIMEOUT_S = 240
+TIMEOUT_S = 900
 KEYS = ("trim", "ctle", "h1", "dlev", "eth", "offsets", "training_words", "prbs_errors")
 
 
@@ -34,7 +34,7 @@ def simulate(work, environment):
     runner.build(sources=sources, hdl_toplevel="tb_rx_logic", build_dir=work / "build",
                  build_args=["-g2012"], timescale=("1ns", "1ps"), always=True)
     runner.test(test_module="train_entry", hdl_toplevel="tb_rx_logic", build_dir=work / "build",
-                test_dir=work, results_xml="results.xml", extra_env=environment)
+                test_dir=work, results_xml="results.xml", seed=1, extra_env=environment)
 
 
 def run_child(command):

@@ -167,7 +167,7 @@ class LaneLoop:
         await self.write(CTRL, self.ctrl)
 
     async def train(self, limit_us, poll_us=2.0):
-        """Start the sequencer and wait for done, a time-out or the limit."""
+        """Start the sequencer and wait for done, a step's time-out or the limit."""
         await self.write(CTRL, self.ctrl | TRAIN)
         started = cocotb.utils.get_sim_time("us")
         last_state = None
@@ -181,7 +181,7 @@ class LaneLoop:
                          f"eth {self.codes.get('eth')}, words {self.words})")
                 last_state = state
             elapsed = cocotb.utils.get_sim_time("us") - started
-            if status & DONE or elapsed > limit_us:
+            if status & (DONE | TIMED_OUT) or elapsed > limit_us:
                 return status, elapsed
 
     async def wait_status(self, mask, limit_us, poll_us=1.0):

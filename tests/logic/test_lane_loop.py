@@ -12,7 +12,7 @@ from lane_loop import (CAL_FAIL, CTLE_CODE, CTRL, DLEV, DONE, ENABLE, ERR_CLEAR,
                        offset_residuals_lsb, params_path, progress, signed)
 from model.lane_words import OFFSET_CODE_MAX, LaneWords, load_params
 
-TRAIN_LIMIT_US = 4000
+TRAIN_LIMIT_US = 1500
 CAL_LIMIT_US = 1500
 PRBS_WORDS = 2000
 CASE_LIMIT_MS = 20

@@ -7,7 +7,7 @@ import cocotb
 from lane_loop import DONE, TERM_TRIM, LaneLoop, params_path, progress
 from model.lane_words import LaneWords, load_params
 
-TRAIN_LIMIT_US = 4000
+TRAIN_LIMIT_US = 1500
 PRBS_WORDS = 2000
 
 
