@@ -375,8 +375,9 @@ follows inp - inn.
 | current | Ic2 = (VCC - Vbe1 - Vbe2) / (RL + RE) a leg, plus the followers | 16.1 mA |
 
 Gm = 1 / (RE_eff + 1/gm2) and RL' = RL in parallel with the load. Because Rin is trimmed to
-50 ohm, the gain is 1 - RF/Rin and follows RF's process corner: -2.7 dB from the pads at fast,
-about 0 dB at slow (the spread of h0 between corners comes mostly from here).
+50 ohm, the gain is 1 - RF/Rin and follows RF's process corner: -3.0 dB from the pads at fast
+(trim code 2) and +0.5 dB at slow_cold (code 10), benches/fe_ac.sp. The spread of the main
+cursor at the slicer between corners comes mostly from here.
 
 Termination trim. t0..t3 (hv levels from level_shift, t3 the MSB) switch four binary resistor
 legs that bridge the two output devices' emitters, each through an hv nmos in its middle.
