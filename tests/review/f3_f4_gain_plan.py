@@ -1,21 +1,10 @@
 #!/usr/bin/env python3
-"""Findings F3 and F4: main cursor and first post-cursor at the slicer per CTLE code.
+"""F3 and F4: cursors at the slicer per CTLE code
 
-This is a small-signal estimate: ngspice AC of the whole analog chain (bench transmitter
-impedance, channel, esd_pad, fe_darlington at the corner's trim code, CTLE1, CTLE2,
-slicer_buffer into five slicers, with the lane's wire loads), then the 1-UI pulse by inverse
-FFT. It ignores compression and slicer kickback, which the transistor lane bench sees.
-
-Pulse: one symbol of amplitude A (800 mVppd into 100 ohm, so 0.8 V differential open
-circuit behind 2 x 50 ohm), shaped by the transmitter's two-pole edge filter (benches/sources.py)
-and 200 fF per leg at the transmitter pad, 100 nF of AC coupling. h0 is the pulse's peak,
-h1 the value one UI later.
-
-Corners typical, slow, slow_cold and fast; long channel codes 8..15, short channel 0..7.
-Passes when at every corner some long code leaves h0 in 150..200 mV (+-10 %) and h1 changes
-sign across the long range (under-equalised, h1 > 0, at code 8; over-equalised, h1 < 0, at 15).
-Prints `figure NAME = VALUE` lines and `result: pass` or `result: miss ...`; exits non-zero
-when a run fails or a figure is missing.
+A small-signal estimate: ngspice AC of the chain from the transmitter's impedance through the
+channel to the five slicers, and the 1-UI pulse by inverse FFT. Compression and kickback are
+not in it. Passes when at every corner a long code leaves h0 in 150..200 mV (+-10 %) and h1
+changes sign from code 8 to code 15.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
