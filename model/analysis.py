@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -21,6 +22,7 @@ MODE_CODES = {"short": range(0, 8), "long": range(8, 16), "20db": range(8, 16)}
 EXPORT_CURSORS = range(-1, 9)         # h_-1 .. h_8
 PDA_PRE, PDA_POST = 8, 48             # cursors summed as ISI: the pulse's whole tail
 PHASE_STEP = UI / 256
+MARGIN_TIE = 0.01                     # UI
 H1_FULL_CODE = 63                     # H1: sign + 6
 ETH_FULL_CODE = 127                   # DLEV and ETH: sign + 7
 
@@ -148,9 +150,12 @@ def analyse(blocks, work, channels=("short", "long", "20db"), extra_delay=0.0):
             pl = pulse(f, h_pad * h_rx[c], ch, c, extra_delay)
             result["pulses"][(ch, c)] = pl
             per_code[c] = analyse_pulse(pl, blocks)
-        # the best code within the channel's mode: largest margin, then the taller eye
-        best = max(MODE_CODES[ch],
-                   key=lambda c: (per_code[c]["margin_ui"], per_code[c]["eye_height_mv"]))
+        # the best code within the channel's mode: the largest timing margin; margins within
+        # MARGIN_TIE of it count as equal (the long channel's plateau), the larger voltage
+        # margin then decides
+        top = max(per_code[c]["margin_ui"] for c in MODE_CODES[ch])
+        best = max((c for c in MODE_CODES[ch] if per_code[c]["margin_ui"] >= top - MARGIN_TIE),
+                   key=lambda c: per_code[c]["voltage_margin_mv"])
         result["channels"][ch] = {"best_code": best, "codes": per_code}
         b = per_code[best]
         progress(f"{ch}: best code {best}, margin {b['margin_ui']:.3f} UI, "
@@ -205,7 +210,10 @@ def export_params(result, path, generated_by=None):
             "cursors_mv": {str(c): [round(r["codes"][c]["cursors_mv"][k], 4) for k in EXPORT_CURSORS]
                            for c in range(16) if c in r["codes"]},
         }
-    Path(path).write_text(json.dumps(out, indent=1) + "\n")
+    text = json.dumps(out, indent=1)
+    text = re.sub(r"\[\s+([^\[\]]+?)\s+\]", lambda m: "[" + ", ".join(
+        x.strip() for x in m.group(1).split(",")) + "]", text)     # one line a cursor list
+    Path(path).write_text(text + "\n")
     return out
 
 
