@@ -18,15 +18,17 @@ The samples of the DROP_WORDS words after any event that can move T are dropped:
 of a stretch or of a decimation, a change of mode or of an override. T reaches the slicer
 that many words later at the earliest.
 
-MEASURE scores a CTLE code: T = floor +- h1, where the floor starts at dLev and moves down
-one code after a decimation window with any kept sample below T, up one after a window
-without. It settles at a low quantile of the level of a one after the DFE, the inner edge
-of the eye as the error slicer sees it.
+MEASURE scores a CTLE code: in phase A, T = floor A, in phase B, T = floor B. Each floor
+starts at dLev +- h1 and moves down one code after a decimation window with any kept sample
+of its phase below it, up one after a window without. They settle at a low quantile of the
+level of a one after a one and after a zero; with the best h1 the DFE's eye for a one is
+(floor A + floor B) / 2, whatever h1 the LMS left.
 """
 
 HOLD, ZERO, ADAPT, MEASURE = 0, 1, 2, 3
 
 DROP_WORDS = 4
+SETTLE_REVERSALS = 8
 DLEV_LIMIT = 127
 H1_LIMIT = 63
 THRESHOLD_LIMIT = 127
@@ -73,8 +75,8 @@ class Lms:
         self.code_saturated = False
         self.threshold_saturated = False
         self.update = False
-        self.floor = 0
-        self.window_miss = False
+        self.floor_a = self.floor_b = 0
+        self.seen_a = self.seen_b = self.missed_a = self.missed_b = False
 
     @property
     def saturated(self):
@@ -82,7 +84,7 @@ class Lms:
 
     @property
     def settled(self):
-        return self.level_reversals >= 4 and self.tap_reversals >= 4
+        return self.level_reversals >= SETTLE_REVERSALS and self.tap_reversals >= SETTLE_REVERSALS
 
     def kept_samples(self, word, error):
         """Counts above and below T of the samples this phase keeps."""
@@ -150,30 +152,46 @@ class Lms:
         if h1_override:
             h1 = h1_forced
 
-        # Floor: down after a window with a miss, up after one without
+        # Floors: down after a window with a miss in their phase, up after one without
         floor_clipped = False
         if mode == MEASURE:
-            miss_now = below > 0
+            dlev_held = dlev_forced if dlev_override else self.dlev
+            h1_held = h1_forced if h1_override else self.h1
+            kept_a, kept_b = not drop and self.phase == 0, not drop and self.phase == 1
+            miss_a, miss_b = kept_a and below > 0, kept_b and below > 0
             if floor_entry:
-                self.floor = dlev_forced if dlev_override else self.dlev
-                self.window_miss = False
+                self.floor_a, clipped_a = clip(dlev_held + h1_held, DLEV_LIMIT)
+                self.floor_b, clipped_b = clip(dlev_held - h1_held, DLEV_LIMIT)
+                floor_clipped = clipped_a or clipped_b
+                self.seen_a = self.seen_b = self.missed_a = self.missed_b = False
             elif decimation_end:
-                step = -1 if (self.window_miss or miss_now) else 1
-                self.floor, floor_clipped = clip(self.floor + step, DLEV_LIMIT)
-                self.window_miss = False
+                clipped_a = clipped_b = False
+                if self.seen_a or kept_a:
+                    step = -1 if (self.missed_a or miss_a) else 1
+                    self.floor_a, clipped_a = clip(self.floor_a + step, DLEV_LIMIT)
+                if self.seen_b or kept_b:
+                    step = -1 if (self.missed_b or miss_b) else 1
+                    self.floor_b, clipped_b = clip(self.floor_b + step, DLEV_LIMIT)
+                floor_clipped = clipped_a or clipped_b
+                self.seen_a = self.seen_b = self.missed_a = self.missed_b = False
             else:
-                self.window_miss = self.window_miss or miss_now
+                self.seen_a, self.seen_b = self.seen_a or kept_a, self.seen_b or kept_b
+                self.missed_a, self.missed_b = self.missed_a or miss_a, self.missed_b or miss_b
 
         # Threshold
         phase = self.phase ^ stretch_end if mode in (ADAPT, MEASURE) else self.phase
-        base = self.floor if mode == MEASURE else dlev
-        threshold, threshold_clipped = clip(base - h1 if phase else base + h1, THRESHOLD_LIMIT)
+        if mode == MEASURE:
+            threshold, threshold_clipped = clip(self.floor_b if phase else self.floor_a,
+                                                THRESHOLD_LIMIT)
+        else:
+            threshold, threshold_clipped = clip(dlev - h1 if phase else dlev + h1,
+                                                THRESHOLD_LIMIT)
 
         # Settling: reversals, and steps clipped at a rail
         if level_step and (level_clipped or (self.last_level_step and level_step != self.last_level_step)):
-            self.level_reversals = min(self.level_reversals + 1, 7)
+            self.level_reversals = min(self.level_reversals + 1, 15)
         if tap_step and (tap_clipped or (self.last_tap_step and tap_step != self.last_tap_step)):
-            self.tap_reversals = min(self.tap_reversals + 1, 7)
+            self.tap_reversals = min(self.tap_reversals + 1, 15)
         if level_step:
             self.last_level_step = level_step
         if tap_step:

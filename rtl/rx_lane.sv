@@ -132,7 +132,9 @@ module rx_lane (
     logic        lms_update;
     logic        lms_saturated;
     logic        lms_settled;
-    logic [7:0]  floor;
+    logic [7:0]  floor_a;
+    logic [7:0]  floor_b;
+    logic [8:0]  floor_sum;
 
     rx_lms lms (
         .clock           (clock),
@@ -153,8 +155,12 @@ module rx_lane (
         .update          (lms_update),
         .saturated       (lms_saturated),
         .settled         (lms_settled),
-        .floor           (floor)
+        .floor_a         (floor_a),
+        .floor_b         (floor_b)
     );
+
+    // CTLE score, twice the DFE's eye for a one
+    assign floor_sum = 9'(signed'(floor_a)) + 9'(signed'(floor_b));
 
     // Threshold in use
     logic [7:0] eth_in_use;
@@ -271,7 +277,7 @@ module rx_lane (
                 FLOOR: if (word_count == 11'd1024) begin
                     busy         <= 1'b0;
                     response_tag <= seen_tag;
-                    result       <= 16'(signed'(floor));
+                    result       <= 16'(signed'(floor_sum));
                 end
                 default: begin
                     busy         <= 1'b0;

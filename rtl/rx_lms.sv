@@ -22,7 +22,8 @@ module rx_lms #(
     output logic         update,
     output logic         saturated,
     output logic         settled,
-    output logic [7:0]   floor
+    output logic [7:0]   floor_a,
+    output logic [7:0]   floor_b
 );
 
     // Modes, 0 holding
@@ -155,23 +156,64 @@ module rx_lms #(
     logic               dlev_fixed;
     logic               h1_fixed;
     logic               stage_clipped;
-    // Floor of the ones for the CTLE score
-    // In MEASURE the threshold starts at dLev and steps down after a decimation window with
-    // any d_k = 1 sample below it, up after one without: it settles where about one window
-    // in two holds a miss, a low quantile of the level of a one after the DFE.
-    logic              window_miss;
+    // Floors of the ones for the CTLE score
+    // In MEASURE the threshold of each phase starts at dLev +- h1 and steps down after a
+    // decimation window with any kept sample of that phase below it, up after one without:
+    // it settles at a low quantile of the level of a one after a one (floor A) or after a
+    // zero (floor B). With the best h1 the DFE's eye for a one is (floor A + floor B) / 2.
+    logic              seen_a;
+    logic              seen_b;
+    logic              missed_a;
+    logic              missed_b;
+    logic              kept_now;
     logic              miss_now;
     logic              floor_entry;
-    logic signed [8:0] floor_sum;
-    logic signed [7:0] floor_stepped;
-    logic              floor_clipped;
+    logic signed [8:0] entry_a;
+    logic signed [8:0] entry_b;
+    logic signed [7:0] entry_a_clipped;
+    logic signed [7:0] entry_b_clipped;
+    logic signed [7:0] stepped_a;
+    logic signed [7:0] stepped_b;
+    logic              floors_clipped;
 
-    assign miss_now      = ~drop & (word_below != 5'd0);
-    assign floor_entry   = (stage_mode != MEASURE);
-    assign floor_sum     = 9'(signed'(floor)) + ((window_miss | miss_now) ? -9'sd1 : 9'sd1);
-    assign floor_clipped = (floor_sum > 9'sd127) | (floor_sum < -9'sd127);
-    assign floor_stepped = (floor_sum > 9'sd127) ? 8'sd127
-                         : (floor_sum < -9'sd127) ? -8'sd127 : floor_sum[7:0];
+    assign kept_now    = ~drop;
+    assign miss_now    = ~drop & (word_below != 5'd0);
+    assign floor_entry = (stage_mode != MEASURE);
+    assign entry_a     = 9'(dlev_held) + 9'(h1_held);
+    assign entry_b     = 9'(dlev_held) - 9'(h1_held);
+
+    function automatic logic [8:0] clip_level(input logic signed [8:0] value);
+        if (value > 9'sd127)
+            return {1'b1, 8'sd127};
+        if (value < -9'sd127)
+            return {1'b1, -8'sd127};
+        return {1'b0, value[7:0]};
+    endfunction
+
+    function automatic logic [8:0] floor_step(input logic signed [7:0] floor, input logic seen,
+                                              input logic missed);
+        if (!seen)
+            return {1'b0, floor};
+        return clip_level(9'(floor) + (missed ? -9'sd1 : 9'sd1));
+    endfunction
+
+    logic [8:0] entry_a_clip;
+    logic [8:0] entry_b_clip;
+    logic [8:0] step_a;
+    logic [8:0] step_b;
+
+    assign entry_a_clip    = clip_level(entry_a);
+    assign entry_b_clip    = clip_level(entry_b);
+    assign entry_a_clipped = signed'(entry_a_clip[7:0]);
+    assign entry_b_clipped = signed'(entry_b_clip[7:0]);
+    assign step_a          = floor_step(signed'(floor_a), seen_a | (kept_now & ~phase),
+                                        missed_a | (miss_now & ~phase));
+    assign step_b          = floor_step(signed'(floor_b), seen_b | (kept_now & phase),
+                                        missed_b | (miss_now & phase));
+    assign stepped_a       = signed'(step_a[7:0]);
+    assign stepped_b       = signed'(step_b[7:0]);
+    assign floors_clipped  = floor_entry ? (entry_a_clip[8] | entry_b_clip[8])
+                                         : (step_a[8] | step_b[8]);
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -191,8 +233,12 @@ module rx_lms #(
             stretch_count    <= '0;
             sum_level        <= '0;
             sum_tap          <= '0;
-            floor            <= '0;
-            window_miss      <= 1'b0;
+            floor_a          <= '0;
+            floor_b          <= '0;
+            seen_a           <= 1'b0;
+            seen_b           <= 1'b0;
+            missed_a         <= 1'b0;
+            missed_b         <= 1'b0;
         end else begin
             if (counted) begin
                 stage_mode     <= mode;
@@ -213,8 +259,12 @@ module rx_lms #(
                     stretch_count    <= stretch_mask;
                     sum_level        <= '0;
                     sum_tap          <= '0;
-                    floor            <= '0;
-                    window_miss      <= 1'b0;
+                    floor_a          <= '0;
+                    floor_b          <= '0;
+                    seen_a           <= 1'b0;
+                    seen_b           <= 1'b0;
+                    missed_a         <= 1'b0;
+                    missed_b         <= 1'b0;
                 end else begin
                     dlev_base <= dlev_held;
                     h1_base   <= h1_held;
@@ -236,17 +286,21 @@ module rx_lms #(
                         end
                     end
 
-                    // Floor
+                    // Floors
                     if (mode == MEASURE) begin
-                        if (floor_entry) begin
-                            floor       <= dlev_held;
-                            window_miss <= 1'b0;
-                        end else if (decimation_end) begin
-                            floor         <= floor_stepped;
-                            window_miss   <= 1'b0;
-                            stage_clipped <= override_clipped | floor_clipped;
+                        if (floor_entry || decimation_end) begin
+                            floor_a       <= floor_entry ? entry_a_clipped : stepped_a;
+                            floor_b       <= floor_entry ? entry_b_clipped : stepped_b;
+                            seen_a        <= 1'b0;
+                            seen_b        <= 1'b0;
+                            missed_a      <= 1'b0;
+                            missed_b      <= 1'b0;
+                            stage_clipped <= override_clipped | floors_clipped;
                         end else begin
-                            window_miss <= window_miss | miss_now;
+                            seen_a   <= seen_a | (kept_now & ~phase);
+                            seen_b   <= seen_b | (kept_now & phase);
+                            missed_a <= missed_a | (miss_now & ~phase);
+                            missed_b <= missed_b | (miss_now & phase);
                         end
                     end
 
@@ -283,16 +337,16 @@ module rx_lms #(
     // A step clipped at a rail counts as a reversal, since the code can go no further.
     logic signed [1:0] last_level_step;
     logic signed [1:0] last_tap_step;
-    logic [2:0]        level_reversals;
-    logic [2:0]        tap_reversals;
+    logic [3:0]        level_reversals;
+    logic [3:0]        tap_reversals;
     logic              level_reversed;
     logic              tap_reversed;
 
-    assign level_reversed = (level_step != 0) && level_reversals != 3'd7
+    assign level_reversed = (level_step != 0) && level_reversals != 4'd15
         && (level_clipped || (last_level_step != 0 && level_step != last_level_step));
-    assign tap_reversed   = (tap_step != 0) && tap_reversals != 3'd7
+    assign tap_reversed   = (tap_step != 0) && tap_reversals != 4'd15
         && (tap_clipped || (last_tap_step != 0 && tap_step != last_tap_step));
-    assign settled        = (level_reversals >= 3'd4) & (tap_reversals >= 3'd4);
+    assign settled        = (level_reversals >= 4'd8) & (tap_reversals >= 4'd8);
 
     // Stage 3 registers
     logic code_saturated;
@@ -326,9 +380,9 @@ module rx_lms #(
                     code_saturated <= code_saturated | stage_clipped | level_clipped
                                       | tap_clipped;
                     if (level_reversed)
-                        level_reversals <= level_reversals + 3'd1;
+                        level_reversals <= level_reversals + 4'd1;
                     if (tap_reversed)
-                        tap_reversals <= tap_reversals + 3'd1;
+                        tap_reversals <= tap_reversals + 4'd1;
                     if (level_step != 0)
                         last_level_step <= level_step;
                     if (tap_step != 0)
@@ -339,7 +393,7 @@ module rx_lms #(
     end
 
     // Stage 4: threshold base
-    // MEASURE puts it at the floor, with the same h1 speculation.
+    // MEASURE puts it at the floor of the phase, with no h1 added.
     logic [1:0]        based_mode;
     logic              based_phase;
     logic signed [9:0] base;
@@ -354,8 +408,9 @@ module rx_lms #(
         end else if (stepped) begin
             based_mode  <= stage_mode;
             based_phase <= phase;
-            based_h1    <= signed'(h1);
-            base        <= (stage_mode == MEASURE) ? 10'(signed'(floor)) : 10'(signed'(dlev));
+            based_h1    <= (stage_mode == MEASURE) ? 7'sd0 : signed'(h1);
+            base        <= (stage_mode != MEASURE) ? 10'(signed'(dlev))
+                         : phase ? 10'(signed'(floor_b)) : 10'(signed'(floor_a));
         end
     end
 

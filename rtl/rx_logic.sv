@@ -155,7 +155,7 @@ module rx_logic (
         .prbs_lock     (lane_prbs_lock),
         .response_tag  (response_tag),
         .result        (result),
-        .dlev          (lane_dlev),
+        .h1            (lane_h1),
         .ctle_in_use   (ctle_in_use),
         .ctle_code     (sequencer_ctle),
         .cal           (sequencer_cal),

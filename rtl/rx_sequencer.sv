@@ -14,7 +14,7 @@ module rx_sequencer (
     input  logic        prbs_lock,
     input  logic        response_tag,
     input  logic [15:0] result,
-    input  logic [7:0]  dlev,
+    input  logic [6:0]  h1,
     input  logic [3:0]  ctle_in_use,
     output logic [3:0]  ctle_code,
     output logic        cal,
@@ -126,22 +126,27 @@ module rx_sequencer (
     assign ones_command = (slicer < 3'd2) ? ONES_EVEN : (slicer < 3'd4) ? ONES_ODD : ONES_ERROR;
 
     // CTLE score
-    // Each code trains dLev and h1 from zero; then the error threshold, speculating on h1 as
-    // before, tracks the floor of the ones: a low quantile of the level of a one after the DFE,
-    // the inner edge of the eye as the error slicer sees it. The highest floor wins, and a tie
-    // goes to the larger dLev.
+    // Each code trains dLev and h1 from zero; then the error threshold tracks the floor of
+    // the ones after a one and after a zero (a low quantile of each level). Their sum is twice
+    // the DFE's eye for a one with the best h1, whatever h1 the LMS left. The highest sum
+    // wins; within two codes of the best so far, the code that leaves the smaller h1 wins,
+    // since on an open eye the sum is flat across codes and a smaller tap propagates less.
+    localparam logic signed [8:0] TIE_BAND = 9'sd2;
+
     logic [3:0]        trial;
     logic [3:0]        best_code;
-    logic signed [7:0] best_floor;
-    logic signed [7:0] best_dlev;
-    logic signed [7:0] floor;
+    logic signed [8:0] best_floor;
+    logic [5:0]        best_h1;
+    logic signed [8:0] floor;
+    logic [5:0]        h1_size;
     logic              have_best;
     logic              better;
     logic [3:0]        last_trial;
 
-    assign floor  = signed'(result[7:0]);
-    assign better = !have_best || (floor > best_floor)
-                 || (floor == best_floor && signed'(dlev) > best_dlev);
+    assign floor   = signed'(result[8:0]);
+    assign h1_size = h1[6] ? 6'(-h1) : h1[5:0];
+    assign better  = !have_best || (floor > best_floor + TIE_BAND)
+                  || (floor >= best_floor - TIE_BAND && h1_size < best_h1);
     assign last_trial = mode_long ? 4'd15 : 4'd7;
 
     // Code trained at, for recalibration after a later change
@@ -171,7 +176,7 @@ module rx_sequencer (
             trial          <= '0;
             best_code      <= '0;
             best_floor     <= '0;
-            best_dlev      <= '0;
+            best_h1        <= '0;
             have_best      <= 1'b0;
             trained_ctle   <= '0;
         end else begin
@@ -317,7 +322,7 @@ module rx_sequencer (
                                             have_best   <= 1'b1;
                                             best_code   <= trial;
                                             best_floor  <= floor;
-                                            best_dlev   <= signed'(dlev);
+                                            best_h1     <= h1_size;
                                         end
                                         if (trial == last_trial) begin
                                             ctle_code <= better ? trial : best_code;

@@ -49,7 +49,7 @@ def error_bits(rng, word, threshold, h0, h1, noise):
 
 # Fields by the stage that writes them: dLev, h1 and the flags of stage 3 are ready one
 # word after the word's count, the threshold of stage 5 two words after.
-FAST = ("dlev", "h1", "settled", "update", "code_saturated", "floor")
+FAST = ("dlev", "h1", "settled", "update", "code_saturated", "floor_a", "floor_b")
 SLOW = ("threshold", "threshold_saturated")
 
 
@@ -62,7 +62,8 @@ def read_state(dut, names):
         "update": lambda: int(dut.update.value),
         "code_saturated": lambda: int(dut.code_saturated.value),
         "threshold_saturated": lambda: int(dut.threshold_saturated.value),
-        "floor": lambda: dut.floor.value.to_signed(),
+        "floor_a": lambda: dut.floor_a.value.to_signed(),
+        "floor_b": lambda: dut.floor_b.value.to_signed(),
     }
     return {name: values[name]() for name in names}
 
@@ -76,7 +77,8 @@ def model_state(model):
         "update": int(model.update),
         "code_saturated": int(model.code_saturated),
         "threshold_saturated": int(model.threshold_saturated),
-        "floor": model.floor,
+        "floor_a": model.floor_a,
+        "floor_b": model.floor_b,
     }
 
 
