@@ -31,7 +31,7 @@ DATA_SWING = 0.15                # volts differential peak at CTLE2's input
 SOURCE_OHM = 100.0               # data source per leg, about CTLE1's output resistance
 COARSE = [(-60 + 10 * k) * 1e-12 for k in range(13)]
 FINE_HALF = 6                    # fine scan: +- 6 ps at 1 ps
-SENS_AMPS_MV = [50, 20, 10, 6, 4, 3, 2, 1, 0.5, 0.25]
+SENS_AMPS_MV = [50, 20, 10, 5, 3, 1.5, 0.5]
 SENS_GROUP = 3                   # decisions an amplitude
 RAIL_VCC = "rail_vcc"
 RAIL_VDD = "rail_vdd"
@@ -501,14 +501,19 @@ def thresholds(ctx, op):
             "h1": (first, "h1", gen_lane.H1_BITS),
             "eth": (error, "et", gen_lane.ETH_BITS)}
 
-    # both slicers with every slicer and idac on their threshold nodes
+    # both slicers and the DACs measured on them (a DAC at rest adds only its fixed
+    # keep-alive current, so the error slicer's offset DAC stays out)
     keep = []
-    for which in (first, error):
+    for which, prefixes in ((first, ("ofs", "h1")), (error, ("eth",))):
         pins = slicer_nets(nl, which)
         nets = {pins["ofsp"].removeprefix("d_"), pins["ofsn"].removeprefix("d_")}
+        wanted = {uses[u][1] for u in prefixes}
         for card in nl.lane["rx_dfe"]["cards"]:
             name, nodes, cell, _ = element(card)
-            if cell in ("slicer", "idac") and nets & set(nodes):
+            if cell == "slicer" and nets & set(nodes):
+                keep.append(name)
+            if cell == "idac" and nets & set(nodes) and any(
+                    n.startswith(w) for n in nodes for w in wanted if n in gen_lane.DFE_CODES):
                 keep.append(name)
     ports = [p for p in nl.ports("rx_dfe") if supply_net(p) is None]
     chosen = extract(nl, "rx_dfe", keep, {p: p for p in ports}, "d_")
@@ -576,17 +581,21 @@ def thresholds(ctx, op):
 # ---------------------------------------------------------------- 5. timing: clock path, buffer, slicers
 
 def timing_deck(ctx, op, title, points, tstop, skew):
-    """Power-up from zero; the bench clock into rx_clk (the real clock path); a data
-    waveform (points: time, volts differential) behind SOURCE_OHM a leg into the real CTLE2,
-    which drives the real slicer buffer, the five slicers and both mux-latches."""
+    """Power-up from zero; the bench clock into the clock receiver and both CK8 buffers with
+    their wires (rx_clk without its dividers, which load only the mux-latch branch's far
+    end); a data waveform (points: time, volts differential) behind SOURCE_OHM a leg into
+    the real CTLE2, which drives the real slicer buffer, the five slicers and both
+    mux-latches."""
     nl, chain = ctx.nl, ctx.chain
-    clk_nets = [supply_net(p) or p for p in nl.ports("rx_clk")]
+    clock_path = [element(c)[0] for c in nl.instances("rx_clk")
+                  if not element(c)[2].startswith("div2")]
+    clk_nets = {p: p for p in nl.ports("rx_clk") if supply_net(p) is None}
     afe_keep = [chain.ctle2_name, chain.sb_name]
     afe_nets = {chain.sb_out[0]: "sbp", chain.sb_out[1]: "sbn"}
-    text = (f"* {title}\n" + include(ctx.header, ctx.netlist, ["rx_clk"]) + rails_ramped()
+    text = (f"* {title}\n" + include(ctx.header, ctx.netlist) + rails_ramped()
             + sources.clock_netlist("ck8p", "ck8n", delay=T_CK + skew, name="ck")
             + f".ic v(ck_padp)={-op['cm_clock_in_v']:.4f} v(ck_padn)={-op['cm_clock_in_v']:.4f}\n"
-            + gen_lane.wrap("Xclk " + " ".join(clk_nets) + " rx_clk")
+            + extract(nl, "rx_clk", clock_path, clk_nets, "k_")
             + extract(nl, "rx_afe", afe_keep, afe_nets, "a_")
             + slicer_load(nl, with_mux=True)
             + code_sources({f: 0 for f in gen_lane.FORCE})
