@@ -1,4 +1,9 @@
 rl: differential return loss at the pads against 100 ohm, 100 MHz to 8 GHz
+* cells around the front end, for a configuration that lists only fe_darlington
+.include $ROOT/cells/esd_pad.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/level_shift.spice
+.include $ROOT/cells/ctle_stage.spice
 * Signoff bench `rl` (row return_loss). Run by hand:
 *   python3 benches/run_block.py benches/rl.sp CORNER
 * Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part)
