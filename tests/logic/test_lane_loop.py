@@ -293,7 +293,12 @@ async def threshold_saturates(dut):
     assert max(eth) == 127, f"error threshold peaked at {max(eth)}, not the rail"
     first = eth.index(127)
     assert min(eth[first:]) >= 0, f"error threshold wrapped to {min(eth[first:])}"
-    assert dlev > 0 and h1 > 0, f"dLev {dlev} or h1 {h1} wrapped"
+    # a wrapped code shows as the wrong sign
+    ctle = (await loop.read(CTLE_CODE)) & 15
+    model_h1 = lane.cursor_table[ctle][2] / model["lsb_mv"]["eth"]
+    assert dlev > 0, f"dLev {dlev} wrapped"
+    assert abs(model_h1) < 2 or (h1 > 0) == (model_h1 > 0), (
+        f"h1 {h1} against the model's {model_h1:.1f} at CTLE code {ctle}")
 
 
 # H1 across its worst carry (R8)
