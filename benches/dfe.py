@@ -25,6 +25,10 @@ H0_MV = 130.0
 H1_MV = 1.3 * H0_MV
 H2_MV = 10.0
 SEED = 0x5A
+# the slicer samples about 25 ps before its clock crosses at its pins (R1's bench at slow
+# and slow_cold); the source's edge filter and 150 ohm delay the input about 16 ps
+SAMPLE_LEAD = 25e-12
+T_INPUT = 16e-12
 N_BITS = 176
 SETTLE_UI = 24
 
@@ -45,8 +49,6 @@ class BenchError(RuntimeError):
 def setting():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    ap.add_argument("--t-dec-ps", type=float, default=32.0,
-                    help="CK8 pin to slicer decision, where each UI is centred")
     ap.add_argument("--work", default=None)
     a = ap.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
@@ -307,6 +309,33 @@ def compare(sent, received):
     return best
 
 
+def clock_run(work, header, cells, vcc):
+    """Where the E slicers' clock crosses at their pins: rx_clk alone from power-up (its
+    own wire loads; the slicers' clock pairs add a few ps that this leaves out)."""
+    body = (f"Vcc_clk vcc_clk 0 {ramp(vcc)}\nVcc_aux vcc_aux 0 {ramp(vcc)}\n"
+            f"Iiref vcc_aux iref {ramp('100u')}\nRiref vcc_aux iref 1Meg\n"
+            + sources.clock_netlist("ck8p", "ck8n", delay=T_CK, name="ck")
+            + f".ic v(ck_padp)={-0.72 * vcc:.4f} v(ck_padn)={-0.72 * vcc:.4f}\n"
+            "Xbias iref vb vcc_aux 0 bias\n"
+            "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
+            "vcc_clk 0 rx_clk\n")
+    tstop = T_CK + 1.2e-9
+    deck = (f"dfe clock\n{header}{cells}.include {ROOT / 'lane/rx_clk.spice'}\n{body}"
+            f".tran 0.5p {tstop:.4e} 0 2p uic\n"
+            ".control\nrun\nset wr_singlescale\n"
+            f"wrdata {work / 'clock.txt'} v(cksp)-v(cksn)\n.endc\n.end\n")
+    run(deck, work / "clock", "clock")
+    d = np.loadtxt(work / "clock.txt")
+    t, ck = d[:, 0], d[:, 1]
+    up = np.nonzero((ck[:-1] < 0) & (ck[1:] >= 0) & (t[:-1] > T_CK + 0.5e-9))[0]
+    if len(up) < 2:
+        raise BenchError("the slicer clock does not run")
+    tc = t[up] - ck[up] * (t[up + 1] - t[up]) / (ck[up + 1] - ck[up])
+    t_edge = sources.clock_first_rise(T_CK)
+    n = np.rint((tc - t_edge) / (2 * UI))
+    return float(np.mean(tc - t_edge - n * 2 * UI))
+
+
 def loop(a, work, header, cells, vcc, vdd, lsb, fig):
     bits = sources.prbs7(N_BITS, seed=SEED)
     sym = [1 if b else -1 for b in bits]
@@ -316,9 +345,12 @@ def loop(a, work, header, cells, vcc, vdd, lsb, fig):
     eth = int(round(H0_MV / lsb["eth"]))
     fig["h0_mv"], fig["h1_mv"], fig["h2_mv"] = H0_MV, H1_MV, H2_MV
     fig["h1_code"], fig["eth_code"] = h1, eth
-    # each UI centred on its clock edge's decision instant
+    # each UI centred on its slicer's sampling instant
+    print("clock: the slicers' clock against the CK8 pin", flush=True)
+    t_clock = clock_run(work, header, cells, vcc)
+    fig["ck8_to_slicer_clock_ps"] = t_clock * 1e12
     t_edge = sources.clock_first_rise(T_CK)
-    t0 = t_edge + 16 * UI + a.t_dec_ps * 1e-12 - UI / 2 - 16e-12
+    t0 = t_edge + 16 * UI + t_clock - SAMPLE_LEAD - UI / 2 - T_INPUT
     print(f"loop: {N_BITS} bits, h0 {H0_MV:g} mV, h1 {H1_MV:g} mV (code {h1}), "
           f"dLev code {eth}", flush=True)
     log = run(loop_deck(header, cells, vcc, vdd, bits, levels, t0, h1, eth, work),
@@ -339,7 +371,7 @@ def loop(a, work, header, cells, vcc, vdd, lsb, fig):
 
     # the eye at the slicer input at each UI's centre, without and with the DFE
     vin = (d["v(sbp)"] - d["v(sbn)"]) * 1e3
-    tc = t0 + 16e-12 + (np.arange(len(bits)) + 0.5) * UI
+    tc = t0 + T_INPUT + (np.arange(len(bits)) + 0.5) * UI
     keep = np.arange(len(bits)) >= 8
     ys = np.interp(tc, t, vin)
     ones, zeros = keep & (np.array(sym) > 0), keep & (np.array(sym) < 0)

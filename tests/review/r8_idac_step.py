@@ -3,13 +3,12 @@
 
 Static: one slicer (master holding, so its track pair draws nothing from the threshold
 nodes) with its h1 DAC (sign + 6, ilsb 3.7 uA) or error-threshold DAC (sign + 7, the same
-ilsb) on ofsp/ofsn (the offset trim DAC, at code 0, is left out of the static sweep). A dc sweep over every signed
-code (bench B sources decode it into the DAC's levels) gives the preamp's differential
-output at zero input, V(code); one dc
-sweep of the input at code 0 gives the preamp's transfer V0(vin). The threshold is the
+ilsb) on ofsp/ofsn (the offset trim DAC, at code 0, is left out of the static sweep). Every signed code, held
+in turn in a slow transient at zero input, gives the preamp's differential output V(code);
+one dc sweep of the input at code 0 gives the preamp's transfer V0(vin). The threshold is the
 input that nulls the output: V0(T) = -V(code) (the load is linear and the DAC is
-cascoded, so the two add). The error DAC (sign + 7) is swept over
-its whole signed range too (one sweep; for |code| <= 63 its state is the h1 DAC's). Figures: the largest |T(c+1) - T(c)|,
+cascoded, so the two add). The error DAC (sign + 7) is stepped over
+its whole signed range too (one run; for |code| <= 63 its state is the h1 DAC's). Figures: the largest |T(c+1) - T(c)|,
 in LSB, where the LSB is h1's mean step over the middle codes (-8..+8); the mV per LSB.
 Transient: the slicer clocked at 8 GHz (bench clock, L level) with the input at 0; the h1
 code steps 31 -> 32 (b0 b1 b2 u0..u2 -> u0..u3, the worst carry) with 30 ps edges behind
@@ -51,49 +50,79 @@ Rdn cm inn 150
 DAC_PINS = "xs " + " ".join(f"xu{i}" for i in range(15)) + " xb0 xb1 xb2"
 
 
+T_HOLD = 0.6e-9     # each code held this long; the DAC's units never switch off, so it settles fast
+
+
+def code_order(lo, hi):
+    """Code 0 first (its operating point converges at every corner), up to hi, then down
+    to lo: all one-code steps, as the logic makes them. The codes are read on the way
+    down, each after a one-code step."""
+    return [0] + list(range(1, hi + 1)) + list(range(hi - 1, lo - 1, -1))
+
+
 def static_deck(corner, nunary, lo, hi):
-    """A dc sweep of the signed code: bench B sources turn the swept code into the DAC's
-    sign, thermometer and binary levels (0 or VDD), so each point starts from the last."""
-    mx = 8 * nunary + 7
-    m = "(abs(v(code)) + 0.1)"
-    r = f"({m} - 8 * floor({m} / 8))"
-    src = ["Vcode code 0 0",
-           "Bxs xs 0 V = {vdd} * (v(code) > -0.5 ? 1 : 0)"]
-    for i in range(15):
-        val = f"(floor({m} / 8) > {i + 0.5} ? 1 : 0)" if i < nunary else "0"
-        src.append(f"Bxu{i} xu{i} 0 V = {{vdd}} * {val}")
-    src.append(f"Bxb2 xb2 0 V = {{vdd}} * floor({r} / 4)")
-    src.append(f"Bxb1 xb1 0 V = {{vdd}} * (floor({r} / 2) - 2 * floor({r} / 4))")
-    src.append(f"Bxb0 xb0 0 V = {{vdd}} * floor({r} - 2 * floor({r} / 2))")
+    """The input sweep at code 0 (dc), then every code in turn held at input 0 in a slow
+    transient (a dc sweep across full-scale codes does not converge at every corner)."""
+    vdd = spicelib.corners()[corner]["vdd"]
+    order = code_order(lo, hi)
+    pins = DAC_PINS.split()
+    pts = {p: [] for p in pins}
+    for k, c in enumerate(order):
+        s_, u, b = code_bits(c, nunary)
+        lv = dict(zip(pins, [s_] + u + b))
+        for p in pins:
+            t = k * T_HOLD
+            if k == 0:
+                pts[p].append((0.0, lv[p] * vdd))
+            else:
+                pts[p] += [(t, pts[p][-1][1]), (t + 50e-12, lv[p] * vdd)]
+    src = "".join(f"V{p} {p} 0 PWL(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts[p]) + ")\n"
+                  for p in pins)
+    src = "".join(spicelib_wrap(line) for line in src.splitlines())
+    tstop = len(order) * T_HOLD
     return (f"r8static\n{spicelib.header(corner)}{spicelib.cell_includes()}{COMMON}"
             "* master holding: ckp above ckn (L level)\n"
             "Vckp ckp 0 {vcc-0.9}\nVckn ckn 0 {vcc-1.2}\n"
             "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
             f"XD ofsp ofsn {DAC_PINS} vb vcc vdd 0 idac ilsb={ILSB}\n"
-            + "\n".join(src) + "\n"
-            "* dc sweep over code steps: allow many iterations per point\n"
-            ".option itl2=1000\n"
+            + src +
             ".control\n"
             "dc Vin -0.45 0.45 0.0025\nlet vo = v(ofsp) - v(ofsn)\nwrdata transfer.txt vo\n"
-            f"dc Vcode {lo} {hi} 1\nlet vo = v(ofsp) - v(ofsn)\nwrdata codes.txt vo\n"
-            ".endc\n.end\n")
+            f"tran 1p {tstop:.5e} 0 20p\nlet vo = v(ofsp) - v(ofsn)\nwrdata codes_tran.txt vo\n"
+            ".endc\n.end\n"), order
+
+
+def spicelib_wrap(line, width=92):
+    words, out, cur = line.split(), [], ""
+    for w in words:
+        if len(cur) + len(w) + 1 > width:
+            out.append(cur)
+            cur = "+ " + w
+        else:
+            cur = (cur + " " + w) if cur else w
+    out.append(cur)
+    return "\n".join(out) + "\n"
 
 
 def static_steps(corner, nunary, folder, lo, hi):
-    spicelib.run(static_deck(corner, nunary, lo, hi), folder, "static")
-    cd = np.loadtxt(folder / "codes.txt")
-    codes, vo = np.rint(cd[:, 0]).astype(int), cd[:, 1]
-    if len(codes) != hi - lo + 1:
-        raise RuntimeError(f"static sweep: {len(codes)} of {hi - lo + 1} codes measured")
+    text, order = static_deck(corner, nunary, lo, hi)
+    spicelib.run(text, folder, "static")
+    tr = np.loadtxt(folder / "codes_tran.txt")
+    t_end = (np.arange(len(order)) + 1) * T_HOLD - 20e-12
+    if tr[-1, 0] < t_end[-1]:
+        raise RuntimeError("static run: the code sequence was not simulated to its end")
+    down = np.arange(len(order)) >= hi
+    vo_at = np.interp(t_end[down], tr[:, 0], tr[:, 1])
+    idx = np.argsort(np.array(order)[down])
+    codes, vo = np.array(order)[down][idx], vo_at[idx]
+    np.savetxt(folder / "codes.txt", np.column_stack([codes, vo]))
     tr = np.loadtxt(folder / "transfer.txt")
     vin, v0 = tr[:, 0], tr[:, 1]
     if not np.all(np.diff(v0) > 0):
         raise RuntimeError("preamp transfer not monotonic over the sweep")
-    vo = np.array(vo)
     if np.any(-vo < v0[0]) or np.any(-vo > v0[-1]):
         raise RuntimeError("threshold beyond the input sweep")
     thr = np.interp(-vo, v0, vin)
-    codes = np.array(codes)
     return codes, thr, vin, v0
 
 
