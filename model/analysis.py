@@ -134,6 +134,25 @@ def analyse_pulse(pl, blocks):
     }
 
 
+def trainable(x, blocks):
+    """The logic can reach this code's taps: h1 within the H1 DAC, dLev + |h1| within ETH's."""
+    return (abs(x["cursors_mv"][1]) <= float(blocks["h1_full_mv"]) and
+            x["cursors_mv"][0] + abs(x["cursors_mv"][1]) <= float(blocks["eth_full_mv"]))
+
+
+def best_code(per_code, codes, blocks):
+    """The largest timing margin among the trainable codes of the mode; margins within
+    MARGIN_TIE of it count as equal (the long channel's plateau), and the larger voltage
+    margin then decides. With no trainable code, every code of the mode competes."""
+    pool = [c for c in codes if trainable(per_code[c], blocks)]
+    if not pool:
+        progress(f"no code of {list(codes)} keeps its taps within the DACs' range")
+        pool = list(codes)
+    top = max(per_code[c]["margin_ui"] for c in pool)
+    return max((c for c in pool if per_code[c]["margin_ui"] >= top - MARGIN_TIE),
+               key=lambda c: per_code[c]["voltage_margin_mv"])
+
+
 # every channel and code
 def analyse(blocks, work, channels=("short", "long", "20db"), extra_delay=0.0):
     """Pulses, eyes and budgets per channel and code; the best code per channel."""
@@ -150,12 +169,7 @@ def analyse(blocks, work, channels=("short", "long", "20db"), extra_delay=0.0):
             pl = pulse(f, h_pad * h_rx[c], ch, c, extra_delay)
             result["pulses"][(ch, c)] = pl
             per_code[c] = analyse_pulse(pl, blocks)
-        # the best code within the channel's mode: the largest timing margin; margins within
-        # MARGIN_TIE of it count as equal (the long channel's plateau), the larger voltage
-        # margin then decides
-        top = max(per_code[c]["margin_ui"] for c in MODE_CODES[ch])
-        best = max((c for c in MODE_CODES[ch] if per_code[c]["margin_ui"] >= top - MARGIN_TIE),
-                   key=lambda c: per_code[c]["voltage_margin_mv"])
+        best = best_code(per_code, MODE_CODES[ch], blocks)
         result["channels"][ch] = {"best_code": best, "codes": per_code}
         b = per_code[best]
         progress(f"{ch}: best code {best}, margin {b['margin_ui']:.3f} UI, "
@@ -281,6 +295,9 @@ def figures(result):
         fig[f"dlev_{ch}_mv"] = x["dlev_mv"]
         fig[f"dlev_code_{ch}"] = x["dlev_code"]
         fig[f"voltage_margin_{ch}_mv"] = x["voltage_margin_mv"]
+        # F3: the error threshold dLev + |h1| against the ETH DAC's full scale
+        fig[f"eth_headroom_{ch}_mv"] = (float(b["eth_full_mv"]) - x["cursors_mv"][0]
+                                        - abs(x["h1_mv"]))
         fig[f"sampling_phase_{ch}_ps"] = x["centre_s"] * 1e12
         fig[f"ck8_phase_{ch}_ps"] = x["centre_s"] * 1e12 - float(b["ck8_to_decision_ps"])
         fig[f"pattern_eye_{ch}_mv"] = pattern_eye(result["pulses"][(ch, r["best_code"])],
