@@ -21,6 +21,9 @@ The bench starts where the lane ends (R5): S0..S7, SE and CK2 come from real CML
   - iref 100 uA (1 Mohm Norton) into cells/bias.spice for the CML cells' vb.
 The run powers up from zero as the lane bench does: supplies, reference and stream levels
 ramp over 300 ps with uic, and the clock starts at 1.5 ns, once the bias line has settled.
+The AC-coupled clock converter then needs up to 5 ns (slow_cold) before CK2 toggles at the
+CMOS side; the first compared word must start at least one word after that, or the bench
+stops.
 Supplies: vccd (bias, div2_2g, demux12_2g: the drivers), vccc (the converters' VCC part),
 vdd (the converters' CMOS and the CMOS deserialiser); the bench followers have their own.
 Each D and E output is loaded by 2 fF (a logic flip-flop's D pin) besides its wire.
@@ -56,7 +59,7 @@ R_SRC = 1000.0          # source impedance of the streams and of the bench clock
 EDGE = 25e-12           # linear source ramps, before the RC of source and wire
 T_RAMP = 300e-12        # supplies, reference and stream levels ramp from 0 (uic power-up)
 T_CK = 1.5e-9           # the bench clock starts once the bias line has settled
-T_START = T_CK + 7e-9   # start-up (dividers, the CK2 coupling) and one word of latency: the
+T_START = T_CK + 10.5e-9  # start-up (dividers, the CK2 coupling) and one word of latency: the
                         # first word boundary is the first CK250 edge after this
 MIN_BITS = 127
 
@@ -235,6 +238,16 @@ def main():
     if len(edges) < a.words + 1:
         raise BenchError(f"only {len(edges)} CK250 edges after start-up")
     edges = edges[:a.words + 1]
+    # the converted CK2 must toggle steadily from at least one word before the first
+    # compared word (an unfilled tree gives its start-up state, not data)
+    c2r = crossings(t, v("v(xrx.c2g)"), th)
+    steady = np.abs(np.diff(c2r) - 2 * T4) < 0.1 * T4
+    late = np.nonzero(~steady)[0]
+    t_ck_ok = c2r[late[-1] + 1] if len(late) else c2r[0]
+    if edges[0] - t_ck_ok < 4e-9:
+        raise BenchError(f"the converted CK2 toggles steadily only from {t_ck_ok * 1e9:.2f} ns, "
+                         f"less than a word before the first compared word")
+    print(f"ck2_steady_from_ns = {t_ck_ok * 1e9:.3f}")
 
     # words: value of each output just before the sampling edge
     def sample(n, te):

@@ -423,6 +423,10 @@ def main():
 
     print(f"offset bench at {a.corner}: trim at 25 C, residual at 0 and 100 C", flush=True)
     text, trim, hold = deck(hdr, vcc, vdd)
+    # ngspice 45 detaches a node named like a parameter on an instance of over 100 nodes
+    for line in text.replace("\n+", " ").splitlines():
+        if line[:1] in "Xx" and len(line.split()) > 102:
+            raise BenchError(f"an instance has more than 100 nodes: {line[:40]}")
     try:
         log = spicelib.run(text, work, "offset", timeout=3 * 3600)
     except RuntimeError as e:
