@@ -132,19 +132,20 @@ async def override_codes(loop, channel, h1=None):
 
 
 # Reset
+# First case of the file, so the design starts from power-up with every flop unknown
 @cocotb.test(timeout_time=1, timeout_unit="ms")
 async def reset_outputs_known(dut):
     """After reset, with every input known, no output bit is x or z."""
     loop = LaneLoop(dut)
     unknown = {}
     checkpoints = 0
-    dut.rst_n.value = 0
-    await loop.start()
+
+    # power-up: every input known, reset held from time zero, both clocks running
+    for name, value in (("rst_n", 0), ("bus_wr", 0), ("bus_rd", 0), ("bus_addr", 0),
+                        ("bus_wdata", 0), ("d", 0), ("e", 0), ("lane_clock_on", 1)):
+        getattr(dut, name).value = value
     for phase in ("in reset", "after release"):
-        if phase == "in reset":
-            dut.rst_n.value = 0
-        else:
-            dut.rst_n.value = 1
+        dut.rst_n.value = int(phase == "after release")
         await loop.host_cycles(16)
         checkpoints += 1
         for name in OUTPUTS:
