@@ -129,8 +129,8 @@ module rx_sequencer (
     // Each code trains dLev and h1 from zero; then the error threshold tracks the floor of
     // the ones after a one and after a zero (a low quantile of each level). Their sum is twice
     // the DFE's eye for a one with the best h1, whatever h1 the LMS left. The highest sum
-    // wins; within two codes of the best so far, the code that leaves the smaller h1 wins,
-    // since on an open eye the sum is flat across codes and a smaller tap propagates less.
+    // wins; within two codes of the best so far the smaller h1 wins, since on an open eye the
+    // sum is flat across codes and a smaller tap propagates less.
     localparam logic signed [8:0] TIE_BAND = 9'sd2;
 
     logic [3:0]        trial;
