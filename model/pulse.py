@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import sources    # noqa: E402
 
-from model.channel_s21 import DF, F_MAX   # noqa: E402
+from model.channel_s21 import DF   # noqa: E402
 
 UI = 62.5e-12
 DT = 0.5e-12                          # time step of the pulse: 1 THz Nyquist
