@@ -60,6 +60,8 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "lane"))
+import gen_lane  # noqa: E402
 import spicelib  # noqa: E402
 
 # timing
@@ -241,13 +243,15 @@ def netlist(vcc, vdd):
         s.append(f"Cw_q{sl}p q{sl}p 0 7.5f")
         s.append(f"Cw_q{sl}n q{sl}n 0 7.5f")
         s.append(wrap(f"Xdac_o{sl} ofp_{sl} ofn_{sl} o{i}s o{i}u0 o{i}u1 o{i}u2" + " 0" * 12 +
-                      f" o{i}b0 o{i}b1 o{i}b2 vb vcc vdd 0 idac ilsb=2.8u nu=3").rstrip("\n"))
+                      f" o{i}b0 o{i}b1 o{i}b2 vb vcc vdd 0 idac {gen_lane.IDAC_USE['ofs']}").rstrip("\n"))
     h1 = "h1s " + " ".join(f"h1u{j}" for j in range(7)) + " 0" * 8 + " h1b0 h1b1 h1b2"
     for sl, (a, b) in {"ep": ("p", "n"), "op": ("p", "n"), "em": ("n", "p"), "om": ("n", "p")}.items():
-        s.append(wrap(f"Xdac_h{sl} of{a}_{sl} of{b}_{sl} {h1} vb vcc vdd 0 idac ilsb=4u nu=7")
+        s.append(wrap(f"Xdac_h{sl} of{a}_{sl} of{b}_{sl} {h1} vb vcc vdd 0 idac "
+                      f"{gen_lane.IDAC_USE['h1']}")
                  .rstrip("\n"))
     et = "ets " + " ".join(f"etu{j}" for j in range(15)) + " etb0 etb1 etb2"
-    s.append(wrap(f"Xdac_eth ofp_er ofn_er {et} vb vcc vdd 0 idac ilsb=4u nu=15").rstrip("\n"))
+    s.append(wrap(f"Xdac_eth ofp_er ofn_er {et} vb vcc vdd 0 idac {gen_lane.IDAC_USE['eth']}")
+             .rstrip("\n"))
 
     s.append("* the slicers' loads: mux-latches (crossed selects) and the error retime")
     s.append("Xml_e qepp qepn qemp qemn dop don fae fbe ckmp ckmn dep den vb vcc vdd 0 mux_latch")
