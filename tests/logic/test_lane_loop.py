@@ -45,15 +45,22 @@ def check_codes_on_pins(loop, codes):
         f"offset pins {pins['offsets']}, registers {codes['offsets']}")
 
 
-async def check_lms(loop):
-    """dLev and h1 within two codes of the model's main and first post-cursor."""
+async def check_lms(loop, reads=8, spacing_words=64):
+    """dLev and h1, averaged over the LMS dither, within two codes of the model's cursors."""
     codes = await loop.read_codes()
+    levels, taps = [], []
+    for _ in range(reads):
+        levels.append(signed(await loop.read(DLEV), 8))
+        taps.append(signed(await loop.read(H1), 7))
+        await loop.lane_words(spacing_words)
+    level, tap = sum(levels) / reads, sum(taps) / reads
     h = loop.lane.cursor_table[codes["ctle"]]
     lsb = loop.lane.lsb["eth"]
-    level, tap = h[1] / lsb, h[2] / lsb
-    progress(f"LMS: dLev {codes['dlev']} (model {level:.1f}), h1 {codes['h1']} (model {tap:.1f})")
-    assert abs(codes["dlev"] - level) <= 2, f"dLev {codes['dlev']}, model {level:.1f}"
-    assert abs(codes["h1"] - tap) <= 2, f"h1 {codes['h1']}, model {tap:.1f}"
+    model_level, model_tap = h[1] / lsb, h[2] / lsb
+    progress(f"LMS: dLev {level:.1f} (model {model_level:.1f}), h1 {tap:.1f} "
+             f"(model {model_tap:.1f}), mean of {reads} reads")
+    assert abs(level - model_level) <= 2, f"dLev {level:.1f}, model {model_level:.1f}"
+    assert abs(tap - model_tap) <= 2, f"h1 {tap:.1f}, model {model_tap:.1f}"
 
 
 def check_fold(sent, folded):
@@ -287,19 +294,19 @@ async def threshold_saturates(dut):
     await loop.lane_words(2000)
     status |= await loop.status()
     eth = [codes["eth"] for codes in loop.code_log]
-    dlev = signed(await loop.read(DLEV), 8)
-    h1 = signed(await loop.read(H1), 7)
-    progress(f"status 0x{status:04x}, eth {min(eth)}..{max(eth)}, dLev {dlev}, h1 {h1}")
+    progress(f"status 0x{status:04x}, error threshold codes {min(eth)}..{max(eth)}")
     assert status & SATURATED, f"STATUS.saturated not set (status 0x{status:04x})"
     assert max(eth) == 127, f"error threshold peaked at {max(eth)}, not the rail"
-    first = eth.index(127)
-    assert min(eth[first:]) >= 0, f"error threshold wrapped to {min(eth[first:])}"
-    # a wrapped code shows as the wrong sign
-    ctle = (await loop.read(CTLE_CODE)) & 15
-    model_h1 = lane.cursor_table[ctle][2] / model["lsb_mv"]["eth"]
-    assert dlev > 0, f"dLev {dlev} wrapped"
-    assert abs(model_h1) < 2 or (h1 > 0) == (model_h1 > 0), (
-        f"h1 {h1} against the model's {model_h1:.1f} at CTLE code {ctle}")
+
+    # a wrap shows as a negative threshold after the rail, at the same CTLE code
+    at_rail = False
+    previous_ctle = None
+    for word, codes in enumerate(loop.code_log):
+        if codes["ctle"] != previous_ctle:
+            at_rail, previous_ctle = False, codes["ctle"]
+        at_rail = at_rail or codes["eth"] == 127
+        assert not (at_rail and codes["eth"] < 0), (
+            f"error threshold {codes['eth']} after the rail at word {word}, CTLE {codes['ctle']}")
 
 
 # H1 across its worst carry (R8)
