@@ -190,6 +190,22 @@ def cursors(delay, pulse, t_centre, pre=1, post=8):
     return n, np.interp(t_centre + n * UI, delay, pulse, left=np.nan, right=np.nan)
 
 
+def split_threshold(pairs):
+    """(wrong decisions, threshold) of (level, decided above) pairs at the threshold that
+    best splits them: the middle of the gap with fewest decisions on the wrong side."""
+    pts = sorted(pairs)
+    if len(pts) < 4:
+        raise BenchError(f"{len(pts)} SE samples, too few to pair")
+    best = None
+    for i in range(len(pts) + 1):
+        wrong = sum(1 for _, up in pts[:i] if up) + sum(1 for _, up in pts[i:] if not up)
+        lo = pts[i - 1][0] if i > 0 else pts[0][0] - 0.01
+        hi = pts[i][0] if i < len(pts) else pts[-1][0] + 0.01
+        if best is None or wrong < best[0]:
+            best = (wrong, 0.5 * (lo + hi))
+    return best
+
+
 def rising_crossings(t, v, t_from):
     """Instants where v crosses zero going up after t_from (linear interpolation)."""
     i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) & (t[:-1] >= t_from))[0]
@@ -585,20 +601,16 @@ def measure(run, d, log, fig):
         *conditioned_eye(t, v_sb, bits, grid, 0.0, skip=half))[0] * 1e3
     fig["dfe_decides"] = int(fig["eye_height_no_dfe_mv"] < 2 * abs(fig["h1_mv"]))
 
-    # SE pairing, word j's SE against the slicer input on the UI of S6 (bit 8j+6)
+    # SE pairing, word j's SE against the slicer input on the UI of S6 (bit 8j+6), at the
+    # threshold that best splits them, so that pairing and threshold are read apart
     se = d["v(sep)"] - d["v(sen)"]
-    eth_v = codes["eth"] * blocks["lsb_eth_mv"] * 1e-3
-    se_errors = se_compared = 0
-    for j, tj in enumerate(times):
-        m = 8 * j + 6 - latency
-        if not (SETTLE_UI <= m < len(bits)):
-            continue
-        y = np.interp(grid + (m + e_centre) * UI, t, v_sb)
-        if abs(y - eth_v) < 0.02:
-            continue
-        se_compared += 1
-        se_errors += int((np.interp(tj, t, se) > 0) != (y > eth_v))
-    fig["se_pairing_errors"], fig["se_pairing_compared"] = se_errors, se_compared
+    pairs = [(np.interp(grid + (8 * j + 6 - latency + e_centre) * UI, t, v_sb),
+              np.interp(tj, t, se) > 0)
+             for j, tj in enumerate(times) if SETTLE_UI <= 8 * j + 6 - latency < len(bits)]
+    se_errors, se_threshold = split_threshold(pairs)
+    fig["se_pairing_errors"], fig["se_pairing_compared"] = se_errors, len(pairs)
+    fig["se_threshold_mv"] = se_threshold * 1e3
+    fig["se_threshold_expected_mv"] = codes["eth"] * blocks["lsb_eth_mv"]
 
     # sample position against the transistor eye (R2, F6)
     # the slicers' own clock pins in this run, plus the slicer's characterised delay from

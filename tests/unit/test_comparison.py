@@ -15,6 +15,7 @@ T0 = lane.T_DATA
 LAG = 300e-12                 # channel and blocks, the pulse peaks at LAG + 50 ps
 LATENCY = 20                  # S0..S7 word j carries sent bits 8j - LATENCY ..
 DECIDE = 12e-12               # slicer clock pin to decision
+SE_THRESHOLD = 0.15           # the error slicer's threshold, 150 mV
 
 
 def pulse(delay):
@@ -51,7 +52,7 @@ def synthetic_run(bits, flips=(), decide=DECIDE):
         n = 8 * j + 6 - LATENCY
         y = np.interp(centre + n * UI, t, v) if 0 <= n < len(bits) else -1
         w = (t >= T0 + (8 * j + 4) * UI) & (t < T0 + (8 * j + 12) * UI)
-        se[w] = 0.3 if y > 0.0 else -0.3
+        se[w] = 0.3 if y > SE_THRESHOLD else -0.3
     d["v(sep)"], d["v(sen)"] = se / 2, -se / 2
 
     # slicer clock: decisions DECIDE after its rising pins land on the eye centre
@@ -86,6 +87,7 @@ def main():
         case("latency found", fig["latency_bits"] == want, f"{fig['latency_bits']}, {want} expected")
         case("SE pairing", fig["se_pairing_errors"] == 0 and fig["se_pairing_compared"] > 10,
              f"{fig['se_pairing_errors']} in {fig['se_pairing_compared']}")
+        case("SE threshold", abs(fig["se_threshold_mv"] - 150) < 60, f"{fig['se_threshold_mv']:.1f} mV")
         case("pulse peak found", abs(fig["pulse_peak_error_ps"]) < 2.0, f"{fig['pulse_peak_error_ps']:.2f} ps")
         base = fig["sample_offset_ui"]
         case("sample near the eye centre", abs(base) < 0.1, f"{base:.3f} UI")
@@ -98,6 +100,15 @@ def main():
         flips = [60, 61, 150]
         lane.measure(plan(bits, work), synthetic_run(bits, flips), "", fig)
         case("three wrong bits", fig["bit_errors"] == 3, f"{fig['bit_errors']} errors")
+
+        # SE one word late: the pairing fails at any threshold
+        d = synthetic_run(bits)
+        shift = int(round(UI / 0.5e-12))
+        d["v(sep)"], d["v(sen)"] = np.roll(d["v(sep)"], 8 * shift), np.roll(d["v(sen)"], 8 * shift)
+        fig = {"h1_mv": 0.0}
+        lane.measure(plan(bits, work), d, "", fig)
+        case("SE from the wrong word fails", fig["se_pairing_errors"] >= 3,
+             f"{fig['se_pairing_errors']} in {fig['se_pairing_compared']}")
 
         # slicer pins 10 ps earlier in the run: the sample 10 ps earlier (F6)
         fig = {"h1_mv": 0.0}

@@ -218,7 +218,7 @@ The bench prints these figures.
 | figure | meaning |
 |---|---|
 | bit_errors, bits_compared, latency_bits | S0..S7 against the bits sent. Word bit 8j+k comes from Sk, all eight taken at one instant a 2 GHz period. Words count from the first the data can reach, 24 UI after the model's pulse peak. Every received bit is compared and only the fixed latency is searched |
-| se_pairing_errors, se_pairing_compared | SE word j against the slicer input on the UI of bit 8j+6 and the trained error threshold. UIs within 20 mV of the threshold are left out |
+| se_pairing_errors, se_pairing_compared, se_threshold_mv, se_threshold_expected_mv | SE word j against the slicer input on the UI of bit 8j+6, at the threshold that best splits them, and that threshold beside the trained code times the characterised LSB |
 | pulse_peak_ps, pulse_peak_error_ps | the peak of the pulse fitted to the run, after launch, and its distance from the model's peak |
 | eye_height_mv, eye_width_ui | DFE-conditioned eye at the slicer input over the second half of the run, on the bit grid of the fitted pulse |
 | eye_height_no_dfe_mv, dfe_decides | the same eye with no DFE term, and 1 when it is below 2 abs(h1) (F2) |
