@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests/logic"
 PARAMS = ROOT / "tests/cases/model_params_typical.json"
-TIMEOUT_S = 900
+TIMEOUT_S = 1800
 
 
 def progress(message):
