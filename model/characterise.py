@@ -146,7 +146,7 @@ class Netlists:
     def one(self, sub, cell=None, name=None):
         found = self.instances(sub, cell, name)
         if len(found) != 1:
-            raise CharacteriseError(f"{sub}: expected one instance of {cell or name}, found {len(found)}")
+            raise CharacteriseError(f"{sub}: {len(found)} instances of {cell or name}, not one")
         return found[0]
 
 
@@ -315,8 +315,12 @@ def listing_guard(log, deck):
 
 
 def run_deck(text, folder, name):
+    """Runs a deck in its own folder; data files of an earlier run there go first, so that
+    a vector ngspice failed to write is never read from an old file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.dat"):
+        old.unlink()
     try:
         return spicelib.run(text, folder, name)
     except RuntimeError as e:
@@ -343,6 +347,8 @@ def values(ctx, part, names):
     return {n: found[n.lower()] for n in names}
 
 
+# ---------------------------------------------------------------- 1. operating point
+
 def operating(ctx):
     nl, chain = ctx.nl, ctx.chain
     clk_rx = nl.one("rx_clk", cell="clk_rx")
@@ -360,8 +366,9 @@ def operating(ctx):
               "cm_ctle2_out_v": tuple("xafe." + n for n in chain.ctle2_out),
               "cm_slicer_in_v": ("sbp", "sbn"),
               "cm_clock_in_v": ("ck8p", "ck8n")}
+    path = values_path(ctx, "operating")
     for name, (p, n) in probes.items():
-        deck += f"let {name} = (v({p}) + v({n})) / 2\nprint {name} >> {values_path(ctx, 'operating')}\n"
+        deck += f"let {name} = (v({p}) + v({n})) / 2\nprint {name} >> {path}\n"
     deck += ".endc\n.end\n"
     log = run_deck(deck, ctx.work / "operating", "operating")
     listing_guard(log, "operating")
@@ -432,7 +439,7 @@ def frequency_grid():
     return F_STEP * np.arange(1, F_POINTS + 1)
 
 
-def ac_codes(ctx, trim_code, codes, tag):
+def ac_codes(ctx, trim_code, codes, tag, with_rin=False):
     nl, chain = ctx.nl, ctx.chain
     ep = slicer_nets(nl, gen_lane.SLICERS[0])
     first = afe_levels(trim_code, codes[0])
@@ -442,8 +449,9 @@ def ac_codes(ctx, trim_code, codes, tag):
     c2 = [f"xafe.{n}" for n in chain.ctle2_out]
     deck += (".csparam vdd_value={vdd}\n.control\nset wr_singlescale\nset wr_vecnames\n"
              "option numdgt=9\n")
-    deck += (f"ac lin 1 {F_TRIM:g} {F_TRIM:g}\nlet rin_ohm = real({ZIN}) / 2\n"
-             f"print rin_ohm >> {values_path(ctx, f'ac_{tag}')}\ndestroy all\n")
+    if with_rin:
+        deck += (f"ac lin 1 {F_TRIM:g} {F_TRIM:g}\nlet rin_ohm = real({ZIN}) / 2\n"
+                 f"print rin_ohm >> {values_path(ctx, f'ac_{tag}')}\ndestroy all\n")
     old = first
     lin = f"lin {F_POINTS} {F_STEP:g} {F_STEP * F_POINTS:g}"
     for code in codes:
@@ -464,7 +472,9 @@ def ac_codes(ctx, trim_code, codes, tag):
                  "destroy all\n")
     deck += ".endc\n.end\n"
     run_deck(deck, folder, f"ac_{tag}")
-    out = {"rin_ohm": values(ctx, f"ac_{tag}", ["rin_ohm"])["rin_ohm"], "codes": {}}
+    out = {"codes": {}}
+    if with_rin:
+        out["rin_ohm"] = values(ctx, f"ac_{tag}", ["rin_ohm"])["rin_ohm"]
     for code in codes:
         out["codes"][code] = (read_complex(folder / f"ac{code}.dat"),
                               read_real(folder / f"noise{code}.dat"))
@@ -490,46 +500,49 @@ def read_real(path):
 
 # ---------------------------------------------------------------- 4. slicer thresholds (idacs)
 
-def thresholds(ctx, op):
-    """DC trip points of the E+ slicer (offset and h1 DACs) and the error slicer (error
-    threshold DAC). A bench servo holds the slicer input where the preamp's outputs
-    balance; the codes step along one DC sweep of a code index, so ngspice solves one
-    operating point and follows it from code to code."""
-    nl = ctx.nl
-    first, error = gen_lane.SLICERS[0], gen_lane.SLICERS[4]
-    uses = {"ofs": (first, f"o{gen_lane.SLICERS.index(first)}", gen_lane.OFS_BITS),
-            "h1": (first, "h1", gen_lane.H1_BITS),
-            "eth": (error, "et", gen_lane.ETH_BITS)}
+THRESHOLD_GROUPS = {"first": ("ofs", "h1"), "error": ("eth",)}
 
-    # both slicers and the DACs measured on them (a DAC at rest adds only its fixed
-    # keep-alive current, so the error slicer's offset DAC stays out)
+
+def thresholds(ctx, op, group):
+    """DC trip points of one slicer with the DACs it carries: group 'first', the E+ slicer
+    (offset and h1 DACs); group 'error', the error slicer (error threshold DAC). A bench
+    servo holds the slicer input where the preamp's outputs balance; the codes step along
+    one DC sweep of a code index, so ngspice solves one operating point and follows it from
+    code to code. The other DACs on a node stay out: at rest one adds only its keep-alive
+    current (0.25 mV on a trip at code 0, none on a step)."""
+    nl = ctx.nl
+    which = {"first": gen_lane.SLICERS[0], "error": gen_lane.SLICERS[4]}[group]
+    prefix_of = {"ofs": (f"o{gen_lane.SLICERS.index(which)}", gen_lane.OFS_BITS),
+                 "h1": ("h1", gen_lane.H1_BITS), "eth": ("et", gen_lane.ETH_BITS)}
+    uses = {u: prefix_of[u] for u in THRESHOLD_GROUPS[group]}
+
+    # the slicer and its DACs in use
+    pins = slicer_nets(nl, which)
+    nets = {pins["ofsp"].removeprefix("d_"), pins["ofsn"].removeprefix("d_")}
     keep = []
-    for which, prefixes in ((first, ("ofs", "h1")), (error, ("eth",))):
-        pins = slicer_nets(nl, which)
-        nets = {pins["ofsp"].removeprefix("d_"), pins["ofsn"].removeprefix("d_")}
-        wanted = {uses[u][1] for u in prefixes}
-        for card in nl.lane["rx_dfe"]["cards"]:
-            name, nodes, cell, _ = element(card)
-            if cell == "slicer" and nets & set(nodes):
-                keep.append(name)
-            if cell == "idac" and nets & set(nodes) and any(
-                    n.startswith(w) for n in nodes for w in wanted if n in gen_lane.DFE_CODES):
-                keep.append(name)
+    for card in nl.lane["rx_dfe"]["cards"]:
+        name, nodes, cell, _ = element(card)
+        if cell == "slicer" and nets & set(nodes):
+            keep.append(name)
+        if cell == "idac" and nets & set(nodes) and any(
+                n.startswith(u[0]) for n in nodes for u in uses.values()
+                if n in gen_lane.DFE_CODES):
+            keep.append(name)
     ports = [p for p in nl.ports("rx_dfe") if supply_net(p) is None]
     chosen = extract(nl, "rx_dfe", keep, {p: p for p in ports}, "d_")
     code_nets = sorted({n for n in re.findall(r"\S+", chosen) if n in set(gen_lane.DFE_CODES)})
 
     # codes per use: +-full scale, +-8 and 0
     plan = []
-    for use, (which, prefix, bits) in uses.items():
+    for use, (prefix, bits) in uses.items():
         full = 8 * len([b for b in bits if b.startswith("u")]) + 7
         for code in (-full, -8, 0, 8, full):
             levels = {n: 0 for n in code_nets}
             levels.update(idac_levels(prefix, bits, code))
-            plan.append((use, which, code, levels))
+            plan.append((use, code, levels))
 
     def table(values):
-        pts = []
+        pts = ["-1", "0", "-0.65", "0"]       # all codes at 0 while the servo comes up
         for k, v in enumerate(values):
             pts += [f"{k - 0.3:g}", f"{v:g}", f"{k + 0.3:g}", f"{v:g}"]
         return "pwl(v(code_index), " + ", ".join(pts) + ")"
@@ -539,30 +552,28 @@ def thresholds(ctx, op):
         drivers += gen_lane.wrap(f"Bc_{net} cd_{net} 0 v = {{vdd}} * "
                                  f"{table([lv[net] for *_, lv in plan])}")
         drivers += f"Rc_{net} cd_{net} {net} 1k\n"
-    servo = []
-    for which in (first, error):
-        pins = slicer_nets(nl, which)
-        select = table([1 if w == which else 0 for _, w, _, _ in plan])
-        servo.append(f"{select} * (v({pins['ofsp']}) - v({pins['ofsn']}))")
+    servo = f"v({pins['ofsp']}) - v({pins['ofsn']})"
     cm = op["cm_slicer_in_v"]
-    folder = ctx.work / "thresholds"
-    deck = ("* slicer thresholds: E+ and error slicers with their idacs, DC trip points\n"
+    folder = ctx.work / f"thresholds_{group}"
+    deck = (f"* slicer thresholds ({group} slicer with its idacs), DC trip points\n"
             + include(ctx.header, ctx.netlist) + rails_dc() + chosen + drivers + static_clock()
             + "Vcode_index code_index 0 0\n"
-            + "* servo (bench): drives the input until the slicer under test balances\n"
-            + gen_lane.wrap(f"Bservo in_d 0 v = -1000 * ({' + '.join(servo)})")
+            + "* servo (bench): drives the input until the slicer under test balances. Its gain\n"
+            + "* rises from 0 over the sweep's first steps: an operating point with the loop\n"
+            + "* closed failed at fast\n"
+            + f"Bservo in_d 0 v = -pwl(v(code_index), -1, 0, -0.8, 1000) * ({servo})\n"
             + f"Vcm in_cm 0 {cm:.5f}\n"
             + "Eip in_p in_cm in_d 0 0.5\nEin in_n in_cm in_d 0 -0.5\n"
             + "Rip in_p sbp 100\nRin in_n sbn 100\n"
             + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\n"
-            + f"dc vcode_index 0 {len(plan) - 1} 0.02\n"
+            + f"dc vcode_index -1 {len(plan) - 1} 0.02\n"
             + "let vin = v(sbp) - v(sbn)\n"
             + f"wrdata {folder / 'trip.dat'} vin\n.endc\n.end\n")
     log = run_deck(deck, folder, "thresholds")
-    listing_guard(log, "thresholds")
+    listing_guard(log, f"thresholds_{group}")
     d = read_real(folder / "trip.dat")
     trips = {}
-    for k, (use, which, code, _) in enumerate(plan):
+    for k, (use, code, _) in enumerate(plan):
         trips.setdefault(use, {})[code] = float(np.interp(k, d[:, 0], d[:, 1])) * 1e3
     out = {}
     for use, t in trips.items():
@@ -578,7 +589,7 @@ def thresholds(ctx, op):
     return out
 
 
-# ---------------------------------------------------------------- 5. timing: clock path, buffer, slicers
+# ---------------------------------------------------------------- 5. timing
 
 def timing_deck(ctx, op, title, points, tstop, skew):
     """Power-up from zero; the bench clock into the clock receiver and both CK8 buffers with
@@ -677,8 +688,8 @@ def boundary(probes):
     """(wrong-side probes, crossing instant that best splits ones from zeros, source offset)."""
     pts = sorted(probes, key=lambda p: p["cross"])
     if all(p["decided"] for p in pts) or not any(p["decided"] for p in pts):
-        raise CharacteriseError("decision scan found no boundary: " +
-                                ", ".join(f"{p['cross'] * 1e12:.1f}:{int(p['decided'])}" for p in pts))
+        scan = ", ".join(f"{p['cross'] * 1e12:.1f}:{int(p['decided'])}" for p in pts)
+        raise CharacteriseError(f"decision scan found no boundary: {scan}")
     best = None
     for i in range(1, len(pts)):
         wrong = sum(not p["decided"] for p in pts[:i]) + sum(p["decided"] for p in pts[i:])
@@ -720,6 +731,8 @@ def read_sensitivity(wave, edges, signs, cross):
     q_cross = np.sort(np.concatenate([crossings(t, q), crossings(t, q, rising=False)]))
     results = []
     for te, sign in zip(edges, signs):
+        if not np.any(cks_up > te):
+            raise CharacteriseError("sensitivity run: the slicer clock stopped")
         slicer_edge = cks_up[cks_up > te][0]
         after = q_cross[(q_cross > slicer_edge) & (q_cross < slicer_edge + PERIOD)]
         results.append({"v": np.interp(te + cross, t, vin), "sign": sign,
@@ -728,7 +741,7 @@ def read_sensitivity(wave, edges, signs, cross):
     largest = results[1:SENS_GROUP]
     swing = float(np.median([abs(r["out"]) for r in largest]))
     if swing < 0.05 or any(r["tcq"] is None for r in largest):
-        raise CharacteriseError(f"the slicer did not follow the largest inputs (swing {swing:.3f} V)")
+        raise CharacteriseError(f"the slicer missed the largest inputs (swing {swing:.3f} V)")
     sens = None
     for g in range(len(SENS_AMPS_MV)):
         group = results[g * SENS_GROUP + 1:(g + 1) * SENS_GROUP]
@@ -833,11 +846,12 @@ def run(header, netlist, work, corner, vcc, vdd, jobs=2):
         "operating": (lambda r: operating(ctx), []),
         "trim": (lambda r: trim(ctx), []),
         "decision_coarse": (lambda r: decision_coarse(ctx, r["operating"]), ["operating"]),
-        "thresholds": (lambda r: thresholds(ctx, r["operating"]), ["operating"]),
+        "thresholds_first": (lambda r: thresholds(ctx, r["operating"], "first"), ["operating"]),
+        "thresholds_error": (lambda r: thresholds(ctx, r["operating"], "error"), ["operating"]),
         "decision_fine": (lambda r: decision_fine(ctx, r["operating"], r["decision_coarse"]),
                           ["decision_coarse"]),
-        "ac_low": (lambda r: ac_codes(ctx, r["trim"]["trim_code"], list(range(half)), "low"),
-                   ["trim"]),
+        "ac_low": (lambda r: ac_codes(ctx, r["trim"]["trim_code"], list(range(half)), "low",
+                                      with_rin=True), ["trim"]),
         "ac_high": (lambda r: ac_codes(ctx, r["trim"]["trim_code"], list(range(half, CODES)),
                                        "high"), ["trim"]),
     }
@@ -884,13 +898,15 @@ def assemble(ctx, done):
         "corner": ctx.corner, "vcc": ctx.vcc, "vdd": ctx.vdd, "temp": ctx.temp,
         "f": f, "trim_code": trim_code, "rin_ohm": float(done["ac_low"]["rin_ohm"]),
         "rin_25c_ohm": done["trim"]["rin_25c_ohm"],
-        "zin_diff": zin, "zin_diff_code": zin_code, "h_fe": h_fe, "h_ctle": h_ctle, "h_sb": h_sb, "h_preamp": h_pre,
+        "zin_diff": zin, "zin_diff_code": zin_code, "h_fe": h_fe, "h_ctle": h_ctle,
+        "h_sb": h_sb, "h_preamp": h_pre,
         "noise_psd_v2_hz": psd, "sigma_noise_mv_code": sigma,
         "sigma_noise_mv": float(sigma.max()), "slicer_bw_ghz": slicer_bw / 1e9,
         "input_cm_v": done["operating"]["input_cm_v"],
     }
     result.update({k: v for k, v in done["operating"].items() if k != "input_cm_v"})
-    result.update(done["thresholds"])
+    result.update(done["thresholds_first"])
+    result.update(done["thresholds_error"])
     result.update(done["decision_fine"])
     check_ranges(result)
     return result
