@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "lane"))
 import gen_lane  # noqa: E402
 import spicelib  # noqa: E402
 
+# the hot slow corner: the lane is held there and the latch is slowest
 CORNERS = ["slow"]
 PERIOD = 125e-12
 T_CLOCK = 1.0e-9
