@@ -44,10 +44,12 @@ module rx_prbs_checker (
     logic [HISTORY-1:0] generator_state;
     logic [127:0]       generated;
 
-    always_comb begin
-        for (int n = 0; n < 128; n++)
-            generated[n] = select_31 ? ^(generator_state & MASKS_31[HISTORY*n +: HISTORY])
-                                     : ^(generator_state & MASKS_7[HISTORY*n +: HISTORY]);
+    // One constant mask a bit: a simulator then evaluates each bit only when the state moves
+    for (genvar n = 0; n < 128; n++) begin : generator_bits
+        localparam logic [HISTORY-1:0] MASK_7  = MASKS_7[HISTORY*n +: HISTORY];
+        localparam logic [HISTORY-1:0] MASK_31 = MASKS_31[HISTORY*n +: HISTORY];
+        assign generated[n] = select_31 ? ^(generator_state & MASK_31)
+                                        : ^(generator_state & MASK_7);
     end
 
     // Prediction from received bits, for locking
@@ -58,11 +60,10 @@ module rx_prbs_checker (
     assign received_stream = {word, received_history};
     assign received_clean  = (word == received_prediction) & (word != '0);
 
-    always_comb begin
-        for (int n = 0; n < 128; n++)
-            received_prediction[n] = select_31
-                ? received_stream[HISTORY+n-31] ^ received_stream[HISTORY+n-28]
-                : received_stream[HISTORY+n-7]  ^ received_stream[HISTORY+n-6];
+    for (genvar n = 0; n < 128; n++) begin : prediction_bits
+        assign received_prediction[n] = select_31
+            ? received_stream[HISTORY+n-31] ^ received_stream[HISTORY+n-28]
+            : received_stream[HISTORY+n-7]  ^ received_stream[HISTORY+n-6];
     end
 
     // Stage 1: compare
