@@ -23,7 +23,8 @@ UI = 62.5e-12
 GBPS = 16e9
 GROUPS = ["fe", "eq", "dfe", "clk", "dmx", "aux"]
 T_RAMP = 300e-12
-T_CK = 1.5e-9
+# clock start: at slow_cold the front end's output devices still settle from power-up at 1.5 ns
+T_CK = 2.0e-9
 T_DATA = T_CK + 0.5e-9
 MAXWARNS = 2000000
 SETTLE_UI = 24

@@ -22,7 +22,7 @@ MODE_CODES = {"short": range(0, 8), "long": range(8, 16), "20db": range(8, 16)}
 EXPORT_CURSORS = range(-1, 9)         # h_-1 .. h_8
 PDA_PRE, PDA_POST = 8, 48             # cursors summed as ISI: the pulse's whole tail
 PHASE_STEP = UI / 256
-MARGIN_TIE = 0.01                     # UI
+EYE_TIE = 0.02                        # share of the largest eye
 H1_FULL_CODE = 63                     # H1: sign + 6
 ETH_FULL_CODE = 127                   # DLEV and ETH: sign + 7
 
@@ -141,16 +141,17 @@ def trainable(x, blocks):
 
 
 def best_code(per_code, codes, blocks):
-    """The largest timing margin among the trainable codes of the mode; margins within
-    MARGIN_TIE of it count as equal (the long channel's plateau), and the larger voltage
-    margin then decides. With no trainable code, every code of the mode competes."""
+    """The trainable code of the mode with the largest DFE-conditioned eye height, the
+    figure the logic's error slicer measures when it scores a code; eyes within EYE_TIE of
+    the largest count as equal, and the larger timing margin then decides. With no
+    trainable code, every code of the mode competes."""
     pool = [c for c in codes if trainable(per_code[c], blocks)]
     if not pool:
         progress(f"no code of {list(codes)} keeps its taps within the DACs' range")
         pool = list(codes)
-    top = max(per_code[c]["margin_ui"] for c in pool)
-    return max((c for c in pool if per_code[c]["margin_ui"] >= top - MARGIN_TIE),
-               key=lambda c: per_code[c]["voltage_margin_mv"])
+    top = max(per_code[c]["eye_height_mv"] for c in pool)
+    return max((c for c in pool if per_code[c]["eye_height_mv"] >= top * (1 - EYE_TIE)),
+               key=lambda c: per_code[c]["margin_ui"])
 
 
 # every channel and code
