@@ -1,29 +1,28 @@
-sbuf: slicer_buffer into five slicers: flatness, bandwidth, CM, current, compression
-* Run by hand: python3 benches/run_block.py benches/sbuf.sp CORNER
-* Source: a stand-in of CTLE2's output (ideal source behind 124 ohm a leg, CTLE2's load
-* resistance, at VCC - 0.25 V; bench parts) plus 50 um of wire. Load: the five real slicer
-* cells (clock held at L level) behind 150 um of wire each (22.5 fF a branch, lumped).
-* Prints: cm_out_v, i_sbuf_ma, dc_gain_db, g8_db and g12_db (gain at 8 and 12 GHz over DC),
-* peak_db (largest gain over DC), bw3_ghz (-3 dB from DC), and from a 1 GHz sine of 900 mVppd
-* in (the most it sees: the short channel at code 0, fast): out_pp_mv and compression_db
-* against a 90 mVppd run; vce_max_v (input pair), vce_tail_max_v (tails, F3), vbc_max_v
-* (input pair) and vbc_tail_max_v (tails: saturation at slow_cold).
+sbuf: slicer_buffer into five slicers
 .csparam vccv={vcc}
 .option warn=1
+
+* supplies and bias
 Vcc3 vcc3 0 {vcc}
 Vccl vccl 0 {vcc}
 Iref vccl iref 100u
 Rref vccl iref 1meg
 XB iref vb vccl 0 bias
+
+* CTLE2 stand-in
 Vsp sp 0 dc {vcc-0.25} ac 0.5 sin({vcc-0.25} 0.0225 1g)
 Vsn sn 0 dc {vcc-0.25} ac -0.5 sin({vcc-0.25} -0.0225 1g)
 Rsp sp ip 124
 Rsn sn in 124
 Cw_ip ip 0 7.5f
 Cw_in in 0 7.5f
+
+* buffer and its wire
 X3 ip in o3p o3n vb vcc3 0 slicer_buffer
 Cw_o3p o3p 0 112.5f
 Cw_o3n o3n 0 112.5f
+
+* five slicers, clock held at L level
 Vckp ckp0 0 1.5
 Vckn ckn0 0 1.3
 Rckp ckp0 ckp 50
@@ -33,6 +32,7 @@ XS2 o3p o3n ckp ckn s2p s2n f2p f2n vb vccl 0 slicer
 XS3 o3p o3n ckp ckn s3p s3n f3p f3n vb vccl 0 slicer
 XS4 o3p o3n ckp ckn s4p s4n f4p f4n vb vccl 0 slicer
 XS5 o3p o3n ckp ckn s5p s5n f5p f5n vb vccl 0 slicer
+
 .control
 set noaskquit
 op

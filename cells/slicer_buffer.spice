@@ -23,9 +23,11 @@ XRC1 e1 tc1 vss rppd w=4u l=0.9u
 XRC2 e2 tc2 vss rppd w=4u l=0.9u
 
 * degeneration
-* RS 180 ohm rppd: gain about 1, linear past 900 mVppd in
-XRS e1 e2 vss rppd w=4u l=2.5u
-* CS 150 fF a side: zero near 12 GHz cancels the load pole of five slicers and their wire
-XC1 e1 vss cap_cmim w=10u l=10u
-XC2 e2 vss cap_cmim w=10u l=10u
+* RS 245 ohm rhigh against rppd loads: -1.6 dB typical (the gain plan's h0); rhigh's
+* spread (+-25 %, -2300 ppm/K) lowers the gain at slow_cold and raises it at fast, against
+* the front end's
+XRS e1 e2 vss rhigh w=8u l=1.32u
+* CS 77 fF a side: zero near 17 GHz typical, 12 GHz at slow_cold where RS is 30 % higher
+XC1 e1 vss cap_cmim w=7.16u l=7.16u
+XC2 e2 vss cap_cmim w=7.16u l=7.16u
 .ends slicer_buffer

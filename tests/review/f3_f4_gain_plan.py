@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""F3 and F4: cursors at the slicer per CTLE code
-
-A small-signal estimate: ngspice AC of the chain from the transmitter's impedance through the
-channel to the five slicers, and the 1-UI pulse by inverse FFT. Compression and kickback are
-not in it. Passes when at every corner a long code leaves h0 in 150..200 mV (+-10 %) and h1
-changes sign from code 8 to code 15.
-"""
+"""F3 and F4: cursors at the slicer per CTLE code"""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,8 +17,14 @@ CODES = {"long": range(8, 16), "short": range(0, 8)}
 UI = 62.5e-12
 DF = 50e6            # 20 ns window: the longest tail is well inside it
 F_MAX = 40e9
-H0_LOW, H0_HIGH = 150e-3 * 0.9, 200e-3 * 1.1
 WORKERS = 2
+
+# gain plan limits
+H0_LOW, H0_HIGH = 120e-3, 230e-3     # long channel, every code 8..15
+ETH_FULL = 340e-3                     # error DAC's full scale
+ETH_USE = 0.8 * ETH_FULL              # h0 + |h1| at least 20 % under it
+SLICER_RANGE = 600e-3                 # slicer's stated input range, peak to peak
+SLOW = ("slow", "slow_cold")
 
 
 def trim_code(corner):
@@ -167,6 +167,13 @@ def cursors(t, p):
     return h0, hm1, h1, h2
 
 
+def worst_swing(t, p):
+    """Worst-pattern peak to peak: every cursor of the pulse adding up."""
+    step = int(round(UI / (t[1] - t[0])))
+    k0 = int(np.argmax(p))
+    return 2 * np.sum(np.abs(p[k0 % step::step]))
+
+
 def run(corner, channel):
     trim = TRIMS[corner]
     folder = BUILD / corner / channel
@@ -178,11 +185,7 @@ def run(corner, channel):
         f, h, g = read_h(folder / f"h_c{code}.dat")
         t, p = pulse(f, h)
         _, q = pulse(f, g)
-        # worst-case peak-to-peak at the slicer_buffer input: every cursor adding up
-        step = int(round(UI / (t[1] - t[0])))
-        k0 = int(np.argmax(q))
-        swing = 2 * np.sum(np.abs(q[k0 % step::step]))
-        out[code] = cursors(t, p) + (swing,)
+        out[code] = cursors(t, p) + (worst_swing(t, q), worst_swing(t, p))
     return corner, channel, out
 
 
@@ -209,19 +212,45 @@ def main():
     for corner in CORNERS:
         print(f"figure trim_code_{corner} = {TRIMS[corner]}")
         for ch in ("long", "short"):
-            for code, (h0, hm1, h1, h2, swing) in res[(corner, ch)].items():
+            for code, (h0, hm1, h1, h2, swing_in, swing) in res[(corner, ch)].items():
                 print(f"figure h0_mv_{ch}_{corner}_c{code} = {1e3 * h0:.1f}")
                 print(f"figure h1_mv_{ch}_{corner}_c{code} = {1e3 * h1:.1f}")
                 print(f"figure hm1_mv_{ch}_{corner}_c{code} = {1e3 * hm1:.1f}")
                 print(f"figure h2_mv_{ch}_{corner}_c{code} = {1e3 * h2:.1f}")
-                print(f"figure sbuf_in_ppd_mv_{ch}_{corner}_c{code} = {1e3 * swing:.0f}")
+                print(f"figure sbuf_in_ppd_mv_{ch}_{corner}_c{code} = {1e3 * swing_in:.0f}")
+                print(f"figure slicer_in_ppd_mv_{ch}_{corner}_c{code} = {1e3 * swing:.0f}")
+
+        # long channel: every code, not only where h1 crosses zero
         long = res[(corner, "long")]
-        if not any(H0_LOW <= v[0] <= H0_HIGH for v in long.values()):
-            misses.append(f"no long code leaves h0 in 135..220 mV at {corner}")
+        h0 = {c: v[0] for c, v in long.items()}
+        eth = {c: v[0] + abs(v[2]) for c, v in long.items()}
+        print(f"figure h0_long_min_mv_{corner} = {1e3 * min(h0.values()):.1f}")
+        print(f"figure h0_long_max_mv_{corner} = {1e3 * max(h0.values()):.1f}")
+        print(f"figure eth_need_long_max_mv_{corner} = {1e3 * max(eth.values()):.1f}")
+        high = [c for c in h0 if h0[c] > H0_HIGH]
+        if high:
+            misses.append(f"long h0 over {1e3 * H0_HIGH:.0f} mV at codes {high} at {corner} "
+                          f"(up to {1e3 * max(h0.values()):.1f} mV)")
+        low = [c for c in h0 if h0[c] < H0_LOW]
+        if corner in SLOW and low:
+            misses.append(f"long h0 under {1e3 * H0_LOW:.0f} mV at codes {low} at {corner} "
+                          f"(down to {1e3 * min(h0.values()):.1f} mV)")
+        full = [c for c in eth if eth[c] > ETH_USE]
+        if full:
+            misses.append(f"long h0 + |h1| over {1e3 * ETH_USE:.0f} mV (80 % of the error DAC) "
+                          f"at codes {full} at {corner} (up to {1e3 * max(eth.values()):.1f} mV)")
         if not (long[8][2] > 0 > long[15][2]):
             misses.append(f"long h1 does not change sign from code 8 ({1e3 * long[8][2]:.1f} mV)"
                           f" to 15 ({1e3 * long[15][2]:.1f} mV) at {corner}")
+
+        # short channel: what the slicers see
         short = res[(corner, "short")]
+        pp = {c: v[5] for c, v in short.items()}
+        print(f"figure slicer_in_ppd_short_max_mv_{corner} = {1e3 * max(pp.values()):.0f}")
+        over = [c for c in pp if pp[c] > SLICER_RANGE]
+        if over:
+            misses.append(f"short channel over {1e3 * SLICER_RANGE:.0f} mVppd at the slicer at "
+                          f"codes {over} at {corner} (up to {1e3 * max(pp.values()):.0f} mVppd)")
         print(f"figure short_h1_sign_change_{corner} = "
               f"{int(short[0][2] > 0 > short[7][2])}")
     print("result: pass" if not misses else "result: miss " + "; ".join(misses))

@@ -433,8 +433,8 @@ channel's end. benches/ctle.sp gives for both stages, from CTLE1's input to CTLE
 | slow | -4.4 dB | 2.2 dB | 9.2 dB | 9.6 dB | 13.5 dB | 1.3 dB |
 | slow_cold | -3.9 dB | 2.2 dB | 10.8 dB | 11.2 dB | 15.8 dB | 1.6 dB |
 
-RS (264 ohm) sets the DC gain so that the long channel's main cursor at the slicer comes to
-about 150 to 200 mV at its trained code (tests/review/f3_f4_gain_plan.py). The boost's spread
+RS (264 ohm) sets the DC gain at -2 dB a stage. The slicer buffer's degeneration sets the rest
+of the gain plan (see slicer_buffer). The boost's spread
 between corners is the RS x CS product's (about plus and minus 20 %), which the trained code
 takes up: the long channel is equalised near code 9 at slow_cold and near code 13 at fast.
 
@@ -462,10 +462,36 @@ k at VCC (finding F8), and out of cal it carries nothing (benches/ctle_cal.sp).
 ### slicer_buffer
 
 Drives the five slicer inputs (E+, E-, O+, O-, error) from CTLE2. A split-tail npn13G2 pair,
-2 mA a side, with a fixed RS in parallel with CS between the emitters. The loads (124 ohm) see
-five slicer preamp bases and five 150 um branches of wire, a pole near 6 GHz on its own; the
-emitter zero 1/(2 pi (RS/2) CS) near 12 GHz puts it back, so the buffer is flat to about
-12 GHz (DC gain +0.8 dB, -3 dB at 25 to 29 GHz, benches/sbuf.sp). There are no emitter
-followers: the output CM must be VCC - 0.25 V, above where a follower could sit. The emitters
+2 mA a side, with a fixed RS in parallel with CS between the emitters. The loads (124 ohm
+rppd) see five slicer preamp bases and five 150 um branches of wire, a pole near 6 GHz on its
+own, and the emitter zero 1/(2 pi (RS/2) CS) puts it back. There are no emitter followers,
+because the output CM must be VCC - 0.25 V, above where a follower could sit. The emitters
 follow the input, so a 77 ohm resistor between each emitter and its tail keeps the tails at
 1.5 V Vce at fast with 900 mVppd in (finding F3).
+
+Gain plan (finding F3). RS is a 245 ohm rhigh resistor, so the buffer's gain RL / (re + RS/2)
+is a ratio of two resistor types. rhigh spreads by about 25 % over the resistor corners and
+falls by 2300 ppm/K, while the rppd loads spread by 10 %. The buffer therefore gives least
+where the front end gives most (slow_cold, where the front end's gain 1 - RF/Rin is highest)
+and most at fast, which narrows the main cursor's spread between corners by about 1.8 dB. The
+zero moves with RS, so CS (77 fF a side) puts it near 17 GHz at typical and near 12 GHz at
+slow_cold, where an earlier zero would over-equalise the long channel at code 8.
+
+| corner | DC gain | gain at 8 GHz over DC | -3 dB | out, 900 mVppd in |
+|---|---|---|---|---|
+| typical | -1.6 dB | -0.5 dB | 23.6 GHz | 737 mVppd |
+| fast | -0.7 dB | -0.9 dB | 20.0 GHz | 786 mVppd |
+
+The long channel's main cursor h0 at the slicer over codes 8 to 15 is then 128 to 183 mV at
+slow and 137 to 205 mV at slow_cold, and h0 + abs(h1) stays at or under 245 mV, 72 % of the
+error DAC's full scale (tests/review/f3_f4_gain_plan.py, schematic AC cascade, small signal).
+
+Bench. benches/sbuf.sp drives the buffer from a stand-in of CTLE2's output (a bench source
+behind 124 ohm a leg, CTLE2's load resistance, at VCC - 0.25 V) and 50 um of wire, and loads
+it with the five real slicer cells (clock held at L level) behind 150 um of wire each (22.5 fF
+a branch, lumped). It prints cm_out_v, i_sbuf_ma, dc_gain_db, g8_db and g12_db (gain at 8 and
+12 GHz over DC), peak_db (largest gain over DC) and bw3_ghz (-3 dB from DC). From a 1 GHz sine
+of 900 mVppd in, more than the short channel gives it at fast at any code (581 mVppd at code
+7), it prints out_pp_mv and compression_db against a 90 mVppd run, vce_max_v and vbc_max_v
+(input pair), and vce_tail_max_v and vbc_tail_max_v (tails). Run it by hand with
+`python3 benches/run_block.py benches/sbuf.sp CORNER`.
