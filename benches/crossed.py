@@ -34,6 +34,9 @@ DECKS = ["term", "rl", "ctle", "ctle_cal", "sbuf", "fe_lin", "fe_level_shift", "
 # command benches, run as signoff runs them
 COMMANDS = {"deser": "python3 benches/deser.py", "dfe": "python3 benches/dfe.py"}
 
+# power-up: decks whose bias line and dividers settle later than 2 ns (the deck says so)
+SETTLE = {"div2": 6e-9, "demux": 6e-9}
+
 # locked rows that a block deck's figure answers
 ROWS = {"rin_cold_ohm": (45, 55), "rin_hot_ohm": (45, 55), "return_loss_db": (8, None),
         "boost_min_db": (None, 3), "boost_max_db": (13, None), "bit_errors": (None, 0)}
@@ -54,26 +57,36 @@ def cells_netlist():
 
 
 def soa_count(text, settle=2e-9):
-    """SOA warnings after the power-up ramp (a deck's supplies settle within 2 ns)"""
-    times = [float(t) for t in re.findall(r"Time:\s*([-+0-9.eE]+)\s*\|V\w+\|=\S+\s+has exceeded", text)]
-    return sum(1 for t in times if t > settle)
+    """SOA warnings after the power-up ramp (a deck's supplies settle within 2 ns), and the
+    devices that gave them"""
+    hits = re.findall(r"Instance:\s*(\S+)\s.*?Time:\s*([-+0-9.eE]+)\s*\|V\w+\|=\S+\s+has exceeded", text)
+    # a device of a cell sits two instance levels down (q.xcell.xq1.qnpn13g2); one level
+    # down is a bench part (the deck's own clock followers), whose warnings are not the cell's
+    late = [name for name, t in hits if float(t) > settle and name.count(".") >= 3]
+    return len(late), sorted(set(late))
 
 
-def run_deck(deck, corner, work):
+def run_deck(deck, corner, work, reuse=False):
     path = HERE / f"{deck}.sp"
     if not path.exists():
         return {"status": "no deck", "figures": {}, "soa": 0}
+    folder = work / corner / deck
+    log_file = folder / f"{deck}.log"
+    if reuse and log_file.exists():
+        log = log_file.read_text()
+        soa, devices = soa_count(log, SETTLE.get(deck, 2e-9))
+        return {"status": "ran", "figures": spicelib.measures(log), "soa": soa, "devices": devices}
     title, _, body = path.read_text().partition("\n")
     text = title + "\n" + header(corner) + spicelib.cell_includes() + body
     # no warning cap: the count after power-up must be complete
     text = re.sub(r"maxwarns\s*=\s*\d+", "maxwarns=1000000", text)
     text = text.replace(header(corner), header(corner) + ".options maxwarns=1000000\n", 1)
-    folder = work / corner / deck
     try:
         log = spicelib.run(text.replace("$ROOT", str(ROOT)), folder, deck, timeout=1800)
     except (RuntimeError, subprocess.TimeoutExpired) as e:
         return {"status": f"failed: {str(e)[:160]}", "figures": {}, "soa": 0}
-    return {"status": "ran", "figures": spicelib.measures(log), "soa": soa_count(log)}
+    soa, devices = soa_count(log, SETTLE.get(deck, 2e-9))
+    return {"status": "ran", "figures": spicelib.measures(log), "soa": soa, "devices": devices}
 
 
 def run_command(name, corner, work):
@@ -115,7 +128,8 @@ def judge(result):
         if (lo is not None and v < lo) or (hi is not None and v > hi):
             misses.append(f"{name} = {v:.4g}")
     if result["soa"]:
-        misses.append(f"{result['soa']} SOA warnings")
+        where = ", ".join(d.replace(".qnpn13g2", "") for d in result.get("devices", [])[:4])
+        misses.append(f"{result['soa']} SOA warnings ({where})")
     return "miss: " + ", ".join(misses) if misses else "pass"
 
 
@@ -124,6 +138,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--only", nargs="*", default=None, help="benches to run")
     ap.add_argument("--out", default=str(ROOT / "doc/crossed-corners.md"))
+    ap.add_argument("--reuse", action="store_true", help="read a deck's earlier log where one exists")
     a = ap.parse_args()
     work = ROOT / "build/crossed"
     jobs = [(b, c) for c in CROSSED for b in DECKS + list(COMMANDS)
@@ -134,7 +149,8 @@ def main():
     def one(job):
         bench, corner = job
         t = time.time()
-        r = run_command(bench, corner, work) if bench in COMMANDS else run_deck(bench, corner, work)
+        r = (run_command(bench, corner, work) if bench in COMMANDS
+             else run_deck(bench, corner, work, a.reuse))
         r["seconds"] = time.time() - t
         print(f"[{time.time() - t0:6.0f} s] {bench} at {corner}: {judge(r)}", file=sys.stderr)
         return job, r
