@@ -480,7 +480,12 @@ slow_cold, where an earlier zero would over-equalise the long channel at code 8.
 | corner | DC gain | gain at 8 GHz over DC | -3 dB | out, 900 mVppd in |
 |---|---|---|---|---|
 | typical | -1.6 dB | -0.5 dB | 23.6 GHz | 737 mVppd |
+| slow | -1.3 dB | -0.7 dB | 19.5 GHz | 755 mVppd |
+| slow_cold | -2.8 dB | +0.5 dB | 30.4 GHz | 648 mVppd |
 | fast | -0.7 dB | -0.9 dB | 20.0 GHz | 786 mVppd |
+
+These are schematic figures from benches/sbuf.sp (`python3 benches/run_block.py
+benches/sbuf.sp CORNER`) at each corner.
 
 The long channel's main cursor h0 at the slicer over codes 8 to 15 is then 128 to 183 mV at
 slow and 137 to 205 mV at slow_cold, and h0 + abs(h1) stays at or under 245 mV, 72 % of the
