@@ -106,7 +106,7 @@ def rx_afe():
     s += "Xctle2 c1p c1n c2p c2n c0h2 c1h2 c2h2 c3h2 vss vb vcc_eq vss ctle_stage\n"
     s += cw("c2p", 60, " CTLE2 to buffer") + cw("c2n", 60, " CTLE2 to buffer")
     s += "Xsbuf c2p c2n sbp sbn vb vcc_eq vss slicer_buffer\n"
-    s += "* the slicer-input nets' wires are the slicer buffer's own (five 150 um branches)\n"
+    s += cw("sbp", 750, " five slicer branches of 150 um") + cw("sbn", 750, " five slicer branches of 150 um")
     s += ".ends rx_afe\n"
     return s
 
