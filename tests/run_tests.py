@@ -9,7 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 1800
-GROUPS = {"unit": "tests/unit/test_*.py", "review": "tests/review/*.py"}
+GROUPS = {"unit": "tests/unit/test_*.py", "logic": "tests/logic/check_*.sh",
+          "review": "tests/review/*.py"}
 STARTED = time.monotonic()
 
 
@@ -33,9 +34,9 @@ def listed_misses():
 def run(script):
     """(script, status, why, output); status pass, miss, fail or error."""
     progress(f"{script.stem}: start")
+    command = ["sh", str(script)] if script.suffix == ".sh" else [sys.executable, str(script)]
     try:
-        p = subprocess.run([sys.executable, str(script)], cwd=ROOT, capture_output=True,
-                           text=True, timeout=TIMEOUT_S)
+        p = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
         progress(f"{script.stem}: timed out")
         return script, "error", f"timed out after {TIMEOUT_S} s", ""
@@ -95,13 +96,14 @@ def main():
                 failed += 1
         for m in misses:
             print(f"   listed miss {m}")
-        line = f"{group}: {passed} passed, {failed} failed"
-        print(line + (f", {len(misses)} listed misses" if group == "review" else ""))
+        if group == "review":
+            print(f"{group}: {len(misses)} listed misses (printed, not passed)")
+        print(f"{group}: {passed} passed, {failed} failed")
         totals["passed"] += passed
         totals["failed"] += failed
         totals["misses"] += len(misses)
-    print(f"tests: {totals['passed']} passed, {totals['failed']} failed, "
-          f"{totals['misses']} listed misses")
+    print(f"listed misses: {totals['misses']}")
+    print(f"tests: {totals['passed']} passed, {totals['failed']} failed")
     return 1 if totals["failed"] else 0
 
 
