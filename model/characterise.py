@@ -501,38 +501,43 @@ def read_real(path):
 # ---------------------------------------------------------------- 4. slicer thresholds (idacs)
 
 THRESHOLD_GROUPS = {"first": ("ofs", "h1"), "error": ("eth",)}
+HOLD_OHM = 1e-3                  # threshold nodes held through this once the CM is known
+SWEEP_V = 0.5                    # slicer input swept this far either side of zero
+SWEEP_STEP = 1e-3
+BIAS_NODES = {"line": "vb", "reference": "iref", "collector": "xbias.cref",
+              "follower": "xbias.cf"}
 
 
-def thresholds(ctx, op, group):
-    """DC trip points of one slicer with the DACs it carries: group 'first', the E+ slicer
-    (offset and h1 DACs); group 'error', the error slicer (error threshold DAC). A bench
-    servo holds the slicer input where the preamp's outputs balance; the codes step along
-    one DC sweep of a code index, so ngspice solves one operating point and follows it from
-    code to code. The other DACs on a node stay out: at rest one adds only its keep-alive
-    current (0.25 mV on a trip at code 0, none on a step)."""
+def threshold_circuit(ctx, group):
+    """The slicer of the group and the DACs on its threshold nodes (one use or another),
+    as extracted cards; returns (slicer cards, DAC cards, slicer pins, code nets, uses)."""
     nl = ctx.nl
     which = {"first": gen_lane.SLICERS[0], "error": gen_lane.SLICERS[4]}[group]
     prefix_of = {"ofs": (f"o{gen_lane.SLICERS.index(which)}", gen_lane.OFS_BITS),
                  "h1": ("h1", gen_lane.H1_BITS), "eth": ("et", gen_lane.ETH_BITS)}
     uses = {u: prefix_of[u] for u in THRESHOLD_GROUPS[group]}
-
-    # the slicer and its DACs in use
     pins = slicer_nets(nl, which)
     nets = {pins["ofsp"].removeprefix("d_"), pins["ofsn"].removeprefix("d_")}
-    keep = []
+    slicer, dacs = [], []
     for card in nl.lane["rx_dfe"]["cards"]:
         name, nodes, cell, _ = element(card)
         if cell == "slicer" and nets & set(nodes):
-            keep.append(name)
+            slicer.append(name)
         if cell == "idac" and nets & set(nodes) and any(
                 n.startswith(u[0]) for n in nodes for u in uses.values()
                 if n in gen_lane.DFE_CODES):
-            keep.append(name)
-    ports = [p for p in nl.ports("rx_dfe") if supply_net(p) is None]
-    chosen = extract(nl, "rx_dfe", keep, {p: p for p in ports}, "d_")
-    code_nets = sorted({n for n in re.findall(r"\S+", chosen) if n in set(gen_lane.DFE_CODES)})
+            dacs.append(name)
+    if len(slicer) != 1 or len(dacs) != len(uses):
+        raise CharacteriseError(f"thresholds_{group}: slicer {slicer}, DACs {dacs}")
+    ports = {p: p for p in nl.ports("rx_dfe") if supply_net(p) is None}
+    slicer_cards = extract(nl, "rx_dfe", slicer, ports, "d_")
+    dac_cards = extract(nl, "rx_dfe", dacs, ports, "d_")
+    code_nets = sorted({n for n in re.findall(r"\S+", dac_cards) if n in set(gen_lane.DFE_CODES)})
+    return slicer_cards, dac_cards, pins, code_nets, uses
 
-    # codes per use: +-full scale, +-8 and 0
+
+def threshold_plan(uses, code_nets):
+    """Codes per use: +-full scale, +-8 and 0, every other DAC's bits low."""
     plan = []
     for use, (prefix, bits) in uses.items():
         full = 8 * len([b for b in bits if b.startswith("u")]) + 7
@@ -540,41 +545,94 @@ def thresholds(ctx, op, group):
             levels = {n: 0 for n in code_nets}
             levels.update(idac_levels(prefix, bits, code))
             plan.append((use, code, levels))
+    return plan
 
-    def table(values):
-        pts = ["-1", "0", "-0.65", "0"]       # all codes at 0 while the servo comes up
-        for k, v in enumerate(values):
-            pts += [f"{k - 0.3:g}", f"{v:g}", f"{k + 0.3:g}", f"{v:g}"]
-        return "pwl(v(code_index), " + ", ".join(pts) + ")"
 
-    drivers = "* code bits along the code index (bench drivers, 1 kohm)\n"
-    for net in code_nets:
-        drivers += gen_lane.wrap(f"Bc_{net} cd_{net} 0 v = {{vdd}} * "
-                                 f"{table([lv[net] for *_, lv in plan])}")
-        drivers += f"Rc_{net} cd_{net} {net} 1k\n"
-    servo = f"v({pins['ofsp']}) - v({pins['ofsn']})"
-    cm = op["cm_slicer_in_v"]
+def slicer_input(cm):
+    return ("* slicer input: vin differential about the buffer's CM, 100 ohm a leg (bench)\n"
+            f"Vcm in_cm 0 {cm:.5f}\nEip in_p in_cm vin 0 0.5\nEin in_n in_cm vin 0 -0.5\n"
+            "Rip in_p sbp 100\nRin in_n sbn 100\n")
+
+
+def preamp_currents(ctx, op, group, slicer_cards, pins):
+    """The slicer alone at the corner: its threshold nodes' CM with the input at zero, then
+    the differential current its preamp (and latch inputs) delivers into those nodes held at
+    that CM, over the input sweep."""
     folder = ctx.work / f"thresholds_{group}"
-    deck = (f"* slicer thresholds ({group} slicer with its idacs), DC trip points\n"
-            + include(ctx.header, ctx.netlist) + rails_dc() + chosen + drivers + static_clock()
-            + "Vcode_index code_index 0 0\n"
-            + "* servo (bench): drives the input until the slicer under test balances. Its gain\n"
-            + "* rises from 0 over the sweep's first steps: an operating point with the loop\n"
-            + "* closed failed at fast\n"
-            + f"Bservo in_d 0 v = -pwl(v(code_index), -1, 0, -0.8, 1000) * ({servo})\n"
-            + f"Vcm in_cm 0 {cm:.5f}\n"
-            + "Eip in_p in_cm in_d 0 0.5\nEin in_n in_cm in_d 0 -0.5\n"
-            + "Rip in_p sbp 100\nRin in_n sbn 100\n"
-            + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\n"
-            + f"dc vcode_index -1 {len(plan) - 1} 0.02\n"
-            + "let vin = v(sbp) - v(sbn)\n"
-            + f"wrdata {folder / 'trip.dat'} vin\n.endc\n.end\n")
-    log = run_deck(deck, folder, "thresholds")
-    listing_guard(log, f"thresholds_{group}")
-    d = read_real(folder / "trip.dat")
+    path = values_path(ctx, f"thresholds_{group}")
+    p, n = pins["ofsp"], pins["ofsn"]
+    deck = (f"* preamp current into held threshold nodes ({group} slicer)\n"
+            + include(ctx.header, ctx.netlist) + rails_dc() + slicer_cards + static_clock()
+            + slicer_input(op["cm_slicer_in_v"]) + "Vvin vin 0 0\n"
+            + "* threshold nodes held at their own CM once it is known (bench)\n"
+            + f"Rhold_p {p} hold_p 1e12\nVhold_p hold_p 0 0\n"
+            + f"Rhold_n {n} hold_n 1e12\nVhold_n hold_n 0 0\n"
+            + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\nop\n"
+            + f"let threshold_cm_v = (v({p}) + v({n})) / 2\nprint threshold_cm_v >> {path}\n"
+            + "".join(f"let bias_{k} = v({v})\nprint bias_{k} >> {path}\n"
+                      for k, v in BIAS_NODES.items())
+            + "alter vhold_p dc = $&threshold_cm_v\nalter vhold_n dc = $&threshold_cm_v\n"
+            + f"alter rhold_p = {HOLD_OHM:g}\nalter rhold_n = {HOLD_OHM:g}\n"
+            + f"dc vvin {-SWEEP_V:g} {SWEEP_V:g} {SWEEP_STEP:g}\n"
+            + "let delivered = i(vhold_p) - i(vhold_n)\n"
+            + f"wrdata {folder / 'preamp.dat'} delivered\n.endc\n.end\n")
+    log = run_deck(deck, folder, "preamp")
+    listing_guard(log, f"thresholds_{group} preamp")
+    found = values(ctx, f"thresholds_{group}",
+                   ["threshold_cm_v"] + [f"bias_{k}" for k in BIAS_NODES])
+    cm = found["threshold_cm_v"]
+    bias = {v: found[f"bias_{k}"] for k, v in BIAS_NODES.items()}
+    d = read_real(folder / "preamp.dat")
+    vin, delivered = d[:, 0], d[:, 1]
+    if len(vin) < 2 * SWEEP_V / SWEEP_STEP or not np.all(np.diff(delivered) > 0):
+        raise CharacteriseError(f"thresholds_{group}: the preamp's current does not rise "
+                                "monotonically with its input")
+    return cm, bias, vin, delivered
+
+
+def dac_currents(ctx, group, dac_cards, pins, code_nets, plan, cm, bias):
+    """The DACs alone, their outputs held at the threshold nodes' CM: the differential
+    current each code draws, one operating point a code."""
+    part = f"thresholds_{group}"
+    path = values_path(ctx, part)
+    rest = {n: 0 for n in code_nets}
+    deck = (f"* DAC currents into held threshold nodes ({group} slicer's DACs)\n"
+            + include(ctx.header, ctx.netlist) + rails_dc() + dac_cards + code_sources(rest)
+            + "* threshold nodes held at the slicer's CM (bench)\n"
+            + f"Vdac_p {pins['ofsp']} 0 {cm:.5f}\nVdac_n {pins['ofsn']} 0 {cm:.5f}\n"
+            + "* the bias line's nodes start where the slicer's deck found them: from other\n"
+            + "* starting points ngspice can drive the reference into saturation and stop\n"
+            + ".nodeset " + " ".join(f"v({k})={v:.5f}" for k, v in bias.items()) + "\n"
+            + ".csparam vdd_value={vdd}\n.control\nlisting e\n")
+    old = rest
+    for k, (*_, levels) in enumerate(plan):
+        deck += alter_levels(old, levels)
+        old = levels
+        deck += f"op\nlet drawn{k} = i(vdac_n) - i(vdac_p)\nprint drawn{k} >> {path}\ndestroy all\n"
+    deck += ".endc\n.end\n"
+    log = run_deck(deck, ctx.work / part, "dac")
+    listing_guard(log, f"{part} DAC")
+    found = values(ctx, part, [f"drawn{k}" for k in range(len(plan))])
+    return [found[f"drawn{k}"] for k in range(len(plan))]
+
+
+def thresholds(ctx, op, group):
+    """Trip points of one slicer with the DACs it carries: group 'first', the E+ slicer
+    (offset and h1 DACs); group 'error', the error slicer (error threshold DAC). The trip
+    point at a code is the slicer input at which the preamp delivers into its threshold
+    nodes, held at their CM, the differential current the DACs draw from them at that code
+    (slicer and DACs each solved alone: their joint operating point is not found at fast).
+    The other DACs on a node stay out: at rest one adds only its keep-alive current."""
+    slicer_cards, dac_cards, pins, code_nets, uses = threshold_circuit(ctx, group)
+    plan = threshold_plan(uses, code_nets)
+    cm, bias, vin, delivered = preamp_currents(ctx, op, group, slicer_cards, pins)
+    drawn = dac_currents(ctx, group, dac_cards, pins, code_nets, plan, cm, bias)
     trips = {}
-    for k, (use, code, _) in enumerate(plan):
-        trips.setdefault(use, {})[code] = float(np.interp(k, d[:, 0], d[:, 1])) * 1e3
+    for (use, code, _), current in zip(plan, drawn):
+        if not delivered[0] < current < delivered[-1]:
+            raise CharacteriseError(f"{use} code {code}: {current * 1e6:.1f} uA is beyond the "
+                                    f"preamp's range at +-{SWEEP_V * 1e3:.0f} mV")
+        trips.setdefault(use, {})[code] = float(np.interp(current, delivered, vin)) * 1e3
     out = {}
     for use, t in trips.items():
         full = max(t)
@@ -586,6 +644,7 @@ def thresholds(ctx, op, group):
             raise CharacteriseError(f"lsb_{use}_mv = {lsb:.3g}: out of range or of the wrong sign")
         if abs(t[full] - t[-full]) < 8 * lsb:
             raise CharacteriseError(f"{use}: the full-scale trip points do not separate: {t}")
+
     return out
 
 

@@ -81,6 +81,12 @@ def main():
     if abs(abs(z) - 2 * r["rin_ohm"]) > 0.1 * 2 * r["rin_ohm"]:
         misses.append(f"|zin_diff| {abs(z):.1f} ohm is not 2 x rin_ohm ({2 * r['rin_ohm']:.1f})")
 
+    # the h1 and error DACs share one LSB current (R7)
+    ratio = r["lsb_eth_mv"] / r["lsb_h1_mv"]
+    print(f"figure lsb_eth_over_h1 = {ratio:.4f}")
+    if abs(ratio - 1) > 0.02:
+        misses.append(f"the error and h1 LSBs differ by {abs(ratio - 1) * 100:.1f} %")
+
     # a bench clock delayed by a known amount moves the decision instant by as much (F6)
     log(f"decision scans with the clock source {SKEW * 1e12:.0f} ps late")
     op = {k: r[k] for k in ("cm_clock_in_v", "cm_ctle1_out_v")}
