@@ -3,7 +3,7 @@ PY ?= python3
 SIGNOFF ?= signoff
 CORNERS := typical slow slow_cold fast
 
-.PHONY: all setup build check-generated model lane lane-corners deser test test-unit signoff plots clean
+.PHONY: all setup build check-generated model lane lane-corners deser logic lint crossed test test-unit signoff plots clean
 
 all: build
 
@@ -46,6 +46,18 @@ lane-corners: $(SETUP)
 deser:
 	$(SIGNOFF) sim signoff/lane.toml deser --corner typical --samples 0
 
+# The logic: its bench around the model (cases, failures, unknown outputs) and its lint
+logic: $(SETUP)
+	$(PY) benches/logic.py
+
+lint:
+	$(MAKE) -C rtl lint equal
+
+# Longer sweep (not in CI): each block's shortest bench at the crossed corners, written to
+# doc/crossed-corners.md
+crossed: $(SETUP)
+	$(PY) benches/crossed.py --jobs 4
+
 # The project's own tests: known answers of the measurement code (tests/unit/), then the
 # review findings' tests (tests/review/), which read the last `make signoff` run.
 test: $(SETUP)
@@ -56,6 +68,7 @@ test-unit: $(SETUP)
 
 signoff:
 	$(SIGNOFF) run signoff/lane.toml
+	$(SIGNOFF) run signoff/frontend.toml
 
 plots:
 	$(PY) benches/channel.py --plot
