@@ -12,6 +12,8 @@ slicer_tcq: slicer clk-to-q and sensitivity (schematic, one corner per run)
 *            2 to 4 of the group reach >= 50 % of the swing with the right sign within the UI
 *   recover_mv: the same, counting also each group's first decision (it follows a group of
 *            larger amplitude, so it carries the preamp's settling and the latch's memory)
+*   tail_vce_700: the largest preamp tail Vce of a second slicer (master holding) under
+*            700 mVppd that reverses at 2 ns
 .option warn=1
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
@@ -70,8 +72,25 @@ Cw_outn outn 0 9f
 Vhi hi 0 {vcc}
 Vlo lo 0 {vcc-0.3}
 XL outp outn hi lo hi lo 0 0 ckp ckn lq lqn vb vcc vdd 0 mux_latch
+* ---- preamp tail headroom: a second slicer at 700 mVppd, the same source resistance
+Vhp hp 0 {vcc-0.9}
+Vhn hn 0 {vcc-1.2}
+Vbp bp cm PWL(0 0.175 2n 0.175 2.015n -0.175)
+Vbn bn cm PWL(0 -0.175 2n -0.175 2.015n 0.175)
+Rbp bp binp 150
+Rbn bn binn 150
+X2 binp binn hp hn o2p o2n f2p f2n vb vcc 0 slicer
 .control
 tran 0.25p 4560p
+let vt1 = v(x2.pc1) - v(x2.pt1)
+let vt2 = v(x2.pc2) - v(x2.pt2)
+meas tran vce_t1 max vt1 from=0.5n to=4.5n
+meas tran vce_t2 max vt2 from=0.5n to=4.5n
+let tail_vce_700 = vce_t1
+if vce_t2 > vce_t1
+  let tail_vce_700 = vce_t2
+end
+print tail_vce_700
 let ckd = v(ckp) - v(ckn)
 let od = v(outp) - v(outn)
 meas tran tc2 when ckd=0 rise=2

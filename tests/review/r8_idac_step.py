@@ -51,6 +51,16 @@ DAC_PINS = "xs " + " ".join(f"xu{i}" for i in range(15)) + " xb0 xb1 xb2"
 
 
 T_HOLD = 0.6e-9     # each code held this long; the DAC's units never switch off, so it settles fast
+# Codes within two of zero carry a few uA, so the sign pair's emitter node settles over
+# nanoseconds (re about 50 kohm at code 0): read after 0.6 ns, the step across the sign
+# change read 1.64 LSB at typical, 1.30 settled.
+T_HOLD_NEAR_ZERO = 3e-9
+
+
+def hold_times(order):
+    """(start, length) of each code's hold."""
+    length = np.array([T_HOLD_NEAR_ZERO if abs(c) <= 2 else T_HOLD for c in order])
+    return np.concatenate([[0.0], np.cumsum(length)[:-1]]), length
 
 
 def code_order(lo, hi):
@@ -67,11 +77,12 @@ def static_deck(corner, nunary, lo, hi):
     order = code_order(lo, hi)
     pins = DAC_PINS.split()
     pts = {p: [] for p in pins}
+    start, length = hold_times(order)
     for k, c in enumerate(order):
         s_, u, b = code_bits(c, nunary)
         lv = dict(zip(pins, [s_] + u + b))
         for p in pins:
-            t = k * T_HOLD
+            t = start[k]
             if k == 0:
                 pts[p].append((0.0, lv[p] * vdd))
             else:
@@ -79,7 +90,7 @@ def static_deck(corner, nunary, lo, hi):
     src = "".join(f"V{p} {p} 0 PWL(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts[p]) + ")\n"
                   for p in pins)
     src = "".join(spicelib_wrap(line) for line in src.splitlines())
-    tstop = len(order) * T_HOLD
+    tstop = start[-1] + length[-1]
     return (f"r8static\n{spicelib.header(corner)}{spicelib.cell_includes()}{COMMON}"
             "* master holding: ckp above ckn (L level)\n"
             "Vckp ckp 0 {vcc-0.9}\nVckn ckn 0 {vcc-1.2}\n"
@@ -108,7 +119,8 @@ def static_steps(corner, nunary, folder, lo, hi):
     text, order = static_deck(corner, nunary, lo, hi)
     spicelib.run(text, folder, "static")
     tr = np.loadtxt(folder / "codes_tran.txt")
-    t_end = (np.arange(len(order)) + 1) * T_HOLD - 20e-12
+    start, length = hold_times(order)
+    t_end = start + length - 20e-12
     if tr[-1, 0] < t_end[-1]:
         raise RuntimeError("static run: the code sequence was not simulated to its end")
     down = np.arange(len(order)) >= hi
