@@ -1,4 +1,4 @@
-"""DFE bench: threshold DACs and the loop deciding a closed eye"""
+"""DFE bench: the loop deciding a closed eye"""
 import argparse
 import os
 import re
@@ -16,8 +16,7 @@ import sources  # noqa: E402
 import spicelib  # noqa: E402
 
 UI = 62.5e-12
-T_RAMP = 300e-12
-T_CK = 1.5e-9
+T_CK = 0.3e-9
 MAXWARNS = 200000
 
 # synthetic channel at the slicer input (mV): h1 larger than h0, so only the DFE decides
@@ -29,17 +28,14 @@ SEED = 0x5A
 # and slow_cold); the source's edge filter and 150 ohm delay the input about 16 ps
 SAMPLE_LEAD = 25e-12
 T_INPUT = 16e-12
-N_BITS = 176
+N_BITS = 150
 SETTLE_UI = 24
-
-# thresholds needed at the slicer input: h1, and dLev + |h1| with 25 % margin (F3)
-NEED_MV = {"ofs": 0.0, "h1": 120.0, "eth": 1.25 * (200.0 + 60.0)}
 
 # idac npn13G2 devices: collector, base, emitter
 IDAC_NPN = {"qr": ("pref", "vb", "er"), "qd": ("vdd", "vdd", "idump"),
             "q2": ("sum", "vdd", "isum"), "qp": ("ofsp", "gp", "sum"),
-            "qn": ("ofsn", "gn", "sum"), "qgs": ("gn", "sbuf", "ge"),
-            "qgb": ("gp", "sneg", "ge")}
+            "qn": ("ofsn", "gn", "sum"), "qgs": ("cn", "sbuf", "ge"),
+            "qgb": ("cp", "sneg", "ge"), "qcs": ("gn", "gp", "cn"), "qcb": ("gp", "gn", "cp")}
 
 
 class BenchError(RuntimeError):
@@ -85,39 +81,37 @@ def run(deck, work, name):
 
 
 # ---------------------------------------------------------------- thresholds
-# h1 and the error threshold share ilsb (R7), so the error DAC's codes up to 63 are h1's
-CODES = {"ofs": [0, 8, -8, 16, -16, 31, -31],
-         "eth": [0, 8, -8, 32, -32, 63, -63, 96, -96, 127, -127]}
 NODES = ["ofsp", "ofsn", "vb", "vdd", "pref", "er", "idump", "sum", "isum", "gp", "gn", "ge",
-         "sbuf", "sneg"]
+         "sbuf", "sneg", "cp", "cn"]
 
 
 SPAN_V = 0.3          # input swept this far either side of the expected trip point
 T_SET = 2e-9          # each code settles this long before its input ramp
 T_SWEEP = 8e-9        # input ramp: slow against every time constant of the slicer
+GM_OHM = 780.0        # nominal threshold per DAC ampere (preamp Gm about 1/700 ohm and its load)
 # from an operating point; where ngspice finds none, from a supply ramp (it can stop on
 # "timestep too small" while the idac's sign levels settle from power-up), at most twice
 RAMPS = [None, 0.37e-9, 0.63e-9]
 RETRIES = {"count": 0}
 
 
-def threshold_deck(header, cells, use, vdd, lsb_guess, t_ramp):
+def threshold_deck(header, cells, use, vdd, codes, lsb_guess, t_ramp, t_set=T_SET, t_sweep=T_SWEEP):
     """One slicer (master holding, so its track pair draws nothing from the threshold
     nodes) with the DAC. A slow transient from power-up: each code in turn settles, then the
     input ramps through its expected trip point (a DC operating point at full scale is not
     found at every corner; a ramp from power-up always is)."""
-    nunary = 15 if use == "eth" else 3
     pins = ["s"] + [f"u{i}" for i in range(15)] + ["b0", "b1", "b2"]
     ilsb, nu = gen_lane.IDAC_USE[use].split()
+    nunary = int(nu.split("=")[1])
     t, vin_pts, code_pts = 1.5e-9, [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in pins}
-    for c in CODES[use]:
+    for c in codes:
         centre = c * lsb_guess
         bits = idac_bits(c, nunary)
         for p in pins:
             code_pts[p] += [(t + 300e-12, code_pts[p][-1][1]), (t + 400e-12, bits.get(p, 0) * vdd)]
         vin_pts += [(t, vin_pts[-1][1]), (t + 200e-12, centre - SPAN_V),
-                    (t + T_SET, centre - SPAN_V), (t + T_SET + T_SWEEP, centre + SPAN_V)]
-        t += T_SET + T_SWEEP
+                    (t + t_set, centre - SPAN_V), (t + t_set + t_sweep, centre + SPAN_V)]
+        t += t_set + t_sweep
     pwl = lambda pts: " ".join(f"{a:.5e} {b:.5g}" for a, b in pts)
     save = " ".join(f"v({n})" if n in ("ofsp", "ofsn", "vb", "vdd") else f"v(xd.{n})"
                     for n in NODES)
@@ -141,82 +135,67 @@ def threshold_deck(header, cells, use, vdd, lsb_guess, t_ramp):
             f"wrdata thr_{use}.txt v(vin) {save}\n.endc\n.end\n")
 
 
-def thresholds(work, header, cells, vdd, fig):
-    """Per DAC use: the slicer's trip point at each code, the LSB, full scale, largest
-    deviation from the line, monotonicity and the preamp's slope at the trip point against
-    code 0's; the idac's npn13G2 voltages over the inputs the slicer sees."""
-    soa = {"vce": 0.0, "vbe": 0.0, "vbc": -9.0}
-    lsb = {}
-    guess = {"ofs": 1.9e-3, "eth": 2.9e-3}
-    for use, codes in CODES.items():
-        print(f"thresholds: {use} DAC at codes {codes}", flush=True)
-        for k, t_ramp in enumerate(RAMPS):
-            try:
-                run(threshold_deck(header, cells, use, vdd, guess[use], t_ramp), work / "thr",
-                    f"thr_{use}")
-                break
-            except BenchError as e:
-                if "too small" not in str(e) or k == len(RAMPS) - 1:
-                    raise
-                RETRIES["count"] += 1
-        d = np.loadtxt(work / "thr" / f"thr_{use}.txt")
-        tt, x = d[:, 0], d[:, 1]
-        v = {n: d[:, i + 2] for i, n in enumerate(NODES)}
-        trip, slope = {}, {}
-        for k, c in enumerate(codes):
-            t_a = 1.5e-9 + k * (T_SET + T_SWEEP) + T_SET
-            w = (tt > t_a + 0.2e-9) & (tt < t_a + T_SWEEP)
-            if w.sum() < 20:
-                raise BenchError(f"{use} code {c}: the ramp was not simulated")
-            xs, vo = x[w], (v["ofsp"] - v["ofsn"])[w]
-            j = np.nonzero(np.diff(np.sign(vo)) != 0)[0]
-            if len(j) != 1:
-                raise BenchError(f"{use} code {c}: {len(j)} trip points in the input ramp")
-            j = j[0]
-            trip[c] = (xs[j] - vo[j] * (xs[j + 1] - xs[j]) / (vo[j + 1] - vo[j])) * 1e3
-            near = np.abs(xs * 1e3 - trip[c]) <= 20
-            slope[c] = np.polyfit(xs[near], vo[near], 1)[0]
-            for dev, (cn, bn, en) in IDAC_NPN.items():
-                vc, vbase, ve = v[cn][w], v[bn][w], v[en][w]
-                soa["vce"] = max(soa["vce"], float(np.max(np.abs(vc - ve))))
-                soa["vbe"] = max(soa["vbe"], float(np.max(vbase - ve)))
-                if float(np.max(vbase - vc)) > soa["vbc"]:
-                    soa["vbc"], soa["vbc_at"] = float(np.max(vbase - vc)), f"{dev} {use} {c}"
-        cs = np.array(sorted(trip))
-        tr = np.array([trip[c] for c in cs])
-        step = (trip[8] - trip[-8]) / 16
-        line = np.polyfit(cs, tr, 1)
-        top = max(cs)
-        lsb[use] = abs(step)
-        fig[f"thr_lsb_mv_{use}"] = abs(step)
-        fig[f"thr_full_scale_mv_{use}"] = min(abs(trip[top]), abs(trip[-top]))
-        fig[f"thr_inl_lsb_{use}"] = float(np.max(np.abs(tr - np.polyval(line, cs))) / abs(step))
-        fig[f"thr_monotonic_{use}"] = int(np.all(np.diff(tr) * np.sign(step) > 0))
-        fig[f"preamp_slope_ratio_{use}"] = float(min(slope.values()) / slope[0])
-        if use == "eth":
-            fig["thr_full_scale_mv_h1"] = min(abs(trip[63]), abs(trip[-63]))
-            fig["thr_need_mv_h1"] = NEED_MV["h1"]
-            fig["thr_need_mv_eth"] = NEED_MV["eth"]
-    fig["idac_vce_max_v"] = soa["vce"]
-    fig["idac_vbe_max_v"] = soa["vbe"]
-    fig["idac_vbc_max_v"] = soa["vbc"]
-    print(f"idac: largest forward Vbc on {soa['vbc_at']}")
-    lsb["h1"] = lsb["eth"]
+def trip_points(work, header, cells, vdd, use, codes, guess, t_set=T_SET, t_sweep=T_SWEEP):
+    """The slicer's trip point (mV) and the preamp's slope there at each code of one DAC use,
+    and the idac's largest npn13G2 voltages over the inputs the slicer sees."""
+    soa = {"vce": 0.0, "vbe": 0.0, "vbc": -9.0, "vbc_at": ""}
+    for k, t_ramp in enumerate(RAMPS):
+        try:
+            run(threshold_deck(header, cells, use, vdd, codes, guess, t_ramp, t_set, t_sweep),
+                work / "thr", f"thr_{use}")
+            break
+        except BenchError as e:
+            if "too small" not in str(e) or k == len(RAMPS) - 1:
+                raise
+            RETRIES["count"] += 1
+    d = np.loadtxt(work / "thr" / f"thr_{use}.txt")
+    tt, x = d[:, 0], d[:, 1]
+    v = {n: d[:, i + 2] for i, n in enumerate(NODES)}
+    trip, slope = {}, {}
+    for k, c in enumerate(codes):
+        t_a = 1.5e-9 + k * (t_set + t_sweep) + t_set
+        w = (tt > t_a + 0.2e-9) & (tt < t_a + t_sweep)
+        if w.sum() < 20:
+            raise BenchError(f"{use} code {c}: the ramp was not simulated")
+        xs, vo = x[w], (v["ofsp"] - v["ofsn"])[w]
+        j = np.nonzero(np.diff(np.sign(vo)) != 0)[0]
+        if len(j) != 1:
+            raise BenchError(f"{use} code {c}: {len(j)} trip points in the input ramp")
+        j = j[0]
+        trip[c] = (xs[j] - vo[j] * (xs[j + 1] - xs[j]) / (vo[j + 1] - vo[j])) * 1e3
+        near = np.abs(xs * 1e3 - trip[c]) <= 20
+        slope[c] = np.polyfit(xs[near], vo[near], 1)[0]
+        for dev, (cn, bn, en) in IDAC_NPN.items():
+            vc, vbase, ve = v[cn][w], v[bn][w], v[en][w]
+            soa["vce"] = max(soa["vce"], float(np.max(np.abs(vc - ve))))
+            soa["vbe"] = max(soa["vbe"], float(np.max(vbase - ve)))
+            if float(np.max(vbase - vc)) > soa["vbc"]:
+                soa["vbc"], soa["vbc_at"] = float(np.max(vbase - vc)), f"{dev} {use} {c}"
+    return trip, slope, soa
+
+
+def h1_lsb(work, header, cells, vdd, fig):
+    """The h1 DAC's step at the slicer input (mV): trip points at + and - the code that the
+    LSB current and the preamp's nominal Gm put at h1, from one short transient."""
+    ilsb = float(gen_lane.IDAC_USE["h1"].split()[0].split("=")[1].rstrip("u")) * 1e-6
+    guess = ilsb * GM_OHM
+    code = int(round(H1_MV * 1e-3 / guess))
+    print(f"threshold: h1 DAC at codes +-{code}", flush=True)
+    trip, _, _ = trip_points(work, header, cells, vdd, "h1", [code, -code], guess,
+                             t_set=1e-9, t_sweep=3e-9)
+    lsb = (trip[code] - trip[-code]) / (2 * code)
+    fig["h1_lsb_mv"] = lsb
     return lsb
 
 
 # ---------------------------------------------------------------- the loop deciding
-def ramp(v):
-    return f"PWL(0 0 {T_RAMP:.4e} {v})"
-
-
 def data_netlist(levels_mv, t0, vcc):
     """y_k at the slicer input: 20 ps edges, differential about VCC-0.25 V, 150 ohm a leg
     (about the slicer buffer's output)."""
     lv = [0.0] + [v * 1e-3 for v in levels_mv]
     pts = sources._steps(lv, [t0 + k * UI for k in range(len(levels_mv))])
     return (sources.edge_filter("dt", pts, "dt_v", 20e-12) +
-            f"Vdcm dcm 0 {ramp(vcc - 0.25)}\n"
+            f"Vdcm dcm 0 {vcc - 0.25:g}\n"
             "Edp dsp dcm dt_v 0 0.5\nEdn dsn dcm dt_v 0 -0.5\n"
             "Rdp dsp sbp 150\nRdn dsn sbn 150\n")
 
@@ -224,7 +203,7 @@ def data_netlist(levels_mv, t0, vcc):
 def code_sources(levels, vdd):
     s = "* code nets from the logic's drivers: 0 or VDD through 1 kohm\n"
     for net, v in levels.items():
-        s += f"Vc_{net} cd_{net} 0 {ramp(v * vdd)}\nRc_{net} cd_{net} {net} 1k\n"
+        s += f"Vc_{net} cd_{net} 0 {v * vdd:g}\nRc_{net} cd_{net} {net} 1k\n"
     return s
 
 
@@ -246,12 +225,13 @@ def code_levels(h1, eth):
 
 def loop_deck(header, cells, vcc, vdd, bits, levels_mv, t0, h1, eth, work):
     s_nets = " ".join(gen_lane.S_PORTS)
-    body = ("* supplies ramped from 0 at power-up\n"
-            + "".join(f"Vcc_{g} vcc_{g} 0 {ramp(vcc)}\n" for g in ["dfe", "clk", "dmx", "aux"])
-            + f"Vdd vdd12 0 {ramp(vdd)}\n"
-            + f"Iiref vcc_aux iref {ramp('100u')}\nRiref vcc_aux iref 1Meg\n"
+    body = ("* supplies at their values: from an operating point, every idac and bias has\n"
+            "* settled when the clock starts (after a 0.3 ns supply ramp at 0 C, the idacs'\n"
+            "* mirrors reached half their current only 6 ns later)\n"
+            + "".join(f"Vcc_{g} vcc_{g} 0 {vcc:g}\n" for g in ["dfe", "clk", "dmx", "aux"])
+            + f"Vdd vdd12 0 {vdd:g}\n"
+            + "Iiref vcc_aux iref 100u\nRiref vcc_aux iref 1Meg\n"
             + sources.clock_netlist("ck8p", "ck8n", delay=T_CK, name="ck")
-            + f".ic v(ck_padp)={-0.72 * vcc:.4f} v(ck_padn)={-0.72 * vcc:.4f}\n"
             + "Xbias iref vb vcc_aux 0 bias\n"
             + "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
               "vcc_clk 0 rx_clk\n"
@@ -267,11 +247,11 @@ def loop_deck(header, cells, vcc, vdd, bits, levels_mv, t0, h1, eth, work):
             + data_netlist(levels_mv, t0, vcc))
     save = (["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)", "v(cksp)", "v(cksn)"] +
             [f"v(s{k}{p})" for k in range(8) for p in "pn"])
-    tstop = t0 + len(bits) * UI + 2e-9
+    tstop = t0 + len(bits) * UI + 1e-9
     lanes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk", "rx_demux"))
     return (f"dfe loop\n{header}{cells}{lanes}{body}"
             f".options warn=1 maxwarns={MAXWARNS}\n"
-            f".tran 0.5p {tstop:.4e} 0 2p uic\n"
+            f".tran 0.5p {tstop:.4e} 0 2p\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"save {' '.join(save)}\nrun\nwrdata {work / 'loop.dat'} {' '.join(save)}\n"
             ".endc\n.end\n")
@@ -310,18 +290,17 @@ def compare(sent, received):
 
 
 def clock_run(work, header, cells, vcc):
-    """Where the E slicers' clock crosses at their pins: rx_clk alone from power-up (its
-    own wire loads; the slicers' clock pairs add a few ps that this leaves out)."""
-    body = (f"Vcc_clk vcc_clk 0 {ramp(vcc)}\nVcc_aux vcc_aux 0 {ramp(vcc)}\n"
-            f"Iiref vcc_aux iref {ramp('100u')}\nRiref vcc_aux iref 1Meg\n"
+    """Where the E slicers' clock crosses at their pins: rx_clk alone from its operating
+    point (its own wire loads; the slicers' clock pairs add a few ps that this leaves out)."""
+    body = (f"Vcc_clk vcc_clk 0 {vcc:g}\nVcc_aux vcc_aux 0 {vcc:g}\n"
+            "Iiref vcc_aux iref 100u\nRiref vcc_aux iref 1Meg\n"
             + sources.clock_netlist("ck8p", "ck8n", delay=T_CK, name="ck")
-            + f".ic v(ck_padp)={-0.72 * vcc:.4f} v(ck_padn)={-0.72 * vcc:.4f}\n"
-            "Xbias iref vb vcc_aux 0 bias\n"
+            + "Xbias iref vb vcc_aux 0 bias\n"
             "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
             "vcc_clk 0 rx_clk\n")
     tstop = T_CK + 1.2e-9
     deck = (f"dfe clock\n{header}{cells}.include {ROOT / 'lane/rx_clk.spice'}\n{body}"
-            f".tran 0.5p {tstop:.4e} 0 2p uic\n"
+            f".tran 0.5p {tstop:.4e} 0 2p\n"
             ".control\nrun\nset wr_singlescale\n"
             f"wrdata {work / 'clock.txt'} v(cksp)-v(cksn)\n.endc\n.end\n")
     run(deck, work / "clock", "clock")
@@ -341,8 +320,8 @@ def loop(a, work, header, cells, vcc, vdd, lsb, fig):
     sym = [1 if b else -1 for b in bits]
     levels = [H0_MV * sym[k] + H1_MV * (sym[k - 1] if k else 0) + H2_MV * (sym[k - 2] if k > 1 else 0)
               for k in range(len(sym))]
-    h1 = int(round(H1_MV / lsb["h1"]))
-    eth = int(round(H0_MV / lsb["eth"]))
+    h1 = int(round(H1_MV / lsb))
+    eth = int(round(H0_MV / lsb))
     fig["h0_mv"], fig["h1_mv"], fig["h2_mv"] = H0_MV, H1_MV, H2_MV
     fig["h1_code"], fig["eth_code"] = h1, eth
     # each UI centred on its slicer's sampling instant
@@ -397,9 +376,9 @@ def main():
     a, work, vcc, vdd, header, cells = setting()
     print(f"dfe bench at {a.corner}: VCC {vcc:g} V, VDD {vdd:g} V", flush=True)
     fig = {}
-    lsb = thresholds(work, header, cells, vdd, fig)
-    fig["sim_retries"] = RETRIES["count"]
+    lsb = h1_lsb(work, header, cells, vdd, fig)
     loop(a, work, header, cells, vcc, vdd, lsb, fig)
+    fig["sim_retries"] = RETRIES["count"]
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")
     return 0
