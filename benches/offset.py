@@ -1,6 +1,6 @@
 """Slicer offset trim and residual over temperature (signoff bench `offset`)
 
-    python3 benches/offset.py [--corner NAME]
+    python3 benches/offset.py [--corner NAME] [--decisions N]
 
 Under signoff it reads $SIGNOFF_HEADER (the corner's kit sections, with the sample's mismatch)
 and $SIGNOFF_NETLIST (the cells) and works in $SIGNOFF_DIR; otherwise it builds the header
@@ -11,9 +11,10 @@ The circuit is the lane's path from CTLE1 to the slicers' next stages, as lane/r
 and lane/rx_dfe.spice connect it. CTLE1 is in calibration (cal = 1), so its input pair is off
 and its differential input is zero, as the logic sets it for offset calibration. Both CTLEs
 take the mid code 8. The slicer buffer drives the five slicers, each with its offset idac
-(sign + 5) and the h1 and error idacs at code 0; the mux-latches and the retime flip-flop are
-the slicers' loads. The clock comes from a bench source (600 mVppd into 100 ohm, 25 ps
-linear edges, 50 ohm a leg, DC at the receiver's 0.72 VCC common mode) through clk_rx and
+(sign + 5); the mux-latches and the retime flip-flop are the slicers' loads. The h1 and
+error idacs sit at code 0 in calibration, so no unit reaches a threshold node: the bench
+leaves them out and keeps their output collectors' capacitance (2.5 fF a node). The clock
+comes from a bench source (600 mVppd into 100 ohm, 25 ps linear edges, 50 ohm a leg, DC at the receiver's 0.72 VCC common mode) through clk_rx and
 both clock buffers, so that the slicers see the lane's clock levels and edges. Codes come
 from the logic's drivers: 0 or VDD through 1 kohm, tracking the ramped VDD.
 
@@ -21,8 +22,8 @@ Each temperature is one power-up from zero (uic): supplies, reference and codes 
 300 ps, and the clock starts at 1.5 ns. A run is one mismatch sample and keeps it through
 its three transients.
 
-  1. 25 C, codes at 0: the untrimmed offset of each slicer, from a slow ramp of a
-     differential injected at the slicer inputs, up and then down (5.3 mV a clock).
+  1. 25 C, codes at 0: the untrimmed offset of each slicer, from a ramp of a
+     differential injected at the slicer inputs, up and then down (8 mV a clock).
   2. 25 C, the calibration sequence of the logic, all five slicers at once (each has its
      own DAC and its own decisions): code = 0, then for step 16, 8, 4, 2, 1, if most of 32
      decisions are 1 the code rises by the step, else it falls (clamped to +-31). A
@@ -30,8 +31,13 @@ its three transients.
      time; the bench counts them with a gated integrator and changes the codes between
      windows (ngspice stop, alter, resume). Positive codes set the sign bit, which raises
      the threshold; magnitude = 8 x unary count + binary.
+     The bench simulates 6 of the 32 decisions a step, 2 clocks after the code change.
+     The devices are silent in transient, so once the latch's memory of the last code has
+     settled every decision repeats; the 26 not simulated count as copies of the last one.
+     With more than half of the 32 equal to the last, the majority is the last decision.
+     --decisions 32 simulates all of them.
   3. 0 C and 100 C, codes held: the residual offset, from the same injected ramp
-     (0.75 mV a clock, up and down).
+     (+-18 mV, 1 mV a clock, up and down).
 
 The injection is a bench source of each polarity through 10 kohm into each slicer input net
 (1.2 % of the slicer buffer's load). The added differential is read at the slicer inputs
@@ -78,16 +84,22 @@ MAXWARNS = 2000000
 # injection: 10 kohm into a net of about 124 ohm gives about 1.2 % of the leg voltage
 R_INJ = 10e3
 X_UNTRIM = 2.6                  # leg amplitude for about +-64 mV at the slicer
-X_RESID = 0.5                   # leg amplitude for about +-12 mV
-N_RAMP_U = 24                   # clocks for each untrimmed ramp
-N_RAMP_R = 32                   # clocks for each residual ramp
-N_PLAT = 4                      # clocks of each plateau
+X_RESID = 0.75                  # leg amplitude for about +-18 mV
+N_RAMP_U = 16                   # clocks for each untrimmed ramp, about 8 mV a clock
+N_RAMP_R = 36                   # clocks for each residual ramp, about 1 mV a clock
+N_PLAT = 2                      # clocks of each plateau
 N_SET = 2                       # clocks to move to a ramp's start level
+N_LEAD_TRIM = 8                 # clocks before the untrimmed ramps
+N_LEAD_HOLD = 16                # clocks before the residual ramps
 
 # the calibration sequence
 STEPS = [16, 8, 4, 2, 1]
-N_DEC = 32
+N_DEC = 32                      # decisions of the logic's majority
+N_DEC_SIM = 6                   # decisions simulated a step
 N_CODE_SETTLE = 2
+
+# h1 and error DACs' output collectors (QP, QN at code 0), from an ac run of the idac
+C_DAC_OUT = "2.5f"
 
 SLICERS = ["ep", "em", "op", "om", "er"]       # offset DAC o0..o4 in lane/rx_dfe.spice
 PHASE = {"ep": "e", "em": "e", "op": "o", "om": "o", "er": "e"}
@@ -147,20 +159,20 @@ def ramp_program(k0, x, n_ramp):
     return pts, seg, k
 
 
-def schedule():
+def schedule(n_dec):
     """Clock counts of the three transients."""
     trim = {}
-    k = 12                                      # 1.5 ns of clock before anything is read
+    k = N_LEAD_TRIM
     pts_u, seg_u, k = ramp_program(k, X_UNTRIM, N_RAMP_U)
     trim["inj"], trim["seg"] = pts_u, seg_u
     sar = []
     for _ in STEPS:
         k += N_CODE_SETTLE
-        sar.append((k, k + N_DEC))
-        k += N_DEC
+        sar.append((k, k + n_dec))
+        k += n_dec
     trim["sar"], trim["end"] = sar, k + 2
     hold = {}
-    k = 24                                      # 3 ns of clock: the latches' self-heating settles
+    k = N_LEAD_HOLD
     pts_r, seg_r, k = ramp_program(k, X_RESID, N_RAMP_R)
     hold["inj"], hold["seg"], hold["end"] = pts_r, seg_r, k + 2
     return trim, hold
@@ -179,8 +191,6 @@ def netlist(vcc, vdd):
     code_nets = ["cal", "c0", "c1", "c2", "c3"]
     for i in range(5):
         code_nets += [f"o{i}{b}" for b in ["s", "u0", "u1", "u2", "b0", "b1", "b2"]]
-    code_nets += ["h1s"] + [f"h1u{j}" for j in range(7)] + [f"h1b{j}" for j in range(3)]
-    code_nets += ["ets"] + [f"etu{j}" for j in range(15)] + [f"etb{j}" for j in range(3)]
     code_nets += ["fae", "fbe", "fao", "fbo"]
     init = {"cal": 1, "c3": (CTLE_CODE >> 3) & 1, "c2": (CTLE_CODE >> 2) & 1,
             "c1": (CTLE_CODE >> 1) & 1, "c0": CTLE_CODE & 1}
@@ -244,14 +254,13 @@ def netlist(vcc, vdd):
         s.append(f"Cw_q{sl}n q{sl}n 0 7.5f")
         s.append(wrap(f"Xdac_o{sl} ofp_{sl} ofn_{sl} o{i}s o{i}u0 o{i}u1 o{i}u2" + " 0" * 12 +
                       f" o{i}b0 o{i}b1 o{i}b2 vb vcc vdd 0 idac {gen_lane.IDAC_USE['ofs']}").rstrip("\n"))
-    h1 = "h1s " + " ".join(f"h1u{j}" for j in range(7)) + " 0" * 8 + " h1b0 h1b1 h1b2"
-    for sl, (a, b) in {"ep": ("p", "n"), "op": ("p", "n"), "em": ("n", "p"), "om": ("n", "p")}.items():
-        s.append(wrap(f"Xdac_h{sl} of{a}_{sl} of{b}_{sl} {h1} vb vcc vdd 0 idac "
-                      f"{gen_lane.IDAC_USE['h1']}")
-                 .rstrip("\n"))
-    et = "ets " + " ".join(f"etu{j}" for j in range(15)) + " etb0 etb1 etb2"
-    s.append(wrap(f"Xdac_eth ofp_er ofn_er {et} vb vcc vdd 0 idac {gen_lane.IDAC_USE['eth']}")
-             .rstrip("\n"))
+    s.append("* h1 and error-threshold DACs at code 0 in calibration: their output collectors only")
+    # At code 0 every unit goes to the dump node. Only the keep-alive sink reaches a
+    # threshold node (ilsb/8, 0.55 uA in an op run, about 0.4 mV at the slicer input), a
+    # constant that the trim takes out at 25 C.
+    for sl in SLICERS:
+        s.append(f"Cw_dacp_{sl} ofp_{sl} 0 {C_DAC_OUT}")
+        s.append(f"Cw_dacn_{sl} ofn_{sl} 0 {C_DAC_OUT}")
 
     s.append("* the slicers' loads: mux-latches (crossed selects) and the error retime")
     s.append("Xml_e qepp qepn qemp qemn dop don fae fbe ckmp ckmn dep den vb vcc vdd 0 mux_latch")
@@ -298,30 +307,36 @@ def control(trim, hold, vdd):
     c += ["echo phase trim", "option temp=25"]
     c += [f"let code_{sl} = 0" for sl in SLICERS]
     for a, b in trim["sar"]:
-        c.append(f"stop when time = {tk(a):.5e}")
-        c.append(f"stop when time = {tk(b):.5e}")
+        c += [f"stop when time = {tk(k):.5e}" for k in (a, b - 1, b)]
     c.append(f"tran 0.5p {tk(trim['end']):.5e} 0 2p uic")
     for step, (a, b) in zip(STEPS, trim["sar"]):
-        # window start: counter readings
-        c.append("let nl = length(time) - 1")
-        c.append("let r0_e = v(cr_e)[nl]")
-        c.append("let r0_o = v(cr_o)[nl]")
-        c += [f"let n0_{sl} = v(cn_{sl})[nl]" for sl in SLICERS]
-        c.append("resume")
-        # window end: majority, step, clamp, new bits
+        n_sim = b - a
+
+        # counter readings at the window's start and before its last decision
+        for tag in ("0", "1"):
+            c.append("let nl = length(time) - 1")
+            c.append(f"let r{tag}_e = v(cr_e)[nl]")
+            c.append(f"let r{tag}_o = v(cr_o)[nl]")
+            c += [f"let n{tag}_{sl} = v(cn_{sl})[nl]" for sl in SLICERS]
+            c.append("resume")
+
+        # the logic's majority: decisions not simulated repeat the last one
         c.append("let nl = length(time) - 1")
         for i, sl in enumerate(SLICERS):
             ph = PHASE[sl]
             c += [f"let f_{sl} = (v(cn_{sl})[nl] - n0_{sl}) / (v(cr_{ph})[nl] - r0_{ph})",
-                  f"if f_{sl} gt 0.5",
+                  f"let l_{sl} = (v(cn_{sl})[nl] - n1_{sl}) / (v(cr_{ph})[nl] - r1_{ph})",
+                  f"let ones_{sl} = {n_sim} * f_{sl} + {N_DEC - n_sim} * l_{sl}",
+                  f"if ones_{sl} gt {N_DEC / 2}",
                   f"let code_{sl} = code_{sl} + {step}",
                   "else",
                   f"let code_{sl} = code_{sl} - {step}",
                   "end",
                   f"if code_{sl} gt 31", f"let code_{sl} = 31", "end",
                   f"if code_{sl} lt -31", f"let code_{sl} = -31", "end",
-                  f"let dn = f_{sl} * {N_DEC}",
-                  f"echo sar {sl} step {step} ones $&dn code $&code_{sl}",
+                  f"let dn = {n_sim} * f_{sl}",
+                  f"echo sar {sl} step {step} simulated {n_sim} ones $&dn last $&l_{sl} "
+                  f"majority $&ones_{sl} code $&code_{sl}",
                   f"let m = abs(code_{sl})",
                   "let u = floor(m / 8)",
                   "let b = m - 8 * u",
@@ -346,8 +361,8 @@ def control(trim, hold, vdd):
     return "\n".join(c) + "\n"
 
 
-def deck(hdr, vcc, vdd):
-    trim, hold = schedule()
+def deck(hdr, vcc, vdd, n_dec):
+    trim, hold = schedule(n_dec)
     text = ["offset bench: slicer trim at 25 C, residual at 0 and 100 C", hdr,
             netlist(vcc, vdd),
             "* injection program of the first transient (the later ones are altered in)",
@@ -410,6 +425,8 @@ def thresholds(d, seg, sl, label, outside):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    ap.add_argument("--decisions", type=int, default=N_DEC_SIM,
+                    help=f"decisions simulated a step ({N_DEC} simulates all of the logic's)")
     a = ap.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         hdr = Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n" + \
@@ -426,7 +443,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     print(f"offset bench at {a.corner}: trim at 25 C, residual at 0 and 100 C", flush=True)
-    text, trim, hold = deck(hdr, vcc, vdd)
+    text, trim, hold = deck(hdr, vcc, vdd, a.decisions)
     # ngspice 45 detaches a node named like a parameter on an instance of over 100 nodes
     for line in text.replace("\n+", " ").splitlines():
         if line[:1] in "Xx" and len(line.split()) > 102:
