@@ -34,8 +34,8 @@ SETTLE_UI = 24
 # idac npn13G2 devices: collector, base, emitter
 IDAC_NPN = {"qr": ("pref", "vb", "er"), "qd": ("vdd", "vdd", "idump"),
             "q2": ("sum", "vdd", "isum"), "qp": ("ofsp", "gp", "sum"),
-            "qn": ("ofsn", "gn", "sum"), "qgs": ("cn", "sbuf", "ge"),
-            "qgb": ("cp", "sneg", "ge"), "qcs": ("gn", "gp", "cn"), "qcb": ("gp", "gn", "cp")}
+            "qn": ("ofsn", "gn", "sum"), "qgs": ("gn", "sbuf", "ge"),
+            "qgb": ("gp", "sneg", "ge")}
 
 
 class BenchError(RuntimeError):
@@ -82,7 +82,7 @@ def run(deck, work, name):
 
 # ---------------------------------------------------------------- thresholds
 NODES = ["ofsp", "ofsn", "vb", "vdd", "pref", "er", "idump", "sum", "isum", "gp", "gn", "ge",
-         "sbuf", "sneg", "cp", "cn"]
+         "sbuf", "sneg"]
 
 
 SPAN_V = 0.3          # input swept this far either side of the expected trip point

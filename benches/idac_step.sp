@@ -7,9 +7,9 @@ idac_step: the h1 idac's worst carry (code 31 -> 32) on a clocked slicer (schema
 * Prints: gain, vo_before / vo_after (preamp differential output, V), thr_before_mv /
 * thr_after_mv / step_mv (threshold at the slicer input), vo_max / vo_min over the step.
 * Threshold sign: s=1 draws current from ofsp -> threshold up (vo falls).
-* SOA: a fourth slicer's error-threshold idac at full scale flips sign (+127 to -127) at
-* 1.4 ns under 700 mVppd that reverses at 1.8 ns; with warn=1 the log lists every
-* npn13G2 over its limits. Prints soa_idac_vce_max (V) over that idac's devices.
+* SOA: a fourth slicer's error-threshold idac steps from 0 to +127 at 0.3 ns and flips
+* sign (to -127) at 1.4 ns under 700 mVppd that reverses at 1.8 ns; with warn=1 the log
+* lists every npn13G2 over its limits. Prints soa_idac_vce_max (V) over that idac's devices.
 .option warn=1
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
@@ -72,10 +72,13 @@ Vi4n dn4 cm PWL(0 -0.175 1.8n -0.175 1.83n 0.175)
 Rd4p dp4 in4p 150
 Rd4n dn4 in4n 150
 X4 in4p in4n hp hn o4p o4n f4p f4n vb vcc 0 slicer
-XF f4p f4n xfs 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 vb vcc vdd 0 idac ilsb=3.7u nu=15
+* code 0 at the operating point (full scale has none at fast), +127 from 0.3 ns
+XF f4p f4n xfs xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 vb vcc vdd 0
++ idac ilsb=3.7u nu=15
 Vxfs xfs_src 0 PWL(0 {vdd} 1.4n {vdd} 1.43n 0)
 Rxfs xfs_src xfs 500
-V1 1 0 {vdd}
+Vxf1 xf1_src 0 PWL(0 0 0.3n 0 0.33n {vdd})
+Rxf1 xf1_src xf1 30
 .control
 tran 1p 2.2n
 let vo = v(ofsp) - v(ofsn)
@@ -90,21 +93,17 @@ let thr_after_mv = -vo_after / gain * 1000
 let step_mv = thr_after_mv - thr_before_mv
 let glitch_mv = (vo_after - vo_min) / gain * 1000
 print gain thr_before_mv thr_after_mv step_mv glitch_mv
-let vce_gs = abs(v(xf.cn) - v(xf.ge))
-let vce_gb = abs(v(xf.cp) - v(xf.ge))
-let vce_cs = abs(v(xf.gn) - v(xf.cn))
-let vce_cb = abs(v(xf.gp) - v(xf.cp))
+let vce_gs = abs(v(xf.gn) - v(xf.ge))
+let vce_gb = abs(v(xf.gp) - v(xf.ge))
 let vce_p = abs(v(f4p) - v(xf.sum))
 let vce_n = abs(v(f4n) - v(xf.sum))
 let vce_2 = abs(v(xf.sum) - v(xf.isum))
-meas tran vgs max vce_gs from=0.5n to=2.2n
-meas tran vgb max vce_gb from=0.5n to=2.2n
-meas tran vcs max vce_cs from=0.5n to=2.2n
-meas tran vcb max vce_cb from=0.5n to=2.2n
-meas tran vp max vce_p from=0.5n to=2.2n
-meas tran vn max vce_n from=0.5n to=2.2n
-meas tran v2 max vce_2 from=0.5n to=2.2n
-let soa_idac_vce_max = max(max(max(vgs, vgb), max(vcs, vcb)), max(max(vp, vn), v2))
+meas tran vgs max vce_gs from=0.3n to=2.2n
+meas tran vgb max vce_gb from=0.3n to=2.2n
+meas tran vp max vce_p from=0.3n to=2.2n
+meas tran vn max vce_n from=0.3n to=2.2n
+meas tran v2 max vce_2 from=0.3n to=2.2n
+let soa_idac_vce_max = max(max(vgs, vgb), max(max(vp, vn), v2))
 print soa_idac_vce_max
 .endc
 .end

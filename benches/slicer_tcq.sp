@@ -82,8 +82,8 @@ Rbn bn binn 150
 X2 binp binn hp hn o2p o2n f2p f2n vb vcc 0 slicer
 .control
 tran 0.25p 4560p
-let vt1 = v(x2.pc1) - v(x2.pt1)
-let vt2 = v(x2.pc2) - v(x2.pt2)
+let vt1 = v(x2.pe1) - v(x2.pt1)
+let vt2 = v(x2.pe2) - v(x2.pt2)
 meas tran vce_t1 max vt1 from=0.5n to=4.5n
 meas tran vce_t2 max vt2 from=0.5n to=4.5n
 let tail_vce_700 = vce_t1

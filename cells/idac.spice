@@ -115,18 +115,14 @@ XQ2 sum vdd isum vss npn13G2 Nx=1
 XQP ofsp gp sum vss npn13G2 Nx=1
 XQN ofsn gn sum vss npn13G2 Nx=1
 * ---- sign levels, VCC-0.65 V on and VCC-1.0 V off
-* common drop 26 kohm: sum high enough for the off sign device
+* common drop 26 kohm: the off steering device under 1.6 V Vce at fast
 XRgc vcc gtop vss rhigh w=0.5u l=7.9u
 * side loads 14 kohm, 0.35 V swing
 XRgp gtop gp vss rhigh w=0.5u l=4.2u
 XRgn gtop gn vss rhigh w=0.5u l=4.2u
 * steering pair: s high selects QP
-XQgs cn sbuf ge vss npn13G2 Nx=1
-XQgb cp sneg ge vss npn13G2 Nx=1
-* cascodes, each based on the other side: an off steering device sits about Vbe under
-* the low level, and a base edge coupled onto its collector stays under 1.6 V from ge
-XQcs gn gp cn vss npn13G2 Nx=1
-XQcb gp gn cp vss npn13G2 Nx=1
+XQgs gn sbuf ge vss npn13G2 Nx=1
+XQgb gp sneg ge vss npn13G2 Nx=1
 * tail 20 kohm rhigh, about 25 uA (an npn tail would saturate here)
 XRge ge vss vss rhigh w=0.5u l=6.05u
 * s buffered, one small gate on the logic's net

@@ -7,13 +7,10 @@ XQp2 ofsp inn pe2 vss npn13G2 Nx=1
 * degeneration 1.3 kohm rppd: Gm ~ 1/700 ohm, the threshold per DAC uA
 XRdg pe1 pe2 vss rppd w=1u l=4.75u
 * split tails, 0.5 mA each (N=5)
-XQpt1 pc1 vb pt1 vss npn13G2 Nx=5
+XQpt1 pe1 vb pt1 vss npn13G2 Nx=5
 XRpt1 pt1 vss vss rsil w=1u l=27.5u
-XQpt2 pc2 vb pt2 vss npn13G2 Nx=5
+XQpt2 pe2 vb pt2 vss npn13G2 Nx=5
 XRpt2 pt2 vss vss rsil w=1u l=27.5u
-* 150 ohm rsil to each tail: 75 mV off its Vce under a large input at fast
-XRpc1 pe1 pc1 vss rsil w=1u l=21u
-XRpc2 pe2 pc2 vss rsil w=1u l=21u
 * loads 600 ohm rppd: gain RL*Gm ~ 0.86
 XRpl1 vcc ofsp vss rppd w=1u l=2.06u
 XRpl2 vcc ofsn vss rppd w=1u l=2.06u
