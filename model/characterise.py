@@ -30,7 +30,8 @@ DATA_EDGE = 20e-12               # 20-80 % of the bench data edges
 DATA_SWING = 0.15                # volts differential peak at CTLE2's input
 SOURCE_OHM = 100.0               # data source per leg, about CTLE1's output resistance
 COARSE = [(-60 + 10 * k) * 1e-12 for k in range(13)]
-FINE_HALF = 6                    # fine scan: +- 6 ps at 1 ps
+FINE_HALF = 9                    # fine scan: +- 9 ps at 1 ps, 4 ps past the coarse gap
+EXTENSIONS = 2                   # further scans a level when every probe agrees
 SENS_AMPS_MV = [50, 20, 10, 5, 3, 1.5, 0.5]
 SENS_GROUP = 3                   # decisions an amplitude
 RAIL_VCC = "rail_vcc"
@@ -743,12 +744,26 @@ def read_probes(wave, edges, offsets, tag):
     return out
 
 
+def scan_text(probes):
+    pts = sorted(probes, key=lambda p: p["cross"])
+    return ", ".join(f"{p['cross'] * 1e12:.1f}:{int(p['decided'])}" for p in pts)
+
+
+def agreed(probes):
+    """+1 when every probe decided 1 (the boundary lies later), -1 when every probe decided 0
+    (it lies earlier), 0 when the scan holds both decisions."""
+    if all(p["decided"] for p in probes):
+        return 1
+    if not any(p["decided"] for p in probes):
+        return -1
+    return 0
+
+
 def boundary(probes):
     """(wrong-side probes, crossing instant that best splits ones from zeros, source offset)."""
     pts = sorted(probes, key=lambda p: p["cross"])
-    if all(p["decided"] for p in pts) or not any(p["decided"] for p in pts):
-        scan = ", ".join(f"{p['cross'] * 1e12:.1f}:{int(p['decided'])}" for p in pts)
-        raise CharacteriseError(f"decision scan found no boundary: {scan}")
+    if agreed(pts):
+        raise CharacteriseError(f"decision scan found no boundary: {scan_text(pts)}")
     best = None
     for i in range(1, len(pts)):
         wrong = sum(not p["decided"] for p in pts[:i]) + sum(p["decided"] for p in pts[i:])
@@ -758,13 +773,46 @@ def boundary(probes):
     return best
 
 
+def probe_run(ctx, op, tag, offsets, skew):
+    edges = edges_nominal(len(offsets))
+    levels, times = probe_pattern(edges, offsets)
+    wave = timing_run(ctx, op, tag, steps(levels, times), edges[-1] + 1.5 * PERIOD, skew)
+    return read_probes(wave, edges, offsets, tag)
+
+
+def extend(ctx, op, tag, probes, next_offsets, skew):
+    """Further probe runs while every probe so far agrees, each placed by next_offsets(side,
+    probes) beyond the probes on the side where the boundary must lie. After EXTENSIONS runs,
+    or with no room left, the scan fails as before: a slicer that never decides 1 (or 0)
+    still stops the characterisation."""
+    for k in range(1, EXTENSIONS + 1):
+        side = agreed(probes)
+        if not side:
+            break
+        offsets = next_offsets(side, probes)
+        if len(offsets) < 3:
+            break
+        say(f"{tag}: every probe decided {int(side > 0)}, scan {k} moved "
+            f"{'later' if side > 0 else 'earlier'} "
+            f"({offsets[0] * 1e12:.0f} to {offsets[-1] * 1e12:.0f} ps)")
+        probes = probes + probe_run(ctx, op, f"{tag}_{k}", offsets, skew)
+    return probes
+
+
 def decision_coarse(ctx, op, skew=0.0):
     """Probes 10 ps apart: where the E+ slicer's decision lies, and the data path's delay."""
-    edges = edges_nominal(len(COARSE))
-    levels, times = probe_pattern(edges, COARSE)
-    wave = timing_run(ctx, op, "decision_coarse", steps(levels, times),
-                      edges[-1] + 1.5 * PERIOD, skew)
-    probes = read_probes(wave, edges, COARSE, "decision_coarse")
+    probes = probe_run(ctx, op, "decision_coarse", COARSE, skew)
+
+    # data must rise three edges after the previous probe's fall and stay up for two
+    low, high = -1.25 * PERIOD + 3 * DATA_EDGE, 0.75 * PERIOD - 2 * DATA_EDGE
+    step = COARSE[1] - COARSE[0]
+
+    def moved(side, probes):
+        edge = (max if side > 0 else min)(p["offset"] for p in probes)
+        offsets = [edge + side * (j + 1) * step for j in range(len(COARSE))]
+        return sorted(o for o in offsets if low <= o <= high)
+
+    probes = extend(ctx, op, "decision_coarse", probes, moved, skew)
     wrong, cross, offset = boundary(probes)
     delay = float(np.median([p["cross"] - p["offset"] for p in probes]))
     return {"probes": probes, "cross": cross, "offset": offset, "path": delay, "wrong": wrong}
@@ -816,7 +864,10 @@ def read_sensitivity(wave, edges, signs, cross):
 
 def decision_fine(ctx, op, coarse, skew=0.0):
     """One run: probes 1 ps apart around the coarse boundary (the CK8 pin to decision delay,
-    R2), then the sensitivity sequence, placed by the coarse result."""
+    R2), then the sensitivity sequence, placed by the coarse result. The boundary can sit a
+    few ps off the coarse one (a decision depends on the probes before it), so a fine scan
+    with one decision throughout moves by its own width, probes alone."""
+    width = 2 * FINE_HALF + 1
     offsets = [coarse["offset"] + k * 1e-12 for k in range(-FINE_HALF, FINE_HALF + 1)]
     probe_edges = edges_nominal(len(offsets))
     first = probe_edges[-1] + 2 * PERIOD
@@ -829,6 +880,12 @@ def decision_fine(ctx, op, coarse, skew=0.0):
     wave = timing_run(ctx, op, "decision_fine", steps(levels, times),
                       sens_edges[-1] + 1.5 * PERIOD, skew)
     probes = read_probes(wave, probe_edges, offsets, "decision_fine")
+
+    def moved(side, probes):
+        edge = (max if side > 0 else min)(p["offset"] for p in probes)
+        return sorted(edge + side * (j + 1) * 1e-12 for j in range(width))
+
+    probes = extend(ctx, op, "decision_fine", probes, moved, skew)
     wrong, cross, _ = boundary(probes)
     out = {"ck8_to_decision_ps": cross * 1e12, "decision_scan_wrong": wrong,
            "ck8_pin_offset_ps": float(np.mean([p["pin"] for p in probes])) * 1e12,
