@@ -14,9 +14,10 @@ take the mid code 8. The slicer buffer drives the five slicers, each with its of
 (sign + 5); the mux-latches and the retime flip-flop are the slicers' loads. The h1 and
 error idacs sit at code 0 in calibration, so no unit reaches a threshold node: the bench
 leaves them out and keeps their output collectors' capacitance (2.5 fF a node). The clock
-comes from a bench source (600 mVppd into 100 ohm, 25 ps linear edges, 50 ohm a leg, DC at the receiver's 0.72 VCC common mode) through clk_rx and
-both clock buffers, so that the slicers see the lane's clock levels and edges. Codes come
-from the logic's drivers: 0 or VDD through 1 kohm, tracking the ramped VDD.
+comes from a bench source (600 mVppd into 100 ohm, 25 ps linear edges, 50 ohm a leg, DC at
+the receiver's 0.72 VCC common mode) through clk_rx and both clock buffers, so that the
+slicers see the lane's clock levels and edges. Codes come from the logic's drivers: 0 or VDD
+through 1 kohm, tracking the ramped VDD.
 
 Each temperature is one power-up from zero (uic): supplies, reference and codes ramp over
 300 ps, and the clock starts at 1.5 ns. A run is one mismatch sample and keeps it through
@@ -257,7 +258,8 @@ def netlist(vcc, vdd):
     s.append("* h1 and error-threshold DACs at code 0 in calibration: their output collectors only")
     # At code 0 every unit goes to the dump node. Only the keep-alive sink reaches a
     # threshold node (ilsb/8, 0.55 uA in an op run, about 0.4 mV at the slicer input), a
-    # constant that the trim takes out at 25 C.
+    # constant that the trim takes out at 25 C. With the two DACs in, sample 1 at typical
+    # gave the same trim codes and 0 C residuals within 0.55 mV (resolution 1.06 mV).
     for sl in SLICERS:
         s.append(f"Cw_dacp_{sl} ofp_{sl} 0 {C_DAC_OUT}")
         s.append(f"Cw_dacn_{sl} ofn_{sl} 0 {C_DAC_OUT}")
