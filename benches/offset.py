@@ -32,11 +32,9 @@ its three transients.
      time; the bench counts them with a gated integrator and changes the codes between
      windows (ngspice stop, alter, resume). Positive codes set the sign bit, which raises
      the threshold; magnitude = 8 x unary count + binary.
-     The bench simulates 6 of the 32 decisions a step, 2 clocks after the code change.
-     The devices are silent in transient, so once the latch's memory of the last code has
-     settled every decision repeats; the 26 not simulated count as copies of the last one.
-     With more than half of the 32 equal to the last, the majority is the last decision.
-     --decisions 32 simulates all of them.
+     The bench simulates all 32 decisions a step, 2 clocks after the code change. With
+     --decisions N it simulates N and counts the others as copies of the last one; the
+     latch's memory outlasts 6 decisions (two of five codes of sample 1 changed).
   3. 0 C and 100 C, codes held: the residual offset, from the same injected ramp
      (+-18 mV, 1 mV a clock, up and down).
 
@@ -96,7 +94,7 @@ N_LEAD_HOLD = 16                # clocks before the residual ramps
 # the calibration sequence
 STEPS = [16, 8, 4, 2, 1]
 N_DEC = 32                      # decisions of the logic's majority
-N_DEC_SIM = 6                   # decisions simulated a step
+N_DEC_SIM = 32                  # decisions simulated a step: 6 changed two codes of sample 1
 N_CODE_SETTLE = 2
 
 # h1 and error DACs' output collectors (QP, QN at code 0), from an ac run of the idac
