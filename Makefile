@@ -3,7 +3,7 @@ PY ?= python3
 SIGNOFF ?= signoff
 CORNERS := typical slow slow_cold fast
 
-.PHONY: all setup build check-generated model lane lane-corners deser logic lint crossed test test-unit signoff plots clean
+.PHONY: all setup build check-generated model lane lane-corners deser offset logic lint crossed test test-unit signoff plots clean
 
 all: build
 
@@ -45,6 +45,11 @@ lane-corners: $(SETUP)
 
 deser:
 	$(SIGNOFF) sim signoff/lane.toml deser --corner typical --samples 0
+
+# Longer sweep (not in CI): the offset bench's 20 mismatch samples at typical, about 40 CPU
+# minutes a sample; the run is kept in build/signoff/offset.sim.offset
+offset: $(SETUP)
+	$(SIGNOFF) sim signoff/sweeps/offset.toml offset --corner typical --samples 20
 
 # The logic: its bench around the model (cases, failures, unknown outputs) and its lint
 logic: $(SETUP)
