@@ -354,7 +354,7 @@ def model_pulse(model, channel, code):
 def setting(corner, work=None):
     """Header and cells' netlist outside signoff, as benches/lane.py builds them."""
     c = spicelib.corners()[corner]
-    work = Path(work) if work else ROOT / "build/model" / corner
+    work = Path(work).resolve() if work else ROOT / "build/model" / corner
     work.mkdir(parents=True, exist_ok=True)
     cells = "".join((ROOT / "cells" / f).read_text() + "\n"
                     for f in sorted(os.listdir(ROOT / "cells")) if f.endswith(".spice"))

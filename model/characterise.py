@@ -1095,7 +1095,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--work", default=None)
     a = ap.parse_args()
-    work = Path(a.work or ROOT / "build/characterise" / a.corner)
+    work = Path(a.work).resolve() if a.work else ROOT / "build/characterise" / a.corner
     header, netlist, vcc, vdd = local_inputs(a.corner, work)
     r = run(header, netlist, work, a.corner, vcc, vdd, a.jobs)
     for k, v in r.items():

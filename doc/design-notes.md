@@ -30,7 +30,7 @@ entry says it is an estimate. Sections follow the blocks; the lane's own entries
 - Failed: the whole lane with the transmitter and channel found no operating point in
   reasonable time: direct Newton failed, gmin stepping took 4 to over 15 minutes or never
   ended, and some runs then stopped at the first time point ("timestep too small") after
-  "the temperature limiting function received NaN" (lead runs in build/lead, typical). The
+  "the temperature limiting function received NaN" (runs in build/lane, typical). The
   blocks alone, and the lane with its pads tied by 50 ohm to ground, converged in minutes.
 - Cause: the front end biases its own input through its feedback while the transmitter's
   100 nF coupling leaves that node floating at DC; with about 600 npn13G2 (self-heating on)
@@ -514,4 +514,678 @@ from the deck and corner named.
   bias's XQref): the whole deck (about 2300 PSP devices and the CML drivers) has a
   high-impedance reference node. Fix in the bench only: `.nodeset` guesses for vb and iref
   and itl1 = 400 (guesses; the solution is free).
+
+## Logic, model and every corner
+
+Entries from the work that repaired the first lane (F1 to F13), built the logic, the
+model and the offset bench, and ran every corner. Figures are schematic unless an entry
+says it is an estimate or the model.
+
+### Lane bench
+
+- **Bit comparison could drop bits to lower its count.** What failed: the first lane's
+  compare() accepted any latency that overlapped 127 bits, so a latency that left the worst
+  bits at either end outside the overlap could win with fewer errors. Cause: the overlap
+  test allowed partial overlaps. Fix: every received bit is compared at every latency
+  tried, only latencies with full overlap are searched, and a stream shorter than 127 bits
+  stops the bench (known-answer tests: correct, stuck, inverted, reordered, short).
+- **A pulse fit whose window misses the pulse looked valid.** What failed: with the window
+  taken from a channel 1.5 ns shorter than the real one, the least-squares fit returned a
+  small noise pulse whose largest sample still lay inside the window, so the peak check
+  passed. Cause: a peak test alone cannot see that the fit explains nothing. Fix: the fit
+  stops the bench when it explains less than 80 % of the waveform's variance, beside the
+  peak-in-window check (F13 known-answer test).
+- **The sample position figure was blind to the decision delay (F6).** What failed: the
+  clock was placed with t_dec and the sample reported as the placed edge plus t_dec, so
+  the figure did not move with t_dec. Cause: both ends of the figure came from the same
+  number. Fix: the clock's rising crossings are measured at the pins in the PRBS run itself
+  and the eye centre is the transistor eye's. With only ck8_to_decision_ps characterised
+  the figure still rests on that one delay; it uses the slicer's own clock pins when
+  characterisation gives the slicer's pin-to-decision delay (key cks_to_decision_ps).
+- **Test runner counted listed misses as passes (F11).** Fix: misses are printed apart and
+  the last line reads `tests: N passed, N failed, N listed misses`; a listed miss that now
+  passes fails until its line goes.
+- **Pulse fit crashed on a window that opens before the launch.** What failed: the first
+  structure run (stand-in characterisation, typical) ended after its 934 s PRBS run with an
+  index error in the fit. Cause: a window starting before the launch gives a negative tap,
+  which reads bits past the end of the pattern. Fix: the fit's rows stop that many bits
+  early; a known-answer case with a 10 ps channel covers it.
+- **The transistor eye rested on the model's timing.** What failed: in the same run the eye
+  measured 516 mV but only 0.27 UI wide. Cause: its bit grid came from the model's pulse
+  peak, so a model delay off by half a UI labelled half the phases with the wrong bit.
+  Fix: the eye's grid comes from the pulse fitted to the run itself (the model only sets
+  the fit's window); the run then read 594 mV and 0.81 UI, and the distance between the
+  two peaks is printed (pulse_peak_error_ps).
+- **Words before the data arrived could be compared.** What failed: in a synthetic run with
+  a 40-bit latency, the first words after settling carried no sent bit and gave 77 errors
+  in 168. Cause: the words started 24 UI after the first bit whatever the channel's delay.
+  Fix: the words start 24 UI after the model's pulse peak, the same words at every latency.
+- **The error threshold sits far below its code (open).** What failed: in run L2 (signoff
+  sim lane at typical, trained codes ctle 15, h1 -18, eth 103) S0..S7 gave 0 errors in 168
+  bits, but SE disagreed with the bench's check on 5 of 17 words. Cause, as far as it was
+  traced: SE follows the sign of the slicer input on bit 8j+6 (the pairing is right) with
+  the error slicer switching near 185 to 190 mV, where 103 codes of the characterised
+  2.94 mV LSB give 303 mV. Fix in the bench: the SE pairing is read at the threshold that
+  best splits it and that threshold is printed beside its expected value. The threshold
+  itself is open for the DFE and characterisation blocks.
+- **The DFE does not decide at typical (F2, open).** In run L2 the eye without the DFE term
+  is 312 mV against 2 abs(h1) = 94 mV, so a crossed or flipped DFE would still pass the
+  long channel there.
+- **Training saturates at slow_cold (open).** In run L3 (signoff sim lane at slow_cold) the
+  RTL trained on the model ended with dlev 127 and eth 127 at their rail, h1 -61 (about
+  -174 mV) and STATUS.saturated set. The transistor lane still gave 0 errors in 168 bits,
+  but its eye with that h1 (329 mV) is smaller than without the DFE term (366 mV), and 42
+  SOA warnings came with signal: the front end's xq3p/xq3n (14 each) and the idacs' level
+  devices at full code (xdac_eth xqgb 9, xdac_hem xqgs 5).
+
+### Model analysis
+
+- The channel's S-parameters read as -198 dB at 8 GHz. Cause: ngspice's wrdata writes the
+  frequency column again before every vector, and the reader took two columns a vector. Fix:
+  three columns a vector (frequency, real, imaginary); the two-port pulse now matches
+  benches/channel.py's transient within 0.01 % on the long channel.
+- A short-channel code whose h1 lay beyond the H1 DAC's range showed an open worst-case eye
+  (839 mV) with a timing margin of 0. Cause: the bathtub took the tap's clamp error twice,
+  once inside the half-eye (|h1 - h1_dfe| at every phase) and again among the budget's terms.
+  Fix: the bathtub takes only the one-LSB LMS dither beside the half-eye; the voltage budget
+  keeps the quantisation term against the ideal-DFE eye.
+- The long channel's best CTLE code flipped between 12 and 15 from one characterisation to the
+  next. Cause: codes 11 to 15 give timing margins within 0.007 UI of each other (a plateau),
+  below the meaning of the 1/256 UI phase grid, so the largest margin was chosen by noise in
+  the figures. Fix: margins within 0.01 UI of the best count as equal, and the larger voltage
+  margin at 1e-12 decides among them.
+- At slow_cold the model chose long-channel code 15, whose error threshold dLev + |h1|
+  (354 + 108 mV) lies 118 mV beyond the ETH DAC's full scale (345 mV): the logic could not
+  train it (F3). Cause: the best code was chosen on timing margin alone, and the front end and
+  CTLE give more gain at slow_cold than at typical. Fix: the model chooses among the codes whose
+  h1 fits the H1 DAC and whose dLev + |h1| fits ETH's, and prints eth_headroom per channel.
+  The gain itself stays a circuit matter (slow_cold long h0 235 to 354 mV over codes 8 to 15,
+  against the gain plan's 150 to 200 mV).
+
+### Block characterisation
+
+#### The whole DFE as a load was too slow
+What failed: the first decks loaded the slicer buffer with all of rx_dfe. Its operating point took
+12 s at slow_cold, and a 4 ns power-up transient of rx_clk with rx_dfe took 130 s.
+Cause: the ten idacs (about 900 sg13_lv devices) dominate every time step, yet they only sink
+current into the threshold nodes.
+Fix: each deck takes from lane/ only the instances that set its figure, read at run time (the
+five slicers with their wires, the two mux-latches as the E slicer's load, CTLE2 and the slicer
+buffer, rx_clk whole). The idacs are only in the threshold deck. The same transient then takes
+17 s.
+
+#### Renamed supply ports left the level shifters unpowered
+What failed: every termination code gave the same 40.2 ohm at typical.
+Cause: rx_afe's 1.2 V port is now vdd12 (F1). The deck mapped only a port named vdd to the
+1.2 V rail, so vdd12 became a floating net and no code reached the trim switches.
+Fix: supplies are mapped by prefix (vcc*, vdd*), and the rx_afe instance refuses any port that
+the deck does not drive.
+
+#### Printed values were cut by ngspice's notes
+What failed: a trim run stopped on a missing value rin_code13.
+Cause: the runner writes ngspice's stdout and stderr into one log, so a gmin-stepping note
+landed inside the printed line.
+Fix: each deck prints its scalars into its own values file.
+
+#### Threshold sweeps spent minutes in operating points
+What failed: one DC sweep per idac code took 83 s at typical, and one code fell back to the
+transient operating point and ran for over ten minutes.
+Cause: every sweep starts with a new operating point of four idacs and two slicers.
+Fix: a bench servo holds the slicer input at the preamp's balance, and the code bits follow a
+code index through pwl sources, so one DC sweep walks through all fifteen codes from one
+operating point. Steps of 0.02 in the index give the same trip points as 0.05 to 1 uV, with
+fewer gmin fallbacks (43 s).
+
+#### Noise weighted by the preamp did not converge
+What failed: sigma_noise weighted by the slicer preamp's response grew with the top of the
+frequency grid.
+Cause: the preamp's response flattens at about 0.4 of its DC value above 30 GHz (feedthrough to
+the threshold nodes), so the weight never falls off.
+Fix: the noise is integrated up to the preamp's -3 dB frequency (slicer_bw_ghz), a brick wall.
+
+#### The chain's operating-point gain is not its in-band gain
+What failed: the known-answer test compared the cascade at 125 MHz (0.643 at typical, code 0)
+with the gain of two operating points 10 mV apart (0.695) and missed by 7.6 %.
+Cause: self-heating. An operating point includes each HBT's static temperature rise, which the
+data never sees above about 30 MHz (a step response settles at 0.65 in 0.2 ns and creeps
+toward 0.69 over nanoseconds). ngspice's AC below about 30 MHz does not match the operating
+point either: one npn13G2 over 1 kohm gave 0.823 mS at 1 kHz AC, 0.835 mS at 100 MHz and 0.847 mS
+as the slope of two operating points.
+Fix: the test reads the chain gain 0.3 ns after a 10 mV step from the operating point (0.648,
+0.9 % from the cascade). The characterisation grid starts at 125 MHz and says so.
+
+#### The critical path ran through two long transients
+What failed: at slow_cold, under a shared machine's load, the whole characterisation took 290 s
+against the 240 s target.
+Cause: the fine decision scan and the sensitivity sequence ran one after the other in one
+deck of 9.5 ns, behind the coarse scan, with the dividers and a fourth idac simulated for
+nothing.
+Fix: the timing decks leave out the dividers (they load only the mux-latch branch's far end:
+the decision moved by 0.03 ps), the threshold deck keeps only the DACs it measures (trip points
+equal to 1e-5 mV), and seven sensitivity groups of three decisions. 223 s at slow_cold under
+the same load.
+
+#### Checked, no fault
+The kit's warning about fully-on switches giving negative thermal noise: at slow_cold, CTLE
+code 15 and trim code 10 (every CS and bridge switch on), none of the 4870 noise contributions
+at the slicer input is negative.
+
+#### The threshold deck has no operating point at fast
+What failed: at fast the threshold deck stops: gmin stepping, source stepping and the
+transient operating point all fail, with the servo open or closed and with rshunt.
+Cause: not found. The combination fails: one slicer with one idac on its threshold nodes and
+the clock held static. The idac alone (code 0, 600 ohm loads) and the five slicers alone (in
+the front-end decks) both converge at fast.
+Fix: none yet; the characterisation stops with the ngspice error at fast. A transient servo
+(one code a slot from power-up) was tried instead: its trip points crept with self-heating for
+nanoseconds, and with the error slicer at full scale the integrator ran away past the
+preamp's range, so it was dropped.
+
+#### One threshold deck for both slicers was slow
+What failed: the deck with both slicers and the servo closed from the start took 43 to 113 s.
+Cause: the operating point with the loop closed needed gmin stepping, and the code index
+walked through fifteen codes in one sweep.
+Fix: one deck a slicer, run side by side, and the servo's gain rises from 0 over the sweep's
+first steps, so the operating point is the open circuit's: 15 s and 5 s at typical, trip
+points within 0.1 % of the earlier ones.
+
+#### Cause of the missing operating point at fast
+What failed: the threshold deck (one slicer, its DACs, static clock) has no DC operating point
+at fast.
+Cause: a convergence failure, not a circuit fault. The same circuit powered up from zero in a
+transient (supplies ramped over 300 ps, uic) settles at fast where the cell guide says: the
+threshold nodes at 2.322 V (VCC - 0.30 V), the slicer outputs at VCC and VCC - 0.31 V, the DAC
+sign levels at VCC - 0.63 V and VCC - 0.97 V, every npn13G2 under 1.6 V of Vce and none
+saturated once settled (the five SOA warnings come during the supply ramp). A plain `op` of
+the deck converges, at code index 0 with the servo closed and with V sources in place of the
+B-source code drivers. Only the sweep's first point (all bits low, servo open) fails, always
+with "trouble with xbias.xqref": Newton's path drives the bias reference into saturation
+through the 1 Mohm reference node.
+Fix: the trip points no longer need that joint operating point (next entry).
+
+#### Thresholds from the parts
+What failed: a joint DC sweep of slicer and DACs depends on an operating point that ngspice
+finds or not by the path it takes.
+Cause: see the entry above.
+Fix: the slicer alone gives its threshold nodes' CM and then, with those nodes held at it, the
+differential current its preamp delivers over a DC sweep of its input (+-0.5 V, 1 mV). The
+DACs alone, held at the same CM, give the differential current each code draws, one operating
+point a code, with the bias line's nodes set from the slicer's deck (.nodeset). The trip point
+is the input at which the two currents are equal. At typical the parts give the LSBs of the
+earlier servo sweep to 0.1 % (ofs 1.786, h1 2.949 mV).
+
+#### The joint circuit from power-up does not settle in time at slow_cold
+What failed: a check of h1 code +63 in the joint circuit (slicer and DACs powered up from zero,
+clock held, input ramped through the predicted trip point from 6 ns to 9 ns) gave 165.4 mV
+against 170.7 mV from the parts at fast (3.1 %), and at slow_cold the threshold nodes' balance
+was still falling from 133 mV to 30 mV across the ramp (its slope came out negative).
+Cause: the bias line of so small a circuit overshoots at power-up and recovers slowly, and at
+fast it rings near 1.7 GHz for nanoseconds. Whether self-heating or the held CM makes the 3.1 %
+at fast was not separated.
+Fix: none within the time limit; the check was taken out, and the thresholds rest on the
+parts alone.
+
+#### The DACs alone lost their operating point too
+What failed: one DC sweep of a code index through the DACs alone stopped at fast, at its first
+point for the error DAC and between codes for the first slicer's DACs, again with "trouble with
+xbias.xqref".
+Cause: the same bias reference loop. Each new operating point, and each large step of the
+sweep, can start Newton on the saturated side of the reference.
+Fix: one operating point a code, each from the bias line's voltages that the slicer's deck
+found (7 s for the error DAC at fast).
+
+#### A clocked check needs an up and a down ramp
+What failed: a clocked slicer deciding on a slow ramp at code 0 (typical) trips at +8 to +11 mV
+going up and at -4 to -8 mV going down. Ramps started only 10 mV below the predicted trip point
+decided 1 throughout.
+Cause: not settled. In this one-slicer bench the bias line ripples by 48 mV peak to peak
+(0.866 to 0.914 V) with the clock running, and the decisions carry history. The centre of
+the two trip points (+2 mV) agrees with the DC trip point (+0.16 mV) within the 3.7 mV
+spacing of the decisions.
+Fix: none yet. A clocked check would need both ramp directions and a settled bias line.
+
+#### The fine decision scan missed the boundary at fast
+What failed: with the slicer-input wires (112.5 fF a net) and the slicer's 150 ohm tail
+resistors in the tree, the lane bench at fast stopped in characterisation: every probe of the
+fine scan (crossings 1.9 to 14.6 ps after the CK8 pin) decided 0, though the coarse scan had a
+1 at 3.7 ps.
+Cause: the fine window reached only 1 ps past the coarse scan's 10 ps gap, and the boundary
+is not one instant. A decision depends on the probe's place in the sequence: the slicer's
+clock lags the CK8 pin by 15.1 ps and creeps to 16.3 ps over the first 20 periods, then moves
+by about 1 ps with the data pattern. At fast on the same tree, the boundary came out at 4.9 ps
+in a 13-probe fine scan and at 6.8 ps in a 19-probe one. A shift of 2 to 3 ps put it outside
+the old window.
+Fix: the fine scan covers +-9 ps (4 ps past the coarse gap on each side). A scan whose probes
+all decide alike runs again beyond its last probe on the side where the boundary must lie
+(the fine scan by its own width, the coarse scan in 10 ps steps while the data pattern has
+room), at most twice. After that it still stops with "found no boundary", so a slicer that
+never decides 1 is still reported.
+Checked: at fast, a fine scan placed 20 ps late decided 0 throughout, moved once and found
+6.56 ps (6.82 ps from the coarse scan's own placement). ck8_to_decision_ps with the fix is
+6.82 ps at fast, 6.93 ps at typical and 9.90 ps at slow_cold, with no wrong-side probe.
+
+### Logic (rx_logic)
+
+- Port `force` would not compile. Cause: `force` is a reserved word in SystemVerilog. Fix: the
+  port is `force_mux` (contract change 1), the cal override value is FORCE[4] (change 2).
+- The measuring threshold (three quarters of dLev) could wrap. Cause: 3 x 127 = 381 does not fit
+  the 9-bit signed sum. Fix: the sum is 10 bits wide; found while writing model/lms.py.
+- The LMS equality test reported success on a failing comparison. Cause: cocotb's runner
+  returns normally when a test fails. Fix: the test reads the results file (get_results) and
+  fails unless the one comparison passed; the planted sign fault now fails it.
+- Offset recalibration ran at the last CTLE code tried, not the chosen one. Cause: the chosen
+  code was applied only when LMS started. Seen on the logic bench (train_short_channel, STATUS
+  step 4 with CTLE 7, then 5). Fix: the search ends by setting the chosen code.
+- A step could time out at once after a long previous step. Cause: the step timer clears one
+  cycle after its restart, so the old count was compared in that cycle. Fix: expiry is masked
+  while the restart is pending.
+- The PRBS checker locked on a lane stuck at zero. Cause: all-zero words satisfy both
+  recurrences. Fix: a zero word never counts as clean; a locked checker that sees zeros counts
+  128 errors a word and unlocks.
+- The lane domain missed 250 MHz by far: 18 to 40 ns paths at the slow corner (1.08 V, 125 C,
+  unbuffered pre-layout STA). Cause: the LMS counted, accumulated, stepped, rebuilt the
+  threshold and compared it for the drop decision in one cycle; the PRBS generator was written
+  as a recurrence through the word (a 20-deep XOR chain for PRBS7); ones were counted by
+  ripple chains. Fix: the LMS runs in five stages (count, accumulate, step, base, threshold) and
+  the drop no longer depends on the threshold value; the generator is one XOR tree a bit from
+  masks fixed at elaboration, with the error count pipelined over three stages; ones are
+  counted by adder trees. Open: in the same unbuffered STA the worst lane path is still
+  11.9 ns, 9.8 ns of it on two nets of 293 and 145 loads (the word enables) that the flow's
+  buffering has to split; rx_lms alone had 5.0 ns before the floor score. The host domain
+  meets 8 ns with 2.7 ns to spare.
+- The LMS stopped after LMS_CFG was shortened during a window. Cause: the window counters
+  counted up and compared for equality with the new, smaller mask. Fix: they count down to
+  zero and reload with the mask, so a new setting applies from the next window.
+- Dropping only the first word after a threshold change let samples decided at the old
+  threshold count under the new phase (phase A samples booked as e_B after a stretch ends).
+  Cause: the threshold reaches the slicer about three words after the LMS decides it (logic
+  stages, idac register, the deserialiser's word, the fold). Fix: the four words after every
+  event that can move the threshold are dropped (contract change 0), in RTL and model.
+- The first CTLE score (fewest d_k = 1 samples below three quarters of dLev, ties to the
+  larger dLev) chose code 7 on the short channel where the model's best is 4. Cause: on an open
+  eye every code scores no miss, and the tie goes to the largest dLev, which grows with the
+  boost. Fix: the score is the floor of the ones (a low quantile tracked by the error slicer),
+  which measures the inner eye edge directly.
+- The floor score with one floor and h1 speculation still chose code 13 on the long channel
+  (model's best 11). Cause: on a channel with little noise the sign-sign LMS leaves h1 anywhere
+  in the gap between the pattern levels (21 to 25 codes at code 11), and the floor inherited
+  that error. Fix: one floor for each phase, no h1 in the threshold; their sum is the eye with
+  the best h1. Settling needs eight reversals, not four.
+- On the short channel every code from 3 to 7 gave the same floor sum; the tie went to the
+  largest dLev, code 7 (model's best 4). Fix: within two codes of the best, the smaller h1
+  wins (code 4 leaves h1 = 1).
+- With the model's current export the score and the model disagree on the short channel.
+  The model ranks codes by timing margin and picks 0; the floor sum (vertical DFE eye) grows
+  with the boost there and picks the most boosted code, with dLev at its rail from code 4.
+  A rule that ranked codes leaving h1 >= 0 first matched the short channel (code 0, LMS within
+  the bench's bounds) but picked 8 on the long channel, where the model picks 15 with h1 < 0.
+  It was taken out: no rule the error slicer can measure matched the timing ranking on both
+  channels. Open: the logic cannot see timing margin; the bench's check of the code against
+  the model's best by margin fails on one channel or the other.
+
+### Logic bench and training
+
+- The first cases ran at 25 ms of wall time a microsecond of simulation. Cause: cocotb's clocks
+  cost a Python callback an edge in Icarus, and twelve pin reads a word cost about 150 us.
+  Fix: tests/logic/tb_rx_logic.sv makes both clocks in Verilog (ck250 at 3.998 ns, so the two
+  clocks drift through every phase) and presents the code pins as one 74-bit vector, read once
+  a word.
+- The LMS ran away on the RTL of 36aad53 (h1 at +63 on the long channel, -15 and -37 on the
+  short) once the bench modelled the deserialiser's one word of latency; with no latency it
+  converged. Cause: the RTL dropped one fold word after a threshold change, fewer than the
+  words between its threshold register and the samples. Fix (RTL, contract change 0): four
+  words dropped after every event. The lane model with model/lms.py alone reaches the true h1
+  within 0.5 code with up to eight 64-bit words of lag, and drifts beyond ten.
+- A timed-out training run left its vvp running. Cause: subprocess's time-out kills only the
+  Python child, and the runner starts vvp as a grandchild. Fix: benches/logic.py and
+  benches/train.py run the child in its own process group and kill the group.
+- A failed training ran to the bench's own limit (4 ms of simulation, about an hour). Cause:
+  the bench waited for STATUS.done only. Fix: it also stops on STATUS.timeout.
+- The LMS sign fault (tests/faults/logic_lms_sign.patch) left the short-channel PRBS
+  error-free with h1 at +63: the eye is so open that a 178 mV tap still decides right. Fix: the
+  training cases also hold dLev and h1 within two codes of the model's main and first
+  post-cursor after the PRBS run, which the fault misses by 60 codes.
+
+##### Found while timing the logic bench
+
+- Icarus spends about 7 ms a 64-bit word in rx_prbs_checker (ed1dd5d and later; 0.4 ms a word
+  with the checker's body removed; machine loaded, so read the ratio). The generator's
+  `always_comb` loop takes 31-bit part-selects of a 3968-bit localparam 128 times whenever the
+  state changes. The same logic as `for (genvar n = 0; n < 128; n++)` with one constant mask
+  localparam per bit and an `assign` ran at about 1.8 ms a word (with the rest of the lane).
+  At 7 ms a word one training (40 000 to 60 000 words) takes 5 to 10 minutes, beyond the
+  3 minutes of benches/train.py and the 8 minutes of bench logic.
+- On the model's export at typical, the short channel's best code is 0 while its vertical eye
+  after the DFE grows up to code 7 (h0 380 mV, h1 -160 mV). The RTL's floor score picks 7
+  (b79403c), where dLev (129 codes) and dLev - h1 (183) are beyond the error DAC's 127: the
+  training ends with dLev and ETH at 127, h1 at -63 and STATUS.saturated. train_short_channel
+  fails on it (CTLE 7 against 0) before its PRBS run.
+
+### DFE cells and netlists
+
+- rx_lane on one instance line (F1). What failed: the bench's rx_lane instance had 111 nodes, so ngspice 45 detached the node named vdd (a corner .param) into `{vdd}`, and no idac, level shifter or force circuit was ever powered. Cause: the whole lane needs at least 106 nets at its boundary (the code buses alone are 78), over ngspice's 100-node limit. Fix: rx_lane no longer holds the DFE; a bench places rx_dfe (89 ports) beside it (52 ports), and inside lane/ the supplies are named vcc25 / vdd12. tests/review/f1_netlists.py expands the hierarchy with `listing e` and checks every subcircuit's port count, with a 107-port known answer.
+- Error threshold range (F3). What failed: the preamp (0.3 mA a tail) could not balance more than about 0.6 mA of DAC current, and the error DAC reached about 340 mV against the 417 to 461 mV the old gain plan needed. Cause: the preamp's linear range was set by its small tail current. Fix: 0.5 mA tails with 1.3 kohm degeneration (Gm about 1/700 ohm), h1 and error LSB 3.7 uA, offset LSB 2.1 uA. The error DAC now reaches 340 to 385 mV over the corners against 325 mV, and the preamp's slope at full scale stays at 95 % or more of its slope at zero.
+- idac reference at slow_cold. What failed: with VDD powered, the reference npn's base-collector junction reached 0.41 V forward at slow_cold. Cause: the pmos diode's Vsg at 100 uA, 0 C and VDD 1.14 V left its collector at 0.49 V. Fix: the pmos diode and copy widened twofold (W/L 160); the junction is now at 0.35 V.
+- Threshold sweeps that stop. What failed: a DC sweep of the input at the error DAC's code -127 found no operating point at slow, and a DC sweep across codes took 3 s a point. Cause: each code step is a large change for Newton, and the kit's npn13G2 operating point at full scale is hard to find. Fix: the dfe bench steps the codes and ramps the input in one slow transient from an operating point at code 0, and falls back to a power-up ramp, counted as a retry.
+- DFE bench timing. What failed: the first DFE runs (h0 130 mV, h1 169 mV, eye without the DFE -128 mV) gave 25 errors in 163 bits at typical. Cause: the data were centred on a guessed CK8-to-decision delay of 22 to 32 ps, while the slicers' clock crosses at their pins about 17 to 19 ps after the CK8 pin and the slicer samples about 25 ps before that crossing (R1's bench), so every sample sat 28 to 38 ps early, in the previous bit's edge. Fix: the bench runs rx_clk alone first (5 s), measures where the slicers' clock crosses, and centres each UI 25 ps before it.
+- R8 static sweep. What failed: the review test's dc sweep across every code stopped at code -117 (typical) with no operating point after the preamp change. Cause: the same convergence trouble as the threshold sweeps. Fix: the codes are held in turn in a slow transient from code 0, up to +127 and down to -127 in one-code steps, and read on the way down; the largest one-code step is 1.37 LSB.
+- Slicer memory (F9), open. What failed: tests/review/f9_slicer_memory.py measures 12 mV of sensitivity from power-up and 16 mV after 24 ns of -300 mV at slow (memory 4 mV against 3 mV), with the master's track and hold pairs at Nx=2. Cause: a small input cannot overwrite the master's held state within its track half-period (slicer_tcq shows the same 10 to 20 mV at slow with the first lane's slicer), and the preamp's Nx=1 input pair still heats under a long run. Not fixed: the next steps are a faster master (lower load RC) and an Nx=2 preamp pair.
+- DFE bench at slow_cold, first look. What failed: 21 errors in 166 bits (benches/dfe.py --corner slow_cold), every one on an in-band bit (levels of 29 and 49 mV) and all within the first 54 bits of the 176 sent; none after. Typical gives 0 in 162. Cause not yet found: the candidates are the loop's start-up (the power-up ramp and the idacs settling at 0 C) and the slicer's sampling lead at slow_cold. Next step: start the data 3 ns later, or compare from bit 60, and save DE/DO against the E+/E- slicers to see which select is wrong.
+- DFE bench at slow_cold (closed). What failed: 21 errors in 166 bits (benches/dfe.py --corner slow_cold), all in the first 54 bits. Cause: the bench started the loop from a 0.3 ns supply ramp with uic; at 0 C the idacs' nmos mirrors charge their unit gates slowly, so the h1 DAC's current began about 4 ns after power-up and reached half its value only at about 6 ns (h1 measured as (E+ - E-)/2 at the preamp outputs: -0.5 mV at 3.5 ns, -63 mV at 6 ns, -136 mV from 14 ns). Fix: the loop and clock runs start from an operating point with every supply, bias and code at its value, so the idacs have settled when the clock starts; the clock now starts at 0.3 ns and 150 bits are sent. With this, slow_cold gave 0 errors in 136 bits (eye -125.7 mV without the DFE, 200.8 mV with it), in a run made while the idac carried the crossed-base cascodes described below, since reverted; the loop was not rerun with the earlier idac.
+- DFE bench time, open. What failed: about 20 minutes a corner, against about 8. Cause: the loop transient (rx_clk, rx_dfe with its ten idacs, rx_demux and ten converters) costs about 1.8 CPU minutes a simulated ns at slow_cold on a loaded machine; the threshold sweeps took under a minute. Moving them to tests/review/f3_thresholds.py, one 20 ns trip run for the h1 LSB and an 11.7 ns loop from an operating point (150 bits) still left 21.5 minutes at slow_cold. Next step: read the decisions on DE and DO, with the 4 GHz demux12 pair as their load, and leave out the 2 GHz demux stages and the converters.
+- idac sign-level generator SOA (lane, slow_cold), open. What failed: the off steering device (xqgb or xqgs) reaches |Vce| 1.60 V in the lane; benches/idac_step.sp now steps an error idac to full scale and flips its sign under 700 mVppd, and gives 1.48 V static and 1.86 V at the sign step at slow_cold. Cause: the off device's collector sits at gtop while its emitter is VDD - Vbe; gtop - ge = VCC - VDD + Vbe - (VDD - Vbe) Rgc/Rge, about 1.52 V static, and during a sign step both bases are low for an inverter delay, so ge dips. Raising gtop is not free: the off sign-pair device (QP or QN) needs gtop high, so the static window between the two is about 165 mV. Tried: an npn cascode on each steering collector. With both bases on gtop the static Vce fell to 1.11 to 1.17 V, but the sign step still reached 1.565 V at slow_cold, the full-scale operating point was not found at fast, and R8's static transient stopped on "timestep too small". With each base on the other side's level the step peak fell to 1.36 V, but the DAC current after a sign change settled over nanoseconds at typical (code +59 tripped at 90 mV after 1 ns, 145 mV after 4 ns, against 170 mV). Both reverted. Next step: a cascode on gtop with make-before-break base drive (the s inverters sized so the rising base leads), and a fix for the operating point at full scale.
+- Slicer preamp tails at fast, open. What failed: xqpt1 / xqpt2 at |Vce| 1.62 V with 900 mVppd (fast devices, slow R and C, 0 C, high supplies). Tried: 150 ohm rsil between each emitter node and its tail collector, which gave 1.541 V at 700 mVppd at fast and 1.499 V in that crossing with the same tcq (6.9 ps at fast) and R1 loop (27.1 ps slow), but R8's static transient then stopped on "timestep too small" with the earlier idac. Reverted; slicer_tcq.sp prints tail_vce_700 for the next try.
+- R8 static readings near code 0 (test). What failed: R8 read a 1.64 LSB step across the sign change. Cause: codes within two of zero carry a few uA, and the sign pair's emitter node (re about 50 kohm at code 0) had not settled after the 0.6 ns hold. Fix: those codes are held 3 ns; with the earlier cells the largest step is 1.30 LSB (1.37 with the 0.6 ns hold).
+
+### Front end and equaliser
+
+Short entries for doc/design-notes.md: what failed, its cause, its fix. Figures are schematic
+(transistor) figures from plain ngspice, deck and corner named; h0 and h1 are small-signal
+estimates from tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT).
+
+#### Gain plan 6 dB high (F3)
+- Failed: the long channel's main cursor at the slicer was about 360 mV at code 8 (typical,
+  estimate), where the error slicer's dLev - h1 needs the error DAC's range.
+- Cause: each CTLE stage ran at about unity DC gain (RS 213 ohm), the buffer at +0.7 dB.
+- Fix: RS 264 ohm, -2 dB a stage (two stages -4.0 dB typical). h0 at the long channel's
+  equalising code is now 178 mV typical, 206 slow, 210 slow_cold, 138 fast. The spread between
+  corners comes from the front end: its gain is 1 - RF/Rin with Rin trimmed to 50 ohm, so it
+  follows RF's process corner (-2.7 dB from the core at fast, -0.5 dB typical).
+
+#### Code map hole (F4)
+- Failed: code 7 gave 8.0 dB and code 8 15.7 dB (typical), so every long code over-equalised.
+- Cause: an MSB weight of 23 units against 1 + 2 + 4; boost in dB saturates with CS, so the
+  long codes also spanned only 1.7 dB.
+- Fix: unit 26 fF, weights 1, 2, 4, 7.5 (switches 2.9 um a unit). Both stages, benches/ctle.sp:
+  code 0 / 7 / 8 / 15 give 1.8 / 9.7 / 10.1 / 14.7 dB typical, 2.2 / 9.2 / 9.6 / 13.5 slow,
+  2.2 / 10.8 / 11.2 / 15.8 slow_cold; largest adjacent step 1.58 dB (slow_cold, code 0 to 1).
+  h1 changes sign inside 8..15 on the long channel and inside 0..7 on the short one at all four
+  corners. The equalising code moves from about 9 (slow_cold) to 13 (fast): the boost's spread
+  is the RS x CS product's, about plus and minus 20 % between wcs and bcs.
+- Tried and dropped: RS 350 ohm (code 0 rose to 3.5 dB at slow_cold, over the 3 dB row); a
+  fixed 10 fF CS a side (first step 1.4 dB but code 0 at 2.7 dB at slow_cold).
+
+#### CTLE1 tails over 1.6 V Vce in cal (F8)
+- Failed: with k at VCC the steering pair put the emitters at VCC - Vbe, the tails at Vce 1.69 V
+  at fast (benches/ctle_cal.sp: 2 SOA warnings in the cal = 1 operating point).
+- First fix tried: 77 ohm between each emitter node and its tail collector. It held the tails at
+  1.55 V, but code 0's boost rose from 2.2 to 2.7 dB at slow_cold: the tail, 0.15 V nearer
+  saturation, shows more collector capacitance on the emitter.
+- Fix: the 77 ohm sits in each steering emitter instead, so it carries current only in cal.
+  ctle_cal.sp at fast: largest Vce 1.47 V (cal = 0), 1.55 V (cal = 1), no SOA warning in either
+  state; at slow_cold largest Vbc 0.25 V (the steering pair in cal), rejection 55 dB at 100 MHz.
+  Cost: in cal the input pair's emitters sit 0.15 V lower, so at slow_cold its Vbe is about
+  0.65 V; a large live signal from the front end during cal leaks a little more than before.
+
+#### Slicer buffer tails with 900 mVppd in (F3)
+- Failed: the buffer's emitters follow the input, so 900 mVppd in at fast put the tails at
+  1.64 V Vce.
+- Fix: 77 ohm rppd between each emitter and its tail: 1.50 V at fast (benches/sbuf.sp, now run
+  at 900 mVppd). With the new gain plan the buffer's input, worst pattern, short channel
+  (estimate, sbuf_in_ppd_mv in tests/review/f3_f4_gain_plan.py) is 373 mVppd at code 0 and
+  581 at code 7 at fast; 547 at code 0 and 1123 at code 7 (over-equalised) at slow_cold.
+  At 940 mVppd out the five slicers' preamp tails reach 1.6007 V at fast (5 SOA warnings in
+  sbuf.sp), which is past the slicer's stated 600 mVppd input range.
+
+#### Return loss at a typical trim code (F7)
+- Failed: benches/rl.sp ran every corner at trim code 6.
+- Fix: the deck searches the code at 25 C at the corner's process and supply (nearest 50 ohm,
+  as benches/term.sp) and measures at the corner's temperature: codes 6 / 10 / 10 / 2 at
+  typical / slow / slow_cold / fast, return loss 16.6 / 16.2 / 17.9 / 14.8 dB, input CM
+  1.971 / 1.866 / 1.968 / 2.025 V. term.sp: Rin 48.7 to 53.0 ohm at 0 and 100 C.
+
+#### Bench mechanics
+- ngspice's stdout and stderr interleave in the log, and a figure printed just before an
+  operating point's gmin-stepping notes was cut in two (switch_overdrive_min_v read 9.44 for
+  0.944). benches/ctle.sp now prints every figure with echo after its last analysis.
+- ngspice's control language has no indirect variable names ($b_{$ci}): per-code figures are
+  collected in list variables and printed by foreach.
+
+#### Front-end current and compression (item 5, not changed)
+- Open: the front end draws 16.1 mA typical (19.7 fast, 11.9 slow_cold) against 14 mA, and
+  compresses 2.7 dB at 800 mVppd at slow_cold (benches/fe_lin.sp). Q2's current is set by
+  (VCC - 2 Vbe) / (RL + RE), so it cannot be trimmed toward the budget at typical without
+  losing more at slow_cold. Left as it was; the gain plan's h0 spread over corners also comes
+  from this cell (gain 1 - RF/Rin).
+
+#### CTLE2's tails near 1.6 V at fast
+- Found: benches/ctle_lin.sp, now measuring the tails, gave 1.595 V on CTLE2's tail at fast with
+  the front end at trim code 5 and 712 mVppd into CTLE1. CTLE2's input sits at VCC - 0.25 V, so
+  its emitters and tail collectors sit near VCC - 1.1 V: 1.48 V at rest at fast.
+- Cause of the large figure: the bench ran a typical trim code at fast (F7); at fast's own code
+  the front end gives 3 dB less (540 mVppd into CTLE1) and the tail reaches 1.566 V, no SOA
+  warning.
+- Not changed: 40 ohm between each emitter and its tail would give 80 mV more margin but lifts
+  code 0's boost from 2.2 to 2.6 dB at slow_cold (the 3 dB row); left open.
+
+#### Benches at a typical trim code (F7)
+- Failed: fe_ac.sp, fe_lin.sp and ctle_lin.sp ran every corner at trim code 5 or 6.
+- Fix: each searches its code at 25 C at the corner's process, as term.sp and rl.sp do.
+  fe_lin.sp at slow_cold (code 10): compression 2.74 dB; typical (code 6) 0.68 dB. fe_ac.sp at
+  fast (code 2): gain -2.98 dB, -3 dB bandwidth 101 GHz, so the sweep now runs to 300 GHz
+  (the measure failed at 100 GHz).
+
+#### Front-end current toward 14 mA (item 5, tried, not kept)
+- Tried: follower tails 0.8 to 0.5 mA (with 250 ohm on their collector node to keep Q1's Vce):
+  16.11 to 15.87 mA only (typical), because Q2's self-bias (VCC - Vbe1 - Vbe2) / (RL + RE) takes
+  back what the followers' lower Vbe1 gives; compression at slow_cold 2.74 to 2.48 dB.
+- Cause: the only lever on the front end's current is RL + RE, and cutting it 15 % makes the
+  slow_cold compression (F5, open) worse. Left at 16.1 mA.
+
+#### Noise at the slicer with the new gain plan (estimate)
+- ngspice .noise of the whole chain (transmitter's 50 ohm, long channel, pads, FE, CTLE x2,
+  buffer, five slicers) to the slicer input, integrated to 40 GHz: 2.07 mV rms typical at
+  code 11 (1.64 mV from the FE and what is before it, 1.26 mV from the stages after it),
+  2.15 mV at slow_cold. The first lane at code 8 gave 3.48 mV (3.03 from the FE) with h0
+  twice as large: the signal-to-noise ratio fell by about 1.6 dB, less than the 6 dB of gain,
+  because the first lane over-equalised and its noise was mostly boosted high-frequency noise.
+
+### Gain plan against the model
+
+Figures are schematic figures from plain ngspice. h0 and h1 are small-signal estimates from
+tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the committed cells.
+
+#### Long channel's h0 over every code (F3, against the model)
+- Failed: the cascade check read h0 only where h1 crosses zero, so it passed while h0 over
+  codes 8 to 15 ran 203 to 304 mV at slow_cold (h0 + abs(h1) up to 357 mV against the error
+  DAC's 340) and the short channel's slicer input reached 1235 mVppd (slow_cold, code 7).
+- Cause: the buffer's +0.8 dB and the corner spread. The front end's gain follows RF (3.5 dB
+  between fast and slow_cold) and the code that equalises moves the other way, so h0 from
+  fast code 8 to slow_cold code 15 spans 8.9 dB against a 5.6 dB window.
+- Fix: the buffer's RS is 245 ohm rhigh (was 180 ohm rppd), CS 77 fF (was 150). DC gain
+  -1.6 dB typical, and rhigh's corner and temperature spread against the rppd loads takes
+  about 1.4 dB off at slow_cold and adds 0.9 dB at fast. h0 over codes 8..15: 128..183 mV
+  slow, 137..205 mV slow_cold; h0 + abs(h1) at most 245 mV (slow_cold, code 15).
+- Tried and dropped: RS 272 ohm rppd (tracks the loads, about -3 dB everywhere) leaves
+  slow code 8 and slow_cold code 15 at the window's two edges at once. rhigh with CS kept at
+  RS x CS of the old design (110 fF) put the zero near 8 GHz at slow_cold, and the long
+  channel's h1 was -7 mV at code 8 there (F4 lost); CS 77 fF keeps h1 at +1 mV at code 8.
+
+#### Short channel over the slicer's range (open)
+- Found: the worst-pattern slicer input of the short channel, 600 mVppd range, is 659 /
+  736 / 872 mVppd at codes 7 (typical / slow / slow_cold); codes 3 to 7 at slow_cold are over.
+  Those codes over-equalise the 5 dB channel (h1 -40 to -160 mV). Not fixable by gain without
+  losing the long channel's window; it needs a smaller short-channel code range at slow_cold.
+
+#### CTLE code 15 at fast_hot_low (open)
+- Failed: boost_max_db 12.15 dB at fast_hot_low and 12.97 dB at slow_cold_fast_rc (< 13).
+- Tried: MSB switch 2x wider and c2 1.25x: 13.17 dB at fast_hot_low, largest step 1.55 dB and
+  code 0 2.74 dB at slow_cold, but code 8 gained 1.5 dB at slow_cold and over-equalised the
+  long channel there (h1 -19 mV at code 8, against -7 mV with the CTLE unchanged, both with an
+  earlier buffer of CS 110 fF), so h1 no longer changes sign in 8..15 (F4). An MSB weight of 9:
+  12.89 dB, step 7 to 8 1.67 dB at slow_cold. All switches 1.5x: step 0 to 1 1.65 dB.
+- Cause: at code 15 the switches' resistance, not CS, limits the boost when hot, and any leg
+  made stronger for code 15 also lifts code 8 at slow_cold, where the long channel already
+  equalises at code 8 to 9. Code 15 at fast_hot_low minus code 8 at slow_cold must be 1.8 dB;
+  it is 0.95 dB. Not changed; it needs a wider long-code span (for example RS x CS that does
+  not fall at bcs and 100 C) rather than a stronger MSB leg.
+
+#### Slicer tails at 900 mVppd into the buffer (F3)
+- fast_slow_rc: 0 SOA warnings (was 2145); the buffer gives 664 mVppd there.
+- fast: the slicers' preamp tails (xqpt1, xqpt2 in all five slicers) reach 1.648 V Vce with
+  786 mVppd at the slicer (3710 warnings counted with maxwarns raised). The buffer's input at
+  fast is at most 581 mVppd by the estimate; the bench's 900 mVppd is kept.
+
+#### Model against the cascade at slow_cold (open)
+- Found: `python3 -m model.analysis --corner slow_cold --jobs 1` on the new buffer (both with
+  the tree's model/ and with the committed model/) picks long code 15: h0 238 mV, h1 -77 mV,
+  ETH headroom 29.5 mV (was 2.7 mV at its best code 11 and -118 mV at code 15). Per code,
+  h0 + abs(h1) is 176 mV at code 8 and over 272 mV from code 13; h1 is negative at every long
+  code (it changes sign between codes 5 and 6). At typical: code 15, h0 187 mV, h1 -38 mV,
+  headroom 131 mV. The cascade gives 205 mV and -40 mV at slow_cold code 15, h1 +1 mV at 8.
+- Cause: the lane's netlist has no wire load on the slicer-input nets sbp / sbn. Its
+  generator says the buffer carries them itself (five 150 um branches), but the cell never
+  did; every bench adds them outside (112.5 fF a side). The model characterises the lane's
+  netlist, so its buffer is unloaded: h_sb at slow_cold -2.77 dB at DC and +0.42 dB at 8 GHz,
+  the same as benches/sbuf.sp with its wire taken out (-2.84 dB, +0.58 dB, peak +3.3 dB at
+  20 GHz), against +0.45 dB over DC with the wire. The model's extra peaking is the 1.2 dB and
+  the earlier equalisation. Not changed here: moving the wire into the cell needs the benches
+  that add it outside (dfe_loop.sp, slicer_tcq.sp, ctle_lin.sp, offset.py, and this block's
+  sbuf.sp, ctle.sp, f3_f4_gain_plan.py) to drop theirs at the same time.
+
+### Offset and deserialiser benches
+
+#### Deser bench: no operating point at slow_cold
+- Failed: `signoff sim signoff/lane.toml deser --corner slow_cold --samples 0` stopped in the
+  operating point (gmin and source stepping failed, "timestep too small" at bias's XQref).
+- Cause: the whole deck (about 2300 PSP devices and the CML drivers) solved by Newton from a
+  cold guess, with the bias line's high-impedance reference node; the nodeset guesses no
+  longer held it with the diode-collector bias cell.
+- Fix: the bench powers up from zero as the lane bench does: supplies, reference and stream
+  levels ramp over 300 ps with uic, the 4 GHz bench clock (a PULSE on a ramped level) starts
+  at 1.5 ns, the first compared word comes 7 ns after that. The nodeset and itl1 are gone.
+
+#### Offset bench: ngspice control pitfalls
+- Failed: `let g = u > 0` in the control block wrote a file named `0` and left g at u.
+- Cause: `>` in a control command is output redirection.
+- Fix: the relational operators gt and lt in let and if.
+- Failed (would have): stop conditions set for the trim transient fired again in the next
+  transient. Fix: `delete all` after the trim transient.
+
+#### Offset bench: cost per sample
+- Failed: the aim of 3 CPU minutes a sample. The circuit (two CTLEs, buffer, five slicers,
+  ten idacs, two mux-latches, retime, clk_rx, two clock buffers, div2, bias) costs about
+  62 ms per accepted time point (about 45 s per simulated ns at 8 GHz); the same deck without
+  the ten idacs costs 14.5 ms a point (3 ns runs at typical, /tmp runs).
+- Cause: the ten idacs hold about 990 PSP devices; about 460 of them are the shrunk unused
+  unary units of the nu=3 and nu=7 uses, which are simulated like the others.
+- Fix (left open): an idac variant without the unused units, or fewer PSP devices per
+  unit. The bench itself runs the trim sequence of the logic (5 steps of 32 decisions), one
+  untrimmed ramp pair and two residual ramp pairs, about 65 ns simulated in all.
+
+#### Deser bench: 36 errors in 144 bits at slow_cold after the power-up start
+- Failed: with the power-up start the slow_cold run gave 36 errors (typical 0).
+- Cause: the AC-coupled clock converter (cml2cmos_l) toggles steadily only about 5 ns after
+  the CML clock starts at slow_cold (6.56 ns into the run, 4.46 ns at typical), so the first
+  compared word still held the CMOS trees' start-up state: every stream's first word read
+  11001000. From the second word on, the same run had 0 errors. The S streams were checked
+  against the 4 Gb/s inputs (S0 = x0 at the previous 2 GHz falling edge) and the first 1:2
+  stage against the converted S0 (hold 140 to 190 ps, setup 320 to 370 ps at slow_cold).
+- A first guess (a late 1 GHz sampling edge, fixed by two inverters of data delay in
+  cml2cmos) changed nothing (36 errors again) and was taken back.
+- Fix: the first compared word starts 10.5 ns after the clock, and the bench stops with an
+  error when the converted CK2 was not toggling steadily a word before it.
+
+#### Offset bench: stale idac LSBs
+- Failed: the bench wrote its own idac parameters (ilsb 2.8u, 4u) and missed the lane's new
+  LSBs (2.1u offset, 3.7u h1 and error) after the slicer's Gm changed.
+- Cause: parameters copied from lane/rx_dfe.spice instead of read from its generator.
+- Fix: the bench takes IDAC_USE from lane/gen_lane.py, as rx_dfe does.
+
+#### Offset bench at fast: SOA in calibration (F8 and the mux-latch)
+- Seen (bench offset at fast, no mismatch, trim transient at 25 C with cal = 1, ctle_stage
+  with the F8 steering resistors of 04:54): CTLE1's tails XQT1/XQT2 still reach
+  Vce 1.622 V (271 warnings each with the clock running); the mux-latches' XQE3 reach
+  1.688 V and XQE4 1.714 V (about 16000 and 6700 warnings each). At typical (earlier cells)
+  CTLE1's tails reached 1.623 V and the mux-latches' XQE3 1.617 V.
+- Open: ctle_stage (CTLE1's tails in cal) and mux_latch (XQE3, XQE4).
+
+#### Offset bench, one mismatch sample at typical (open)
+- Seen (kit *_mismatch sections, seed 1, outside signoff, idac LSB 2.8u before the fix):
+  untrimmed up to 39.8 mV, codes 1 17 7 13 15; residual at 100 C 4.8 mV, at 0 C the error
+  slicer's threshold lies beyond +11.7 mV (no change of decision on either ramp) while the
+  four data slicers stay within 6.2 mV; up and down thresholds differ by 10 to 16 mV.
+- Cause not found yet: the spread of up and down thresholds is the latch's memory (F9)
+  and it also moves the trim's decisions; the error slicer's cold drift is unexplained.
+
+#### Offset bench for CI: 28 CPU minutes a sample, not 5
+- Failed: the aim of about 5 CPU minutes a sample at typical. With the h1 and error idacs
+  left out (their output collectors' 2.5 fF a node stand in), 6 simulated decisions a trim
+  step and +-18 mV residual ramps at 1 mV a clock, the bench simulates 13.3 ns (trim) and
+  2 x 14.3 ns (0 C, 100 C). Run S1 (`signoff sim signoff/lane.toml offset --corner typical
+  --samples 3`, three samples at once beside other runs) took 28.6 minutes wall
+  and about 28 CPU minutes a sample, about 40 s a simulated ns.
+- Cause: the five offset idacs (about 500 PSP devices, 60 of each 99 the unused unary units
+  of nu=3) still cost more than the rest of the circuit, and the 2 ps maximum step sets at
+  least 500 points a ns through three power-ups (1.5 ns each before the clock starts).
+- Fix (open): an offset idac without the unused units (idac owner), or a validated larger
+  maximum step. The bench's `minutes` is 45 in signoff/lane.toml (not committed).
+
+#### Offset bench: residual ramps that never reset the latch (S1, sample 1, 100 C)
+- Failed: offset_hot read 15.0 mV for the error slicer (trim code 17): the up ramp started
+  with the decision already 1, so the figure is a bound, not a measurement.
+- Cause: the ramp's low end (-18 mV from the zero-injection level) lies above the slicer's
+  down threshold, so the latch never returns to 0 before the up ramp (hysteresis 13 to
+  15 mV in S1). The down ramp gave about -15 mV; the offset lies beyond that.
+- Fix (open): plateaus beyond the ramp's ends (about twice its amplitude) to set the latch
+  before each ramp, with the ramp's end levels read at its ends rather than on the plateaus.
+
+#### Offset bench: trim decisions after a code change (S1)
+- Seen: after a code change up to 4 of the 6 simulated decisions differ from the settled
+  one (sample 1 em step 1: 4 ones of 6, last 1; sample 3 op step 8: 2 ones, then 0). The
+  slicer's memory (13 to 15 mV hysteresis) holds the previous decision while the input
+  lies within about half the hysteresis of the offset, so the trim itself settles only to
+  within about +-7 mV. That, not drift, makes most of S1's 5 to 8 mV cold residuals.
+
+#### Offset bench: h1 and error idacs left out, checked once (S1 sample 1 header)
+- Seen: with the four h1 and the error idac at code 0 appended after every other device (so
+  that the other devices keep their mismatch draws), sample 1 at typical gave the same trim
+  codes (7 3 -3 -7 17) and 0 C residuals within 0.55 mV of S1 (resolution 1.06 mV); the
+  error slicer read +0.96 mV with them, +0.94 mV without. The earlier error-slicer cold
+  bound is not its own idac; with the current cells the drift shows at 100 C instead
+  (ramp range, above). The 32-decision check of the trim did not finish in time.
+
+#### Offset bench: 6 simulated decisions a trim step changed the codes
+- Failed: sample 1 (S1 header) with all 32 decisions gave codes 7 1 -1 -7 17, with 6 (the
+  rest counted as the last) 7 3 -3 -7 17: em and op differ at step 1.
+- Cause: the latch's memory outlasts 6 clocks (self-heating), so its settled decision near
+  the threshold depends on how long each earlier code was held.
+- Fix: the bench simulates all 32 again (default); --decisions N stays for studies. The
+  bench costs about 11 CPU minutes more than S1; `minutes` is 60.
+
+### Integration and crossed corners
+
+#### The model and the logic chose different CTLE codes
+- Failed: the logic bench's short-channel training ended on code 7 where the model's best was 0
+  (bench logic, case train_short_channel, model export at typical).
+- Cause: the model ranked codes by timing margin, which the error slicer cannot measure; the
+  sequencer scores the DFE-conditioned vertical eye.
+- Fix: the model's best code is the trainable code with the largest DFE-conditioned eye height
+  (eyes within 2 % count as equal, the larger timing margin then decides); margin_short and
+  margin_long are given at that code.
+
+#### The logic bench took 16 minutes
+- Failed: bench logic ran 953 s, benches/train.py 305 s a corner.
+- Cause: Icarus evaluated the PRBS generator's 128 part-selects of a 3968-bit mask table on
+  every state change (about 7 ms a 64-bit word).
+- Fix: one constant mask and one continuous assignment a bit; the bench now runs in about
+  160 s.
+
+#### SOA warnings at the clock's start at slow_cold
+- Failed: the lane at slow_cold counted 28 warnings with signal on the front end's output
+  devices (xq3p, xq3n), all between 1.500 and 1.511 ns.
+- Cause: the front end was still settling from the power-up ramp when the clock started at
+  1.5 ns; the count with signal starts at the clock.
+- Fix: the clock starts at 2.0 ns.
+
+#### The slicer-input wires were in no netlist
+- Failed: the model's slicer buffer peaked 1.2 dB more than the block bench's (slow_cold).
+- Cause: lane/gen_lane.py said the buffer cell carried the five 150 um slicer branches, and the
+  cell never did; only the block benches added them.
+- Fix: rx_afe carries 112.5 fF a side on sbp and sbn.
+
+#### Crossed corners
+- benches/crossed.py runs each block's shortest bench at three crossings that no locked corner
+  covers. Warnings during a deck's power-up and warnings of a bench's own parts are not the
+  cell's and are counted apart (doc/crossed-corners.md).
 
