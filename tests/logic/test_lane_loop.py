@@ -281,14 +281,19 @@ async def calibration_random_offsets(dut):
 async def threshold_saturates(dut):
     """dLev + h1 beyond the error DAC: held at the rail with STATUS.saturated, no wrap."""
     model = copy.deepcopy(params())
-    for table in model["channels"]["long"]["cursors_mv"].values():
-        table[:] = [2.0 * value for value in table]
+    tables = model["channels"]["long"]["cursors_mv"].values()
+
+    # scale every cursor so that each code's h0 alone is 1.5 times the error DAC's range
+    eth_full_mv = 127 * model["lsb_mv"]["eth"]
+    scale = max(2.0, 1.5 * eth_full_mv / min(table[1] for table in tables))
+    for table in tables:
+        table[:] = [scale * value for value in table]
     lane = LaneWords(model, "long")
     loop = LaneLoop(dut, lane)
     loop.code_log = []
     await loop.start()
     await loop.configure(mode_long=True)
-    progress("training with every cursor doubled")
+    progress(f"training with every cursor scaled by {scale:.2f}")
     await loop.write(CTRL, loop.ctrl | TRAIN)
     status = await loop.wait_status(SATURATED | DONE, limit_us=TRAIN_LIMIT_US, poll_us=5)
     await loop.lane_words(2000)
