@@ -78,6 +78,7 @@ signoff:
 plots:
 	$(PY) benches/channel.py --plot
 	$(PY) benches/plot_lane.py --corner typical --run "make lane"
+	$(PY) benches/plot_training.py
 
 clean:
 	rm -rf build

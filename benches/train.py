@@ -63,6 +63,7 @@ def main():
     parser.add_argument("--offsets-mv", default="0,0,0,0,0",
                         help="slicer offsets E+, E-, O+, O-, error (the transistor lane has none)")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--trace", type=Path, help="write the codes on the pins during training")
     parser.add_argument("--simulate", action="store_true", help=argparse.SUPPRESS)
     args = parser.parse_args()
 
@@ -77,6 +78,8 @@ def main():
     environment = {"LOGIC_PARAMS": str(args.params.resolve()), "TRAIN_CHANNEL": args.channel,
                    "TRAIN_TRIM": str(args.trim), "TRAIN_OUT": str(raw),
                    "TRAIN_OFFSETS_MV": json.dumps(offsets), "TRAIN_SEED": str(args.seed)}
+    if args.trace:
+        environment["TRAIN_TRACE"] = str(args.trace.resolve())
     if args.simulate:
         simulate(work, environment)
         return 0
@@ -90,6 +93,8 @@ def main():
                                 ("--trim", args.trim), ("--out", args.out.resolve()),
                                 ("--offsets-mv", args.offsets_mv), ("--seed", args.seed))
         for item in (key, str(value))]
+    if args.trace:
+        command += ["--trace", str(args.trace.resolve())]
     returncode = run_child(command)
     if returncode is None:
         progress(f"timed out after {TIMEOUT_S} s")

@@ -27,6 +27,9 @@ async def train_for_lane(dut):
     await loop.write(TERM_TRIM, trim)
     await loop.configure(mode_long=channel == "long")
     progress(f"training on the {channel} channel, trim {trim}")
+    trace = os.environ.get("TRAIN_TRACE")
+    if trace:
+        loop.code_log = []
     words = loop.words
     status, elapsed = await loop.train(TRAIN_LIMIT_US)
     words = loop.words - words
@@ -48,4 +51,10 @@ async def train_for_lane(dut):
               "done": bool(status & DONE), "status": status}
     with open(os.environ["TRAIN_OUT"], "w") as handle:
         json.dump(result, handle)
+
+    # codes on the pins, one word in sixteen
+    if trace:
+        rows = [[n, c["ctle"], c["h1"], c["eth"]] for n, c in enumerate(loop.code_log) if n % 16 == 0]
+        with open(trace, "w") as handle:
+            json.dump({"columns": ["word", "ctle", "h1", "eth"], "rows": rows}, handle)
     assert status & DONE, f"training did not reach done (status 0x{status:04x})"
