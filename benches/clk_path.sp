@@ -1,11 +1,4 @@
-* clk_path: CK8 pin -> clk_rx -> clk_buf (A, five slicers) and clk_buf_m (B, mux-latches, div2)
-* Bench clock: 8 GHz, 600 mVppd into the matched 100 ohm (1.2 Vppd open circuit), 15 ps
-* 20-80 % edges (linear 25 ps ramps), 50 ohm per leg, 100 nF AC coupling, 100 fF pin load.
-* Loads: each slicer = two latch clock pairs (Nx 2, 1.25 mA each, 2.5 mA in all) whose
-* collectors see the emitters of a data pair (cascode npn, bases at H-level CM), as in the
-* slicer's latches; each mux-latch = one such pair at 1.5 mA; div2 is the real cell with its
-* real loads (the two demux12 and div2_2g). Wires 150 um per branch (22.5 fF per side each).
-* Prints: swing, CM, 20-80 % edge, CK8 pin -> output delay, currents (schematic figures).
+* clk_path: clock path
 .param per=125p
 Vcc vcc 0 {vcc}
 Vccrx vccrx 0 {vcc}

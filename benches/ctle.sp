@@ -1,20 +1,4 @@
-ctle: CTLE1 and CTLE2 in cascade, every code, boost at 8 GHz over DC, switch overdrive
-* Signoff bench `ctle` (rows ctle_boost_least, ctle_boost_most at slow and slow_cold).
-* Run by hand: python3 benches/run_block.py benches/ctle.sp CORNER
-* Chain: bench source (ac 1 differential behind 50 ohm a leg, 100 nF coupling) -> the real
-* fe_darlington (trim code 5) -> CTLE1 -> CTLE2 -> slicer_buffer -> five slicers, with the
-* lane's estimated wires between blocks. Codes come from four level_shift cells (0 / VDD in,
-* 0 / VCC out) that feed both stages; cal from a fifth on CTLE1, CTLE2's cal tied to vss.
-* Gains are taken from the FE's output (CTLE1's input) to CTLE2's output, so the source and
-* the FE do not enter the boost.
-* Prints: dc_gain_db_cN and boost_db_cN (N = 0..15), boost_min_db, boost_max_db,
-* boost_step_max_db (largest boost step between adjacent codes: a hole in the map),
-* switch_overdrive_min_v (least Vgs - Vth of any switch that is on: the 16 CS switches at
-* code 15, the cal level switches in and out of cal, read from the devices' operating point,
-* body effect included), cs_switch_overdrive_min_v, cal_off_switch_overdrive_v,
-* cal_switch_overdrive_v, cal_rejection_db and cal_rejection_4g_db (how far cal = 1 lowers
-* the gain to CTLE2's outputs, at 100 MHz and 4 GHz), the common modes and the supply
-* currents. Every figure is printed at the end, after the last analysis.
+ctle: CTLE boost per code
 .csparam vddv={vdd}
 .option warn=1
 

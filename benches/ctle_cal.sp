@@ -1,18 +1,4 @@
-ctle_cal: CTLE1's cal steering with the real front end driving (findings R12, F8)
-* Run by hand: python3 benches/run_block.py benches/ctle_cal.sp CORNER (fast for Vce,
-* slow_cold for saturation)
-* Source: ac 1 differential behind 50 ohm a leg and 100 nF of AC coupling (bench parts) into
-* fe_darlington (trim code 5), whose outputs drive CTLE1 (code 0) loaded by CTLE2 and the
-* lane's estimated wires. cal comes from a level_shift cell (0 / VDD in).
-* Prints: cm_cal_off_v, cm_cal_on_v (CTLE1's input CM), out_cm_cal_off_v, out_cm_cal_on_v
-* (CTLE1's output CM), fe_diff_off_db (the FE's differential at CTLE1's input, 100 MHz),
-* cal_rejection_db (how far cal = 1 lowers CTLE1's differential output at 100 MHz),
-* cal_rejection_4g_db (the same at 4 GHz), cal_switch_overdrive_v, and for each state
-* (cal0, cal1) over the twelve npn13G2 of both stages at the operating point:
-* vce_max_calN_v, vbc_max_calN_v (forward base-collector voltage, saturation) and
-* soa_devices_calN (devices over 1.6 V |Vce|). The lines `soa_phase cal0` and
-* `soa_phase cal1` mark where each state's `.option warn=1` warnings start in the log
-* (tests/review/r9_ctle_overdrive.py counts them).
+ctle_cal: CTLE1 calibration steering
 .csparam vddv={vdd}
 .option warn=1
 Vcc vcc 0 {vcc}

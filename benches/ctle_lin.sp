@@ -1,15 +1,4 @@
-ctle_lin: CTLE1 + CTLE2 + slicer_buffer with swing: compression and HBT voltages
-* Run by hand: python3 benches/run_block.py benches/ctle_lin.sp CORNER (fast for Vce,
-* slow_cold for saturation). The chain and loads of benches/ctle.sp, driven by the FE. Each case drives
-* the real front end with a sine at a small and at a full amplitude and compares the gains:
-*   lo: code 0 (least boost), 500 MHz, about 650 mVppd at CTLE1's input at full amplitude
-*   hi: code 15 (most boost), 4 GHz, about 140 mVppd at CTLE1's input (the boosted band)
-* Prints, per case, in_pp_mv (CTLE1 input, the FE's output), out_pp_mv (CTLE2 output),
-* sbuf_pp_mv (slicer_buffer output), all differential, and compression_db (gain from CTLE1's
-* input to CTLE2's output, small amplitude over full amplitude: the two CTLE stages alone), and over
-* every run vce_max_v (largest Vce of the six signal HBTs and the six tails of the three cells), vbc_max_v (largest
-* base-collector forward voltage: saturation), vbe_max_v, vbe_reverse_max_v (largest reverse
-* Vbe of the off cal steering pairs), trim_code.
+ctle_lin: CTLE linearity
 .csparam vddv={vdd}
 .option warn=1
 Vcc1 vcc1 0 {vcc}

@@ -1,12 +1,4 @@
-deser_cmos: the deserialiser's clock chain (three cmos_div2) starts by itself and divides
-* A 2 GHz L-level clock (bench: H-level square behind 375 ohm, 25 ps edges, through a bench
-* npn13G2 follower) enters the real cml2cmos_l; its output clocks two copies of the chain
-* 2 GHz -> 1 GHz -> 500 MHz -> 250 MHz. Copy a starts from the solver's operating point;
-* copy b from every latch node of every divider forced to vdd/2 (.ic), the worst start.
-* Each divider output carries its lane load: one real cmos_demux12 plus the other N-1
-* cells' clock inputs as one inverter N-1 times as wide (N = 9, 18, 36), and the wire.
-* Prints each output's period over its last cycles (must be 1, 2, 4 ns) for both copies.
-* Schematic (transistor) figures; run at every corner.
+deser_cmos: deserialiser clock chain
 Vcc vcc 0 'vcc'
 Vcb vcb 0 'vcc'
 Vdd vdd 0 'vdd'

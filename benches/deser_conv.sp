@@ -1,11 +1,4 @@
-deser_conv: cml2cmos (H level, 2 Gb/s 1010 = 1 GHz) and cml2cmos_l (L level, 2 GHz clock), duty and delay
-* Bench sources: an ideal square behind the CML driver's own impedance (375 ohm: 0.8 mA into
-* 0.3 V per side) and an RC edge filter, at H level (high = vcc, low = vcc - 0.3 V) shifted by
-* dcm. The L-level clock is the H-level clock through a bench npn13G2 follower (1 mA), so
-* that its level tracks the corner as the div2 outputs do.
-* dcm moves both inputs' common mode (run with dcm = -0.1 and +0.1 for the input range).
-* Loads: each converter drives the real next cell (cmos_demux12 d; cmos_div2 ck) and 40 um
-* of wire (6 fF). Schematic (transistor) figures.
+deser_conv: CML-to-CMOS converters
 .param dcm=0
 .param vhi='vcc+dcm' vlo='vcc-0.3+dcm'
 Vcc vcc 0 'vcc'

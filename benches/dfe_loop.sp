@@ -1,15 +1,4 @@
-dfe_loop: half-rate loop-unrolled one-tap DFE, 16 Gb/s (schematic, one corner per run)
-* Five slicers (E+, E-, O+, O- and the error slicer as the fifth input load), each with its
-* real offset trim idac (ilsb 2.1u, code 0); the four speculative slicers with their real h1
-* idacs (ilsb 3.7u, code 40 = u0..u4, sign + on E+/O+, - on E-/O-); both mux_latches with
-* crossed selects; the bench CK8 (15 ps edges, 50 ohm, npn followers to L level).
-* DE/DO load: 200 um of wire plus a demux12 input equivalent (npn pair Nx=2, 1.5 mA).
-* Input: a one-tap channel x_k = 60 mV d_k + 100 mV d_(k-1) (differential, +-1 symbols),
-* CM VCC-0.25 V, 150 ohm a leg, 15 ps edges: 8 preamble bits, 24 alternating bits (every
-* sample inside the +-h1 band), 48 PRBS7 bits (every transition inside the band). Each UI
-* is centred 21.3 ps before its clock crossing, the slicer's sampling instant at slow.
-* Prints: errors (DE/DO read 100 ps after their clock edges against the bits sent) and
-* compared (72).
+dfe_loop: DFE loop
 .option warn=1
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

@@ -1,19 +1,4 @@
-* div2: start-up from power-up (no reset) and I/Q phase of both dividers
-* VCC of every block (bias, clock path, dividers, loads) ramps from 0 to its corner value in
-* 1 ns while the bench clock runs (8 GHz, 600 mVppd into 100 ohm, 15 ps 20-80 % edges, 50 ohm
-* per leg). The bench's 100 nF coupling would take 10 us to charge in such a ramp, so here
-* the source's CM follows clk_rx's own input CM (0.72 VCC): DC coupled, no termination
-* current, as after the coupling has settled. The clock reaches the first div2 through clk_rx and clk_buf_m (whose other
-* loads, the two mux-latches' clock pairs, are stated equivalents); div2 drives the two
-* 4 GHz demux12 and div2_2g, div2_2g the four 2 GHz demux12_2g and the CK2 converter
-* (cml2cmos_l), all real cells; the retime flip-flop's clock pair is an equivalent.
-* The bias line itself takes 2 to 5 ns to come up after such a ramp (its 2 pF and the
-* reference's 100 uA); the dividers are judged from 6 ns on. SOA warnings printed while the
-* tails are still off (during the ramp, no collector current) are expected here; the
-* steady-state SOA check is clk_path.sp and tests/review/r3_demux_timing.py.
-* Printed (schematic figures): period of each output after the ramp (250 ps and 500 ps
-* when dividing), Q's lag behind I in degrees of its own period, the first rising edge of
-* each I output after VCC reaches 90 %, swing and CM of the outputs.
+* div2: divider start-up and phase
 .param per=125p
 Vcc vcc 0 PWL(0 0 1n {vcc})
 Vcd vccd 0 PWL(0 0 1n {vcc})

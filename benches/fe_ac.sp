@@ -1,22 +1,4 @@
-fe_ac: front end, AC gain and -3 dB bandwidth from the pad to the FE output, CTLE load
-* Run by hand: python3 benches/run_block.py benches/fe_ac.sp CORNER
-* Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part) ->
-* esd_pad (x2) -> fe_darlington at the corner's trim code (four level_shift cells from 0 / VDD
-* sources, as in the lane; the code nearest 50 ohm a leg at 25 C at the corner's process and
-* supply, found first as benches/term.sp does: finding F7) -> CTLE1 (the real ctle_stage, code 8, cal low) -> CTLE2 (code 8)
-* as CTLE1's load, with the lane's estimated FE-to-CTLE wire (100 um, 15 fF a leg).
-* A second, unloaded pad pair and a second front end are driven straight by ideal AC
-* sources (no source resistance) to read the admittance they present: pad_c_ff (pad, ESD and
-* wire per leg, at the FE's input common mode) and fe_cin_ff (the FE's own input per leg:
-* Im(Y) / omega at 1 GHz, where the loop is still fast).
-* Prints: fe_gain_db (at 100 MHz, pad to FE output differential), fe_bw_ghz (-3 dB from it),
-* fe_peak_db (largest gain over fe_gain_db), fe_rin_ohm (per leg at 100 MHz), fe_icc_ma
-* (the FE's VCC current), fe_in_cm_v, fe_out_cm_v, vcas_v, pad_c_ff, fe_cin_ff,
-* fe_q1_cap_ff (Q1p's own junction capacitances at the input, cbe + cbc + cbep + cbcp from its
-* operating point, with no credit for the follower's bootstrapping: the device part of the
-* input capacitance), then with the trim code forced to 15 and to 0: trim_sw_overdrive_min_v
-* (least Vgs - Vth of the four bridge switches when on, body effect included) and
-* trim_sw_off_vgs_max_v (largest Vgs of a switch that is off).
+fe_ac: front-end AC gain
 .csparam vddv={vdd}
 .option warn=1
 Vccfe vccfe 0 {vcc}

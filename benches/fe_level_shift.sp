@@ -1,10 +1,4 @@
-fe_level_shift: level_shift switching and static current, with the FE's largest trim gate as load
-* Run by hand: python3 benches/run_block.py benches/fe_level_shift.sp CORNER
-* a: a 0 / VDD step (100 ps edges) behind 1 kohm (bench source). y drives the gate of an hv
-* nmos like the FE's MSB trim switch (64 um, 8 fingers, source and drain at 0.2 V) plus 30 fF
-* of wire. Prints: ls_y_high_v, ls_y_low_v, ls_rise_ns, ls_fall_ns (a at VDD/2 to y at
-* VCC/2), ls_icc_static_na and ls_idd_static_na (settled, a high and a low: static means
-* leakage only).
+fe_level_shift: trim level shifters
 .csparam vddv={vdd}
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

@@ -1,17 +1,4 @@
-fe_lin: front-end gain at 800 mVppd against its small-signal gain (linear range)
-* Run by hand: python3 benches/run_block.py benches/fe_lin.sp CORNER
-* Two equal chains side by side, each: bench source (ideal PWL behind 50 ohm a leg, 30 ps
-* edges, 100 nF coupling: bench parts) -> esd_pad (x2) -> fe_darlington at trim code `trim`
-* (level_shift cells from 0 / VDD sources) -> CTLE1 (code 8) -> CTLE2. The trim code is the
-* one written at test (finding F7): at the corner's process and supply every code is tried at
-* 25 C on chain L's pads and the one nearest 50 ohm a leg kept, as benches/term.sp does; the
-* transient then runs at the corner's own temperature. Chain L gets 1.6 Vppd open circuit (800 mVppd at matched pads), chain S 0.2 Vppd.
-* A 500 MHz square wave: the flat tops show the settled large-signal gain, where the
-* feedback carries its full Vin / Rin (4 mA peak a leg) and Q2 its largest current swing.
-* Levels are averaged over the last 230 ps of each half period of the fourth cycle.
-* Prints: fe_pad_vppd_large, fe_out_vppd_large, fe_gain_large_db, fe_gain_small_db,
-* fe_compression_db (large over small; 0 is linear), fe_out_min_v (lowest single-ended output),
-* trim_code.
+fe_lin: front-end linearity
 .csparam vddv={vdd}
 .param al=0.4 as=0.05
 Vcc vcc 0 {vcc}

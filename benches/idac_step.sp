@@ -1,15 +1,4 @@
-idac_step: the h1 idac's worst carry (code 31 -> 32) on a clocked slicer (schematic)
-* One slicer at 8 GHz (bench clock at L level) with its offset trim idac (ilsb 2.1u, code 0)
-* and its h1 idac (ilsb 3.7u) on ofsp/ofsn; input at 0 (CM VCC-0.25 V, 150 ohm a leg).
-* The h1 code goes from 31 (s, u0..u2, b0..b2) to 32 (s, u0..u3) at 400 ps: the three
-* binary bits fall as u3 rises, 30 ps edges behind 500 ohm (the logic's flops, retimed
-* together). The preamp gain comes from two operating points at +-5 mV.
-* Prints: gain, vo_before / vo_after (preamp differential output, V), thr_before_mv /
-* thr_after_mv / step_mv (threshold at the slicer input), vo_max / vo_min over the step.
-* Threshold sign: s=1 draws current from ofsp -> threshold up (vo falls).
-* SOA: a fourth slicer's error-threshold idac steps from 0 to +127 at 0.3 ns and flips
-* sign (to -127) at 1.4 ns under 700 mVppd that reverses at 1.8 ns; with warn=1 the log
-* lists every npn13G2 over its limits. Prints soa_idac_vce_max (V) over that idac's devices.
+idac_step: idac code step
 .option warn=1
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

@@ -1,12 +1,4 @@
-retime_ff: the error path's retime flip-flop at 2 GHz (schematic, one corner per run)
-* retime_ff clocked by a bench 2 GHz clock (H-level square wave, 15 ps edges, 50 ohm, npn
-* followers to L level); data from a slicer-like source (H level, 333 ohm a leg, 15 ps
-* edges) changing every 125 ps, as the error slicer's output does; the flip-flop keeps one
-* value in four. Load: a cml2cmos input equivalent (10 fF a leg) and 100 um of wire.
-* Data value k is held from 62.5 + 125 (k-1) ps to 62.5 + 125 k ps; the clock rises at
-* about 30 + 500 j ps, in the middle of values 0, 4, 8, 12, 16 (1, 1, 0, 1, 1).
-* Prints: tcq_ps (clock crossing to output crossing), q_1..q_5 (qp - qn 250 ps after each
-* rising edge).
+retime_ff: error retime flip-flop
 .option warn=1
 Vcc vcc 0 {vcc}
 Iref vcc iref 100u

@@ -1,23 +1,9 @@
-rl: differential return loss at the pads against 100 ohm, 100 MHz to 8 GHz
+rl: return loss at the pads
 * cells around the front end, for a configuration that lists only fe_darlington
 .include $ROOT/cells/esd_pad.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/level_shift.spice
 .include $ROOT/cells/ctle_stage.spice
-* Signoff bench `rl` (row return_loss). Run by hand:
-*   python3 benches/run_block.py benches/rl.sp CORNER
-* Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part)
-* -> esd_pad (x2) -> fe_darlington -> CTLE1 (the real ctle_stage, code 8) with CTLE2 as its
-* load. The trim code reaches t0..t3 through four level_shift cells from 0 / VDD sources.
-* The trim code is the one written at test (finding F7): at the corner's process and supply,
-* every code 0..15 is tried at 25 C and the one whose Rin per leg at 50 MHz is nearest
-* 50 ohm is kept, as benches/term.sp does. The return loss is then measured at the corner's
-* own temperature with that code.
-* The source is 1 V differential open circuit behind 2 x 50 ohm, so the differential
-* reflection coefficient against 100 ohm is S11dd = 2 Vpad,diff - 1 (Vpad,diff = Zd / (Zd + 100)).
-* Prints: trim_code, input_cm_v (the FE's input common mode at the corner's temperature),
-* return_loss_db (least -20 log |S11dd| over the swept points, 100 MHz to 8 GHz inclusive),
-* rl_at_1ghz_db, rl_at_8ghz_db, all at the end.
 .csparam vddv={vdd}
 Vccfe vccfe 0 {vcc}
 Vcc vcc 0 {vcc}

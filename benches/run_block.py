@@ -13,7 +13,7 @@ def main():
         spicelib.ROOT / "build/blocks" / deck.stem / corner
     text = deck.read_text()
     title, _, body = text.partition("\n")
-    full = title + "\n" + spicelib.header(corner) + spicelib.cell_includes() + body
+    full = title + "\n" + spicelib.header(corner) + spicelib.cell_includes() + body.replace("$ROOT", str(spicelib.ROOT))
     log = spicelib.run(full, folder, deck.stem)
     for k, v in spicelib.measures(log).items():
         print(f"{k} = {v:g}")

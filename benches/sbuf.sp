@@ -1,4 +1,4 @@
-sbuf: slicer_buffer into five slicers
+sbuf: slicer buffer
 .csparam vccv={vcc}
 .option warn=1
 

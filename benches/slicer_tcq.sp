@@ -1,19 +1,4 @@
-slicer_tcq: slicer clk-to-q and sensitivity (schematic, one corner per run)
-* One slicer with its two real idacs (offset trim ilsb=2.1u and h1 ilsb=3.7u, both at code 0)
-* on ofsp/ofsn, clocked by the bench clock at 8 GHz, loaded by a real mux_latch's a input
-* plus 60 um of wire. Input: a differential pattern at CM VCC-0.25 V through 150 ohm per leg
-* (the slicer_buffer's output resistance), 15 ps edges, changing half-way between decisions
-* and alternating in sign, so that every decision flips the latch. Groups of four
-* decisions at 300, 100, 20, 10, 5, 3, 2, 1, 0.5 mV differential.
-* Prints:
-*   tcq_300_ps, tcq_100_ps: clock crossing at the slicer pins to the output crossing
-*   od_K: outp - outn one UI (62.5 ps) after decision K (full swing about +-0.3 V)
-*   sens_mv: the least amplitude whose group, and every larger group, resolves: decisions
-*            2 to 4 of the group reach >= 50 % of the swing with the right sign within the UI
-*   recover_mv: the same, counting also each group's first decision (it follows a group of
-*            larger amplitude, so it carries the preamp's settling and the latch's memory)
-*   tail_vce_700: the largest preamp tail Vce of a second slicer (master holding) under
-*            700 mVppd that reverses at 2 ns
+slicer_tcq: slicer clock-to-output and sensitivity
 .option warn=1
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

@@ -1,15 +1,4 @@
-term: front-end input termination, trimmed at 25 C, held at 0 C and 100 C
-* Signoff bench `term` (rows termination_cold, termination_hot). Run by hand:
-*   python3 benches/run_block.py benches/term.sp CORNER
-* Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part)
-* -> esd_pad (x2) -> fe_darlington -> CTLE1 (the real ctle_stage, code 8) with CTLE2 as its
-* load. The trim code reaches t0..t3 through four level_shift cells from 0 / VDD sources, as
-* in the lane; the search alters those sources.
-* Rin per leg = Re(differential input impedance at the pads) / 2 at 50 MHz (the low-frequency
-* termination; pad and ESD included). At 25 C every code 0..15 is tried once (bounded: 16
-* runs) and the code nearest 50 ohm kept; that code is then held at 0 C and at 100 C.
-* Prints: rin_codeN (ohm, each code N at 25 C), trim_code, rin_trim_ohm (25 C), rin_cold_ohm,
-* rin_hot_ohm.
+term: input termination
 .csparam vddv={vdd}
 Vccfe vccfe 0 {vcc}
 Vcc vcc 0 {vcc}
