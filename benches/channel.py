@@ -1,20 +1,4 @@
-"""Command bench `channel`: the three board channels' loss and pulse check, in ngspice.
-
-    python3 benches/channel.py           # prints loss_*_db and pulse_error_*_pct
-    python3 benches/channel.py --plot    # the same, and writes doc/img/channel_loss.png
-
-For each channel (channel/ch_short, ch_long, ch_20db), ladder alone between 50 ohm per leg:
-  AC:    legs driven +1 / -1 behind 50 ohm, loaded by 50 ohm; SDD21 = v(outp) - v(outn)
-         (the incident differential wave is half the 2 V open-circuit drive), on a grid of
-         DF steps to F_AC_MAX. The loss is -20 log10 |SDD21| at 8 GHz.
-  tran:  a one-UI (62.5 ps) pulse from the bench transmitter's edge filter (benches/sources.py)
-         behind the same 50 ohm per leg into the same loads.
-  check: the inverse FFT (numpy) of SDD21 (as a scikit-rf Network, extrapolated to DC) times
-         the spectrum of the transient's own source pulse, against the transient's output;
-         the largest difference in per cent of the transient's peak.
-Runs in $SIGNOFF_DIR when set, else build/channel/. Exits non-zero when a run fails or a
-figure is missing or not finite.
-"""
+"""Channel bench"""
 import os
 import sys
 from pathlib import Path

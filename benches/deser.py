@@ -1,44 +1,4 @@
-"""The deserialiser bench (signoff bench `deser`, finding R5), transistors at one corner.
-
-    python3 benches/deser.py [--corner NAME] [--words N]
-
-Under signoff it reads $SIGNOFF_HEADER (the corner's kit sections) and $SIGNOFF_NETLIST
-(the cells) and works in $SIGNOFF_DIR; otherwise it builds the header for $SIGNOFF_CORNER
-(or --corner, default typical) from benches/spicelib.py, includes every cell, and works in
-build/deser/CORNER. It always includes lane/rx_deser.spice.
-
-The bench starts where the lane ends (R5): S0..S7, SE and CK2 come from real CML cells.
-  - a 4 GHz bench clock at H level (20 ps edges behind 1 kohm, a 4 GHz demux12's load)
-    through a bench npn13G2 follower to L level, into div2_2g: its I output is CK2 and
-    clocks five demux12_2g (the lane's last CML stage) at their own current;
-  - four 4 Gb/s PRBS7 streams at H level (25 ps ramps behind 1 kohm and the 9 fF wire that
-    the lane's first-stage outputs see): stream m carries serial bit 4s+m in its slot s,
-    the odd streams (the DO half) 62.5 ps after the even ones, as in the lane. Demux m
-    gives S_m on q1 (older) and S_m+4 on q0 (newer), so after every 2 GHz rising edge
-    S0..S7 hold serial bits 8j..8j+7 (oldest on S0);
-  - SE is q1 of a fifth demux12_2g fed with stream 2's bits, so e(j) must equal d(8j+2);
-    its q0 and the div2's Q drive the loads they see in the lane (a converter, wire).
-  - iref 100 uA (1 Mohm Norton) into cells/bias.spice for the CML cells' vb.
-The run powers up from zero as the lane bench does: supplies, reference and stream levels
-ramp over 300 ps with uic, and the clock starts at 1.5 ns, once the bias line has settled.
-The AC-coupled clock converter then needs up to 5 ns (slow_cold) before CK2 toggles at the
-CMOS side; the first compared word must start at least one word after that, or the bench
-stops.
-Supplies: vccd (bias, div2_2g, demux12_2g: the drivers), vccc (the converters' VCC part),
-vdd (the converters' CMOS and the CMOS deserialiser); the bench followers have their own.
-Each D and E output is loaded by 2 fF (a logic flip-flop's D pin) besides its wire.
-
-It samples D[63:0] and E[7:0] at each CK250 rising edge (the value held just before the
-edge, as the logic's registers do), from the first edge after the start-up time on, and
-compares them with the bits sent: word bit 8j+k = Sk sample j, e(j) = SE sample j; only
-the fixed latency (a serial-bit offset, one number for the run) is searched. Energy is
-(P(vccc) + P(vdd)) / 16 Gb/s averaged over whole CK250 periods.
-
-Prints bit_errors, bits_compared, energy_pj_per_bit, the supply currents, the latency, the
-least distance of a D transition from the sampling edge, and the converted CK2's duty
-cycle. Exits non-zero if ngspice fails, a figure is missing, or fewer bits were compared
-than asked. Schematic (transistor) figures.
-"""
+"""Deserialiser bench"""
 import argparse
 import os
 import re

@@ -1,26 +1,4 @@
-"""Generate the project's three board channels as coupled differential RLGC ladders.
-
-    python3 channel/gen_channel.py          # writes channel/ch_short.spice, ch_long.spice, ch_20db.spice
-
-Each channel is N equal pi sections of a coupled pair (legs p and n over the reference `ref`):
-
-  series, per leg:  R0 (DC) + L (coupled to the other leg's L by K) + skin branches
-                    (parallel Rk || Lk in series; their sum approximates R ~ sqrt(f) and the
-                    matching internal inductance)
-  shunt:            Cg per leg to ref, Cm leg to leg, and dielectric branches across the line
-                    (series Rk - Ck leg to leg; their conductance rises about as f)
-
-The odd mode (the differential signal, 50 ohm per leg) and the even mode (common mode) see
-different L and C, so the pair is coupled, not two lines. Design is done on the modes, which is
-exact for a symmetric pair: SDD21 between 100 ohm ports is the odd-mode S21 at 50 ohm.
-
-Per section the delay is TD_SECTION (4 ps odd mode), so the lumped ladder's own cut-off,
-1 / (pi * 4 ps) = 80 GHz, lies well above 3 x 8 GHz. The loss per section at 8 GHz is about
-0.5 dB, so the channels differ in length (section count) as boards do.
-
-Targets at 8 GHz (SDD21, ladder alone, 100 ohm ports): 5.25, 16.25, 20.25 dB (the middles of
-the limits 5..5.5, 16..16.5, 20..20.5 dB). benches/channel.py checks them in ngspice.
-"""
+"""Board channels"""
 import sys
 from pathlib import Path
 

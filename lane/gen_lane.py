@@ -1,22 +1,4 @@
-"""Writes the lane's hierarchy netlists from the leaf cells' port lists.
-
-    python3 lane/gen_lane.py        (make lane-netlists)
-
-lane/rx_afe.spice    pads to slicer inputs: esd_pad x2, fe_darlington, ctle_stage x2,
-                     slicer_buffer, level shifters for the hv codes
-lane/rx_dfe.spice    five slicers, ten idacs, two mux_latches, retime_ff
-lane/rx_clk.spice    clk_rx, clk_buf x2, div2 x2
-lane/rx_demux.spice  the CML 1:4: demux12 x2 at 4 GHz, x4 at 2 GHz
-lane/rx_lane.spice   bias, rx_afe, rx_clk and rx_demux: pad to S0..S7 and CK2
-
-A bench places rx_lane and rx_dfe side by side (top_instances() writes both lines).
-
-The files are generated (each says so) because the code buses are long and mechanical;
-the block choices and the wire estimates are written here, once. Wire loads: 0.15 fF/um
-over the floorplan's estimated lengths (core about 400 x 300 um: pads on the left edge,
-front end and CTLE along the bottom, slicers in the middle, clocks entering from the top,
-demultiplexer and deserialiser on the right).
-"""
+"""Lane hierarchy netlists"""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent

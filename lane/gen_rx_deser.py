@@ -1,7 +1,4 @@
-"""Writes lane/rx_deser.spice, the deserialiser hierarchy (make build).
-
-The nine 1:8 trees and their buses are mechanical; the choices and wire estimates are
-written here once."""
+"""Deserialiser hierarchy netlist"""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent

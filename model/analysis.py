@@ -1,4 +1,4 @@
-"""The lane model at a corner."""
+"""Lane model at a corner"""
 import argparse
 import json
 import os

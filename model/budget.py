@@ -1,4 +1,4 @@
-"""Voltage and timing budget at BER 1e-12."""
+"""Voltage and timing budget"""
 import numpy as np
 from scipy.special import erfc, erfcinv
 

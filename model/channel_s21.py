@@ -1,4 +1,4 @@
-"""The channel's differential two-port."""
+"""Channel two-port"""
 import sys
 from pathlib import Path
 

@@ -1,29 +1,4 @@
-"""Sign-sign LMS on dLev and h1, bit-equal to rtl/rx_lms.sv.
-
-One error slicer serves both adaptations. Its threshold alternates in stretches of
-2^S words between
-
-    phase A:  T = dLev + h1,  keeping samples with d_k = 1, d_(k-1) = 1:  e_A = +1 above, -1 below
-    phase B:  T = dLev - h1,  keeping samples with d_k = 1, d_(k-1) = 0:  e_B = +1 above, -1 below
-
-Over 2^D words (the counts run down and reload, so a new D or S applies from the next window):
-
-    dLev += sign(sum e_A + sum e_B)
-    h1   += sign(sum e_A - sum e_B)
-
-each clipped to its range (dLev and T to +-127, h1 to +-63) with the saturated flag set.
-Sample k of word slot j is d_k = word[8j + 6], d_(k-1) = word[8j + 5], its error bit e[j].
-
-The samples of the DROP_WORDS words after any event that can move T are dropped: the end
-of a stretch or of a decimation, a change of mode or of an override. T reaches the slicer
-that many words later at the earliest.
-
-MEASURE scores a CTLE code: in phase A, T = floor A, in phase B, T = floor B. Each floor
-starts at dLev +- h1 and moves down one code after a decimation window with any kept sample
-of its phase below it, up one after a window without. They settle at a low quantile of the
-level of a one after a one and after a zero; with the best h1 the DFE's eye for a one is
-(floor A + floor B) / 2, whatever h1 the LMS left.
-"""
+"""Sign-sign LMS"""
 
 HOLD, ZERO, ADAPT, MEASURE = 0, 1, 2, 3
 

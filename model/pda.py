@@ -1,20 +1,4 @@
-"""Peak-distortion and pattern eyes from a pulse response, with a one-tap DFE.
-
-Notation (one UI = T; the pulse response p(t) is the slicer-input response to one
-transmitted symbol of amplitude +A, i.e. half the transmitter's peak-to-peak swing):
-
-    y(t0 + kT) = sum_n a_(k-n) p(t0 + nT),   a in {-1, +1}
-
-    cursor h_n(t0)   = p(t0 + nT)                         (h_0 is the main cursor)
-    DFE, one tap:      y_k - h1 * a_(k-1)                  (the loop-unrolled slicers
-                                                            compare y_k with +-h1)
-    worst-case eye:    H(t0) = 2 * (h0 - sum_(n != 0, 1) |h_n|) - 2 * |h1 - h1_dfe|
-    pattern eye:       the same conditioned samples over a given bit sequence,
-                       H = min_(a_k=+1) - max_(a_k=-1)
-
-Widths are the span of sampling phases t0 over which the eye stays open (H > 0).
-Everything here is linear superposition: it is the model, not the transistors.
-"""
+"""Peak distortion and pattern eyes"""
 import numpy as np
 
 

@@ -1,4 +1,4 @@
-"""Pulse responses at the slicer input."""
+"""Pulse responses"""
 import sys
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,12 +1,4 @@
-"""F1: hierarchy netlists within ngspice's 100-node instance line, no detached nodes.
-
-On an instance line of more than 100 nodes, ngspice 45 turns a node named like a .param
-(the corner header's vdd, vcc) into a new, unconnected node {name}, with no warning.
-Every subcircuit of cells/ and lane/ is read for its port count, and a deck that places
-rx_lane, rx_dfe and rx_deser under the corner header is expanded by ngspice (listing e)
-and searched for a node name with a brace. A wide test netlist written to a temporary
-folder must trip both checks (known answer).
-"""
+"""F1 netlist check"""
 import os
 import re
 import subprocess

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""F3 and F4: cursors at the slicer per CTLE code"""
+"""F3 and F4 gain plan"""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Review findings F5 and F13: the model's known answers."""
+"""Model known answers"""
 import sys
 from pathlib import Path
 

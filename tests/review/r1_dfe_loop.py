@@ -1,18 +1,4 @@
-"""R1: the speculation loop follows the data, not itself (schematic, ngspice).
-
-Four slicers (E+, E-, O+, O-) with their real idacs (offset trim at code 0, h1 at code
-H1CODE with sign + for the +h1 slicers), both mux_latches with crossed selects, a bench
-8 GHz clock (15 ps edges, 50 ohm, npn emitter followers to L level), and a 16 Gb/s input
-built as a one-tap channel, x_k = A*d_k + H1*d_(k-1) with A < H1, through 150 ohm per leg.
-After an 8-UI preamble (samples outside the band, which sets the loop), the bits alternate
-for 24 UI: every sample then lies inside the +-h1 band, the speculative pair disagrees every
-UI and each decision rests on the other phase's previous one. 48 PRBS7 bits follow, whose
-every transition lies inside the band: there the selected slicer's output and the selects
-change each UI, which runs the loop's timing path. 72 decisions are compared. DE and DO are read 100 ps
-after their clock edges and compared with the bits sent.
-Corners: slow and slow_cold. Figures: dfe_wrong_decisions (pass if 0), loop timing
-(slicer clk-to-q + mux + latch setup, ps, against 62.5 ps).
-"""
+"""R1 DFE loop"""
 import sys
 from pathlib import Path
 

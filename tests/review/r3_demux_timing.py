@@ -1,33 +1,4 @@
-"""R3: demux timing. Each demux stage samples far enough from its input's transitions.
-
-    python3 tests/review/r3_demux_timing.py [--delay-ps 30] [--corners slow_cold fast]
-    python3 tests/review/r3_demux_timing.py --write-deck benches/demux.sp   (typical deck)
-
-The clock tree is the lane's, transistors throughout: bench CK8 (8 GHz, 600 mVppd into
-100 ohm, 15 ps 20-80 % edges, 50 ohm per leg, 100 nF AC coupling) -> clk_rx -> clk_buf
-(A: slicer clocks, loaded by 0.25 pF a side) and clk_buf_m (B: two mux-latch clock-pair
-equivalents and div2) -> div2 (4 GHz I, Q) -> div2_2g (2 GHz). DE and DO come from two CML
-stages of this bench (npn13G2 pairs on the bias line, 300 mV per side at H level, 200 um
-of wire plus a 10 fF select input each, as the mux-latches drive them), fed by PWL sources
-with 15 ps ramps through 50 ohm. DE changes `delay` after each rising edge of CK8 at the
-mux-latches' clock pins (clk_buf_m output), DO `delay` after each falling edge (DO's UI
-2i+1 follows DE's UI 2i): a short first run finds those edges and the drivers' own delay,
-the second run places the data there. Tree: demux12 on DE clocked by 4 GHz I, demux12 on
-DO by 4 GHz Q, four demux12_2g on their outputs clocked by 2 GHz I; S0..S7 load the
-input stage of the cml2cmos converter (its emitter followers and shift; the CMOS
-amplifier behind it is left out for run time), CK2 that of cml2cmos_l. The 2 GHz I also
-carries an equivalent of the retime flip-flop's clock pair. About 3 CPU minutes a corner.
-
-Figures (schematic, per corner): for each stage, the least distance from a sampling
-instant (a crossing of the clock at its ckp/ckn pins; both edges sample) to a crossing of
-its data input, as a fraction of the input's bit period (125 ps for the 4 GHz stages,
-250 ps for the 2 GHz ones) -> demux_sampling_margin_min, pass if >= 0.25. The same
-distance as a fraction of the stage's clock period is printed too (..._clk: at most 0.25
-for an ideal 1:2, since its input bit is half its clock period). Bits: S0..S7 sampled
-once per 2 GHz period against the PRBS7 that was sent, after finding the one fixed
-latency: word bit 8j+k = Sk, sample j.
-Exits non-zero only if ngspice fails or a figure cannot be measured.
-"""
+"""R3 demux timing"""
 import argparse
 import sys
 from pathlib import Path

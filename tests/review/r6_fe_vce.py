@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Finding R6: every HBT of the front end stays under vce_max with full swing and out of saturation.
-
-Runs plain ngspice (benches/spicelib.py, cells from cells/) at two corners:
-  fast       (vcc 2.625 V, 0 C, fast devices): each HBT's largest |Vce|;
-  slow_cold  (vcc 2.375 V, 0 C, slow devices): each HBT's least Vce and largest Vbc.
-Stimulus: a seeded PRBS7 at 16 Gb/s (its 1010 runs are the 8 GHz tone) with 30 ps linear
-edges (about 18 ps 20-80 %), 1.6 Vppd open circuit behind 50 ohm a leg, so 800 mVppd at
-matched pads; 100 nF coupling. Chain: esd_pad -> fe_darlington -> CTLE1 -> CTLE2 (real cells,
-CTLE code 8), the FE at the corner's own trim code, found first by benches/term.sp at that
-corner. The SOA warnings of `.option warn=1` for the FE's devices are counted too.
-Prints `figure NAME = VALUE` lines and `result: pass` or `result: miss ...`; exits non-zero
-only when a run fails or a figure is missing.
-"""
+"""R6 front-end Vce"""
 import re
 import sys
 from pathlib import Path

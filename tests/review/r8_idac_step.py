@@ -1,21 +1,4 @@
-"""R8: one-code steps of the threshold DACs move the threshold by at most 1.5 LSB
-(schematic, ngspice), and the transient glitch at the worst carry is printed.
-
-Static: one slicer (master holding, so its track pair draws nothing from the threshold
-nodes) with its h1 DAC (sign + 6, ilsb 3.7 uA) or error-threshold DAC (sign + 7, the same
-ilsb) on ofsp/ofsn (the offset trim DAC, at code 0, is left out of the static sweep). Every signed code, held
-in turn in a slow transient at zero input, gives the preamp's differential output V(code);
-one dc sweep of the input at code 0 gives the preamp's transfer V0(vin). The threshold is the
-input that nulls the output: V0(T) = -V(code) (the load is linear and the DAC is
-cascoded, so the two add). The error DAC (sign + 7) is stepped over
-its whole signed range too (one run; for |code| <= 63 its state is the h1 DAC's). Figures: the largest |T(c+1) - T(c)|,
-in LSB, where the LSB is h1's mean step over the middle codes (-8..+8); the mV per LSB.
-Transient: the slicer clocked at 8 GHz (bench clock, L level) with the input at 0; the h1
-code steps 31 -> 32 (b0 b1 b2 u0..u2 -> u0..u3, the worst carry) with 30 ps edges behind
-500 ohm; the glitch is the largest excursion of the threshold outside the span between
-its old and new values, against a run with the same clock and no step.
-Corner: typical for the static sweep (the ratio is by device); the transient at typical.
-"""
+"""R8 idac steps"""
 import sys
 from pathlib import Path
 

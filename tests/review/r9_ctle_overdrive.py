@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Findings R9, F4 and F8: CTLE switches, boost range, code map and the cal state (schematic).
-
-R9: hv switches on the CTLE emitter nodes had 0.1 to 0.45 V of overdrive at slow_cold, so at
-code 15 the switch capped the boost, and wide switches lifted code 0's boost. The fix puts the
-CS legs on bottom plates grounded by hv nmos with Vgs = VCC and leaves RS unswitched.
-
-This runs benches/ctle.sp (both CTLE stages in cascade into slicer_buffer and five slicers,
-codes through level_shift) with plain ngspice at slow_cold and slow, and holds:
-  - the least overdrive (Vgs - Vth, body effect included, from the operating point) of any
-    switch that is on, at slow_cold: >= 0.5 V;
-  - boost at 8 GHz over DC of both stages: least <= 3 dB and most >= 13 dB at slow and
-    slow_cold (the rows ctle_boost_least, ctle_boost_most);
-  - the boost rises with the code (codes 0..7 short channel, 8..15 long) with no hole: no
-    step between adjacent codes over 1.6 dB (F4 found 7.7 dB; the design aims at about 1.5);
-  - F8: benches/ctle_cal.sp at fast (2.625 V, 0 C) with cal = 0 and cal = 1: no npn13G2 over
-    1.6 V |Vce|, counted both from the deck's own figures and as the `.option warn=1` SOA
-    warnings that ngspice prints after each state's marker; at slow_cold no base-collector
-    junction forward by 0.4 V or more in either state.
-Exits non-zero only when ngspice fails or a figure is missing.
-"""
+"""R9 CTLE overdrive"""
 import sys
 from pathlib import Path
 

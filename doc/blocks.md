@@ -577,3 +577,373 @@ slicer_tcq: slicer clk-to-q and sensitivity (schematic, one corner per run) One 
 ### term
 
 term: front-end input termination, trimmed at 25 C, held at 0 C and 100 C Signoff bench `term` (rows termination_cold, termination_hot). Run by hand: python3 benches/run_block.py benches/term.sp CORNER Chain: bench source (ideal AC source behind 50 ohm a leg, 100 nF coupling: a bench part) -> esd_pad (x2) -> fe_darlington -> CTLE1 (the real ctle_stage, code 8) with CTLE2 as its load. The trim code reaches t0..t3 through four level_shift cells from 0 / VDD sources, as in the lane; the search alters those sources. Rin per leg = Re(differential input impedance at the pads) / 2 at 50 MHz (the low-frequency termination; pad and ESD included). At 25 C every code 0..15 is tried once (bounded: 16 runs) and the code nearest 50 ohm kept; that code is then held at 0 C and at 100 C. Prints: rin_codeN (ohm, each code N at 25 C), trim_code, rin_trim_ohm (25 C), rin_cold_ohm, rin_hot_ohm.
+
+## Scripts
+
+What each script and test does, moved from its own header.
+
+### benches/channel.py
+
+```
+Command bench `channel`: the three board channels' loss and pulse check, in ngspice.
+
+    python3 benches/channel.py           # prints loss_*_db and pulse_error_*_pct
+    python3 benches/channel.py --plot    # the same, and writes doc/img/channel_loss.png
+
+For each channel (channel/ch_short, ch_long, ch_20db), ladder alone between 50 ohm per leg:
+  AC:    legs driven +1 / -1 behind 50 ohm, loaded by 50 ohm; SDD21 = v(outp) - v(outn)
+         (the incident differential wave is half the 2 V open-circuit drive), on a grid of
+         DF steps to F_AC_MAX. The loss is -20 log10 |SDD21| at 8 GHz.
+  tran:  a one-UI (62.5 ps) pulse from the bench transmitter's edge filter (benches/sources.py)
+         behind the same 50 ohm per leg into the same loads.
+  check: the inverse FFT (numpy) of SDD21 (as a scikit-rf Network, extrapolated to DC) times
+         the spectrum of the transient's own source pulse, against the transient's output;
+         the largest difference in per cent of the transient's peak.
+Runs in $SIGNOFF_DIR when set, else build/channel/. Exits non-zero when a run fails or a
+figure is missing or not finite.
+```
+
+### benches/deser.py
+
+```
+The deserialiser bench (signoff bench `deser`, finding R5), transistors at one corner.
+
+    python3 benches/deser.py [--corner NAME] [--words N]
+
+Under signoff it reads $SIGNOFF_HEADER (the corner's kit sections) and $SIGNOFF_NETLIST
+(the cells) and works in $SIGNOFF_DIR; otherwise it builds the header for $SIGNOFF_CORNER
+(or --corner, default typical) from benches/spicelib.py, includes every cell, and works in
+build/deser/CORNER. It always includes lane/rx_deser.spice.
+
+The bench starts where the lane ends (R5): S0..S7, SE and CK2 come from real CML cells.
+  - a 4 GHz bench clock at H level (20 ps edges behind 1 kohm, a 4 GHz demux12's load)
+    through a bench npn13G2 follower to L level, into div2_2g: its I output is CK2 and
+    clocks five demux12_2g (the lane's last CML stage) at their own current;
+  - four 4 Gb/s PRBS7 streams at H level (25 ps ramps behind 1 kohm and the 9 fF wire that
+    the lane's first-stage outputs see): stream m carries serial bit 4s+m in its slot s,
+    the odd streams (the DO half) 62.5 ps after the even ones, as in the lane. Demux m
+    gives S_m on q1 (older) and S_m+4 on q0 (newer), so after every 2 GHz rising edge
+    S0..S7 hold serial bits 8j..8j+7 (oldest on S0);
+  - SE is q1 of a fifth demux12_2g fed with stream 2's bits, so e(j) must equal d(8j+2);
+    its q0 and the div2's Q drive the loads they see in the lane (a converter, wire).
+  - iref 100 uA (1 Mohm Norton) into cells/bias.spice for the CML cells' vb.
+The run powers up from zero as the lane bench does: supplies, reference and stream levels
+ramp over 300 ps with uic, and the clock starts at 1.5 ns, once the bias line has settled.
+The AC-coupled clock converter then needs up to 5 ns (slow_cold) before CK2 toggles at the
+CMOS side; the first compared word must start at least one word after that, or the bench
+stops.
+Supplies: vccd (bias, div2_2g, demux12_2g: the drivers), vccc (the converters' VCC part),
+vdd (the converters' CMOS and the CMOS deserialiser); the bench followers have their own.
+Each D and E output is loaded by 2 fF (a logic flip-flop's D pin) besides its wire.
+
+It samples D[63:0] and E[7:0] at each CK250 rising edge (the value held just before the
+edge, as the logic's registers do), from the first edge after the start-up time on, and
+compares them with the bits sent: word bit 8j+k = Sk sample j, e(j) = SE sample j; only
+the fixed latency (a serial-bit offset, one number for the run) is searched. Energy is
+(P(vccc) + P(vdd)) / 16 Gb/s averaged over whole CK250 periods.
+
+Prints bit_errors, bits_compared, energy_pj_per_bit, the supply currents, the latency, the
+least distance of a D transition from the sampling edge, and the converted CK2's duty
+cycle. Exits non-zero if ngspice fails, a figure is missing, or fewer bits were compared
+than asked. Schematic (transistor) figures.
+```
+
+### benches/offset.py
+
+```
+Slicer offset trim and residual over temperature (signoff bench `offset`)
+
+    python3 benches/offset.py [--corner NAME] [--decisions N]
+
+Under signoff it reads $SIGNOFF_HEADER (the corner's kit sections, with the sample's mismatch)
+and $SIGNOFF_NETLIST (the cells) and works in $SIGNOFF_DIR; otherwise it builds the header
+for $SIGNOFF_CORNER (or --corner) from benches/spicelib.py, includes every cell, and works in
+build/offset/CORNER (no mismatch there).
+
+The circuit is the lane's path from CTLE1 to the slicers' next stages, as lane/rx_afe.spice
+and lane/rx_dfe.spice connect it. CTLE1 is in calibration (cal = 1), so its input pair is off
+and its differential input is zero, as the logic sets it for offset calibration. Both CTLEs
+take the mid code 8. The slicer buffer drives the five slicers, each with its offset idac
+(sign + 5); the mux-latches and the retime flip-flop are the slicers' loads. The h1 and
+error idacs sit at code 0 in calibration, so no unit reaches a threshold node: the bench
+leaves them out and keeps their output collectors' capacitance (2.5 fF a node). The clock
+comes from a bench source (600 mVppd into 100 ohm, 25 ps linear edges, 50 ohm a leg, DC at
+the receiver's 0.72 VCC common mode) through clk_rx and both clock buffers, so that the
+slicers see the lane's clock levels and edges. Codes come from the logic's drivers: 0 or VDD
+through 1 kohm, tracking the ramped VDD.
+
+Each temperature is one power-up from zero (uic): supplies, reference and codes ramp over
+300 ps, and the clock starts at 1.5 ns. A run is one mismatch sample and keeps it through
+its three transients.
+
+  1. 25 C, codes at 0: the untrimmed offset of each slicer, from a ramp of a
+     differential injected at the slicer inputs, up and then down (8 mV a clock).
+  2. 25 C, the calibration sequence of the logic, all five slicers at once (each has its
+     own DAC and its own decisions): code = 0, then for step 16, 8, 4, 2, 1, if most of 32
+     decisions are 1 the code rises by the step, else it falls (clamped to +-31). A
+     decision is the slicer's own output, sampled once a clock in the middle of its valid
+     time; the bench counts them with a gated integrator and changes the codes between
+     windows (ngspice stop, alter, resume). Positive codes set the sign bit, which raises
+     the threshold; magnitude = 8 x unary count + binary.
+     The bench simulates all 32 decisions a step, 2 clocks after the code change. With
+     --decisions N it simulates N and counts the others as copies of the last one; the
+     latch's memory outlasts 6 decisions (two of five codes of sample 1 changed).
+  3. 0 C and 100 C, codes held: the residual offset, from the same injected ramp
+     (+-18 mV, 1 mV a clock, up and down).
+
+The injection is a bench source of each polarity through 10 kohm into each slicer input net
+(1.2 % of the slicer buffer's load). The added differential is read at the slicer inputs
+themselves, so the figure is input-referred without a gain estimate. The threshold of a
+ramp is the input at the first decision that differs from the ramp's start; the offset is
+the mean of the up and down thresholds, less the input at zero injection. The resolution
+is one clock's step of the ramp (printed). Self-heating of the latch makes the up and down
+thresholds differ; their spread is printed as hysteresis.
+
+Prints, per run: residual_cold_mv and residual_hot_mv (largest |residual| of the five
+slicers), untrimmed_offset_mv (largest |offset| before trim, 25 C), trim_code_SLICER,
+residual_cold_SLICER_mv, residual_hot_SLICER_mv, untrimmed_SLICER_mv, hysteresis_mv,
+resolution_mv, searches_out_of_range (ramps with no change of decision: their end stands as a bound, so
+the figure is at least that far out), soa_warnings (SOA warnings with the clock running,
+all three transients) and soa_powerup_warnings. Exits non-zero when ngspice fails or a
+waveform or a trim code is missing.
+```
+
+### model/lms.py
+
+```
+Sign-sign LMS on dLev and h1, bit-equal to rtl/rx_lms.sv.
+
+One error slicer serves both adaptations. Its threshold alternates in stretches of
+2^S words between
+
+    phase A:  T = dLev + h1,  keeping samples with d_k = 1, d_(k-1) = 1:  e_A = +1 above, -1 below
+    phase B:  T = dLev - h1,  keeping samples with d_k = 1, d_(k-1) = 0:  e_B = +1 above, -1 below
+
+Over 2^D words (the counts run down and reload, so a new D or S applies from the next window):
+
+    dLev += sign(sum e_A + sum e_B)
+    h1   += sign(sum e_A - sum e_B)
+
+each clipped to its range (dLev and T to +-127, h1 to +-63) with the saturated flag set.
+Sample k of word slot j is d_k = word[8j + 6], d_(k-1) = word[8j + 5], its error bit e[j].
+
+The samples of the DROP_WORDS words after any event that can move T are dropped: the end
+of a stretch or of a decimation, a change of mode or of an override. T reaches the slicer
+that many words later at the earliest.
+
+MEASURE scores a CTLE code: in phase A, T = floor A, in phase B, T = floor B. Each floor
+starts at dLev +- h1 and moves down one code after a decimation window with any kept sample
+of its phase below it, up one after a window without. They settle at a low quantile of the
+level of a one after a one and after a zero; with the best h1 the DFE's eye for a one is
+(floor A + floor B) / 2, whatever h1 the LMS left.
+```
+
+### model/pda.py
+
+```
+Peak-distortion and pattern eyes from a pulse response, with a one-tap DFE.
+
+Notation (one UI = T; the pulse response p(t) is the slicer-input response to one
+transmitted symbol of amplitude +A, i.e. half the transmitter's peak-to-peak swing):
+
+    y(t0 + kT) = sum_n a_(k-n) p(t0 + nT),   a in {-1, +1}
+
+    cursor h_n(t0)   = p(t0 + nT)                         (h_0 is the main cursor)
+    DFE, one tap:      y_k - h1 * a_(k-1)                  (the loop-unrolled slicers
+                                                            compare y_k with +-h1)
+    worst-case eye:    H(t0) = 2 * (h0 - sum_(n != 0, 1) |h_n|) - 2 * |h1 - h1_dfe|
+    pattern eye:       the same conditioned samples over a given bit sequence,
+                       H = min_(a_k=+1) - max_(a_k=-1)
+
+Widths are the span of sampling phases t0 over which the eye stays open (H > 0).
+Everything here is linear superposition: it is the model, not the transistors.
+```
+
+### lane/gen_lane.py
+
+```
+Writes the lane's hierarchy netlists from the leaf cells' port lists.
+
+    python3 lane/gen_lane.py        (make lane-netlists)
+
+lane/rx_afe.spice    pads to slicer inputs: esd_pad x2, fe_darlington, ctle_stage x2,
+                     slicer_buffer, level shifters for the hv codes
+lane/rx_dfe.spice    five slicers, ten idacs, two mux_latches, retime_ff
+lane/rx_clk.spice    clk_rx, clk_buf x2, div2 x2
+lane/rx_demux.spice  the CML 1:4: demux12 x2 at 4 GHz, x4 at 2 GHz
+lane/rx_lane.spice   bias, rx_afe, rx_clk and rx_demux: pad to S0..S7 and CK2
+
+A bench places rx_lane and rx_dfe side by side (top_instances() writes both lines).
+
+The files are generated (each says so) because the code buses are long and mechanical;
+the block choices and the wire estimates are written here, once. Wire loads: 0.15 fF/um
+over the floorplan's estimated lengths (core about 400 x 300 um: pads on the left edge,
+front end and CTLE along the bottom, slicers in the middle, clocks entering from the top,
+demultiplexer and deserialiser on the right).
+```
+
+### lane/gen_rx_deser.py
+
+```
+Writes lane/rx_deser.spice, the deserialiser hierarchy (make build).
+
+The nine 1:8 trees and their buses are mechanical; the choices and wire estimates are
+written here once.
+```
+
+### channel/gen_channel.py
+
+```
+Generate the project's three board channels as coupled differential RLGC ladders.
+
+    python3 channel/gen_channel.py          # writes channel/ch_short.spice, ch_long.spice, ch_20db.spice
+
+Each channel is N equal pi sections of a coupled pair (legs p and n over the reference `ref`):
+
+  series, per leg:  R0 (DC) + L (coupled to the other leg's L by K) + skin branches
+                    (parallel Rk || Lk in series; their sum approximates R ~ sqrt(f) and the
+                    matching internal inductance)
+  shunt:            Cg per leg to ref, Cm leg to leg, and dielectric branches across the line
+                    (series Rk - Ck leg to leg; their conductance rises about as f)
+
+The odd mode (the differential signal, 50 ohm per leg) and the even mode (common mode) see
+different L and C, so the pair is coupled, not two lines. Design is done on the modes, which is
+exact for a symmetric pair: SDD21 between 100 ohm ports is the odd-mode S21 at 50 ohm.
+
+Per section the delay is TD_SECTION (4 ps odd mode), so the lumped ladder's own cut-off,
+1 / (pi * 4 ps) = 80 GHz, lies well above 3 x 8 GHz. The loss per section at 8 GHz is about
+0.5 dB, so the channels differ in length (section count) as boards do.
+
+Targets at 8 GHz (SDD21, ladder alone, 100 ohm ports): 5.25, 16.25, 20.25 dB (the middles of
+the limits 5..5.5, 16..16.5, 20..20.5 dB). benches/channel.py checks them in ngspice.
+```
+
+### tests/review/f1_netlists.py
+
+```
+F1: hierarchy netlists within ngspice's 100-node instance line, no detached nodes.
+
+On an instance line of more than 100 nodes, ngspice 45 turns a node named like a .param
+(the corner header's vdd, vcc) into a new, unconnected node {name}, with no warning.
+Every subcircuit of cells/ and lane/ is read for its port count, and a deck that places
+rx_lane, rx_dfe and rx_deser under the corner header is expanded by ngspice (listing e)
+and searched for a node name with a brace. A wide test netlist written to a temporary
+folder must trip both checks (known answer).
+```
+
+### tests/review/r1_dfe_loop.py
+
+```
+R1: the speculation loop follows the data, not itself (schematic, ngspice).
+
+Four slicers (E+, E-, O+, O-) with their real idacs (offset trim at code 0, h1 at code
+H1CODE with sign + for the +h1 slicers), both mux_latches with crossed selects, a bench
+8 GHz clock (15 ps edges, 50 ohm, npn emitter followers to L level), and a 16 Gb/s input
+built as a one-tap channel, x_k = A*d_k + H1*d_(k-1) with A < H1, through 150 ohm per leg.
+After an 8-UI preamble (samples outside the band, which sets the loop), the bits alternate
+for 24 UI: every sample then lies inside the +-h1 band, the speculative pair disagrees every
+UI and each decision rests on the other phase's previous one. 48 PRBS7 bits follow, whose
+every transition lies inside the band: there the selected slicer's output and the selects
+change each UI, which runs the loop's timing path. 72 decisions are compared. DE and DO are read 100 ps
+after their clock edges and compared with the bits sent.
+Corners: slow and slow_cold. Figures: dfe_wrong_decisions (pass if 0), loop timing
+(slicer clk-to-q + mux + latch setup, ps, against 62.5 ps).
+```
+
+### tests/review/r3_demux_timing.py
+
+```
+R3: demux timing. Each demux stage samples far enough from its input's transitions.
+
+    python3 tests/review/r3_demux_timing.py [--delay-ps 30] [--corners slow_cold fast]
+    python3 tests/review/r3_demux_timing.py --write-deck benches/demux.sp   (typical deck)
+
+The clock tree is the lane's, transistors throughout: bench CK8 (8 GHz, 600 mVppd into
+100 ohm, 15 ps 20-80 % edges, 50 ohm per leg, 100 nF AC coupling) -> clk_rx -> clk_buf
+(A: slicer clocks, loaded by 0.25 pF a side) and clk_buf_m (B: two mux-latch clock-pair
+equivalents and div2) -> div2 (4 GHz I, Q) -> div2_2g (2 GHz). DE and DO come from two CML
+stages of this bench (npn13G2 pairs on the bias line, 300 mV per side at H level, 200 um
+of wire plus a 10 fF select input each, as the mux-latches drive them), fed by PWL sources
+with 15 ps ramps through 50 ohm. DE changes `delay` after each rising edge of CK8 at the
+mux-latches' clock pins (clk_buf_m output), DO `delay` after each falling edge (DO's UI
+2i+1 follows DE's UI 2i): a short first run finds those edges and the drivers' own delay,
+the second run places the data there. Tree: demux12 on DE clocked by 4 GHz I, demux12 on
+DO by 4 GHz Q, four demux12_2g on their outputs clocked by 2 GHz I; S0..S7 load the
+input stage of the cml2cmos converter (its emitter followers and shift; the CMOS
+amplifier behind it is left out for run time), CK2 that of cml2cmos_l. The 2 GHz I also
+carries an equivalent of the retime flip-flop's clock pair. About 3 CPU minutes a corner.
+
+Figures (schematic, per corner): for each stage, the least distance from a sampling
+instant (a crossing of the clock at its ckp/ckn pins; both edges sample) to a crossing of
+its data input, as a fraction of the input's bit period (125 ps for the 4 GHz stages,
+250 ps for the 2 GHz ones) -> demux_sampling_margin_min, pass if >= 0.25. The same
+distance as a fraction of the stage's clock period is printed too (..._clk: at most 0.25
+for an ideal 1:2, since its input bit is half its clock period). Bits: S0..S7 sampled
+once per 2 GHz period against the PRBS7 that was sent, after finding the one fixed
+latency: word bit 8j+k = Sk, sample j.
+Exits non-zero only if ngspice fails or a figure cannot be measured.
+```
+
+### tests/review/r8_idac_step.py
+
+```
+R8: one-code steps of the threshold DACs move the threshold by at most 1.5 LSB
+(schematic, ngspice), and the transient glitch at the worst carry is printed.
+
+Static: one slicer (master holding, so its track pair draws nothing from the threshold
+nodes) with its h1 DAC (sign + 6, ilsb 3.7 uA) or error-threshold DAC (sign + 7, the same
+ilsb) on ofsp/ofsn (the offset trim DAC, at code 0, is left out of the static sweep). Every signed code, held
+in turn in a slow transient at zero input, gives the preamp's differential output V(code);
+one dc sweep of the input at code 0 gives the preamp's transfer V0(vin). The threshold is the
+input that nulls the output: V0(T) = -V(code) (the load is linear and the DAC is
+cascoded, so the two add). The error DAC (sign + 7) is stepped over
+its whole signed range too (one run; for |code| <= 63 its state is the h1 DAC's). Figures: the largest |T(c+1) - T(c)|,
+in LSB, where the LSB is h1's mean step over the middle codes (-8..+8); the mV per LSB.
+Transient: the slicer clocked at 8 GHz (bench clock, L level) with the input at 0; the h1
+code steps 31 -> 32 (b0 b1 b2 u0..u2 -> u0..u3, the worst carry) with 30 ps edges behind
+500 ohm; the glitch is the largest excursion of the threshold outside the span between
+its old and new values, against a run with the same clock and no step.
+Corner: typical for the static sweep (the ratio is by device); the transient at typical.
+```
+
+### tests/review/r6_fe_vce.py
+
+```
+Finding R6: every HBT of the front end stays under vce_max with full swing and out of saturation.
+
+Runs plain ngspice (benches/spicelib.py, cells from cells/) at two corners:
+  fast       (vcc 2.625 V, 0 C, fast devices): each HBT's largest |Vce|;
+  slow_cold  (vcc 2.375 V, 0 C, slow devices): each HBT's least Vce and largest Vbc.
+Stimulus: a seeded PRBS7 at 16 Gb/s (its 1010 runs are the 8 GHz tone) with 30 ps linear
+edges (about 18 ps 20-80 %), 1.6 Vppd open circuit behind 50 ohm a leg, so 800 mVppd at
+matched pads; 100 nF coupling. Chain: esd_pad -> fe_darlington -> CTLE1 -> CTLE2 (real cells,
+CTLE code 8), the FE at the corner's own trim code, found first by benches/term.sp at that
+corner. The SOA warnings of `.option warn=1` for the FE's devices are counted too.
+Prints `figure NAME = VALUE` lines and `result: pass` or `result: miss ...`; exits non-zero
+only when a run fails or a figure is missing.
+```
+
+### tests/review/r9_ctle_overdrive.py
+
+```
+Findings R9, F4 and F8: CTLE switches, boost range, code map and the cal state (schematic).
+
+R9: hv switches on the CTLE emitter nodes had 0.1 to 0.45 V of overdrive at slow_cold, so at
+code 15 the switch capped the boost, and wide switches lifted code 0's boost. The fix puts the
+CS legs on bottom plates grounded by hv nmos with Vgs = VCC and leaves RS unswitched.
+
+This runs benches/ctle.sp (both CTLE stages in cascade into slicer_buffer and five slicers,
+codes through level_shift) with plain ngspice at slow_cold and slow, and holds:
+  - the least overdrive (Vgs - Vth, body effect included, from the operating point) of any
+    switch that is on, at slow_cold: >= 0.5 V;
+  - boost at 8 GHz over DC of both stages: least <= 3 dB and most >= 13 dB at slow and
+    slow_cold (the rows ctle_boost_least, ctle_boost_most);
+  - the boost rises with the code (codes 0..7 short channel, 8..15 long) with no hole: no
+    step between adjacent codes over 1.6 dB (F4 found 7.7 dB; the design aims at about 1.5);
+  - F8: benches/ctle_cal.sp at fast (2.625 V, 0 C) with cal = 0 and cal = 1: no npn13G2 over
+    1.6 V |Vce|, counted both from the deck's own figures and as the `.option warn=1` SOA
+    warnings that ngspice prints after each state's marker; at slow_cold no base-collector
+    junction forward by 0.4 V or more in either state.
+Exits non-zero only when ngspice fails or a figure is missing.
+```
+
