@@ -1,18 +1,4 @@
-* cml2cmos: CML (npn13G2, 2.5 V) to CMOS (sg13_lv, 1.2 V) converter of the deserialiser.
-* Ports: inp inn (CML in), y (CMOS out, in phase with inp - inn), vcc, vdd, vss.
-* Two variants, same ports, same 1.2 V amplifier (cml2cmos_amp):
-*   cml2cmos     H-level input (high = VCC, low = VCC - 0.3 V; S0..S7 and SE), DC coupled.
-*                An emitter follower takes it one Vbe down (about 1.55 V), then a divider
-*                (0.52) to the amplifier's range, about 0.8 V, with a capacitor across its
-*                upper leg so that an edge arrives at full swing and decays to 0.52 of it
-*                (160 ps): long runs keep their level, edges stay fast.
-*   cml2cmos_l   L-level input (one follower below H: 1.45 V CM typical, 1.3 V slow_cold;
-*                the 2 GHz clock CK2), AC coupled. After its own follower the clock sits at
-*                0.47 V (slow_cold) to 0.8 V (slow, 100 C): a DC shift can't hold that spread
-*                inside the amplifier's range, so a capacitor carries the clock and a
-*                resistor biases the amplifier's inputs at 0.67 VDD (corner 160 MHz).
-* Every HBT keeps Vce <= 1.2 V at fast: the data follower's collector is on VCC with its base
-* at H; the clock followers' collectors sit one diode below VCC.
+* CML-to-CMOS converter
 .subckt cml2cmos inp inn y vcc vdd vss
 * followers: Nx=1 at about 130 uA, Vce = VCC - H + Vbe <= 1.2 V
 XQfp vcc inp ep vss npn13G2 Nx=1

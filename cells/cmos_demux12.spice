@@ -1,13 +1,4 @@
-* cmos_demux12: static CMOS 1:2 demultiplexer (sg13_lv, 1.2 V) for the deserialiser's 1:8 trees.
-* Ports: d (data in, CMOS), ck (clock in, CMOS), q0 q1 (data out, same sense as d), vdd, vss.
-* q0 takes the bit captured on ck's RISING edge (master-slave: latch open while ck low, then
-* latch open while ck high); q1 the bit captured on ck's FALLING edge (master-slave-slave:
-* open high, open low, open high). Both outputs change together, just after ck rises, so at
-* each rising edge q1 carries the OLDER bit (sampled half a period before) and q0 the newer.
-* Each latch is a transmission gate into an inverter, held by a weak (long, narrow) inverter
-* that the gate overrides: static, so the 250 MHz stage holds its word for any time, with six
-* devices a latch (the deserialiser has 63 of these cells).
-* Load: ck 3 um of gate, d two transmission gates.
+* CMOS 1:2 demultiplexer
 .subckt cmos_demux12 d ck q0 q1 vdd vss
 * local clock phases: ckb drives the pmos gates of high-open latches, ckd their nmos gates;
 * sized for five latches (about 4 um of gate per phase)

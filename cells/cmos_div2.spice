@@ -1,13 +1,4 @@
-* cmos_div2: static CMOS toggle flip-flop, divide by two (sg13_lv, 1.2 V), the deserialiser's
-* clock tree (2 GHz -> 1 GHz -> 500 MHz -> 250 MHz).
-* Ports: ck (clock in, CMOS), y (ck / 2 out, CMOS), vdd, vss.
-* It toggles on ck's FALLING edge: the 1:2 stages it clocks sample their input, which changes
-* just after the parent clock rises, half a parent period away from its transitions.
-* No reset: every state of the two latches is a state of the count, so it starts by itself
-* (checked at every corner by benches/deser_cmos.sp from the solver's operating point and
-* from every internal node forced to vdd/2).
-* The output stage drives 36 cmos_demux12 clock inputs (3 um of gate each) and about 400 um
-* of tree wire (60 fF): about 170 fF.
+* CMOS divide-by-two
 .subckt cmos_div2 ck y vdd vss
 * local clock phases for the two latches
 XMcn1 ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

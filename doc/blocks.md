@@ -947,3 +947,17 @@ codes through level_shift) with plain ngspice at slow_cold and slow, and holds:
 Exits non-zero only when ngspice fails or a figure is missing.
 ```
 
+## Converter and CMOS deserialiser cells
+
+### cml2cmos
+
+CML (npn13G2, 2.5 V) to CMOS (sg13_lv, 1.2 V) converter of the deserialiser. Ports: inp inn (CML in), y (CMOS out, in phase with inp - inn), vcc, vdd, vss. Two variants, same ports, same 1.2 V amplifier (cml2cmos_amp): cml2cmos H-level input (high = VCC, low = VCC - 0.3 V; S0..S7 and SE), DC coupled. An emitter follower takes it one Vbe down (about 1.55 V), then a divider (0.52) to the amplifier's range, about 0.8 V, with a capacitor across its upper leg so that an edge arrives at full swing and decays to 0.52 of it (160 ps): long runs keep their level, edges stay fast. cml2cmos_l L-level input (one follower below H: 1.45 V CM typical, 1.3 V slow_cold; the 2 GHz clock CK2), AC coupled. After its own follower the clock sits at 0.47 V (slow_cold) to 0.8 V (slow, 100 C): a DC shift can't hold that spread inside the amplifier's range, so a capacitor carries the clock and a resistor biases the amplifier's inputs at 0.67 VDD (corner 160 MHz). Every HBT keeps Vce <= 1.2 V at fast: the data follower's collector is on VCC with its base at H; the clock followers' collectors sit one diode below VCC.
+
+### cmos_demux12
+
+static CMOS 1:2 demultiplexer (sg13_lv, 1.2 V) for the deserialiser's 1:8 trees. Ports: d (data in, CMOS), ck (clock in, CMOS), q0 q1 (data out, same sense as d), vdd, vss. q0 takes the bit captured on ck's RISING edge (master-slave: latch open while ck low, then latch open while ck high); q1 the bit captured on ck's FALLING edge (master-slave-slave: open high, open low, open high). Both outputs change together, just after ck rises, so at each rising edge q1 carries the OLDER bit (sampled half a period before) and q0 the newer. Each latch is a transmission gate into an inverter, held by a weak (long, narrow) inverter that the gate overrides: static, so the 250 MHz stage holds its word for any time, with six devices a latch (the deserialiser has 63 of these cells). Load: ck 3 um of gate, d two transmission gates.
+
+### cmos_div2
+
+static CMOS toggle flip-flop, divide by two (sg13_lv, 1.2 V), the deserialiser's clock tree (2 GHz -> 1 GHz -> 500 MHz -> 250 MHz). Ports: ck (clock in, CMOS), y (ck / 2 out, CMOS), vdd, vss. It toggles on ck's FALLING edge: the 1:2 stages it clocks sample their input, which changes just after the parent clock rises, half a parent period away from its transitions. No reset: every state of the two latches is a state of the count, so it starts by itself (checked at every corner by benches/deser_cmos.sp from the solver's operating point and from every internal node forced to vdd/2). The output stage drives 36 cmos_demux12 clock inputs (3 um of gate each) and about 400 um of tree wire (60 fF): about 170 fF.
+
