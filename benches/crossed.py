@@ -66,7 +66,7 @@ def soa_count(text, settle=2e-9):
     return len(late), sorted(set(late))
 
 
-def run_deck(deck, corner, work, reuse=False):
+def run_deck(deck, corner, work, reuse=False, only_reuse=False):
     path = HERE / f"{deck}.sp"
     if not path.exists():
         return {"status": "no deck", "figures": {}, "soa": 0}
@@ -76,6 +76,8 @@ def run_deck(deck, corner, work, reuse=False):
         log = log_file.read_text()
         soa, devices = soa_count(log, SETTLE.get(deck, 2e-9))
         return {"status": "ran", "figures": spicelib.measures(log), "soa": soa, "devices": devices}
+    if only_reuse:
+        return {"status": "not run", "figures": {}, "soa": 0}
     title, _, body = path.read_text().partition("\n")
     text = title + "\n" + header(corner) + spicelib.cell_includes() + body
     # no warning cap: the count after power-up must be complete
@@ -139,6 +141,7 @@ def main():
     ap.add_argument("--only", nargs="*", default=None, help="benches to run")
     ap.add_argument("--out", default=str(ROOT / "doc/crossed-corners.md"))
     ap.add_argument("--reuse", action="store_true", help="read a deck's earlier log where one exists")
+    ap.add_argument("--report-only", action="store_true", help="write the report from earlier logs, run nothing")
     a = ap.parse_args()
     work = ROOT / "build/crossed"
     jobs = [(b, c) for c in CROSSED for b in DECKS + list(COMMANDS)
@@ -149,8 +152,11 @@ def main():
     def one(job):
         bench, corner = job
         t = time.time()
-        r = (run_command(bench, corner, work) if bench in COMMANDS
-             else run_deck(bench, corner, work, a.reuse))
+        if bench in COMMANDS:
+            r = ({"status": "not run", "figures": {}, "soa": 0} if a.report_only
+                 else run_command(bench, corner, work))
+        else:
+            r = run_deck(bench, corner, work, a.reuse or a.report_only, a.report_only)
         r["seconds"] = time.time() - t
         print(f"[{time.time() - t0:6.0f} s] {bench} at {corner}: {judge(r)}", file=sys.stderr)
         return job, r
