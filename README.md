@@ -84,11 +84,18 @@ signoff/pending.
 ## Results
 
 Runs named below (all on this machine, 8 cores):
-- **C2**: `.ci/run` on a fresh clone of commit 29824dc with no HOME, 2026-12-20: `signoff run`
-  on signoff/frontend.toml and signoff/lane.toml, then `make test`. It took 70 minutes of
-  wall time and 500 CPU minutes; on a 2-core machine that is an estimate of at least
-  250 minutes (the CPU time over two cores, no overlap lost), over CI's
-  120 minutes. The aim of 30 minutes on 8 cores is missed too (doc/design-notes.md).
+- **C2**: `.ci/run` on a fresh clone of commit 29824dc with no HOME, 2026-12-20. Its
+  `signoff run` took 55 minutes of wall time and 231 CPU minutes on 8 cores.
+  signoff/frontend.toml ended SIGNOFF OPEN; signoff/lane.toml ended **SIGNOFF FAIL**, because
+  three items it found were not yet in signoff/pending (the fast corner's lane, the DFE bench
+  at slow, the crossed-select fault that cannot be judged while that row fails). They are there
+  now, and nothing those benches run has changed since; .ci/run was therefore not seen green
+  in this work. With `make test` (about 6 more minutes) CI takes about 61 minutes on 8 cores,
+  over the 30-minute aim, and an estimated 128 minutes or more on 2 cores (the CPU time over
+  two cores), over CI's 120 minutes.
+- **C2t**: `make test` on a second fresh clone of the same work: 17 passed, 1 failed, the
+  failure being r11_r12_lane, which found no `signoff run` report in that clone. Run on
+  C2's report, r11_r12_lane gives its listed miss (energy over the lane subtotal).
 - **O1**: the offset bench, three fixed-seed mismatch samples at typical (`signoff sim
   signoff/lane.toml offset --corner typical --samples 3`, the bench with six simulated
   decisions a trim step), about 28 CPU minutes a sample.
@@ -135,3 +142,22 @@ caught or not in its faults check. A transistor run proves no low error rate: th
 above are the bits simulated. The model's margins are estimates with the noise of the front
 end's .noise run carried to the slicer and 300 fs rms of clock jitter. No compliance with any
 standard is claimed; the channels are the project's own models.
+
+## Plots
+
+| plot | run |
+|---|---|
+| doc/img/channel_loss.png | bench channel (channel models) |
+| doc/img/eye_typical.png, eye_slow_cold.png | C2, bench lane (schematic, `benches/plot_lane.py`) |
+| doc/img/pulse_typical.png, pulse_slow_cold.png | C2, bench lane: the model's pulse against a fit to the PRBS run |
+| doc/img/bathtub_long_typical.png | `python3 -m model.analysis --corner typical --plot` (model estimate) |
+| doc/img/training_typical.png | `benches/plot_training.py`: rx_logic in Icarus trained on the model at typical |
+
+## Crossed corners
+
+Each block's shortest bench ran once at three crossings of the specification's ranges that no
+locked corner covers (run X1, doc/crossed-corners.md): fast devices at 100 C with low supplies,
+slow devices with fast resistors and capacitors at 0 C, and fast devices with slow resistors
+and capacitors at 0 C. The CTLE's most boost falls to 12.1 and 13.0 dB at the first two, and the
+mux-latch loading the slicer bench shows SOA warnings at the third; both stand in
+signoff/pending. Every other block passed.
