@@ -1189,3 +1189,19 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   covers. Warnings during a deck's power-up and warnings of a bench's own parts are not the
   cell's and are counted apart (doc/crossed-corners.md).
 
+#### The error slicer's threshold in the whole lane (open)
+- Found: in the lane run at slow the SE stream matched the bits sent best at a threshold of
+  about 5 mV, while the trained error code (55) sets 176 mV on the DFE cells alone; the VDD
+  current was 2.30 mA against 2.79 mA expected from the cells.
+- Cause: not found. The codes reach rx_dfe's error idac pins at their levels (the deck's
+  sources were read), and tests/review/f3_thresholds.py shows the error DAC's range on the
+  slicer with its DACs alone.
+- Fix: none yet; the item stays in signoff/pending.
+
+#### The offset bench cannot run in CI
+- Failed: one mismatch sample costs about 40 CPU minutes (45 s a simulated nanosecond, most of
+  it the idacs' PSP devices, about 300 of them unused unary units), so 20 samples take about
+  13 CPU hours.
+- Fix: the bench runs as a longer sweep (make offset, signoff/sweeps/offset.toml); the rows
+  stay pending. An idac variant for each use without the unused units is the next step.
+
