@@ -118,12 +118,12 @@ given at typical / slow / slow_cold / fast.
 | lane energy (VCC and VDD) | 10.42 / 9.59 / 9.21 / none pJ/bit | lane + deser <= 12 at typical | C2, bench lane |
 | VDD current against the cells' expected sum (F1) | 2.50 / 2.30 / 2.11 / none against 2.79 / 2.79 / 2.57 / none mA | guard: at least half | C2, bench lane |
 | error slicer's switching level against its code (SE) | 5 / 5 / 18 / none against 153 / 176 / 166 / none mV | - (open, signoff/pending) | C2, bench lane |
-| timing margin at 1e-12, short / long channel | 0.77 / 0.76 / 0.75 / 0.78 / 0.62 / 0.56 / 0.61 / 0.59 UI | >= 0.2 (short) | C2, bench model (model estimate: noise from .noise, 300 fs rms jitter) |
-| error DAC headroom over dLev + abs(h1), short / long | 50 / 54 / 18 / 116 / 177 / 207 / 101 / 214 mV | >= 0 at the slow corners | C2, bench model |
-| DFE deciding a closed eye (h1 1.3 h0), errors in bits | none in none (slow), none in none (slow_cold) | 0, >= 127 | C2, bench dfe |
+| timing margin at 1e-12 | short 0.77 / 0.76 / 0.75 / 0.78; long 0.62 / 0.56 / 0.61 / 0.59 UI | >= 0.2 (short) | C2, bench model (model estimate: noise from .noise, 300 fs rms jitter) |
+| error DAC headroom over dLev + abs(h1) | short 50 / 54 / 18 / 116; long 177 / 207 / 101 / 214 mV | >= 0 at the slow corners | C2, bench model |
+| DFE deciding a closed eye (h1 1.3 h0), errors in bits | none in none (slow), 0 in 136 (slow_cold) | 0, >= 127 | C2, bench dfe |
 | deserialiser, PRBS7 through converters and CMOS 1:8 | 0 / 0 / 0 / 0 errors in 144 / 144 / 144 / 144 bits | 0, >= 127 | C2, bench deser |
 | deserialiser energy | 0.73 pJ/bit (typical) | - | C2, bench deser |
-| termination after trim at 25 C, at 0 C / 100 C | 48.7 / 49.7 / 49.7 / 49.8 / 51.4 / 52.9 / 52.9 / 51.6 ohm | 45-55 | C2, bench term |
+| termination after trim at 25 C | 0 C: 48.7 / 49.7 / 49.7 / 49.8; 100 C: 51.4 / 52.9 / 52.9 / 51.6 ohm | 45-55 | C2, bench term |
 | return loss at the pad, 0.1 to 8 GHz | 16.6 / 16.2 / 17.9 / 14.8 dB | >= 8 | C2, bench rl |
 | CTLE boost at 8 GHz, least / most code | 2.2 / 13.6 dB (slow), 2.3 / 15.9 dB (slow_cold) | <= 3 / >= 13 | C2, bench ctle |
 | channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | C2, bench channel (channel model) |
