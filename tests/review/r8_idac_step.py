@@ -7,6 +7,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import spicelib  # noqa: E402
+sys.path.insert(0, str(ROOT / "lane"))
+from gen_lane import wrap  # noqa: E402
 
 ILSB = "3.7u"
 
@@ -72,7 +74,7 @@ def static_deck(corner, nunary, lo, hi):
                 pts[p] += [(t, pts[p][-1][1]), (t + 50e-12, lv[p] * vdd)]
     src = "".join(f"V{p} {p} 0 PWL(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in pts[p]) + ")\n"
                   for p in pins)
-    src = "".join(spicelib_wrap(line) for line in src.splitlines())
+    src = "".join(wrap(line) for line in src.splitlines())
     tstop = start[-1] + length[-1]
     return (f"r8static\n{spicelib.header(corner)}{spicelib.cell_includes()}{COMMON}"
             "* master holding: ckp above ckn (L level)\n"
@@ -84,18 +86,6 @@ def static_deck(corner, nunary, lo, hi):
             "dc Vin -0.45 0.45 0.0025\nlet vo = v(ofsp) - v(ofsn)\nwrdata transfer.txt vo\n"
             f"tran 1p {tstop:.5e} 0 20p\nlet vo = v(ofsp) - v(ofsn)\nwrdata codes_tran.txt vo\n"
             ".endc\n.end\n"), order
-
-
-def spicelib_wrap(line, width=92):
-    words, out, cur = line.split(), [], ""
-    for w in words:
-        if len(cur) + len(w) + 1 > width:
-            out.append(cur)
-            cur = "+ " + w
-        else:
-            cur = (cur + " " + w) if cur else w
-    out.append(cur)
-    return "\n".join(out) + "\n"
 
 
 def static_steps(corner, nunary, folder, lo, hi):
