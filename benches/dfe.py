@@ -100,9 +100,8 @@ def threshold_deck(header, cells, use, vdd, codes, lsb_guess, t_ramp, t_set=T_SE
     nodes) with the DAC. A slow transient from power-up: each code in turn settles, then the
     input ramps through its expected trip point (a DC operating point at full scale is not
     found at every corner; a ramp from power-up always is)."""
-    pins = ["s"] + [f"u{i}" for i in range(15)] + ["b0", "b1", "b2"]
-    ilsb, nu = gen_lane.IDAC_USE[use].split()
-    nunary = int(nu.split("=")[1])
+    cell, ilsb, nunary = gen_lane.IDAC_USE[use]
+    pins = gen_lane.idac_pins(use)
     t, vin_pts, code_pts = 1.5e-9, [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in pins}
     for c in codes:
         centre = c * lsb_guess
@@ -113,8 +112,10 @@ def threshold_deck(header, cells, use, vdd, codes, lsb_guess, t_ramp, t_set=T_SE
                     (t + t_set, centre - SPAN_V), (t + t_set + t_sweep, centre + SPAN_V)]
         t += t_set + t_sweep
     pwl = lambda pts: " ".join(f"{a:.5e} {b:.5g}" for a, b in pts)
-    save = " ".join(f"v({n})" if n in ("ofsp", "ofsn", "vb", "vdd") else f"v(xd.{n})"
-                    for n in NODES)
+    # core nodes sit under xcore, except those the core shares with the units
+    shared = ("isum", "idump")
+    save = " ".join(f"v({n})" if n in ("ofsp", "ofsn", "vb", "vdd") else
+                    f"v(xd.{n})" if n in shared else f"v(xd.xcore.{n})" for n in NODES)
     sup = (lambda v: v) if t_ramp is None else (lambda v: f"PWL(0 0 {t_ramp:.4e} {v})")
     return (f"dfe thresholds {use}\n{header}{cells}"
             f"Vcc vcc 0 {sup('{vcc}')}\nVdd vdd 0 {sup(vdd)}\n"
@@ -126,7 +127,7 @@ def threshold_deck(header, cells, use, vdd, codes, lsb_guess, t_ramp, t_set=T_SE
             "Rip ip inp 150\nRin in inn 150\n"
             f"Vckp ckp 0 {sup('{vcc-0.9}')}\nVckn ckn 0 {sup('{vcc-1.2}')}\n"
             "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
-            f"XD ofsp ofsn {' '.join('x' + p for p in pins)} vb vcc vdd 0 idac {ilsb} {nu}\n"
+            f"XD ofsp ofsn {' '.join('x' + p for p in pins)} vb vcc vdd 0 {cell} {ilsb}\n"
             "* code pins from the logic's drivers: 0 or VDD through 1 kohm\n"
             + "".join(gen_lane.wrap(f"Vc{p} c{p} 0 PWL({pwl(code_pts[p])})") +
                       f"Rc{p} c{p} x{p} 1k\n" for p in pins)
@@ -177,7 +178,7 @@ def trip_points(work, header, cells, vdd, use, codes, guess, t_set=T_SET, t_swee
 def h1_lsb(work, header, cells, vdd, fig):
     """The h1 DAC's step at the slicer input (mV): trip points at + and - the code that the
     LSB current and the preamp's nominal Gm put at h1, from one short transient."""
-    ilsb = float(gen_lane.IDAC_USE["h1"].split()[0].split("=")[1].rstrip("u")) * 1e-6
+    ilsb = float(gen_lane.IDAC_USE["h1"][1].split("=")[1].rstrip("u")) * 1e-6
     guess = ilsb * GM_OHM
     code = int(round(H1_MV * 1e-3 / guess))
     print(f"threshold: h1 DAC at codes +-{code}", flush=True)

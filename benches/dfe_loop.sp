@@ -92,15 +92,15 @@ XSEM inp inn ckp ckn em emn oem oemn vb vcc 0 slicer
 XSOP inp inn ckn ckp op on oop oon vb vcc 0 slicer
 XSOM inp inn ckn ckp om omn oom oomn vb vcc 0 slicer
 * offset trims, real, at code 0
-XTEP oep oen vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
-XTEM oem oemn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
-XTOP oop oon vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
-XTOM oom oomn vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
-XTX xop xon vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
-XHEP oep oen vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
-XHEM oem oemn 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
-XHOP oop oon vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
-XHOM oom oomn 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
+XTEP oep oen vdd 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u
+XTEM oem oemn vdd 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u
+XTOP oop oon vdd 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u
+XTOM oom oomn vdd 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u
+XTX xop xon vdd 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u
+XHEP oep oen vdd vdd vdd vdd vdd vdd 0 0 0 0 0 vb vcc vdd 0 idac_h1 ilsb=3.7u
+XHEM oem oemn 0 vdd vdd vdd vdd vdd 0 0 0 0 0 vb vcc vdd 0 idac_h1 ilsb=3.7u
+XHOP oop oon vdd vdd vdd vdd vdd vdd 0 0 0 0 0 vb vcc vdd 0 idac_h1 ilsb=3.7u
+XHOM oom oomn 0 vdd vdd vdd vdd vdd 0 0 0 0 0 vb vcc vdd 0 idac_h1 ilsb=3.7u
 * slicer outputs to the mux_latches: 60 um a leg
 Cw_ep ep 0 9f
 Cw_en en 0 9f

@@ -22,8 +22,8 @@ Rdn cm inn 150
 X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer
 Cw_outp outp 0 9f
 Cw_outn outn 0 9f
-Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
-XD ofsp ofsn xs xu0 xu1 xu2 xu3 xu4 xu5 xu6 xu7 xu8 xu9 xu10 xu11 xu12 xu13 xu14 xb0 xb1 xb2 vb vcc vdd 0 idac ilsb=3.7u nu=7
+Xofs ofsp ofsn 0 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u
+XD ofsp ofsn xs xu0 xu1 xu2 xu3 xu4 xu5 xu6 xb0 xb1 xb2 vb vcc vdd 0 idac_h1 ilsb=3.7u
 Vxs xs 0 {vdd}
 Vxu0 xu0 0 {vdd}
 Vxu1 xu1 0 {vdd}
@@ -62,8 +62,7 @@ Rd4p dp4 in4p 150
 Rd4n dn4 in4n 150
 X4 in4p in4n hp hn o4p o4n f4p f4n vb vcc 0 slicer
 * code 0 at the operating point (full scale has none at fast), +127 from 0.3 ns
-XF f4p f4n xfs xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 vb vcc vdd 0
-+ idac ilsb=3.7u nu=15
+XF f4p f4n xfs xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 vb vcc vdd 0 idac ilsb=3.7u
 Vxfs xfs_src 0 PWL(0 {vdd} 1.4n {vdd} 1.43n 0)
 Rxfs xfs_src xfs 500
 Vxf1 xf1_src 0 PWL(0 0 0.3n 0 0.33n {vdd})
@@ -82,11 +81,11 @@ let thr_after_mv = -vo_after / gain * 1000
 let step_mv = thr_after_mv - thr_before_mv
 let glitch_mv = (vo_after - vo_min) / gain * 1000
 print gain thr_before_mv thr_after_mv step_mv glitch_mv
-let vce_gs = abs(v(xf.gn) - v(xf.ge))
-let vce_gb = abs(v(xf.gp) - v(xf.ge))
-let vce_p = abs(v(f4p) - v(xf.sum))
-let vce_n = abs(v(f4n) - v(xf.sum))
-let vce_2 = abs(v(xf.sum) - v(xf.isum))
+let vce_gs = abs(v(xf.xcore.gn) - v(xf.xcore.ge))
+let vce_gb = abs(v(xf.xcore.gp) - v(xf.xcore.ge))
+let vce_p = abs(v(f4p) - v(xf.xcore.sum))
+let vce_n = abs(v(f4n) - v(xf.xcore.sum))
+let vce_2 = abs(v(xf.xcore.sum) - v(xf.isum))
 meas tran vgs max vce_gs from=0.3n to=2.2n
 meas tran vgb max vce_gb from=0.3n to=2.2n
 meas tran vp max vce_p from=0.3n to=2.2n

@@ -196,8 +196,9 @@ def netlist(vcc, vdd):
         s.append(f"Cw_ofn_{sl} ofn_{sl} 0 6f")
         s.append(f"Cw_q{sl}p q{sl}p 0 7.5f")
         s.append(f"Cw_q{sl}n q{sl}n 0 7.5f")
-        s.append(wrap(f"Xdac_o{sl} ofp_{sl} ofn_{sl} o{i}s o{i}u0 o{i}u1 o{i}u2" + " 0" * 12 +
-                      f" o{i}b0 o{i}b1 o{i}b2 vb vcc vdd 0 idac {gen_lane.IDAC_USE['ofs']}").rstrip("\n"))
+        cell, ilsb, _ = gen_lane.IDAC_USE["ofs"]
+        s.append(wrap(f"Xdac_o{sl} ofp_{sl} ofn_{sl} o{i}s o{i}u0 o{i}u1 o{i}u2"
+                      f" o{i}b0 o{i}b1 o{i}b2 vb vcc vdd 0 {cell} {ilsb}").rstrip("\n"))
     s.append("* h1 and error-threshold DACs at code 0 in calibration: their output collectors only")
     # At code 0 every unit goes to the dump node. Only the keep-alive sink reaches a
     # threshold node (ilsb/8, 0.55 uA in an op run, about 0.4 mV at the slicer input), a

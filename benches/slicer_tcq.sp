@@ -48,8 +48,8 @@ Rdp dp inp 150
 Rdn dn inn 150
 * ---- device under test with its threshold DACs at code 0
 X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer
-Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u nu=3
-Xh1 ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=3.7u nu=7
+Xofs ofsp ofsn 0 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u
+Xh1 ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac_h1 ilsb=3.7u
 * ---- load: a real mux_latch (a input) and 60 um of wire per leg; its b input and select
 * at static H levels, its clock the bench clock
 Cw_outp outp 0 9f

@@ -42,17 +42,21 @@ AFE_CODES = ["t0", "t1", "t2", "t3", "c0", "c1", "c2", "c3", "cal"]
 S_PORTS = [f"s{k}{p}" for k in range(8) for p in "pn"]
 
 
-# idac per use (cells/idac.spice): LSB current and the unary units in use
-IDAC_USE = {"ofs": "ilsb=2.1u nu=3",     # offset trim, sign + 5, about 1.9 mV a step
-            "h1": "ilsb=3.7u nu=7",      # h1, sign + 6, about 2.9 mV a step
-            "eth": "ilsb=3.7u nu=15"}    # error threshold, sign + 7, the h1 LSB (R7)
+# idac per use (cells/idac.spice): cell, LSB current and the unary units in use
+IDAC_USE = {"ofs": ("idac_ofs", "ilsb=2.1u", 3),     # offset trim, sign + 5, about 1.9 mV a step
+            "h1": ("idac_h1", "ilsb=3.7u", 7),       # h1, sign + 6, about 2.9 mV a step
+            "eth": ("idac", "ilsb=3.7u", 15)}        # error threshold, sign + 7, the h1 LSB (R7)
 
 
-def idac_inst(name, ofsp, ofsn, code, used, use):
-    """One idac; code maps idac port -> net; ports not in `used` are tied low."""
-    ports = ["s"] + bus("u", 15) + bus("b", 3)
-    nets = [code[p] if p in used else "vss" for p in ports]
-    return wrap(f"X{name} {ofsp} {ofsn} " + " ".join(nets) + f" vb vcc25 vdd12 vss idac {IDAC_USE[use]}")
+def idac_pins(use):
+    return ["s"] + bus("u", IDAC_USE[use][2]) + bus("b", 3)
+
+
+def idac_inst(name, ofsp, ofsn, code, use):
+    """One idac; code maps idac port -> net."""
+    cell, ilsb, _ = IDAC_USE[use]
+    nets = [code[p] for p in idac_pins(use)]
+    return wrap(f"X{name} {ofsp} {ofsn} " + " ".join(nets) + f" vb vcc25 vdd12 vss {cell} {ilsb}")
 
 
 def wrap(line, width=92):
@@ -108,16 +112,16 @@ def rx_dfe():
     s += "* offset trims (sign + 5), one a slicer\n"
     for i, sl in enumerate(SLICERS):
         code = {b: f"o{i}{b}" for b in OFS_BITS}
-        s += idac_inst(f"dac_o{sl}", f"ofp_{sl}", f"ofn_{sl}", code, OFS_BITS, "ofs")
+        s += idac_inst(f"dac_o{sl}", f"ofp_{sl}", f"ofn_{sl}", code, "ofs")
     s += "* h1 (sign + 6): +h1 on E+ and O+, -h1 on E- and O- (threshold nodes swapped)\n"
     code = {b: f"h1{b}" for b in H1_BITS}
     for sl in ["ep", "op"]:
-        s += idac_inst(f"dac_h{sl}", f"ofp_{sl}", f"ofn_{sl}", code, H1_BITS, "h1")
+        s += idac_inst(f"dac_h{sl}", f"ofp_{sl}", f"ofn_{sl}", code, "h1")
     for sl in ["em", "om"]:
-        s += idac_inst(f"dac_h{sl}", f"ofn_{sl}", f"ofp_{sl}", code, H1_BITS, "h1")
+        s += idac_inst(f"dac_h{sl}", f"ofn_{sl}", f"ofp_{sl}", code, "h1")
     s += "* error threshold (sign + 7) on the error slicer\n"
     code = {b: f"et{b}" for b in ETH_BITS}
-    s += idac_inst("dac_eth", "ofp_er", "ofn_er", code, ETH_BITS, "eth")
+    s += idac_inst("dac_eth", "ofp_er", "ofn_er", code, "eth")
     for sl in SLICERS[:4]:
         s += cw(f"q{sl}p", 50, " slicer to mux") + cw(f"q{sl}n", 50, " slicer to mux")
     s += "* speculation mux-latches (R1, R4): E latches on CK, O on CK falling\n"

@@ -524,7 +524,7 @@ def threshold_circuit(ctx, group):
         name, nodes, cell, _ = element(card)
         if cell == "slicer" and nets & set(nodes):
             slicer.append(name)
-        if cell == "idac" and nets & set(nodes) and any(
+        if (cell or "").startswith("idac") and nets & set(nodes) and any(
                 n.startswith(u[0]) for n in nodes for u in uses.values()
                 if n in gen_lane.DFE_CODES):
             dacs.append(name)

@@ -46,8 +46,8 @@ def deck(corner, vals):
     tstop = t_cross[-1] + PERIOD
     pwl = " ".join(f"{t:.5e} {v:.6g}" for t, v in pts)
     pwln = " ".join(f"{t:.5e} {-v:.6g}" for t, v in pts)
-    ofs, h1 = gen_lane.IDAC_USE["ofs"], gen_lane.IDAC_USE["h1"]
-    zeros = " ".join(["0"] * 19)
+    dacs = {u: (" ".join(["0"] * len(gen_lane.idac_pins(u))), " ".join(gen_lane.IDAC_USE[u][:2]))
+            for u in ["ofs", "h1"]}
     return (f"f9 slicer memory\n{spicelib.header(corner)}{spicelib.cell_includes()}"
             "* power-up ramp\n"
             "Vcc vcc 0 PWL(0 0 0.3n {vcc})\n"
@@ -66,8 +66,8 @@ def deck(corner, vals):
             + gen_lane.wrap(f"Vdp dp cm PWL({pwl})") + gen_lane.wrap(f"Vdn dn cm PWL({pwln})") +
             "Rdp dp inp 150\nRdn dn inn 150\n"
             "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
-            f"Xofs ofsp ofsn {zeros} vb vcc vdd 0 idac {ofs}\n"
-            f"Xh1 ofsp ofsn {zeros} vb vcc vdd 0 idac {h1}\n"
+            f"Xofs ofsp ofsn {dacs['ofs'][0]} vb vcc vdd 0 {dacs['ofs'][1]}\n"
+            f"Xh1 ofsp ofsn {dacs['h1'][0]} vb vcc vdd 0 {dacs['h1'][1]}\n"
             "* load: a mux_latch's a input and 60 um of wire a leg\n"
             "Cw_outp outp 0 9f\nCw_outn outn 0 9f\n"
             "Vhi hi 0 PWL(0 0 0.3n {vcc})\nVlo lo 0 PWL(0 0 0.3n {vcc-0.3})\n"

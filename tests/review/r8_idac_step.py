@@ -140,7 +140,7 @@ def glitch_deck(corner, step):
             "XQct1 ckp vb cet1 0 npn13G2 Nx=8\nXRct1 cet1 0 0 rsil w=2u l=33.9u\n"
             "XQct2 ckn vb cet2 0 npn13G2 Nx=8\nXRct2 cet2 0 0 rsil w=2u l=33.9u\n"
             "X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer\n"
-            "Xofs ofsp ofsn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vb vcc vdd 0 idac ilsb=2.1u\n"
+            "Xofs ofsp ofsn 0 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u\n"
             f"XD ofsp ofsn {DAC_PINS} vb vcc vdd 0 idac ilsb={ILSB}\n"
             + "".join(src) +
             "Cw_outp outp 0 9f\nCw_outn outn 0 9f\n"
