@@ -6,11 +6,10 @@ XQe2 vcc sn sen vss npn13G2 Nx=1
 * 1 kohm drop, 0.6 to 1 V when forced
 XRs1 sep ssp vss rppd w=1u l=3.62u
 XRs2 sen ssn vss rppd w=1u l=3.62u
-* follower sinks, one bias unit each
-XQe3 ssp vb ee3 vss npn13G2 Nx=1
-XRe3 ee3 vss vss rsil w=0.5u l=70u
-XQe4 ssn vb ee4 vss npn13G2 Nx=1
-XRe4 ee4 vss vss rsil w=0.5u l=70u
+* follower sinks, 15 kohm rhigh, about 0.1 mA
+* A resistor sink has no Vce limit: an npn sink here sat at 1.6 V Vce at fast.
+XRe3 ssp vss vss rhigh w=0.5u l=4.55u
+XRe4 ssn vss vss rhigh w=0.5u l=4.55u
 * ---- force (R4): fa pulls ssn 0.28 V or more under ssp
 * npn cascode on vdd: switch drain under 0.5 V, Vce under 1.6 V when off
 XQfa ssn vdd cfa vss npn13G2 Nx=1
