@@ -63,7 +63,7 @@ another level shifts inside (mux_latch's select, for example).
 | slicer_buffer | inp inn outp outn vb | vcc vss |
 | slicer | inp inn ckp ckn outp outn ofsp ofsn vb | vcc vss |
 | mux_latch | ap an bp bn sp sn fa fb ckp ckn outp outn vb | vcc vdd vss |
-| idac | ofsp ofsn s u0 .. uN b0 .. bM vb (N, M per use; see below) | vcc vdd vss |
+| idac, idac_h1, idac_ofs | ofsp ofsn s u0 .. uN b0 b1 b2 vb (N per use; see below) | vcc vdd vss |
 | clk_rx | inp inn outp outn vb | vcc vss |
 | clk_buf | inp inn outp outn vb | vcc vss |
 | div2 | ckp ckn ip in qp qn vb | vcc vss |
@@ -295,20 +295,20 @@ heats its device half as much as an Nx=1 device would (F9). It draws 1.0 mA in t
 
 ### idac
 
-`idac ofsp ofsn s u0..u14 b0..b2 vb vcc vdd vss ilsb= nu=` is the signed threshold DAC.
-One cell serves three uses, chosen by parameter in lane/gen_lane.py.
+`idac ofsp ofsn s u0..u14 b0..b2 vb vcc vdd vss ilsb=` is the signed threshold DAC. It comes
+in three widths, one for each use, on a shared core (`idac_core`: reference, dump, cascode
+and sign steering) and a shared unit (`idac_unit`: one steered sink of mu LSBs).
 
-| use | code | ilsb | nu | threshold LSB at the slicer input |
-|---|---|---|---|---|
-| offset trim (x5) | sign + 5 | 2.1 uA | 3 | about 1.7 to 1.9 mV |
-| h1 (x4) | sign + 6 | 3.7 uA | 7 | about 2.7 to 2.9 mV |
-| error threshold (x1) | sign + 7 | 3.7 uA (the h1 LSB, R7) | 15 | about 2.7 to 2.9 mV |
+| use | cell | code | ilsb | unary units | threshold LSB at the slicer input |
+|---|---|---|---|---|---|
+| offset trim (x5) | idac_ofs | sign + 5 | 2.1 uA | 3 | about 1.7 to 1.9 mV |
+| h1 (x4) | idac_h1 | sign + 6 | 3.7 uA | 7 | about 2.7 to 2.9 mV |
+| error threshold (x1) | idac | sign + 7 | 3.7 uA (the h1 LSB, R7) | 15 | about 2.7 to 2.9 mV |
 
-The code is 8 x (u0 + ... + u14) + 4 b2 + 2 b1 + b0 LSB. The logic drives the upper units
+The code is 8 x (u0 + ... + uN) + 4 b2 + 2 b1 + b0 LSB. The logic drives the upper units
 as a thermometer, so a one-code step switches at most one 8-LSB unit against the three
 binary bits (R8). With s = 1 the current is drawn from ofsp (threshold up), with s = 0 from
-ofsn. Tie the inputs of unused units (above nu) to vss; those units shrink to one small
-device. Every unit's current always flows, steered either into the output or into a dump
+ofsn. Every unit's current always flows, steered either into the output or into a dump
 node held at the same voltage, so no sink drain collapses and recharges at a code step.
 
 A local reference (one bias unit, 100 uA) feeds a pmos mirror on VDD that copies 8 x ilsb
@@ -336,7 +336,8 @@ slicer.
 | outp, outn | H level | into the other mux_latch's select, one demux12 and 200 um of wire |
 
 It draws 0.7 mA in the mux, 1.1 mA in the latch and 2 x 0.1 mA in the select followers,
-2.0 mA from VCC at typical. A force input adds about 0.8 mA while it is high.
+2.0 mA from VCC at typical. The select followers sink into 15 kohm resistors rather than npn
+current sinks, which sat at 1.6 V of Vce with fast devices at 0 C. A force input adds about 0.8 mA while it is high.
 
 ### retime_ff
 

@@ -1205,3 +1205,21 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
 - Fix: the bench runs as a longer sweep (make offset, signoff/sweeps/offset.toml); the rows
   stay pending. An idac variant for each use without the unused units is the next step.
 
+
+### Every corner, and CI on two cores
+
+#### Unused idac units in every simulation
+- Failed: the offset bench cost about 40 CPU minutes a sample and the whole lane about 30 CPU
+  minutes a corner; about half of the lane's PSP devices were idac units that no code could
+  reach (12 of 15 in each offset DAC, 8 of 15 in each h1 DAC), kept small but simulated.
+- Cause: one idac cell with 15 unary units served every use, the unused inputs tied low.
+- Fix: idac_ofs (3 units), idac_h1 (7) and idac (15) on a shared core and unit. The R8 step
+  deck gives the same step (2.933 mV against 2.934 mV at typical) in 21 s instead of 27 s.
+
+#### Mux-latch select sinks at 1.6 V of Vce
+- Failed: with fast devices and slow resistors at 0 C (crossed corners, run X1) the npn sink
+  under mux_latch's select follower gave SOA warnings (Vce 1.603 V in an operating point).
+- Cause: the select follower's output sits at VCC - Vbe - 0.1 V, highest with fast devices,
+  and the sink's emitter at 0.1 V.
+- Fix: 15 kohm rhigh sinks (about 0.1 mA, as before). slicer_tcq and dfe_loop give the same
+  clock-to-output times and 0 errors at typical, slow, slow_cold, fast and the crossing.
