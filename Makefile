@@ -46,7 +46,7 @@ lane-corners: $(SETUP)
 deser:
 	$(SIGNOFF) sim signoff/lane.toml deser --corner typical --samples 0
 
-# Longer sweep (not in CI): the offset bench's 20 mismatch samples at typical, about 40 CPU
+# Longer sweep (not in CI): the offset bench's 20 mismatch samples at typical, about 6 CPU
 # minutes a sample; the run is kept in build/signoff/offset.sim.offset
 offset: $(SETUP)
 	$(SIGNOFF) sim signoff/sweeps/offset.toml offset --corner typical --samples 20

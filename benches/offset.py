@@ -2,7 +2,10 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,28 +22,27 @@ T_RAMP = 300e-12
 T_CK = 1.5e-9
 PER = 125e-12
 T0 = T_CK + 12.5e-12            # first rising crossing of the bench clock (25 ps edges)
-GATE_E = 100e-12                # sample pulse after an E clock edge (E+, E-, error)
-GATE_O = GATE_E + PER / 2       # O slicers decide on the falling edge
-EDGE_TO_INPUT = 15e-12          # source edge to the slicer's decision (clock path)
-BOUND = 75e-12                  # window boundaries, clear of both sample pulses
+BOUND = 75e-12                  # program boundaries, clear of both hold edges
+Q_READ = 85e-12                 # decision read this long after the slicer's own hold edge
+DELAYS = np.arange(0.0, 40.1e-12, 2.5e-12)     # master latch read after the hold edge
+M_LINEAR = 0.1                  # master differential still linear (swing 0.2 V)
+MAX_STEP = "3p"
 MAXWARNS = 2000000
 
 # injection: 10 kohm into a net of about 124 ohm gives about 1.2 % of the leg voltage
 R_INJ = 10e3
-X_UNTRIM = 2.6                  # leg amplitude for about +-64 mV at the slicer
-X_RESID = 0.75                  # leg amplitude for about +-18 mV
-N_RAMP_U = 16                   # clocks for each untrimmed ramp, about 8 mV a clock
-N_RAMP_R = 36                   # clocks for each residual ramp, about 1 mV a clock
-N_PLAT = 2                      # clocks of each plateau
-N_SET = 2                       # clocks to move to a ramp's start level
-N_LEAD_TRIM = 8                 # clocks before the untrimmed ramps
-N_LEAD_HOLD = 16                # clocks before the residual ramps
+LEG_PER_MV = 2.6 / 64           # leg volts for 1 mV at the slicer input
+X_RAMP = 64                     # mV, every ramp: the DAC's range and some more
+N_RAMP = 16                     # clocks a ramp, 8 mV a clock
+PRESET = 1.5                    # preset plateau beyond each ramp start, in ramp amplitudes
+N_LEAD = 40                     # clocks at zero first: 5 ns of the self-heating's settling
+N_PLAT = 2                      # clocks of each preset plateau
+N_MOVE = 1                      # clocks from a preset to its ramp start
+N_ZERO = 3                      # clocks at zero after the ramps, before the trim
 
 # the calibration sequence
 STEPS = [16, 8, 4, 2, 1]
-N_DEC = 32                      # decisions of the logic's majority
-N_DEC_SIM = 32                  # decisions simulated a step: 6 changed two codes of sample 1
-N_CODE_SETTLE = 2
+N_STEP = 4                      # clocks a trim step: the DAC settles in 3, the 4th is read
 
 # h1 and error DACs' output collectors (QP, QN at code 0), from an ac run of the idac
 C_DAC_OUT = "2.5f"
@@ -59,7 +61,7 @@ def ramp(v, t=T_RAMP):
 
 
 def tk(k):
-    """Window boundary k clocks after the first clock edge."""
+    """Program boundary k clocks after the first clock edge."""
     return T0 + k * PER + BOUND
 
 
@@ -74,51 +76,48 @@ def wrap(line, width=92):
     return "\n".join(out) + "\n"
 
 
-def ramp_program(k0, x, n_ramp):
-    """Injection level (leg volts) from boundary k0: plateau at 0, move to -x, plateau,
-    ramp to +x, plateau, ramp to -x, plateau, back to 0. Returns the PWL points and the
-    boundaries (in clocks) of each segment."""
-    seg = {}
-    k = k0
-    seg["zero"] = (k, k + N_PLAT)
+def ramp_program(k, x, n_ramp):
+    """Injection (mV at the slicer) from boundary k: zero, preset below -x, ramp -x to +x,
+    preset above +x, ramp +x to -x, zero. The presets set each latch to the ramp's starting
+    decision whatever its hysteresis. Returns PWL points, ramp segments and the end."""
+    p = PRESET * x
+    pts, seg = [(tk(k), 0.0)], {}
+    k += N_MOVE
+    pts += [(tk(k), -p)]
     k += N_PLAT
-    pts = [(tk(k), 0.0), (tk(k + N_SET), -x)]
-    k += N_SET
-    seg["lo"] = (k, k + N_PLAT)
-    k += N_PLAT
+    pts += [(tk(k), -p)]
+    k += N_MOVE
+    pts += [(tk(k), -x)]
     seg["up"] = (k, k + n_ramp)
-    pts.append((tk(k), -x))
     k += n_ramp
-    pts.append((tk(k), x))
-    seg["hi"] = (k, k + N_PLAT)
+    pts += [(tk(k), x)]
+    k += N_MOVE
+    pts += [(tk(k), p)]
     k += N_PLAT
+    pts += [(tk(k), p)]
+    k += N_MOVE
+    pts += [(tk(k), x)]
     seg["down"] = (k, k + n_ramp)
-    pts.append((tk(k), x))
     k += n_ramp
-    pts.append((tk(k), -x))
-    seg["lo2"] = (k, k + N_PLAT)
-    k += N_PLAT
-    pts += [(tk(k), -x), (tk(k + N_SET), 0.0)]
-    k += N_SET
+    pts += [(tk(k), -x)]
+    k += N_MOVE
+    pts += [(tk(k), 0.0)]
     return pts, seg, k
 
 
-def schedule(n_dec):
-    """Clock counts of the three transients."""
-    trim = {}
-    k = N_LEAD_TRIM
-    pts_u, seg_u, k = ramp_program(k, X_UNTRIM, N_RAMP_U)
-    trim["inj"], trim["seg"] = pts_u, seg_u
-    sar = []
-    for _ in STEPS:
-        k += N_CODE_SETTLE
-        sar.append((k, k + n_dec))
-        k += n_dec
-    trim["sar"], trim["end"] = sar, k + 2
-    hold = {}
-    k = N_LEAD_HOLD
-    pts_r, seg_r, k = ramp_program(k, X_RESID, N_RAMP_R)
-    hold["inj"], hold["seg"], hold["end"] = pts_r, seg_r, k + 2
+def schedule(n_ramp=N_RAMP):
+    """Clock boundaries of the 25 C transient and of the held-code transients. Both
+    begin with the same ramps at the same time after power-up, so that the trim and the
+    residuals see the same self-heating, which is still settling then (time constants
+    of about 5 ns)."""
+    hold = {"zero": (N_LEAD - 2, N_LEAD)}
+    hold["inj"], hold["seg"], k = ramp_program(N_LEAD, X_RAMP, n_ramp)
+    hold["end"] = k + 1
+    trim = dict(hold)
+    k += N_ZERO
+    trim["rest"] = (k - 2, k)
+    trim["steps"] = [(k + N_STEP * i, k + N_STEP * (i + 1)) for i in range(len(STEPS))]
+    trim["end"] = trim["steps"][-1][1]
     return trim, hold
 
 
@@ -166,8 +165,8 @@ def netlist(vcc, vdd):
 
     s.append("* bench injection at the slicer inputs: two sources through 10 kohm")
     s.append(f"Vinjcm injcm 0 {ramp(f'{vcc - 0.25:.4f}')}")
-    s.append("Rinjp injp sbp 10k")
-    s.append("Rinjn injn sbn 10k")
+    s.append(f"Rinjp injp sbp {R_INJ:.0f}")
+    s.append(f"Rinjn injn sbn {R_INJ:.0f}")
 
     s.append("* clock: bench source, 50 ohm a leg, DC at clk_rx's common mode")
     s.append(f"Vckcm ckcm 0 {ramp(f'{0.72 * vcc:.4f}')}")
@@ -217,162 +216,207 @@ def netlist(vcc, vdd):
     s.append("Xrt4 qerp qern c4ip c4in e4p e4n vb vcc 0 retime_ff")
     s.append("Cw_e4p e4p 0 9f")
     s.append("Cw_e4n e4n 0 9f")
-
-    s.append("* bench probes: decisions and the slicer-input differential")
-    for sl in SLICERS:
-        s.append(f"Bq_{sl} q_{sl} 0 V=v(q{sl}p)-v(q{sl}n)")
-    s.append("Bvd vd 0 V=v(sbp)-v(sbn)")
-    s.append("* decision counters: a 1 mA gate pulse once a clock into 1 pF when the decision is 1")
-    for ph, g in (("e", GATE_E), ("o", GATE_O)):
-        s.append(f"Vg_{ph} g_{ph} 0 PULSE(0 1 {T0 + g - 10e-12:.5e} 5p 5p 10p 125p)")
-        s.append(f"Bcr_{ph} 0 cr_{ph} I=1e-3*v(g_{ph})")
-        s.append(f"Ccr_{ph} cr_{ph} 0 1p")
-        s.append(f"Rcr_{ph} cr_{ph} 0 1e12")
-    for sl in SLICERS:
-        s.append(f"Bcn_{sl} 0 cn_{sl} I=1e-3*v(g_{PHASE[sl]})*(1+tanh(v(q_{sl})/0.02))/2")
-        s.append(f"Ccn_{sl} cn_{sl} 0 1p")
-        s.append(f"Rcn_{sl} cn_{sl} 0 1e12")
     return "\n".join(s) + "\n"
 
 
 def pwl_inj(pts, sign):
-    body = " ".join(f"{t:.5e} {sign * v:.4f}" for t, v in [(0.0, 0.0)] + pts)
-    return body
+    return " ".join(f"{t:.5e} {sign * v * LEG_PER_MV:.4f}" for t, v in [(0.0, 0.0)] + pts)
 
 
-def control(trim, hold, vdd):
-    c = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
-         "option numdgt=7"]
-    save = "time vd " + " ".join(f"q_{sl}" for sl in SLICERS)
-
-    def inj(prog):
-        return [f"alter @Vinjp[pwl] = [ {pwl_inj(prog, 1)} ]",
-                f"alter @Vinjn[pwl] = [ {pwl_inj(prog, -1)} ]"]
-
-    # ---- 25 C: untrimmed ramps, then the calibration sequence
-    c += ["echo phase trim", "option temp=25"]
-    c += [f"let code_{sl} = 0" for sl in SLICERS]
-    for a, b in trim["sar"]:
-        c += [f"stop when time = {tk(k):.5e}" for k in (a, b - 1, b)]
-    c.append(f"tran 0.5p {tk(trim['end']):.5e} 0 2p uic")
-    for step, (a, b) in zip(STEPS, trim["sar"]):
-        n_sim = b - a
-
-        # counter readings at the window's start and before its last decision
-        for tag in ("0", "1"):
-            c.append("let nl = length(time) - 1")
-            c.append(f"let r{tag}_e = v(cr_e)[nl]")
-            c.append(f"let r{tag}_o = v(cr_o)[nl]")
-            c += [f"let n{tag}_{sl} = v(cn_{sl})[nl]" for sl in SLICERS]
-            c.append("resume")
-
-        # the logic's majority: decisions not simulated repeat the last one
-        c.append("let nl = length(time) - 1")
-        for i, sl in enumerate(SLICERS):
-            ph = PHASE[sl]
-            c += [f"let f_{sl} = (v(cn_{sl})[nl] - n0_{sl}) / (v(cr_{ph})[nl] - r0_{ph})",
-                  f"let l_{sl} = (v(cn_{sl})[nl] - n1_{sl}) / (v(cr_{ph})[nl] - r1_{ph})",
-                  f"let ones_{sl} = {n_sim} * f_{sl} + {N_DEC - n_sim} * l_{sl}",
-                  f"if ones_{sl} gt {N_DEC / 2}",
-                  f"let code_{sl} = code_{sl} + {step}",
-                  "else",
-                  f"let code_{sl} = code_{sl} - {step}",
-                  "end",
-                  f"if code_{sl} gt 31", f"let code_{sl} = 31", "end",
-                  f"if code_{sl} lt -31", f"let code_{sl} = -31", "end",
-                  f"let dn = {n_sim} * f_{sl}",
-                  f"echo sar {sl} step {step} simulated {n_sim} ones $&dn last $&l_{sl} "
-                  f"majority $&ones_{sl} code $&code_{sl}",
-                  f"let m = abs(code_{sl})",
-                  "let u = floor(m / 8)",
-                  "let b = m - 8 * u",
-                  f"let g = code_{sl} gt 0", f"alter ec_o{i}s gain = $&g",
-                  "let g = u gt 0", f"alter ec_o{i}u0 gain = $&g",
-                  "let g = u gt 1", f"alter ec_o{i}u1 gain = $&g",
-                  "let g = u gt 2", f"alter ec_o{i}u2 gain = $&g",
-                  "let g = b - 2 * floor(b / 2)", f"alter ec_o{i}b0 gain = $&g",
-                  "let g = floor(b / 2) - 2 * floor(b / 4)", f"alter ec_o{i}b1 gain = $&g",
-                  "let g = floor(b / 4)", f"alter ec_o{i}b2 gain = $&g"]
-        c.append("resume")
-    c += [f"wrdata trim.dat {save}", "delete all"]
-    c += [f"echo trim_code_{sl} = $&code_{sl}" for sl in SLICERS]
-
-    # ---- 0 C and 100 C, codes held
-    c += inj(hold["inj"])
-    for name, temp in (("cold", 0), ("hot", 100)):
-        c += [f"echo phase {name}", f"option temp={temp}",
-              f"tran 0.5p {tk(hold['end']):.5e} 0 2p uic",
-              f"wrdata {name}.dat {save}"]
-    c += [".endc"]
-    return "\n".join(c) + "\n"
+def saved():
+    """Vectors written for each transient: clock, input, decisions, preamps, masters."""
+    v = ["cksp", "cksn", "sbp", "sbn"]
+    for sl in SLICERS:
+        v += [f"q{sl}p", f"q{sl}n", f"ofp_{sl}", f"ofn_{sl}", f"xsl_{sl}.mp", f"xsl_{sl}.mn"]
+    return v
 
 
-def deck(hdr, vcc, vdd, n_dec):
-    trim, hold = schedule(n_dec)
+def deck(hdr, vcc, vdd, trim):
     text = ["offset bench: slicer trim at 25 C, residual at 0 and 100 C", hdr,
             netlist(vcc, vdd),
-            "* injection program of the first transient (the later ones are altered in)",
+            "* injection program, the same in every transient",
             wrap(f"Vinjp injp injcm PWL({pwl_inj(trim['inj'], 1)})").rstrip("\n"),
             wrap(f"Vinjn injn injcm PWL({pwl_inj(trim['inj'], -1)})").rstrip("\n"),
-            f".options warn=1 maxwarns={MAXWARNS}",
-            control(trim, hold, vdd), ".end"]
-    return "\n".join(text) + "\n", trim, hold
+            wrap(".save " + " ".join(saved())).rstrip("\n"),
+            f".options warn=1 maxwarns={MAXWARNS}", ".end"]
+    return "\n".join(text) + "\n"
 
 
-def read(path):
-    if not path.exists():
-        raise BenchError(f"ngspice wrote no {path.name}")
-    with open(path) as f:
-        names = f.readline().split()
-    w = np.loadtxt(path, skiprows=1)
-    return {n.lower(): w[:, i] for i, n in enumerate(names)}
+class Spice:
+    """ngspice in pipe mode: the bench reads each transient's waveforms and sets the trim
+    codes between its steps, in one process, so that the sample's mismatch is kept."""
+
+    def __init__(self, folder, deck_text, log_name="offset"):
+        self.folder = Path(folder)
+        spicelib.spiceinit(self.folder)
+        (self.folder / f"{log_name}.sp").write_text(deck_text)
+        self.log_path = self.folder / f"{log_name}.log"
+        self.lines = []
+        self.marks = {}
+        self.cond = threading.Condition()
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        self.p = subprocess.Popen(["ngspice", "-p", f"{log_name}.sp"], cwd=self.folder, env=env,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.reader = threading.Thread(target=self._read, daemon=True)
+        self.reader.start()
+        self.n = 0
+        self.checked = 0
+
+    def _read(self):
+        with open(self.log_path, "w") as log:
+            for line in self.p.stdout:
+                log.write(line)
+                with self.cond:
+                    self.lines.append(line)
+                    if line.startswith("@@mark "):
+                        self.marks[line.split()[1]] = line.split()[2:]
+                        self.cond.notify_all()
+            with self.cond:
+                self.marks["eof"] = []
+                self.cond.notify_all()
+
+    def do(self, commands, timeout=3600):
+        """Sends commands and waits until ngspice has done them all."""
+        self.n += 1
+        tag = f"m{self.n}"
+        self.p.stdin.write("\n".join(commands + [f"echo @@mark {tag}"]) + "\n")
+        self.p.stdin.flush()
+        start = time.monotonic()
+        with self.cond:
+            while tag not in self.marks:
+                if "eof" in self.marks:
+                    raise BenchError("ngspice stopped: " + "".join(self.lines[-5:]).strip())
+                if time.monotonic() - start > timeout:
+                    self.p.kill()
+                    raise BenchError(f"ngspice timed out after {timeout} s")
+                self.cond.wait(timeout=10)
+        self.check()
+
+    def check(self):
+        with self.cond:
+            text = "".join(self.lines[self.checked:])
+            self.checked = len(self.lines)
+        bad = re.search(r"^(Error|.*fatal|.*Timestep too small|.*simulation\(s\) aborted)",
+                        text, re.M | re.I)
+        if bad:
+            raise BenchError(f"ngspice failed: {bad.group(0)}")
+
+    def read(self, name, vectors):
+        path = self.folder / f"{name}.dat"
+        if path.exists():
+            path.unlink()
+        self.do([f"wrdata {name}.dat " + " ".join(vectors)])
+        if not path.exists():
+            raise BenchError(f"ngspice wrote no {path.name}")
+        w = np.loadtxt(path, skiprows=1)
+        cols = open(path).readline().split()
+        return {c.lower(): w[:, i] for i, c in enumerate(cols)}
+
+    def cpu(self):
+        """ngspice's CPU seconds so far."""
+        fields = Path(f"/proc/{self.p.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def report(self, label, w):
+        cpu = self.cpu()
+        t = w["time"]
+        print(f"{label}: {1e9 * t[-1]:.2f} ns in {len(t)} points, "
+              f"ngspice CPU {cpu - getattr(self, 'cpu_last', 0.0):.1f} s", flush=True)
+        self.cpu_last = cpu
+
+    def close(self):
+        try:
+            self.p.stdin.write("quit\n")
+            self.p.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.p.wait(timeout=60)
+        self.reader.join(timeout=10)
+        return "".join(self.lines)
 
 
-def plateau(d, seg):
-    a, b = tk(seg[0]), tk(seg[1])
-    m = (d["time"] >= a) & (d["time"] <= b)
-    return np.trapezoid(d["vd"][m], d["time"][m]) / (d["time"][m][-1] - d["time"][m][0])
+def waves(d):
+    """Slicer-level waveforms from the written vectors (differentials in volts)."""
+    w = {"time": d["time"], "ck": d["cksp"] - d["cksn"], "vd": d["sbp"] - d["sbn"]}
+    for sl in SLICERS:
+        w[f"q_{sl}"] = d[f"q{sl}p"] - d[f"q{sl}n"]
+        w[f"pre_{sl}"] = d[f"ofp_{sl}"] - d[f"ofn_{sl}"]
+        w[f"m_{sl}"] = d[f"xsl_{sl}.mp"] - d[f"xsl_{sl}.mn"]
+    return w
 
 
-def thresholds(d, seg, sl, label, outside):
-    """Input-referred threshold of one slicer from the up and down ramps of a program:
-    (mean, spread, resolution), all in volts at the slicer input. A ramp with no change of
-    decision counts in outside[0] and gives its end as the threshold (a bound)."""
-    t, q = d["time"], d[f"q_{sl}"]
-    off = GATE_E if PHASE[sl] == "e" else GATE_O
-    dec_off = EDGE_TO_INPUT + (0.0 if PHASE[sl] == "e" else PER / 2)
-    vd0 = plateau(d, seg["zero"])
-    lo, hi, lo2 = plateau(d, seg["lo"]), plateau(d, seg["hi"]), plateau(d, seg["lo2"])
-    out = []
-    for ramp_name, a_lv, b_lv in (("up", lo, hi), ("down", hi, lo2)):
-        k0, k1 = seg[ramp_name]
-        ks = np.arange(k0, k1 + 1)
-        ts = T0 + ks * PER + off + 10e-12
-        dec = np.interp(ts, t, q) > 0
-        want = ramp_name == "up"
-        idx = np.nonzero(dec == want)[0]
-        if dec[0] == want or len(idx) == 0:
-            # threshold outside the ramp: its end is a bound, printed as such
-            print(f"{label} {sl}: no change of decision on the {ramp_name} ramp; "
-                  f"the threshold is beyond its {'start' if dec[0] == want else 'end'}")
-            out.append(a_lv if dec[0] == want else b_lv)
+def hold_edges(w, phase):
+    """The slicers' hold instants: the clock at their pins crossing zero, rising for the
+    E phase (ckp = cksp), falling for the O phase."""
+    t, ck = w["time"], w["ck"]
+    if phase == "o":
+        ck = -ck
+    i = np.nonzero((ck[:-1] < 0) & (ck[1:] >= 0))[0]
+    return t[i] - ck[i] * (t[i + 1] - t[i]) / (ck[i + 1] - ck[i])
+
+
+def mean_over(w, name, a, b):
+    t = w["time"]
+    m = (t >= a) & (t <= b)
+    if m.sum() < 3:
+        raise BenchError(f"no samples between {a:.4e} and {b:.4e}")
+    return np.trapezoid(w[name][m], t[m]) / (t[m][-1] - t[m][0])
+
+
+def trip(w, seg, sl, vd0, label, outside):
+    """Input-referred trip points (V, from zero injection) on the up and down ramps.
+    The decisions bracket each trip between two hold instants. Within the bracket the
+    trip is where the master latch's differential, a short time after the hold edge,
+    crosses zero: the latest such time at which both bracketing samples still lie in the
+    latch's linear range and already carry their final signs. Returns (up, down, widest
+    bracket, side): side is +1 or -1 when a trip point lies beyond the ramp, on that side."""
+    t = w["time"]
+    edges = hold_edges(w, PHASE[sl])
+    out, width, side = [], 0.0, 0
+    for name in ("up", "down"):
+        a, b = tk(seg[name][0]), tk(seg[name][1])
+        th = edges[(edges > a) & (edges < b)]
+        vin = np.interp(th, t, w["vd"]) - vd0
+        dec = np.interp(th + Q_READ, t, w[f"q_{sl}"]) > 0
+        want = name == "up"
+        change = np.nonzero(dec == want)[0]
+        if dec[0] == want or len(change) == 0:
+            where = "start" if dec[0] == want else "end"
+            print(f"{label} {sl}: no change of decision on the {name} ramp; "
+                  f"the trip point lies beyond its {where}, which stands as a bound")
+            out.append(vin[0] if dec[0] == want else vin[-1])
+            side = 1 if out[-1] > 0 else -1
             outside[0] += 1
             continue
-        # sample k holds the decision of edge k; the threshold lies between the inputs of
-        # the last decision before the change and the first after it
-        kd = ks[idx[0]] - 0.5
-        td = T0 + kd * PER + dec_off
-        frac = (td - tk(k0)) / (tk(k1) - tk(k0))
-        out.append(a_lv + (b_lv - a_lv) * frac)
-    step = abs(hi - lo) / (seg["up"][1] - seg["up"][0])
-    return (out[0] + out[1]) / 2 - vd0, out[0] - out[1], step
+        j = change[0]
+        v0, v1 = vin[j - 1], vin[j]
+        width = max(width, abs(v1 - v0))
+        sign = 1 if want else -1
+        est = (v0 + v1) / 2
+        for delay in DELAYS:
+            m0 = sign * np.interp(th[j - 1] + delay, t, w[f"m_{sl}"])
+            m1 = sign * np.interp(th[j] + delay, t, w[f"m_{sl}"])
+            if m0 < 0 < m1 and max(-m0, m1) < M_LINEAR:
+                est = v0 + (v1 - v0) * m0 / (m0 - m1)
+        out.append(est)
+    return out[0], out[1], width, side
+
+
+def set_code(i, code):
+    """alter lines that put a sign-magnitude code on offset DAC i."""
+    mag = min(abs(int(code)), 31)
+    u, b = mag // 8, mag % 8
+    bits = {"s": int(code > 0), "u0": int(u > 0), "u1": int(u > 1), "u2": int(u > 2),
+            "b0": b & 1, "b1": (b >> 1) & 1, "b2": (b >> 2) & 1}
+    return [f"alter ec_o{i}{k} gain = {v}" for k, v in bits.items()]
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    ap.add_argument("--decisions", type=int, default=N_DEC_SIM,
-                    help=f"decisions simulated a step ({N_DEC} simulates all of the logic's)")
+    ap.add_argument("--max-step", default=MAX_STEP, help="transient maximum step")
+    ap.add_argument("--ramp-clocks", type=int, default=N_RAMP, help="clocks a ramp")
     a = ap.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
         hdr = Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n" + \
@@ -389,38 +433,22 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     print(f"offset bench at {a.corner}: trim at 25 C, residual at 0 and 100 C", flush=True)
-    text, trim, hold = deck(hdr, vcc, vdd, a.decisions)
+    trim, hold = schedule(a.ramp_clocks)
+    text = deck(hdr, vcc, vdd, trim)
     # ngspice 45 detaches a node named like a parameter on an instance of over 100 nodes
     for line in text.replace("\n+", " ").splitlines():
         if line[:1] in "Xx" and len(line.split()) > 102:
             raise BenchError(f"an instance has more than 100 nodes: {line[:40]}")
+
+    cpu0 = os.times()
+    sp = Spice(work, text)
     try:
-        log = spicelib.run(text, work, "offset", timeout=3 * 3600)
-    except RuntimeError as e:
-        raise BenchError(str(e))
-
-    fig = {}
-    codes = {m.group(1): int(round(float(m.group(2)))) for m in
-             re.finditer(r"^trim_code_(\w+) = ([-0-9.eE+]+)", log, re.M)}
-    if sorted(codes) != sorted(SLICERS):
-        raise BenchError("the calibration sequence did not finish for every slicer")
-    for line in re.findall(r"^sar .*$", log, re.M):
-        print(line)
-
-    d = read(work / "trim.dat")
-    untrim, hyst, res_step, outside = {}, [], [], [0]
-    for sl in SLICERS:
-        v, h, st = thresholds(d, trim["seg"], sl, "untrimmed", outside)
-        untrim[sl] = v
-    resid = {}
-    for name in ("cold", "hot"):
-        d = read(work / f"{name}.dat")
-        resid[name] = {}
-        for sl in SLICERS:
-            v, h, st = thresholds(d, hold["seg"], sl, name, outside)
-            resid[name][sl] = v
-            hyst.append(abs(h))
-            res_step.append(st)
+        fig = run(sp, trim, hold, a.max_step)
+    finally:
+        log = sp.close()
+    cpu = os.times()
+    used = cpu.children_user + cpu.children_system - cpu0.children_user - cpu0.children_system
+    print(f"ngspice CPU in all: {used:.0f} s")
 
     # SOA warnings with the clock running (every transient), and during power-up
     warn_t = [float(m.group(1)) for m in
@@ -432,24 +460,121 @@ def main():
         raise BenchError("ngspice's warning cap was reached")
     devices = sorted(set(re.findall(r"Instance:\s*(\S+)\s+Model:\s*\S+\s+Time:\s*[-+0-9.eE]+\s*"
                                     r"\|V\w+\|=\S+\s+has exceeded", log)))
-
-    fig["residual_cold_mv"] = 1e3 * max(abs(v) for v in resid["cold"].values())
-    fig["residual_hot_mv"] = 1e3 * max(abs(v) for v in resid["hot"].values())
-    fig["untrimmed_offset_mv"] = 1e3 * max(abs(v) for v in untrim.values())
-    for sl in SLICERS:
-        fig[f"trim_code_{sl}"] = codes[sl]
-        fig[f"untrimmed_{sl}_mv"] = 1e3 * untrim[sl]
-        fig[f"residual_cold_{sl}_mv"] = 1e3 * resid["cold"][sl]
-        fig[f"residual_hot_{sl}_mv"] = 1e3 * resid["hot"][sl]
-    fig["hysteresis_mv"] = 1e3 * max(hyst)
-    fig["resolution_mv"] = 1e3 * max(res_step)
-    fig["searches_out_of_range"] = outside[0]
     fig["soa_warnings"] = sum(1 for x in warn_t if x >= T_CK)
     fig["soa_powerup_warnings"] = sum(1 for x in warn_t if x < T_CK)
     for k, v in fig.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
     if devices:
         print("SOA warnings from: " + " ".join(devices[:20]))
+
+
+def run(sp, trim, hold, max_step):
+    vec = saved()
+    tran = f"tran 0.5p {{}} 0 {max_step} uic"
+
+    # check the expanded netlist: a '{' in a node name is a detached node
+    sp.do(["set wr_singlescale", "set wr_vecnames", "listing e > listing.txt"])
+    expanded = (sp.folder / "listing.txt").read_text(errors="replace")
+    (sp.folder / "listing.txt").unlink()
+    if "{" in re.sub(r"^\s*\.(param|model|subckt|func).*$", "", expanded, flags=re.M):
+        bad = [ln for ln in expanded.splitlines() if "{" in ln and not ln.lstrip().startswith(".")]
+        if bad:
+            raise BenchError(f"a node name holds a brace: {bad[0].strip()[:60]}")
+
+    # 25 C: untrimmed ramps at code 0
+    print("phase trim: untrimmed ramps at 25 C", flush=True)
+    stops = [trim["rest"][1]] + [b for _, b in trim["steps"]]
+    sp.do(["option temp=25"] + [f"stop when time = {tk(k):.5e}" for k in stops[:-1]]
+          + [tran.format(f"{tk(trim['end']):.5e}")])
+    w = waves(sp.read("trim_ramps", vec))
+    sp.report("untrimmed ramps", w)
+    vd0 = mean_over(w, "vd", tk(trim["zero"][0]), tk(trim["zero"][1]))
+    outside, widths = [0], []
+    up, down, gain, pre0, start = {}, {}, {}, {}, {}
+    for sl in SLICERS:
+        up[sl], down[sl], wd, _ = trip(w, trim["seg"], sl, vd0, "untrimmed", outside)
+        widths.append(wd)
+        # preamp gain from the up ramp's middle half, where the preamp is linear
+        a, b = trim["seg"]["up"]
+        m = (w["time"] > tk(a + (b - a) / 4)) & (w["time"] < tk(b - (b - a) / 4))
+        gain[sl] = np.polyfit(w["vd"][m], w[f"pre_{sl}"][m], 1)[0]
+        ra, rb = tk(trim["rest"][0]), tk(trim["rest"][1])
+        pre0[sl] = mean_over(w, f"pre_{sl}", ra, rb)
+        start[sl] = int(mean_over(w, f"q_{sl}", ra, rb) > 0)
+
+    # 25 C: the trim sequence, one preamp reading a step
+    # The logic's 32 decisions a step are not simulated. With zero input their majority
+    # is one when the DAC's input-referred shift at the step's code reaches the untrimmed
+    # up trip point, zero when it falls to the down trip point, and in between the latch
+    # repeats its last decision (its memory). The shift is the preamp output's change
+    # from code 0, over the preamp's gain, read once the DAC has settled.
+    codes = {sl: 0 for sl in SLICERS}
+    paths = {sl: [] for sl in SLICERS}
+    latch = {sl: [] for sl in SLICERS}
+    for n, step in enumerate(STEPS):
+        cmds = []
+        for i, sl in enumerate(SLICERS):
+            cmds += set_code(i, codes[sl])
+        sp.do(cmds + ["resume"])
+        a, b = trim["steps"][n]
+        w = waves(sp.read("trim_step", vec))
+        for sl in SLICERS:
+            shift = (mean_over(w, f"pre_{sl}", tk(b - 1), tk(b)) - pre0[sl]) / gain[sl]
+            last = start[sl] if not paths[sl] else paths[sl][-1][2]
+            if shift >= up[sl]:
+                last = 1
+            elif shift <= down[sl]:
+                last = 0
+            paths[sl].append((codes[sl], shift, last))
+            latch[sl].append(int(mean_over(w, f"q_{sl}", tk(b - 1), tk(b)) > 0))
+            codes[sl] = max(-31, min(31, codes[sl] + step if last else codes[sl] - step))
+    sp.report("trim sequence", w)
+    sp.do(["delete all", "destroy all"])
+    for sl in SLICERS:
+        steps = " ".join(f"{c:+d}:{1e3 * s:+.1f}mV->{d}" for c, s, d in paths[sl])
+        print(f"trim {sl}: up {1e3 * up[sl]:+.2f} mV, down {1e3 * down[sl]:+.2f} mV, "
+              f"preamp gain {gain[sl]:.3f}; code:shift->decision {steps}; "
+              f"latch read {''.join(map(str, latch[sl]))}; code {codes[sl]:+d}")
+
+    # 0 C and 100 C, codes held
+    cmds = []
+    for i, sl in enumerate(SLICERS):
+        cmds += set_code(i, codes[sl])
+    sp.do(cmds)
+    resid, hyst = {}, []
+    for name, temp in (("cold", 0), ("hot", 100)):
+        print(f"phase {name}: residual ramps at {temp} C, codes held", flush=True)
+        sp.do([f"option temp={temp}", tran.format(f"{tk(hold['end']):.5e}")])
+        w = waves(sp.read(name, vec))
+        sp.report(f"{temp} C transient", w)
+        vz = mean_over(w, "vd", tk(hold["zero"][0]), tk(hold["zero"][1]))
+        resid[name] = {}
+        for sl in SLICERS:
+            u, d, wd, side = trip(w, hold["seg"], sl, vz, name, outside)
+            resid[name][sl] = (u + d) / 2
+            hyst.append(abs(u - d))
+            # a trip point beyond the ramp gives no midpoint: the ramp's full span stands
+            # in, so that the residual can never read smaller than it is
+            if side:
+                resid[name][sl] = side * 1e-3 * X_RAMP
+                print(f"{name} {sl}: residual beyond the ramp, printed as {side * X_RAMP:+d} mV")
+            widths.append(wd)
+        sp.do(["destroy all"])
+
+    fig = {}
+    fig["residual_cold_mv"] = 1e3 * max(abs(v) for v in resid["cold"].values())
+    fig["residual_hot_mv"] = 1e3 * max(abs(v) for v in resid["hot"].values())
+    fig["untrimmed_offset_mv"] = 1e3 * max(abs(up[sl] + down[sl]) / 2 for sl in SLICERS)
+    for sl in SLICERS:
+        fig[f"trim_code_{sl}"] = codes[sl]
+        fig[f"untrimmed_{sl}_mv"] = 1e3 * (up[sl] + down[sl]) / 2
+        fig[f"residual_cold_{sl}_mv"] = 1e3 * resid["cold"][sl]
+        fig[f"residual_hot_{sl}_mv"] = 1e3 * resid["hot"][sl]
+    fig["untrimmed_hysteresis_mv"] = 1e3 * max(abs(up[sl] - down[sl]) for sl in SLICERS)
+    fig["hysteresis_mv"] = 1e3 * max(hyst)
+    fig["resolution_mv"] = 1e3 * max(widths)
+    fig["searches_out_of_range"] = outside[0]
+    return fig
 
 
 if __name__ == "__main__":
