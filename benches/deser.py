@@ -19,8 +19,11 @@ R_SRC = 1000.0          # source impedance of the streams and of the bench clock
 EDGE = 25e-12           # linear source ramps, before the RC of source and wire
 T_RAMP = 300e-12        # supplies, reference and stream levels ramp from 0 (uic power-up)
 T_CK = 1.5e-9           # the bench clock starts once the bias line has settled
-T_START = T_CK + 10.5e-9  # start-up (dividers, the CK2 coupling) and one word of latency: the
-                        # first word boundary is the first CK250 edge after this
+T_STEADY = 6e-9         # the converted CK2 toggles steadily before this (3.7 ns at slow)
+T_WORD = 4e-9           # CK250 period
+T_TAIL = 0.5e-9         # simulated past the last sampling edge
+T_STEP = 10e-12         # maximum time step: 15 ps and more end in "timestep too small" in the
+                        # CK2 converter's followers, saturated while the CML clock starts
 MIN_BITS = 127
 
 
@@ -39,15 +42,22 @@ def prbs7(n, seed=0x7f):
 
 
 def pwl_text(points):
-    items = [f"{t:.6g} {v:.6g}" for t, v in points]
+    """Points as the arguments of a B source's pwl(time, ...), wrapped."""
+    items = [f"{t:.6g},{v:.6g}" for t, v in points]
     lines, line = [], "+ "
     for it in items:
         if len(line) + len(it) > 100:
             lines.append(line)
             line = "+ "
-        line += it + " "
-    lines.append(line)
+        line += it + ", "
+    lines.append(line.rstrip(", "))
     return "\n".join(lines)
+
+
+def pwl_source(name, plus, minus, points):
+    """A voltage source with the points' waveform. A B source's pwl sets no breakpoint, so
+    the time step is not cut back at every corner of every edge."""
+    return f"B{name} {plus} {minus} V=pwl(time,\n{pwl_text(points)}\n+ )\n"
 
 
 def ramp(v, t=T_RAMP):
@@ -65,15 +75,25 @@ def stream(name, bits, t0, outp, outn, vcc, swing=0.3):
                 tb = t0 + k * T4
                 p += [(tb - EDGE / 2, lv[k - 1]), (tb + EDGE / 2, lv[k])]
         return p
-    return (f"V{name}p {name}_sp 0 PWL(\n{pwl_text(pts(0))})\n"
-            f"V{name}n {name}_sn 0 PWL(\n{pwl_text(pts(1))})\n"
+    return (pwl_source(f"{name}p", f"{name}_sp", "0", pts(0)) +
+            pwl_source(f"{name}n", f"{name}_sn", "0", pts(1)) +
             f"R{name}p {name}_sp {outp} {R_SRC:g}\n"
             f"R{name}n {name}_sn {outn} {R_SRC:g}\n"
             f"Cw_{outp} {outp} 0 9f\n"
             f"Cw_{outn} {outn} 0 9f\n")
 
 
-def deck(hdr_lines, vcc, vdd, tstop, bits, t_clk0, t_data0):
+def clock(t0, tstop, low, high, edge=20e-12, width=105e-12):
+    """4 GHz pulses from t0 on: rise to high, width at high, fall to low."""
+    p = [(0.0, low)]
+    t = t0
+    while t < tstop:
+        p += [(t, low), (t + edge, high), (t + edge + width, high), (t + 2 * edge + width, low)]
+        t += T4
+    return p
+
+
+def deck(hdr_lines, vcc, vdd, tstop, words, bits, t_clk0, t_data0):
     n_slots = int(tstop / T4) + 2
     s = ["deser bench: CML demux12_2g and div2_2g into rx_deser (R5)", hdr_lines,
          f".include {ROOT / 'lane/rx_deser.spice'}",
@@ -86,8 +106,8 @@ def deck(hdr_lines, vcc, vdd, tstop, bits, t_clk0, t_data0):
          "Xbias iref vb vccd 0 bias",
          "* 4 GHz bench clock, H level, 20 ps ramps, 1 kohm; then a bench follower to L level",
          f"Vckr ckr 0 {ramp(vcc)}",
-         f"Vckp ckh_p ckr pulse(-0.3 0 {t_clk0} 20p 20p 105p 250p)",
-         f"Vckn ckh_n ckr pulse(0 -0.3 {t_clk0} 20p 20p 105p 250p)",
+         pwl_source("ckp", "ckh_p", "ckr", clock(t_clk0, tstop, -0.3, 0.0)) +
+         pwl_source("ckn", "ckh_n", "ckr", clock(t_clk0, tstop, 0.0, -0.3)),
          "Rckp ckh_p ckhp 1k", "Rckn ckh_n ckhn 1k",
          "Cckhp ckhp 0 9f", "Cckhn ckhn 0 9f",
          "XQbp vccb ckhp c4p 0 npn13G2 Nx=1", "XQbn vccb ckhn c4n 0 npn13G2 Nx=1",
@@ -127,13 +147,45 @@ def deck(hdr_lines, vcc, vdd, tstop, bits, t_clk0, t_data0):
     s += [f"Cl_d{i} d{i} 0 2f" for i in range(64)]
     s += [f"Cl_e{j} e{j} 0 2f" for j in range(8)]
     s.append("Cl_ck250 ck250 0 20f")
+    s.append("* start the CK2 converter's bias network at its level (2/3 VDD): from 0 V it holds")
+    s.append("* the converted clock off for up to 5 ns and its duty low for 20 ns (slow_cold)")
+    s.append(" ".join([".ic"] + [f"v(xrx.xcck.{n})={2 * vdd / 3:.4f}" for n in ("vr", "ap", "an")]))
     vec = ["v(ck250)", "v(xrx.c2g)"] + [f"v(d{i})" for i in range(64)] + \
         [f"v(e{j})" for j in range(8)] + ["i(Vccc)", "i(Vdd)", "i(Vccd)"]
+    th = f"{vdd / 2:g}"
     s += [".option warn=1",
           ".control",
           "set wr_singlescale",
           "set wr_vecnames",
-          f"tran 2p {tstop:.6g} 0 5p uic",
+          f"save {' '.join(vec)}",
+          "* pause when the converted CK2 is steady and find the rising edge that ends its last",
+          "* period more than 25 ps off 500 ps",
+          f"stop when time > {T_STEADY:.6g}",
+          f"tran 2p {tstop:.6g} 0 {T_STEP:.6g} uic",
+          f"meas tran t_last when v(xrx.c2g)={th} rise=last",
+          "let k = 1",
+          "let t_rise = 0",
+          "let t_steady = 0",
+          "dowhile t_rise lt t_last",
+          "  let t_prev = t_rise",
+          f"  meas tran t_rise when v(xrx.c2g)={th} rise=$&k",
+          f"  if abs(t_rise - t_prev - {2 * T4:.6g}) gt {0.1 * T4:.6g}",
+          "    let t_steady = t_rise",
+          "  end",
+          "  let k = k + 1",
+          "end",
+          "* the first word boundary is the second CK250 edge after that: the first one",
+          "* may end the dividers' start-up, up to two words later; pause past it",
+          f"let t_pause = t_steady + {3 * T_WORD + 0.1e-9:.6g}",
+          "delete all",
+          "stop when time > $&t_pause",
+          "resume",
+          "* end the compared words and a tail after the first word boundary",
+          f"meas tran t_word when v(ck250)={th} rise=2 td=$&t_steady",
+          f"let t_end = t_word + {words * T_WORD + T_TAIL:.6g}",
+          "delete all",
+          "stop when time > $&t_end",
+          "resume",
           f"wrdata deser.dat {' '.join(vec)}",
           ".endc", ".end"]
     return "\n".join(s) + "\n"
@@ -172,8 +224,8 @@ def main():
     # common window (slot boundaries 125 - 31 ps before each 2 GHz edge)
     t_clk0 = T_CK + 100e-12
     t_data0 = t_clk0 + 10e-12 + 125e-12 + 60e-12 - 125e-12 - UI / 2
-    tstop = T_START + (a.words + 1) * 4e-9 + 0.5e-9
-    text = deck(hdr, vcc, vdd, tstop, bits, t_clk0, t_data0)
+    tstop = T_STEADY + (a.words + 3.25) * T_WORD + T_TAIL
+    text = deck(hdr, vcc, vdd, tstop, a.words, bits, t_clk0, t_data0)
     try:
         log = spicelib.run(text, work, "deser", timeout=4 * 3600)
     except RuntimeError as e:
@@ -193,21 +245,23 @@ def main():
         return w[:, col[n.lower()]]
 
     th = vdd / 2
-    edges = crossings(t, v("v(ck250)"), th)
-    edges = edges[edges > T_START]
-    if len(edges) < a.words + 1:
-        raise BenchError(f"only {len(edges)} CK250 edges after start-up")
-    edges = edges[:a.words + 1]
-    # the converted CK2 must toggle steadily from at least one word before the first
-    # compared word (an unfilled tree gives its start-up state, not data)
+    # the converted CK2 must toggle steadily, and CK250 run a whole word after that, before
+    # the first compared word (a starting divider or an unfilled tree gives no data)
     c2r = crossings(t, v("v(xrx.c2g)"), th)
     steady = np.abs(np.diff(c2r) - 2 * T4) < 0.1 * T4
     late = np.nonzero(~steady)[0]
     t_ck_ok = c2r[late[-1] + 1] if len(late) else c2r[0]
-    if edges[0] - t_ck_ok < 4e-9:
-        raise BenchError(f"the converted CK2 toggles steadily only from {t_ck_ok * 1e9:.2f} ns, "
-                         f"less than a word before the first compared word")
     print(f"ck2_steady_from_ns = {t_ck_ok * 1e9:.3f}")
+    edges = crossings(t, v("v(ck250)"), th)
+    edges = edges[edges >= t_ck_ok][:a.words + 2]
+    if len(edges) < a.words + 2:
+        raise BenchError(f"only {len(edges)} CK250 edges after the converted CK2 toggles "
+                         f"steadily ({t_ck_ok * 1e9:.2f} ns)")
+    periods = np.diff(edges)
+    if np.any(np.abs(periods - T_WORD) > 0.1 * T_WORD):
+        raise BenchError(f"CK250 periods {np.round(periods * 1e9, 3)} ns, not "
+                         f"{T_WORD * 1e9:g} ns")
+    edges = edges[1:]
 
     # words: value of each output just before the sampling edge
     def sample(n, te):
