@@ -630,15 +630,19 @@ The bench starts where the lane ends (R5): S0..S7, SE and CK2 come from real CML
   - iref 100 uA (1 Mohm Norton) into cells/bias.spice for the CML cells' vb.
 The run powers up from zero as the lane bench does: supplies, reference and stream levels
 ramp over 300 ps with uic, and the clock starts at 1.5 ns, once the bias line has settled.
-The AC-coupled clock converter then needs up to 5 ns (slow_cold) before CK2 toggles at the
-CMOS side; the first compared word must start at least one word after that, or the bench
-stops.
+The streams and the bench clock are sources without breakpoints (the same linear edges), so
+the solver holds its 10 ps maximum step; at 15 ps the CK2 converter's followers fail to
+converge while they saturate during start-up. Only the CK2 converter's bias nodes start at
+2/3 VDD (.ic); the dividers start from zero. ngspice pauses at 6 ns, the bench finds when the
+converted CK2 became steady (every period within 25 ps), and the first compared word starts
+at the second CK250 edge after that; the run ends two words later. Fewer than four CK250
+edges after that point, or a CK250 period more than 10 % off 4 ns, stops the bench.
 Supplies: vccd (bias, div2_2g, demux12_2g: the drivers), vccc (the converters' VCC part),
 vdd (the converters' CMOS and the CMOS deserialiser); the bench followers have their own.
 Each D and E output is loaded by 2 fF (a logic flip-flop's D pin) besides its wire.
 
 It samples D[63:0] and E[7:0] at each CK250 rising edge (the value held just before the
-edge, as the logic's registers do), from the first edge after the start-up time on, and
+edge, as the logic's registers do), from the first word boundary above on, and
 compares them with the bits sent: word bit 8j+k = Sk sample j, e(j) = SE sample j; only
 the fixed latency (a serial-bit offset, one number for the run) is searched. Energy is
 (P(vccc) + P(vdd)) / 16 Gb/s averaged over whole CK250 periods.
@@ -654,7 +658,7 @@ than asked. Schematic (transistor) figures.
 ```
 Slicer offset trim and residual over temperature (signoff bench `offset`)
 
-    python3 benches/offset.py [--corner NAME] [--decisions N]
+    python3 benches/offset.py [--corner NAME] [--ramp-clocks N] [--max-step T]
 
 Under signoff it reads $SIGNOFF_HEADER (the corner's kit sections, with the sample's mismatch)
 and $SIGNOFF_NETLIST (the cells) and works in $SIGNOFF_DIR; otherwise it builds the header
@@ -673,32 +677,33 @@ the receiver's 0.72 VCC common mode) through clk_rx and both clock buffers, so t
 slicers see the lane's clock levels and edges. Codes come from the logic's drivers: 0 or VDD
 through 1 kohm, tracking the ramped VDD.
 
-Each temperature is one power-up from zero (uic): supplies, reference and codes ramp over
-300 ps, and the clock starts at 1.5 ns. A run is one mismatch sample and keeps it through
-its three transients.
+One ngspice process runs the three transients in pipe mode, so the sample's mismatch holds
+through all of them, and Python sets the codes between steps. Each temperature is one
+power-up from zero (uic): supplies, reference and codes ramp over 300 ps, the clock starts at
+1.5 ns, and every transient runs the same program at the same time after power-up, because
+the latches' self-heating still settles over the first 5 ns: 40 clocks at zero input, then a
+ramp of the injected differential from -64 to +64 mV and back (8 mV a clock), each ramp
+preceded by a plateau 1.5 times its amplitude beyond its start, so every latch is reset.
 
-  1. 25 C, codes at 0: the untrimmed offset of each slicer, from a ramp of a
-     differential injected at the slicer inputs, up and then down (8 mV a clock).
-  2. 25 C, the calibration sequence of the logic, all five slicers at once (each has its
-     own DAC and its own decisions): code = 0, then for step 16, 8, 4, 2, 1, if most of 32
-     decisions are 1 the code rises by the step, else it falls (clamped to +-31). A
-     decision is the slicer's own output, sampled once a clock in the middle of its valid
-     time; the bench counts them with a gated integrator and changes the codes between
-     windows (ngspice stop, alter, resume). Positive codes set the sign bit, which raises
-     the threshold; magnitude = 8 x unary count + binary.
-     The bench simulates all 32 decisions a step, 2 clocks after the code change. With
-     --decisions N it simulates N and counts the others as copies of the last one; the
-     latch's memory outlasts 6 decisions (two of five codes of sample 1 changed).
-  3. 0 C and 100 C, codes held: the residual offset, from the same injected ramp
-     (+-18 mV, 1 mV a clock, up and down).
+  1. 25 C, codes at 0: the untrimmed trip points of each slicer, up and down. A trip point is
+     bracketed by the decisions and placed inside the bracket by the master latch's
+     differential just after the hold edge, while it is still linear.
+  2. 25 C, the DAC's step: each code of the logic's binary search (16, 8, 4, 2, 1) is applied
+     for 4 clocks (the DAC settles in 3) and the preamp's output is read on the 4th; the shift
+     divided by the preamp's gain from the ramp is the code's threshold. The trim code is then
+     computed as the logic's search would reach it: a majority of 1 at or above the up trip
+     point, of 0 at or below the down trip point, and the latch's last decision in between.
+     The logic's own sequence is proven on the model by the logic bench and benches/train.py.
+  3. 0 C and 100 C, codes held: the residual offset, from the same program.
 
 The injection is a bench source of each polarity through 10 kohm into each slicer input net
 (1.2 % of the slicer buffer's load). The added differential is read at the slicer inputs
-themselves, so the figure is input-referred without a gain estimate. The threshold of a
-ramp is the input at the first decision that differs from the ramp's start; the offset is
-the mean of the up and down thresholds, less the input at zero injection. The resolution
-is one clock's step of the ramp (printed). Self-heating of the latch makes the up and down
-thresholds differ; their spread is printed as hysteresis.
+themselves, so the figure is input-referred without a gain estimate. The offset is the mean
+of the up and down trip points, less the input at zero injection. The decisions' bracket is
+printed as the resolution; self-heating of the latch makes the up and down trip points
+differ, and their spread is printed as hysteresis. A trip point beyond a ramp prints the
+ramp's full 64 mV, so a bound never reads as a small residual. The maximum step is 3 ps
+(at 4 ps the solver stops on the first clock edge at 100 C).
 
 Prints, per run: residual_cold_mv and residual_hot_mv (largest |residual| of the five
 slicers), untrimmed_offset_mv (largest |offset| before trim, 25 C), trim_code_SLICER,

@@ -1223,3 +1223,27 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   and the sink's emitter at 0.1 V.
 - Fix: 15 kohm rhigh sinks (about 0.1 mA, as before). slicer_tcq and dfe_loop give the same
   clock-to-output times and 0 errors at typical, slow, slow_cold, fast and the crossing.
+
+#### Deser bench: 11 CPU minutes a corner
+- Failed: the bench took 10.8 to 12.7 CPU minutes a corner; 92 % of its 2462 MOSFETs are in
+  the 63 cmos_demux12 cells, and about 8 source breakpoints a slot cut the step to 0.4 ps
+  again and again.
+- Fix: sources without breakpoints (same edges), a 10 ps maximum step (15 ps fails while
+  the CK2 converter's followers saturate at start-up), the run's length from the converted
+  CK2's own start-up, only the needed vectors saved. 4.3 to 4.8 CPU minutes a corner, the
+  same errors (0 in 144 bits), setup and hold within 5 ps and energy within 0.6 %.
+- Failed on the way: 18 errors at typical when the first word began at the first CK250
+  edge after CK2 was steady. Cause: the dividers' first CK250 period after start-up is
+  irregular. Fix: the second edge, and a check of every CK250 period.
+
+#### Offset bench: trim and residual at different heating states
+- Failed: with a short lead, two slicers of one sample read beyond 20 mV at both 0 C and
+  100 C; the old bench's figures moved by up to 5 mV with its schedule.
+- Cause: the latches' self-heating still settles over the first 5 ns after power-up (the
+  preamp outputs drift 10 to 13 mV between 2 and 7 ns), and the trim ran at another time
+  after power-up than the residual ramps.
+- Fix: the same program at the same time in all three transients, after 40 clocks at zero.
+  The trim code is computed from the trip points and the DAC's measured step instead of 160
+  simulated clocks of decisions; it matched the latch's own reading in 75 of 75 steps.
+  About 6 CPU minutes a sample, still too long for 20 samples in CI.
+- Open: the residual depends on the ramp's speed by several mV (the slicer's memory, F9).
