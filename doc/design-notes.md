@@ -1247,3 +1247,29 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   simulated clocks of decisions; it matched the latch's own reading in 75 of 75 steps.
   About 6 CPU minutes a sample, still too long for 20 samples in CI.
 - Open: the residual depends on the ramp's speed by several mV (the slicer's memory, F9).
+
+#### DFE bench at slow: an h1 code beyond the DAC (run C2)
+- Failed: the trip run's h1 LSB came out near 1.3 mV, so h1 (169 mV) asked for code 131.
+- Cause: the held slicer's latches sat balanced at the operating point, resolved in the first
+  0.2 ns and stopped the transient; the bench fell back to a 0.63 ns supply ramp and swept
+  the first code at about 2 ns, while the bias line and the idac mirrors take 15 to 20 ns to
+  settle after a ramp at both slow corners (code +59 tripped at +17 mV instead of +185 mV).
+- Fix: the latches start decided (.ic), a code waits 18 ns after a ramp, the first code is
+  swept twice (the two trip points must agree within 2 mV), and a trip point must lie 20 mV
+  inside its sweep, or the bench stops.
+
+#### DFE bench: no operating point of the loop at slow (open)
+- Failed: every operating-point method fails on the loop deck at slow (100 C), while the
+  clock deck alone, the trip deck and the loop with its DFE clock nets held at DC converge.
+- Cause: narrowed to the clocked latches at a balanced clock (the AC-coupled bench clock at
+  rest), not closed.
+- Fix for now: the loop then runs from a 0.37 ns supply ramp, the clock from 1 ns and the data
+  from 16 ns, with the clock's coupling capacitors charged to clk_rx's input common mode (left
+  empty they gave 31868 SOA warnings on clk_rx's input pair). The figure loop_from_ramp says
+  which start was used.
+
+#### DFE bench: 20 CPU minutes a corner
+- Fix: DE and DO are read directly behind the demultiplexer's first stage (its real load), 140
+  bits, and the cheaper idacs: 5.7 CPU minutes at slow_cold, 9.1 at slow (the failed
+  operating point and the ramp's 15 ns). The crossed-select fault still gives 33 errors in
+  135 bits at both slow corners.
