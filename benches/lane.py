@@ -23,8 +23,9 @@ UI = 62.5e-12
 GBPS = 16e9
 GROUPS = ["fe", "eq", "dfe", "clk", "dmx", "aux"]
 T_RAMP = 300e-12
-# clock start: at slow_cold the front end's output devices still settle from power-up at 1.5 ns
-T_CK = 2.0e-9
+# clock start: the idacs' unit-sink gate lines charge from power-up for about 20 ns (their
+# 8-LSB copy current into every unit's gate), and the DFE thresholds follow them
+T_CK = 24.0e-9
 T_DATA = T_CK + 0.5e-9
 MAXWARNS = 2000000
 SETTLE_UI = 24
@@ -412,14 +413,15 @@ def train(work, params, channel, trim):
 
 
 # guards and references
-def vdd_expected(header, netlist, work, vcc, vdd, levels):
-    """Static VDD current of every cell that the lane feeds from 1.2 V, at its codes: the
-    same instance lines as in lane/, one operating point, their input nets held at the CML
-    level through 1 kohm and their outputs left free."""
+def vdd_cells(netlist, levels):
+    """Every cell of lane/rx_afe and lane/rx_dfe that draws from 1.2 V, as (instance line,
+    code nets, held nets): its supplies and vb on the bench's nets, its code ports on the
+    code nets and its other inputs on nets of their own, to be held at the CML level."""
     cells_text = Path(netlist).read_text()
     ports = {m.group(1).lower(): m.group(2).split() for m in re.finditer(
         r"^\.subckt[ \t]+(\S+)((?:[ \t]+(?!\S*=)\S+)*)", re.sub(r"\n\+", " ", cells_text), re.M | re.I)}
-    body, held = "", set()
+    rename = {"vdd12": "vdd_lane", "vcc25": "vcc", "vss": "0", "vb": "vb"}
+    found = []
     for block in ["rx_afe", "rx_dfe"]:
         text = re.sub(r"\n\+", " ", (ROOT / "lane" / f"{block}.spice").read_text())
         for line in text.splitlines():
@@ -430,32 +432,60 @@ def vdd_expected(header, netlist, work, vcc, vdd, levels):
             cell, nets = plain[-1].lower(), plain[:-1]
             if "vdd" not in ports.get(cell, []):
                 continue
-            rename = {"vdd12": "vdd_lane", "vcc25": "vcc", "vss": "0", "vb": "vb"}
-            mapped = []
+            mapped, codes, held = [], set(), set()
             for formal, net in zip(ports[cell], nets):
                 if net in rename:
                     mapped.append(rename[net])
                 elif net in levels:
                     mapped.append(net)
+                    codes.add(net)
                 else:
                     mapped.append(f"{block}_{net}")
                     if formal != "y" and not formal.startswith("out"):
                         held.add(f"{block}_{net}")
             params = [w for w in words[1:] if "=" in w]
-            body += f"X{block}_{words[0][1:]} {' '.join(mapped)} {cell} {' '.join(params)}\n"
-    if not body:
+            found.append((f"X{block}_{words[0][1:]} {' '.join(mapped)} {cell} {' '.join(params)}",
+                          codes, held))
+    if not found:
         raise BenchError("no 1.2 V cell found in lane/rx_afe and lane/rx_dfe")
+    return found
+
+
+def vdd_expected(header, netlist, work, vcc, vdd, levels):
+    """Static VDD current of every cell that the lane feeds from 1.2 V, at its codes: each
+    cell alone at its own operating point, with its own bias line, its code nets at their
+    levels and its other inputs held at the CML level through 1 kohm; the sum of the cells.
+    A joint operating point of all the cells is not found at fast."""
     cml = vcc - 0.25
-    text = (f"Vcc vcc 0 {vcc}\nVdd vdd_lane 0 {vdd}\nVref vcc_ref 0 {vcc}\n"
-            "Iiref vcc_ref iref 100u\nRiref vcc_ref iref 1Meg\nXbias iref vb vcc 0 bias\n"
-            f"Vcml cml 0 {cml}\n" + "".join(f"Rh_{n} {n} cml 1k\n" for n in sorted(held)) +
-            "".join(f"Vc_{n} {n} 0 {v * vdd}\n" for n, v in levels.items()) + body)
+    common = (f"Vcc vcc 0 {vcc}\nVdd vdd_lane 0 {vdd}\nVref vcc_ref 0 {vcc}\n"
+              "Iiref vcc_ref iref 100u\nRiref vcc_ref iref 1Meg\nXbias iref vb vcc 0 bias\n"
+              f"Vcml cml 0 {cml}\n")
     control = ".control\nop\nprint -i(vdd)\n.endc\n"
-    log = spicelib.run(deck("vdd_expected", header, netlist, text, control), work, "vdd_expected")
-    m = re.search(r"^-i\(vdd\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not m:
-        raise BenchError("the expected VDD current was not printed")
-    return float(m.group(1))
+    total, seen, rows = 0.0, {}, []
+    for line, codes, held in vdd_cells(netlist, levels):
+        name, rest = line.split(" ", 1)
+        # cells at the same levels are solved once
+        key = rest
+        for n in sorted(held, key=len, reverse=True):
+            key = re.sub(rf"(?<!\S){re.escape(n)}(?!\S)", "held", key)
+        for n in sorted(codes, key=len, reverse=True):
+            key = re.sub(rf"(?<!\S){re.escape(n)}(?!\S)", f"level{levels[n]}", key)
+        if key not in seen:
+            text = (common + "".join(f"Rh_{n} {n} cml 1k\n" for n in sorted(held)) +
+                    "".join(f"Vc_{n} {n} 0 {levels[n] * vdd}\n" for n in sorted(codes)) +
+                    line + "\n")
+            log = spicelib.run(deck(f"vdd_expected {name}", header, netlist, text, control),
+                               work, name.lower())
+            m = re.search(r"^-i\(vdd\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+            if not m:
+                raise BenchError(f"the expected VDD current of {name} was not printed")
+            seen[key] = float(m.group(1))
+        total += seen[key]
+        rows.append(f"{name} {seen[key]:.6e}\n")
+    (Path(work) / "cells.txt").write_text("".join(rows) + f"total {total:.6e}\n")
+    progress(f"expected VDD current: {len(rows)} cells, {len(seen)} operating points, "
+             f"{total * 1e3:.3f} mA")
+    return total
 
 
 def listing_guard(work, text):
@@ -490,8 +520,9 @@ def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay,
 
 
 def prbs_control(work, tstop, save):
+    # the power-up before the clock is simulated but not written
     return (f".options warn=1 maxwarns={MAXWARNS}\n"
-            f".tran 0.5p {tstop:.4e} 0 2p uic\n"
+            f".tran 0.5p {tstop:.4e} {T_CK - 1e-9:.4e} 2p uic\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"save {' '.join(save)}\nrun\nwrdata {work / 'prbs.dat'} {' '.join(save)}\n.endc\n")
 
@@ -553,9 +584,9 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
     streams = [f"v(s{k}{p})" for k in range(8) for p in "pn"]
     currents = [f"i(vcc_{g})" for g in GROUPS] + ["i(vdd)", "i(vccref)"]
     save = (["v(sbp)", "v(sbn)", "v(sep)", "v(sen)", "v(ck8p)", "v(ck8n)", "v(cksp)",
-             "v(cksn)"] + streams + currents)
+             "v(cksn)", "v(vb)"] + streams + currents)
     tstop = run["t0"] + len(bits) * UI
-    with Step(f"PRBS run, {len(bits)} UI of the whole lane (15 to 25 CPU minutes)"):
+    with Step(f"PRBS run, {len(bits)} UI of the whole lane (20 to 35 CPU minutes)"):
         log = spicelib.run(text + prbs_control(work, tstop, save) + ".end\n", work, "prbs",
                            timeout=3 * 3600)
     with Step("comparison"):
@@ -629,6 +660,7 @@ def measure(run, d, log, fig):
     fig["i_vcc_ref_ma"] = mean_current(t, d["i(vccref)"], t_settle) * 1e3
     fig["i_vdd_ma"] = mean_current(t, d["i(vdd)"], t_settle) * 1e3
     fig["i_vdd_expected_ma"] = i_expected * 1e3
+    fig["vb_drift_mv"] = (d["v(vb)"][-1] - np.interp(t_settle, t, d["v(vb)"])) * 1e3
     power += fig["i_vcc_ref_ma"] * 1e-3 * vcc + fig["i_vdd_ma"] * 1e-3 * vdd
     fig["i_vcc_total_ma"] = sum(fig[f"i_vcc_{g}_ma"] for g in GROUPS) + fig["i_vcc_ref_ma"]
     fig["energy_pj_per_bit"] = power / GBPS * 1e12

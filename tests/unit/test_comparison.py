@@ -62,6 +62,7 @@ def synthetic_run(bits, flips=(), decide=DECIDE):
         d[f"i(vcc_{g})"] = np.full_like(t, -2e-3)
     d["i(vccref)"] = np.full_like(t, -0.1e-3)
     d["i(vdd)"] = np.full_like(t, -3e-3)
+    d["v(vb)"] = np.full_like(t, 0.88)
     return d
 
 

@@ -193,7 +193,7 @@ benches or runs, and nothing is cached.
 | model analysis | model/analysis.py: pulses per code, peak distortion, budget, bathtub | model_params.json, model_pulses.npz |
 | train | benches/train.py: the RTL in Icarus on the model, long channel, the trim code found at characterisation | codes.json |
 | listing guard | the PRBS deck's `listing e` | stops on any `{` in the expanded netlist |
-| expected VDD current | one operating point of every 1.2 V cell of lane/ at the trained codes | i_vdd_expected_ma |
+| expected VDD current | each 1.2 V cell of lane/ alone at its trained codes, with its own bias cell and operating point, summed | i_vdd_expected_ma, vdd/cells.txt |
 | PRBS run | the whole lane, about 200 UI from power-up, the only whole-lane deck of a corner | prbs.dat, prbs.log |
 | comparison | bits, eyes, pulse fit, currents | figures.txt, lane_result.npz |
 
@@ -208,7 +208,9 @@ The PRBS deck is built as follows.
   characterised CK8-to-decision delay (R2).
 - The coupling capacitors start charged to the front end's input common mode from
   characterisation (F7).
-- Every supply ramps from zero over 300 ps. The clock starts at 1.5 ns and data follow.
+- Every supply ramps from zero over 300 ps. The clock starts at 24 ns and data follow, so
+  that the idacs' unit-sink gate lines and the bias line have settled. The power-up before
+  the clock is simulated but not written to prbs.dat.
 - H1 steps across the binary-to-unary carry nearest the trained code halfway through the
   run (R8). The run ends on the code of that pair nearer the trained one.
 - `.option warn=1` makes ngspice print the npn13G2 safe-operating-area warnings.
@@ -226,6 +228,7 @@ The bench prints these figures.
 | sample_offset_ui, slicer_pin_to_decision_ps | the slicers' clock crossings in the PRBS run plus the slicer's own delay from its clock pins to its decision, against the transistor eye's centre (R2, F6). That delay is the characterised CK8-to-decision delay less the characterised CK8-to-slicer-clock delay |
 | soa_violations, soa_powerup_warnings | SOA warnings from the clock's start on, and before it |
 | i_vcc_GROUP_ma, i_vcc_ref_ma, i_vdd_ma, i_vdd_expected_ma, energy_pj_per_bit | mean supply currents over whole 2 GHz periods after 24 UI, the cells' expected VDD sum (F1) and the energy |
+| vb_drift_mv | the bias line's change from 24 UI after the data's start to the end of the run |
 | code_trim, code_ctle, code_h1, code_dlev, code_eth, code_offset_N, h1_before_code, h1_after_code | the codes used |
 | input_cm_v, ck_delay_ps, ck8_to_decision_ps | the coupling charge and the clock placement |
 

@@ -98,6 +98,59 @@ entry says it is an estimate. Sections follow the blocks; the lane's own entries
   cold guess; the deser bench still starts from one.
 - Fix (open, on signoff/pending): power the deser bench up from zero as the lane bench does.
 
+### Lane bench: no expected VDD current at fast
+- Failed: the expected-VDD step (one operating point of every 1.2 V cell of rx_afe and rx_dfe
+  together, held at the trained codes) found none at fast. Gmin, source and transient
+  stepping stopped at the bias reference (xbias.xqref) after "the temperature limiting
+  function received NaN", so the fast PRBS run never started.
+- Cause: a convergence failure of that deck, not a fault of the bias cell. The bias cell
+  alone converges at fast (vb 0.886 V, Vce of the reference 1.36 V), every idac alone
+  converges, and the same deck powered up from zero in a transient settles (vb 0.886 V,
+  3.02 mA at the trained fast codes). Only the ten idacs in one Newton solve from a cold
+  start fail. The bias line overshoots to about 1.05 V after the 300 ps supply ramp and
+  returns in a few decaying relaxation steps within about 10 ns, which is the ramp's doing
+  (silicon supplies ramp over microseconds).
+- Fix: each 1.2 V cell is solved alone, with its own bias cell, its code nets at their
+  levels and its other inputs held at the CML level, and the currents are summed (cells at
+  equal levels are solved once). At typical the sum matches the joint operating point to
+  0.01 % (2.5754 against 2.5751 mA). The step takes about 10 s at fast.
+
+### Lane bench: the DACs were still turning on during the PRBS run
+- Failed: SE followed a threshold near 5 mV at typical and -10 mV at fast, where the trained
+  error code asked for 153 and 125 mV. The lane drew 2.50 mA from VDD against the cells'
+  expected 2.79 mA at typical, and 2.30 against 2.79 mA at slow.
+- Cause: every idac's unit sinks share one gate line (nd), and after power-up only the
+  8-LSB copy current charges it through every unit's gate. The units run near weak
+  inversion, so a few tens of mV on that line are most of their current. With the clock at
+  2 ns, the error DAC's line stood at 0.267 V at 5.5 ns against 0.344 V at its operating
+  point (typical), so it gave roughly a tenth of its code's current, and the h1 DACs about
+  half. The line settles in about 20 ns (error DAC, bias line and idacs alone: 0.328 V at
+  12 ns and 0.342 V at 20 ns at typical, 0.347 of 0.355 V at 20 ns at slow). The SE
+  pairing was right: SE matched the sign of the slicer input on bit 8j+6 in all 21 words at
+  typical, and the printed threshold was only the middle of the gap between the smallest
+  levels of either sign (-128 and +138 mV). An `.ic` on the gate lines does not help,
+  because the supply ramp discharges them within 300 ps.
+- Fix: the clock starts at 24 ns and data 0.5 ns later. The power-up before the clock is
+  simulated but not written. The PRBS run now takes 1268 to 1507 s instead of 820 to 925 s.
+  The results are in the table below.
+
+  | corner | se_threshold_mv | se_threshold_expected_mv | i_vdd_ma | i_vdd_expected_ma |
+  |---|---|---|---|---|
+  | typical | 164.0 | 153.3 | 2.754 | 2.761 |
+  | slow | 191.4 | 176.1 | 2.764 | 2.777 |
+  | fast | 125.1 | 124.7 | 3.022 | 3.020 |
+  | slow_cold | 222.8 | 165.8 | 2.558 | 2.554 |
+
+  The few words on the wrong side of the split (2, 1, 2 and 1 of about 20) follow the
+  previous bit. A one before lowers the error slicer's trip point and a zero raises it, by
+  about 10 mV at typical and fast and by about 27 mV at slow_cold, which is the slicer's
+  own memory of the last UI. At slow_cold SE switches between 162 and 175 mV after a one
+  and between 209 and 236 mV after a zero; the single split takes the second, 34 % over the
+  code's static threshold. The static LSB from characterisation does not see that memory,
+  and the LMS closes its loop around the error slicer itself, so the trained code absorbs
+  it. Silicon is not affected by the DACs' settling, because its supplies ramp over
+  microseconds and training starts long after that.
+
 ## Channels and bench sources
 
 ### Construction
@@ -1189,14 +1242,15 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   covers. Warnings during a deck's power-up and warnings of a bench's own parts are not the
   cell's and are counted apart (doc/crossed-corners.md).
 
-#### The error slicer's threshold in the whole lane (open)
+#### The error slicer's threshold in the whole lane
 - Found: in the lane run at slow the SE stream matched the bits sent best at a threshold of
   about 5 mV, while the trained error code (55) sets 176 mV on the DFE cells alone; the VDD
   current was 2.30 mA against 2.79 mA expected from the cells.
 - Cause: not found. The codes reach rx_dfe's error idac pins at their levels (the deck's
   sources were read), and tests/review/f3_thresholds.py shows the error DAC's range on the
   slicer with its DACs alone.
-- Fix: none yet; the item stays in signoff/pending.
+- Fix: found later. The idacs were still turning on during the PRBS run (see "Lane bench: the
+  DACs were still turning on during the PRBS run"); the clock now starts at 24 ns.
 
 #### The offset bench cannot run in CI
 - Failed: one mismatch sample costs about 40 CPU minutes (45 s a simulated nanosecond, most of
