@@ -87,13 +87,20 @@ def run(deck_text, folder, name="run", timeout=3600, heartbeat=120):
                     raise RuntimeError(f"ngspice timed out after {timeout} s on {deck}")
                 print(f"[ngspice] {name} running, {elapsed:.0f} s", file=sys.stderr, flush=True)
     log = (folder / f"{name}.log").read_text(errors="replace")
-    # "singular matrix" during gmin stepping is a warning ngspice recovers from; an
-    # analysis that does not recover ends in an Error line or a non-zero exit
-    bad = re.search(r"^(Error|.*fatal|.*Timestep too small)", log, re.M | re.I)
+    bad = failed_line(log)
     if p.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed on {deck} (exit {p.returncode}): "
-                           f"{bad.group(0) if bad else log[-400:]}")
+                           f"{bad or log[-400:]}")
     return log
+
+
+def failed_line(log):
+    """The first line of an ngspice log that says an analysis failed, or None."""
+    # "singular matrix" during gmin stepping is a warning ngspice recovers from; an
+    # analysis that does not recover ends in an Error line or a non-zero exit. A deck's own
+    # vector named errors is not an Error line.
+    bad = re.search(r"^(Error\b|.*fatal|.*Timestep too small).*$", log, re.M | re.I)
+    return bad.group(0) if bad else None
 
 
 def measures(log):

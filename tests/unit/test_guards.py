@@ -5,6 +5,7 @@ import numpy as np
 
 from known import case, finish, raises
 import lane
+import spicelib
 
 LISTING = """
 Circuit: * t
@@ -30,6 +31,13 @@ def main():
          f"{signal} with signal, {powerup} at power-up")
     case("unreadable SOA line raises",
          raises(lambda: lane.soa_warnings(LOG + "Vce has exceeded Vce_max\n", 1.5e-9), lane.BenchError))
+
+    case("ngspice Error line found", spicelib.failed_line("x\nError: unknown subckt: xd\n") ==
+         "Error: unknown subckt: xd")
+    case("timestep too small found", spicelib.failed_line("doAnalyses: TRAN:  Timestep too small\n")
+         is not None)
+    case("a deck's errors vector is no Error line",
+         spicelib.failed_line("errors = 0.000e+00\ncompared = 7.2e+01\n") is None)
 
     bits = lane.idac_bits(-21, 7)
     case("idac code -21", bits["s"] == 0 and [bits[f"u{i}"] for i in range(7)] == [1, 1, 0, 0, 0, 0, 0]
