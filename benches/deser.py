@@ -22,8 +22,9 @@ T_CK = 1.5e-9           # the bench clock starts once the bias line has settled
 T_STEADY = 6e-9         # the converted CK2 toggles steadily before this (3.7 ns at slow)
 T_WORD = 4e-9           # CK250 period
 T_TAIL = 0.5e-9         # simulated past the last sampling edge
-T_STEP = 10e-12         # maximum time step: 15 ps and more end in "timestep too small" in the
-                        # CK2 converter's followers, saturated while the CML clock starts
+T_STEPS = [10e-12, 5e-12]  # maximum time step: 15 ps and more end in "timestep too small" in
+                           # the CK2 converter's followers, saturated while the CML clock
+                           # starts; the second is tried where the first fails that way
 MIN_BITS = 127
 
 
@@ -93,7 +94,7 @@ def clock(t0, tstop, low, high, edge=20e-12, width=105e-12):
     return p
 
 
-def deck(hdr_lines, vcc, vdd, tstop, words, bits, t_clk0, t_data0):
+def deck(hdr_lines, vcc, vdd, tstop, words, bits, t_clk0, t_data0, t_step):
     n_slots = int(tstop / T4) + 2
     s = ["deser bench: CML demux12_2g and div2_2g into rx_deser (R5)", hdr_lines,
          f".include {ROOT / 'lane/rx_deser.spice'}",
@@ -161,7 +162,7 @@ def deck(hdr_lines, vcc, vdd, tstop, words, bits, t_clk0, t_data0):
           "* pause when the converted CK2 is steady and find the rising edge that ends its last",
           "* period more than 25 ps off 500 ps",
           f"stop when time > {T_STEADY:.6g}",
-          f"tran 2p {tstop:.6g} 0 {T_STEP:.6g} uic",
+          f"tran 2p {tstop:.6g} 0 {t_step:.6g} uic",
           f"meas tran t_last when v(xrx.c2g)={th} rise=last",
           "let k = 1",
           "let t_rise = 0",
@@ -225,11 +226,17 @@ def main():
     t_clk0 = T_CK + 100e-12
     t_data0 = t_clk0 + 10e-12 + 125e-12 + 60e-12 - 125e-12 - UI / 2
     tstop = T_STEADY + (a.words + 3.25) * T_WORD + T_TAIL
-    text = deck(hdr, vcc, vdd, tstop, a.words, bits, t_clk0, t_data0)
-    try:
-        log = spicelib.run(text, work, "deser", timeout=4 * 3600)
-    except RuntimeError as e:
-        raise BenchError(str(e))
+    for t_step in T_STEPS:
+        text = deck(hdr, vcc, vdd, tstop, a.words, bits, t_clk0, t_data0, t_step)
+        try:
+            log = spicelib.run(text, work, "deser", timeout=4 * 3600)
+            break
+        except RuntimeError as e:
+            if "Timestep too small" not in str(e) or t_step == T_STEPS[-1]:
+                raise BenchError(str(e))
+            print(f"[deser] timestep too small at a {t_step * 1e12:.0f} ps maximum step; "
+                  "running again with a smaller one", file=sys.stderr, flush=True)
+    print(f"max_step_ps = {t_step * 1e12:.1f}")
     dat = work / "deser.dat"
     if not dat.exists():
         raise BenchError("ngspice wrote no waveforms")
