@@ -408,7 +408,8 @@ def loop(a, work, header, cells, vcc, vdd, lsb, fig):
                                 clock_cm), work / "loop", "loop")
             break
         except BenchError:
-            failed = (work / "loop" / "loop.log").read_text(errors="replace")
+            log_file = work / "loop" / "loop.log"
+            failed = log_file.read_text(errors="replace") if log_file.exists() else ""
             if t_ramp is not None or "operating point could not be simulated" not in failed:
                 raise
             print("loop: no operating point found; the loop starts from a supply ramp", flush=True)
