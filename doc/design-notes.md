@@ -1327,3 +1327,15 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   bits, and the cheaper idacs: 5.7 CPU minutes at slow_cold, 9.1 at slow (the failed
   operating point and the ramp's 15 ns). The crossed-select fault still gives 33 errors in
   135 bits at both slow corners.
+
+#### Offset over 20 samples misses 10 mV (run O2)
+- Failed: with the offset bench of commit 825b5e9, 16 of 20 fixed-seed samples at typical
+  ran; the worst slicer's residual exceeded 10 mV in 3 of them at 0 C (up to 12.4 mV) and in
+  7 at 100 C (up to 14.4 mV). Four samples stopped on "timestep too small" (3 ps step) at the
+  first clock edge in the error retime's tail.
+- Cause: the residuals at 0 C and at 100 C have the same sign and a similar size for most
+  slicers, which points to an error left at 25 C rather than to drift; the slicers' hysteresis in these ramps is 16 to 23 mV
+  (self-heating memory of the latch, F9), and the search settles at one edge of that band
+  while the residual is read at its middle. The drift over temperature adds a few mV.
+- Fix: none yet. The slicer's memory has to come down (the master's devices heat during a
+  held decision); the rows stay pending with these figures.
