@@ -74,6 +74,9 @@ def run_deck(deck, corner, work, reuse=False, only_reuse=False):
     log_file = folder / f"{deck}.log"
     if reuse and log_file.exists():
         log = log_file.read_text()
+        bad = spicelib.failed_line(log)
+        if bad:
+            return {"status": f"failed: {bad[:160]}", "figures": {}, "soa": 0}
         soa, devices = soa_count(log, SETTLE.get(deck, 2e-9))
         return {"status": "ran", "figures": spicelib.measures(log), "soa": soa, "devices": devices}
     if only_reuse:
