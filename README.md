@@ -65,10 +65,10 @@ places rx_dfe beside rx_lane.
     make logic    # the logic's bench around the model
     make build    # regenerate the channel and hierarchy netlists
     make signoff  # signoff run on both configurations
-    make offset   # longer sweep: the offset bench's 20 mismatch samples (about 40 CPU minutes each)
+    make offset   # longer sweep: the offset bench's 20 mismatch samples (about 6 CPU minutes each)
     make crossed  # longer sweep: each block's shortest bench at the crossed corners
 
-`make lane` takes about 30 minutes on one core and prints each step's start and end on stderr.
+`make lane` takes about 25 minutes on one core and prints each step's start and end on stderr.
 CI (`.ci/run`) installs what it uses, rebuilds the generated netlists, runs `signoff run` on
 every configuration in signoff/, then `make test`, and prints signoff/pending.
 

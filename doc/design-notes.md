@@ -1339,3 +1339,10 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   while the residual is read at its middle. The drift over temperature adds a few mV.
 - Fix: none yet. The slicer's memory has to come down (the master's devices heat during a
   held decision); the rows stay pending with these figures.
+
+#### R8 step test stopped on its transient (run CI1)
+- Failed: tests/review/r8_idac_step.py stopped on "timestep too small" at 0.4 ns in the
+  slicer's input pair, after the idac was split per use.
+- Cause: a numerical start of that deck's transient at a 20 ps maximum step, from the
+  operating point after the dc sweep; gear integration or a 10 ps step both run through.
+- Fix: a 10 ps maximum step. The test passes (largest one-code step 1.30 LSB, glitch 4.3 LSB).
