@@ -85,7 +85,6 @@ def static_deck(corner, nunary, lo, hi):
             ".control\n"
             "dc Vin -0.45 0.45 0.0025\nlet vo = v(ofsp) - v(ofsn)\nwrdata transfer.txt vo\n"
             # a 20 ps step stops on timestep too small at 0.4 ns in the slicer's input pair
-
             f"tran 1p {tstop:.5e} 0 10p\nlet vo = v(ofsp) - v(ofsn)\nwrdata codes_tran.txt vo\n"
             ".endc\n.end\n"), order
 
