@@ -84,22 +84,15 @@ signoff/pending.
 ## Results
 
 Runs named below (all on this machine, 8 cores):
-- **C2**: `.ci/run` on a fresh clone of commit 29824dc with no HOME, 2026-12-20. Its
-  `signoff run` took 55 minutes of wall time and 231 CPU minutes on 8 cores.
-  signoff/frontend.toml ended SIGNOFF OPEN; signoff/lane.toml ended **SIGNOFF FAIL**, because
-  three items it found were not yet in signoff/pending (the fast corner's lane, the DFE bench
-  at slow, the crossed-select fault that cannot be judged while that row fails). They are there
-  now, and nothing those benches run has changed since; .ci/run was therefore not seen green
-  in this work. With `make test` (about 6 more minutes) CI takes about 61 minutes on 8 cores,
-  over the 30-minute aim, and an estimated 128 minutes or more on 2 cores (the CPU time over
-  two cores), over CI's 120 minutes.
-- **C2t**: `make test` on a second fresh clone of the same work: 17 passed, 1 failed, the
-  failure being r11_r12_lane, which found no `signoff run` report in that clone. Run on
-  C2's report, r11_r12_lane gives its listed miss (energy over the lane subtotal).
-- **O1**: the offset bench, three fixed-seed mismatch samples at typical (`signoff sim
-  signoff/lane.toml offset --corner typical --samples 3`, the bench with six simulated
-  decisions a trim step), about 28 CPU minutes a sample.
-- **X1**: `make crossed` (benches/crossed.py), outside CI: doc/crossed-corners.md.
+- **CI1**: `.ci/run` on a fresh clone of commit 6371f1f with no
+  HOME, 2026-12-20: 42 minutes of wall time and 179 CPU minutes, while other sweeps shared
+  the machine. signoff/frontend.toml and signoff/lane.toml both ended SIGNOFF OPEN (everything
+  that failed is on signoff/pending; the three planted faults were caught); `make test` gave
+  16 passed and 1 failed (the R8 step test stopped on a 20 ps transient step, since fixed).
+- **O2**: the offset bench's 20 fixed-seed samples at typical (`signoff sim -j 2
+  signoff/sweeps/offset.toml offset --corner typical --samples 20`, commit 825b5e9), 57
+  minutes of wall time, about 6 CPU minutes a sample.
+- **X2**: `make crossed` (benches/crossed.py), outside CI: doc/crossed-corners.md.
 
 Every figure is from ngspice on the transistor circuits (schematic: nothing is drawn or
 extracted yet), from the model where it says so, or from the channel models alone. Values are
@@ -107,49 +100,56 @@ given at typical / slow / slow_cold / fast.
 
 | what | figure | limit or target | run |
 |---|---|---|---|
-| PRBS7 errors at S0..S7, long channel, 16 Gb/s | 0 / 0 / 0 / none | 0 | C2, bench lane |
-| bits compared | 176 / 168 / 176 / none | >= 127 | C2, bench lane |
-| DFE-conditioned eye at the slicer input, long channel | 233 / 263 / 291 / none mV, 0.81 / 0.81 / 0.80 / none UI | >= 40 mV, 0.35 UI at the slow corners (design target 90 mV, 0.5 UI) | C2, bench lane |
-| eye without the DFE term, same run | 239 / 270 / 249 / none mV | printed (F2) | C2, bench lane |
-| model pattern eye against the transistor eye | 1.5 / 1.5 / 3.7 / none % | <= 20 % | C2, bench lane (model vs schematic) |
-| npn13G2 SOA warnings with signal | 0 / 0 / 0 / none | 0 | C2, bench lane |
-| codes trained by the RTL on the model (CTLE, h1, dLev) | 14 / 15 / 14 / 14; -4 / -2 / -11 / 0; 55 / 55 / 69 / 44 | - | C2, bench lane (RTL in Icarus on the model) |
-| sample position against the transistor eye's centre (R2) | -0.007 / -0.010 / -0.014 / none UI | within 0.1 UI | C2, bench lane |
-| lane energy (VCC and VDD) | 10.42 / 9.59 / 9.21 / none pJ/bit | lane + deser <= 12 at typical | C2, bench lane |
-| VDD current against the cells' expected sum (F1) | 2.50 / 2.30 / 2.11 / none against 2.79 / 2.79 / 2.57 / none mA | guard: at least half | C2, bench lane |
-| error slicer's switching level against its code (SE) | 5 / 5 / 18 / none against 153 / 176 / 166 / none mV | - (open, signoff/pending) | C2, bench lane |
-| timing margin at 1e-12 | short 0.77 / 0.76 / 0.75 / 0.78; long 0.62 / 0.56 / 0.61 / 0.59 UI | >= 0.2 (short) | C2, bench model (model estimate: noise from .noise, 300 fs rms jitter) |
-| error DAC headroom over dLev + abs(h1) | short 50 / 54 / 18 / 116; long 177 / 207 / 101 / 214 mV | >= 0 at the slow corners | C2, bench model |
-| DFE deciding a closed eye (h1 1.3 h0), errors in bits | none in none (slow), 0 in 136 (slow_cold) | 0, >= 127 | C2, bench dfe |
-| deserialiser, PRBS7 through converters and CMOS 1:8 | 0 / 0 / 0 / 0 errors in 144 / 144 / 144 / 144 bits | 0, >= 127 | C2, bench deser |
-| deserialiser energy | 0.73 pJ/bit (typical) | - | C2, bench deser |
-| termination after trim at 25 C | 0 C: 48.7 / 49.7 / 49.7 / 49.8; 100 C: 51.4 / 52.9 / 52.9 / 51.6 ohm | 45-55 | C2, bench term |
-| return loss at the pad, 0.1 to 8 GHz | 16.6 / 16.2 / 17.9 / 14.8 dB | >= 8 | C2, bench rl |
-| CTLE boost at 8 GHz, least / most code | 2.2 / 13.6 dB (slow), 2.3 / 15.9 dB (slow_cold) | <= 3 / >= 13 | C2, bench ctle |
-| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | C2, bench channel (channel model) |
-| logic bench: failures, cases, unknown outputs | 0, 9, 0 | 0, >= 6, 0 | C2, bench logic (RTL in Icarus on the model at typical) |
-| slicer offset after trim, 0 C / 100 C (worst of five slicers) | 5.1, 8.2, 7.2 / bound 15.0, 7.9, 8.2 mV on three samples | <= 10 | O1 (not in CI; signoff/pending) |
+| PRBS7 errors at S0..S7, long channel, 16 Gb/s | 0 / 0 / 0 / 0 | 0 | CI1, bench lane |
+| bits compared | 176 / 168 / 168 / 168 | >= 127 | CI1, bench lane |
+| DFE-conditioned eye at the slicer input, long channel | 232 / 263 / 291 / 185 mV, 0.81 / 0.83 / 0.80 / 0.83 UI | >= 40 mV, 0.35 UI at the slow corners | CI1, bench lane |
+| eye without the DFE term, same run | 239 / 269 / 250 / 185 mV | printed (F2) | CI1, bench lane |
+| model pattern eye against the transistor eye | 1.8 / 1.6 / 3.7 / 2.2 % | <= 20 % | CI1, bench lane (model vs schematic) |
+| npn13G2 SOA warnings with signal | 0 / 0 / 0 / 0 | 0 | CI1, bench lane |
+| codes trained by the RTL on the model (CTLE, h1, dLev, error threshold) | 14 / 15 / 14 / 14; -4 / -2 / -11 / 0; 55 / 55 / 69 / 44; 52 / 55 / 58 / 44 | - | CI1, bench lane (RTL in Icarus on the model) |
+| sample position against the transistor eye's centre (R2) | -0.006 / -0.017 / -0.014 / 0.000 UI | within 0.1 UI | CI1, bench lane |
+| lane energy (VCC and VDD) | 10.47 / 9.64 / 9.25 / 11.62 pJ/bit | lane + deser <= 12 at typical | CI1, bench lane |
+| lane + deserialiser energy at typical | 11.21 pJ/bit | <= 12 (stretch 8) | CI1, goal energy_pj_per_bit |
+| VDD current against the cells' expected sum (F1) | 2.75 / 2.76 / 2.56 / 3.02 against 2.76 / 2.78 / 2.55 / 3.02 mA | guard: at least half | CI1, bench lane |
+| error slicer's switching level against its code (SE) | 164 / 191 / 223 / 125 against 153 / 176 / 166 / 125 mV | - (slow_cold open, signoff/pending) | CI1, bench lane |
+| timing margin at 1e-12 | short 0.77 / 0.76 / 0.75 / 0.78; long 0.62 / 0.56 / 0.61 / 0.59 UI | >= 0.2 (short) | CI1, bench model (model estimate: noise from .noise, 300 fs rms jitter) |
+| error DAC headroom over dLev + abs(h1) | short 50 / 54 / 18 / 116; long 177 / 207 / 101 / 214 mV | >= 0 at the slow corners | CI1, bench model |
+| DFE deciding a closed eye (h1 1.3 h0), errors in bits | 0 in 134 (slow), 0 in 134 (slow_cold); eye -127 / -127 mV without the DFE, 197 / 200 mV with it | 0, >= 127 | CI1, bench dfe |
+| deserialiser, PRBS7 through converters and CMOS 1:8 | 0 / 0 / 0 / 0 errors in 144 / 144 / 144 / 144 bits | 0, >= 127 | CI1, bench deser |
+| deserialiser energy | 0.74 / 0.59 / 0.56 / 0.93 pJ/bit | - | CI1, bench deser |
+| termination after trim at 25 C | 0 C: 48.7 / 49.7 / 49.7 / 49.8; 100 C: 51.4 / 52.9 / 52.9 / 51.6 ohm | 45-55 | CI1, bench term |
+| return loss at the pad, 0.1 to 8 GHz | 16.6 / 16.2 / 17.9 / 14.8 dB | >= 8 | CI1, bench rl |
+| CTLE boost at 8 GHz, least / most code | 2.2 / 13.6 dB (slow), 2.3 / 15.9 dB (slow_cold) | <= 3 / >= 13 | CI1, bench ctle |
+| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | CI1, bench channel (channel model) |
+| logic bench: failures, cases, unknown outputs | 0, 9, 0 | 0, >= 6, 0 | CI1, bench logic (RTL in Icarus on the model at typical) |
+| slicer offset after trim, worst of five slicers, 0 C / 100 C | up to 12.4 / 14.4 mV; over 10 mV in 3 / 7 of the 16 samples that ran (4 stopped on the solver's time step) | <= 10 | O2 (not in CI; signoff/pending) |
 
-"none" marks a figure the run did not give: at fast the lane bench stops in its expected-VDD
-step (no operating point of the 1.2 V cells alone at fast), and at slow the DFE bench stops on
-an h1 code beyond the DAC's range from its own LSB measurement; both stand in signoff/pending.
-The error slicer's switching level in the whole lane does not follow its code (SE row above),
-so the LMS is shown on the model and the error DAC on the DFE cells alone.
+The slicers' offset misses its row: their latches keep 16 to 23 mV of hysteresis in the
+offset bench's ramps (self-heating), so the trim settles at one edge of that band; the rows
+stand in signoff/pending with these figures, and the offset bench runs outside CI because 20
+samples cost about 120 CPU minutes. At slow_cold the error slicer's switching level in the
+lane sits 34 % over its code's static threshold, from the slicer's memory of the previous
+bit.
 
-The faults of signoff/lane.toml (mux-latch selects crossed, the CTLE's MSB plate on the wrong
-side, the LMS's h1 sign swapped) are planted by `signoff run` in copies; C2 reports each as
-caught or not in its faults check. A transistor run proves no low error rate: the bit counts
-above are the bits simulated. The model's margins are estimates with the noise of the front
-end's .noise run carried to the slicer and 300 fs rms of clock jitter. No compliance with any
-standard is claimed; the channels are the project's own models.
+The faults of signoff/lane.toml were all caught in CI1: the mux-latch selects crossed (33
+errors in 135 bits at both slow corners of bench dfe), the CTLE's MSB plate on the wrong side
+(error-DAC headroom -269 mV at slow) and the LMS's h1 sign swapped (2 failures of bench
+logic). A transistor run proves no low error rate: the bit counts above are the bits
+simulated. The model's margins are estimates with the noise of the front end's .noise run
+carried to the slicer and 300 fs rms of clock jitter. No compliance with any standard is
+claimed; the channels are the project's own models.
+
+CI time: CI1 used 179 CPU minutes, so about 90 minutes on 2 cores (the CPU time over two
+cores; the longest single simulation, one whole-lane run, takes about 25 minutes), and 42
+minutes on 8 cores with other work on the machine.
 
 ## Plots
 
 | plot | run |
 |---|---|
 | doc/img/channel_loss.png | bench channel (channel models) |
-| doc/img/eye_typical.png, eye_slow_cold.png | C2, bench lane (schematic, `benches/plot_lane.py`) |
-| doc/img/pulse_typical.png, pulse_slow_cold.png | C2, bench lane: the model's pulse against a fit to the PRBS run |
+| doc/img/eye_typical.png, eye_slow_cold.png | CI1, bench lane (schematic, `benches/plot_lane.py`) |
+| doc/img/pulse_typical.png, pulse_slow_cold.png | CI1, bench lane: the model's pulse against a fit to the PRBS run |
 | doc/img/bathtub_long_typical.png | `python3 -m model.analysis --corner typical --plot` (model estimate) |
 | doc/img/training_typical.png | `benches/plot_training.py`: rx_logic in Icarus trained on the model at typical |
 
