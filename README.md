@@ -92,7 +92,9 @@ Runs named below (all on this machine, 8 cores):
 - **O2**: the offset bench's 20 fixed-seed samples at typical (`signoff sim -j 2
   signoff/sweeps/offset.toml offset --corner typical --samples 20`, commit 825b5e9), 57
   minutes of wall time, about 6 CPU minutes a sample.
-- **X2**: `make crossed` (benches/crossed.py), outside CI: doc/crossed-corners.md.
+- **X2**: `python3 benches/crossed.py --jobs 2` on commit ec4b92d, outside CI, then the dfe and deser
+  benches again with the block decks' logs reused (`--reuse --jobs 3`) after the fixes of commit
+  be167c5 (the deser bench's second time step, the log check): doc/crossed-corners.md.
 
 Every figure is from ngspice on the transistor circuits (schematic: nothing is drawn or
 extracted yet), from the model where it says so, or from the channel models alone. Values are
@@ -156,8 +158,10 @@ minutes on 8 cores with other work on the machine.
 ## Crossed corners
 
 Each block's shortest bench ran once at three crossings of the specification's ranges that no
-locked corner covers (run X1, doc/crossed-corners.md): fast devices at 100 C with low supplies,
+locked corner covers (run X2, doc/crossed-corners.md): fast devices at 100 C with low supplies,
 slow devices with fast resistors and capacitors at 0 C, and fast devices with slow resistors
-and capacitors at 0 C. The CTLE's most boost falls to 12.1 and 13.0 dB at the first two, and the
-mux-latch loading the slicer bench shows SOA warnings at the third; both stand in
-signoff/pending. Every other block passed.
+and capacitors at 0 C. The CTLE's most boost falls to 12.1 and 13.0 dB at the first two. The
+dfe_loop deck finds no operating point at the third, and the DFE bench does not complete at
+any crossing (a solver stop, an h1 code beyond the DAC for its fixed 169 mV h1, SOA warnings
+from its ramp start). The deserialiser bench passes at all three. The mux-latch's SOA
+warnings of run X1 are gone with its resistor sinks. The open cases stand in signoff/pending.

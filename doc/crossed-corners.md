@@ -19,15 +19,17 @@ bench ran, every locked row its figures answer held and no SOA warning was print
 | sbuf | pass | pass | pass |
 | fe_lin | pass | pass | pass |
 | fe_level_shift | pass | pass | pass |
-| slicer_tcq | pass | pass | miss: 9012 SOA warnings (q.xl.xqe3) |
+| slicer_tcq | pass | pass | pass |
 | idac_step | pass | pass | pass |
-| dfe_loop | pass | pass | pass |
+| dfe_loop | pass | pass | failed: Error: Transient op failed, timestep too small |
 | retime_ff | pass | pass | pass |
 | clk_path | pass | pass | pass |
 | div2 | pass | pass | pass |
 | demux | pass | pass | pass |
 | deser_conv | pass | pass | pass |
 | deser_cmos | pass | pass | pass |
+| deser | pass | pass | pass |
+| dfe | failed: exit 1: exit 1): doAnalyses: TRAN:  Timestep too small; time = 1.30823e-09, timestep = 2.5e-24: trouble with xcv_ck.xqfn:npn13g2_nx_vbic-instance q.xcv_ck.xqfn.qnpn13g2 | failed: exit 1: dfe bench failed: code 72 beyond the DAC's range | miss: 2204 SOA warnings () |
 
 Figures of each run:
 
@@ -43,14 +45,20 @@ Figures of each run:
 - demux at fast_hot_low (0 s): sp_hi = 2.397, sp_lo = 2.093, sn_hi = 2.39, sn_lo = 2.082, e0_hi = 2.386, e0_lo = 2.092, i_tree = -0.006037, s_swing_mv = 315.1, s_cm_v = 2.24, e_swing_mv = 294.4, e_cm_v = 2.239, i_demux_tree_ma = 6.037
 - demux at fast_slow_rc (0 s): sp_hi = 2.411, sp_lo = 2.278, sn_hi = 2.652, sn_lo = 2.588, e0_hi = 2.638, e0_lo = 2.283, i_tree = -0.006064, s_swing_mv = 374.8, s_cm_v = 2.465, e_swing_mv = 354.7, e_cm_v = 2.46, i_demux_tree_ma = 6.064
 - demux at slow_cold_fast_rc (0 s): sp_hi = 2.204, sp_lo = 2.084, sn_hi = 2.397, sn_lo = 2.338, e0_hi = 2.387, e0_lo = 2.101, i_tree = -0.005968, s_swing_mv = 313.2, s_cm_v = 2.241, e_swing_mv = 286.1, e_cm_v = 2.244, i_demux_tree_ma = 5.968
+- deser at fast_hot_low (398 s): max_step_ps = 5, ck2_steady_from_ns = 1.846, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.7432, i_vcc_conv_ma = 2.915, i_vdd_ma = 4.359, i_vcc_drivers_ma = 6.265, latency_bits = 8, setup_ns = 3.793, hold_ns = 0.1649, ck2_duty_min_pct = 51.79, ck2_duty_max_pct = 52.39, soa_warnings = 5
+- deser at fast_slow_rc (462 s): max_step_ps = 5, ck2_steady_from_ns = 1.84, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.8111, i_vcc_conv_ma = 2.636, i_vdd_ma = 4.808, i_vcc_drivers_ma = 6.309, latency_bits = 8, setup_ns = 3.822, hold_ns = 0.1341, ck2_duty_min_pct = 51.94, ck2_duty_max_pct = 54.16, soa_warnings = 5
+- deser at slow_cold_fast_rc (259 s): max_step_ps = 10, ck2_steady_from_ns = 3.448, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.642, i_vcc_conv_ma = 2.679, i_vdd_ma = 3.428, i_vcc_drivers_ma = 6.242, latency_bits = 24, setup_ns = 3.651, hold_ns = 0.2579, ck2_duty_min_pct = 46.84, ck2_duty_max_pct = 47.05, soa_warnings = 5
 - deser_cmos at fast_hot_low (0 s): ta1r1 = 8.264e-09, ta1r2 = 9.264e-09, per_a1_ns = 1, ta2r1 = 8.023e-09, ta2r2 = 1.002e-08, per_a2_ns = 2, ta3r1 = 5.307e-09, ta3r2 = 9.306e-09, per_a3_ns = 4, tb1r1 = 8.264e-09, tb1r2 = 9.264e-09, per_b1_ns = 1, tb2r1 = 7.023e-09, tb2r2 = 9.023e-09
 - deser_cmos at fast_slow_rc (0 s): ta1r1 = 8.2e-09, ta1r2 = 9.2e-09, per_a1_ns = 0.9999, ta2r1 = 7.91e-09, ta2r2 = 9.909e-09, per_a2_ns = 2, ta3r1 = 5.14e-09, ta3r2 = 9.138e-09, per_a3_ns = 3.998, tb1r1 = 8.2e-09, tb1r2 = 9.2e-09, per_b1_ns = 0.9999, tb2r1 = 6.91e-09, tb2r2 = 8.909e-09
 - deser_cmos at slow_cold_fast_rc (0 s): ta1r1 = 8.449e-09, ta1r2 = 9.449e-09, per_a1_ns = 1, ta2r1 = 8.329e-09, ta2r2 = 1.033e-08, per_a2_ns = 2, ta3r1 = 5.744e-09, ta3r2 = 9.743e-09, per_a3_ns = 3.999, tb1r1 = 8.449e-09, tb1r2 = 9.449e-09, per_b1_ns = 1, tb2r1 = 7.329e-09, tb2r2 = 9.329e-09
 - deser_conv at fast_hot_low (0 s): d_r1 = 1.224e-08, d_f1 = 1.275e-08, d_r2 = 1.324e-08, duty_data_pct = 51.06, k_r1 = 1.274e-08, k_f1 = 1.3e-08, k_r2 = 1.374e-08, duty_clk_pct = 51.86, tin_d = 1.213e-08, delay_data_ps = 112.3, tin_k = 1.262e-08, delay_clk_ps = 118.8, i_vcc = -0.000593, i_vdd = -0.0004977
 - deser_conv at fast_slow_rc (0 s): d_r1 = 1.222e-08, d_f1 = 1.273e-08, d_r2 = 1.322e-08, duty_data_pct = 51.18, k_r1 = 1.273e-08, k_f1 = 1.299e-08, k_r2 = 1.373e-08, duty_clk_pct = 52.26, tin_d = 1.213e-08, delay_data_ps = 94.38, tin_k = 1.262e-08, delay_clk_ps = 102.2, i_vcc = -0.0005424, i_vdd = -0.0005495
 - deser_conv at slow_cold_fast_rc (0 s): d_r1 = 1.232e-08, d_f1 = 1.281e-08, d_r2 = 1.332e-08, duty_data_pct = 48.76, k_r1 = 1.281e-08, k_f1 = 1.305e-08, k_r2 = 1.381e-08, duty_clk_pct = 47.78, tin_d = 1.213e-08, delay_data_ps = 198.5, tin_k = 1.262e-08, delay_clk_ps = 186, i_vcc = -0.0004915, i_vdd = -0.0003509
-- dfe_loop at fast_hot_low (0 s): tk = 4.969e-09, vk = -0.2745, errors = 0, compared = 72
-- dfe_loop at fast_slow_rc (0 s): errors = 0, compared = 72
+- dfe at fast_hot_low (116 s): failed: exit 1: exit 1): doAnalyses: TRAN:  Timestep too small; time = 1.30823e-09, timestep = 2.5e-24: trouble with xcv_ck.xqfn:npn13g2_nx_vbic-instance q.xcv_ck.xqfn.qnpn13g2
+- dfe at fast_slow_rc (705 s): h1_trip_plus_mv = 192.8, h1_trip_minus_mv = -191.2, h1_lsb_mv = 3.254, h0_mv = 130, h1_mv = 169, h2_mv = 10, h1_code = 52, eth_code = 40, ck8_to_slicer_clock_ps = 14.86, clock_cm_v = 1.888, loop_from_ramp = 1, soa_violations = 2204, soa_powerup_warnings = 5145, eye_no_dfe_mv = -125.2
+- dfe at slow_cold_fast_rc (4 s): failed: exit 1: dfe bench failed: code 72 beyond the DAC's range
+- dfe_loop at fast_hot_low (0 s): tk = 4.969e-09, vk = -0.2742, errors = 0, compared = 72
+- dfe_loop at fast_slow_rc (0 s): failed: Error: Transient op failed, timestep too small
 - dfe_loop at slow_cold_fast_rc (0 s): tk = 4.97e-09, vk = -0.275, errors = 0, compared = 72
 - div2 at fast_hot_low (0 s): t4i_1 = 6.112e-09, t4i_5 = 7.112e-09, t4q_1 = 6.168e-09, t2i_1 = 6.032e-09, t2i_3 = 7.034e-09, t2q_1 = 6.139e-09, t4_first = 1.106e-09, t2_first = 9.51e-10, c4_hi = 1.631, c4_lo = 1.341, c2_hi = 1.615, c2_lo = 1.325, i_d4 = -0.001954, i_d2 = -0.001953
 - div2 at fast_slow_rc (0 s): t4i_1 = 6.112e-09, t4i_5 = 7.112e-09, t4q_1 = 6.168e-09, t2i_1 = 6.033e-09, t2i_3 = 7.032e-09, t2q_1 = 6.141e-09, t4_first = 9.402e-10, t2_first = 9.179e-10, c4_hi = 1.793, c4_lo = 1.41, c2_hi = 1.784, c2_lo = 1.41, i_d4 = -0.001956, i_d2 = -0.001957
@@ -61,9 +69,9 @@ Figures of each run:
 - fe_lin at fast_hot_low (0 s): lpad_hi = 0.4073, lpad_lo = -0.4072, lout_hi = 0.2689, lout_lo = -0.2691, spad_hi = 0.05041, spad_lo = -0.0504, sout_hi = 0.03496, sout_lo = -0.035, fe_out_min_v = 1.685, fe_pad_vppd_large = 0.8144, fe_out_vppd_large = 0.538, fe_gain_large_db = -3.601, fe_gain_small_db = -3.173, fe_compression_db = -0.4282
 - fe_lin at fast_slow_rc (0 s): lpad_hi = 0.4044, lpad_lo = -0.4043, lout_hi = 0.4031, lout_lo = -0.4035, spad_hi = 0.04975, spad_lo = -0.04973, sout_hi = 0.05282, sout_lo = -0.05288, fe_out_min_v = 1.804, fe_pad_vppd_large = 0.8087, fe_out_vppd_large = 0.8066, fe_gain_large_db = -0.02239, fe_gain_small_db = 0.5275, fe_compression_db = -0.5498
 - fe_lin at slow_cold_fast_rc (0 s): lpad_hi = 0.4057, lpad_lo = -0.4056, lout_hi = 0.263, lout_lo = -0.2633, spad_hi = 0.0493, spad_lo = -0.04928, sout_hi = 0.03668, sout_lo = -0.03672, fe_out_min_v = 1.817, fe_pad_vppd_large = 0.8113, fe_out_vppd_large = 0.5262, fe_gain_large_db = -3.76, fe_gain_small_db = -2.562, fe_compression_db = -1.197
-- idac_step at fast_hot_low (0 s): gain = 0.7708, vo_before = -0.06998, vo_after = -0.07223, vo_max = -0.05696, vo_min = -0.08647, thr_before_mv = 90.79, thr_after_mv = 93.71, step_mv = 2.915, glitch_mv = 18.48, vgs = 1.366, vgb = 1.692, vp = 1.403, vn = 1.158, v2 = 0.8674
-- idac_step at fast_slow_rc (0 s): gain = 0.809, vo_before = -0.084, vo_after = -0.0867, vo_max = -0.0674, vo_min = -0.1055, thr_before_mv = 103.8, thr_after_mv = 107.2, step_mv = 3.344, glitch_mv = 23.3, vgs = 1.509, vgb = 1.929, vp = 1.509, vn = 1.266, v2 = 1.013
-- idac_step at slow_cold_fast_rc (0 s): gain = 0.7893, vo_before = -0.05847, vo_after = -0.06035, vo_max = -0.04677, vo_min = -0.07505, thr_before_mv = 74.08, thr_after_mv = 76.46, step_mv = 2.378, glitch_mv = 18.63, vgs = 1.607, vgb = 1.91, vp = 1.381, vn = 1.118, v2 = 1.005
+- idac_step at fast_hot_low (0 s): gain = 0.7708, vo_before = -0.06998, vo_after = -0.07223, vo_max = -0.05662, vo_min = -0.08639, thr_before_mv = 90.79, thr_after_mv = 93.71, step_mv = 2.915, glitch_mv = 18.37, vgs = 1.366, vgb = 1.692, vp = 1.403, vn = 1.158, v2 = 0.8674
+- idac_step at fast_slow_rc (0 s): gain = 0.809, vo_before = -0.084, vo_after = -0.0867, vo_max = -0.067, vo_min = -0.1055, thr_before_mv = 103.8, thr_after_mv = 107.2, step_mv = 3.343, glitch_mv = 23.18, vgs = 1.509, vgb = 1.929, vp = 1.509, vn = 1.266, v2 = 1.013
+- idac_step at slow_cold_fast_rc (0 s): gain = 0.7893, vo_before = -0.05847, vo_after = -0.06034, vo_max = -0.04656, vo_min = -0.07503, thr_before_mv = 74.08, thr_after_mv = 76.46, step_mv = 2.377, glitch_mv = 18.6, vgs = 1.607, vgb = 1.91, vp = 1.381, vn = 1.118, v2 = 1.005
 - retime_ff at fast_hot_low (0 s): tc3 = 1.03e-09, tq3 = 1.049e-09, tcq_ps = 19.55, tck = 2.03e-09, qk = 0.2547, q_1 = 0.2548, q_2 = 0.2547, q_3 = -0.2551, q_4 = 0.2551, q_5 = 0.2547
 - retime_ff at fast_slow_rc (0 s): tc3 = 1.029e-09, tq3 = 1.051e-09, tcq_ps = 21.59, tck = 2.029e-09, qk = 0.3051, q_1 = 0.3052, q_2 = 0.3051, q_3 = -0.3055, q_4 = 0.3057, q_5 = 0.3051
 - retime_ff at slow_cold_fast_rc (0 s): tc3 = 1.03e-09, tq3 = 1.05e-09, tcq_ps = 19.91, tck = 2.03e-09, qk = 0.2496, q_1 = 0.2498, q_2 = 0.2496, q_3 = -0.2501, q_4 = 0.2502, q_5 = 0.2496
@@ -73,9 +81,9 @@ Figures of each run:
 - sbuf at fast_hot_low (0 s): cm_out_v = 2.153, i_sbuf_ma = 3.916, dc_gain_db = 0.5584, gdb8 = -0.8432, gdb12 = -1.98, gpk = 0.6536, bw3 = 1.373e+10, g8_db = -1.402, g12_db = -2.539, peak_db = 0.09514, bw3_ghz = 13.73, omax = 0.04835, omin = -0.04833, omax2 = 0.426
 - sbuf at fast_slow_rc (0 s): cm_out_v = 2.359, i_sbuf_ma = 3.938, dc_gain_db = -2.609, gdb8 = -2.246, gdb12 = -2.441, gpk = -2.236, bw3 = 3.644e+10, g8_db = 0.3633, g12_db = 0.1688, peak_db = 0.3731, bw3_ghz = 36.44, omax = 0.03361, omin = -0.03361, omax2 = 0.3323
 - sbuf at slow_cold_fast_rc (0 s): cm_out_v = 2.156, i_sbuf_ma = 3.889, dc_gain_db = -1.045, gdb8 = -1.889, gdb12 = -2.729, gpk = -0.952, bw3 = 1.839e+10, g8_db = -0.8439, g12_db = -1.684, peak_db = 0.09297, bw3_ghz = 18.39, omax = 0.04027, omin = -0.04026, omax2 = 0.3833
-- slicer_tcq at fast_hot_low (0 s): vce_t1 = 1.407, vce_t2 = 1.407, tail_vce_700 = 1.407, tc2 = 1.548e-10, tq2 = 1.628e-10, tc6 = 6.548e-10, tq6 = 6.631e-10, tcq_300_ps = 8.051, tcq_100_ps = 8.262, tck = 4.405e-09, odk = 0.2207, od_1 = 0.2207, od_2 = -0.2222, od_3 = 0.2223
-- slicer_tcq at fast_slow_rc (0 s): vce_t1 = 1.577, vce_t2 = 1.577, tail_vce_700 = 1.577, tc2 = 1.542e-10, tq2 = 1.617e-10, tc6 = 6.542e-10, tq6 = 6.616e-10, tcq_300_ps = 7.417, tcq_100_ps = 7.362, tck = 4.404e-09, odk = 0.2664, od_1 = 0.2661, od_2 = -0.2677, od_3 = 0.2676
-- slicer_tcq at slow_cold_fast_rc (0 s): vce_t1 = 1.327, vce_t2 = 1.326, tail_vce_700 = 1.327, tc2 = 1.551e-10, tq2 = 1.64e-10, tc6 = 6.551e-10, tq6 = 6.64e-10, tcq_300_ps = 8.92, tcq_100_ps = 8.952, tck = 4.405e-09, odk = 0.228, od_1 = 0.2274, od_2 = -0.2292, od_3 = 0.2287
+- slicer_tcq at fast_hot_low (0 s): vce_t1 = 1.407, vce_t2 = 1.407, tail_vce_700 = 1.407, tc2 = 1.548e-10, tq2 = 1.628e-10, tc6 = 6.548e-10, tq6 = 6.631e-10, tcq_300_ps = 8.053, tcq_100_ps = 8.264, tck = 4.405e-09, odk = 0.2207, od_1 = 0.2207, od_2 = -0.2222, od_3 = 0.2222
+- slicer_tcq at fast_slow_rc (0 s): vce_t1 = 1.577, vce_t2 = 1.577, tail_vce_700 = 1.577, tc2 = 1.542e-10, tq2 = 2.867e-10, tc6 = 6.542e-10, tq6 = 7.866e-10, tcq_300_ps = 132.5, tcq_100_ps = 132.4, tck = 4.404e-09, odk = 0.2663, od_1 = 0.2661, od_2 = -0.2676, od_3 = 0.2675
+- slicer_tcq at slow_cold_fast_rc (0 s): vce_t1 = 1.327, vce_t2 = 1.326, tail_vce_700 = 1.327, tc2 = 1.551e-10, tq2 = 2.89e-10, tc6 = 6.551e-10, tq6 = 7.89e-10, tcq_300_ps = 133.9, tcq_100_ps = 133.9, tck = 4.405e-09, odk = 0.2279, od_1 = 0.2273, od_2 = -0.2292, od_3 = 0.2286
 - term at fast_hot_low (0 s): rin_code0 = 55.92, rin_code1 = 53.51, rin_code2 = 51.39, rin_code3 = 49.49, rin_code4 = 47.82, rin_code5 = 46.29, rin_code6 = 44.92, rin_code7 = 43.67, rin_code8 = 42.54, rin_code9 = 41.49, rin_code10 = 40.53, rin_code11 = 39.64, rin_code12 = 38.83, rin_code13 = 38.06
 - term at fast_slow_rc (0 s): rin_code0 = 65.23, rin_code1 = 61.91, rin_code2 = 59.04, rin_code3 = 56.51, rin_code4 = 54.29, rin_code5 = 52.28, rin_code6 = 50.49, rin_code7 = 48.87, rin_code8 = 47.42, rin_code9 = 46.08, rin_code10 = 44.85, rin_code11 = 43.73, rin_code12 = 42.7, rin_code13 = 41.74
 - term at slow_cold_fast_rc (0 s): rin_code0 = 58.26, rin_code1 = 56.06, rin_code2 = 54.12, rin_code3 = 52.38, rin_code4 = 50.83, rin_code5 = 49.42, rin_code6 = 48.14, rin_code7 = 46.97, rin_code8 = 45.92, rin_code9 = 44.93, rin_code10 = 44.03, rin_code11 = 43.19, rin_code12 = 42.42, rin_code13 = 41.7
