@@ -161,7 +161,7 @@ Each block's shortest bench ran once at three crossings of the specification's r
 locked corner covers (run X2, doc/crossed-corners.md): fast devices at 100 C with low supplies,
 slow devices with fast resistors and capacitors at 0 C, and fast devices with slow resistors
 and capacitors at 0 C. The CTLE's most boost falls to 12.1 and 13.0 dB at the first two. The
-dfe_loop deck finds no operating point at the third, and the DFE bench does not complete at
-any crossing (a solver stop, an h1 code beyond the DAC for its fixed 169 mV h1, SOA warnings
-from its ramp start). The deserialiser bench passes at all three. The mux-latch's SOA
+dfe_loop deck finds no operating point at the third, and the DFE bench passes at no crossing
+(a solver stop, an h1 code beyond the DAC for its fixed 169 mV h1, and SOA warnings from its
+ramp start at the third, where its bits were decided without error). The deserialiser bench passes at all three. The mux-latch's SOA
 warnings of run X1 are gone with its resistor sinks. The open cases stand in signoff/pending.
