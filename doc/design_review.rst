@@ -115,7 +115,9 @@ and its row stays in signoff/pending.
      - rx_lane holds the bias, front end, clock and demultiplexer (52 ports) and rx_dfe
        stands beside it (89 ports); inside lane/ the supplies are vcc25 and vdd12. The lane
        bench stops on a ``{`` in the expanded node names and prints the VDD current against
-       the cells' expected sum.
+       the cells' expected sum, each 1.2 V cell solved alone at its codes. The PRBS run's clock
+       starts at 24 ns, once the idacs' gate lines have charged (CI1: 2.75 against 2.76 mA at
+       typical).
      - tests/review/f1_netlists.py; bench ``lane`` (listing guard, i_vdd_ma,
        i_vdd_expected_ma); row soa
    * - F2
@@ -167,8 +169,9 @@ and its row stays in signoff/pending.
      - The slicer's 10 to 20 mV of memory came from self-heating.
      - medium
      - Track and hold pairs at Nx=2; the sensitivity is measured after a long run of equal
-       bits.
-     - tests/review/f9_slicer_memory.py
+       bits. Still open: 4 mV at slow against 3 mV, and 16 to 23 mV of hysteresis in the
+       offset bench's ramps, which leaves the offset rows missed (run O2).
+     - tests/review/f9_slicer_memory.py (listed miss); bench ``offset`` (hysteresis_mv)
    * - F10
      - Rows left pending on a run made outside signoff.
      - medium
@@ -186,7 +189,9 @@ and its row stays in signoff/pending.
      - CI could not fit its limit: four whole-lane runs a corner.
      - high
      - The whole lane runs once a corner (the PRBS run); pulses, delays and thresholds come
-       from block characterisation.
+       from block characterisation. Per-use idacs, a DFE bench read at DE and DO and a
+       deserialiser bench without source breakpoints cut CI to 179 CPU minutes (CI1), about
+       90 minutes on 2 cores; the offset bench stays a longer sweep.
      - CI's measured time in README
    * - F13
      - The bench windows assumed the project's own channel delay.
