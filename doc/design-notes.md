@@ -1346,3 +1346,16 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
 - Cause: a numerical start of that deck's transient at a 20 ps maximum step, from the
   operating point after the dc sweep; gear integration or a 10 ps step both run through.
 - Fix: a 10 ps maximum step. The test passes (largest one-code step 1.30 LSB, glitch 4.3 LSB).
+
+#### Crossed corners, run X2
+- Found: the CTLE's most boost stays at 12.1 and 13.0 dB at the first two crossings (as in X1).
+  The mux-latch's select sinks no longer warn. The dfe_loop deck finds no operating point with
+  fast devices and slow resistors at 0 C (it passed there in X1, before the resistor sinks).
+  The DFE bench stops on the CK2 converter's time step at fast_hot_low, asks h1 code 72 for
+  its fixed 169 mV h1 at slow_cold_fast_rc (the h1 DAC's 63 codes reach about 150 mV with
+  fast resistors), and gives 2204 SOA warnings from its ramp start at fast_slow_rc with 0
+  errors in 134 bits. The deser bench passes at all three, twice with its 5 ps second step.
+- Fix: none yet for the DFE cases; they stand in signoff/pending as crossed_benches.
+- Failed on the way: the dfe_loop deck read as failed at every crossing because the log
+  check took its own `errors` vector for an ngspice Error line. Fix: the check matches the
+  word Error alone (benches/spicelib.py failed_line, with known answers).
