@@ -1359,3 +1359,8 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
 - Failed on the way: the dfe_loop deck read as failed at every crossing because the log
   check took its own `errors` vector for an ngspice Error line. Fix: the check matches the
   word Error alone (benches/spicelib.py failed_line, with known answers).
+
+#### Lane bench: a 5 ps maximum step to cut the 24 ns start
+- Failed: with a 5 ps maximum step in place of 2 ps, the typical lane run stopped on
+  "timestep too small" at 27.6 ns in the CK2 converter's follower (xcv_ck.xqfn).
+- Fix: none; the step stays 2 ps, and the lane run costs about 20 to 25 CPU minutes a corner.
