@@ -116,7 +116,7 @@ and its row stays in signoff/pending.
        stands beside it (89 ports); inside lane/ the supplies are vcc25 and vdd12. The lane
        bench stops on a ``{`` in the expanded node names and prints the VDD current against
        the cells' expected sum, each 1.2 V cell solved alone at its codes. The PRBS run's clock
-       starts at 24 ns, once the idacs' gate lines have charged (CI1: 2.75 against 2.76 mA at
+       starts at 24 ns, once the idacs' gate lines have charged (CI2: 2.75 against 2.76 mA at
        typical).
      - tests/review/f1_netlists.py; bench ``lane`` (listing guard, i_vdd_ma,
        i_vdd_expected_ma); row soa
@@ -190,8 +190,8 @@ and its row stays in signoff/pending.
      - high
      - The whole lane runs once a corner (the PRBS run); pulses, delays and thresholds come
        from block characterisation. Per-use idacs, a DFE bench read at DE and DO and a
-       deserialiser bench without source breakpoints cut CI to 179 CPU minutes (CI1), about
-       90 minutes on 2 cores; the offset bench stays a longer sweep.
+       deserialiser bench without source breakpoints cut CI to 157 CPU minutes (CI2), about
+       80 minutes on 2 cores and 35.5 on 8; the offset bench stays a longer sweep.
      - CI's measured time in README
    * - F13
      - The bench windows assumed the project's own channel delay.

@@ -84,11 +84,14 @@ signoff/pending.
 ## Results
 
 Runs named below (all on this machine, 8 cores):
-- **CI1**: `.ci/run` on a fresh clone of commit 6371f1f with no
-  HOME, 2026-12-20: 42 minutes of wall time and 179 CPU minutes, while other sweeps shared
-  the machine. signoff/frontend.toml and signoff/lane.toml both ended SIGNOFF OPEN (everything
-  that failed is on signoff/pending; the three planted faults were caught); `make test` gave
-  16 passed and 1 failed (the R8 step test stopped on a 20 ps transient step, since fixed).
+- **CI2**: `.ci/run` on a fresh clone of commit 8dfa2ea with no HOME, 2026-12-20, on an
+  otherwise idle machine: 35.5 minutes of wall time and 157 CPU minutes (signoff run 31
+  minutes, `make test` 4 minutes). signoff/frontend.toml and signoff/lane.toml both ended
+  SIGNOFF OPEN (everything that failed is on signoff/pending; the three planted faults were
+  caught); `make test` gave 17 passed, 0 failed and 3 listed misses.
+- **CI1**: the same on commit 6371f1f, with other sweeps on the machine (42 minutes, 179 CPU
+  minutes). Its signoff figures equal CI2's; its `make test` stopped on the R8 step test's
+  20 ps transient step, fixed since.
 - **O2**: the offset bench's 20 fixed-seed samples at typical (`signoff sim -j 2
   signoff/sweeps/offset.toml offset --corner typical --samples 20`, commit 825b5e9), 57
   minutes of wall time, about 6 CPU minutes a sample.
@@ -102,28 +105,28 @@ given at typical / slow / slow_cold / fast.
 
 | what | figure | limit or target | run |
 |---|---|---|---|
-| PRBS7 errors at S0..S7, long channel, 16 Gb/s | 0 / 0 / 0 / 0 | 0 | CI1, bench lane |
-| bits compared | 176 / 168 / 168 / 168 | >= 127 | CI1, bench lane |
-| DFE-conditioned eye at the slicer input, long channel | 232 / 263 / 291 / 185 mV, 0.81 / 0.83 / 0.80 / 0.83 UI | >= 40 mV, 0.35 UI at the slow corners | CI1, bench lane |
-| eye without the DFE term, same run | 239 / 269 / 250 / 185 mV | printed (F2) | CI1, bench lane |
-| model pattern eye against the transistor eye | 1.8 / 1.6 / 3.7 / 2.2 % | <= 20 % | CI1, bench lane (model vs schematic) |
-| npn13G2 SOA warnings with signal | 0 / 0 / 0 / 0 | 0 | CI1, bench lane |
-| codes trained by the RTL on the model (CTLE, h1, dLev, error threshold) | 14 / 15 / 14 / 14; -4 / -2 / -11 / 0; 55 / 55 / 69 / 44; 52 / 55 / 58 / 44 | - | CI1, bench lane (RTL in Icarus on the model) |
-| sample position against the transistor eye's centre (R2) | -0.006 / -0.017 / -0.014 / 0.000 UI | within 0.1 UI | CI1, bench lane |
-| lane energy (VCC and VDD) | 10.47 / 9.64 / 9.25 / 11.62 pJ/bit | lane + deser <= 12 at typical | CI1, bench lane |
-| lane + deserialiser energy at typical | 11.21 pJ/bit | <= 12 (stretch 8) | CI1, goal energy_pj_per_bit |
-| VDD current against the cells' expected sum (F1) | 2.75 / 2.76 / 2.56 / 3.02 against 2.76 / 2.78 / 2.55 / 3.02 mA | guard: at least half | CI1, bench lane |
-| error slicer's switching level against its code (SE) | 164 / 191 / 223 / 125 against 153 / 176 / 166 / 125 mV | - (slow_cold open, signoff/pending) | CI1, bench lane |
-| timing margin at 1e-12 | short 0.77 / 0.76 / 0.75 / 0.78; long 0.62 / 0.56 / 0.61 / 0.59 UI | >= 0.2 (short) | CI1, bench model (model estimate: noise from .noise, 300 fs rms jitter) |
-| error DAC headroom over dLev + abs(h1) | short 50 / 54 / 18 / 116; long 177 / 207 / 101 / 214 mV | >= 0 at the slow corners | CI1, bench model |
-| DFE deciding a closed eye (h1 1.3 h0), errors in bits | 0 in 134 (slow), 0 in 134 (slow_cold); eye -127 / -127 mV without the DFE, 197 / 200 mV with it | 0, >= 127 | CI1, bench dfe |
-| deserialiser, PRBS7 through converters and CMOS 1:8 | 0 / 0 / 0 / 0 errors in 144 / 144 / 144 / 144 bits | 0, >= 127 | CI1, bench deser |
-| deserialiser energy | 0.74 / 0.59 / 0.56 / 0.93 pJ/bit | - | CI1, bench deser |
-| termination after trim at 25 C | 0 C: 48.7 / 49.7 / 49.7 / 49.8; 100 C: 51.4 / 52.9 / 52.9 / 51.6 ohm | 45-55 | CI1, bench term |
-| return loss at the pad, 0.1 to 8 GHz | 16.6 / 16.2 / 17.9 / 14.8 dB | >= 8 | CI1, bench rl |
-| CTLE boost at 8 GHz, least / most code | 2.2 / 13.6 dB (slow), 2.3 / 15.9 dB (slow_cold) | <= 3 / >= 13 | CI1, bench ctle |
-| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | CI1, bench channel (channel model) |
-| logic bench: failures, cases, unknown outputs | 0, 9, 0 | 0, >= 6, 0 | CI1, bench logic (RTL in Icarus on the model at typical) |
+| PRBS7 errors at S0..S7, long channel, 16 Gb/s | 0 / 0 / 0 / 0 | 0 | CI2, bench lane |
+| bits compared | 176 / 168 / 168 / 168 | >= 127 | CI2, bench lane |
+| DFE-conditioned eye at the slicer input, long channel | 232 / 263 / 291 / 185 mV, 0.81 / 0.83 / 0.80 / 0.83 UI | >= 40 mV, 0.35 UI at the slow corners | CI2, bench lane |
+| eye without the DFE term, same run | 239 / 269 / 250 / 185 mV | printed (F2) | CI2, bench lane |
+| model pattern eye against the transistor eye | 1.8 / 1.6 / 3.7 / 2.2 % | <= 20 % | CI2, bench lane (model vs schematic) |
+| npn13G2 SOA warnings with signal | 0 / 0 / 0 / 0 | 0 | CI2, bench lane |
+| codes trained by the RTL on the model (CTLE, h1, dLev, error threshold) | 14 / 15 / 14 / 14; -4 / -2 / -11 / 0; 55 / 55 / 69 / 44; 52 / 55 / 58 / 44 | - | CI2, bench lane (RTL in Icarus on the model) |
+| sample position against the transistor eye's centre (R2) | -0.006 / -0.017 / -0.014 / 0.000 UI | within 0.1 UI | CI2, bench lane |
+| lane energy (VCC and VDD) | 10.47 / 9.64 / 9.25 / 11.62 pJ/bit | lane + deser <= 12 at typical | CI2, bench lane |
+| lane + deserialiser energy at typical | 11.21 pJ/bit | <= 12 (stretch 8) | CI2, goal energy_pj_per_bit |
+| VDD current against the cells' expected sum (F1) | 2.75 / 2.76 / 2.56 / 3.02 against 2.76 / 2.78 / 2.55 / 3.02 mA | guard: at least half | CI2, bench lane |
+| error slicer's switching level against its code (SE) | 164 / 191 / 223 / 125 against 153 / 176 / 166 / 125 mV | - (slow_cold open, signoff/pending) | CI2, bench lane |
+| timing margin at 1e-12 | short 0.77 / 0.76 / 0.75 / 0.78; long 0.62 / 0.56 / 0.61 / 0.59 UI | >= 0.2 (short) | CI2, bench model (model estimate: noise from .noise, 300 fs rms jitter) |
+| error DAC headroom over dLev + abs(h1) | short 50 / 54 / 18 / 116; long 177 / 207 / 101 / 214 mV | >= 0 at the slow corners | CI2, bench model |
+| DFE deciding a closed eye (h1 1.3 h0), errors in bits | 0 in 134 (slow), 0 in 134 (slow_cold); eye -127 / -127 mV without the DFE, 197 / 200 mV with it | 0, >= 127 | CI2, bench dfe |
+| deserialiser, PRBS7 through converters and CMOS 1:8 | 0 / 0 / 0 / 0 errors in 144 / 144 / 144 / 144 bits | 0, >= 127 | CI2, bench deser |
+| deserialiser energy | 0.74 / 0.59 / 0.56 / 0.93 pJ/bit | - | CI2, bench deser |
+| termination after trim at 25 C | 0 C: 48.7 / 49.7 / 49.7 / 49.8; 100 C: 51.4 / 52.9 / 52.9 / 51.6 ohm | 45-55 | CI2, bench term |
+| return loss at the pad, 0.1 to 8 GHz | 16.6 / 16.2 / 17.9 / 14.8 dB | >= 8 | CI2, bench rl |
+| CTLE boost at 8 GHz, least / most code | 2.2 / 13.6 dB (slow), 2.3 / 15.9 dB (slow_cold) | <= 3 / >= 13 | CI2, bench ctle |
+| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | CI2, bench channel (channel model) |
+| logic bench: failures, cases, unknown outputs | 0, 9, 0 | 0, >= 6, 0 | CI2, bench logic (RTL in Icarus on the model at typical) |
 | slicer offset after trim, worst of five slicers, 0 C / 100 C | up to 12.4 / 14.4 mV; over 10 mV in 3 / 7 of the 16 samples that ran (4 stopped on the solver's time step) | <= 10 | O2 (not in CI; signoff/pending) |
 
 The slicers' offset misses its row: their latches keep 16 to 23 mV of hysteresis in the
@@ -133,7 +136,7 @@ samples cost about 120 CPU minutes. At slow_cold the error slicer's switching le
 lane sits 34 % over its code's static threshold, from the slicer's memory of the previous
 bit.
 
-The faults of signoff/lane.toml were all caught in CI1: the mux-latch selects crossed (33
+The faults of signoff/lane.toml were all caught in CI2: the mux-latch selects crossed (33
 errors in 135 bits at both slow corners of bench dfe), the CTLE's MSB plate on the wrong side
 (error-DAC headroom -269 mV at slow) and the LMS's h1 sign swapped (2 failures of bench
 logic). A transistor run proves no low error rate: the bit counts above are the bits
@@ -141,16 +144,17 @@ simulated. The model's margins are estimates with the noise of the front end's .
 carried to the slicer and 300 fs rms of clock jitter. No compliance with any standard is
 claimed; the channels are the project's own models.
 
-CI time: CI1 used 179 CPU minutes, so about 90 minutes on 2 cores (the CPU time over two
-cores; the longest single simulation, one whole-lane run, takes about 25 minutes), and 42
-minutes on 8 cores with other work on the machine.
+CI time: CI2 used 157 CPU minutes, so about 80 minutes on 2 cores (the CPU time over two
+cores; the longest single simulation, one whole-lane run, takes about 20 minutes), and 35.5
+minutes on 8 cores, over the 30-minute aim: the four whole-lane runs start their clocks at
+24 ns so that the idacs have turned on, and each takes 16 to 19 minutes.
 
 ## Plots
 
 | plot | run |
 |---|---|
 | doc/img/channel_loss.png | bench channel (channel models) |
-| doc/img/eye_typical.png, eye_slow_cold.png | CI1, bench lane (schematic, `benches/plot_lane.py`) |
+| doc/img/eye_typical.png, eye_slow_cold.png | CI1, bench lane (schematic, `benches/plot_lane.py`; CI2 gave the same figures) |
 | doc/img/pulse_typical.png, pulse_slow_cold.png | CI1, bench lane: the model's pulse against a fit to the PRBS run |
 | doc/img/bathtub_long_typical.png | `python3 -m model.analysis --corner typical --plot` (model estimate) |
 | doc/img/training_typical.png | `benches/plot_training.py`: rx_logic in Icarus trained on the model at typical |
