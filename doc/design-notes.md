@@ -1257,7 +1257,7 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   it the idacs' PSP devices, about 300 of them unused unary units), so 20 samples take about
   13 CPU hours.
 - Fix: the bench runs as a longer sweep (make offset, signoff/sweeps/offset.toml); the rows
-  stay pending. An idac variant for each use without the unused units is the next step.
+  stay pending. The idac per use came later (see "Unused idac units in every simulation").
 
 
 ### Every corner, and CI on two cores
