@@ -26,7 +26,7 @@ BOUND = 75e-12                  # program boundaries, clear of both hold edges
 Q_READ = 85e-12                 # decision read this long after the slicer's own hold edge
 DELAYS = np.arange(0.0, 40.1e-12, 2.5e-12)     # master latch read after the hold edge
 M_LINEAR = 0.1                  # master differential still linear (swing 0.2 V)
-MAX_STEP = "3p"
+MAX_STEPS = ["3p", "2p"]        # a second try where the first stops on its time step
 MAXWARNS = 2000000
 
 # injection: 10 kohm into a net of about 124 ohm gives about 1.2 % of the leg voltage
@@ -403,6 +403,38 @@ def trip(w, seg, sl, vd0, label, outside):
     return out[0], out[1], width, side
 
 
+def walk(path, code, up, down):
+    """The logic's walk across the latch's band after the search: one code a step while the
+    majority holds, back from the far edge to the near one, and the middle of the two.
+    Not simulated: the shift at a code comes from a line through the search's simulated
+    codes (code 0 included) and their preamp readings, and the decision from the trip points
+    as in the search. Returns the code and the codes visited."""
+    slope, zero = np.polyfit([0] + [c for c, _, _ in path], [0.0] + [s for _, s, _ in path], 1)
+    last = path[-1][2]
+
+    def decide(c, last):
+        shift = zero + slope * c
+        return 1 if shift >= up else 0 if shift <= down else last
+
+    visited = [code]
+    last = decide(code, last)
+    heading = last
+    edge = None
+    while True:
+        limit = code == (31 if heading else -31)
+        if last == heading and not limit:
+            code += 1 if heading else -1
+        elif edge is None and last == heading:
+            return code, " ".join(f"{c:+d}" for c in visited)
+        elif edge is None:
+            edge, heading = code, 1 - heading
+        else:
+            middle = (edge + code) // 2
+            return middle, " ".join(f"{c:+d}" for c in visited)
+        visited.append(code)
+        last = decide(code, last)
+
+
 def set_code(i, code):
     """alter lines that put a sign-magnitude code on offset DAC i."""
     mag = min(abs(int(code)), 31)
@@ -415,7 +447,7 @@ def set_code(i, code):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
-    ap.add_argument("--max-step", default=MAX_STEP, help="transient maximum step")
+    ap.add_argument("--max-step", action="append", help="transient maximum step (repeat for retries)")
     ap.add_argument("--ramp-clocks", type=int, default=N_RAMP, help="clocks a ramp")
     a = ap.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
@@ -441,11 +473,20 @@ def main():
             raise BenchError(f"an instance has more than 100 nodes: {line[:40]}")
 
     cpu0 = os.times()
-    sp = Spice(work, text)
-    try:
-        fig = run(sp, trim, hold, a.max_step)
-    finally:
-        log = sp.close()
+    steps = a.max_step or MAX_STEPS
+    for n, step in enumerate(steps):
+        sp = Spice(work, text)
+        try:
+            fig = run(sp, trim, hold, step)
+            break
+        except BenchError as e:
+            if "timestep too small" not in str(e).lower() or n == len(steps) - 1:
+                raise
+            print(f"time step too small at a {step} maximum step; again at {steps[n + 1]}",
+                  flush=True)
+        finally:
+            log = sp.close()
+    fig["max_step_ps"] = float(step.rstrip("p"))
     cpu = os.times()
     used = cpu.children_user + cpu.children_system - cpu0.children_user - cpu0.children_system
     print(f"ngspice CPU in all: {used:.0f} s")
@@ -532,9 +573,12 @@ def run(sp, trim, hold, max_step):
     sp.do(["delete all", "destroy all"])
     for sl in SLICERS:
         steps = " ".join(f"{c:+d}:{1e3 * s:+.1f}mV->{d}" for c, s, d in paths[sl])
+        searched = codes[sl]
+        codes[sl], walked = walk(paths[sl], searched, up[sl], down[sl])
         print(f"trim {sl}: up {1e3 * up[sl]:+.2f} mV, down {1e3 * down[sl]:+.2f} mV, "
               f"preamp gain {gain[sl]:.3f}; code:shift->decision {steps}; "
-              f"latch read {''.join(map(str, latch[sl]))}; code {codes[sl]:+d}")
+              f"latch read {''.join(map(str, latch[sl]))}; search ends at {searched:+d}; "
+              f"walk {walked}; code {codes[sl]:+d}")
 
     # 0 C and 100 C, codes held
     cmds = []

@@ -27,6 +27,12 @@ XQm6 ml ckp mtl vss npn13G2 Nx=1
 * tail N=10
 XQmt mtl vb mte vss npn13G2 Nx=10
 XRmt mte vss vss rsil w=4u l=54.8u
+* neutralising dummies, base and emitter on the preamp output, collector on the far side
+* Their Cbc cancels the track pair's, whose kick of the held decision into the preamp
+* output gave the latch 15 mV of hysteresis at typical (6.9 mV with Nx=4; Nx=6 reverses
+* it at slow_cold).
+XQn1 mp ofsp ofsp vss npn13G2 Nx=4
+XQn2 mn ofsn ofsn vss npn13G2 Nx=4
 * loads 200 ohm under a shared 150 ohm: 0.2 V swing at CM VCC-0.25 V
 XRmc vcc mtop vss rppd w=2u l=0.88u
 XRm1 mtop mp vss rppd w=1u l=0.505u

@@ -126,10 +126,11 @@ class LaneWords:
     speculative slicers: E+ decides y_k > +h1 + offset + trim, E- decides y_k > -h1 + offset + trim
     mux-latch E:         E+ when the previous (odd) decision is 1, else E-, unless forced
     error slicer:        y_k > eth + offset + trim on even UIs, kept on the UI of d[8j+6]
+    slicer memory:       each threshold moves by hysteresis/2 towards the slicer's own last decision
     """
 
     def __init__(self, params, channel, pattern="prbs7", offsets_mv=None, noise_seed=1,
-                 pattern_seed=1, sigma_noise_mv=None):
+                 pattern_seed=1, sigma_noise_mv=None, hysteresis_mv=0.0):
         self.params = params
         self.channel = channel
         self.lsb = params["lsb_mv"]
@@ -137,6 +138,8 @@ class LaneWords:
         self.offsets_mv = np.zeros(5) if offsets_mv is None else np.asarray(offsets_mv, float)
         if self.offsets_mv.shape != (5,):
             raise ValueError("five slicer offsets: E+, E-, O+, O-, error")
+        self.hysteresis = float(hysteresis_mv)
+        self.slicer_state = [False] * 5
         self.source = BitSource(pattern, pattern_seed)
         self.rng = np.random.default_rng(noise_seed)
         self.cursor_table = {int(code): cursors_mv(params, channel, code)
@@ -183,9 +186,17 @@ class LaneWords:
         self.window = bits[-9:]
 
         # slicers
-        plus = y > np.where(EVEN, threshold[0], threshold[2])
-        minus = y > np.where(EVEN, threshold[1], threshold[3])
-        error = y[6::8] > threshold[4]
+        if self.hysteresis:
+            plus, minus = np.zeros(WORD_BITS, bool), np.zeros(WORD_BITS, bool)
+            plus[EVEN] = self._slicer(0, y[EVEN], threshold[0])
+            plus[~EVEN] = self._slicer(2, y[~EVEN], threshold[2])
+            minus[EVEN] = self._slicer(1, y[EVEN], threshold[1])
+            minus[~EVEN] = self._slicer(3, y[~EVEN], threshold[3])
+            error = self._slicer(4, y[EVEN], threshold[4])[3::4]
+        else:
+            plus = y > np.where(EVEN, threshold[0], threshold[2])
+            minus = y > np.where(EVEN, threshold[1], threshold[3])
+            error = y[6::8] > threshold[4]
 
         # mux-latches
         decided = self._mux_latches(plus, minus, force_e, force_o)
@@ -205,6 +216,16 @@ class LaneWords:
         if ctle_code not in self.cursor_table:
             raise KeyError(f"no cursors for CTLE code {ctle_code} on the {self.channel} channel")
         return self.cursor_table[ctle_code], threshold, force_e, force_o
+
+    def _slicer(self, index, y, threshold):
+        """Decisions of one slicer with memory, in order."""
+        state = self.slicer_state[index]
+        out = np.zeros(len(y), bool)
+        for k, value in enumerate(y):
+            state = value > threshold + (-0.5 if state else 0.5) * self.hysteresis
+            out[k] = state
+        self.slicer_state[index] = state
+        return out
 
     def _mux_latches(self, plus, minus, force_e, force_o):
         """d_k = plus_k if d_(k-1) else minus_k, with a forced mux taking its slicer alone.

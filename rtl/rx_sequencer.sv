@@ -58,6 +58,7 @@ module rx_sequencer (
         SLICER,
         APPROXIMATE,
         RAIL,
+        WALK,
         TRIAL_ZEROED,
         TRIAL_SETTLED,
         TRIAL_MEASURED,
@@ -119,11 +120,24 @@ module rx_sequencer (
     logic signed [5:0] next_code;
     logic [2:0]        ones_command;
 
+    // Walk across the latch's hysteresis band, one code a step
+    logic [1:0]        walk_phase;
+    logic              walk_up;
+    logic signed [5:0] edge_code;
+    logic              walk_limit;
+    logic signed [5:0] walk_next;
+    logic signed [6:0] edge_sum;
+    logic signed [5:0] edge_middle;
+
     assign majority     = (result > 16'd16);
     assign code         = signed'(ofs_code[6*slicer +: 6]);
     assign step         = 6'sd16 >>> approximation;
     assign next_code    = majority ? code + step : code - step;
     assign ones_command = (slicer < 3'd2) ? ONES_EVEN : (slicer < 3'd4) ? ONES_ODD : ONES_ERROR;
+    assign walk_limit   = walk_up ? (code == 6'sd31) : (code == -6'sd31);
+    assign walk_next    = walk_up ? code + 6'sd1 : code - 6'sd1;
+    assign edge_sum     = 7'(edge_code) + 7'(code);
+    assign edge_middle  = 6'(edge_sum >>> 1);
 
     // CTLE score
     // Each code trains dLev and h1 from zero; then the error threshold tracks the floor of
@@ -173,6 +187,9 @@ module rx_sequencer (
             approximation  <= '0;
             first_majority <= 1'b0;
             one_sided      <= 1'b0;
+            walk_phase     <= '0;
+            walk_up        <= 1'b0;
+            edge_code      <= '0;
             trial          <= '0;
             best_code      <= '0;
             best_floor     <= '0;
@@ -224,7 +241,7 @@ module rx_sequencer (
                                 restart_timer <= 1'b1;
                                 action        <= FLUSHED;
                             end
-                            FLUSHED, APPROXIMATE, RAIL: begin
+                            FLUSHED, APPROXIMATE, RAIL, WALK: begin
                                 if (answered) begin
                                     if (action == FLUSHED) begin
                                         action <= SLICER;
@@ -238,8 +255,11 @@ module rx_sequencer (
                                         end
                                         if (approximation == 3'd4
                                             && !(one_sided && majority == first_majority)) begin
-                                            action <= SLICER;
-                                            slicer <= slicer + 3'd1;
+                                            walk_phase    <= 2'd0;
+                                            action        <= WALK;
+                                            command       <= ones_command;
+                                            command_tag   <= ~command_tag;
+                                            restart_timer <= 1'b1;
                                         end else begin
                                             if (approximation == 3'd4) begin
                                                 restart_rail <= 1'b1;
@@ -250,6 +270,37 @@ module rx_sequencer (
                                             command       <= ones_command;
                                             command_tag   <= ~command_tag;
                                             restart_timer <= 1'b1;
+                                        end
+                                    end else if (action == WALK) begin
+                                        // The latch keeps its last decision inside a band of
+                                        // inputs, so the search stops at one edge of it. Walk
+                                        // to the band's far edge and back, and take the middle.
+                                        if (walk_phase == 2'd0) begin
+                                            walk_up    <= majority;
+                                            walk_phase <= 2'd1;
+                                            command       <= ones_command;
+                                            command_tag   <= ~command_tag;
+                                            restart_timer <= 1'b1;
+                                        end else if (majority == walk_up && !walk_limit) begin
+                                            ofs_code[6*slicer +: 6] <= walk_next;
+                                            command       <= ones_command;
+                                            command_tag   <= ~command_tag;
+                                            restart_timer <= 1'b1;
+                                        end else if (walk_phase == 2'd1 && majority == walk_up) begin
+                                            // far edge beyond the trim range: keep the rail
+                                            action <= SLICER;
+                                            slicer <= slicer + 3'd1;
+                                        end else if (walk_phase == 2'd1) begin
+                                            edge_code  <= code;
+                                            walk_up    <= ~walk_up;
+                                            walk_phase <= 2'd2;
+                                            command       <= ones_command;
+                                            command_tag   <= ~command_tag;
+                                            restart_timer <= 1'b1;
+                                        end else begin
+                                            ofs_code[6*slicer +: 6] <= edge_middle;
+                                            action <= SLICER;
+                                            slicer <= slicer + 3'd1;
                                         end
                                     end else if (majority != first_majority || rail_expired) begin
                                         cal_fail[slicer] <= (majority == first_majority);

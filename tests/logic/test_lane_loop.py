@@ -276,6 +276,28 @@ async def calibration_random_offsets(dut):
     assert all(abs(r) <= 1.0 for r in residuals), f"residuals {residuals} LSB"
 
 
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def calibration_hysteresis(dut):
+    """Slicers with 16 mV of memory: every trim lands within an LSB of its band's middle."""
+    model = params()
+    offsets = LaneWords.random_offsets(model, seed=5, fraction=0.6)
+    lane = LaneWords(model, "long", offsets_mv=offsets, noise_seed=5, hysteresis_mv=16.0)
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await loop.configure(mode_long=True)
+    await loop.write(CTRL, loop.ctrl | TRAIN)
+    progress(f"offsets {[round(float(o), 1) for o in offsets]} mV, 16 mV hysteresis")
+    ended = await calibration_end(loop, CAL_LIMIT_US)
+    status = await loop.status()
+    codes = await loop.read_codes()
+    residuals = offset_residuals_lsb(lane, codes["offsets"])
+    progress(f"status 0x{status:04x}, offsets {codes['offsets']}, residuals "
+             f"{[round(float(r), 2) for r in residuals]} LSB")
+    assert ended, "offset calibration did not end"
+    assert not status & CAL_FAIL, f"cal_fail set (status 0x{status:04x})"
+    assert all(abs(r) <= 1.0 for r in residuals), f"residuals {residuals} LSB"
+
+
 # Threshold saturation (R7)
 @cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 async def threshold_saturates(dut):
