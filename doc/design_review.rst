@@ -168,10 +168,13 @@ and its row stays in signoff/pending.
    * - F9
      - The slicer's 10 to 20 mV of memory came from self-heating.
      - medium
-     - Track and hold pairs at Nx=2; the sensitivity is measured after a long run of equal
-       bits. Still open: 4 mV at slow against 3 mV, and 16 to 23 mV of hysteresis in the
-       offset bench's ramps, which leaves the offset rows missed (run O2).
-     - tests/review/f9_slicer_memory.py (listed miss); bench ``offset`` (hysteresis_mv)
+     - Track and hold pairs at Nx=2. Most of the memory turned out to be electrical (the
+       track pair's Cbc kicking the held decision into the preamp outputs): neutralising
+       dummies cut the hysteresis on slow ramps at slow from 19.6 to 8.2 mV and the memory
+       after a long run from 4 to 2 mV; the calibration trims to the middle of what is left
+       (offset rows met in run O3, outside CI).
+     - tests/review/f9_slicer_memory.py (memory and ramp hysteresis at slow); bench
+       ``offset`` (hysteresis_mv); logic case calibration_hysteresis
    * - F10
      - Rows left pending on a run made outside signoff.
      - medium

@@ -22,6 +22,11 @@ N_WARM = 16
 RUN_MV = 300.0
 N_RUN = 192
 LIMIT_MV = 3.0
+# slow input ramps: 96 decisions from -30 to +30 mV and back, after 32 at the start level
+RAMP_MV = 30.0
+N_RAMP = 96
+N_PRESET = 32
+HYST_LIMIT_MV = 10.0
 
 
 def pattern():
@@ -91,6 +96,24 @@ def decisions(folder, t_cross):
     return np.array(out)
 
 
+def ramps():
+    """Decision values (mV): warm-up, -30 mV, up ramp, +30 mV, down ramp."""
+    warm = [100.0 if k % 2 == 0 else -100.0 for k in range(N_WARM)]
+    upward = list(np.linspace(-RAMP_MV, RAMP_MV, N_RAMP))
+    downward = upward[::-1]
+    vals = warm + [-RAMP_MV] * N_PRESET + upward + [RAMP_MV] * N_PRESET + downward
+    return vals, len(warm) + N_PRESET, len(warm) + 2 * N_PRESET + N_RAMP
+
+
+def hysteresis(od, vals, first, second):
+    """Trip points (mV) of the up and the down ramp: the input at each ramp's first change."""
+    up = np.nonzero(od[first:first + N_RAMP] > 0)[0]
+    down = np.nonzero(od[second:second + N_RAMP] < 0)[0]
+    if not len(up) or not len(down):
+        raise RuntimeError("a ramp never changed the decision")
+    return vals[first + up[0]], vals[second + down[0]]
+
+
 def sensitivity(od, start):
     """Smallest probe amplitude whose pair, and every larger pair, decides right."""
     ok = []
@@ -127,6 +150,20 @@ def main():
         print(f"figure memory_mv_{corner} = {memory:g}")
         if memory >= LIMIT_MV:
             misses.append(f"{corner}: memory {memory:g} mV, {LIMIT_MV:g} mV or more")
+
+        # hysteresis on slow ramps
+        vals, first, second = ramps()
+        text, t_cross = deck(corner, vals)
+        folder = ROOT / "build/dfe/f9" / f"{corner}_ramps"
+        print(f"{corner}: ramps of +-{RAMP_MV:g} mV over {N_RAMP} decisions", flush=True)
+        spicelib.run(text, folder, "memory")
+        od = decisions(folder, t_cross)
+        up, down = hysteresis(od, vals, first, second)
+        print(f"figure trip_up_mv_{corner} = {up:.1f}")
+        print(f"figure trip_down_mv_{corner} = {down:.1f}")
+        print(f"figure hysteresis_mv_{corner} = {up - down:.1f}")
+        if up - down >= HYST_LIMIT_MV:
+            misses.append(f"{corner}: hysteresis {up - down:.1f} mV, {HYST_LIMIT_MV:g} mV or more")
     print("result: pass" if not misses else "result: miss " + "; ".join(misses))
     return 0
 

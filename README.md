@@ -92,9 +92,13 @@ Runs named below (all on this machine, 8 cores):
 - **CI1**: the same on commit 6371f1f, with other sweeps on the machine (42 minutes, 179 CPU
   minutes). Its signoff figures equal CI2's; its `make test` stopped on the R8 step test's
   20 ps transient step, fixed since.
-- **O2**: the offset bench's 20 fixed-seed samples at typical (`signoff sim -j 2
-  signoff/sweeps/offset.toml offset --corner typical --samples 20`, commit 825b5e9), 57
-  minutes of wall time, about 6 CPU minutes a sample.
+- **O3**: the offset bench's 20 fixed-seed samples at typical (`signoff sim
+  signoff/sweeps/offset.toml offset --corner typical --samples 20 -j 4`, commit 7cb8888,
+  the slicer's neutralising dummies and the calibration's walk), 27.5 minutes of wall time,
+  100 CPU minutes. Both rows met in all 20 samples; one sample ran its second try at a 2 ps
+  step.
+- **O2**: the same on commit 825b5e9, before those changes: 57 minutes of wall time, about 6
+  CPU minutes a sample; the rows missed.
 - **X2**: `python3 benches/crossed.py --jobs 2` on commit ec4b92d, outside CI, then the dfe and deser
   benches again with the block decks' logs reused (`--reuse --jobs 3`) after the fixes of commit
   be167c5 (the deser bench's second time step, the log check): doc/crossed-corners.md.
@@ -127,12 +131,12 @@ given at typical / slow / slow_cold / fast.
 | CTLE boost at 8 GHz, least / most code | 2.2 / 13.6 dB (slow), 2.3 / 15.9 dB (slow_cold) | <= 3 / >= 13 | CI2, bench ctle |
 | channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | CI2, bench channel (channel model) |
 | logic bench: failures, cases, unknown outputs | 0, 9, 0 | 0, >= 6, 0 | CI2, bench logic (RTL in Icarus on the model at typical) |
-| slicer offset after trim, worst of five slicers, 0 C / 100 C | up to 12.4 / 14.4 mV; over 10 mV in 3 / 7 of the 16 samples that ran (4 stopped on the solver's time step) | <= 10 | O2 (not in CI; signoff/pending) |
+| slicer offset after trim, worst of five slicers, 0 C / 100 C | 6.1 / 8.6 mV (20 of 20 samples; 1.3 to 6.1 and 2.7 to 8.6 mV) | <= 10 | O3, schematic (not in CI; signoff/pending) |
 
-The slicers' offset misses its row: their latches keep 16 to 23 mV of hysteresis in the
-offset bench's ramps (self-heating), so the trim settles at one edge of that band; the rows
-stand in signoff/pending with these figures, and the offset bench runs outside CI because 20
-samples cost about 120 CPU minutes. At slow_cold the error slicer's switching level in the
+The slicers' offset rows are met in run O3 but stay in signoff/pending, because a row leaves
+it only on a whole `signoff run` and the offset bench's 20 samples (100 CPU minutes) run
+outside CI. The latches' hysteresis in the bench's ramps is 2.8 to 10.7 mV (16 to 23 mV in
+O2, before the neutralising dummies), and the calibration trims to the middle of it. At slow_cold the error slicer's switching level in the
 lane sits 34 % over its code's static threshold, from the slicer's memory of the previous
 bit.
 

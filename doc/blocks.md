@@ -293,7 +293,12 @@ between the split tails), so 1 uA moves the threshold by about 0.7 mV. Each tail
 0.5 mA, which keeps the preamp linear up to the error slicer's full-scale threshold of
 about 350 mV (F3): at that threshold its slope is still 95 % or more of its slope at zero.
 The master's track and hold pairs are Nx=2, so a decision held for a long run of equal bits
-heats its device half as much as an Nx=1 device would (F9). It draws 1.0 mA in the preamp,
+heats its device half as much as an Nx=1 device would (F9). Two npn13G2 dummies (Nx=4, base
+and emitter on a preamp output, collector on the opposite master output) cancel the track
+pair's Cbc, which otherwise carries the master's swing out of a held decision back into the
+preamp outputs as a memory of that decision: the latch's hysteresis on slow ramps is 6.9 / 8.2
+/ 2.5 / 8.8 mV at typical / slow / slow_cold / fast, against 15.2 / 19.6 / 17.7 / 11.4 mV
+without them. It draws 1.0 mA in the preamp,
 1.0 mA in the master and 0.9 mA in the slave, 2.9 mA from VCC at typical.
 
 ### idac
@@ -696,6 +701,9 @@ preceded by a plateau 1.5 times its amplitude beyond its start, so every latch i
      divided by the preamp's gain from the ramp is the code's threshold. The trim code is then
      computed as the logic's search would reach it: a majority of 1 at or above the up trip
      point, of 0 at or below the down trip point, and the latch's last decision in between.
+     The logic then walks one code a step to the far edge of that band and back, and sets
+     the middle of the two edges; the bench follows the walk with each code's threshold
+     taken from a line through the search's simulated codes.
      The logic's own sequence is proven on the model by the logic bench and benches/train.py.
   3. 0 C and 100 C, codes held: the residual offset, from the same program.
 
@@ -703,10 +711,11 @@ The injection is a bench source of each polarity through 10 kohm into each slice
 (1.2 % of the slicer buffer's load). The added differential is read at the slicer inputs
 themselves, so the figure is input-referred without a gain estimate. The offset is the mean
 of the up and down trip points, less the input at zero injection. The decisions' bracket is
-printed as the resolution; self-heating of the latch makes the up and down trip points
-differ, and their spread is printed as hysteresis. A trip point beyond a ramp prints the
-ramp's full 64 mV, so a bound never reads as a small residual. The maximum step is 3 ps
-(at 4 ps the solver stops on the first clock edge at 100 C).
+printed as the resolution; the latch's memory makes the up and down trip points differ,
+and their spread is printed as hysteresis. A trip point beyond a ramp prints the ramp's full
+64 mV, so a bound never reads as a small residual. The maximum step is 3 ps (at 4 ps the
+solver stops on the first clock edge at 100 C); where a transient stops on its time step,
+the sample runs again from the start at 2 ps, and max_step_ps says which step was used.
 
 Prints, per run: residual_cold_mv and residual_hot_mv (largest |residual| of the five
 slicers), untrimmed_offset_mv (largest |offset| before trim, 25 C), trim_code_SLICER,

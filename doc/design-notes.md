@@ -1364,3 +1364,45 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
 - Failed: with a 5 ps maximum step in place of 2 ps, the typical lane run stopped on
   "timestep too small" at 27.6 ns in the CK2 converter's follower (xcv_ck.xqfn).
 - Fix: none; the step stays 2 ps, and the lane run costs about 20 to 25 CPU minutes a corner.
+
+### Slicer hysteresis and the offset trim
+
+#### The latch's hysteresis is electrical, not thermal
+- Failed: run O2 missed the offset rows with 16 to 23 mV of hysteresis in the offset bench's
+  ramps, which had been put down to the latch's self-heating.
+- Cause: a slow-ramp deck on the F9 test's bench (one slicer with its DACs and mux-latch
+  load, 96 decisions from -30 to +30 mV and back, no mismatch) gave 15.2 mV at typical with
+  the kit's self-heating and 12.0 mV with it turned off in every npn13G2. The waveforms near
+  the trip point show a decision-dependent kick of about 10 mV on the preamp outputs during
+  the track phase: the master's outputs swing 0.2 V as it leaves the held decision, and the
+  track pair's Cbc carries that swing into its own bases. More preamp gain lowers it
+  (half the load gave 20.8 mV), a smaller or faster master did not (Nx=1 pairs, 130 ohm
+  loads: 17 to 18 mV).
+- Fix: cross-coupled npn13G2 dummies (base and emitter on the preamp output, collector on
+  the opposite master output) cancel the track pair's Cbc. Hysteresis at typical / slow /
+  slow_cold / fast: 15.2 / 19.6 / 17.7 / 11.4 mV before, 6.9 / 8.2 / 2.5 / 8.8 mV with Nx=4.
+  Nx=5 gave 0.0 mV at slow_cold and 9.5 mV at fast, and Nx=6 reversed the memory at
+  slow_cold (-5.1 mV), so Nx=4 stays. The F9 test's memory at slow went from 4 to 2 mV and
+  its sensitivity from 12 to 3 mV; the R1 test's loop timing at slow from 29.4 to 28.1 ps.
+  The F9 test now also measures the ramps' hysteresis at slow (limit 10 mV).
+
+#### The binary search stops at one edge of the band
+- Failed: the trim's five-step search leaves the code wherever the latch's last decision
+  held it inside its hysteresis band, so the residual read at the band's middle came out at
+  up to half the band.
+- Fix: after the search, the sequencer walks one code a step while the majority holds, to
+  the band's far edge, then back to the near edge, and sets the middle of the two (a far
+  edge beyond the trim range keeps the rail). A logic case with 16 mV of slicer memory in the
+  model (calibration_hysteresis) lands every slicer within 0.65 LSB of its middle; the
+  previous sequencer left two slicers 3.5 and 3.7 LSB off. The offset bench follows the walk
+  from its trip points and a line through the search's simulated DAC readings.
+
+#### Offset over 20 samples, run O3
+- With both fixes (commit 7cb8888), the offset bench's 20 fixed-seed samples at typical met
+  both rows in every sample: worst slicer 1.3 to 6.1 mV at 0 C and 2.7 to 8.6 mV at 100 C;
+  the hysteresis in the bench's ramps is 2.8 to 10.7 mV. One sample stopped on its time step
+  at 3 ps and ran through at 2 ps (the bench's second try); 100 CPU minutes in all.
+- Still open: the idacs' sign-steering devices print SOA warnings at the trim steps that
+  change a code's sign (0 to 306 a sample). A deck of one idac_ofs stepping from code 0 to
+  +16 through 1 kohm shows a 1.93 V Vce peak at typical (static 1.47 V), from a gap of about
+  50 ps in which both steering bases are low and the resistor tail's current stops.
