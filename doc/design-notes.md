@@ -1406,3 +1406,22 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   change a code's sign (0 to 306 a sample). A deck of one idac_ofs stepping from code 0 to
   +16 through 1 kohm shows a 1.93 V Vce peak at typical (static 1.47 V), from a gap of about
   50 ps in which both steering bases are low and the resistor tail's current stops.
+
+#### idac sign steering over 1.6 V Vce at a sign change
+- Failed: the offset bench printed SOA warnings on the idacs' sign-steering device XQgs at
+  the trim steps (run O3: 0 to 306 a sample). A deck of one idac_ofs on a slicer's preamp
+  outputs stepping from code 0 to +16 through 1 kohm gave 1.69 / 1.73 / 1.66 V peaks at
+  typical / fast / slow_cold, 1.93 V at typical on the node voltages without the warning
+  filter, against a static 1.47 to 1.53 V on the off device.
+- Cause: the steering pair's emitters sit at the logic level less a Vbe (about 0.45 V) and
+  its off collector at the sign level's top (VCC - 0.65 V), so the static margin was 70 to
+  130 mV; in the 50 ps in which both bases are low (one inverter's delay between sneg and
+  sbuf) the resistor tail's current stops and both collectors rise.
+- Tried: skewed inverters (strong pull-up, weak pull-down, so the bases overlap high) and a
+  74 fF MIM capacitor on the tail node cut the peak to 1.67 to 1.75 V, not under 1.6 V.
+- Fix: an npn cascode above each steering device with its base at 0.7 VCC (an rhigh
+  divider, 10 uA). The steering collectors sit near 1.0 V (base-collector 0.2 V forward when
+  on), the cascodes carry the sign level's swing at 0.6 to 0.75 V Vce, and the deck prints no
+  warning at typical, fast or slow_cold; from its node voltages the steering devices peak at
+  1.45 / 1.50 / 1.33 V and the cascodes at about 1.0 V. The DAC output 1 ns after the step is
+  the same within 0.1 mV.
