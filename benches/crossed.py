@@ -89,7 +89,8 @@ def run_deck(deck, corner, work, reuse=False, only_reuse=False):
     try:
         log = spicelib.run(text.replace("$ROOT", str(ROOT)), folder, deck, timeout=1800)
     except (RuntimeError, subprocess.TimeoutExpired) as e:
-        return {"status": f"failed: {str(e)[:160]}", "figures": {}, "soa": 0}
+        bad = spicelib.failed_line(log_file.read_text(errors="replace")) if log_file.exists() else None
+        return {"status": f"failed: {(bad or str(e))[:160]}", "figures": {}, "soa": 0}
     soa, devices = soa_count(log, SETTLE.get(deck, 2e-9))
     return {"status": "ran", "figures": spicelib.measures(log), "soa": soa, "devices": devices}
 

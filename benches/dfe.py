@@ -18,12 +18,12 @@ import spicelib  # noqa: E402
 UI = 62.5e-12
 T_CK = 0.3e-9
 # Where ngspice finds no operating point for the loop (slow, 100 C), the loop starts from a
-# supply ramp instead. The clock then starts at 1 ns and the data at 16 ns: from a 0.37 ns
-# ramp the h1 DAC's trip points come within 2 mV of their settled values after 16 ns at
-# both slow corners.
+# supply ramp instead. The clock then starts at 1 ns and the data at 9 ns: the h1 DAC's
+# current comes within 1 % of its final value 7.1 ns after the ramp at slow, the slowest
+# corner for it.
 LOOP_RAMP = 0.37e-9
 T_CK_RAMP = 1e-9
-T_DATA_RAMP = 16e-9
+T_DATA_RAMP = 9e-9
 MAXWARNS = 200000
 
 # synthetic channel at the slicer input (mV): h1 larger than h0, so only the DFE decides
@@ -103,8 +103,8 @@ GM_OHM = 780.0        # nominal threshold per DAC ampere (preamp Gm about 1/700 
 RAMPS = [None, 0.37e-9, 0.63e-9]
 RETRIES = {"count": 0}
 # first code's step after an operating point, and after a supply ramp (after a 0.37 ns
-# ramp the idac's mirrors take 15 to 20 ns to settle at the slow corners)
-T_FIRST = {"op": 1.5e-9, "ramp": 18e-9}
+# ramp the h1 DAC's current takes 7.1 ns to come within 1 % at slow)
+T_FIRST = {"op": 1.5e-9, "ramp": 9e-9}
 # a repeated code's two trip points agree this closely, or the DAC had not settled
 REPEAT_MV = 2.0
 # the slope fit's half width; a trip point lies at least this far inside its sweep

@@ -23,9 +23,10 @@ UI = 62.5e-12
 GBPS = 16e9
 GROUPS = ["fe", "eq", "dfe", "clk", "dmx", "aux"]
 T_RAMP = 300e-12
-# clock start: the idacs' unit-sink gate lines charge from power-up for about 20 ns (their
-# 8-LSB copy current into every unit's gate), and the DFE thresholds follow them
-T_CK = 24.0e-9
+# clock start: the error DAC's current comes within 1 % of its final value 5.6 ns after the
+# supply ramp at typical and 8.4 ns at slow (its unit-sink gate line and the bias line's
+# ringing), so the clock starts at 10 ns and the eyes and bits are read from 12 ns
+T_CK = 10.0e-9
 T_DATA = T_CK + 0.5e-9
 MAXWARNS = 2000000
 SETTLE_UI = 24

@@ -1,7 +1,7 @@
 * idac
 * error threshold: sign, 15 unary eights, three binary bits
-.subckt idac ofsp ofsn s u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 vb vcc vdd vss ilsb=3.7u
-Xcore ofsp ofsn s isum idump nd vb vcc vdd vss idac_core ilsb={ilsb}
+.subckt idac ofsp ofsn s u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 vb vcc vdd vss ilsb=3.7u md=64
+Xcore ofsp ofsn s isum idump nd vb vcc vdd vss idac_core ilsb={ilsb} md={md}
 * binary units 1, 2, 4
 Xb0 isum idump b0 nd vdd vss idac_unit mu=1
 Xb1 isum idump b1 nd vdd vss idac_unit mu=2
@@ -25,8 +25,8 @@ Xu14 isum idump u14 nd vdd vss idac_unit mu=8
 .ends idac
 
 * h1: sign, 7 unary eights, three binary bits
-.subckt idac_h1 ofsp ofsn s u0 u1 u2 u3 u4 u5 u6 b0 b1 b2 vb vcc vdd vss ilsb=3.7u
-Xcore ofsp ofsn s isum idump nd vb vcc vdd vss idac_core ilsb={ilsb}
+.subckt idac_h1 ofsp ofsn s u0 u1 u2 u3 u4 u5 u6 b0 b1 b2 vb vcc vdd vss ilsb=3.7u md=32
+Xcore ofsp ofsn s isum idump nd vb vcc vdd vss idac_core ilsb={ilsb} md={md}
 * binary units 1, 2, 4
 Xb0 isum idump b0 nd vdd vss idac_unit mu=1
 Xb1 isum idump b1 nd vdd vss idac_unit mu=2
@@ -42,8 +42,8 @@ Xu6 isum idump u6 nd vdd vss idac_unit mu=8
 .ends idac_h1
 
 * offset trim: sign, 3 unary eights, three binary bits
-.subckt idac_ofs ofsp ofsn s u0 u1 u2 b0 b1 b2 vb vcc vdd vss ilsb=2.1u
-Xcore ofsp ofsn s isum idump nd vb vcc vdd vss idac_core ilsb={ilsb}
+.subckt idac_ofs ofsp ofsn s u0 u1 u2 b0 b1 b2 vb vcc vdd vss ilsb=2.1u md=16
+Xcore ofsp ofsn s isum idump nd vb vcc vdd vss idac_core ilsb={ilsb} md={md}
 * binary units 1, 2, 4
 Xb0 isum idump b0 nd vdd vss idac_unit mu=1
 Xb1 isum idump b1 nd vdd vss idac_unit mu=2
@@ -65,16 +65,19 @@ XIp u_n u vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 .ends idac_unit
 
 * reference, dump, cascode and sign steering, shared by every idac
-.subckt idac_core ofsp ofsn s isum idump nd vb vcc vdd vss ilsb=4u
+.subckt idac_core ofsp ofsn s isum idump nd vb vcc vdd vss ilsb=4u md=8
 * ---- local reference, one bias unit
 XQr pref vb er vss npn13G2 Nx=1
 XRr er vss vss rsil w=0.5u l=70u
 * pmos diode W/L 160: low Vsg keeps the npn's Vbc under 0.35 V at slow_cold
 XMpr pref pref vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-* pmos copy, 8*ilsb
-XMpc nd pref vdd vdd sg13_lv_pmos w={80u*8*ilsb/100u} l=0.5u ng=2
-* nmos diode, eight unit devices
-XMnd nd nd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=8
+* pmos copy, md*ilsb
+XMpc nd pref vdd vdd sg13_lv_pmos w={80u*md*ilsb/100u} l=0.5u ng={md/4}
+* nmos diode, md unit devices
+* The diode alone charges the units' shared gate line after power-up and after a code step's
+* kick, so md grows with the units it drives (16, 32 and 64 for 31, 63 and 127 LSBs). With
+* eight, the error DAC took 25 ns at typical to come within 1 % after a supply ramp.
+XMnd nd nd vss vss sg13_lv_nmos w=2u l=1u ng=1 m={md}
 * dump held at vdd - Vbe, like isum
 XQd vdd vdd idump vss npn13G2 Nx=1
 * keep-alive sinks, ilsb/8 each

@@ -208,9 +208,10 @@ The PRBS deck is built as follows.
   characterised CK8-to-decision delay (R2).
 - The coupling capacitors start charged to the front end's input common mode from
   characterisation (F7).
-- Every supply ramps from zero over 300 ps. The clock starts at 24 ns and data follow, so
-  that the idacs' unit-sink gate lines and the bias line have settled. The power-up before
-  the clock is simulated but not written to prbs.dat.
+- Every supply ramps from zero over 300 ps. The clock starts at 10 ns and data follow 0.5 ns
+  later, so that the idacs' unit-sink gate lines and the bias line have settled (the error
+  DAC is within 1 % of its current after 8.4 ns at slow). The power-up before the clock is
+  simulated but not written to prbs.dat.
 - H1 steps across the binary-to-unary carry nearest the trained code halfway through the
   run (R8). The run ends on the code of that pair nearer the trained one.
 - `.option warn=1` makes ngspice print the npn13G2 safe-operating-area warnings.
@@ -307,11 +308,11 @@ without them. It draws 1.0 mA in the preamp,
 in three widths, one for each use, on a shared core (`idac_core`: reference, dump, cascode
 and sign steering) and a shared unit (`idac_unit`: one steered sink of mu LSBs).
 
-| use | cell | code | ilsb | unary units | threshold LSB at the slicer input |
-|---|---|---|---|---|---|
-| offset trim (x5) | idac_ofs | sign + 5 | 2.1 uA | 3 | about 1.7 to 1.9 mV |
-| h1 (x4) | idac_h1 | sign + 6 | 3.7 uA | 7 | about 2.7 to 2.9 mV |
-| error threshold (x1) | idac | sign + 7 | 3.7 uA (the h1 LSB, R7) | 15 | about 2.7 to 2.9 mV |
+| use | cell | code | ilsb | unary units | diode units (md) | threshold LSB at the slicer input |
+|---|---|---|---|---|---|---|
+| offset trim (x5) | idac_ofs | sign + 5 | 2.1 uA | 3 | 16 | about 1.7 to 1.9 mV |
+| h1 (x4) | idac_h1 | sign + 6 | 3.7 uA | 7 | 32 | about 2.7 to 2.9 mV |
+| error threshold (x1) | idac | sign + 7 | 3.7 uA (the h1 LSB, R7) | 15 | 64 | about 2.7 to 2.9 mV |
 
 The code is 8 x (u0 + ... + uN) + 4 b2 + 2 b1 + b0 LSB. The logic drives the upper units
 as a thermometer, so a one-code step switches at most one 8-LSB unit against the three
@@ -319,16 +320,31 @@ binary bits (R8). With s = 1 the current is drawn from ofsp (threshold up), with
 ofsn. Every unit's current always flows, steered either into the output or into a dump
 node held at the same voltage, so no sink drain collapses and recharges at a code step.
 
-A local reference (one bias unit, 100 uA) feeds a pmos mirror on VDD that copies 8 x ilsb
-into an nmos diode of eight unit devices. An npn cascode with its base on VDD holds the
+A local reference (one bias unit, 100 uA) feeds a pmos mirror on VDD that copies md x ilsb
+into an nmos diode of md unit devices. An npn cascode with its base on VDD holds the
 switches under 0.5 V, and the sign pair steers the sum to ofsp or ofsn. The sign levels
 (VCC - 0.65 V on, VCC - 1.0 V off) come from a steering pair driven by the buffered sign
 bit, with an npn cascode above each side (base at 0.7 VCC from an rhigh divider) so that the
 steering devices, whose emitters sit near 0.45 V, never see the sign level's 1.5 to 1.9 V:
 every npn13G2 stays under 1.6 V of Vce when a code changes sign, and its base-collector
-junction at 0.35 V or less at slow_cold. Static current is about 100 uA plus 127 x ilsb
-from VDD and 35 uA from VCC. The code current itself comes from VCC through
-the slicer's load.
+junction at 0.35 V or less at slow_cold. Static current is about 100 uA plus md x ilsb
+plus the full scale (31, 63 or 127 x ilsb) from VDD, and 35 uA from VCC. The code current
+itself comes from VCC through the slicer's load.
+
+The diode is the only source of charge for the gate line that every unit shares, so md
+grows with the number of units it drives. After a 300 ps supply ramp, with a slicer's
+preamp on ofsp and ofsn, each DAC's current comes within 1 % of its final value in these
+times.
+
+| use | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| offset trim, code 5 (within 0.5 LSB) | 3.8 ns | 5.6 ns | 4.9 ns | 4.5 ns |
+| h1, code 40 | 5.6 ns | 7.1 ns | 6.2 ns | 6.6 ns |
+| error threshold, code 55 | 5.6 ns | 8.4 ns | 7.1 ns | 7.2 ns |
+
+The first 1.5 to 2 ns go to the bias line and the reference mirror, which start only as vb
+rises (vb overshoots to about 1.05 V at 1 ns and rings for several ns). The rest is the gate
+line, charged by md x ilsb and then settling with the diode's gm.
 
 ### mux_latch
 

@@ -1425,3 +1425,25 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   warning at typical, fast or slow_cold; from its node voltages the steering devices peak at
   1.45 / 1.50 / 1.33 V and the cascodes at about 1.0 V. The DAC output 1 ns after the step is
   the same within 0.1 mV.
+
+#### idac start-up: the lane's 24 ns before the clock
+- Failed: the lane bench started its clock 24 ns after the supply ramp, 14 ns of its 36.5 ns
+  transient, because the error DAC came within 1 % of its current only 24.7 ns after a
+  300 ps ramp at typical (h1 DAC 12.3 ns, offset DAC 6.4 ns).
+- Cause: the nmos diode of eight units, fed 8 x ilsb, was the only charge for the gate line
+  shared by up to 127 unit sinks (several pF).
+- Fix: md diode units fed md x ilsb, 16 / 32 / 64 for the offset, h1 and error DACs (same
+  unit current, LSB and mirror ratio; 213.47 against 213.43 uA at the error DAC's code). The
+  error DAC settles in 5.6 / 8.4 / 7.1 / 7.2 ns at typical / slow / slow_cold / fast, so the
+  lane's clock starts at 10 ns and the DFE bench's data 9 ns after its ramp; a lane run at
+  typical went from 1000 to 760 CPU seconds with the same eye (232.3 against 232.0 mV), bits
+  and codes, on the cell before the sign cascodes. The 1.2 V supply draws 0.65 mA more (lane
+  energy 10.47 to 10.53 pJ/bit at typical).
+- Failed on the way: md = 128 for the error DAC was slower at slow_cold (9.5 ns), because the
+  larger pmos copy loads the reference's gate node; a 3 ns target would need about four times
+  the diode current or a start-up boost.
+- Seen: the error slicer's printed switching level moved with the clock's start (182.3 mV at
+  10 ns, 164.0 mV at 16 and 24 ns, typical; 17.6 against 222.7 mV at slow_cold, where two
+  splits tied), because the divider's phase at power-up picks which bits the run pairs and the
+  slicer's memory of the previous bit blurs the split. Eyes and VDD current agreed within
+  0.3 %.
