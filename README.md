@@ -99,9 +99,13 @@ Runs named below (all on this machine, 8 cores):
   step.
 - **O2**: the same on commit 825b5e9, before those changes: 57 minutes of wall time, about 6
   CPU minutes a sample; the rows missed.
-- **X2**: `python3 benches/crossed.py --jobs 2` on commit ec4b92d, outside CI, then the dfe and deser
-  benches again with the block decks' logs reused (`--reuse --jobs 3`) after the fixes of commit
-  be167c5 (the deser bench's second time step, the log check): doc/crossed-corners.md.
+- **X3**: `python3 benches/crossed.py --jobs 4` on commit 306d931 (the slicer's neutralising
+  dummies and the idac's sign cascodes), outside CI: doc/crossed-corners.md. **X3b**: the dfe
+  and dfe_loop benches again on commit 38a7615 (the idacs' larger diodes and the DFE bench's
+  shorter wait), `--reuse --only dfe dfe_loop --jobs 2` with those two benches' logs removed
+  first: the same outcome at every crossing (2060 SOA warnings in place of 2020 at
+  fast_slow_rc).
+- **X2**: the same on commits ec4b92d and be167c5, before those changes.
 
 Every figure is from ngspice on the transistor circuits (schematic: nothing is drawn or
 extracted yet), from the model where it says so, or from the channel models alone. Values are
@@ -166,10 +170,11 @@ minutes on 8 cores, over the 30-minute aim: the four whole-lane runs start their
 ## Crossed corners
 
 Each block's shortest bench ran once at three crossings of the specification's ranges that no
-locked corner covers (run X2, doc/crossed-corners.md): fast devices at 100 C with low supplies,
-slow devices with fast resistors and capacitors at 0 C, and fast devices with slow resistors
-and capacitors at 0 C. The CTLE's most boost falls to 12.1 and 13.0 dB at the first two. The
-dfe_loop deck finds no operating point at the third, and the DFE bench passes at no crossing
-(a solver stop, an h1 code beyond the DAC for its fixed 169 mV h1, and SOA warnings from its
-ramp start at the third, where its bits were decided without error). The deserialiser bench passes at all three. The mux-latch's SOA
-warnings of run X1 are gone with its resistor sinks. The open cases stand in signoff/pending.
+locked corner covers (runs X3 and X3b, doc/crossed-corners.md): fast devices at 100 C with low
+supplies, slow devices with fast resistors and capacitors at 0 C, and fast devices with slow
+resistors and capacitors at 0 C. The CTLE's most boost falls to 12.1 and 13.0 dB at the first
+two. The DFE bench now passes at the first (0 errors in 134 bits); at the second it asks an h1
+code of 72 for its fixed 169 mV h1, beyond the DAC's 63, and at the third it decides every bit
+right but prints 2060 SOA warnings from its ramp start (mux-latch and divider followers). The
+dfe_loop deck finds no operating point at the third. The deserialiser and every other block
+bench pass at all three. The open cases stand in signoff/pending.

@@ -1447,3 +1447,14 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   splits tied), because the divider's phase at power-up picks which bits the run pairs and the
   slicer's memory of the previous bit blurs the split. Eyes and VDD current agreed within
   0.3 %.
+
+#### Crossed corners, runs X3 and X3b
+- Found: with the slicer's dummies and the idac's sign cascodes (X3, commit 306d931) and the
+  idacs' larger diodes (X3b, dfe and dfe_loop again on commit 38a7615), the DFE bench passes at
+  fast_hot_low (it stopped on the CK2 converter's time step in X2). At slow_cold_fast_rc it
+  still asks h1 code 72 for its fixed 169 mV h1; at fast_slow_rc it decides 134 bits without
+  error and prints 2060 SOA warnings after its supply ramp, most on the mux-latches' and the
+  dividers' followers (their loads are slow, so high, resistors). The dfe_loop deck still
+  finds no operating point at fast_slow_rc, and the CTLE's most boost is unchanged (12.1 and
+  13.0 dB).
+- Fix: none yet; the cases stand in signoff/pending (crossed_benches, crossed_ctle_boost).
