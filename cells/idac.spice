@@ -103,6 +103,9 @@ XQgb gcp sneg ge vss npn13G2 Nx=1
 * Without them the off device sat at 1.47 V Vce and reached 1.7 V when a code changed sign.
 XQcn gn gcb gcn vss npn13G2 Nx=1
 XQcp gp gcb gcp vss npn13G2 Nx=1
+* keep-alive sinks, ilsb/8 each: the off side's middle node would float at DC
+XMkn gcn nd vss vss sg13_lv_nmos w=0.25u l=1u ng=1
+XMkp gcp nd vss vss sg13_lv_nmos w=0.25u l=1u ng=1
 * cascode base 0.7 VCC, rhigh divider, 10 uA
 XRcb1 vcc gcb vss rhigh w=0.5u l=27.9u
 XRcb2 gcb vss vss rhigh w=0.5u l=65.1u

@@ -324,7 +324,8 @@ A local reference (one bias unit, 100 uA) feeds a pmos mirror on VDD that copies
 into an nmos diode of md unit devices. An npn cascode with its base on VDD holds the
 switches under 0.5 V, and the sign pair steers the sum to ofsp or ofsn. The sign levels
 (VCC - 0.65 V on, VCC - 1.0 V off) come from a steering pair driven by the buffered sign
-bit, with an npn cascode above each side (base at 0.7 VCC from an rhigh divider) so that the
+bit, with an npn cascode above each side (base at 0.7 VCC from an rhigh divider, and an
+ilsb/8 keep-alive sink between the two devices) so that the
 steering devices, whose emitters sit near 0.45 V, never see the sign level's 1.5 to 1.9 V:
 every npn13G2 stays under 1.6 V of Vce when a code changes sign, and its base-collector
 junction at 0.35 V or less at slow_cold. Static current is about 100 uA plus md x ilsb

@@ -1458,3 +1458,14 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   finds no operating point at fast_slow_rc, and the CTLE's most boost is unchanged (12.1 and
   13.0 dB).
 - Fix: none yet; the cases stand in signoff/pending (crossed_benches, crossed_ctle_boost).
+
+#### idac sign cascodes: no operating point at slow_cold (run CI4)
+- Failed: in CI4 the R1 test's loop deck found no operating point at slow_cold (gmin and
+  source stepping failed, then the transient's own), and the DFE bench fell back to its
+  supply-ramp start at slow_cold as well.
+- Cause: the sign cascodes of commit 306d931. On the off side the node between the steering
+  device and its cascode has no DC path while both are off; the same deck with the idac of
+  commit 7cb8888, or with the larger diodes alone, converged.
+- Fix: a keep-alive sink of ilsb/8 on each of those nodes (as on isum and idump). The deck
+  converges, and the sign-step deck still prints no SOA warning at typical, fast or
+  slow_cold, with the same DAC output within 0.1 mV.
