@@ -97,18 +97,8 @@ XRgc vcc gtop vss rhigh w=0.5u l=7.9u
 XRgp gtop gp vss rhigh w=0.5u l=4.2u
 XRgn gtop gn vss rhigh w=0.5u l=4.2u
 * steering pair: s high selects QP
-XQgs gcn sbuf ge vss npn13G2 Nx=1
-XQgb gcp sneg ge vss npn13G2 Nx=1
-* cascodes, collectors of the steering pair near 1.0 V
-* Without them the off device sat at 1.47 V Vce and reached 1.7 V when a code changed sign.
-XQcn gn gcb gcn vss npn13G2 Nx=1
-XQcp gp gcb gcp vss npn13G2 Nx=1
-* keep-alive sinks, ilsb/8 each: the off side's middle node would float at DC
-XMkn gcn nd vss vss sg13_lv_nmos w=0.25u l=1u ng=1
-XMkp gcp nd vss vss sg13_lv_nmos w=0.25u l=1u ng=1
-* cascode base 0.7 VCC, rhigh divider, 10 uA
-XRcb1 vcc gcb vss rhigh w=0.5u l=27.9u
-XRcb2 gcb vss vss rhigh w=0.5u l=65.1u
+XQgs gn sbuf ge vss npn13G2 Nx=1
+XQgb gp sneg ge vss npn13G2 Nx=1
 * tail 20 kohm rhigh, about 25 uA (an npn tail would saturate here)
 XRge ge vss vss rhigh w=0.5u l=6.05u
 * s buffered, one small gate on the logic's net

@@ -323,13 +323,11 @@ node held at the same voltage, so no sink drain collapses and recharges at a cod
 A local reference (one bias unit, 100 uA) feeds a pmos mirror on VDD that copies md x ilsb
 into an nmos diode of md unit devices. An npn cascode with its base on VDD holds the
 switches under 0.5 V, and the sign pair steers the sum to ofsp or ofsn. The sign levels
-(VCC - 0.65 V on, VCC - 1.0 V off) come from a steering pair driven by the buffered sign
-bit, with an npn cascode above each side (base at 0.7 VCC from an rhigh divider, and an
-ilsb/8 keep-alive sink between the two devices) so that the
-steering devices, whose emitters sit near 0.45 V, never see the sign level's 1.5 to 1.9 V:
-every npn13G2 stays under 1.6 V of Vce when a code changes sign, and its base-collector
-junction at 0.35 V or less at slow_cold. Static current is about 100 uA plus md x ilsb
-plus the full scale (31, 63 or 127 x ilsb) from VDD, and 35 uA from VCC. The code current
+(VCC - 0.65 V on, VCC - 1.0 V off) keep every npn13G2 under 1.6 V of Vce at fast while the
+sign holds, and its base-collector junction at 0.35 V or less at slow_cold; a step that
+changes the sign takes the off steering device to about 1.7 V for tens of picoseconds (see
+the design notes). Static current is about 100 uA plus md x ilsb
+plus the full scale (31, 63 or 127 x ilsb) from VDD, and 25 uA from VCC. The code current
 itself comes from VCC through the slicer's load.
 
 The diode is the only source of charge for the gate line that every unit shares, so md

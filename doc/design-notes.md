@@ -1469,3 +1469,10 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
 - Fix: a keep-alive sink of ilsb/8 on each of those nodes (as on isum and idump). The deck
   converges, and the sign-step deck still prints no SOA warning at typical, fast or
   slow_cold, with the same DAC output within 0.1 mV.
+- Failed again (run CI5): with the keep-alive sinks, the lane's DAC-threshold characterisation
+  deck found no operating point at fast, so the lane and model benches stopped there.
+- Fix for now: the sign cascodes and their sinks are taken out again (the idac's sign stage is
+  that of commit 7cb8888, with the larger diodes kept); CI6 runs on that. The SOA of the sign
+  steering at a sign change stays open (idac_sign_soa in signoff/pending): both tries at the
+  cascode broke an operating point at one corner, and a cascode with a defined middle node
+  that converges at every corner is still to be found.
