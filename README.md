@@ -84,14 +84,15 @@ signoff/pending.
 ## Results
 
 Runs named below (all on this machine, 8 cores):
-- **CI2**: `.ci/run` on a fresh clone of commit 8dfa2ea with no HOME, 2026-12-20, on an
-  otherwise idle machine: 35.5 minutes of wall time and 157 CPU minutes (signoff run 31
-  minutes, `make test` 4 minutes). signoff/frontend.toml and signoff/lane.toml both ended
-  SIGNOFF OPEN (everything that failed is on signoff/pending; the three planted faults were
-  caught); `make test` gave 17 passed, 0 failed and 3 listed misses.
-- **CI1**: the same on commit 6371f1f, with other sweeps on the machine (42 minutes, 179 CPU
-  minutes). Its signoff figures equal CI2's; its `make test` stopped on the R8 step test's
-  20 ps transient step, fixed since.
+- **CI6**: `.ci/run` on a fresh clone of commit 0d91d7f with no HOME, 2026-12-20, on an
+  otherwise idle machine. signoff/frontend.toml ended SIGNOFF OPEN; signoff/lane.toml ended
+  SIGNOFF FAIL on one row, soa at slow (46 warnings on the h1 DACs' sign steering, now on
+  signoff/pending), so `make test` did not run. Every other lane figure below is from CI6.
+- **CI5** (commit d56d069) stopped on the lane's DAC-threshold deck at fast (no operating
+  point, from the idac's sign cascodes and their keep-alive sinks); **CI4** (commit 38a7615,
+  the cascodes alone) was green in signoff (both OPEN, 3 of 3 faults caught) in 34.9 minutes
+  and 174 CPU minutes, but its R1 test found no operating point at slow_cold.
+- **CI2**: the same on commit 8dfa2ea: green, 35.5 minutes, 157 CPU minutes.
 - **O3**: the offset bench's 20 fixed-seed samples at typical (`signoff sim
   signoff/sweeps/offset.toml offset --corner typical --samples 20 -j 4`, commit 7cb8888,
   the slicer's neutralising dummies and the calibration's walk), 27.5 minutes of wall time,
@@ -113,38 +114,37 @@ given at typical / slow / slow_cold / fast.
 
 | what | figure | limit or target | run |
 |---|---|---|---|
-| PRBS7 errors at S0..S7, long channel, 16 Gb/s | 0 / 0 / 0 / 0 | 0 | CI2, bench lane |
-| bits compared | 176 / 168 / 168 / 168 | >= 127 | CI2, bench lane |
-| DFE-conditioned eye at the slicer input, long channel | 232 / 263 / 291 / 185 mV, 0.81 / 0.83 / 0.80 / 0.83 UI | >= 40 mV, 0.35 UI at the slow corners | CI2, bench lane |
-| eye without the DFE term, same run | 239 / 269 / 250 / 185 mV | printed (F2) | CI2, bench lane |
-| model pattern eye against the transistor eye | 1.8 / 1.6 / 3.7 / 2.2 % | <= 20 % | CI2, bench lane (model vs schematic) |
-| npn13G2 SOA warnings with signal | 0 / 0 / 0 / 0 | 0 | CI2, bench lane |
-| codes trained by the RTL on the model (CTLE, h1, dLev, error threshold) | 14 / 15 / 14 / 14; -4 / -2 / -11 / 0; 55 / 55 / 69 / 44; 52 / 55 / 58 / 44 | - | CI2, bench lane (RTL in Icarus on the model) |
-| sample position against the transistor eye's centre (R2) | -0.006 / -0.017 / -0.014 / 0.000 UI | within 0.1 UI | CI2, bench lane |
-| lane energy (VCC and VDD) | 10.47 / 9.64 / 9.25 / 11.62 pJ/bit | lane + deser <= 12 at typical | CI2, bench lane |
-| lane + deserialiser energy at typical | 11.21 pJ/bit | <= 12 (stretch 8) | CI2, goal energy_pj_per_bit |
-| VDD current against the cells' expected sum (F1) | 2.75 / 2.76 / 2.56 / 3.02 against 2.76 / 2.78 / 2.55 / 3.02 mA | guard: at least half | CI2, bench lane |
-| error slicer's switching level against its code (SE) | 164 / 191 / 223 / 125 against 153 / 176 / 166 / 125 mV | - (slow_cold open, signoff/pending) | CI2, bench lane |
-| timing margin at 1e-12 | short 0.77 / 0.76 / 0.75 / 0.78; long 0.62 / 0.56 / 0.61 / 0.59 UI | >= 0.2 (short) | CI2, bench model (model estimate: noise from .noise, 300 fs rms jitter) |
-| error DAC headroom over dLev + abs(h1) | short 50 / 54 / 18 / 116; long 177 / 207 / 101 / 214 mV | >= 0 at the slow corners | CI2, bench model |
-| DFE deciding a closed eye (h1 1.3 h0), errors in bits | 0 in 134 (slow), 0 in 134 (slow_cold); eye -127 / -127 mV without the DFE, 197 / 200 mV with it | 0, >= 127 | CI2, bench dfe |
-| deserialiser, PRBS7 through converters and CMOS 1:8 | 0 / 0 / 0 / 0 errors in 144 / 144 / 144 / 144 bits | 0, >= 127 | CI2, bench deser |
-| deserialiser energy | 0.74 / 0.59 / 0.56 / 0.93 pJ/bit | - | CI2, bench deser |
-| termination after trim at 25 C | 0 C: 48.7 / 49.7 / 49.7 / 49.8; 100 C: 51.4 / 52.9 / 52.9 / 51.6 ohm | 45-55 | CI2, bench term |
-| return loss at the pad, 0.1 to 8 GHz | 16.6 / 16.2 / 17.9 / 14.8 dB | >= 8 | CI2, bench rl |
-| CTLE boost at 8 GHz, least / most code | 2.2 / 13.6 dB (slow), 2.3 / 15.9 dB (slow_cold) | <= 3 / >= 13 | CI2, bench ctle |
-| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | CI2, bench channel (channel model) |
-| logic bench: failures, cases, unknown outputs | 0, 9, 0 | 0, >= 6, 0 | CI2, bench logic (RTL in Icarus on the model at typical) |
+| PRBS7 errors at S0..S7, long channel, 16 Gb/s | 0 / 0 / 0 / 0 | 0 | CI6, bench lane |
+| bits compared | 176 / 176 / 176 / 168 | >= 127 | CI6, bench lane |
+| DFE-conditioned eye at the slicer input, long channel | 250 / 266 / 306 / 197 mV, 0.81 / 0.83 / 0.80 / 0.83 UI | >= 40 mV, 0.35 UI at the slow corners | CI6, bench lane |
+| eye without the DFE term, same run | 242 / 268 / 254 / 197 mV | printed (F2) | CI6, bench lane |
+| model pattern eye against the transistor eye | 1.6 / 1.6 / 2.1 / 1.8 % | <= 20 % | CI6, bench lane (model vs schematic) |
+| npn13G2 SOA warnings with signal | 0 / 46 / 0 / 0 | 0 | CI6, bench lane (missed at slow, signoff/pending) |
+| codes trained by the RTL on the model (CTLE, h1, dLev, error threshold) | 15 / 15 / 15 / 15; -6 / -1 / -15 / 0; 57 / 55 / 68 / 45; 51 / 54 / 83 / 45 | - | CI6, bench lane (RTL in Icarus on the model) |
+| sample position against the transistor eye's centre (R2) | -0.014 / -0.010 / -0.014 / 0.000 UI | within 0.1 UI | CI6, bench lane |
+| lane energy (VCC and VDD) | 10.53 / 9.68 / 9.32 / 11.69 pJ/bit | lane + deser <= 12 at typical | CI6, bench lane |
+| lane + deserialiser energy at typical | 11.27 pJ/bit | <= 12 (stretch 8) | CI6, goal energy_pj_per_bit |
+| VDD current against the cells' expected sum (F1) | 3.45 / 3.46 / 3.04 / 3.72 against 3.45 / 3.47 / 3.04 / 3.71 mA | guard: at least half | CI6, bench lane |
+| error slicer's switching level against its code (SE) | 181 / 200 / 269 / 136 against 150 / 173 / 237 / 128 mV | - (open, signoff/pending) | CI6, bench lane |
+| timing margin at 1e-12 | short 0.77 / 0.78 / 0.77 / 0.79; long 0.63 / 0.60 / 0.64 / 0.59 UI | >= 0.2 (short) | CI6, bench model (model estimate: noise from .noise, 300 fs rms jitter) |
+| error DAC headroom over dLev + abs(h1) | short 50 / 54 / 22 / 116; long 178 / 207 / 101 / 214 mV | >= 0 at the slow corners | CI6, bench model |
+| DFE deciding a closed eye (h1 1.3 h0), errors in bits | 0 in 134 (slow), 0 in 134 (slow_cold); eye -129 / -128 mV without the DFE, 197 / 199 mV with it | 0, >= 127 | CI6, bench dfe |
+| deserialiser, PRBS7 through converters and CMOS 1:8 | 0 / 0 / 0 / 0 errors in 144 / 144 / 144 / 144 bits | 0, >= 127 | CI6, bench deser |
+| deserialiser energy | 0.74 / 0.59 / 0.56 / 0.93 pJ/bit | - | CI6, bench deser |
+| termination after trim at 25 C | 0 C: 48.7 / 49.7 / 49.7 / 49.8; 100 C: 51.4 / 52.9 / 52.9 / 51.6 ohm | 45-55 | CI6, bench term |
+| return loss at the pad, 0.1 to 8 GHz | 16.6 / 16.2 / 17.9 / 14.8 dB | >= 8 | CI6, bench rl |
+| CTLE boost at 8 GHz, least / most code | 2.2 / 13.6 dB (slow), 2.3 / 15.9 dB (slow_cold) | <= 3 / >= 13 | CI6, bench ctle |
+| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5-5.5 / 16-16.5 / 20-20.5 | CI6, bench channel (channel model) |
+| logic bench: failures, cases, unknown outputs | 0, 10, 0 | 0, >= 6, 0 | CI6, bench logic (RTL in Icarus on the model at typical) |
 | slicer offset after trim, worst of five slicers, 0 C / 100 C | 6.1 / 8.6 mV (20 of 20 samples; 1.3 to 6.1 and 2.7 to 8.6 mV) | <= 10 | O3, schematic (not in CI; signoff/pending) |
 
 The slicers' offset rows are met in run O3 but stay in signoff/pending, because a row leaves
 it only on a whole `signoff run` and the offset bench's 20 samples (100 CPU minutes) run
 outside CI. The latches' hysteresis in the bench's ramps is 2.8 to 10.7 mV (16 to 23 mV in
-O2, before the neutralising dummies), and the calibration trims to the middle of it. At slow_cold the error slicer's switching level in the
-lane sits 34 % over its code's static threshold, from the slicer's memory of the previous
-bit.
+O2, before the neutralising dummies), and the calibration trims to the middle of it. The error slicer's switching level in the
+lane sits 7 to 21 % over its code's static threshold (signoff/pending).
 
-The faults of signoff/lane.toml were all caught in CI2: the mux-latch selects crossed (33
+The faults of signoff/lane.toml were all caught in CI4 (and in CI2): the mux-latch selects crossed (33
 errors in 135 bits at both slow corners of bench dfe), the CTLE's MSB plate on the wrong side
 (error-DAC headroom -269 mV at slow) and the LMS's h1 sign swapped (2 failures of bench
 logic). A transistor run proves no low error rate: the bit counts above are the bits
@@ -152,10 +152,11 @@ simulated. The model's margins are estimates with the noise of the front end's .
 carried to the slicer and 300 fs rms of clock jitter. No compliance with any standard is
 claimed; the channels are the project's own models.
 
-CI time: CI2 used 157 CPU minutes, so about 80 minutes on 2 cores (the CPU time over two
-cores; the longest single simulation, one whole-lane run, takes about 20 minutes), and 35.5
-minutes on 8 cores, over the 30-minute aim: the four whole-lane runs start their clocks at
-24 ns so that the idacs have turned on, and each takes 16 to 19 minutes.
+CI time: CI4 (the last whole run that reached the end) took 34.9 minutes on 8 cores and 174
+CPU minutes, so about 87 minutes on 2 cores, over the 30-minute aim: the four whole-lane runs
+(clock at 10 ns now, 760 CPU seconds each alone) take 18 to 20 minutes side by side, and the
+DFE bench starts from a supply ramp at both slow corners (8 to 10 minutes, in the spec stage
+and again for the planted DFE fault).
 
 ## Plots
 
