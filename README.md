@@ -85,9 +85,12 @@ signoff/pending.
 
 Runs named below (all on this machine, 8 cores):
 - **CI6**: `.ci/run` on a fresh clone of commit 0d91d7f with no HOME, 2026-12-20, on an
-  otherwise idle machine. signoff/frontend.toml ended SIGNOFF OPEN; signoff/lane.toml ended
-  SIGNOFF FAIL on one row, soa at slow (46 warnings on the h1 DACs' sign steering, now on
-  signoff/pending), so `make test` did not run. Every other lane figure below is from CI6.
+  otherwise idle machine. signoff/frontend.toml ended SIGNOFF OPEN; the spec stage of
+  signoff/lane.toml failed on one row, soa at slow (46 warnings on the h1 DACs' sign steering,
+  now on signoff/pending), and the run was stopped during its faults stage, so neither its
+  verdict nor `make test` was reached. Every other lane figure below is from CI6.
+- **CI7**: `.ci/run` on commit c372e90 (the soa row on signoff/pending) was started at the end
+  of the session; its result is not recorded here.
 - **CI5** (commit d56d069) stopped on the lane's DAC-threshold deck at fast (no operating
   point, from the idac's sign cascodes and their keep-alive sinks); **CI4** (commit 38a7615,
   the cascodes alone) was green in signoff (both OPEN, 3 of 3 faults caught) in 34.9 minutes

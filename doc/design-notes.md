@@ -1476,3 +1476,11 @@ tests/review/f3_f4_gain_plan.py (AC cascade, pulse by inverse FFT), on the commi
   steering at a sign change stays open (idac_sign_soa in signoff/pending): both tries at the
   cascode broke an operating point at one corner, and a cascode with a defined middle node
   that converges at every corner is still to be found.
+
+#### Lane SOA at slow without the sign cascodes (run CI6)
+- Failed: CI6 printed 46 SOA warnings with signal in the lane at slow, all on the h1 DACs'
+  sign-steering devices (XQgb, 1.61 to 1.63 V Vce, at 16.9 ns).
+- Cause: the lane bench steps H1 by one code while data flow (R8), and at slow the trained h1
+  code is now -1, so the step to 0 changes the sign; CI4's cascodes had held those devices
+  under 1.6 V, and in CI2 the slow code (-2) stepped without a sign change.
+- Fix: none yet; the soa row stands on signoff/pending with idac_sign_soa.
