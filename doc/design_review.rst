@@ -193,8 +193,10 @@ and its row stays in signoff/pending.
      - high
      - The whole lane runs once a corner (the PRBS run); pulses, delays and thresholds come
        from block characterisation. Per-use idacs, a DFE bench read at DE and DO and a
-       deserialiser bench without source breakpoints cut CI to 157 CPU minutes (CI2), about
-       80 minutes on 2 cores and 35.5 on 8; the offset bench stays a longer sweep.
+       deserialiser bench without source breakpoints cut CI to 157 CPU minutes (CI2); the
+       idacs' faster start-up moved the lane's clock from 24 to 10 ns. CI4: 174 CPU minutes,
+       about 87 minutes on 2 cores and 34.9 on 8, over the 30-minute aim; the offset bench
+       stays a longer sweep.
      - CI's measured time in README
    * - F13
      - The bench windows assumed the project's own channel delay.

@@ -166,8 +166,8 @@ and again for the planted DFE fault).
 | plot | run |
 |---|---|
 | doc/img/channel_loss.png | bench channel (channel models) |
-| doc/img/eye_typical.png, eye_slow_cold.png | CI1, bench lane (schematic, `benches/plot_lane.py`; CI2 gave the same figures) |
-| doc/img/pulse_typical.png, pulse_slow_cold.png | CI1, bench lane: the model's pulse against a fit to the PRBS run |
+| doc/img/eye_typical.png, eye_slow_cold.png | CI6, bench lane (schematic, `benches/plot_lane.py`) |
+| doc/img/pulse_typical.png, pulse_slow_cold.png | CI6, bench lane: the model's pulse against a fit to the PRBS run |
 | doc/img/bathtub_long_typical.png | `python3 -m model.analysis --corner typical --plot` (model estimate) |
 | doc/img/training_typical.png | `benches/plot_training.py`: rx_logic in Icarus trained on the model at typical |
 
