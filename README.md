@@ -147,9 +147,9 @@ outside CI. The latches' hysteresis in the bench's ramps is 2.8 to 10.7 mV (16 t
 O2, before the neutralising dummies), and the calibration trims to the middle of it. The error slicer's switching level in the
 lane sits 7 to 21 % over its code's static threshold (signoff/pending).
 
-The faults of signoff/lane.toml were all caught in CI4 (and in CI2): the mux-latch selects crossed (33
-errors in 135 bits at both slow corners of bench dfe), the CTLE's MSB plate on the wrong side
-(error-DAC headroom -269 mV at slow) and the LMS's h1 sign swapped (2 failures of bench
+The faults of signoff/lane.toml were all caught in CI4 (schematic): the mux-latch selects crossed (33
+errors at both slow corners of bench dfe), the CTLE's MSB plate on the wrong side
+(error-DAC headroom -268 mV at slow) and the LMS's h1 sign swapped (2 failures of bench
 logic). A transistor run proves no low error rate: the bit counts above are the bits
 simulated. The model's margins are estimates with the noise of the front end's .noise run
 carried to the slicer and 300 fs rms of clock jitter. No compliance with any standard is

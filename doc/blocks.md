@@ -299,7 +299,8 @@ and emitter on a preamp output, collector on the opposite master output) cancel 
 pair's Cbc, which otherwise carries the master's swing out of a held decision back into the
 preamp outputs as a memory of that decision: the latch's hysteresis on slow ramps is 6.9 / 8.2
 / 2.5 / 8.8 mV at typical / slow / slow_cold / fast, against 15.2 / 19.6 / 17.7 / 11.4 mV
-without them. It draws 1.0 mA in the preamp,
+without them (schematic, a slow-ramp deck on the F9 test's bench, no mismatch; the F9 test
+repeats the slow corner in CI). It draws 1.0 mA in the preamp,
 1.0 mA in the master and 0.9 mA in the slave, 2.9 mA from VCC at typical.
 
 ### idac
@@ -333,7 +334,8 @@ itself comes from VCC through the slicer's load.
 The diode is the only source of charge for the gate line that every unit shares, so md
 grows with the number of units it drives. After a 300 ps supply ramp, with a slicer's
 preamp on ofsp and ofsn, each DAC's current comes within 1 % of its final value in these
-times.
+times (schematic, a settling deck run once at each corner at commit 5f5643a with this diode;
+the deck is not in the repository).
 
 | use | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
