@@ -33,6 +33,15 @@ SETTLE_UI = 24
 PIPELINE_UI = 24
 PRBS_BITS = 200
 PULSE_PRE, PULSE_POST = 4, 12
+# the run's code phases, as fractions of its bits: the carry step, the end of the SE
+# stretch at ETH code 0 and the trained codes of the second half
+STEP_AT, SE_STRETCH_END, TRAINED_AT = 0.25, 0.45, 0.5
+# an ETH carry step takes the stretch's end and this fraction after it
+ETH_STEP_AT = 0.475
+VDD_BAND = 0.03
+# SE taken from these bits beside 8j+6 must show in the stretch: the retiming slips whole
+# 4 and 2 GHz periods (2, 4 and 8 UI), and a neighbour UI is the unit tests' case
+SE_NEIGHBOURS = (-8, -4, -2, -1, 1, 2, 4, 8)
 STARTED = time.monotonic()
 
 
@@ -69,6 +78,7 @@ def setting(argv=None):
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     ap.add_argument("--bits", type=int, default=PRBS_BITS)
     ap.add_argument("--work", default=None)
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once in characterisation")
     a = ap.parse_args(argv)
     if os.environ.get("SIGNOFF_HEADER"):
         work = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -269,12 +279,13 @@ def soa_warnings(log, t_signal):
 
 
 # codes
-def idac_bits(code, units):
-    """Signed code to idac bit levels: sign, thermometer u, three binary b."""
+def idac_bits(code, units, sign=None):
+    """Signed code to idac bit levels: sign, thermometer u, three binary b. sign sets the
+    sign bit of code 0 (1 by default, as the logic drives it)."""
     magnitude = abs(int(code))
     if magnitude > 8 * units + 7:
         raise BenchError(f"code {code} beyond the DAC's range")
-    out = {"s": 0 if code < 0 else 1}
+    out = {"s": (1 if sign is None else sign) if code == 0 else int(code > 0)}
     for i in range(3):
         out[f"b{i}"] = (magnitude >> i) & 1
     for i in range(units):
@@ -282,8 +293,10 @@ def idac_bits(code, units):
     return out
 
 
-def code_levels(codes):
-    """Every code port of the lane to 0 or 1."""
+def code_levels(codes, signs=None):
+    """Every code port of the lane to 0 or 1; signs gives the sign bit of an h1 or eth
+    code 0."""
+    signs = signs or {}
     levels = {}
     for i in range(4):
         levels[f"t{i}"] = (codes["trim"] >> i) & 1
@@ -292,45 +305,65 @@ def code_levels(codes):
     for i, o in enumerate(codes["offsets"]):
         for b, v in idac_bits(o, 3).items():
             levels[f"o{i}{b}"] = v
-    for b, v in idac_bits(codes["h1"], 7).items():
+    for b, v in idac_bits(codes["h1"], 7, signs.get("h1")).items():
         levels[f"h1{b}"] = v
-    for b, v in idac_bits(codes["eth"], 15).items():
+    for b, v in idac_bits(codes["eth"], 15, signs.get("eth")).items():
         levels[f"et{b}"] = v
     for f in gen_lane.FORCE:
         levels[f] = 0
     return levels
 
 
-def h1_step(h1):
-    """(before, after) h1 codes for the mid-run step (R8): across the binary-to-unary carry
-    nearest the trained code when it lies within three codes, ending on the code nearer
-    the trained one; else from one code less in magnitude to the trained code."""
-    sign = -1 if h1 < 0 else 1
-    magnitude = abs(h1)
-    carry = min(56, max(8, 8 * round(magnitude / 8)))
-    if abs(carry - magnitude) > 3 and abs(carry - 1 - magnitude) > 3:
-        return sign * max(magnitude - 1, 0), h1
+def carry_pair(code, units):
+    """(before, after) codes across the binary-to-unary carry nearest the code, in its
+    sign: after is the one of the pair nearer the code."""
+    sign = -1 if code < 0 else 1
+    magnitude = abs(code)
+    carry = min(8 * units, max(8, 8 * round(magnitude / 8)))
     pair = (carry - 1, carry)
     after = min(pair, key=lambda m: abs(m - magnitude))
     before = pair[0] if after == pair[1] else pair[1]
     return sign * before, sign * after
 
 
+def step_plan(h1, eth):
+    """The run's carry step (R8) as (DAC, before, after): h1 across its carry nearest the
+    trained code when one of the pair lies within three codes of it, else the error
+    threshold across its own. Neither crosses zero, so no sign changes."""
+    before, after = carry_pair(h1, 7)
+    if min(abs(before - h1), abs(after - h1)) <= 3:
+        return "h1", before, after
+    return ("eth",) + carry_pair(eth, 15)
+
+
+def code_phases(codes, bits):
+    """(first UI, h1 code, eth code) of each phase of the run. The first half holds the
+    carry step and the SE stretch at ETH code 0, the second runs at the trained codes."""
+    h1, eth = codes["h1"], codes["eth"]
+    dac, before, after = step_plan(h1, eth)
+    step, stretch, trained = (int(f * bits) for f in (STEP_AT, SE_STRETCH_END, TRAINED_AT))
+    if dac == "h1":
+        return [(0, before, 0), (step, after, 0), (stretch, after, eth), (trained, h1, eth)]
+    return [(0, h1, 0), (stretch, h1, before), (int(ETH_STEP_AT * bits), h1, after),
+            (trained, h1, eth)]
+
+
 def ramp(v, t=T_RAMP):
     return f"PWL(0 0 {t:.4e} {v})"
 
 
-def code_sources(levels, vdd, steps=None):
-    """The logic's drivers: each code net through 1 kohm from 0 or VDD; steps maps a net
-    to (instant, new level) for bits that change mid-run, with 40 ps edges."""
+def code_sources(phases, vdd):
+    """The logic's drivers: each code net through 1 kohm from 0 or VDD. phases lists
+    (instant, levels) from 0; a bit that changes takes a 40 ps edge at its instant."""
     s = "* code nets from the logic's drivers, 1 kohm\n"
-    for net, v in levels.items():
-        if steps and net in steps and steps[net][1] != v:
-            t, new = steps[net]
-            a, b = v * vdd, new * vdd
-            s += f"Vc_{net} cd_{net} 0 PWL(0 0 {T_RAMP:.4e} {a} {t:.4e} {a} {t + 40e-12:.4e} {b})\n"
-        else:
-            s += f"Vc_{net} cd_{net} 0 {ramp(v * vdd)}\n"
+    first = phases[0][1]
+    for net, v in first.items():
+        points = f"0 0 {T_RAMP:.4e} {v * vdd}"
+        for t, levels in phases[1:]:
+            if levels[net] != v:
+                points += f" {t:.4e} {v * vdd} {t + 40e-12:.4e} {levels[net] * vdd}"
+                v = levels[net]
+        s += f"Vc_{net} cd_{net} 0 PWL({points})\n"
         s += f"Rc_{net} cd_{net} {net} 1k\n"
     return s
 
@@ -388,10 +421,11 @@ def read_dat(path):
 
 
 # model steps
-def characterise_and_model(header, netlist, work, corner, vcc, vdd):
+def characterise_and_model(header, netlist, work, corner, vcc, vdd, jobs=2):
     from model import analysis, characterise
     with Step("characterise"):
-        blocks = characterise.run(header, netlist, work / "characterise", corner, vcc, vdd, jobs=2)
+        blocks = characterise.run(header, netlist, work / "characterise", corner, vcc, vdd,
+                                  jobs=jobs)
     with Step("model analysis"):
         model = analysis.run_model(header, netlist, work / "model", corner, vcc, vdd, blocks=blocks)
     return blocks, model
@@ -455,14 +489,14 @@ def vdd_cells(netlist, levels):
 def vdd_expected(header, netlist, work, vcc, vdd, levels):
     """Static VDD current of every cell that the lane feeds from 1.2 V, at its codes: each
     cell alone at its own operating point, with its own bias line, its code nets at their
-    levels and its other inputs held at the CML level through 1 kohm; the sum of the cells.
-    A joint operating point of all the cells is not found at fast."""
+    levels and its other inputs held at the CML level through 1 kohm. Returns the sum and
+    each cell's current. A joint operating point of all the cells is not found at fast."""
     cml = vcc - 0.25
     common = (f"Vcc vcc 0 {vcc}\nVdd vdd_lane 0 {vdd}\nVref vcc_ref 0 {vcc}\n"
               "Iiref vcc_ref iref 100u\nRiref vcc_ref iref 1Meg\nXbias iref vb vcc 0 bias\n"
               f"Vcml cml 0 {cml}\n")
     control = ".control\nop\nprint -i(vdd)\n.endc\n"
-    total, seen, rows = 0.0, {}, []
+    total, seen, rows, cells = 0.0, {}, [], {}
     for line, codes, held in vdd_cells(netlist, levels):
         name, rest = line.split(" ", 1)
         # cells at the same levels are solved once
@@ -483,10 +517,11 @@ def vdd_expected(header, netlist, work, vcc, vdd, levels):
             seen[key] = float(m.group(1))
         total += seen[key]
         rows.append(f"{name} {seen[key]:.6e}\n")
+        cells[name] = seen[key]
     (Path(work) / "cells.txt").write_text("".join(rows) + f"total {total:.6e}\n")
     progress(f"expected VDD current: {len(rows)} cells, {len(seen)} operating points, "
              f"{total * 1e3:.3f} mA")
-    return total
+    return total, cells
 
 
 def listing_guard(work, text):
@@ -501,20 +536,17 @@ def listing_guard(work, text):
 
 
 # the PRBS run
-def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay, h1_pair):
+def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay, phases):
     t0 = T_DATA
-    before, after = h1_pair
-    levels = code_levels(dict(codes, h1=after))
-    start = dict(levels, **{n: v for n, v in code_levels(dict(codes, h1=before)).items()
-                            if n.startswith("h1")})
-    t_step = t0 + (len(bits) // 2) * UI
-    steps = {n: (t_step, levels[n]) for n in levels if n.startswith("h1")}
+    signs = {k: int(codes[k] >= 0) for k in ("h1", "eth")}
+    levels = [(t0 + ui * UI, code_levels(dict(codes, h1=h1, eth=eth), signs))
+              for ui, h1, eth in phases]
     path, sub = sources.channel_include(channel)
     body = (supplies(vcc, vdd) +
             sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx") +
             f".include {path}\nXch txop txon rxp rxn 0 {sub}\n" +
             sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck") +
-            code_sources(start, vdd, steps) + lane_instances() + s_loads() +
+            code_sources(levels, vdd) + lane_instances() + s_loads() +
             coupling_charge(blocks["input_cm_v"], blocks["cm_clock_in_v"]))
     title = "* lane prbs\n" + f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
     return title + hierarchy() + body
@@ -536,8 +568,8 @@ def clock_delay(t0, eye_centre_delay, decision_delay):
 
 
 def plan(a, work, blocks, codes, fig):
-    """The run's plan at the trained codes: the model's pulse and eye (F5), the H1 step
-    (R8), the bits and the clock's place (R2)."""
+    """The run's plan: the model's pulse and eye at the trained codes (F5), the code
+    phases (R8, the SE stretch), the bits and the clock's place (R2)."""
     from model import analysis
     for k in ["trim", "ctle", "h1", "dlev", "eth"]:
         fig[f"code_{k}"] = codes[k]
@@ -547,11 +579,20 @@ def plan(a, work, blocks, codes, fig):
     fig["input_cm_v"] = blocks["input_cm_v"]
     fig["clock_cm_v"] = blocks["cm_clock_in_v"]
 
+    # code phases
+    phases = code_phases(codes, a.bits)
+    dac, before, after = step_plan(codes["h1"], codes["eth"])
+    step_ui = phases[1][0] if dac == "h1" else phases[2][0]
+    fig["h1_before_code"], fig["eth_before_code"] = phases[0][1:]
+    fig["h1_after_code"], fig["eth_after_code"] = phases[-1][1:]
+    fig["step_on_eth"] = int(dac == "eth")
+    fig["step_before_code"], fig["step_after_code"], fig["step_ui"] = before, after, step_ui
+    progress("code phases: " + "; ".join(f"UI {ui} h1 {h1} eth {eth}" for ui, h1, eth in phases)
+             + f" ({dac} carry {before} to {after} at UI {step_ui})")
+
     # model pulse and eye
     pulse = analysis.load_pulse(work / "model" / "model_pulses.npz", a.channel, codes["ctle"])
-    h1_pair = h1_step(codes["h1"])
-    fig["h1_before_code"], fig["h1_after_code"] = h1_pair
-    h1_v = h1_pair[1] * blocks["lsb_h1_mv"] * 1e-3
+    h1_v = codes["h1"] * blocks["lsb_h1_mv"] * 1e-3
     fig["h1_mv"] = h1_v * 1e3
     m_height, _, m_centre = analysis.pattern_eye(pulse, h1_mv=h1_v * 1e3)
     fig["model_pattern_eye_mv"] = m_height
@@ -561,46 +602,126 @@ def plan(a, work, blocks, codes, fig):
     ck_delay = clock_delay(t0, m_centre, blocks["ck8_to_decision_ps"] * 1e-12)
     fig["ck_delay_ps"] = ck_delay * 1e12
     return dict(work=work, blocks=blocks, codes=codes, bits=sources.prbs7(a.bits), t0=t0,
-                h1_pair=h1_pair, h1_v=h1_v, pulse=pulse,
-                window=pulse_window(pulse.t, pulse.p), m_height=m_height, ck_delay=ck_delay)
+                phases=phases, se_end=t0 + int(SE_STRETCH_END * a.bits) * UI,
+                trained=t0 + phases[-1][0] * UI, h1_v=h1_v,
+                pulse=pulse, window=pulse_window(pulse.t, pulse.p), m_height=m_height,
+                ck_delay=ck_delay)
+
+
+def training_params(params, channel):
+    """The model file the logic trains on: the 20 dB channel's cursors stand under the
+    long mode's key, because the logic runs it in long mode (T13)."""
+    if channel != "20db":
+        return params
+    model = json.loads(Path(params).read_text())
+    model["channels"] = {"long": model["channels"]["20db"]}
+    out = Path(params).with_name("model_params_20db.json")
+    out.write_text(json.dumps(model, indent=1) + "\n")
+    return out
+
+
+def level_shifters():
+    """(code net, output node in the run) of every level shifter of lane/rx_afe."""
+    text = re.sub(r"\n\+", " ", (ROOT / "lane" / "rx_afe.spice").read_text())
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("X") and words[-1] == "level_shift":
+            found.append((words[1], f"xlane.xafe.{words[2]}"))
+    if not found:
+        raise BenchError("no level shifter found in lane/rx_afe")
+    return found
 
 
 def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
-    channel = "long" if a.channel == "20db" else a.channel
-    codes = train(work, work / "model" / "model_params.json", channel, int(blocks["trim_code"]))
+    mode = "long" if a.channel == "20db" else a.channel
+    params = training_params(work / "model" / "model_params.json", a.channel)
+    codes = train(work, params, mode, int(blocks["trim_code"]))
     run = plan(a, work, blocks, codes, fig)
-    run.update(vcc=vcc, vdd=vdd)
+    run.update(vcc=vcc, vdd=vdd, shifters=level_shifters(), levels=code_levels(codes))
 
     # decks and guards
     bits = run["bits"]
     text = prbs_deck(header, netlist, vcc, vdd, codes, blocks, a.channel, bits,
-                     run["ck_delay"], run["h1_pair"])
+                     run["ck_delay"], run["phases"])
     with Step("listing guard"):
         listing_guard(work / "listing", text)
     with Step("expected VDD current"):
-        run["i_expected"] = vdd_expected(header, netlist, work / "vdd", vcc, vdd,
-                                         code_levels(dict(codes, h1=run["h1_pair"][1])))
+        run["i_expected"], run["i_cells"] = vdd_expected(header, netlist, work / "vdd", vcc, vdd,
+                                                         run["levels"])
 
     # the whole lane
     streams = [f"v(s{k}{p})" for k in range(8) for p in "pn"]
     currents = [f"i(vcc_{g})" for g in GROUPS] + ["i(vdd)", "i(vccref)"]
     save = (["v(sbp)", "v(sbn)", "v(sep)", "v(sen)", "v(ck8p)", "v(ck8n)", "v(cksp)",
-             "v(cksn)", "v(vb)"] + streams + currents)
+             "v(cksn)", "v(vb)"] + streams + currents +
+            [f"v({node})" for _, node in run["shifters"]])
     tstop = run["t0"] + len(bits) * UI
-    with Step(f"PRBS run, {len(bits)} UI of the whole lane (20 to 35 CPU minutes)"):
+    with Step(f"PRBS run, {len(bits)} UI of the whole lane (13 to 20 CPU minutes)"):
         log = spicelib.run(text + prbs_control(work, tstop, save) + ".end\n", work, "prbs",
                            timeout=3 * 3600)
     with Step("comparison"):
         measure(run, read_dat(work / "prbs.dat"), log, fig)
 
 
+def se_stretch(se_bits, received, stretch):
+    """SE at ETH code 0 against the data (T6): (differences, neighbours). SE word j must
+    equal received bit 8j+6 for every word j of the stretch; differences lists the words
+    where it does not. neighbours counts, for each offset k of SE_NEIGHBOURS, the words
+    where bit 8j+6+k differs from bit 8j+6, which are the words where SE taken from bit
+    8j+6+k would show."""
+    differences = [j for j in stretch if se_bits[j] != received[8 * j + 6]]
+    neighbours = {k: sum(1 for j in stretch if 0 <= 8 * j + 6 + k < len(received)
+                         and received[8 * j + 6 + k] != received[8 * j + 6])
+                  for k in SE_NEIGHBOURS}
+    return differences, neighbours
+
+
+def vdd_fault(i_run, i_expected):
+    """The VDD guard (F1, T10): a message when the run's VDD current lies outside
+    VDD_BAND of the cells' expected sum, else None."""
+    if not i_expected > 0:
+        return f"no expected VDD current ({i_expected})"
+    error = i_run / i_expected - 1.0
+    if abs(error) > VDD_BAND:
+        return (f"the lane draws {i_run * 1e3:.3f} mA from VDD against {i_expected * 1e3:.3f} "
+                f"mA expected ({100 * error:+.1f} %, band +-{100 * VDD_BAND:.0f} %): a 1.2 V "
+                "cell is unpowered or off its codes")
+    return None
+
+
+def least_dac(cells):
+    """(name, current) of the idac that draws least from VDD. The guard sees that DAC
+    unpowered only while its share of the sum exceeds VDD_BAND."""
+    dacs = {n: i for n, i in cells.items() if "_dac_" in n.lower()}
+    if not dacs:
+        raise BenchError("no idac among the expected VDD currents")
+    name = min(dacs, key=dacs.get)
+    return name, dacs[name]
+
+
+def shifter_faults(outputs, levels, vcc):
+    """Level shifters whose output leaves the rail their code bit asks for (T10). outputs
+    holds (code net, output node, lowest, highest) over the run; one message a fault."""
+    bad = []
+    for net, node, low, high in outputs:
+        if levels[net] and low < 0.9 * vcc:
+            bad.append(f"{node}: {net} is 1 but the shifter's output falls to {low:.3f} V")
+        elif not levels[net] and high > 0.1 * vcc:
+            bad.append(f"{node}: {net} is 0 but the shifter's output rises to {high:.3f} V")
+    return bad
+
+
 def measure(run, d, log, fig):
-    """Figures of one PRBS run: bits, eyes, SE pairing, sample position, pulse, currents."""
+    """Figures of one PRBS run: bits, eyes, SE, sample position, pulse, currents. A guard
+    that trips is raised after every figure is in."""
     work, vcc, vdd, blocks, codes, bits, t0, h1_v, window, pulse, m_height, i_expected = (
         run[k] for k in ["work", "vcc", "vdd", "blocks", "codes", "bits", "t0", "h1_v",
                          "window", "pulse", "m_height", "i_expected"])
     t = d["time"]
     t_settle = t0 + SETTLE_UI * UI
+    trained = int(round((run["trained"] - t0) / UI))
+    stops = []
 
     # SOA with signal
     fig["soa_violations"], fig["soa_powerup_warnings"], capped = soa_warnings(log, T_CK)
@@ -625,21 +746,41 @@ def measure(run, d, log, fig):
     fig["pulse_peak_ps"] = peak * 1e12
     fig["pulse_peak_error_ps"] = (peak - pulse.t_peak) * 1e12
 
-    # eyes at the slicer input, on the bit grid of this run's own pulse
+    # eyes at the slicer input over the trained codes, on the bit grid of this run's pulse
     grid = t0 + peak - UI / 2
-    half = len(bits) // 2 + 2
-    e_h, e_centre, e_w = eye_summary(*conditioned_eye(t, v_sb, bits, grid, h1_v, skip=half))
+    skip = trained + 2
+    e_h, e_centre, e_w = eye_summary(*conditioned_eye(t, v_sb, bits, grid, h1_v, skip=skip))
     fig["eye_height_mv"], fig["eye_width_ui"] = e_h * 1e3, e_w
     fig["eye_height_no_dfe_mv"] = eye_summary(
-        *conditioned_eye(t, v_sb, bits, grid, 0.0, skip=half))[0] * 1e3
+        *conditioned_eye(t, v_sb, bits, grid, 0.0, skip=skip))[0] * 1e3
     fig["dfe_decides"] = int(fig["eye_height_no_dfe_mv"] < 2 * abs(fig["h1_mv"]))
 
-    # SE pairing, word j's SE against the slicer input on the UI of S6 (bit 8j+6), at the
-    # threshold that best splits them, so that pairing and threshold are read apart
+    # SE stretch at ETH code 0: SE word j equals data bit 8j+6 (T6)
     se = d["v(sep)"] - d["v(sen)"]
-    pairs = [(np.interp(grid + (8 * j + 6 - latency + e_centre) * UI, t, v_sb),
-              np.interp(tj, t, se) > 0)
-             for j, tj in enumerate(times) if SETTLE_UI <= 8 * j + 6 - latency < len(bits)]
+    se_bits = [int(np.interp(tj, t, se) > 0) for tj in times]
+    received = [b for w in words for b in w]
+    sent_index = [8 * j + 6 - latency for j in range(len(times))]
+    stretch = [j for j, n in enumerate(sent_index)
+               if n >= SETTLE_UI and grid + (n + 1) * UI <= run["se_end"]]
+    differences, neighbours = se_stretch(se_bits, received, stretch)
+    fig["se_stretch_compared"], fig["se_stretch_errors"] = len(stretch), len(differences)
+    fig["se_stretch_least_shown"] = min(neighbours.values())
+    if differences:
+        j = differences[0]
+        level = np.interp(grid + (sent_index[j] + e_centre) * UI, t, v_sb)
+        stops.append(f"SE differs from data bit 8j+6 in {len(differences)} of {len(stretch)} "
+                     f"words at ETH code 0, first word {j} (slicer input {level * 1e3:.0f} mV "
+                     "on that bit): the error stream is paired with the wrong bit")
+    blind = [k for k, count in neighbours.items() if count == 0]
+    if blind:
+        stops.append(f"the SE stretch's {len(stretch)} words cannot tell bit 8j+6 from "
+                     f"8j+6{blind[0]:+d}")
+
+    # error slicer's level at the trained code, paired on bit 8j+6 over the second half,
+    # at the threshold that best splits them
+    pairs = [(np.interp(grid + (n + e_centre) * UI, t, v_sb), se_bits[j] > 0)
+             for j, n in enumerate(sent_index)
+             if trained + 2 <= n < len(bits) and grid + n * UI >= run["trained"] + 2 * UI]
     se_errors, se_threshold = split_threshold(pairs)
     fig["se_pairing_errors"], fig["se_pairing_compared"] = se_errors, len(pairs)
     fig["se_threshold_mv"] = se_threshold * 1e3
@@ -653,18 +794,37 @@ def measure(run, d, log, fig):
     fig["slicer_pin_to_decision_ps"] = pin_delay * 1e12
     fig["sample_offset_ui"] = sample_offset_ui(rises, pin_delay, grid, e_centre)
 
-    # supplies and energy
+    # supplies and energy at the trained codes
+    t_codes = run["trained"] + 4 * UI
     power = 0.0
     for g in GROUPS:
-        fig[f"i_vcc_{g}_ma"] = mean_current(t, d[f"i(vcc_{g})"], t_settle) * 1e3
+        fig[f"i_vcc_{g}_ma"] = mean_current(t, d[f"i(vcc_{g})"], t_codes) * 1e3
         power += fig[f"i_vcc_{g}_ma"] * 1e-3 * vcc
-    fig["i_vcc_ref_ma"] = mean_current(t, d["i(vccref)"], t_settle) * 1e3
-    fig["i_vdd_ma"] = mean_current(t, d["i(vdd)"], t_settle) * 1e3
+    fig["i_vcc_ref_ma"] = mean_current(t, d["i(vccref)"], t_codes) * 1e3
+    fig["i_vdd_ma"] = mean_current(t, d["i(vdd)"], t_codes) * 1e3
     fig["i_vdd_expected_ma"] = i_expected * 1e3
     fig["vb_drift_mv"] = (d["v(vb)"][-1] - np.interp(t_settle, t, d["v(vb)"])) * 1e3
     power += fig["i_vcc_ref_ma"] * 1e-3 * vcc + fig["i_vdd_ma"] * 1e-3 * vdd
     fig["i_vcc_total_ma"] = sum(fig[f"i_vcc_{g}_ma"] for g in GROUPS) + fig["i_vcc_ref_ma"]
     fig["energy_pj_per_bit"] = power / GBPS * 1e12
+
+    # VDD guard and level shifters (F1, T10)
+    fig["i_vdd_error_pct"] = (fig["i_vdd_ma"] / fig["i_vdd_expected_ma"] - 1.0) * 100.0
+    fault = vdd_fault(fig["i_vdd_ma"] * 1e-3, i_expected)
+    if fault:
+        stops.append(fault)
+    name, least = least_dac(run["i_cells"])
+    fig["i_vdd_least_dac_pct"] = least / i_expected * 100.0
+    if least < VDD_BAND * i_expected:
+        stops.append(f"{name} draws {least * 1e6:.1f} uA, {fig['i_vdd_least_dac_pct']:.1f} % "
+                     f"of the expected VDD current: the guard cannot see it unpowered")
+    w = t >= t_settle
+    outputs = [(net, node, float(d[f"v({node})"][w].min()), float(d[f"v({node})"][w].max()))
+               for net, node in run["shifters"]]
+    fig["level_shifters_checked"] = len(outputs)
+    bad = shifter_faults(outputs, run["levels"], vcc)
+    fig["level_shifter_faults"] = len(bad)
+    stops.extend(bad)
 
     np.savez(work / "lane_result.npz", t=t[t >= t_settle], vsb=v_sb[t >= t_settle],
              bits=np.array(bits), t0=grid, h1=h1_v, delay_model=pulse.t,
@@ -672,13 +832,12 @@ def measure(run, d, log, fig):
 
     # F13: a negative eye where bits pass
     if errors == 0 and (e_h <= 0 or m_height <= 0):
-        raise BenchError(f"bits pass but an eye is closed (transistors {e_h * 1e3:.1f} mV, "
-                         f"model {m_height:.1f} mV): a window or a pulse is wrong")
+        stops.append(f"bits pass but an eye is closed (transistors {e_h * 1e3:.1f} mV, "
+                     f"model {m_height:.1f} mV): a window or a pulse is wrong")
     if e_h > 0:
         fig["eye_height_error_pct"] = abs(m_height - e_h * 1e3) / (e_h * 1e3) * 100.0
-    if i_expected > 0 and fig["i_vdd_ma"] < 0.5 * fig["i_vdd_expected_ma"]:
-        raise BenchError(f"the lane draws {fig['i_vdd_ma']:.3f} mA from VDD against "
-                         f"{fig['i_vdd_expected_ma']:.3f} mA expected: 1.2 V cells unpowered")
+    if stops:
+        raise BenchError("; ".join(stops))
 
 
 def report(fig, work):
@@ -690,7 +849,7 @@ def report(fig, work):
 def main(argv=None):
     a, work, vcc, vdd, header, netlist = setting(argv)
     progress(f"corner {a.corner}, channel {a.channel}, part {a.part}, folder {work}")
-    blocks, model = characterise_and_model(header, netlist, work, a.corner, vcc, vdd)
+    blocks, model = characterise_and_model(header, netlist, work, a.corner, vcc, vdd, a.jobs)
     fig = {k: float(v) for k, v in model.items() if isinstance(v, (int, float))}
     for k in ["trim_code", "rin_ohm", "input_cm_v", "ck8_to_decision_ps", "lsb_h1_mv"]:
         fig[k] = float(blocks[k])

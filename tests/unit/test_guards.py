@@ -5,6 +5,7 @@ import numpy as np
 
 from known import case, finish, raises
 import lane
+import sources
 import spicelib
 
 LISTING = """
@@ -45,11 +46,80 @@ def main():
     case("idac code 0 is sign up", lane.idac_bits(0, 3)["s"] == 1)
     case("idac beyond range raises", raises(lambda: lane.idac_bits(32, 3), lane.BenchError))
 
-    case("h1 step at 8", lane.h1_step(8) == (7, 8), f"{lane.h1_step(8)}")
-    case("h1 step at -7", lane.h1_step(-7) == (-8, -7), f"{lane.h1_step(-7)}")
-    case("h1 step at 21", lane.h1_step(21) == (24, 23), f"{lane.h1_step(21)}")
-    case("h1 step at 5", lane.h1_step(5) == (8, 7), f"{lane.h1_step(5)}")
-    case("h1 step at 2", lane.h1_step(2) == (1, 2), f"{lane.h1_step(2)}")
+    # carry steps and the run's code phases (R8, T3)
+    case("carry pair at -8", lane.carry_pair(-8, 7) == (-7, -8), f"{lane.carry_pair(-8, 7)}")
+    case("carry pair at 21", lane.carry_pair(21, 7) == (24, 23), f"{lane.carry_pair(21, 7)}")
+    case("carry pair at 63 stops at 56", lane.carry_pair(63, 7) == (55, 56))
+    case("h1 steps at -6", lane.step_plan(-6, 51) == ("h1", -8, -7), f"{lane.step_plan(-6, 51)}")
+    case("h1 steps at 4", lane.step_plan(4, 51) == ("h1", 8, 7), f"{lane.step_plan(4, 51)}")
+    for h1 in (-1, 0, 3, 63):
+        plan = lane.step_plan(h1, 51)
+        case(f"eth steps where h1 is {h1}", plan == ("eth", 47, 48), f"{plan}")
+    case("eth keeps its sign", lane.step_plan(0, -45) == ("eth", -48, -47),
+         f"{lane.step_plan(0, -45)}")
+    phases = lane.code_phases({"h1": -6, "eth": 51}, 200)
+    case("h1 phases", phases == [(0, -8, 0), (50, -7, 0), (90, -7, 51), (100, -6, 51)], f"{phases}")
+    phases = lane.code_phases({"h1": -1, "eth": 51}, 200)
+    case("eth phases", phases == [(0, -1, 0), (90, -1, 47), (95, -1, 48), (100, -1, 51)],
+         f"{phases}")
+    for h1, eth in [(-8, 51), (-1, 54), (0, 45), (-49, 60), (5, 83)]:
+        phases = lane.code_phases({"h1": h1, "eth": eth}, 200)
+        signs = {h1 >= 0} == {p[1] >= 0 for p in phases}
+        first = [p for p in phases if p[0] < 100]
+        carry = any(abs(a) // 8 != abs(b) // 8 and abs(abs(a) - abs(b)) == 1
+                    for x, y in zip(first, first[1:]) for a, b in [(x[1], y[1]), (x[2], y[2])]
+                    if (a, b) != (0, 0) and 0 not in (a, b))
+        case(f"h1 {h1}, eth {eth}: one carry in the first half, trained codes after, no sign change",
+             carry and phases[-1] == (100, h1, eth) and signs and phases[0][2] == 0, f"{phases}")
+    levels = lane.code_levels({"trim": 6, "ctle": 15, "h1": -1, "eth": 0, "offsets": [0] * 5},
+                              {"eth": 0})
+    case("eth code 0 takes the sign it is given", levels["ets"] == 0 and levels["h1s"] == 0)
+
+    # the SE stretch (T6): SE on bit 8j+6 passes, on 8j+5 or 8j+7 it shows
+    received = sources.prbs7(96)
+    se6 = [received[8 * j + 6] for j in range(12)]
+    stretch = list(range(1, 11))
+    differences, neighbours = lane.se_stretch(se6, received, stretch)
+    case("SE on 8j+6 passes", differences == [] and min(neighbours.values()) > 0,
+         f"{differences} {neighbours}")
+    for k in (-1, 1):
+        se = [received[8 * j + 6 + k] for j in range(12)]
+        differences, neighbours = lane.se_stretch(se, received, stretch)
+        case(f"SE on 8j+{6 + k} fails", len(differences) == neighbours[k] > 0,
+             f"{len(differences)} of {len(stretch)}")
+    differences, neighbours = lane.se_stretch(se6, [0] * 96, stretch)
+    case("a stretch of equal bits is blind", set(neighbours.values()) == {0}, f"{neighbours}")
+
+    # VDD guard, +-3 % (T10): every idac of a typical run, alone unpowered, stops the bench
+    cells = {}
+    for line in (lane.ROOT / "tests/cases/vdd_cells_typical.txt").read_text().splitlines():
+        if line and not line.startswith("#"):
+            name, value = line.split()
+            cells[name] = float(value)
+    total = cells.pop("total")
+    dacs = [n for n in cells if "_dac_" in n]
+    case("cells file read", len(cells) == 25 and len(dacs) == 10 and
+         abs(sum(cells.values()) - total) < 1e-5 * total, f"{len(cells)} cells, {len(dacs)} DACs")
+    caught = [n for n in dacs if lane.vdd_fault(total - cells[n], total)]
+    case("one DAC unpowered stops the bench", len(caught) == len(dacs), f"{len(caught)} of {len(dacs)}")
+    name, least = lane.least_dac(cells)
+    case("least DAC found", name == "Xrx_dfe_dac_oop" and least > lane.VDD_BAND * total,
+         f"{name} {100 * least / total:.1f} %")
+    case("2.9 % low passes", lane.vdd_fault(0.971 * total, total) is None)
+    case("3.1 % low stops", lane.vdd_fault(0.969 * total, total) is not None)
+    case("3.1 % high stops", lane.vdd_fault(1.031 * total, total) is not None)
+    case("no expected current stops", lane.vdd_fault(total, 0.0) is not None)
+
+    # level shifters follow their bits (T10)
+    levels = {"t0": 1, "t1": 0}
+    good = [("t0", "xlane.xafe.t0h", 2.49, 2.50), ("t1", "xlane.xafe.t1h", 0.0, 0.01)]
+    case("shifters at their rails pass", lane.shifter_faults(good, levels, 2.5) == [])
+    for bad in ([("t0", "xlane.xafe.t0h", 1.1, 2.5)], [("t1", "xlane.xafe.t1h", 0.0, 2.4)],
+                [("t0", "xlane.xafe.t0h", 1e-9, 1e-9)]):
+        case(f"shifter {bad[0][1]} off its bit stops", len(lane.shifter_faults(bad, levels, 2.5)) == 1)
+    shifters = lane.level_shifters()
+    case("13 level shifters in rx_afe", len(shifters) == 13 and
+         ("c3", "xlane.xafe.c3h2") in shifters, f"{len(shifters)}")
 
     # 2 mA for the first half, 4 mA after: delivered current is minus the branch current
     ui8 = 8 * lane.UI
