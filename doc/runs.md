@@ -1,0 +1,31 @@
+# Runs
+
+Every figure in the README and in doc/ names the run that made it, and each run is defined
+here once. Every run was made on the project's own build machine (8 cores), idle only where
+the table says so. A commit marked "not recorded" was not written down when the run was made,
+and the date and the neighbouring runs place it. Times that were not recorded are left blank.
+
+| run | command | commit | machine | date | wall time | CPU time | what it covers |
+|---|---|---|---|---|---|---|---|
+| W1 | `signoff run signoff/lane.toml` in the working tree | 9dc22f2 | 8 cores | 2026-12-19 | | | every lane bench at every corner; its lane bench still had two bench faults (reading instant, latency search), so its bit counts are not quoted |
+| L1 | `python3 benches/lane.py --corner typical` | not recorded | 8 cores | 2026-12-19 | | | the first transistor lane at typical: 0 errors in 144 bits |
+| L2 | `signoff sim signoff/lane.toml lane --corner typical` | not recorded (before 9c6d7d6) | 8 cores | 2026-12-20 | | | the lane at typical with the codes trained by the RTL: 0 errors in 168 bits |
+| L3 | `signoff sim signoff/lane.toml lane --corner slow_cold` | not recorded (before ec44234) | 8 cores | 2026-12-20 | | | the lane at slow_cold: 0 errors in 168 bits, training saturated |
+| O1 | `signoff sim signoff/lane.toml offset --corner typical --samples 3` | not recorded (before f3aa24f) | 8 cores | 2026-12-20 | | about 28 CPU minutes a sample | the offset bench, three fixed-seed mismatch samples |
+| X1 | `make crossed` | not recorded (before f3aa24f) | 8 cores | 2026-12-20 | | | each block's shortest bench at the crossed corners |
+| C2 | `.ci/run` on a fresh clone, no HOME | 29824dc | 8 cores | 2026-12-20 | 70 min | 500 min | `signoff run` on both configurations, then `make test` |
+| CI1 | `.ci/run` on a fresh clone, no HOME | 6371f1f | 8 cores, other sweeps running | 2026-12-20 | 42 min | 179 min | both configurations SIGNOFF OPEN, three faults caught; `make test` 16 passed, 1 failed (the R8 step test) |
+| O2 | `signoff sim -j 2 signoff/sweeps/offset.toml offset --corner typical --samples 20` | 825b5e9 | 8 cores | 2026-12-20 | 57 min | about 6 CPU minutes a sample | the offset bench's 20 samples before the slicer's neutralising dummies: rows missed |
+| X2 | `python3 benches/crossed.py --jobs 2`, then `--reuse --jobs 3` for the dfe and deser benches | ec4b92d, then be167c5 | 8 cores | 2026-12-20 | | | the crossed corners, doc/crossed-corners.md |
+| CI2 | `.ci/run` on a fresh clone, no HOME | 8dfa2ea | 8 cores, idle | 2026-12-20 | 35.5 min | 157 min | both configurations SIGNOFF OPEN, three faults caught; `make test` 17 passed, 0 failed, 3 listed misses |
+| O3 | `signoff sim signoff/sweeps/offset.toml offset --corner typical --samples 20 -j 4` | 7cb8888 | 8 cores | 2026-12-20 | 27.5 min | 100 min | the offset bench's 20 samples with the neutralising dummies and the calibration's walk: both rows met |
+| X3 | `python3 benches/crossed.py --jobs 4` | 306d931 | 8 cores | 2026-12-20 | | | the crossed corners with the slicer's dummies and the idac's sign cascodes |
+| X3b | `python3 benches/crossed.py --reuse --only dfe dfe_loop --jobs 2`, the two benches' logs removed first | 38a7615 | 8 cores | 2026-12-20 | | | the dfe and dfe_loop benches again with the idacs' larger diodes |
+| CI4 | `.ci/run` on a fresh clone, no HOME | 38a7615 | 8 cores | 2026-12-20 | 34.9 min | 174 min | both configurations SIGNOFF OPEN, three faults caught; the R1 test found no operating point at slow_cold |
+| CI5 | `.ci/run` on a fresh clone, no HOME | d56d069 | 8 cores | 2026-12-20 | | | stopped on the lane's DAC-threshold deck at fast (no operating point) |
+| CI6 | `.ci/run` on a fresh clone, no HOME | 0d91d7f | 8 cores, idle | 2026-12-20 | | | signoff/frontend.toml SIGNOFF OPEN; signoff/lane.toml's spec stage missed row soa at slow; stopped in its faults stage, so neither its verdict nor `make test` was reached. The source of most lane figures in the README |
+| CI7 | `.ci/run` | c372e90 | 8 cores | 2026-12-20 | | | started with row soa on signoff/pending; its result is not recorded |
+
+Runs made by the make targets are named after the target (for example "make lane") and are
+kept in build/signoff/ until the next run of the same bench. A figure from such a run is
+quoted only with its commit and date added to this table.
