@@ -3,7 +3,7 @@ PY ?= python3
 SIGNOFF ?= signoff
 CORNERS := typical slow slow_cold fast
 
-.PHONY: all setup build check-generated model lane lane-corners deser offset logic lint crossed test test-unit signoff plots clean
+.PHONY: all setup build check-generated model lane lane-corners deser offset logic lint crossed test test-unit test-run signoff plots clean
 
 all: build
 
@@ -27,13 +27,29 @@ $(SETUP): requirements.txt
 	@touch $@
 	@echo "[setup] done" >&2
 
-# The model at typical, then the lane at typical (about 25 minutes), through signoff's own
-# runner (one bench, one corner); each step prints its start and end on stderr.
+# One bench at one corner through signoff sim, which keeps the bench's steps (its stderr) in
+# the run folder's command.log. Follow that log on the terminal until signoff sim exits, and
+# keep signoff sim's exit status.
+SIM_CORNER ?= typical
+define sim_follow
+	@log=build/signoff/lane.sim.$(1)/spec/$(1)/$(SIM_CORNER)/command.log; \
+	rm -f $$log; \
+	echo "[$(1)] signoff sim signoff/lane.toml $(1) --corner $(SIM_CORNER) --samples 0" >&2; \
+	echo "[$(1)] steps as logged in $$log" >&2; \
+	$(SIGNOFF) sim signoff/lane.toml $(1) --corner $(SIM_CORNER) --samples 0 & sim=$$!; \
+	while [ ! -f $$log ] && kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	tail -n +1 --pid=$$sim -f $$log >&2 2>/dev/null & follow=$$!; \
+	wait $$sim; status=$$?; wait $$follow; \
+	echo "[$(1)] signoff sim exit status $$status" >&2; \
+	exit $$status
+endef
+
+# The model at typical (a few CPU minutes), then the lane at typical (about 25 minutes)
 model: $(SETUP)
-	$(SIGNOFF) sim signoff/lane.toml model --corner typical --samples 0
+	$(call sim_follow,model)
 
 lane: $(SETUP)
-	$(SIGNOFF) sim signoff/lane.toml lane --corner typical --samples 0
+	$(call sim_follow,lane)
 
 # Longer sweep (not in CI): the lane at every corner, one after another; each result is
 # recorded in doc/runs/lane-CORNER.txt, failures too.
@@ -63,10 +79,14 @@ lint:
 crossed: $(SETUP)
 	$(PY) benches/crossed.py --jobs 4
 
-# The project's own tests: known answers of the measurement code (tests/unit/), then the
-# review findings' tests (tests/review/), which read the last `make signoff` run.
+# The project's own tests: known answers (tests/unit/), the logic's lint and LMS equality
+# (tests/logic/) and the review findings' tests (tests/review/). test-run holds the tests
+# that read the last whole signoff run (tests/run/), so it runs after `make signoff`.
 test: $(SETUP)
 	$(PY) tests/run_tests.py
+
+test-run: $(SETUP)
+	$(PY) tests/run_tests.py --only run
 
 test-unit: $(SETUP)
 	$(PY) tests/run_tests.py --only unit
@@ -75,10 +95,22 @@ signoff:
 	$(SIGNOFF) run signoff/lane.toml
 	$(SIGNOFF) run signoff/frontend.toml
 
-plots:
+# Every plot from one run: PLOT_DIR is its folder, PLOT_RUN its name in doc/runs.md. The
+# default is the last `make lane`; for a whole signoff run use, for example,
+# make plots PLOT_DIR=build/signoff/lane PLOT_RUN=CI8 PLOT_CORNERS="typical slow_cold"
+PLOT_DIR ?= build/signoff/lane.sim.lane
+PLOT_RUN ?= make lane
+PLOT_CORNERS ?= typical
+plots: $(SETUP)
+	@echo "[plots] run $(PLOT_RUN), from $(PLOT_DIR), corners $(PLOT_CORNERS)" >&2
 	$(PY) benches/channel.py --plot
-	$(PY) benches/plot_lane.py --corner typical --run "make lane"
-	$(PY) benches/plot_training.py
+	for c in $(PLOT_CORNERS); do \
+	  $(PY) benches/plot_lane.py --corner $$c --run "$(PLOT_RUN)" \
+	    --source $(PLOT_DIR)/spec/lane/$$c/lane_result.npz || exit 1; \
+	done
+	cp $(PLOT_DIR)/spec/lane/typical/model/bathtub_long.png doc/img/bathtub_long_typical.png
+	$(PY) benches/plot_training.py --params $(PLOT_DIR)/spec/lane/typical/model/model_params.json
+	@echo "[plots] done: doc/img from run $(PLOT_RUN)" >&2
 
 clean:
 	rm -rf build

@@ -10,7 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TIMEOUT_S = 1800
 GROUPS = {"unit": "tests/unit/test_*.py", "logic": "tests/logic/check_*.sh",
-          "review": "tests/review/*.py"}
+          "review": "tests/review/*.py", "run": "tests/run/*.py"}
+
+# The run group reads the last whole signoff run, so it runs only when asked for.
+DEFAULT_GROUPS = ("unit", "logic", "review")
+REVIEWED_GROUPS = ("review", "run")
 STARTED = time.monotonic()
 
 
@@ -68,7 +72,7 @@ def main():
     known = listed_misses()
     totals = {"passed": 0, "failed": 0, "misses": 0}
     for group, pattern in GROUPS.items():
-        if a.only and group != a.only:
+        if (a.only and group != a.only) or (not a.only and group not in DEFAULT_GROUPS):
             continue
         scripts = sorted(ROOT.glob(pattern))
         if not scripts:
@@ -90,13 +94,13 @@ def main():
                 if name in known:
                     print(f"   listed miss {name} passes now: take it off tests/listed_misses.txt")
                     failed += 1
-            elif status == "miss" and group == "review" and name in known:
+            elif status == "miss" and group in REVIEWED_GROUPS and name in known:
                 misses.append(f"{name}: {why} (listed: {known[name]})")
             else:
                 failed += 1
         for m in misses:
             print(f"   listed miss {m}")
-        if group == "review":
+        if group in REVIEWED_GROUPS:
             print(f"{group}: {len(misses)} listed misses (printed, not passed)")
         print(f"{group}: {passed} passed, {failed} failed")
         totals["passed"] += passed
