@@ -2,12 +2,13 @@ Design review
 =============
 
 This table keeps the findings of the design review of the architecture (R1 to R12), the
-cases of the second review of the plan (C1 to C3) and the findings of the review of the first
-lane (F1 to F13). Each row gives the failing case, its severity, the fix or the reason for
+cases of the second review of the plan (C1 to C3), the findings of the review of the first
+lane (F1 to F13) and those of the review of the trained lane (T1 to T14). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Severity is *high* where the lane would fail a row
 of the specification or lose data, *medium* where a figure would be wrong or a margin thin,
 and *low* where only a bench or a document was wrong. Results are in README, with the run
-that made each figure; a test that still misses is a listed miss (tests/listed_misses.txt)
+that made each figure, and the runs are defined in doc/runs.md. "To be run" marks a test or
+run that is built but has no recorded run yet. A test that still misses is a listed miss (tests/listed_misses.txt)
 and its row stays in signoff/pending.
 
 .. list-table::
@@ -83,14 +84,14 @@ and its row stays in signoff/pending.
      - The energy table disagreed with its own currents.
      - medium
      - Table rebuilt from currents; the lane bench prints each supply group's current.
-     - bench ``lane`` (i_vcc_*_ma, energy_pj_per_bit); tests/review/r11_r12_lane.py
+     - bench ``lane`` (i_vcc_*_ma, energy_pj_per_bit); tests/run/r11_r12_lane.py
    * - R12
      - A 40 mV eye cannot give 0.2 UI at 1e-12.
      - high
      - Design target 90 mV and 0.5 UI at both slow corners; residual offset <= 3 mV designed;
        calibration with CTLE1's input pair steered off.
      - bench ``lane`` at slow and slow_cold; bench ``model`` (budget terms);
-       tests/review/r11_r12_lane.py
+       tests/run/r11_r12_lane.py
    * - C1
      - The error stream's retime flip-flop on 2 GHz sat on the error slicer's transitions, and
        no E[j] was paired with a data bit.
@@ -187,7 +188,7 @@ and its row stays in signoff/pending.
      - Tests read only the current run and fail when it is missing; R12 at both slow
        corners; misses printed apart; known-answer tests of the bit comparison, the eye, the
        pulse fit and the R2 figure.
-     - tests/run_tests.py; tests/unit/; tests/review/r11_r12_lane.py
+     - tests/run_tests.py; tests/unit/; tests/run/r11_r12_lane.py
    * - F12
      - CI could not fit its limit: four whole-lane runs a corner.
      - high
@@ -203,3 +204,118 @@ and its row stays in signoff/pending.
      - medium
      - Windows from the channel's own delay; a pulse outside its window stops the bench.
      - tests/review/f5_model_known_answers.py; tests/unit/test_guards.py
+   * - T1
+     - The idac's sign steering overstressed its npn pair on every sign change at every
+       corner: bases switched rail to rail coupled through Cbc into the collectors (2.01 V
+       Vce at fast, 1.98 V at slow_cold, 1.77 V at slow).
+     - high
+     - Sign steering redesigned: fixed bases on the output pair, the sign steered in CMOS
+       at the summing node, and a keep-alive on every node so that no operating point is
+       lost.
+     - bench ``idac_step`` at every corner (largest idac Vce under 1.6 V, SOA warnings 0);
+       row soa; the offset bench's warnings (to be run)
+   * - T2
+     - The project's own checks hid T1: ngspice's warning cap was used up by the bench's
+       clock tails, a power-up mask dropped the idac's warnings, and no Vce figure had a
+       bound.
+     - medium
+     - Every bench that counts warnings lifts the cap; a bench that starts from an
+       operating point masks nothing; every Vce figure has a bound.
+     - bench ``idac_step``; known-answer case of the warning count on a deck whose device
+       must warn (to be run)
+   * - T3
+     - Background LMS dithered h1 across zero and flipped its sign pin (74 times in 32 us
+       in Icarus); the lane's R8 step degenerated with the trained codes.
+     - high
+     - In tracking the sign is held and the magnitude stops at 0 with a STATUS flag; the
+       lane's R8 step crosses a carry in the first half and runs the trained code in the
+       second.
+     - bench ``logic``, case with the post-cursor near zero (no sign-pin change in
+       tracking); bench ``lane`` prints both halves' codes (to be run)
+   * - T4
+     - The lane domain did not close at 250 MHz at slow: rx_lms stage 1 arrived 1.11 ns
+       late, 109 failing endpoints.
+     - high
+     - Lane domain restructured so that the 128-bit side advances once a word; until the
+       flow bench runs, a Yosys and OpenSTA estimate at the slow corner.
+     - ``make timing`` (to be run); the flow bench with no negative slack at slow and fast
+       (not built)
+   * - T5
+     - cal_fail of the first calibration survived the recalibration at the chosen CTLE
+       code; the model's offsets did not depend on the code, so no bench could see it.
+     - medium
+     - Each slicer's cal_fail is cleared when its calibration starts; the model's offsets
+       depend on the CTLE code.
+     - bench ``logic``, case with code-dependent offsets, STATUS and residuals checked at
+       DONE (to be run)
+   * - T6
+     - SE's pairing with the data bits was fitted with a free threshold and gated nothing:
+       SE on bit 8j+7 or 8j+4 would pass.
+     - medium
+     - A stretch of the lane run at ETH code 0, where SE must equal bit 8j+6; the bench
+       stops on any difference.
+     - unit cases with SE on 8j+5 and 8j+7 that must fail; bench ``lane`` at every corner
+       (to be run)
+   * - T7
+     - The R2/F6 figure could not see a wrong pin-to-decision delay: an error of 10 to
+       20 ps printed 0.000 UI.
+     - medium
+     - A phase deck inside the lane bench: clock path, slicers, DFE and the model's
+       waveform at the slicer input, at the placed phase plus and minus (half the eye
+       width - 0.1 UI), both error-free.
+     - bench ``lane`` rows phase_early and phase_late at every corner (to be run)
+   * - T8
+     - The locked offset rows could never leave signoff/pending: their bench ran only as a
+       longer sweep outside CI.
+     - medium
+     - The offset bench in signoff/lane.toml with its 20 samples.
+     - rows offset_cold and offset_hot in CI; CI time in README (to be run)
+   * - T9
+     - The model's budget carried 3 mV of residual offset against the measured 6.1 and
+       8.6 mV and left out the slicer's own input noise.
+     - medium
+     - The budget carries the offset bench's bound and the slicer's .noise.
+     - bench ``model`` budget table (to be run)
+   * - T10
+     - The F1 guard passed with a DAC unpowered, and the 13 level shifters were invisible
+       to it.
+     - medium
+     - A VDD band of +-3 % around the cells' expected sum, and each level shifter's output
+       checked against its bit.
+     - known-answer case with one DAC unpowered that must stop the bench; bench ``lane``
+       (to be run)
+   * - T11
+     - The CTLE search ran to the top code on both channels: the long channel was
+       over-equalised, and the short channel's codes 4 to 7 drove up to 871 mVppd into the
+       slicers at slow_cold.
+     - high
+     - The search stops at the code where h1 crosses zero, so the DFE takes the rest; the
+       short channel's range is kept under 600 mVppd at the slicer.
+     - bench ``logic``, training within one code of the model's h1 zero crossing on both
+       channels; slicer input under 600 mVppd at every corner (to be run)
+   * - T12
+     - A new user's commands failed or were silent: ``make model`` and ``make lane``
+       printed nothing, ``make test`` failed on a fresh clone, ``make plots`` read a path
+       that nothing wrote, the logic bench and plots used a frozen model file, and the
+       documents had no port or register table and no definition of their runs.
+     - low
+     - README as a user guide with ports, registers, training and results; runs defined in
+       doc/runs.md; ``make model`` and ``make lane`` follow the bench's log; the tests of
+       the last signoff run moved to ``make test-run``; ``make plots`` from a named run.
+     - a fresh clone following the README exits 0 at every step (``make test`` checked on a
+       fresh clone; the rest to be run)
+   * - T13
+     - The lane on the 20 dB channel trained the RTL on the long channel's model, so its
+       conditioned eye was 41 mV smaller than the eye without the DFE.
+     - medium
+     - The logic trains on the model of the channel that the lane runs.
+     - the 20 dB lane prints the trained codes and both eyes; the conditioned eye within
+       one h1 LSB of the unconditioned one or larger (to be run)
+   * - T14
+     - The model could not follow the short channel at slow_cold: 357 mV on the
+       transistors against 437 mV in the model, 22.5 % apart, because the slicers compress
+       at the over-equalising codes.
+     - medium
+     - T11's fix keeps the short channel's slicer input linear; model_agreement is held on
+       the short channel too.
+     - the short channel's lane at every corner with model_agreement printed (to be run)
