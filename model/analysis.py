@@ -18,7 +18,7 @@ import spicelib   # noqa: E402
 from model import budget, channel_s21, pda   # noqa: E402
 from model.pulse import UI, Pulse, on_grid, pulse   # noqa: E402
 
-MODE_CODES = {"short": range(0, 8), "long": range(8, 16), "20db": range(8, 16)}
+MODE_CODES = {"short": range(0, 4), "long": range(8, 16), "20db": range(8, 16)}
 EXPORT_CURSORS = range(-1, 9)         # h_-1 .. h_8
 PDA_PRE, PDA_POST = 8, 48             # cursors summed as ISI: the pulse's whole tail
 PHASE_STEP = UI / 256
@@ -44,8 +44,8 @@ def receiver(blocks, f):
 
 
 def noise_sigma_mv(blocks, code):
-    """Noise rms at the slicer input for a code: as characterised (per code where given),
-    else the PSD's integral over the characterised band."""
+    """Front-end noise rms at the slicer input for a code: as characterised (per code where
+    given), else the PSD's integral over the characterised band."""
     if "sigma_noise_mv_code" in blocks:
         return float(np.asarray(blocks["sigma_noise_mv_code"], float)[code])
     if "sigma_noise_mv" in blocks:
@@ -97,8 +97,10 @@ def analyse_pulse(pl, blocks):
     cur = {int(k): float(hc[n == k][0]) for k in EXPORT_CURSORS}
     isi = float(np.sum(np.abs(hc[(n != 0) & (n != 1)])))
 
-    # voltage budget
-    sigma_v = noise_sigma_mv(blocks, pl.code) * 1e-3
+    # voltage budget: the chain's noise and the slicer preamp's own, both at the slicer input
+    fe_noise = noise_sigma_mv(blocks, pl.code)
+    slicer_noise = float(blocks["slicer_noise_mv"])
+    sigma_v = budget.noise_rms(fe_noise, slicer_noise) * 1e-3
     fe_sigma = float(blocks.get("fe_offset_sigma_mv", budget.FE_OFFSET_SIGMA_MV))
     terms = budget.voltage_terms((cur[1] - h1_dfe) * 1e3, lsb_h1 * 1e3, fe_sigma,
                                  dc_gain(blocks, pl.code), float(blocks["slicer_sens_mv"]))
@@ -123,6 +125,7 @@ def analyse_pulse(pl, blocks):
         "cursors_mv": {k: x * 1e3 for k, x in cur.items()},
         "h1_code": h1_code, "h1_mv": h1_dfe * 1e3,
         "dlev_mv": cur[0] * 1e3, "dlev_code": dlev_code,
+        "fe_noise_mv": fe_noise, "slicer_noise_mv": slicer_noise,
         "sigma_noise_mv": sigma_v * 1e3,
         "noise_mv": budget.Q_TARGET * sigma_v * 1e3,
         **terms,
@@ -215,7 +218,11 @@ def export_params(result, path, generated_by=None):
         "corner": result["corner"],
         "lsb_mv": {"ofs": float(b["lsb_ofs_mv"]), "h1": float(b["lsb_h1_mv"]),
                    "eth": float(b["lsb_eth_mv"])},
-        "sigma_noise_mv": float(np.max(np.atleast_1d(b["sigma_noise_mv"]))),
+        "sigma_noise_mv": budget.noise_rms(np.max(np.atleast_1d(b["sigma_noise_mv"])),
+                                           b["slicer_noise_mv"]),
+        "fe_noise_mv": float(np.max(np.atleast_1d(b["sigma_noise_mv"]))),
+        "slicer_noise_mv": float(b["slicer_noise_mv"]),
+        "residual_offset_mv": budget.RESIDUAL_OFFSET_MV,
         "slicer_sens_mv": float(b["slicer_sens_mv"]),
         "channels": {},
     })
@@ -225,11 +232,14 @@ def export_params(result, path, generated_by=None):
             "cursors_mv": {str(c): [round(r["codes"][c]["cursors_mv"][k], 4) for k in EXPORT_CURSORS]
                            for c in range(16) if c in r["codes"]},
         }
-    text = json.dumps(out, indent=1)
-    text = re.sub(r"\[\s+([^\[\]]+?)\s+\]", lambda m: "[" + ", ".join(
-        x.strip() for x in m.group(1).split(",")) + "]", text)     # one line a cursor list
-    Path(path).write_text(text + "\n")
+    Path(path).write_text(one_line_lists(json.dumps(out, indent=1)) + "\n")
     return out
+
+
+def one_line_lists(text):
+    """JSON text with each innermost list on one line (a cursor list)."""
+    return re.sub(r"\[\s+([^\[\]]+?)\s+\]", lambda m: "[" + ", ".join(
+        x.strip() for x in m.group(1).split(",")) + "]", text)
 
 
 def save_pulses(result, path):
@@ -266,8 +276,9 @@ def plot_bathtub(result, channel, path, title):
     ax.set_xlabel("sampling phase from the eye centre (UI)")
     ax.set_ylabel("BER (estimate)")
     best = r["codes"][r["best_code"]]
-    ax.set_title(f"{title}\nworst-case ISI, noise {best['sigma_noise_mv']:.2f} mV rms, clock "
-                 f"jitter {budget.CLOCK_JITTER_RMS * 1e12:.1f} ps rms", fontsize=8)
+    ax.set_title(f"{title}\nworst-case ISI, noise {best['sigma_noise_mv']:.2f} mV rms, offset "
+                 f"{budget.RESIDUAL_OFFSET_MV:.0f} mV, clock jitter "
+                 f"{budget.CLOCK_JITTER_RMS * 1e12:.1f} ps rms", fontsize=8)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6, ncol=2, loc="lower left", title="margin at 1e-12", title_fontsize=6)
     fig.tight_layout()
@@ -303,7 +314,21 @@ def figures(result):
         fig[f"ck8_phase_{ch}_ps"] = x["centre_s"] * 1e12 - float(b["ck8_to_decision_ps"])
         fig[f"pattern_eye_{ch}_mv"] = pattern_eye(result["pulses"][(ch, r["best_code"])],
                                                   h1_mv=x["h1_mv"])[0]
+        # budget terms at the best code: noise rms of each source and in all, the rails'
+        # deterministic terms, and the timing terms at the eye's edges
+        fig[f"fe_noise_{ch}_mv"] = x["fe_noise_mv"]
+        fig[f"slicer_noise_{ch}_mv"] = x["slicer_noise_mv"]
+        fig[f"sigma_noise_{ch}_mv"] = x["sigma_noise_mv"]
+        fig[f"noise_{ch}_mv"] = x["noise_mv"]
+        for term in ("offset_mv", "fe_offset_mv", "sensitivity_mv", "quantisation_mv"):
+            fig[f"{term[:-3]}_{ch}_mv"] = x[term]
+        # a closed eye has no edges: its channel then prints no timing terms
+        if np.any(np.isfinite(x["jitter_ps"])):
+            fig[f"noise_jitter_{ch}_ps"] = float(np.nanmax(x["noise_jitter_ps"]))
+            fig[f"jitter_{ch}_ps"] = float(np.nanmax(x["jitter_ps"]))
     x = result["channels"]["long"]["codes"][result["channels"]["long"]["best_code"]]
+    fig["fe_noise_mv"] = x["fe_noise_mv"]
+    fig["slicer_noise_mv"] = x["slicer_noise_mv"]
     fig["sigma_noise_mv"] = x["sigma_noise_mv"]
     fig["noise_mv"] = x["noise_mv"]
     fig["offset_mv"] = x["offset_mv"]

@@ -5,7 +5,10 @@ from scipy.special import erfc, erfcinv
 BER_TARGET = 1e-12
 Q_TARGET = float(np.sqrt(2) * erfcinv(2 * BER_TARGET))   # 7.034
 CLOCK_JITTER_RMS = 0.3e-12                              # s, specification
-RESIDUAL_OFFSET_MV = 3.0                                # designed, after trim and drift
+# The trimmed slicer offset is carried at the specification's bound of 10 mV, not at the
+# offset bench's worst sample (6.1 mV at 0 C, 8.6 mV at 100 C in run O3): benches share no
+# results, and every sample that passes the offset rows lies within the bound.
+RESIDUAL_OFFSET_MV = 10.0
 # The offset bench measures trimmed offsets only, and the front end sits outside the trim
 # loop; its offset is carried as an estimate: input pair Vbe mismatch of about 0.5 mV and
 # 0.5 % load mismatch on 150 mV drops give about 1 mV rms at its output.
@@ -14,6 +17,12 @@ FE_OFFSET_SIGMA_MV = 1.0
 
 def q_function(x):
     return 0.5 * erfc(x / np.sqrt(2))
+
+
+# random terms
+def noise_rms(*sigmas):
+    """Independent noise sources added in quadrature (same unit in and out)."""
+    return float(np.sqrt(np.sum(np.square(np.asarray(sigmas, float)))))
 
 
 # deterministic terms per rail

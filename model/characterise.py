@@ -649,6 +649,37 @@ def thresholds(ctx, op, group):
     return out
 
 
+# ---------------------------------------------------------------- slicer preamp noise
+
+def slicer_noise(ctx, op):
+    """Input-referred noise spectrum (V/sqrt(Hz)) of the E+ slicer's preamp, from a .noise
+    run of the slicer alone at the corner, its output at the threshold nodes. The source
+    legs are G elements across their own nodes (100 ohm without thermal noise): the
+    buffer's noise is in the front end's spectrum already."""
+    slicer_cards, _, pins, _, _ = threshold_circuit(ctx, "first")
+    folder = ctx.work / "slicer_noise"
+    lin = f"lin {F_POINTS} {F_STEP:g} {F_STEP * F_POINTS:g}"
+    cm = op["cm_slicer_in_v"]
+    deck = ("* slicer preamp noise (E+ slicer alone)\n"
+            + include(ctx.header, ctx.netlist) + rails_dc() + slicer_cards + static_clock()
+            + "* slicer input: vin differential about the buffer's CM, 100 ohm noiseless a leg\n"
+            + f"Vcm in_cm 0 {cm:.5f}\nEip in_p in_cm vin 0 0.5\nEin in_n in_cm vin 0 -0.5\n"
+            + "Gip in_p sbp in_p sbp 0.01\nGin in_n sbn in_n sbn 0.01\n"
+            + "Vvin vin 0 dc 0 ac 1\n"
+            + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+            + f"noise v({pins['ofsp']}, {pins['ofsn']}) vvin {lin}\nsetplot noise1\n"
+            + f"wrdata {folder / 'noise.dat'} inoise_spectrum onoise_spectrum\n.endc\n.end\n")
+    log = run_deck(deck, folder, "slicer_noise")
+    listing_guard(log, "slicer_noise")
+    d = read_real(folder / "noise.dat")
+    f, s_in, s_out = d[:, 0], d[:, 1], d[:, 2]
+    if len(f) != F_POINTS or np.max(np.abs(f - frequency_grid()) / frequency_grid()) > 1e-6:
+        raise CharacteriseError("slicer_noise: the noise grid differs from the stated one")
+    if not np.all(np.isfinite(s_in) & (s_in > 0) & (s_out > 0)):
+        raise CharacteriseError("slicer_noise: spectrum not finite and positive")
+    return {"psd_v2_hz": s_in ** 2, "gain": s_out[0] / s_in[0]}
+
+
 # ---------------------------------------------------------------- 5. timing
 
 def timing_deck(ctx, op, title, points, tstop, skew):
@@ -950,7 +981,9 @@ def run(header, netlist, work, corner, vcc, vdd, jobs=2):
     h_ctle[code] also carries the front end's change with CTLE1's load, so that
     h_fe * h_ctle[code] * h_sb is the pad-to-slicer response at that code. sigma_noise_mv is
     the slicer-input noise integrated from 0 to the slicer preamp's -3 dB frequency
-    (slicer_bw_ghz), the largest over the codes (per code in sigma_noise_mv_code).
+    (slicer_bw_ghz), the largest over the codes (per code in sigma_noise_mv_code); it
+    leaves out the slicer's own preamp, whose input-referred noise over the same band is
+    slicer_noise_mv (the model adds the two in quadrature).
     ck8_to_decision_ps runs from the CK8 pin's rising zero crossing as
     sources.clock_first_rise() states it (ck8_pin_offset_ps is the measured pin's
     difference from it) to the last instant at which the E slicer's input may cross zero
@@ -964,6 +997,7 @@ def run(header, netlist, work, corner, vcc, vdd, jobs=2):
         "decision_coarse": (lambda r: decision_coarse(ctx, r["operating"]), ["operating"]),
         "thresholds_first": (lambda r: thresholds(ctx, r["operating"], "first"), ["operating"]),
         "thresholds_error": (lambda r: thresholds(ctx, r["operating"], "error"), ["operating"]),
+        "slicer_noise": (lambda r: slicer_noise(ctx, r["operating"]), ["operating"]),
         "decision_fine": (lambda r: decision_fine(ctx, r["operating"], r["decision_coarse"]),
                           ["decision_coarse"]),
         "ac_low": (lambda r: ac_codes(ctx, r["trim"]["trim_code"], list(range(half)), "low",
@@ -1009,6 +1043,7 @@ def assemble(ctx, done):
             raise CharacteriseError(f"code {code}: noise spectrum not finite and positive")
         psd[code] = s ** 2           # onoise_spectrum is in V/sqrt(Hz)
         sigma[code] = np.sqrt(integral(f, psd[code], slicer_bw)) * 1e3
+    slicer_psd = done["slicer_noise"]["psd_v2_hz"]
     trim_code = done["trim"]["trim_code"]
     result = {
         "corner": ctx.corner, "vcc": ctx.vcc, "vdd": ctx.vdd, "temp": ctx.temp,
@@ -1018,6 +1053,9 @@ def assemble(ctx, done):
         "h_sb": h_sb, "h_preamp": h_pre,
         "noise_psd_v2_hz": psd, "sigma_noise_mv_code": sigma,
         "sigma_noise_mv": float(sigma.max()), "slicer_bw_ghz": slicer_bw / 1e9,
+        "slicer_noise_psd_v2_hz": slicer_psd,
+        "slicer_noise_mv": float(np.sqrt(integral(f, slicer_psd, slicer_bw))) * 1e3,
+        "slicer_noise_gain": float(done["slicer_noise"]["gain"]),
         "input_cm_v": done["operating"]["input_cm_v"],
     }
     result.update({k: v for k, v in done["operating"].items() if k != "input_cm_v"})
@@ -1047,6 +1085,7 @@ def integral(f, psd, f_top):
 
 
 SANE = {"rin_ohm": (20, 200), "input_cm_v": (0.5, 3.0), "sigma_noise_mv": (0.01, 50),
+        "slicer_noise_mv": (0.01, 50), "slicer_noise_gain": (0.1, 10),
         "slicer_sens_mv": (0.01, 60), "clk_to_q_ps": (1, 120),
         "ck8_to_decision_ps": (-PERIOD * 1e12, 200), "lsb_ofs_mv": (0.05, 20),
         "lsb_h1_mv": (0.05, 20), "lsb_eth_mv": (0.05, 20)}

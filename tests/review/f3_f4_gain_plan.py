@@ -7,13 +7,16 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import sources  # noqa: E402
 import spicelib  # noqa: E402
+from model.analysis import MODE_CODES  # noqa: E402
 
 BUILD = ROOT / "build/review/f3_f4"
 CORNERS = ("typical", "slow", "slow_cold", "fast")
-CODES = {"long": range(8, 16), "short": range(0, 8)}
+# the long span is the gain plan's (F4); the short span is the mode's own search range
+CODES = {"long": range(8, 16), "short": MODE_CODES["short"]}
 UI = 62.5e-12
 DF = 50e6            # 20 ns window: the longest tail is well inside it
 F_MAX = 40e9
@@ -252,7 +255,7 @@ def main():
             misses.append(f"short channel over {1e3 * SLICER_RANGE:.0f} mVppd at the slicer at "
                           f"codes {over} at {corner} (up to {1e3 * max(pp.values()):.0f} mVppd)")
         print(f"figure short_h1_sign_change_{corner} = "
-              f"{int(short[0][2] > 0 > short[7][2])}")
+              f"{int(short[min(short)][2] > 0 > short[max(short)][2])}")
     print("result: pass" if not misses else "result: miss " + "; ".join(misses))
     return 0
 

@@ -82,6 +82,60 @@ def case_bathtub():
     check(abs(budget.q_function(budget.Q_TARGET) - 1e-12) < 1e-15, "Q at 1e-12")
 
 
+def plateau_pulse(known, t_peak=300e-12, flat=0.3):
+    """Each cursor held for +-flat UI around its sample instant, straight lines between."""
+    t, p = [], []
+    for k in range(min(known) - 1, max(known) + 2):
+        mid = t_peak + k * UI
+        t += [mid - flat * UI, mid + flat * UI]
+        p += [known.get(k, 0.0)] * 2
+    fine = np.arange(0, 2e-9, pulse.DT)
+    return pulse.Pulse(t=fine, p=np.interp(fine, t, p), channel="synthetic", code=3,
+                       delay=t_peak)
+
+
+def case_budget():
+    print("# noise in quadrature and the voltage budget on a flat-topped pulse (T9)", flush=True)
+    for parts, want in (((3.0, 4.0), 5.0), ((1.49, 0.0), 1.49), ((1.2, 0.5), 1.3),
+                        ((2.0, 2.0, 2.0, 2.0), 4.0)):
+        got = budget.noise_rms(*parts)
+        check(abs(got - want) < 1e-9, f"noise_rms{parts} = {got:.6g}, known {want}")
+
+    # h0 200, h1 60 (30 LSB of 2 mV), isi 20 + 30 + 10 mV; FE offset gain 2
+    known = {-1: 0.020, 0: 0.200, 1: 0.060, 2: -0.030, 3: 0.010}
+    pl = plateau_pulse(known)
+    one = np.ones(4)
+    blocks = {"lsb_h1_mv": 2.0, "lsb_eth_mv": 2.0, "slicer_sens_mv": 5.0,
+              "sigma_noise_mv_code": np.full(16, 1.2), "slicer_noise_mv": 0.5,
+              "h_ctle": np.array([2.0 * one] * 16), "h_sb": one}
+    x = analysis.analyse_pulse(pl, blocks)
+    off = (x["centre_s"] - 300e-12) / UI
+    check(abs(off) < 0.3, f"eye centre {off:.3f} UI from the main cursor, off its plateau")
+    terms = {"quantisation_mv": 0.0 + 2.0, "offset_mv": budget.RESIDUAL_OFFSET_MV,
+             "fe_offset_mv": 3.0 * budget.FE_OFFSET_SIGMA_MV * 2.0, "sensitivity_mv": 5.0,
+             "sigma_noise_mv": 1.3, "fe_noise_mv": 1.2, "slicer_noise_mv": 0.5,
+             "noise_mv": budget.Q_TARGET * 1.3, "h1_mv": 60.0, "eye_isi_mv": 280.0}
+    for key, want in terms.items():
+        figure(f"budget_{key}", x[key])
+        check(abs(x[key] - want) < 1e-6, f"budget {key} {x[key]:.6g}, known {want:.6g}")
+    want = 280.0 - 2 * (2.0 + budget.RESIDUAL_OFFSET_MV + 6.0 + 5.0) - 2 * budget.Q_TARGET * 1.3
+    figure("budget_voltage_margin_mv", x["voltage_margin_mv"])
+    check(abs(x["voltage_margin_mv"] - want) < 1e-6,
+          f"voltage margin {x['voltage_margin_mv']:.4f} mV, known {want:.4f} mV")
+
+    # the slicer's noise doubled from 0.5 to 1.0 mV: sigma sqrt(1.44 + 1) = 1.562 mV
+    blocks["slicer_noise_mv"] = 1.0
+    y = analysis.analyse_pulse(pl, blocks)
+    want = float(np.sqrt(1.2 ** 2 + 1.0 ** 2))
+    figure("budget_sigma_doubled_mv", y["sigma_noise_mv"])
+    check(abs(y["sigma_noise_mv"] - want) < 1e-9,
+          f"sigma with the slicer's noise doubled {y['sigma_noise_mv']:.6g}, known {want:.6g}")
+    drop = x["voltage_margin_mv"] - y["voltage_margin_mv"]
+    want = 2 * budget.Q_TARGET * (want - 1.3)
+    check(abs(drop - want) < 1e-6, f"margin drop {drop:.4f} mV, known {want:.4f} mV")
+    check(y["margin_ui"] < x["margin_ui"], "timing margin blind to the slicer's noise")
+
+
 def case_channel():
     print("# channel pulse through the two-port against benches/channel.py", flush=True)
     work = BUILD / "channel"
@@ -178,6 +232,7 @@ def case_delay(f, abcd):
 def main():
     case_pda()
     case_bathtub()
+    case_budget()
     f, abcd = case_channel()
     case_transmitter(f, abcd)
     case_delay(f, abcd)
