@@ -161,7 +161,7 @@ module rx_sequencer (
     assign h1_size = h1[6] ? 6'(-h1) : h1[5:0];
     assign better  = !have_best || (floor > best_floor + TIE_BAND)
                   || (floor >= best_floor - TIE_BAND && h1_size < best_h1);
-    assign last_trial = mode_long ? 4'd15 : 4'd7;
+    assign last_trial = mode_long ? 4'd15 : 4'd3;
 
     // Code trained at, for recalibration after a later change
     logic [3:0] trained_ctle;
