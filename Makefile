@@ -51,6 +51,14 @@ model: $(SETUP)
 lane: $(SETUP)
 	$(call sim_follow,lane)
 
+# The model file that the logic bench and the training plot read, and the long channel's
+# bathtub, from one model run at typical; the file names its command and commit.
+.PHONY: model-params
+model-params: $(SETUP)
+	$(SIGNOFF) sim signoff/lane.toml model --corner typical --samples 0 --out build/model-params
+	$(PY) -m model.freeze build/model-params tests/cases/model_params_typical.json \
+	  --plot doc/img/bathtub_long_typical.png
+
 # Longer sweep (not in CI): the lane at every corner, one after another; each result is
 # recorded in doc/runs/lane-CORNER.txt, failures too.
 lane-corners: $(SETUP)
