@@ -124,13 +124,14 @@ class LaneWords:
     Slicer input, UI k:  y_k = sum_n h_n a_(k-n) + noise_k   (n = -1..8, a = +-1)
     cal = 1:             y_k = noise_k                        (CTLE1's input zeroed)
     speculative slicers: E+ decides y_k > +h1 + offset + trim, E- decides y_k > -h1 + offset + trim
+    offset:              the slicer's own offset less the CTLE's output offset at the code in use
     mux-latch E:         E+ when the previous (odd) decision is 1, else E-, unless forced
     error slicer:        y_k > eth + offset + trim on even UIs, kept on the UI of d[8j+6]
     slicer memory:       each threshold moves by hysteresis/2 towards the slicer's own last decision
     """
 
     def __init__(self, params, channel, pattern="prbs7", offsets_mv=None, noise_seed=1,
-                 pattern_seed=1, sigma_noise_mv=None, hysteresis_mv=0.0):
+                 pattern_seed=1, sigma_noise_mv=None, hysteresis_mv=0.0, ctle_offsets_mv=None):
         self.params = params
         self.channel = channel
         self.lsb = params["lsb_mv"]
@@ -138,6 +139,10 @@ class LaneWords:
         self.offsets_mv = np.zeros(5) if offsets_mv is None else np.asarray(offsets_mv, float)
         if self.offsets_mv.shape != (5,):
             raise ValueError("five slicer offsets: E+, E-, O+, O-, error")
+        self.ctle_offsets_mv = (np.zeros(16) if ctle_offsets_mv is None
+                                else np.asarray(ctle_offsets_mv, float))
+        if self.ctle_offsets_mv.shape != (16,):
+            raise ValueError("one CTLE output offset a code, codes 0 to 15")
         self.hysteresis = float(hysteresis_mv)
         self.slicer_state = [False] * 5
         self.source = BitSource(pattern, pattern_seed)
@@ -159,10 +164,17 @@ class LaneWords:
         reach = fraction * OFFSET_CODE_MAX * params["lsb_mv"]["ofs"]
         return np.random.default_rng(seed).uniform(-reach, reach, 5)
 
-    def thresholds_mv(self, h1_code, eth_code, trims):
+    def offsets_at(self, ctle_code):
+        """Each slicer's offset referred to its input at one CTLE code (threshold shift, mV).
+
+        The CTLE's output offset adds to the signal of every slicer alike, so it moves each
+        threshold, referred to the signal, by its negative."""
+        return self.offsets_mv - self.ctle_offsets_mv[int(ctle_code)]
+
+    def thresholds_mv(self, h1_code, eth_code, trims, ctle_code=0):
         """Decision thresholds of E+, E-, O+, O-, error."""
         h1 = h1_code * self.lsb["h1"]
-        trim = np.asarray(trims, float) * self.lsb["ofs"] + self.offsets_mv
+        trim = np.asarray(trims, float) * self.lsb["ofs"] + self.offsets_at(ctle_code)
         return np.array([h1, -h1, h1, -h1, eth_code * self.lsb["eth"]]) + trim
 
     def word(self, ctle_code, cal, force, ofs_s, ofs_u, ofs_b, h1_s, h1_u, h1_b,
@@ -210,7 +222,7 @@ class LaneWords:
         h1_code = idac_code(h1_s, h1_u, h1_b)
         eth_code = idac_code(eth_s, eth_u, eth_b)
         trims = offset_codes(ofs_s, ofs_u, ofs_b)
-        threshold = self.thresholds_mv(h1_code, eth_code, trims)
+        threshold = self.thresholds_mv(h1_code, eth_code, trims, ctle_code)
         force_e = self._force(force & 3, "E")
         force_o = self._force((force >> 2) & 3, "O")
         if ctle_code not in self.cursor_table:

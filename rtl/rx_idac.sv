@@ -16,9 +16,14 @@ module rx_idac #(
     logic [CODE_WIDTH-1:0] magnitude;
     logic [CODE_WIDTH-4:0] eighths;
     logic [UNARY-1:0]      thermometer;
+    logic                  most_negative;
 
     // Sign and magnitude
-    assign magnitude = code[CODE_WIDTH-1] ? -code : code;
+    // The most negative code has no magnitude in range (-32 would drive 24 units on the
+    // offset DACs), so it drives the largest magnitude instead.
+    assign most_negative = (code == {1'b1, {(CODE_WIDTH-1){1'b0}}});
+    assign magnitude     = most_negative ? {1'b0, {(CODE_WIDTH-1){1'b1}}}
+                         : code[CODE_WIDTH-1] ? -code : code;
     assign eighths   = magnitude[CODE_WIDTH-1:3];
 
     // Thermometer of the upper bits

@@ -139,12 +139,14 @@ module rx_sequencer (
     assign edge_sum     = 7'(edge_code) + 7'(code);
     assign edge_middle  = 6'(edge_sum >>> 1);
 
-    // CTLE score
-    // Each code trains dLev and h1 from zero; then the error threshold tracks the floor of
-    // the ones after a one and after a zero (a low quantile of each level). Their sum is twice
-    // the DFE's eye for a one with the best h1, whatever h1 the LMS left. The highest sum
-    // wins; within two codes of the best so far the smaller h1 wins, since on an open eye the
-    // sum is flat across codes and a smaller tap propagates less.
+    // CTLE search
+    // Codes are tried upwards, each training dLev and h1 from zero. The search stops at the
+    // first code whose h1 is zero or negative, so the CTLE never over-equalises: of that code
+    // and the one before, the smaller h1 wins and a tie goes to the lower code, whose positive
+    // h1 the DFE takes. With no crossing in the mode's range, the score decides: the error
+    // threshold tracks the floor of the ones after a one and after a zero, and their sum is
+    // twice the DFE's eye for a one. The highest sum wins; within two codes of the best so far
+    // the smaller h1 wins, since on an open eye the sum is flat across codes.
     localparam logic signed [8:0] TIE_BAND = 9'sd2;
 
     logic [3:0]        trial;
@@ -156,12 +158,29 @@ module rx_sequencer (
     logic              have_best;
     logic              better;
     logic [3:0]        last_trial;
+    logic              crossed;
+    logic [5:0]        previous_h1;
+    logic [3:0]        crossing_code;
 
     assign floor   = signed'(result[8:0]);
     assign h1_size = h1[6] ? 6'(-h1) : h1[5:0];
     assign better  = !have_best || (floor > best_floor + TIE_BAND)
                   || (floor >= best_floor - TIE_BAND && h1_size < best_h1);
     assign last_trial = mode_long ? 4'd15 : 4'd3;
+
+    // Zero crossing of h1
+    assign crossed       = h1[6] || h1 == 7'd0;
+    assign crossing_code = (have_best && previous_h1 <= h1_size) ? trial - 4'd1 : trial;
+
+    // Mode change during training
+    // The search restarts in the new mode once the command in flight has answered, because
+    // a second tag change before the answer would read as the answer to the new command.
+    logic search_mode;
+    logic mode_changed;
+
+    assign mode_changed = (mode_long != search_mode) && answered
+                       && (state == CTLE_SEARCH || state == RECALIBRATE || state == LMS
+                           || state == PRBS_LOCK);
 
     // Code trained at, for recalibration after a later change
     logic [3:0] trained_ctle;
@@ -195,6 +214,8 @@ module rx_sequencer (
             best_floor     <= '0;
             best_h1        <= '0;
             have_best      <= 1'b0;
+            previous_h1    <= '0;
+            search_mode    <= 1'b0;
             trained_ctle   <= '0;
         end else begin
             restart_timer <= 1'b0;
@@ -216,10 +237,17 @@ module rx_sequencer (
                 force_mux     <= '0;
                 lms_mode      <= HOLD;
                 restart_timer <= 1'b1;
+            end else if (mode_changed) begin
+                state       <= CTLE_SEARCH;
+                action      <= ENTER;
+                search_mode <= mode_long;
+                cal         <= 1'b0;
+                force_mux   <= '0;
             end else begin
                 case (state)
+                    // Wait for the lane clock and for the answer to any command left in flight
                     WAIT_CLOCK: begin
-                        if (lane_clock_ok) begin
+                        if (lane_clock_ok && answered) begin
                             state  <= CALIBRATE;
                             action <= ENTER;
                         end else if (expired) begin
@@ -328,6 +356,7 @@ module rx_sequencer (
                                 end else begin
                                     force_mux <= (slicer == 3'd4) ? 4'd0 : 4'(1) << slicer;
                                     ofs_code[6*slicer +: 6] <= '0;
+                                    cal_fail[slicer]        <= 1'b0;
                                     approximation <= '0;
                                     command       <= ones_command;
                                     command_tag   <= ~command_tag;
@@ -343,9 +372,10 @@ module rx_sequencer (
                     CTLE_SEARCH: begin
                         case (action)
                             ENTER: begin
-                                trial     <= mode_long ? 4'd8 : 4'd0;
-                                have_best <= 1'b0;
-                                action    <= WAITING;
+                                trial       <= mode_long ? 4'd8 : 4'd0;
+                                have_best   <= 1'b0;
+                                search_mode <= mode_long;
+                                action      <= WAITING;
                             end
                             WAITING: begin
                                 ctle_code     <= trial;
@@ -375,7 +405,12 @@ module rx_sequencer (
                                             best_floor  <= floor;
                                             best_h1     <= h1_size;
                                         end
-                                        if (trial == last_trial) begin
+                                        previous_h1 <= h1_size;
+                                        if (crossed) begin
+                                            ctle_code <= crossing_code;
+                                            action    <= ENTER;
+                                            state     <= RECALIBRATE;
+                                        end else if (trial == last_trial) begin
                                             ctle_code <= better ? trial : best_code;
                                             action    <= ENTER;
                                             state     <= RECALIBRATE;

@@ -27,6 +27,7 @@ ENABLE, MODE_LONG, TRAIN, LMS_ENABLE, PRBS31, PRBS_CHECK, ERR_CLEAR = (
 OVERRIDE_BITS = {"ctle": 0, "h1": 1, "dlev": 2, "eth": 3, "ofs": 4, "force": 5, "cal": 6}
 DONE, CAL_FAIL, TIMED_OUT, SATURATED, LANE_CLOCK_OK = (
     1 << 4, 1 << 5, 1 << 6, 1 << 7, 1 << 8)
+CTLE_SEARCH, LMS_STEP, PRBS_LOCK, TRAINED = 3, 5, 6, 7
 
 PINS = (("ctle_code", 4), ("cal", 1), ("force_mux", 4), ("ofs_s", 5), ("ofs_u", 15),
         ("ofs_b", 15), ("h1_s", 1), ("h1_u", 7), ("h1_b", 3), ("eth_s", 1), ("eth_u", 15),
@@ -70,6 +71,9 @@ class LaneLoop:
         self.code_log = None
         self.sent_words = None
         self.folded = None
+        self.ctrl = ENABLE
+        self.lms_step = None
+        self.status_seen = 0
 
     # Clocks and reset
     async def start(self, lane_clock=True):
@@ -128,6 +132,7 @@ class LaneLoop:
             "cal": pins["cal"],
             "force": pins["force_mux"],
             "h1": idac_code(pins["h1_s"], pins["h1_u"], pins["h1_b"]),
+            "h1_sign": pins["h1_s"],
             "eth": idac_code(pins["eth_s"], pins["eth_u"], pins["eth_b"]),
             "offsets": offset_codes(pins["ofs_s"], pins["ofs_u"], pins["ofs_b"]),
         }
@@ -169,17 +174,37 @@ class LaneLoop:
     async def train(self, limit_us, poll_us=2.0):
         """Start the sequencer and wait for done, a step's time-out or the limit."""
         await self.write(CTRL, self.ctrl | TRAIN)
+        return await self.wait_trained(limit_us, poll_us)
+
+    async def wait_trained(self, limit_us, poll_us=2.0):
+        """Poll STATUS until done, a step's time-out or the limit.
+
+        Every status read is ORed into status_seen, and H1 and DLEV are read at the first
+        poll after the LMS step ends (settled or timed out) into lms_step."""
         started = cocotb.utils.get_sim_time("us")
         last_state = None
+        in_lms = False
+        self.lms_step = None
+        self.status_seen = 0
         while True:
             await Timer(poll_us, unit="us")
             status = await self.status()
+            self.status_seen |= status
             state = status & 15
             if state != last_state:
                 progress(f"sequencer state {state} at {cocotb.utils.get_sim_time('us'):.1f} us "
                          f"(ctle {self.codes.get('ctle')}, h1 {self.codes.get('h1')}, "
                          f"eth {self.codes.get('eth')}, words {self.words})")
                 last_state = state
+
+            # codes as the LMS step leaves them
+            if state == LMS_STEP:
+                in_lms = True
+            elif in_lms and self.lms_step is None:
+                self.lms_step = {"state": state, "ctle": (await self.read(CTLE_CODE)) & 15,
+                                 "h1": signed(await self.read(H1), 7),
+                                 "dlev": signed(await self.read(DLEV), 8)}
+
             elapsed = cocotb.utils.get_sim_time("us") - started
             if status & (DONE | TIMED_OUT) or elapsed > limit_us:
                 return status, elapsed
@@ -218,10 +243,12 @@ class LaneLoop:
         return await self.error_count(), self.model_errors, locked
 
 
-def offset_residuals_lsb(lane, offsets):
-    """Offset plus trim of each slicer in trim LSB (the threshold left with no signal)."""
+def offset_residuals_lsb(lane, offsets, ctle_code=0):
+    """Offset plus trim of each slicer at a CTLE code, in trim LSB (the threshold left with
+    no signal)."""
     lsb = lane.lsb["ofs"]
-    return [(offset + code * lsb) / lsb for offset, code in zip(lane.offsets_mv, offsets)]
+    return [(offset + code * lsb) / lsb
+            for offset, code in zip(lane.offsets_at(ctle_code), offsets)]
 
 
 def params_path():

@@ -113,6 +113,27 @@ def test_cal_offsets():
     assert d == int("01" * 32, 2) and e == 0xFF
 
 
+# Offsets that follow the CTLE code
+def test_ctle_offsets():
+    ctle_offsets = np.zeros(16)
+    ctle_offsets[3] = 6.0
+    lane = LaneWords(params([0, 100, 0, 0, 0, 0, 0, 0, 0, 0]), "long", "prbs31",
+                     offsets_mv=[10.0, 0, 0, 0, 0], ctle_offsets_mv=ctle_offsets)
+    assert list(lane.offsets_at(3)) == [4.0, -6.0, -6.0, -6.0, -6.0]
+    # E+ forced on E, O- on O: at code 3 a trim of -3 (-6 mV) takes E+ from +4 to -2 mV
+    even_ones = int("01" * 32, 2)
+    d, _ = lane.word(*pins(cal=1, force=0b1001, trims=(-3, 0, 0, 0, 0), ctle=3))
+    assert d & even_ones == even_ones
+    d, _ = lane.word(*pins(cal=1, force=0b1001, trims=(-3, 0, 0, 0, 0), ctle=0))
+    assert d & even_ones == 0
+    try:
+        LaneWords(params([0, 100, 0, 0, 0, 0, 0, 0, 0, 0]), "long", ctle_offsets_mv=[1.0] * 8)
+    except ValueError:
+        pass
+    else:
+        raise AssertionError("eight CTLE offsets accepted")
+
+
 # Garbled parameters
 def test_garbled_params():
     short_row = params([0, 100, 0, 0, 0, 0, 0, 0, 0])

@@ -6,20 +6,40 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-from lane_loop import (CAL_FAIL, CTLE_CODE, CTRL, DLEV, DONE, ENABLE, ERR_CLEAR, ETH, FORCE, H1,
-                       LANE_CLOCK_OK, LMS_CFG, MODE_LONG, OFS, OUTPUTS, OVERRIDE, PRBS31,
-                       PRBS_CHECK, SATURATED, TERM_TRIM, TIMED_OUT, TIMEOUT, TRAIN, LaneLoop,
-                       offset_residuals_lsb, params_path, progress, signed)
-from model.lane_words import OFFSET_CODE_MAX, LaneWords, load_params
+from lane_loop import (CAL_FAIL, CTLE_CODE, CTLE_SEARCH, CTRL, DLEV, DONE, ENABLE, ERR_CLEAR,
+                       ETH, FORCE, H1, LANE_CLOCK_OK, LMS_CFG, MODE_LONG, OFS, OUTPUTS, OVERRIDE,
+                       OVERRIDE_BITS, PRBS31, PRBS_CHECK, SATURATED, TERM_TRIM, TIMED_OUT,
+                       TIMEOUT, TRAIN, LaneLoop, offset_residuals_lsb, params_path, progress,
+                       signed)
+from model.analysis import MODE_CODES
+from model.lane_words import OFFSET_CODE_MAX, LaneWords, load_params, offset_codes
 
 TRAIN_LIMIT_US = 1500
 CAL_LIMIT_US = 1500
 PRBS_WORDS = 2000
 CASE_LIMIT_MS = 20
+TRACKING_WORDS = 16000
 
 
 def params():
     return load_params(params_path())
+
+
+def mode_of(channel):
+    return "short" if channel == "short" else "long"
+
+
+def h1_crossing(lane):
+    """Where the model's h1 first reaches zero over the mode's codes, interpolated between
+    codes; the mode's first code if h1 starts at or below zero, None if it never gets there."""
+    codes = list(MODE_CODES[mode_of(lane.channel)])
+    taps = [lane.cursor_table[code][2] for code in codes]
+    if taps[0] <= 0:
+        return float(codes[0])
+    for index in range(1, len(codes)):
+        if taps[index] <= 0:
+            return codes[index - 1] + taps[index - 1] / (taps[index - 1] - taps[index])
+    return None
 
 
 async def trained(dut, channel, pattern="prbs7", offsets_mv=None, seed=1):
@@ -63,6 +83,20 @@ async def check_lms(loop, reads=8, spacing_words=64):
     assert abs(tap - model_tap) <= 2, f"h1 {tap:.1f}, model {model_tap:.1f}"
 
 
+def check_lms_step(loop):
+    """dLev and h1 as the sequencer's LMS step leaves them, within two codes of the model's
+    cursors at the code in use."""
+    step = loop.lms_step
+    assert step is not None, "the sequencer's LMS step never ended"
+    h = loop.lane.cursor_table[step["ctle"]]
+    model_level, model_tap = h[1] / loop.lane.lsb["eth"], h[2] / loop.lane.lsb["h1"]
+    progress(f"LMS step ended (state {step['state']}) at CTLE {step['ctle']}: dLev "
+             f"{step['dlev']} (model {model_level:.1f}), h1 {step['h1']} (model {model_tap:.1f})")
+    assert abs(step["dlev"] - model_level) <= 2, (
+        f"LMS step: dLev {step['dlev']}, model {model_level:.1f}")
+    assert abs(step["h1"] - model_tap) <= 2, f"LMS step: h1 {step['h1']}, model {model_tap:.1f}"
+
+
 def check_fold(sent, folded):
     """Every folded word is two consecutive words sent, older in word[63:0], none skipped."""
     mask = (1 << 64) - 1
@@ -100,12 +134,20 @@ async def locked_prbs(loop, words=PRBS_WORDS, fold=False):
 
 
 def check_training(loop, status, codes, channel):
-    best = loop.lane.params["channels"][channel]["best_code"]
+    """Done, no flag, trims within an LSB, and the CTLE code within one code of the model's
+    h1 zero crossing (of its best code when h1 never crosses zero in the mode's range)."""
     assert status & DONE, f"training not done (status 0x{status:04x})"
     assert not status & (TIMED_OUT | CAL_FAIL), f"status 0x{status:04x}"
     assert status & LANE_CLOCK_OK, "lane_clock_ok low with the lane clock running"
-    assert abs(codes["ctle"] - best) <= 1, f"CTLE code {codes['ctle']}, model's best {best}"
-    residuals = offset_residuals_lsb(loop.lane, codes["offsets"])
+    crossing = h1_crossing(loop.lane)
+    if crossing is None:
+        target = loop.lane.params["channels"][channel]["best_code"]
+        progress(f"CTLE code {codes['ctle']}, no h1 crossing in the mode, model's best {target}")
+    else:
+        target = crossing
+        progress(f"CTLE code {codes['ctle']}, model's h1 crossing at code {crossing:.2f}")
+    assert abs(codes["ctle"] - target) <= 1, f"CTLE code {codes['ctle']}, target {target:.2f}"
+    residuals = offset_residuals_lsb(loop.lane, codes["offsets"], codes["ctle"])
     assert all(abs(r) <= 1.0 for r in residuals), f"offset residuals {residuals} LSB"
     check_codes_on_pins(loop, codes)
 
@@ -196,8 +238,9 @@ async def lane_clock_absent(dut):
 # Training
 @cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 async def train_short_channel(dut):
-    """Short channel: within one code of the model's best, PRBS7 error-free, LMS on the cursors."""
+    """Short channel: LMS on the cursors, within one code of h1's zero crossing, PRBS7 clean."""
     loop, status, codes = await trained(dut, "short")
+    check_lms_step(loop)
     check_training(loop, status, codes, "short")
     await locked_prbs(loop, fold=True)
     await check_lms(loop)
@@ -205,11 +248,129 @@ async def train_short_channel(dut):
 
 @cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
 async def train_long_channel(dut):
-    """Long channel: within one code of the model's best, PRBS7 error-free, LMS on the cursors."""
+    """Long channel: LMS on the cursors, within one code of h1's zero crossing, PRBS7 clean."""
     loop, status, codes = await trained(dut, "long")
+    check_lms_step(loop)
     check_training(loop, status, codes, "long")
     await locked_prbs(loop)
     await check_lms(loop)
+
+
+# Recalibration at the chosen code (T5)
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def recalibration_clears_cal_fail(dut):
+    """Offsets that follow the CTLE code, E- beyond its range at code 0 only: the first
+    calibration flags it, the one at the chosen code clears the flag and trims every slicer."""
+    model = params()
+    lsb = model["lsb_mv"]["ofs"]
+
+    # the CTLE's output offset falls from 9 mV at code 0 to none at code 15
+    ctle_offsets = [-0.6 * (15 - code) for code in range(16)]
+    offsets = LaneWords.random_offsets(model, seed=13, fraction=0.5)
+    offsets[1] = 28.0 * lsb
+    lane = LaneWords(model, "long", offsets_mv=offsets, noise_seed=13, pattern_seed=13,
+                     ctle_offsets_mv=ctle_offsets)
+    reach = [round(float(value) / lsb, 1) for value in lane.offsets_at(0)]
+    progress(f"offsets at code 0 {reach} LSB, E- beyond the trims' {OFFSET_CODE_MAX}")
+    assert abs(reach[1]) > OFFSET_CODE_MAX + 1, "E- within its range at code 0"
+
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await loop.configure(mode_long=True)
+    status, elapsed = await loop.train(TRAIN_LIMIT_US)
+    codes = await loop.read_codes()
+    residuals = offset_residuals_lsb(lane, codes["offsets"], codes["ctle"])
+    progress(f"status 0x{status:04x} after {elapsed:.0f} us, CTLE {codes['ctle']}, offsets "
+             f"{codes['offsets']}, residuals {[round(float(r), 2) for r in residuals]} LSB")
+    assert loop.status_seen & CAL_FAIL, "the calibration at code 0 raised no cal_fail"
+    assert status & DONE, f"training not done (status 0x{status:04x})"
+    assert not status & (TIMED_OUT | CAL_FAIL), f"status 0x{status:04x}"
+    assert (status >> 9) & 31 == 0, f"cal_fail per slicer {(status >> 9) & 31:05b}"
+    assert all(abs(r) <= 1.0 for r in residuals), f"residuals {residuals} LSB"
+    check_codes_on_pins(loop, codes)
+
+
+# Mode change during training
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def mode_change_restarts_search(dut):
+    """Long to short mode in the middle of the CTLE search: the search restarts at the short
+    mode's first code and stays within its range."""
+    long_codes, short_codes = MODE_CODES["long"], MODE_CODES["short"]
+    lane = LaneWords(params(), "long")
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await loop.configure(mode_long=True)
+    await loop.write(CTRL, loop.ctrl | TRAIN)
+
+    # change the mode at the search's third long code
+    switch_code = long_codes[2]
+    for _ in range(TRAIN_LIMIT_US):
+        await Timer(1, unit="us")
+        if (await loop.status()) & 15 == CTLE_SEARCH and loop.codes.get("ctle") == switch_code:
+            break
+    else:
+        raise AssertionError(f"the search never reached code {switch_code}")
+    loop.code_log = []
+    await loop.configure(mode_long=False)
+    progress(f"short mode at CTLE {switch_code}")
+    status, elapsed = await loop.wait_trained(TRAIN_LIMIT_US)
+    codes = await loop.read_codes()
+
+    # codes on the pins after the trial in flight
+    after = [entry["ctle"] for entry in loop.code_log]
+    first_new = next((index for index, code in enumerate(after) if code != switch_code), None)
+    later = [] if first_new is None else after[first_new:]
+    progress(f"status 0x{status:04x} after {elapsed:.0f} us, CTLE codes after the change "
+             f"{sorted(set(later))}, trained at {codes['ctle']}")
+    assert later, "the CTLE code never left the trial in flight"
+    assert later[0] == short_codes[0], f"search went on at code {later[0]}"
+    assert set(later) <= set(short_codes), f"codes {sorted(set(later))} outside the short mode"
+    assert status & DONE, f"training not done (status 0x{status:04x})"
+    assert codes["ctle"] in short_codes, f"trained at CTLE {codes['ctle']}"
+
+
+# Background LMS with h1 near zero (T3)
+@cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
+async def tracking_holds_h1_sign(dut):
+    """A post-cursor of -1.2 LSB at every code: once trained, the h1 sign pin never changes
+    over a long stretch of background LMS."""
+    model = copy.deepcopy(params())
+    tap_mv = -1.2 * model["lsb_mv"]["h1"]
+    for table in model["channels"]["long"]["cursors_mv"].values():
+        table[2] = tap_mv
+    lane = LaneWords(model, "long")
+    loop = LaneLoop(dut, lane)
+    await loop.start()
+    await loop.configure(mode_long=True)
+    progress(f"training with h1 {tap_mv:.2f} mV at every code")
+    status, elapsed = await loop.train(TRAIN_LIMIT_US)
+    assert status & DONE, f"training not done (status 0x{status:04x})"
+
+    loop.code_log = []
+    await loop.lane_words(TRACKING_WORDS)
+    signs = [entry["h1_sign"] for entry in loop.code_log]
+    changes = sum(1 for a, b in zip(signs, signs[1:]) if a != b)
+    taps = sorted({entry["h1"] for entry in loop.code_log})
+    progress(f"{len(signs)} words of tracking: h1 codes {taps}, {changes} sign-pin changes")
+    assert changes == 0, f"h1's sign pin changed {changes} times in tracking"
+
+
+# OFS override at the register's most negative code
+@cocotb.test(timeout_time=1, timeout_unit="ms")
+async def ofs_override_clips(dut):
+    """OFS written -32 and +31 under override: the pins drive -31 and +31."""
+    loop = LaneLoop(dut)
+    await loop.start()
+    await loop.write(CTRL, ENABLE)
+    await loop.write(OVERRIDE, 1 << OVERRIDE_BITS["ofs"])
+    for code in (-32, 31, -31):
+        for address in OFS:
+            await loop.write(address, code & 0x3F)
+        await loop.host_cycles(4)
+        pins = loop.pins()
+        driven = offset_codes(pins["ofs_s"], pins["ofs_u"], pins["ofs_b"])
+        progress(f"OFS written {code}: pins drive {driven}")
+        assert driven == [max(code, -OFFSET_CODE_MAX)] * 5, f"OFS {code} drives {driven}"
 
 
 @cocotb.test(timeout_time=CASE_LIMIT_MS, timeout_unit="ms")
