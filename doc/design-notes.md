@@ -304,9 +304,9 @@ bases fixed and steers the sign in CMOS at the summing node.
 
 ### idac start-up before the clock
 The error DAC took 24.7 ns to come within 1 % after a 300 ps ramp at typical, because one diode of
-eight units charged a gate line shared by up to 127 sinks. Diodes of 16, 32 and 64 units settle in
-5.6 to 8.4 ns, so the lane's clock starts at 10 ns (1000 to 760 CPU seconds a lane run). md = 128
-was slower at slow_cold.
+eight units charged a gate line shared by up to 127 sinks. With diodes of 16, 32 and 64 units the
+lane's clock starts at 10 ns (1000 to 760 CPU seconds a lane run at typical, the same eye and
+codes). md = 128 was slower at slow_cold.
 
 ### Slicer preamp tails at fast (open)
 The preamp tails reach 1.62 to 1.65 V Vce with 786 to 900 mVppd at the slicer at fast. A 150 ohm
