@@ -105,7 +105,7 @@ signoff:
 
 # Every plot from one run: PLOT_DIR is its folder, PLOT_RUN its name in doc/runs.md. The
 # default is the last `make lane`; for a whole signoff run use, for example,
-# make plots PLOT_DIR=build/signoff/lane PLOT_RUN=CI8 PLOT_CORNERS="typical slow_cold"
+# make plots PLOT_DIR=build/signoff/lane PLOT_RUN=NAME PLOT_CORNERS="typical slow_cold"
 PLOT_DIR ?= build/signoff/lane.sim.lane
 PLOT_RUN ?= make lane
 PLOT_CORNERS ?= typical

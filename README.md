@@ -109,7 +109,9 @@ registered, at 0 or VDD.
 ## Registers
 
 Registers are 16 bits wide on clk_host. A read returns the code in use, which is the
-sequencer's or, where OVERRIDE selects it, the written value.
+sequencer's or, where OVERRIDE selects it, the written value. Codes are two's complement. The
+most negative code of H1, DLEV, ETH and OFS has no magnitude in its DAC's range and drives the
+largest magnitude instead (an OFS of -32 drives -31).
 
 | address | register | field | bits | reset | access | meaning |
 |---|---|---|---|---|---|---|
@@ -172,15 +174,15 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 
 | command | what it does | time |
 |---|---|---|
-| `make setup` | installs the Python packages of requirements.txt (every target does it first) | 1 min |
+| `make setup` | installs the Python packages of requirements.txt (every target does it first) | |
 | `make test` | known-answer tests, the logic's lint and LMS equality, the review tests; `TEST_JOBS=N` limits the parallel runs | about 10 CPU minutes |
 | `make model` | the model bench at typical: block characterisation, peak distortion, budget | about 3 CPU minutes |
 | `make lane` | the transistor lane at typical: characterisation, model, RTL training, PRBS7 run, comparison | about 25 minutes |
-| `make plots` | every plot in doc/img from the last `make lane` (or the run named by PLOT_DIR and PLOT_RUN) | 1 min |
-| `make logic` | the logic bench around the model | a few minutes |
-| `make build` | regenerates the channel and hierarchy netlists | seconds |
+| `make plots` | every plot in doc/img from the last `make lane` (or the run named by PLOT_DIR and PLOT_RUN) | a few minutes |
+| `make logic` | the logic bench around the model | about 3 minutes |
+| `make build` | regenerates the channel and hierarchy netlists | |
 | `make signoff` | `signoff run` on both configurations (8 cores, about 35 minutes) | |
-| `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | seconds |
+| `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
 | `make offset` | longer sweep: the offset bench's 20 mismatch samples | about 100 CPU minutes |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
 
@@ -259,7 +261,10 @@ stage, so its verdict and its `make test` are not recorded.
 
 ## Plots
 
-`make plots` redraws every plot from one run and prints the run's name.
+`make plots` redraws every plot from one run and prints the run's name. By default it reads
+the last `make lane` at typical. After a whole signoff run you can redraw them from that run,
+for example `make plots PLOT_DIR=build/signoff/lane PLOT_RUN=NAME PLOT_CORNERS="typical
+slow_cold"`, and then name the run in doc/runs.md and in the table below.
 
 | plot | what | source | run |
 |---|---|---|---|
