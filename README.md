@@ -180,8 +180,9 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make lane` | the transistor lane at typical: characterisation, model, RTL training, PRBS7 run, comparison | about 25 minutes |
 | `make plots` | every plot in doc/img from the last `make lane` (or the run named by PLOT_DIR and PLOT_RUN) | a few minutes |
 | `make logic` | the logic bench around the model | about 3 minutes |
+| `make model-params` | the model file that the logic bench reads (tests/cases/model_params_typical.json) and the bathtub plot, from one model run at typical | about 3 CPU minutes |
 | `make build` | regenerates the channel and hierarchy netlists | |
-| `make signoff` | `signoff run` on both configurations (8 cores, about 35 minutes) | |
+| `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 35 minutes (CI4) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
 | `make offset` | longer sweep: the offset bench's 20 mismatch samples | about 100 CPU minutes |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
