@@ -277,14 +277,10 @@ slow_cold"`, and then name the run in doc/runs.md and in the table below.
 
 ## Crossed corners
 
-Each block's shortest bench ran at three crossings of the specification's ranges that no
-locked corner covers (runs X3 and X3b, doc/crossed-corners.md). The CTLE's most boost falls to
-12.1 and 13.0 dB with fast devices at 100 C and low supplies, and with slow devices and fast
-resistors and capacitors at 0 C. At the second crossing the DFE bench asks an h1 code of 72,
-beyond the DAC's 63. With fast devices and slow resistors and capacitors at 0 C the DFE bench
-decides every bit right but prints 2060 SOA warnings from its ramp start, and the dfe_loop
-deck finds no operating point. Every other block bench passes at all three. The open cases
-are on signoff/pending.
+Each block's shortest bench also ran at three crossings of the specification's ranges that no
+locked corner covers (runs X3 and X3b). The CTLE's most boost falls to 12.1 and 13.0 dB at two
+of them, and the DFE bench misses at two. doc/crossed-corners.md has the figures, and the open
+cases are on signoff/pending.
 
 ## Repository
 
