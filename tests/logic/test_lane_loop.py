@@ -92,9 +92,9 @@ def check_lms_step(loop):
     model_level, model_tap = h[1] / loop.lane.lsb["eth"], h[2] / loop.lane.lsb["h1"]
     progress(f"LMS step ended (state {step['state']}) at CTLE {step['ctle']}: dLev "
              f"{step['dlev']} (model {model_level:.1f}), h1 {step['h1']} (model {model_tap:.1f})")
+    assert abs(step["h1"] - model_tap) <= 2, f"LMS step: h1 {step['h1']}, model {model_tap:.1f}"
     assert abs(step["dlev"] - model_level) <= 2, (
         f"LMS step: dLev {step['dlev']}, model {model_level:.1f}")
-    assert abs(step["h1"] - model_tap) <= 2, f"LMS step: h1 {step['h1']}, model {model_tap:.1f}"
 
 
 def check_fold(sent, folded):
