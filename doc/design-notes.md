@@ -295,12 +295,10 @@ middle (logic case calibration_hysteresis, within 0.65 LSB). O3 then met both of
 20 of 20 samples.
 
 ### idac sign steering over 1.6 V Vce (T1)
-The sign-steering pair's bases are switched rail to rail, and in the 50 ps in which both are low
-the off collector rises: 1.93 V peak at typical in O3's trim steps (0 to 306 warnings a sample).
-npn cascodes held it (X3), but broke the R1 loop's operating point at slow_cold (CI4), and with
-keep-alive sinks the lane's DAC-threshold deck at fast (CI5). They were taken out, and CI6
-missed row soa at slow (46 warnings at the R8 step from -1 to 0). T1's redesign keeps the npn
-bases fixed and steers the sign in CMOS at the summing node.
+The steering pair's bases switch rail to rail, and in the 50 ps when both are low the off
+collector rises (1.93 V peak at typical in O3's trim steps). npn cascodes held it (X3) but broke
+operating points at slow_cold (CI4) and, with keep-alive sinks, at fast (CI5), so they were taken
+out and CI6 missed row soa at slow. T1's redesign fixes the npn bases and steers in CMOS.
 
 ### idac start-up before the clock
 The error DAC took 24.7 ns to come within 1 % after a 300 ps ramp at typical, because one diode of
