@@ -657,11 +657,15 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
              "v(cksn)", "v(vb)"] + streams + currents +
             [f"v({node})" for _, node in run["shifters"]])
     tstop = run["t0"] + len(bits) * UI
+    import phase
+    phase_run = phase.start(header, netlist, vcc, vdd, codes, blocks, run, work / "phase")
     with Step(f"PRBS run, {len(bits)} UI of the whole lane (13 to 20 CPU minutes)"):
         log = spicelib.run(text + prbs_control(work, tstop, save) + ".end\n", work, "prbs",
                            timeout=3 * 3600)
     with Step("comparison"):
         measure(run, read_dat(work / "prbs.dat"), log, fig)
+    with Step("phase deck beside the PRBS run (T7)"):
+        fig.update(phase_run.result())
 
 
 def se_stretch(se_bits, received, stretch):

@@ -24,7 +24,7 @@ import spicelib  # noqa: E402
 UI = lane.UI
 # the check's guard band inside the model's eye, each side
 GUARD_UI = 0.1
-BITS = 160
+BITS = 144
 TAIL_UI = 6
 # decisions are read from this many UI after the pulse's peak has reached the slicers
 SETTLE_UI = 8
@@ -140,8 +140,12 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
                 + f"Vdd vdd12 0 {ramp(vdd)}\nVccref vcc_ref 0 {ramp(vcc)}\n"
                 + f"Iiref vcc_ref iref {ramp('100u')}\nRiref vcc_ref iref 1Meg\n"
                 + "Xbias iref vb vcc_aux 0 bias\n")
+    # A behavioural source's pwl() sets no breakpoints; a PWL source's thousands of them cut
+    # the time step after each one and made the run several times longer.
+    pairs = [f"{a:.5e},{b:.5g}" for a, b in zip(t_src, v_src)]
+    lines = [",".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
     data = ("* the model's slicer input, preemphasised for its own load\n"
-            + gen_lane.wrap(f"Vdt dt_v 0 PWL({' '.join(f'{a:.5e} {b:.5g}' for a, b in zip(t_src, v_src))})")
+            + "Bdt dt_v 0 V=pwl(time,\n+ " + ",\n+ ".join(lines) + ")\n"
             + source_legs(ramp(f"{cm:.4f}")))
     ports = {"vss": "0", "vcc_dfe": "vcc_dfe"}
     body = (supplies
