@@ -10,6 +10,22 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.analysis import MODE_CODES  # noqa: E402
+
+
+def h1_crossing(params, channel):
+    """The model's h1 zero crossing over the mode's codes, interpolated; None if none."""
+    table = params["channels"][channel]["cursors_mv"]
+    codes = list(MODE_CODES[channel])
+    taps = [table[str(code)][2] for code in codes]
+    if taps[0] <= 0:
+        return float(codes[0])
+    for index in range(1, len(codes)):
+        if taps[index] <= 0:
+            return codes[index - 1] + taps[index - 1] / (taps[index - 1] - taps[index])
+    return None
 
 
 def main():
@@ -44,10 +60,16 @@ def main():
     top.plot(word, h1, lw=1.0, label="h1")
     top.set_ylabel("mV at the slicer")
     top.legend(fontsize=7, loc="upper left")
+    source = params.get("run") or a.params.name
     top.set_title(f"rx_logic trained on the model at {params['corner']}, {a.channel} channel\n"
-                  "(make plots; RTL in Icarus, lane model from the block characterisation)",
-                  fontsize=8)
+                  f"(RTL in Icarus, lane model {source})", fontsize=8)
     bottom.step(word, ctle, where="post", lw=0.8)
+    crossing = h1_crossing(params, a.channel)
+    if crossing is not None:
+        bottom.axhline(crossing, ls="--", lw=0.6, color="0.4")
+        bottom.text(word[-1], crossing - 0.6, f"model's h1 zero crossing {crossing:.1f}",
+                    fontsize=6, ha="right", va="top", color="0.3")
+    bottom.set_ylim(-1, 16)
     bottom.set_ylabel("CTLE code")
     bottom.set_xlabel("64-bit word")
     fig.tight_layout()
