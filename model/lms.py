@@ -41,8 +41,9 @@ class Lms:
         self.last_overrides = (False, 0, False, 0)
         self.decimation_count = 0
         self.stretch_count = 0
-        self.sum_level = 0
-        self.sum_tap = 0
+        self.sums = {"level_up": 0, "level_down": 0, "tap_up": 0, "tap_down": 0}
+        self.h1_negative = False
+        self.stopped = False
         self.last_level_step = 0
         self.last_tap_step = 0
         self.level_reversals = 0
@@ -75,9 +76,15 @@ class Lms:
                     below += 1
         return above, below
 
+    def steps(self):
+        """Signs of e_A + e_B and e_A - e_B over the window: each sum against its pair."""
+        s = self.sums
+        return sign(s["level_up"] - s["level_down"]), sign(s["tap_up"] - s["tap_down"])
+
     def step(self, word, error, mode, decimation_log2=4, stretch_log2=3,
-             dlev_override=False, dlev_value=0, h1_override=False, h1_value=0):
-        """One word of 128 data bits and 16 error bits; mode HOLD, ZERO, ADAPT or MEASURE."""
+             dlev_override=False, dlev_value=0, h1_override=False, h1_value=0, track=False):
+        """One word of 128 data bits and 16 error bits; mode HOLD, ZERO, ADAPT or MEASURE.
+        In tracking (track) h1 keeps its sign: a step across zero stops at zero."""
         self.update = False
         dlev_forced, dlev_clipped = forced(dlev_value, 8, DLEV_LIMIT)
         h1_forced, h1_clipped = forced(h1_value, 7, H1_LIMIT)
@@ -104,28 +111,42 @@ class Lms:
             self.__init__()
             self.dlev = dlev_forced if dlev_override else 0
             self.h1 = h1_forced if h1_override else 0
+            self.h1_negative = self.h1 < 0
             self.code_saturated = override_clipped
             self.decimation_count, self.stretch_count = decimation_mask, stretch_mask
             self.last_mode, self.last_overrides, self.drop_count = mode, overrides, drop_count
             return
         self.last_mode, self.last_overrides, self.drop_count = mode, overrides, drop_count
 
-        # Samples of this word
+        # Samples of this word, above and below summed apart
+        # e_A + e_B counts above against below; e_A - e_B counts above A and below B
+        # against below A and above B.
         above, below = (0, 0) if drop else self.kept_samples(word, error)
-        word_sum = above - below
-        sum_level = self.sum_level + word_sum
-        sum_tap = self.sum_tap - word_sum if self.phase else self.sum_tap + word_sum
+        if mode == ADAPT:
+            self.sums["level_up"] += above
+            self.sums["level_down"] += below
+            self.sums["tap_up"] += below if self.phase else above
+            self.sums["tap_down"] += above if self.phase else below
 
         # Update at the end of the decimation
         do_update = mode == ADAPT and decimation_end
-        level_step = sign(sum_level) if do_update else 0
-        tap_step = sign(sum_tap) if do_update else 0
+        level_step, tap_step = self.steps() if do_update else (0, 0)
         dlev, level_clipped = clip(self.dlev + level_step, DLEV_LIMIT)
         h1, tap_clipped = clip(self.h1 + tap_step, H1_LIMIT)
+
+        # Tracking: h1 stops at zero rather than change its sign
+        sign_held = track and not h1_override
+        tap_stopped = (sign_held and self.h1 == 0
+                       and (tap_step > 0 if self.h1_negative else tap_step < 0))
+        if tap_stopped:
+            h1 = 0
         if dlev_override:
             dlev = dlev_forced
         if h1_override:
             h1 = h1_forced
+        if not sign_held:
+            self.h1_negative = h1 < 0
+        self.stopped = self.stopped or tap_stopped
 
         # Floors: down after a window with a miss in their phase, up after one without
         floor_clipped = False
@@ -165,7 +186,8 @@ class Lms:
         # Settling: reversals, and steps clipped at a rail
         if level_step and (level_clipped or (self.last_level_step and level_step != self.last_level_step)):
             self.level_reversals = min(self.level_reversals + 1, 15)
-        if tap_step and (tap_clipped or (self.last_tap_step and tap_step != self.last_tap_step)):
+        if tap_step and (tap_clipped or tap_stopped
+                         or (self.last_tap_step and tap_step != self.last_tap_step)):
             self.tap_reversals = min(self.tap_reversals + 1, 15)
         if level_step:
             self.last_level_step = level_step
@@ -175,12 +197,9 @@ class Lms:
         # Accumulators and counters
         if mode in (ADAPT, MEASURE):
             self.decimation_count = decimation_mask if decimation_end else self.decimation_count - 1
-        if mode == ADAPT:
-            if decimation_end:
-                self.sum_level = self.sum_tap = 0
-                self.update = True
-            else:
-                self.sum_level, self.sum_tap = sum_level, sum_tap
+        if mode == ADAPT and decimation_end:
+            self.sums = dict.fromkeys(self.sums, 0)
+            self.update = True
         if mode in (ADAPT, MEASURE):
             self.stretch_count = stretch_mask if stretch_end else self.stretch_count - 1
 

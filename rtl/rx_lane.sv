@@ -6,8 +6,8 @@ module rx_lane (
     input  logic         reset_n,
     input  logic [63:0]  d,
     input  logic [7:0]   e,
-    input  logic [42:0]  control,
-    output logic [73:0]  report,
+    input  logic [43:0]  control,
+    output logic [74:0]  report,
     output logic         clock_toggle,
     output logic         h1_s,
     output logic [6:0]   h1_u,
@@ -30,6 +30,7 @@ module rx_lane (
     localparam logic [2:0] FLOOR       = 3'd5;
 
     // Control fields
+    logic       lms_track;
     logic [1:0] lms_mode;
     logic       command_tag;
     logic [2:0] command;
@@ -45,7 +46,7 @@ module rx_lane (
     logic       prbs_check;
     logic       clear_tag;
 
-    assign {lms_mode, command_tag, command, decimation_log2, stretch_log2,
+    assign {lms_track, lms_mode, command_tag, command, decimation_log2, stretch_log2,
             dlev_override, dlev_value, h1_override, h1_value, eth_override, eth_value,
             prbs_select_31, prbs_check, clear_tag} = control;
 
@@ -63,7 +64,8 @@ module rx_lane (
 
     // Capture and 64-to-128 fold
     // CK125 is every second CK250 edge, carried as word_valid, so the lane needs no
-    // divided clock; word stays still for two CK250 cycles.
+    // divided clock; word stays still for two CK250 cycles. The checker and the LMS load
+    // only with word_valid, one word apart, and rtl/timing.sdc gives those paths two cycles.
     logic [63:0]  d_capture;
     logic [7:0]   e_capture;
     logic [63:0]  d_older;
@@ -97,13 +99,14 @@ module rx_lane (
     end
 
     // Error count clear
+    // Held until the checker's next word edge, where it is taken.
     logic last_clear_tag;
     logic count_clear;
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n)
             last_clear_tag <= 1'b0;
-        else
+        else if (word_valid)
             last_clear_tag <= clear_tag;
     end
 
@@ -128,9 +131,11 @@ module rx_lane (
     // SS-LMS
     logic [7:0]  dlev;
     logic [6:0]  h1;
+    logic        h1_negative;
     logic [7:0]  threshold;
     logic        lms_update;
     logic        lms_saturated;
+    logic        lms_stopped;
     logic        lms_settled;
     logic [7:0]  floor_a;
     logic [7:0]  floor_b;
@@ -143,6 +148,7 @@ module rx_lane (
         .word            (word),
         .error           (error_word),
         .mode            (lms_mode),
+        .track           (lms_track),
         .decimation_log2 (decimation_log2),
         .stretch_log2    (stretch_log2),
         .dlev_override   (dlev_override),
@@ -151,9 +157,11 @@ module rx_lane (
         .h1_value        (h1_value),
         .dlev            (dlev),
         .h1              (h1),
+        .h1_negative     (h1_negative),
         .threshold       (threshold),
         .update          (lms_update),
         .saturated       (lms_saturated),
+        .stopped         (lms_stopped),
         .settled         (lms_settled),
         .floor_a         (floor_a),
         .floor_b         (floor_b)
@@ -171,7 +179,8 @@ module rx_lane (
 
     // Command engine
     // Offset samples are counted after two dropped words, so the code set before the
-    // command has reached the slicer and the deserialiser.
+    // command has reached the slicer and the deserialiser. A word's ones reach the sum one
+    // word after its tick, so the sum starts at the third tick.
     logic        seen_tag;
     logic        busy;
     logic [2:0]  active;
@@ -183,14 +192,14 @@ module rx_lane (
     logic [5:0]  even_ones;
     logic [5:0]  odd_ones;
     logic [4:0]  error_ones;
-    logic [5:0]  even_counted;
-    logic [5:0]  odd_counted;
-    logic [4:0]  error_counted;
+    logic [5:0]  picked_ones;
     logic        word_tick;
     logic [31:0] newer_even;
     logic [31:0] newer_odd;
 
-    // Ones of the newer half, counted a cycle ahead
+    // Ones of the newer half, or of the error bits
+    // Counted over the word's two cycles and taken on the fold's edge, as is their sum in
+    // ones: rtl/timing.sdc gives these paths two cycles.
     always_comb begin
         for (int i = 0; i < 32; i++) begin
             newer_even[i] = word[64+2*i];
@@ -204,17 +213,13 @@ module rx_lane (
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
-            even_counted  <= '0;
-            odd_counted   <= '0;
-            error_counted <= '0;
-            word_tick     <= 1'b0;
+            picked_ones <= '0;
+            word_tick   <= 1'b0;
         end else begin
             word_tick <= word_valid;
-            if (word_valid) begin
-                even_counted  <= even_ones;
-                odd_counted   <= odd_ones;
-                error_counted <= error_ones;
-            end
+            if (fold_phase)
+                picked_ones <= (active == ONES_EVEN) ? even_ones
+                             : (active == ONES_ODD)  ? odd_ones : 6'(error_ones);
         end
     end
 
@@ -236,16 +241,15 @@ module rx_lane (
             update_count <= '0;
             ones         <= '0;
         end else if (busy) begin
-            if (lms_update && update_count != 9'h1FF)
+            // The LMS holds update for a word, so it is counted once, on the tick
+            if (lms_update && word_tick && update_count != 9'h1FF)
                 update_count <= update_count + 9'd1;
             if (word_tick) begin
                 word_count <= word_count + 11'd1;
                 case (active)
                     ONES_EVEN, ONES_ODD, ONES_ERROR: begin
-                        if (word_count >= 11'd2) begin
-                            ones <= ones + ((active == ONES_EVEN) ? 16'(even_counted)
-                                          : (active == ONES_ODD)  ? 16'(odd_counted)
-                                          :                          16'(error_counted));
+                        if (word_count >= 11'd3) begin
+                            ones <= ones + 16'(picked_ones);
                         end
                     end
                     default: ;
@@ -259,12 +263,12 @@ module rx_lane (
                     response_tag <= seen_tag;
                     result       <= '0;
                 end
-                ONES_EVEN, ONES_ODD: if (word_count == 11'd3) begin
+                ONES_EVEN, ONES_ODD: if (word_count == 11'd4) begin
                     busy         <= 1'b0;
                     response_tag <= seen_tag;
                     result       <= ones;
                 end
-                ONES_ERROR: if (word_count == 11'd4) begin
+                ONES_ERROR: if (word_count == 11'd5) begin
                     busy         <= 1'b0;
                     response_tag <= seen_tag;
                     result       <= ones;
@@ -289,18 +293,32 @@ module rx_lane (
     end
 
     // Report to the host
-    assign report = {dlev, h1, eth_in_use, lms_saturated | eth_clipped,
+    assign report = {lms_stopped, dlev, h1, eth_in_use, lms_saturated | eth_clipped,
                      response_tag, result, error_count, prbs_lock};
 
     // Idac pins
+    // h1's sign pin follows the LMS's sign rather than the code's, which reads positive at
+    // zero: in tracking h1 can rest at zero with a negative sign. It is retimed on the same
+    // edge as the idac's other bits.
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic h1_code_sign;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     rx_idac #(.UNARY(7), .CODE_WIDTH(7)) h1_idac (
         .clock   (clock),
         .reset_n (reset_n),
         .code    (h1),
-        .sign    (h1_s),
+        .sign    (h1_code_sign),
         .unary   (h1_u),
         .binary  (h1_b)
     );
+
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n)
+            h1_s <= 1'b1;
+        else
+            h1_s <= ~h1_negative;
+    end
 
     rx_idac #(.UNARY(15), .CODE_WIDTH(8)) eth_idac (
         .clock   (clock),

@@ -69,13 +69,14 @@ module rx_logic (
     logic [29:0] ofs_in_use;
     logic [3:0]  force_in_use;
     logic        cal_in_use;
-    logic [13:0] status;
+    logic [14:0] status;
 
     // Lane report
     logic [6:0]  lane_h1;
     logic [7:0]  lane_dlev;
     logic [7:0]  lane_eth;
     logic        lane_saturated;
+    logic        lane_stopped;
     logic        response_tag;
     logic [15:0] result;
     logic [31:0] error_count;
@@ -170,7 +171,8 @@ module rx_logic (
         .timed_out     (timed_out)
     );
 
-    assign status = {cal_fail, lane_clock_ok, lane_saturated, timed_out, |cal_fail, done, state};
+    assign status = {lane_stopped, cal_fail, lane_clock_ok, lane_saturated, timed_out, |cal_fail,
+                     done, state};
 
     // Codes in use
     // The FORCE register's fields and the force pins share one layout: {O, E}, 1 = a, 2 = b.
@@ -205,14 +207,15 @@ module rx_logic (
     end
 
     // Host to lane
-    logic [42:0] host_control;
-    logic [42:0] lane_control;
+    // After training (done) the LMS tracks, with h1's sign held.
+    logic [43:0] host_control;
+    logic [43:0] lane_control;
 
-    assign host_control = {lms_mode, command_tag, command, lms_config[3:0], lms_config[7:4],
+    assign host_control = {done, lms_mode, command_tag, command, lms_config[3:0], lms_config[7:4],
                            overrides[2], dlev_value, overrides[1], h1_value,
                            overrides[3], eth_value, prbs_select_31, prbs_check, clear_tag};
 
-    rx_mirror #(.WIDTH(43)) control_mirror (
+    rx_mirror #(.WIDTH(44)) control_mirror (
         .source_clock   (clk_host),
         .source_reset_n (host_reset_n),
         .source_data    (host_control),
@@ -222,8 +225,8 @@ module rx_logic (
     );
 
     // Lane domain
-    logic [73:0] lane_report;
-    logic [73:0] host_report;
+    logic [74:0] lane_report;
+    logic [74:0] host_report;
 
     rx_lane lane (
         .clock        (ck250),
@@ -246,7 +249,7 @@ module rx_logic (
     );
 
     // Lane to host
-    rx_mirror #(.WIDTH(74)) report_mirror (
+    rx_mirror #(.WIDTH(75)) report_mirror (
         .source_clock   (ck250),
         .source_reset_n (lane_reset_n),
         .source_data    (lane_report),
@@ -255,7 +258,7 @@ module rx_logic (
         .target_data    (host_report)
     );
 
-    assign {lane_dlev, lane_h1, lane_eth, lane_saturated, response_tag, result,
+    assign {lane_stopped, lane_dlev, lane_h1, lane_eth, lane_saturated, response_tag, result,
             error_count, lane_prbs_lock} = host_report;
 
 endmodule

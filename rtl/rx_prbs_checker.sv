@@ -66,6 +66,11 @@ module rx_prbs_checker (
             : received_stream[HISTORY+n-7]  ^ received_stream[HISTORY+n-6];
     end
 
+    // Stages a word
+    // Every register here loads only with word_valid, one word apart, so paths between them
+    // have two CK250 cycles (the multicycle paths of rtl/timing.sdc). Each valid flag says
+    // that its stage holds a word.
+
     // Stage 1: compare
     // An all-zero word fits both recurrences, so it never counts as clean: a lane stuck
     // at zero must not lock.
@@ -82,15 +87,13 @@ module rx_prbs_checker (
             compared         <= 1'b0;
             compared_clean   <= 1'b0;
             compared_locked  <= 1'b0;
-        end else begin
-            compared <= word_valid;
-            if (word_valid) begin
-                received_history <= word[127:128-HISTORY];
-                generator_state  <= lock ? generated[127:128-HISTORY] : word[127:128-HISTORY];
-                mismatch         <= word ^ generated;
-                compared_clean   <= received_clean;
-                compared_locked  <= lock;
-            end
+        end else if (word_valid) begin
+            compared         <= 1'b1;
+            received_history <= word[127:128-HISTORY];
+            generator_state  <= lock ? generated[127:128-HISTORY] : word[127:128-HISTORY];
+            mismatch         <= word ^ generated;
+            compared_clean   <= received_clean;
+            compared_locked  <= lock;
         end
     end
 
@@ -111,11 +114,10 @@ module rx_prbs_checker (
             partial_valid <= 1'b0;
             for (int slice = 0; slice < 8; slice++)
                 partial[slice] <= '0;
-        end else begin
+        end else if (word_valid) begin
             partial_valid <= compared & compared_locked;
-            if (compared)
-                for (int slice = 0; slice < 8; slice++)
-                    partial[slice] <= partial_count[slice];
+            for (int slice = 0; slice < 8; slice++)
+                partial[slice] <= partial_count[slice];
         end
     end
 
@@ -128,23 +130,28 @@ module rx_prbs_checker (
             word_count   <= '0;
             word_counted <= 1'b0;
             word_error   <= 1'b0;
-        end else begin
+        end else if (word_valid) begin
             word_counted <= partial_valid;
-            if (partial_valid) begin
-                word_count <= 8'(partial[0]) + 8'(partial[1]) + 8'(partial[2]) + 8'(partial[3])
-                            + 8'(partial[4]) + 8'(partial[5]) + 8'(partial[6]) + 8'(partial[7]);
-                word_error <= (partial[0] | partial[1] | partial[2] | partial[3]
-                             | partial[4] | partial[5] | partial[6] | partial[7]) != 5'd0;
-            end else if (compared) begin
-                word_error <= 1'b0;
-            end
+            word_count   <= 8'(partial[0]) + 8'(partial[1]) + 8'(partial[2]) + 8'(partial[3])
+                          + 8'(partial[4]) + 8'(partial[5]) + 8'(partial[6]) + 8'(partial[7]);
+            word_error   <= partial_valid & ((partial[0] | partial[1] | partial[2] | partial[3]
+                                            | partial[4] | partial[5] | partial[6] | partial[7])
+                                            != 5'd0);
         end
     end
 
-    // Stage 4: saturating count
-    logic [32:0] count_sum;
+    // Stage 4: saturating count in two halves
+    // The low half's carry reaches the high half one word later. The count shown is copied
+    // only when no carry is on its way, so it never reads low by 2^16; it lags by a word.
+    // A clear is first taken into a register of its own and acts a word later.
+    logic [15:0] count_low;
+    logic [15:0] count_high;
+    logic        carry;
+    logic        full;
+    logic [16:0] low_sum;
+    logic        clearing;
 
-    assign count_sum = {1'b0, error_count} + 33'(word_count);
+    assign low_sum = {1'b0, count_low} + 17'(word_count);
 
     // Lock
     // Four clean words in a row lock; a word with more than 32 errors has lost the sequence.
@@ -156,13 +163,37 @@ module rx_prbs_checker (
             clean_words    <= '0;
             last_select_31 <= 1'b0;
             lock           <= 1'b0;
+            count_low      <= '0;
+            count_high     <= '0;
+            carry          <= 1'b0;
+            full           <= 1'b0;
+            clearing       <= 1'b0;
             error_count    <= '0;
-        end else begin
+        end else if (word_valid) begin
             last_select_31 <= select_31;
-            if (count_clear)
+            clearing       <= count_clear;
+            if (clearing) begin
+                count_low   <= '0;
+                count_high  <= '0;
+                carry       <= 1'b0;
+                full        <= 1'b0;
                 error_count <= '0;
-            else if (word_counted && lock)
-                error_count <= count_sum[32] ? 32'hFFFF_FFFF : count_sum[31:0];
+            end else begin
+                if (word_counted && lock && !full) begin
+                    count_low <= low_sum[15:0];
+                    carry     <= low_sum[16];
+                end else begin
+                    carry <= 1'b0;
+                end
+                if (carry) begin
+                    count_high <= count_high + 16'd1;
+                    full       <= full | (count_high == 16'hFFFF);
+                end
+                if (full)
+                    error_count <= 32'hFFFF_FFFF;
+                else if (!carry)
+                    error_count <= {count_high, count_low};
+            end
 
             if (!check || select_31 != last_select_31) begin
                 lock        <= 1'b0;

@@ -38,7 +38,7 @@ module rx_registers (
     input  logic [29:0] ofs_in_use,
     input  logic [3:0]  force_in_use,
     input  logic        cal_in_use,
-    input  logic [13:0] status,
+    input  logic [14:0] status,
     input  logic [31:0] error_count
 );
 
@@ -142,7 +142,7 @@ module rx_registers (
                 ETH:       bus_rdata <= {8'd0, eth_in_use};
                 FORCE:     bus_rdata <= {11'd0, cal_in_use, force_in_use};
                 OVERRIDE:  bus_rdata <= {9'd0, overrides};
-                STATUS:    bus_rdata <= {2'd0, status};
+                STATUS:    bus_rdata <= {1'd0, status};
                 ERR_LO: begin
                     bus_rdata  <= error_count[15:0];
                     error_high <= error_count[31:16];

@@ -16,23 +16,37 @@ SEED = int(os.environ.get("LMS_SEED", "20261220"))
 
 # Segments of the stimulus
 # words, mode, decimation_log2, stretch_log2, cursor h0, post-cursor h1, noise (LSB),
-# dLev override or None, h1 override or None
+# dLev override or None, h1 override or None, tracking
 SEGMENTS = [
-    (40, ZERO, 4, 3, 40, 12, 3.0, None, None),
-    (3000, ADAPT, 4, 3, 40, 12, 3.0, None, None),
-    (2000, ADAPT, 3, 3, 40, -20, 6.0, None, None),
-    (6000, ADAPT, 3, 3, 220, 15, 2.0, None, None),
-    (8000, ADAPT, 3, 3, -220, -10, 2.0, None, None),
-    (6000, ADAPT, 4, 3, 60, 110, 2.0, None, None),
-    (8000, ADAPT, 4, 3, 60, -110, 2.0, None, None),
-    (600, ADAPT, 4, 3, 60, 20, 4.0, 0x32, None),
-    (1200, ADAPT, 4, 3, 60, 20, 4.0, None, None),
-    (300, HOLD, 4, 3, 60, 20, 4.0, None, None),
-    (1500, MEASURE, 3, 3, 60, 20, 12.0, None, None),
-    (200, ADAPT, 3, 3, 60, 20, 4.0, 0x80, 0x40),
-    (200, ADAPT, 0, 0, 60, 20, 4.0, None, None),
-    (20, ZERO, 3, 3, 60, 20, 4.0, None, None),
-    (3000, ADAPT, 5, 4, 30, 8, 8.0, None, None),
+    (40, ZERO, 4, 3, 40, 12, 3.0, None, None, False),
+    (3000, ADAPT, 4, 3, 40, 12, 3.0, None, None, False),
+    (2000, ADAPT, 3, 3, 40, -20, 6.0, None, None, False),
+    (6000, ADAPT, 3, 3, 220, 15, 2.0, None, None, False),
+    (8000, ADAPT, 3, 3, -220, -10, 2.0, None, None, False),
+    (6000, ADAPT, 4, 3, 60, 110, 2.0, None, None, False),
+    (8000, ADAPT, 4, 3, 60, -110, 2.0, None, None, False),
+    (600, ADAPT, 4, 3, 60, 20, 4.0, 0x32, None, False),
+    (1200, ADAPT, 4, 3, 60, 20, 4.0, None, None, False),
+    (300, HOLD, 4, 3, 60, 20, 4.0, None, None, False),
+    (1500, MEASURE, 3, 3, 60, 20, 12.0, None, None, False),
+    (200, ADAPT, 3, 3, 60, 20, 4.0, 0x80, 0x40, False),
+    (200, ADAPT, 0, 0, 60, 20, 4.0, None, None, False),
+    (20, ZERO, 3, 3, 60, 20, 4.0, None, None, False),
+    (3000, ADAPT, 5, 4, 30, 8, 8.0, None, None, False),
+    # h1 near zero: training crosses zero, tracking holds the sign of its start
+    (20, ZERO, 3, 3, 40, -1.2, 2.0, None, None, False),
+    (3000, ADAPT, 3, 3, 40, -1.2, 2.0, None, None, False),
+    (3000, ADAPT, 3, 3, 40, -1.2, 2.0, None, None, True),
+    (3000, ADAPT, 3, 3, 40, 1.5, 2.0, None, None, True),
+    (20, ZERO, 3, 3, 40, -6, 2.0, None, None, False),
+    (2000, ADAPT, 3, 3, 40, -6, 2.0, None, None, False),
+    (3000, ADAPT, 3, 3, 40, 3, 2.0, None, None, True),
+    (300, HOLD, 3, 3, 40, 3, 2.0, None, None, True),
+    (20, ZERO, 3, 3, 40, 6, 2.0, None, None, False),
+    (2000, ADAPT, 3, 3, 40, 6, 2.0, None, None, False),
+    (3000, ADAPT, 3, 3, 40, -3, 2.0, None, None, True),
+    (300, ADAPT, 3, 3, 40, -3, 2.0, None, 0x7D, True),
+    (1000, ADAPT, 3, 3, 40, 2, 2.0, None, None, True),
 ]
 
 
@@ -47,10 +61,9 @@ def error_bits(rng, word, threshold, h0, h1, noise):
     return bits
 
 
-# Fields by the stage that writes them: dLev, h1 and the flags of stage 3 are ready one
-# word after the word's count, the threshold of stage 5 two words after.
-FAST = ("dlev", "h1", "settled", "update", "code_saturated", "floor_a", "floor_b")
-SLOW = ("threshold", "threshold_saturated")
+# Fields of stage 3, ready when the word two after it is counted
+FIELDS = ("dlev", "h1", "h1_negative", "threshold", "settled", "update", "code_saturated",
+          "threshold_saturated", "stopped", "floor_a", "floor_b")
 
 
 def read_state(dut, names):
@@ -62,6 +75,8 @@ def read_state(dut, names):
         "update": lambda: int(dut.update.value),
         "code_saturated": lambda: int(dut.code_saturated.value),
         "threshold_saturated": lambda: int(dut.threshold_saturated.value),
+        "h1_negative": lambda: int(dut.h1_negative.value),
+        "stopped": lambda: int(dut.stopped.value),
         "floor_a": lambda: dut.floor_a.value.to_signed(),
         "floor_b": lambda: dut.floor_b.value.to_signed(),
     }
@@ -77,6 +92,8 @@ def model_state(model):
         "update": int(model.update),
         "code_saturated": int(model.code_saturated),
         "threshold_saturated": int(model.threshold_saturated),
+        "h1_negative": int(model.h1_negative),
+        "stopped": int(model.stopped),
         "floor_a": model.floor_a,
         "floor_b": model.floor_b,
     }
@@ -95,6 +112,7 @@ async def lms_bit_equal(dut):
     dut.word.value = 0
     dut.error.value = 0
     dut.mode.value = HOLD
+    dut.track.value = 0
     dut.decimation_log2.value = 0
     dut.stretch_log2.value = 0
     dut.dlev_override.value = 0
@@ -106,46 +124,32 @@ async def lms_bit_equal(dut):
     dut.reset_n.value = 1
     await FallingEdge(dut.clock)
 
-    # Words every second cycle as the fold gives them; each field is compared on the edge
-    # where its stage has finished the word, while later words are already in the pipeline.
+    # Words every second cycle as the fold gives them
+    # Every stage advances with word_valid, so after word k is counted stage 3 holds word
+    # k - 2; it is compared then, while the later words are in the pipeline.
     updates = 0
     words = 0
     snapshots = []
     rails = {"dlev": set(), "h1": set()}
     limits = {"dlev": 127, "h1": 63}
+    held = {"stopped": 0, "negative_zero": 0, "sign_changes": 0}
+    tracked_sign = None
 
-    def compare(expected, names):
-        nonlocal updates
-        rtl = read_state(dut, names)
-        wanted = {name: expected[name] for name in names}
-        assert rtl == wanted, f"word {words} (segment {number}): RTL {rtl}, model {wanted}"
-        if "update" in names:
-            updates += rtl["update"]
+    def compare(expected):
+        nonlocal updates, tracked_sign
+        rtl = read_state(dut, FIELDS)
+        assert rtl == expected, f"word {words} (segment {number}): RTL {rtl}, model {expected}"
+        updates += rtl["update"]
         for name, limit in limits.items():
-            if name in rtl and abs(rtl[name]) == limit:
+            if abs(rtl[name]) == limit:
                 rails[name].add(rtl[name])
-
-    def compare_finished():
-        if len(snapshots) >= 1:
-            compare(snapshots[-1], FAST)
-        if len(snapshots) >= 2:
-            compare(snapshots[-2], SLOW)
-
-    async def flush():
-        await RisingEdge(dut.clock)
-        await FallingEdge(dut.clock)
-        compare_finished()
-        await RisingEdge(dut.clock)
-        await RisingEdge(dut.clock)
-        await FallingEdge(dut.clock)
-        if snapshots:
-            compare(snapshots[-1], SLOW)
-        snapshots.clear()
+        held["stopped"] += rtl["stopped"]
+        held["negative_zero"] += int(rtl["h1"] == 0 and rtl["h1_negative"])
 
     for number, segment in enumerate(SEGMENTS):
-        count, mode, decimation, stretch, h0, h1, noise, dlev_force, h1_force = segment
+        count, mode, decimation, stretch, h0, h1, noise, dlev_force, h1_force, track = segment
         dut._log.info(f"segment {number}: {count} words, mode {mode}, D {decimation}, "
-                      f"S {stretch}, h0 {h0}, h1 {h1}")
+                      f"S {stretch}, h0 {h0}, h1 {h1}, tracking {track}")
         inputs = {
             "mode": mode,
             "decimation_log2": decimation,
@@ -154,6 +158,7 @@ async def lms_bit_equal(dut):
             "dlev_value": dlev_force or 0,
             "h1_override": h1_force is not None,
             "h1_value": h1_force or 0,
+            "track": track,
         }
 
         for _ in range(count):
@@ -164,19 +169,27 @@ async def lms_bit_equal(dut):
             dut.word.value = word
             dut.error.value = error
             dut.word_valid.value = 1
+            sign_before = model.h1_negative
             model.step(word, error, **inputs)
+            if track and not h1_force and model.h1_negative != sign_before:
+                held["sign_changes"] += 1
             await RisingEdge(dut.clock)
             await FallingEdge(dut.clock)
-            compare_finished()
+            if len(snapshots) >= 2:
+                compare(snapshots[-2])
             dut.word_valid.value = 0
             await RisingEdge(dut.clock)
             await FallingEdge(dut.clock)
             words += 1
             snapshots.append(model_state(model))
             del snapshots[:-2]
-        await flush()
         dut._log.info(f"  equal after {words} words, {updates} updates: "
-                      f"{read_state(dut, FAST + SLOW)}")
+                      f"{read_state(dut, FIELDS)}")
+
+    # h1 held in tracking: stopped at zero, with either sign
+    dut._log.info(f"tracking: {held}")
+    assert held["sign_changes"] == 0, f"h1's sign changed in tracking: {held}"
+    assert held["stopped"] > 0 and held["negative_zero"] > 0, f"tracking not exercised: {held}"
 
     # Both rails reached
     dut._log.info(f"rails reached: {rails}")
