@@ -82,6 +82,11 @@ logic: $(SETUP)
 lint:
 	$(MAKE) -C rtl lint equal
 
+# The logic's timing before layout: Yosys on the kit's cells, OpenSTA at slow and fast
+.PHONY: timing
+timing:
+	$(MAKE) -C rtl timing
+
 # Longer sweep (not in CI): each block's shortest bench at the crossed corners, written to
 # doc/crossed-corners.md
 crossed: $(SETUP)

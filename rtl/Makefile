@@ -27,3 +27,8 @@ fault:
 	else \
 	    echo "fault: the equality test did not run, see $(FAULT_COPY)/fault.txt"; exit 1; \
 	fi
+
+# Timing estimate: synthesis on sg13g2_stdcell, OpenSTA at slow and fast with a 5 % derate
+.PHONY: timing
+timing:
+	$(ROOT)/rtl/timing.sh
