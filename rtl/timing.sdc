@@ -43,24 +43,4 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports -filter "direction == 
 set_load 0.010 [all_outputs]
 
 # Word-rate registers
-# The PRBS checker and the LMS load only with word_valid; the folded word, its ones
-# counts and their sum in the command engine only on the fold's edge. Each happens every second CK250 cycle, so
-# a path within either group has two cycles. The hold check stays on the launching edge.
-proc registers_matching {pattern} {
-    set registers {}
-    foreach register [all_registers -cells] {
-        if {[regexp $pattern [get_full_name $register]]} {
-            lappend registers $register
-        }
-    }
-    if {[llength $registers] == 0} {
-        error "timing.sdc: no registers match $pattern"
-    }
-    return $registers
-}
-set word_rate [registers_matching {^lane[./](lms|prbs)[./]}]
-set fold_rate [registers_matching {^lane[./](word|error_word|picked_ones|ones)(_reg)?\[}]
-foreach group [list $word_rate $fold_rate] {
-    set_multicycle_path 2 -setup -from $group -to $group
-    set_multicycle_path 1 -hold -from $group -to $group
-}
+source [file join [file dirname [info script]] timing_word_rate.sdc]
