@@ -65,7 +65,7 @@ module rx_lane (
     // Capture and 64-to-128 fold
     // CK125 is every second CK250 edge, carried as word_valid, so the lane needs no
     // divided clock; word stays still for two CK250 cycles. The checker and the LMS load
-    // only with word_valid, one word apart, and rtl/timing.sdc gives those paths two cycles.
+    // only with word_valid, and rtl/timing_word_rate.sdc gives their paths two cycles.
     logic [63:0]  d_capture;
     logic [7:0]   e_capture;
     logic [63:0]  d_older;
@@ -199,7 +199,7 @@ module rx_lane (
 
     // Ones of the newer half, or of the error bits
     // Counted over the word's two cycles and taken on the fold's edge, as is their sum in
-    // ones: rtl/timing.sdc gives these paths two cycles.
+    // ones, so these paths have two cycles too.
     always_comb begin
         for (int i = 0; i < 32; i++) begin
             newer_even[i] = word[64+2*i];

@@ -36,9 +36,9 @@ module rx_lms #(
 
     // Three stages a word, all on the word's edge
     // Stage 1 takes the samples, stage 2 counts and accumulates them, stage 3 steps dLev
-    // and h1 and sets the threshold. Every register here loads only with word_valid, one word apart,
-    // so paths between them have two CK250 cycles (the multicycle paths of rtl/timing.sdc).
-    // The threshold loop is cut by dropping words after every event that can move it.
+    // and h1 and sets the threshold. Every register here loads only with word_valid, so
+    // paths between them have two CK250 cycles (rtl/timing_word_rate.sdc). The threshold
+    // loop is cut by dropping words after every event that can move it.
     logic counted;
     logic accumulated;
 

@@ -67,9 +67,8 @@ module rx_prbs_checker (
     end
 
     // Stages a word
-    // Every register here loads only with word_valid, one word apart, so paths between them
-    // have two CK250 cycles (the multicycle paths of rtl/timing.sdc). Each valid flag says
-    // that its stage holds a word.
+    // Every register here loads only with word_valid, so paths between them have two CK250
+    // cycles (rtl/timing_word_rate.sdc). Each valid flag says that its stage holds a word.
 
     // Stage 1: compare
     // An all-zero word fits both recurrences, so it never counts as clean: a lane stuck

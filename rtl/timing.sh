@@ -18,12 +18,15 @@ for library in "$typical" "$slow" "$fast"; do
 done
 
 # Map on the typical cells, as the flow does
-# ABC buffers and sizes for a 4 ns clock, register outputs included, so a wide enable or
-# reset does not show as one gate driving a thousand loads. The cells the kit's flow
-# avoids stay out.
+# ABC buffers and sizes for a 4 ns clock, register outputs included, so a wide select or
+# enable does not show as one register driving hundreds of loads. The cells the kit's
+# flow avoids stay out.
 printf 'set_driving_cell sg13g2_buf_4\nset_load 6.0\n' > "$build/abc.constr"
 echo "timing: yosys read_slang, synth and map to sg13g2_stdcell"
-dont_use="-dont_use sg13g2_lgcp_1 -dont_use sg13g2_sighold -dont_use sg13g2_slgcp_1 -dont_use sg13g2_dfrbp_2"
+dont_use=""
+for cell in sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2; do
+    dont_use="$dont_use -dont_use $cell"
+done
 if ! yosys -q -l "$build/yosys.log" -p "
     read_liberty -lib $typical
     read_slang rtl/*.sv
