@@ -264,10 +264,11 @@ async def recalibration_clears_cal_fail(dut):
     model = params()
     lsb = model["lsb_mv"]["ofs"]
 
-    # the CTLE's output offset falls from 9 mV at code 0 to none at code 15
-    ctle_offsets = [-0.6 * (15 - code) for code in range(16)]
+    # The CTLE's output offset falls from 9 mV at code 0 to none from code 8 up. E- sits
+    # half an LSB off a trim code there, so its residual does not hang on the walk's rounding.
+    ctle_offsets = [-9.0 * max(0.0, 1.0 - code / 8) for code in range(16)]
     offsets = LaneWords.random_offsets(model, seed=13, fraction=0.5)
-    offsets[1] = 28.0 * lsb
+    offsets[1] = 28.5 * lsb
     lane = LaneWords(model, "long", offsets_mv=offsets, noise_seed=13, pattern_seed=13,
                      ctle_offsets_mv=ctle_offsets)
     reach = [round(float(value) / lsb, 1) for value in lane.offsets_at(0)]
