@@ -135,14 +135,15 @@ largest magnitude instead (an OFS of -32 drives -31).
 | | | done | 4 | 0 | r | training done |
 | | | cal_failed | 5 | 0 | r | any slicer out of its trim range |
 | | | timed_out | 6 | 0 | r | a training step timed out |
-| | | saturated | 7 | 0 | r | an LMS code reached its rail |
+| | | saturated | 7 | 0 | r | an LMS code reached its rail, or an ETH override was clipped |
 | | | lane_clock_ok | 8 | 0 | r | CK250 present at the expected rate |
 | | | cal_fail | 13:9 | 0 | r | slicer out of range, one bit a slicer (E+, E-, O+, O-, error) |
+| | | h1_stopped | 14 | 0 | r | in tracking after DONE, h1 reached zero and stopped there, its sign held |
 | 0x0E | ERR_LO | count | 15:0 | 0 | r | PRBS error count, low half; latches the high half |
 | 0x0F | ERR_HI | count | 15:0 | 0 | r | high half as latched by the last ERR_LO read |
 | 0x10 | TIMEOUT | steps | 15:0 | 64 | rw | time-out of each training step in units of 256 clk_host cycles (64: 131 us) |
-| 0x11 | LMS_CFG | decimation | 3:0 | 4 | rw | log2 of the CK250 cycles in each LMS update window |
-| | | stretch | 7:4 | 3 | rw | log2 of the CK250 cycles the error threshold stays at dLev + h1 or dLev - h1 |
+| 0x11 | LMS_CFG | decimation | 3:0 | 4 | rw | log2 of the 128-bit words in each LMS update window |
+| | | stretch | 7:4 | 3 | rw | log2 of the 128-bit words the error threshold stays at dLev + h1 or dLev - h1 |
 
 ## Training
 
@@ -158,7 +159,7 @@ runs these states, which STATUS reports:
 | RECALIBRATE | 4 | offset calibration again at the chosen code | all five slicers |
 | LMS | 5 | SS-LMS on h1 and dLev from zero until settled | settled |
 | PRBS_LOCK | 6 | waits for the PRBS checker when prbs_check is set | lock |
-| DONE | 7 | background LMS if lms_enable is set; a new CTLE code starts RECALIBRATE | - |
+| DONE | 7 | background LMS if lms_enable is set, with h1's sign held; a new CTLE code starts RECALIBRATE | - |
 
 Each step has its own time-out (TIMEOUT x 256 clk_host cycles, 131 us by default). A step
 that times out sets timed_out and returns to IDLE. A slicer whose offset is beyond its trim
