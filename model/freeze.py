@@ -22,7 +22,7 @@ def say(text):
 
 def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, check=True, capture_output=True,
-                          text=True).stdout.strip()
+                          text=True).stdout
 
 
 def find_run(out):
@@ -79,8 +79,9 @@ def main():
         raise RuntimeError(f"the analysis of the run's blocks differs from its export: {differ[0]}")
 
     # record the generator, the command and the commit
-    commit = git("rev-parse", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", *SOURCES).splitlines()
+    commit = git("rev-parse", "HEAD").strip()
+    status = git("status", "--porcelain", "--untracked-files=no", "--", *SOURCES)
+    changed = [line for line in status.splitlines() if line.strip()]
     analysis.export_params(result, a.params, generated_by="make model-params (model/freeze.py)")
     params = json.loads(Path(a.params).read_text())
     params = {"generated_by": params.pop("generated_by"), "command": COMMAND, "commit": commit,
