@@ -33,12 +33,9 @@ SETTLE_UI = 8
 STEP = 2e-12
 # buffer output resistance: the slicer buffer's own load resistor
 R_OUT = "rppd w=6u l=2.6u"
-# largest time step
-TMAX = 2e-12
-# From an operating point the clock starts this much earlier than in the lane, a whole
-# number of CK8 periods, and the data and the reads with it. Where no operating point is
-# found (the DFE loop at slow), the run starts from the lane's supply ramp instead.
-OP_SHIFT = 78 * 2 * UI
+# Largest time step: against 2 ps, DE and DO cross 0.53 ps later at typical, and the run
+# takes 0.55 of the time. The supply ramp failed at 10 ps.
+TMAX = 4e-12
 # the delivered slicer input may lag the model's waveform by at most this
 LAG_LIMIT_UI = 0.05
 # the load's single pole is fitted up to here
@@ -141,24 +138,23 @@ def levels(codes):
 
 
 def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, v_src,
-         tstop, out, from_op):
-    shift = OP_SHIFT if from_op else 0.0
-    sup = str if from_op else ramp
-    supplies = ("".join(f"Vcc_{g} vcc_{g} 0 {sup(vcc)}\n" for g in ["dfe", "clk", "dmx", "aux"])
-                + f"Vdd vdd12 0 {sup(vdd)}\nVccref vcc_ref 0 {sup(vcc)}\n"
-                + f"Iiref vcc_ref iref {sup('100u')}\nRiref vcc_ref iref 1Meg\n"
+         tstop, out):
+    """The lane's start: supplies ramped, the clock from lane.T_CK, the data from its t0.
+    No operating point of this deck is found (rx_clk's latches at a balanced clock)."""
+    supplies = ("".join(f"Vcc_{g} vcc_{g} 0 {ramp(vcc)}\n" for g in ["dfe", "clk", "dmx", "aux"])
+                + f"Vdd vdd12 0 {ramp(vdd)}\nVccref vcc_ref 0 {ramp(vcc)}\n"
+                + f"Iiref vcc_ref iref {ramp('100u')}\nRiref vcc_ref iref 1Meg\n"
                 + "Xbias iref vb vcc_aux 0 bias\n")
-    t_src = np.concatenate([[0.0], np.asarray(t_src[1:]) - shift])
     # A behavioural source's pwl() sets no breakpoints; a PWL source's thousands of them cut
     # the time step after each one and made the run several times longer.
     pairs = [f"{a:.5e},{b:.5g}" for a, b in zip(t_src, v_src)]
     lines = [",".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
     data = ("* the model's slicer input, preemphasised for its own load\n"
             + "Bdt dt_v 0 V=pwl(time,\n+ " + ",\n+ ".join(lines) + ")\n"
-            + source_legs(sup(f"{cm:.4f}")))
+            + source_legs(ramp(f"{cm:.4f}")))
     ports = {"vss": "0", "vcc_dfe": "vcc_dfe"}
     body = (supplies
-            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK - shift + ck_delay, name="ck")
+            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK + ck_delay, name="ck")
             + "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
               "vcc_clk 0 rx_clk\n"
             + gen_lane.wrap("Xdfe " + " ".join(ports.get(p, p) for p in gen_lane.DFE_PORTS)
@@ -171,13 +167,10 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
             + "* SE and CK2 on their converters\n"
             + "Xcv_e sep sen cvo_e vcc_aux vdd12 0 cml2cmos\n"
             + "Xcv_ck ck2p ck2n cvo_ck vcc_aux vdd12 0 cml2cmos_l\n"
-            + dfe.code_sources(code_levels, vdd, sup) + data)
-    if from_op:
-        start = f".tran 0.5p {tstop - shift:.4e} 0 {TMAX:.3g}\n"
-    else:
-        start = ("* clock coupling capacitors hold clk_rx's input common mode from the start\n"
-                 f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n"
-                 f".tran 0.5p {tstop:.4e} {lane.T_CK - 1e-9:.4e} {TMAX:.3g} uic\n")
+            + dfe.code_sources(code_levels, vdd, ramp) + data
+            + "* clock coupling capacitors hold clk_rx's input common mode from the start\n"
+            + f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n")
+    start = f".tran 0.5p {tstop:.4e} {lane.T_CK - 1e-9:.4e} {TMAX:.3g} uic\n"
     save = ["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)"]
     includes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk"))
     return (f"* phase deck\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
@@ -271,26 +264,18 @@ def one_phase(name, plan, work):
     out = Path(work) / name / f"{name}.dat"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
-    for from_op in (True, False):
-        text = deck(*plan["deck_args"], plan["delays"][name], plan["t_src"], plan["v_src"],
-                    plan["tstop"], out, from_op)
-        try:
-            log = spicelib.run(text, out.parent, name, timeout=2 * 3600)
-            break
-        except RuntimeError as e:
-            if not from_op:
-                raise
-            progress(f"{name} run: no start from an operating point ({str(e)[-120:]}); "
-                     "from a supply ramp")
+    text = deck(*plan["deck_args"], plan["delays"][name], plan["t_src"], plan["v_src"],
+                plan["tstop"], out)
+    log = spicelib.run(text, out.parent, name, timeout=2 * 3600)
     if not re.search(r"^\s*\d+ : ", log, re.M) or lane.braced_nodes(log):
         raise PhaseError(f"{name}: expanded listing missing or with a renamed node")
     d = lane.read_dat(out)
-    t = d["time"] + (OP_SHIFT if from_op else 0.0)
+    t = d["time"]
     times, bits, least = reads(t, d["v(dep)"] - d["v(den)"], d["v(dop)"] - d["v(don)"],
                                plan["t_read"])
     lag, residual = input_fit(t, d["v(sbp)"] - d["v(sbn)"], np.interp(t, *plan["model"]),
                               plan["t_read"])
-    return (times, bits), {"from_ramp": int(not from_op), "read_distance_ps": least * 1e12, "input_lag_ps": lag * 1e12,
+    return (times, bits), {"read_distance_ps": least * 1e12, "input_lag_ps": lag * 1e12,
                            "input_residual_mv": residual * 1e3, "cpu_s": cpu_seconds(log)}
 
 
