@@ -345,6 +345,39 @@ def start(header, netlist, vcc, vdd, codes, blocks, lane_run, work):
     return POOL.submit(run, header, netlist, vcc, vdd, codes, blocks, lane_run, work)
 
 
+def plot(lane_run, h1_mv, offset, fig, path, title):
+    """The model's DFE-conditioned eye height against the sampling phase, with the placed
+    phase and the two runs' phases and results."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    pulse, t0, bits = lane_run["pulse"], lane_run["t0"], lane_run["bits"][:BITS]
+    t, v = waveform(pulse, bits, t0, t0 + (BITS + TAIL_UI) * UI, 0.5e-12)
+    from model import analysis
+    _, _, centre = analysis.pattern_eye(pulse, h1_mv=h1_mv)
+    grid = t0 + pulse.t_peak - UI / 2
+    frac, height = lane.conditioned_eye(t, v, bits, grid, h1_mv * 1e-3, skip=SETTLE_UI,
+                                        phases=128)
+    x = ((grid - t0 - centre) / UI + frac + 0.5) % 1.0 - 0.5
+    order = np.argsort(x)
+    chart, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
+    ax.plot(x[order], height[order] * 1e3, color="tab:blue", label="model eye height")
+    ax.axhline(0, color="grey", lw=0.6)
+    ax.axvline(0, color="black", lw=0.8, ls="--", label="placed phase")
+    for name, sign in (("early", -1), ("late", 1)):
+        errors = int(fig[f"phase_{name}_errors"])
+        ax.axvline(sign * offset, color="tab:green" if errors == 0 else "tab:red", lw=1.5,
+                   label=f"{name}: {errors} errors in {int(fig[f'phase_{name}_bits'])} bits")
+    ax.set_xlim(-0.5, 0.5)
+    ax.set_xlabel("sampling phase against the model's eye centre (UI)")
+    ax.set_ylabel("mV")
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7, loc="lower center")
+    chart.tight_layout()
+    chart.savefig(path)
+    plt.close(chart)
+
+
 # from a finished lane run
 def load_blocks(folder):
     blocks = json.loads((folder / "blocks.json").read_text())
@@ -357,6 +390,8 @@ def main(argv=None):
     ap.add_argument("lane_work", help="work folder of a lane run that got past training")
     ap.add_argument("--channel", default="long", choices=["short", "long", "20db"])
     ap.add_argument("--out", default=None)
+    ap.add_argument("--plot", default=None, help="PNG of the model eye and the two runs")
+    ap.add_argument("--title", default="", help="the plot's title")
     a = ap.parse_args(argv)
     folder = Path(a.lane_work).resolve()
     blocks = load_blocks(folder / "characterise")
@@ -371,6 +406,8 @@ def main(argv=None):
     fig = run(header, netlist, vcc, vdd, codes, blocks, lane_run, out)
     for k, v in fig.items():
         print(f"{k} = {v:.6g}", flush=True)
+    if a.plot:
+        plot(lane_run, lane_run["h1_v"] * 1e3, fig["phase_offset_ui"], fig, a.plot, a.title)
     return 0
 
 
