@@ -32,10 +32,12 @@ MAXWARNS = 2000000
 # injection: 10 kohm into a net of about 124 ohm gives about 1.2 % of the leg voltage
 R_INJ = 10e3
 LEG_PER_MV = 2.6 / 64           # leg volts for 1 mV at the slicer input
-X_RAMP = 64                     # mV, every ramp: the DAC's range and some more
+X_RAMP = 64                     # mV, the untrimmed ramps: the DAC's range and some more
 N_RAMP = 16                     # clocks a ramp, 8 mV a clock
+X_HOLD = 24                     # mV, the residual ramps
+N_HOLD = 6                      # clocks a residual ramp, 8 mV a clock
 PRESET = 1.5                    # preset plateau beyond each ramp start, in ramp amplitudes
-N_LEAD = 40                     # clocks at zero first: 5 ns of the self-heating's settling
+N_LEAD = 32                     # clocks at zero first: 4 ns of the self-heating's settling
 N_PLAT = 2                      # clocks of each preset plateau
 N_MOVE = 1                      # clocks from a preset to its ramp start
 N_ZERO = 3                      # clocks at zero after the ramps, before the trim
@@ -105,19 +107,21 @@ def ramp_program(k, x, n_ramp):
     return pts, seg, k
 
 
-def schedule(n_ramp=N_RAMP):
+def schedule(n_lead=N_LEAD, n_ramp=N_RAMP):
     """Clock boundaries of the 25 C transient and of the held-code transients. Both
-    begin with the same ramps at the same time after power-up, so that the trim and the
+    begin their ramps at the same time after power-up, so that the trim and the
     residuals see the same self-heating, which is still settling then (time constants
-    of about 5 ns)."""
-    hold = {"zero": (N_LEAD - 2, N_LEAD)}
-    hold["inj"], hold["seg"], k = ramp_program(N_LEAD, X_RAMP, n_ramp)
-    hold["end"] = k + 1
-    trim = dict(hold)
+    of about 5 ns). The residual ramps are shorter: a trip point beyond them prints
+    their full amplitude, over the limit."""
+    trim = {"zero": (n_lead - 2, n_lead)}
+    trim["inj"], trim["seg"], k = ramp_program(n_lead, X_RAMP, n_ramp)
     k += N_ZERO
     trim["rest"] = (k - 2, k)
     trim["steps"] = [(k + N_STEP * i, k + N_STEP * (i + 1)) for i in range(len(STEPS))]
     trim["end"] = trim["steps"][-1][1]
+    hold = {"zero": (n_lead - 2, n_lead)}
+    hold["inj"], hold["seg"], k = ramp_program(n_lead, X_HOLD, N_HOLD)
+    hold["end"] = k + 1
     return trim, hold
 
 
@@ -231,15 +235,28 @@ def saved():
     return v
 
 
-def deck(hdr, vcc, vdd, trim):
+def deck(hdr, vcc, vdd, trim, hold):
     text = ["offset bench: slicer trim at 25 C, residual at 0 and 100 C", hdr,
             netlist(vcc, vdd),
-            "* injection program, the same in every transient",
-            wrap(f"Vinjp injp injcm PWL({pwl_inj(trim['inj'], 1)})").rstrip("\n"),
-            wrap(f"Vinjn injn injcm PWL({pwl_inj(trim['inj'], -1)})").rstrip("\n"),
+            "* injection programs, untrimmed and residual ramps: the gains pick one",
+            wrap(f"Vprog_t prog_t 0 PWL({pwl_inj(trim['inj'], 1)})").rstrip("\n"),
+            wrap(f"Vprog_h prog_h 0 PWL({pwl_inj(hold['inj'], 1)})").rstrip("\n"),
+            "Rprog_t prog_t 0 1k",
+            "Rprog_h prog_h 0 1k",
+            "Einjp_t injp injp_h prog_t 0 1",
+            "Einjp_h injp_h injcm prog_h 0 0",
+            "Einjn_t injn injn_h prog_t 0 -1",
+            "Einjn_h injn_h injcm prog_h 0 0",
             wrap(".save " + " ".join(saved())).rstrip("\n"),
             f".options warn=1 maxwarns={MAXWARNS}", ".end"]
     return "\n".join(text) + "\n"
+
+
+def program(which):
+    """alter lines that drive the injection from one program, "trim" or "hold"."""
+    trim, hold = (1, 0) if which == "trim" else (0, 1)
+    return [f"alter einjp_t gain = {trim}", f"alter einjp_h gain = {hold}",
+            f"alter einjn_t gain = {-trim}", f"alter einjn_h gain = {-hold}"]
 
 
 class Spice:
@@ -448,6 +465,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     ap.add_argument("--max-step", action="append", help="transient maximum step (repeat for retries)")
+    ap.add_argument("--lead", type=int, default=N_LEAD, help="clocks at zero input first")
     ap.add_argument("--ramp-clocks", type=int, default=N_RAMP, help="clocks a ramp")
     a = ap.parse_args()
     if os.environ.get("SIGNOFF_HEADER"):
@@ -465,54 +483,149 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     print(f"offset bench at {a.corner}: trim at 25 C, residual at 0 and 100 C", flush=True)
-    trim, hold = schedule(a.ramp_clocks)
-    text = deck(hdr, vcc, vdd, trim)
+    trim, hold = schedule(a.lead, a.ramp_clocks)
+    text = deck(hdr, vcc, vdd, trim, hold)
     # ngspice 45 detaches a node named like a parameter on an instance of over 100 nodes
     for line in text.replace("\n+", " ").splitlines():
         if line[:1] in "Xx" and len(line.split()) > 102:
             raise BenchError(f"an instance has more than 100 nodes: {line[:40]}")
 
-    cpu0 = os.times()
-    steps = a.max_step or MAX_STEPS
-    for n, step in enumerate(steps):
-        sp = Spice(work, text)
-        try:
-            fig = run(sp, trim, hold, step)
-            break
-        except BenchError as e:
-            if "timestep too small" not in str(e).lower() or n == len(steps) - 1:
-                raise
-            print(f"time step too small at a {step} maximum step; again at {steps[n + 1]}",
-                  flush=True)
-        finally:
-            log = sp.close()
-    fig["max_step_ps"] = float(step.rstrip("p"))
+    sp = Spice(work, text)
+    try:
+        fig = run(sp, trim, hold, a.max_step or MAX_STEPS)
+    finally:
+        log = sp.close()
     cpu = os.times()
-    used = cpu.children_user + cpu.children_system - cpu0.children_user - cpu0.children_system
-    print(f"ngspice CPU in all: {used:.0f} s")
-
-    # SOA warnings with the clock running (every transient), and during power-up
-    warn_t = [float(m.group(1)) for m in
-              re.finditer(r"Time:\s*([-+0-9.eE]+)\s*\|V\w+\|=\S+\s+has exceeded", log)]
-    n_warn = len(re.findall(r"has exceeded", log))
-    if n_warn != len(warn_t):
-        raise BenchError("an SOA warning line could not be read")
-    if n_warn >= MAXWARNS:
-        raise BenchError("ngspice's warning cap was reached")
-    devices = sorted(set(re.findall(r"Instance:\s*(\S+)\s+Model:\s*\S+\s+Time:\s*[-+0-9.eE]+\s*"
-                                    r"\|V\w+\|=\S+\s+has exceeded", log)))
-    fig["soa_warnings"] = sum(1 for x in warn_t if x >= T_CK)
-    fig["soa_powerup_warnings"] = sum(1 for x in warn_t if x < T_CK)
+    fig["cpu_s"] = cpu.user + cpu.system + cpu.children_user + cpu.children_system
+    fig["soa_warnings"], fig["soa_powerup_warnings"] = soa_count(log, T_CK)
     for k, v in fig.items():
         print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
+    devices = sorted(set(re.findall(r"Instance:\s*(\S+)\s+Model:\s*\S+\s+Time:\s*[-+0-9.eE]+\s*"
+                                    r"\|V\w+\|=\S+\s+has exceeded", log)))
     if devices:
         print("SOA warnings from: " + " ".join(devices[:20]))
 
 
-def run(sp, trim, hold, max_step):
-    vec = saved()
-    tran = f"tran 0.5p {{}} 0 {max_step} uic"
+def soa_count(log, t_signal):
+    """npn13G2 SOA warnings in an ngspice log written with warn=1 and the cap lifted:
+    (from t_signal on, before it)."""
+    times = [float(m.group(1)) for m in
+             re.finditer(r"Time:\s*([-+0-9.eE]+)\s*\|V\w+\|=\S+\s+has exceeded", log)]
+    n_warn = len(re.findall(r"has exceeded", log))
+    if n_warn != len(times):
+        raise BenchError("an SOA warning line could not be read")
+    if n_warn >= MAXWARNS:
+        raise BenchError("ngspice's warning cap was reached")
+    after = sum(1 for x in times if x >= t_signal)
+    return after, n_warn - after
 
+
+def retried(sp, steps, label, phase):
+    """Runs one transient phase at the first maximum step, and again at the next one
+    wherever the solver stops on its time step. Returns the phase's result and the step."""
+    for n, step in enumerate(steps):
+        try:
+            return phase(step), step
+        except BenchError as e:
+            if "timestep too small" not in str(e).lower() or n == len(steps) - 1:
+                raise
+            print(f"{label}: time step too small at a {step} maximum step; again at {steps[n + 1]}",
+                  flush=True)
+            sp.do(["delete all", "destroy all"])
+
+
+def set_codes(codes):
+    cmds = []
+    for i, sl in enumerate(SLICERS):
+        cmds += set_code(i, codes[sl])
+    return cmds
+
+
+def trim_phase(sp, trim, max_step):
+    """25 C: the untrimmed ramps at code 0, then the logic's search, one preamp reading
+    a step. Returns the trip points, gains, search paths and codes."""
+    vec = saved()
+    tran = f"tran 0.5p {tk(trim['end']):.5e} 0 {max_step} uic"
+    codes = {sl: 0 for sl in SLICERS}
+    stops = [trim["rest"][1]] + [b for _, b in trim["steps"]]
+    sp.do(set_codes(codes) + program("trim") + ["option temp=25"]
+          + [f"stop when time = {tk(k):.5e}" for k in stops[:-1]] + [tran])
+    w = waves(sp.read("trim_ramps", vec))
+    sp.report("untrimmed ramps", w)
+    vd0 = mean_over(w, "vd", tk(trim["zero"][0]), tk(trim["zero"][1]))
+    r = {"outside": [0], "widths": [], "up": {}, "down": {}, "gain": {}}
+    pre0, start = {}, {}
+    for sl in SLICERS:
+        r["up"][sl], r["down"][sl], wd, _ = trip(w, trim["seg"], sl, vd0, "untrimmed", r["outside"])
+        r["widths"].append(wd)
+        # preamp gain from the up ramp's middle half, where the preamp is linear
+        a, b = trim["seg"]["up"]
+        m = (w["time"] > tk(a + (b - a) / 4)) & (w["time"] < tk(b - (b - a) / 4))
+        r["gain"][sl] = np.polyfit(w["vd"][m], w[f"pre_{sl}"][m], 1)[0]
+        ra, rb = tk(trim["rest"][0]), tk(trim["rest"][1])
+        pre0[sl] = mean_over(w, f"pre_{sl}", ra, rb)
+        start[sl] = int(mean_over(w, f"q_{sl}", ra, rb) > 0)
+
+    # The logic's 32 decisions a step are not simulated. With zero input their majority
+    # is one when the DAC's input-referred shift at the step's code reaches the untrimmed
+    # up trip point, zero when it falls to the down trip point, and in between the latch
+    # repeats its last decision (its memory). The shift is the preamp output's change
+    # from code 0, over the preamp's gain, read once the DAC has settled.
+    paths = {sl: [] for sl in SLICERS}
+    latch = {sl: [] for sl in SLICERS}
+    settle = []
+    for n, step in enumerate(STEPS):
+        sp.do(set_codes(codes) + ["resume"])
+        a, b = trim["steps"][n]
+        w = waves(sp.read("trim_step", vec))
+        for sl in SLICERS:
+            pre = mean_over(w, f"pre_{sl}", tk(b - 1), tk(b))
+            shift = (pre - pre0[sl]) / r["gain"][sl]
+            if n:
+                # the reading a clock earlier, against the DAC's settling
+                before = (mean_over(w, f"pre_{sl}", tk(b - 2), tk(b - 1)) - pre0[sl]) / r["gain"][sl]
+                settle.append(abs(shift - before))
+            last = start[sl] if not paths[sl] else paths[sl][-1][2]
+            if shift >= r["up"][sl]:
+                last = 1
+            elif shift <= r["down"][sl]:
+                last = 0
+            paths[sl].append((codes[sl], shift, last))
+            latch[sl].append(int(mean_over(w, f"q_{sl}", tk(b - 1), tk(b)) > 0))
+            codes[sl] = max(-31, min(31, codes[sl] + step if last else codes[sl] - step))
+    sp.report("trim sequence", w)
+    sp.do(["delete all", "destroy all"])
+    r["settle"] = max(settle)
+    r["codes"] = {}
+    for sl in SLICERS:
+        steps = " ".join(f"{c:+d}:{1e3 * s:+.1f}mV->{d}" for c, s, d in paths[sl])
+        searched = codes[sl]
+        r["codes"][sl], walked = walk(paths[sl], searched, r["up"][sl], r["down"][sl])
+        print(f"trim {sl}: up {1e3 * r['up'][sl]:+.2f} mV, down {1e3 * r['down'][sl]:+.2f} mV, "
+              f"preamp gain {r['gain'][sl]:.3f}; code:shift->decision {steps}; "
+              f"latch read {''.join(map(str, latch[sl]))}; search ends at {searched:+d}; "
+              f"walk {walked}; code {r['codes'][sl]:+d}")
+    return r
+
+
+def hold_phase(sp, hold, name, temp, codes, max_step):
+    """The trimmed codes held at temp: each slicer's up and down trip points."""
+    print(f"phase {name}: residual ramps at {temp} C, codes held", flush=True)
+    sp.do(set_codes(codes) + program("hold") + [f"option temp={temp}",
+                              f"tran 0.5p {tk(hold['end']):.5e} 0 {max_step} uic"])
+    w = waves(sp.read(name, saved()))
+    sp.report(f"{temp} C transient", w)
+    vz = mean_over(w, "vd", tk(hold["zero"][0]), tk(hold["zero"][1]))
+    r = {"outside": [0], "trips": {}, "widths": []}
+    for sl in SLICERS:
+        u, d, wd, side = trip(w, hold["seg"], sl, vz, name, r["outside"])
+        r["trips"][sl] = (u, d, side)
+        r["widths"].append(wd)
+    sp.do(["destroy all"])
+    return r
+
+
+def run(sp, trim, hold, steps):
     # check the expanded netlist: a '{' in a node name is a detached node
     sp.do(["set wr_singlescale", "set wr_vecnames", "listing e > listing.txt"])
     expanded = (sp.folder / "listing.txt").read_text(errors="replace")
@@ -522,89 +635,32 @@ def run(sp, trim, hold, max_step):
         if bad:
             raise BenchError(f"a node name holds a brace: {bad[0].strip()[:60]}")
 
-    # 25 C: untrimmed ramps at code 0
+    # 25 C: untrimmed ramps and the trim sequence
     print("phase trim: untrimmed ramps at 25 C", flush=True)
-    stops = [trim["rest"][1]] + [b for _, b in trim["steps"]]
-    sp.do(["option temp=25"] + [f"stop when time = {tk(k):.5e}" for k in stops[:-1]]
-          + [tran.format(f"{tk(trim['end']):.5e}")])
-    w = waves(sp.read("trim_ramps", vec))
-    sp.report("untrimmed ramps", w)
-    vd0 = mean_over(w, "vd", tk(trim["zero"][0]), tk(trim["zero"][1]))
-    outside, widths = [0], []
-    up, down, gain, pre0, start = {}, {}, {}, {}, {}
-    for sl in SLICERS:
-        up[sl], down[sl], wd, _ = trip(w, trim["seg"], sl, vd0, "untrimmed", outside)
-        widths.append(wd)
-        # preamp gain from the up ramp's middle half, where the preamp is linear
-        a, b = trim["seg"]["up"]
-        m = (w["time"] > tk(a + (b - a) / 4)) & (w["time"] < tk(b - (b - a) / 4))
-        gain[sl] = np.polyfit(w["vd"][m], w[f"pre_{sl}"][m], 1)[0]
-        ra, rb = tk(trim["rest"][0]), tk(trim["rest"][1])
-        pre0[sl] = mean_over(w, f"pre_{sl}", ra, rb)
-        start[sl] = int(mean_over(w, f"q_{sl}", ra, rb) > 0)
-
-    # 25 C: the trim sequence, one preamp reading a step
-    # The logic's 32 decisions a step are not simulated. With zero input their majority
-    # is one when the DAC's input-referred shift at the step's code reaches the untrimmed
-    # up trip point, zero when it falls to the down trip point, and in between the latch
-    # repeats its last decision (its memory). The shift is the preamp output's change
-    # from code 0, over the preamp's gain, read once the DAC has settled.
-    codes = {sl: 0 for sl in SLICERS}
-    paths = {sl: [] for sl in SLICERS}
-    latch = {sl: [] for sl in SLICERS}
-    for n, step in enumerate(STEPS):
-        cmds = []
-        for i, sl in enumerate(SLICERS):
-            cmds += set_code(i, codes[sl])
-        sp.do(cmds + ["resume"])
-        a, b = trim["steps"][n]
-        w = waves(sp.read("trim_step", vec))
-        for sl in SLICERS:
-            shift = (mean_over(w, f"pre_{sl}", tk(b - 1), tk(b)) - pre0[sl]) / gain[sl]
-            last = start[sl] if not paths[sl] else paths[sl][-1][2]
-            if shift >= up[sl]:
-                last = 1
-            elif shift <= down[sl]:
-                last = 0
-            paths[sl].append((codes[sl], shift, last))
-            latch[sl].append(int(mean_over(w, f"q_{sl}", tk(b - 1), tk(b)) > 0))
-            codes[sl] = max(-31, min(31, codes[sl] + step if last else codes[sl] - step))
-    sp.report("trim sequence", w)
-    sp.do(["delete all", "destroy all"])
-    for sl in SLICERS:
-        steps = " ".join(f"{c:+d}:{1e3 * s:+.1f}mV->{d}" for c, s, d in paths[sl])
-        searched = codes[sl]
-        codes[sl], walked = walk(paths[sl], searched, up[sl], down[sl])
-        print(f"trim {sl}: up {1e3 * up[sl]:+.2f} mV, down {1e3 * down[sl]:+.2f} mV, "
-              f"preamp gain {gain[sl]:.3f}; code:shift->decision {steps}; "
-              f"latch read {''.join(map(str, latch[sl]))}; search ends at {searched:+d}; "
-              f"walk {walked}; code {codes[sl]:+d}")
+    t, used = retried(sp, steps, "trim", lambda step: trim_phase(sp, trim, step))
+    codes = t["codes"]
+    finest = [used]
 
     # 0 C and 100 C, codes held
-    cmds = []
-    for i, sl in enumerate(SLICERS):
-        cmds += set_code(i, codes[sl])
-    sp.do(cmds)
-    resid, hyst = {}, []
+    resid, hyst, widths, outside = {}, [], list(t["widths"]), t["outside"][0]
     for name, temp in (("cold", 0), ("hot", 100)):
-        print(f"phase {name}: residual ramps at {temp} C, codes held", flush=True)
-        sp.do([f"option temp={temp}", tran.format(f"{tk(hold['end']):.5e}")])
-        w = waves(sp.read(name, vec))
-        sp.report(f"{temp} C transient", w)
-        vz = mean_over(w, "vd", tk(hold["zero"][0]), tk(hold["zero"][1]))
+        h, used = retried(sp, steps, name,
+                          lambda step: hold_phase(sp, hold, name, temp, codes, step))
+        finest.append(used)
+        outside += h["outside"][0]
+        widths += h["widths"]
         resid[name] = {}
         for sl in SLICERS:
-            u, d, wd, side = trip(w, hold["seg"], sl, vz, name, outside)
+            u, d, side = h["trips"][sl]
             resid[name][sl] = (u + d) / 2
             hyst.append(abs(u - d))
             # a trip point beyond the ramp gives no midpoint: the ramp's full span stands
             # in, so that the residual can never read smaller than it is
             if side:
-                resid[name][sl] = side * 1e-3 * X_RAMP
-                print(f"{name} {sl}: residual beyond the ramp, printed as {side * X_RAMP:+d} mV")
-            widths.append(wd)
-        sp.do(["destroy all"])
+                resid[name][sl] = side * 1e-3 * X_HOLD
+                print(f"{name} {sl}: residual beyond the ramp, printed as {side * X_HOLD:+d} mV")
 
+    up, down = t["up"], t["down"]
     fig = {}
     fig["residual_cold_mv"] = 1e3 * max(abs(v) for v in resid["cold"].values())
     fig["residual_hot_mv"] = 1e3 * max(abs(v) for v in resid["hot"].values())
@@ -617,7 +673,9 @@ def run(sp, trim, hold, max_step):
     fig["untrimmed_hysteresis_mv"] = 1e3 * max(abs(up[sl] - down[sl]) for sl in SLICERS)
     fig["hysteresis_mv"] = 1e3 * max(hyst)
     fig["resolution_mv"] = 1e3 * max(widths)
-    fig["searches_out_of_range"] = outside[0]
+    fig["dac_settle_mv"] = 1e3 * t["settle"]
+    fig["searches_out_of_range"] = outside
+    fig["max_step_ps"] = min(float(x.rstrip("p")) for x in finest)
     return fig
 
 
