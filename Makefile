@@ -70,10 +70,9 @@ lane-corners: $(SETUP)
 deser:
 	$(SIGNOFF) sim signoff/lane.toml deser --corner typical --samples 0
 
-# Longer sweep (not in CI): the offset bench's 20 mismatch samples at typical, about 6 CPU
-# minutes a sample; the run is kept in build/signoff/offset.sim.offset
+# The offset bench's 20 mismatch samples at typical, as every signoff run judges them
 offset: $(SETUP)
-	$(SIGNOFF) sim signoff/sweeps/offset.toml offset --corner typical --samples 20
+	$(SIGNOFF) sim signoff/lane.toml offset --corner typical
 
 # The logic: its bench around the model (cases, failures, unknown outputs) and its lint
 logic: $(SETUP)
