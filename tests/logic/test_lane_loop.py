@@ -303,12 +303,17 @@ async def mode_change_restarts_search(dut):
     await loop.configure(mode_long=True)
     await loop.write(CTRL, loop.ctrl | TRAIN)
 
-    # change the mode at the search's third long code
-    switch_code = long_codes[2]
+    # change the mode at the search's second long code; stop waiting if the search ends first
+    switch_code = long_codes[1]
+    searching = False
     for _ in range(TRAIN_LIMIT_US):
         await Timer(1, unit="us")
-        if (await loop.status()) & 15 == CTLE_SEARCH and loop.codes.get("ctle") == switch_code:
+        state = (await loop.status()) & 15
+        if state == CTLE_SEARCH and loop.codes.get("ctle") == switch_code:
             break
+        if searching and state != CTLE_SEARCH:
+            raise AssertionError(f"the search ended before code {switch_code} (state {state})")
+        searching = searching or state == CTLE_SEARCH
     else:
         raise AssertionError(f"the search never reached code {switch_code}")
     loop.code_log = []
