@@ -47,7 +47,7 @@ def run(script):
     out = p.stdout
     result = [l for l in out.splitlines() if l.startswith("result:")]
     if p.returncode != 0 and not (result and result[-1].startswith("result: fail")):
-        status, why = "error", f"exit {p.returncode}: {p.stderr.strip()[-600:]}"
+        status, why = "error", f"exit {p.returncode}: {(p.stderr.strip() or out.strip())[-600:]}"
     elif not result:
         status, why = "error", "no result line"
     else:
