@@ -114,7 +114,10 @@ benches or runs, and nothing is cached.
 | comparison | bits, eyes, pulse fit, currents | figures.txt, lane_result.npz |
 
 Each step prints its start and its end with the elapsed seconds on stderr, and a long
-ngspice run prints a line every two minutes, so that you can follow a 20-minute run.
+ngspice run prints a line every two minutes. Under `signoff sim` that stderr goes to the run
+folder's command.log (build/signoff/lane.sim.lane/spec/lane/CORNER/ for `make lane`), which
+`make lane` and `make model` show on the terminal as it is written. The model's files are in
+the folder's model/ and the comparison's at its top, where `make plots` reads them.
 
 The PRBS deck is built as follows.
 
