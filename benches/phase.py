@@ -1,7 +1,9 @@
 """Sampling phase deck"""
 import argparse
 import json
+import os
 import re
+import subprocess
 import sys
 import time
 import types
@@ -24,10 +26,13 @@ import spicelib  # noqa: E402
 UI = lane.UI
 # the check's guard band inside the model's eye, each side
 GUARD_UI = 0.1
-BITS = 144
+BITS = 136
 TAIL_UI = 6
 # decisions are read from this many UI after the pulse's peak has reached the slicers
-SETTLE_UI = 8
+SETTLE_UI = 4
+# The deck starts 4 ns (32 CK8 periods) sooner after the supply ramp than the lane: the h1
+# DAC is within 1 % 7.1 ns after the ramp at slow, before the first decision read here.
+SHIFT = 32 * 2 * UI
 # data source grid; the model's pulse is smooth on it, and coarser breakpoints keep the
 # time step free
 STEP = 2e-12
@@ -139,12 +144,14 @@ def levels(codes):
 
 def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, v_src,
          tstop, out):
-    """The lane's start: supplies ramped, the clock from lane.T_CK, the data from its t0.
-    No operating point of this deck is found (rx_clk's latches at a balanced clock)."""
+    """The lane's start less SHIFT: supplies ramped, then the clock and the data. No
+    operating point of this deck is found (rx_clk's latches at a balanced clock)."""
     supplies = ("".join(f"Vcc_{g} vcc_{g} 0 {ramp(vcc)}\n" for g in ["dfe", "clk", "dmx", "aux"])
                 + f"Vdd vdd12 0 {ramp(vdd)}\nVccref vcc_ref 0 {ramp(vcc)}\n"
                 + f"Iiref vcc_ref iref {ramp('100u')}\nRiref vcc_ref iref 1Meg\n"
                 + "Xbias iref vb vcc_aux 0 bias\n")
+    t_src = np.concatenate([[0.0], np.asarray(t_src[1:]) - SHIFT])
+
     # A behavioural source's pwl() sets no breakpoints; a PWL source's thousands of them cut
     # the time step after each one and made the run several times longer.
     pairs = [f"{a:.5e},{b:.5g}" for a, b in zip(t_src, v_src)]
@@ -154,7 +161,7 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
             + source_legs(ramp(f"{cm:.4f}")))
     ports = {"vss": "0", "vcc_dfe": "vcc_dfe"}
     body = (supplies
-            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK + ck_delay, name="ck")
+            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK - SHIFT + ck_delay, name="ck")
             + "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
               "vcc_clk 0 rx_clk\n"
             + gen_lane.wrap("Xdfe " + " ".join(ports.get(p, p) for p in gen_lane.DFE_PORTS)
@@ -170,21 +177,47 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
             + dfe.code_sources(code_levels, vdd, ramp) + data
             + "* clock coupling capacitors hold clk_rx's input common mode from the start\n"
             + f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n")
-    start = f".tran 0.5p {tstop:.4e} {lane.T_CK - 1e-9:.4e} {TMAX:.3g} uic\n"
+    start = f".tran 0.5p {tstop - SHIFT:.4e} {lane.T_CK - SHIFT - 1e-9:.4e} {TMAX:.3g} uic\n"
     save = ["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)"]
     includes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk"))
     return (f"* phase deck\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
             + includes + body + start
             + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-            f"save {' '.join(save)}\nrun\nwrdata {out} {' '.join(save)}\nrusage\n.endc\n.end\n")
+            f"save {' '.join(save)}\nrun\nwrdata {out} {' '.join(save)}\n.endc\n.end\n")
 
 
 # measurement
-def cpu_seconds(log):
-    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.M)
-    if len(found) != 1:
-        raise PhaseError("ngspice printed no analysis time")
-    return float(found[0])
+def run_spice(text, folder, name, timeout=2 * 3600, heartbeat=120):
+    """spicelib.run with the run's own CPU seconds: (log, CPU s). ngspice's analysis time
+    is wall time, and the lane's other runs share the process's child times."""
+    folder = Path(folder)
+    spicelib.spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    start = time.monotonic()
+    with open(folder / f"{name}.log", "w") as out:
+        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                             stdout=out, stderr=subprocess.STDOUT)
+        beat = start
+        while True:
+            pid, status, usage = os.wait4(p.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > timeout:
+                p.kill()
+                os.wait4(p.pid, 0)
+                raise PhaseError(f"ngspice timed out after {timeout} s on {name}")
+            if time.monotonic() - beat > heartbeat:
+                beat = time.monotonic()
+                progress(f"{name} running, {beat - start:.0f} s")
+            time.sleep(0.5)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    bad = spicelib.failed_line(log)
+    if p.returncode != 0 or bad:
+        raise PhaseError(f"ngspice failed on {folder / name}.sp (exit {p.returncode}): "
+                         f"{bad or log[-400:]}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def input_fit(t, delivered, model, t_from, span=10e-12):
@@ -266,17 +299,17 @@ def one_phase(name, plan, work):
     out.unlink(missing_ok=True)
     text = deck(*plan["deck_args"], plan["delays"][name], plan["t_src"], plan["v_src"],
                 plan["tstop"], out)
-    log = spicelib.run(text, out.parent, name, timeout=2 * 3600)
+    log, cpu = run_spice(text, out.parent, name)
     if not re.search(r"^\s*\d+ : ", log, re.M) or lane.braced_nodes(log):
         raise PhaseError(f"{name}: expanded listing missing or with a renamed node")
     d = lane.read_dat(out)
-    t = d["time"]
+    t = d["time"] + SHIFT
     times, bits, least = reads(t, d["v(dep)"] - d["v(den)"], d["v(dop)"] - d["v(don)"],
                                plan["t_read"])
     lag, residual = input_fit(t, d["v(sbp)"] - d["v(sbn)"], np.interp(t, *plan["model"]),
                               plan["t_read"])
     return (times, bits), {"read_distance_ps": least * 1e12, "input_lag_ps": lag * 1e12,
-                           "input_residual_mv": residual * 1e3, "cpu_s": cpu_seconds(log)}
+                           "input_residual_mv": residual * 1e3, "cpu_s": cpu}
 
 
 def run(header, netlist, vcc, vdd, codes, blocks, lane_run, work):
