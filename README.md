@@ -185,7 +185,8 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make build` | regenerates the channel and hierarchy netlists | |
 | `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 35 minutes (CI4) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
-| `make offset` | longer sweep: the offset bench's 20 mismatch samples | about 100 CPU minutes |
+| `make offset` | the offset bench's 20 mismatch samples at typical, as every signoff run judges them | about 100 CPU minutes (O3) |
+| `make timing` | the logic's timing before layout: Yosys on the kit's cells, OpenSTA at slow and fast | |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
 
 `make model` and `make lane` run the bench through `signoff sim` and show the bench's log
@@ -243,7 +244,7 @@ any standard is claimed, and the channels are the project's own models.
 | termination, seen at 100 C (ohm) | 51.4 | 52.9 | 52.9 | 51.6 | 45 to 55 | schematic | CI6, bench term |
 | return loss at the pad, 0.1 to 8 GHz (dB) | 16.6 | 16.2 | 17.9 | 14.8 | >= 8 | schematic | CI6, bench rl |
 | CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic | CI6, bench ctle |
-| slicer offset after trim, worst of five, 0 C / 100 C (mV) | 6.1 / 8.6 | | | | <= 10 | schematic, 20 samples | O3 (not in CI, on signoff/pending) |
+| slicer offset after trim, worst of five, 0 C / 100 C (mV) | 6.1 / 8.6 | | | | <= 10 | schematic, 20 samples | O3 (outside CI) |
 
 | what | figure | limit | source | run |
 |---|---|---|---|---|
@@ -253,8 +254,8 @@ any standard is claimed, and the channels are the project's own models.
 | CI time | 34.9 min on 8 cores, 174 CPU minutes | 30 min | - | CI4 |
 
 In run O3 the offset rows are met in all 20 samples (1.3 to 6.1 mV at 0 C, 2.7 to 8.6 mV at
-100 C), but they stay on signoff/pending until a whole `signoff run` includes the offset
-bench. The latches' hysteresis in the bench's ramps is 2.8 to 10.7 mV, and the calibration
+100 C). The offset bench is now part of signoff/lane.toml, and its rows leave signoff/pending
+once a whole `signoff run` shows them met. The latches' hysteresis in the bench's ramps is 2.8 to 10.7 mV, and the calibration
 trims to its middle. The faults caught in CI4 are the mux-latch selects crossed (33 errors at
 both slow corners of bench dfe), the CTLE's MSB plate on the wrong side (error DAC headroom
 -268 mV at slow) and the LMS's h1 sign swapped (2 failures of bench logic). CI4 is the last
