@@ -30,9 +30,10 @@ BITS = 136
 TAIL_UI = 6
 # decisions are read from this many UI after the pulse's peak has reached the slicers
 SETTLE_UI = 4
-# The deck starts 4 ns (32 CK8 periods) sooner after the supply ramp than the lane: the h1
-# DAC is within 1 % 7.1 ns after the ramp at slow, before the first decision read here.
-SHIFT = 32 * 2 * UI
+# The deck starts 3 ns (24 CK8 periods) sooner after the supply ramp than the lane. The h1
+# DAC is within 1 % 7.1 ns after the ramp at slow, and the first decision read here is
+# sampled near 7.8 ns.
+SHIFT = 24 * 2 * UI
 # data source grid; the model's pulse is smooth on it, and coarser breakpoints keep the
 # time step free
 STEP = 2e-12
