@@ -153,8 +153,8 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
                 + "Xbias iref vb vcc_aux 0 bias\n")
     t_src = np.concatenate([[0.0], np.asarray(t_src[1:]) - SHIFT])
 
-    # A behavioural source's pwl() sets no breakpoints; a PWL source's thousands of them cut
-    # the time step after each one and made the run several times longer.
+    # A behavioural source's pwl() sets no breakpoints, where a PWL source sets one at each
+    # of its thousands of points.
     pairs = [f"{a:.5e},{b:.5g}" for a, b in zip(t_src, v_src)]
     lines = [",".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
     data = ("* the model's slicer input, preemphasised for its own load\n"
