@@ -34,8 +34,7 @@ SETTLE_UI = 4
 # DAC is within 1 % 7.1 ns after the ramp at slow, and the first decision read here is
 # sampled near 7.8 ns.
 SHIFT = 24 * 2 * UI
-# data source grid; the model's pulse is smooth on it, and coarser breakpoints keep the
-# time step free
+# data source grid
 STEP = 2e-12
 # buffer output resistance: the slicer buffer's own load resistor
 R_OUT = "rppd w=6u l=2.6u"
@@ -322,7 +321,6 @@ def run(header, netlist, vcc, vdd, codes, blocks, lane_run, work):
     bits = list(lane_run["bits"][:BITS])
     if len(bits) < BITS:
         raise PhaseError(f"{len(bits)} bits planned, {BITS} needed")
-    h1 = codes["h1"]
     h1_mv = lane_run["h1_v"] * 1e3
     width, offset = offsets(pulse, h1_mv)
     progress(f"model eye {width:.3f} UI wide, runs at {-offset:+.3f} and {offset:+.3f} UI "
