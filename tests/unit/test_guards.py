@@ -1,5 +1,9 @@
 """Guard and code known answers"""
+import json
+import shutil
 import sys
+import tempfile
+from pathlib import Path
 
 import numpy as np
 
@@ -120,6 +124,16 @@ def main():
     shifters = lane.level_shifters()
     case("13 level shifters in rx_afe", len(shifters) == 13 and
          ("c3", "xlane.xafe.c3h2") in shifters, f"{len(shifters)}")
+
+    # the 20 dB channel trains on its own model, in long mode (T13)
+    with tempfile.TemporaryDirectory() as folder:
+        params = Path(folder) / "model_params.json"
+        shutil.copy(lane.ROOT / "tests/cases/model_params_typical.json", params)
+        model = json.loads(params.read_text())
+        trained = json.loads(lane.training_params(params, "20db").read_text())
+        case("20 dB cursors under the long mode", trained["channels"] ==
+             {"long": model["channels"]["20db"]} and trained["lsb_mv"] == model["lsb_mv"])
+        case("long channel trains on the model as it is", lane.training_params(params, "long") == params)
 
     # 2 mA for the first half, 4 mA after: delivered current is minus the branch current
     ui8 = 8 * lane.UI
