@@ -303,9 +303,9 @@ and its row stays in signoff/pending.
        doc/runs.md; ``make model`` and ``make lane`` follow the bench's log; the tests of
        the last signoff run moved to ``make test-run``; ``make plots`` from a named run.
      - a fresh clone following the README exits 0 at every step: ``TEST_JOBS=1 make test``
-       on a fresh clone of commit b514fae passed (19 passed, 0 failed, 1 listed miss; 34
-       minutes, 31 CPU minutes); ``make model`` followed its log and exited 0; ``make lane``
-       and ``make plots`` to be run
+       on fresh clones of commits b514fae (19 passed, 0 failed, 1 listed miss; 34 minutes)
+       and 4c9d763 (24 passed, 0 failed; 26.5 minutes, 29 CPU minutes) exited 0; ``make
+       model`` followed its log and exited 0; ``make lane`` and ``make plots`` to be run
    * - T13
      - The lane on the 20 dB channel trained the RTL on the long channel's model, so its
        conditioned eye was 41 mV smaller than the eye without the DFE.

@@ -176,7 +176,7 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | command | what it does | time |
 |---|---|---|
 | `make setup` | installs the Python packages of requirements.txt (every target does it first) | |
-| `make test` | known-answer tests, the logic's lint and LMS equality, the review tests; `TEST_JOBS=N` limits the parallel runs | about 31 CPU minutes |
+| `make test` | known-answer tests, the logic's lint and LMS equality, the review tests; `TEST_JOBS=N` limits the parallel runs | about 30 CPU minutes |
 | `make model` | the model bench at typical: block characterisation, peak distortion, budget | about 3 CPU minutes |
 | `make lane` | the transistor lane at typical: characterisation, model, RTL training, PRBS7 run, comparison | about 25 minutes |
 | `make plots` | every plot in doc/img from the last `make lane` (or the run named by PLOT_DIR and PLOT_RUN) | a few minutes |
