@@ -60,11 +60,11 @@ model-params: $(SETUP)
 	  --plot doc/img/bathtub_long_typical.png
 
 # Longer sweep (not in CI): the lane at every corner, one after another; each result is
-# recorded in doc/runs/lane-CORNER.txt, failures too.
+# recorded in doc/sweeps/lane-CORNER.txt, failures too.
 lane-corners: $(SETUP)
-	mkdir -p doc/runs
+	mkdir -p doc/sweeps
 	for c in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/lane.toml lane --corner $$c --samples 0 > doc/runs/lane-$$c.txt 2>&1 || true; \
+	  $(SIGNOFF) sim signoff/lane.toml lane --corner $$c --samples 0 > doc/sweeps/lane-$$c.txt 2>&1 || true; \
 	done
 
 deser:
@@ -86,8 +86,8 @@ lint:
 timing:
 	$(MAKE) -C rtl timing
 
-# Longer sweep (not in CI): each block's shortest bench at the crossed corners, written to
-# doc/crossed-corners.md
+# Longer sweep (not in CI): each block's shortest bench at the crossed corners, recorded in
+# the crossed-corners guide under doc/
 crossed: $(SETUP)
 	$(PY) benches/crossed.py --jobs 4
 
