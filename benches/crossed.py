@@ -34,12 +34,15 @@ DECKS = ["term", "rl", "ctle", "ctle_cal", "sbuf", "fe_lin", "fe_level_shift", "
 # command benches, run as signoff runs them
 COMMANDS = {"deser": "python3 benches/deser.py", "dfe": "python3 benches/dfe.py"}
 
-# power-up: decks whose bias line and dividers settle later than 2 ns (the deck says so)
+# power-up: ramped decks whose bias line and dividers settle later than 2 ns (the deck says so)
 SETTLE = {"div2": 6e-9, "demux": 6e-9}
+# the warning cap every deck runs with
+MAXWARNS = 1000000
 
 # locked rows that a block deck's figure answers
 ROWS = {"rin_cold_ohm": (45, 55), "rin_hot_ohm": (45, 55), "return_loss_db": (8, None),
-        "boost_min_db": (None, 3), "boost_max_db": (13, None), "bit_errors": (None, 0)}
+        "boost_min_db": (None, 3), "boost_max_db": (13, None), "bit_errors": (None, 0),
+        "soa_idac_vce_max": (None, 1.6)}
 
 
 def header(name):
@@ -56,14 +59,23 @@ def cells_netlist():
     return "".join(f.read_text() + "\n" for f in sorted((ROOT / "cells").glob("*.spice")))
 
 
-def soa_count(text, settle=2e-9):
-    """SOA warnings after the power-up ramp (a deck's supplies settle within 2 ns), and the
-    devices that gave them"""
-    hits = re.findall(r"Instance:\s*(\S+)\s.*?Time:\s*([-+0-9.eE]+)\s*\|V\w+\|=\S+\s+has exceeded", text)
+def soa_count(text, settle):
+    """SOA warnings from settle on, and the devices that gave them; an operating point's
+    warnings have no time and always count"""
+    hits = spicelib.soa_warnings(text, MAXWARNS)
     # a device of a cell sits two instance levels down (q.xcell.xq1.qnpn13g2); one level
     # down is a bench part (the deck's own clock followers), whose warnings are not the cell's
-    late = [name for name, t in hits if float(t) > settle and name.count(".") >= 3]
+    late = [name for name, t, _, _ in hits
+            if (t is None or t >= settle) and name.count(".") >= 3]
     return len(late), sorted(set(late))
+
+
+def settle_time(deck, text):
+    """Where a deck's power-up ends: a deck that starts from an operating point masks nothing,
+    and one that ramps its supplies (uic) settles within 2 ns unless SETTLE says longer."""
+    if not re.search(r"^\s*\.?tran\b[^\n]*\buic\b", text, re.M | re.I):
+        return 0.0
+    return SETTLE.get(deck, 2e-9)
 
 
 def run_deck(deck, corner, work, reuse=False, only_reuse=False):
@@ -77,21 +89,28 @@ def run_deck(deck, corner, work, reuse=False, only_reuse=False):
         bad = spicelib.failed_line(log)
         if bad:
             return {"status": f"failed: {bad[:160]}", "figures": {}, "soa": 0}
-        soa, devices = soa_count(log, SETTLE.get(deck, 2e-9))
-        return {"status": "ran", "figures": spicelib.measures(log), "soa": soa, "devices": devices}
+        return counted(log, deck, path.read_text())
     if only_reuse:
         return {"status": "not run", "figures": {}, "soa": 0}
     title, _, body = path.read_text().partition("\n")
     text = title + "\n" + header(corner) + spicelib.cell_includes() + body
     # no warning cap: the count after power-up must be complete
-    text = re.sub(r"maxwarns\s*=\s*\d+", "maxwarns=1000000", text)
-    text = text.replace(header(corner), header(corner) + ".options maxwarns=1000000\n", 1)
+    text = re.sub(r"maxwarns\s*=\s*\d+", f"maxwarns={MAXWARNS}", text)
+    text = text.replace(header(corner), header(corner) + f".options maxwarns={MAXWARNS}\n", 1)
     try:
         log = spicelib.run(text.replace("$ROOT", str(ROOT)), folder, deck, timeout=1800)
     except (RuntimeError, subprocess.TimeoutExpired) as e:
         bad = spicelib.failed_line(log_file.read_text(errors="replace")) if log_file.exists() else None
         return {"status": f"failed: {(bad or str(e))[:160]}", "figures": {}, "soa": 0}
-    soa, devices = soa_count(log, SETTLE.get(deck, 2e-9))
+    return counted(log, deck, body)
+
+
+def counted(log, deck, text):
+    """A deck run's result; a warning count that cannot be read fails the run."""
+    try:
+        soa, devices = soa_count(log, settle_time(deck, text))
+    except RuntimeError as e:
+        return {"status": f"failed: {e}", "figures": {}, "soa": 0}
     return {"status": "ran", "figures": spicelib.measures(log), "soa": soa, "devices": devices}
 
 

@@ -1,97 +1,88 @@
-idac_step: idac code step
+idac_step: idac sign steps under a slicer's preamp
 .option warn=1
+* No warning cap: every SOA warning of the run must be printed and counted.
+.options maxwarns=1000000
+
+* supplies and bias
 Vcc vcc 0 {vcc}
-Vdd vdd 0 {vdd}
+Vdd vdd12 0 {vdd}
 Iref vcc iref 100u
 Rref vcc iref 1Meg
 Xbias iref vb vcc 0 bias
-Vckp ckhp 0 PULSE({vcc-0.3} {vcc} 20p 15p 15p 47.5p 125p)
-Vckn ckhn 0 PULSE({vcc} {vcc-0.3} 20p 15p 15p 47.5p 125p)
-Rckp ckhp ckbp 50
-Rckn ckhn ckbn 50
-XQce1 vcc ckbp ckp 0 npn13G2 Nx=2
-XQce2 vcc ckbn ckn 0 npn13G2 Nx=2
-XQct1 ckp vb cet1 0 npn13G2 Nx=8
-XRct1 cet1 0 0 rsil w=2u l=33.9u
-XQct2 ckn vb cet2 0 npn13G2 Nx=8
-XRct2 cet2 0 0 rsil w=2u l=33.9u
+
+* slicer clock at the L level, 8 GHz, 15 ps edges behind 50 ohm
+Vckp ckhp 0 PULSE({vcc-1.2} {vcc-0.9} 20p 15p 15p 47.5p 125p)
+Vckn ckhn 0 PULSE({vcc-0.9} {vcc-1.2} 20p 15p 15p 47.5p 125p)
+Rckp ckhp ck_p 50
+Rckn ckhn ck_n 50
+
+* data, 600 mVppd (the slicer's range) at the H level, 20 ps edges behind 150 ohm
 Vcm cm 0 {vcc-0.25}
-Vin dp cm 0
+Vdp dp cm PULSE(0.15 -0.15 0.2n 20p 20p 0.43n 0.9n)
+Vdn dn cm PULSE(-0.15 0.15 0.2n 20p 20p 0.43n 0.9n)
 Rdp dp inp 150
-Rdn cm inn 150
-X1 inp inn ckp ckn outp outn ofsp ofsn vb vcc 0 slicer
-Cw_outp outp 0 9f
-Cw_outn outn 0 9f
-Xofs ofsp ofsn 0 0 0 0 0 0 0 vb vcc vdd 0 idac_ofs ilsb=2.1u
-XD ofsp ofsn xs xu0 xu1 xu2 xu3 xu4 xu5 xu6 xb0 xb1 xb2 vb vcc vdd 0 idac_h1 ilsb=3.7u
-Vxs xs 0 {vdd}
-Vxu0 xu0 0 {vdd}
-Vxu1 xu1 0 {vdd}
-Vxu2 xu2 0 {vdd}
-Vxu3 xu3_src 0 PWL(0 0 400p 0 430p {vdd})
-Rxu3 xu3_src xu3 500
-Vxu4 xu4 0 0
-Vxu5 xu5 0 0
-Vxu6 xu6 0 0
-Vxu7 xu7 0 0
-Vxu8 xu8 0 0
-Vxu9 xu9 0 0
-Vxu10 xu10 0 0
-Vxu11 xu11 0 0
-Vxu12 xu12 0 0
-Vxu13 xu13 0 0
-Vxu14 xu14 0 0
-Vxb0 xb0_src 0 PWL(0 {vdd} 400p {vdd} 430p 0)
-Rxb0 xb0_src xb0 500
-Vxb1 xb1_src 0 PWL(0 {vdd} 400p {vdd} 430p 0)
-Rxb1 xb1_src xb1 500
-Vxb2 xb2_src 0 PWL(0 {vdd} 400p {vdd} 430p 0)
-Rxb2 xb2_src xb2 500
-* gain: two more slicers (preamp only in use), master holding (static L-level clock),
-* inputs at +5 and -5 mV
-Vhp hp 0 {vcc-0.9}
-Vhn hn 0 {vcc-1.2}
-Vi2 dp2 cm 0.005
-Vi3 dp3 cm -0.005
-X2 dp2 cm hp hn o2p o2n f2p f2n vb vcc 0 slicer
-X3 dp3 cm hp hn o3p o3n f3p f3n vb vcc 0 slicer
-* full-scale sign step
-Vi4p dp4 cm PWL(0 0.175 1.8n 0.175 1.83n -0.175)
-Vi4n dn4 cm PWL(0 -0.175 1.8n -0.175 1.83n 0.175)
-Rd4p dp4 in4p 150
-Rd4n dn4 in4n 150
-X4 in4p in4n hp hn o4p o4n f4p f4n vb vcc 0 slicer
-* code 0 at the operating point (full scale has none at fast), +127 from 0.3 ns
-XF f4p f4n xfs xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 xf1 vb vcc vdd 0 idac ilsb=3.7u
-Vxfs xfs_src 0 PWL(0 {vdd} 1.4n {vdd} 1.43n 0)
-Rxfs xfs_src xfs 500
-Vxf1 xf1_src 0 PWL(0 0 0.3n 0 0.33n {vdd})
-Rxf1 xf1_src xf1 30
+Rdn dn inn 150
+
+* slicer A: h1 idac, slicer B: error idac
+XA inp inn ck_p ck_n oap oan ofpa ofna vb vcc 0 slicer
+XB inn inp ck_n ck_p obp obn ofpb ofnb vb vcc 0 slicer
+* mux-latch inputs and wire
+Cw_oap oap 0 9f
+Cw_oan oan 0 9f
+Cw_obp obp 0 9f
+Cw_obn obn 0 9f
+* 40 um idacs to slicer
+Cw_ofpa ofpa 0 6f
+Cw_ofna ofna 0 6f
+Cw_ofpb ofpb 0 6f
+Cw_ofnb ofnb 0 6f
+
+XHA ofpa ofna hs hu hu hu hu hu hu hu hb0 hb12 hb12 vb vcc vdd12 0 idac_h1 ilsb=3.7u
+XEB ofpb ofnb es eu eu eu eu eu eu eu eu eu eu eu eu eu eu eu eb0 eu eu vb vcc vdd12 0 idac ilsb=3.7u
+
+* code drivers: the logic's 1 kohm, 40 ps edges
+* h1: -1, 0 at 0.5 ns, -1 at 2 ns, +63 at 3.5 ns, -63 at 5 ns
+Vhs hs_d 0 PWL(0 0 0.5n 0 0.54n {vdd} 2n {vdd} 2.04n 0 3.5n 0 3.54n {vdd} 5n {vdd} 5.04n 0)
+Rhs hs_d hs 1k
+Vhb0 hb0_d 0 PWL(0 {vdd} 0.5n {vdd} 0.54n 0 2n 0 2.04n {vdd})
+Rhb0 hb0_d hb0 1k
+Vhu hu_d 0 PWL(0 0 3.5n 0 3.54n {vdd})
+Rhb12 hu_d hb12 500
+Rhu hu_d hu 143
+* error: 0, -1 at 1 ns, 0 at 2.5 ns, -127 at 4 ns, +127 at 5.5 ns
+Ves es_d 0 PWL(0 {vdd} 1n {vdd} 1.04n 0 2.5n 0 2.54n {vdd} 4n {vdd} 4.04n 0 5.5n 0 5.54n {vdd})
+Res es_d es 1k
+Veb0 eb0_d 0 PWL(0 0 1n 0 1.04n {vdd} 2.5n {vdd} 2.54n 0 4n 0 4.04n {vdd})
+Reb0 eb0_d eb0 1k
+Veu eu_d 0 PWL(0 0 4n 0 4.04n {vdd})
+Reu eu_d eu 58.8
+
 .control
-tran 1p 2.2n
-let vo = v(ofsp) - v(ofsn)
-let g = ((v(f2p) - v(f2n)) - (v(f3p) - v(f3n))) / 0.01
-meas tran gain find g at=300p
-meas tran vo_before avg vo from=275p to=400p
-meas tran vo_after avg vo from=1075p to=1200p
-meas tran vo_max max vo from=400p to=1200p
-meas tran vo_min min vo from=400p to=1200p
-let thr_before_mv = -vo_before / gain * 1000
-let thr_after_mv = -vo_after / gain * 1000
-let step_mv = thr_after_mv - thr_before_mv
-let glitch_mv = (vo_after - vo_min) / gain * 1000
-print gain thr_before_mv thr_after_mv step_mv glitch_mv
-let vce_gs = abs(v(xf.xcore.gn) - v(xf.xcore.ge))
-let vce_gb = abs(v(xf.xcore.gp) - v(xf.xcore.ge))
-let vce_p = abs(v(f4p) - v(xf.xcore.sum))
-let vce_n = abs(v(f4n) - v(xf.xcore.sum))
-let vce_2 = abs(v(xf.xcore.sum) - v(xf.isum))
-meas tran vgs max vce_gs from=0.3n to=2.2n
-meas tran vgb max vce_gb from=0.3n to=2.2n
-meas tran vp max vce_p from=0.3n to=2.2n
-meas tran vn max vce_n from=0.3n to=2.2n
-meas tran v2 max vce_2 from=0.3n to=2.2n
-let soa_idac_vce_max = max(max(vgs, vgb), max(max(vp, vn), v2))
+tran 2p 7n 0 5p
+
+* every npn of each idac: reference, dump, cascode, sign pair, sign-level steering pair
+let vce_ha_r = vecmax(abs(v(xha.xcore.pref) - v(xha.xcore.er)))
+let vce_ha_d = vecmax(abs(v(vdd12) - v(xha.idump)))
+let vce_ha_c = vecmax(abs(v(xha.xcore.sum) - v(xha.isum)))
+let vce_ha_p = vecmax(abs(v(ofpa) - v(xha.xcore.sum)))
+let vce_ha_n = vecmax(abs(v(ofna) - v(xha.xcore.sum)))
+let vce_ha_gs = vecmax(abs(v(xha.xcore.gn) - v(xha.xcore.ge)))
+let vce_ha_gb = vecmax(abs(v(xha.xcore.gp) - v(xha.xcore.ge)))
+let vce_eb_r = vecmax(abs(v(xeb.xcore.pref) - v(xeb.xcore.er)))
+let vce_eb_d = vecmax(abs(v(vdd12) - v(xeb.idump)))
+let vce_eb_c = vecmax(abs(v(xeb.xcore.sum) - v(xeb.isum)))
+let vce_eb_p = vecmax(abs(v(ofpb) - v(xeb.xcore.sum)))
+let vce_eb_n = vecmax(abs(v(ofnb) - v(xeb.xcore.sum)))
+let vce_eb_gs = vecmax(abs(v(xeb.xcore.gn) - v(xeb.xcore.ge)))
+let vce_eb_gb = vecmax(abs(v(xeb.xcore.gp) - v(xeb.xcore.ge)))
+
+* largest of each kind, then of all
+let idac_vce_sign_max = max(max(vce_ha_p, vce_ha_n), max(vce_eb_p, vce_eb_n))
+let idac_vce_steer_max = max(max(vce_ha_gs, vce_ha_gb), max(vce_eb_gs, vce_eb_gb))
+let idac_vce_cascode_max = max(vce_ha_c, vce_eb_c)
+let idac_vce_ref_max = max(max(vce_ha_r, vce_eb_r), max(vce_ha_d, vce_eb_d))
+let soa_idac_vce_max = max(max(idac_vce_sign_max, idac_vce_steer_max), max(idac_vce_cascode_max, idac_vce_ref_max))
+print idac_vce_sign_max idac_vce_steer_max idac_vce_cascode_max idac_vce_ref_max
 print soa_idac_vce_max
 .endc
 .end

@@ -112,3 +112,31 @@ def measures(log):
         except ValueError:
             pass
     return out
+
+
+# ngspice's npn13G2 safe-operating-area warning (.option warn=1); an operating point's has
+# no time
+SOA_LINE = re.compile(r"^Instance:\s*(\S+)\s+Model:\s*\S+\s+(?:Time:\s*(\S+)\s+)?"
+                      r"\|(V\w+)\|=(\S+)\s+has exceeded\s+(V\w+_max)=(\S+)\s*$", re.M)
+
+
+def soa_warnings(log, maxwarns):
+    """Every SOA warning of an ngspice log as (instance, time or None, quantity, value).
+
+    A warning line that does not parse raises, and so does a count that reached the deck's
+    warning cap (maxwarns), because ngspice drops the warnings past it without a word."""
+    found = [(m.group(1), None if m.group(2) is None else float(m.group(2)), m.group(3),
+              float(m.group(4))) for m in SOA_LINE.finditer(log)]
+    if len(found) != len(re.findall(r"has exceeded", log)):
+        raise RuntimeError("an SOA warning line could not be read")
+    if len(found) >= maxwarns:
+        raise RuntimeError(f"{len(found)} SOA warnings reached ngspice's cap of {maxwarns}")
+    return found
+
+
+def deck_maxwarns(deck_text):
+    """The warning cap a deck sets; a deck that counts warnings must lift the default of 5."""
+    caps = re.findall(r"^\s*\.options?\b.*\bmaxwarns\s*=\s*(\d+)", deck_text, re.M | re.I)
+    if not caps:
+        raise RuntimeError("the deck leaves ngspice's warning cap in place (no maxwarns)")
+    return int(caps[-1])
