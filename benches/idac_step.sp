@@ -58,7 +58,7 @@ Veu eu_d 0 PWL(0 0 4n 0 4.04n {vdd})
 Reu eu_d eu 58.8
 
 .control
-tran 2p 7n 0 5p
+tran 1p 7n
 
 * every npn of each idac: reference, dump, cascode, sign pair, sign-level steering pair
 let vce_ha_r = vecmax(abs(v(xha.xcore.pref) - v(xha.xcore.er)))
