@@ -24,6 +24,7 @@ Rdp dp inp 150
 Rdn dn inn 150
 
 * slicer A: h1 idac, slicer B: error idac
+* No offset idacs: with them beside these two, no joint operating point is found at slow or fast.
 XA inp inn ck_p ck_n oap oan ofpa ofna vb vcc 0 slicer
 XB inn inp ck_n ck_p obp obn ofpb ofnb vb vcc 0 slicer
 * mux-latch inputs and wire
