@@ -513,3 +513,85 @@ now matches the word Error alone). In X3 and X3b the DFE bench passes at fast_ho
 most boost is 12.1 and 13.0 dB.
 
 ## Trained lane repairs
+
+### Lane logic late at 250 MHz (T4)
+The lane domain missed 250 MHz at slow by 1.1 ns after the flow's buffering: rx_lms stage 1
+counted, accumulated and subtracted in one CK250 cycle, and the PRBS error count was one 32-bit
+saturating adder. Every word-rate register now loads with word_valid and is timed as a two-cycle
+path (rtl/timing_word_rate.sdc), above and below are summed apart, the ones counter is a
+carry-save tree and the error count is two registered halves. `make timing`: +0.210 ns setup at
+slow, +0.008 ns hold at fast (estimate before place and route).
+
+### First timing estimate meaningless
+The first Yosys and OpenSTA estimate gave -28 ns of reset recovery and a 12.2 ns path, because ABC
+buffered only its own gates, so one register drove 1,048 reset pins. ABC now buffers register
+outputs (`buffer -p`); the reset tree is left to the flow.
+
+### Word-rate LMS still late
+Per-phase sums needed two 21-bit additions before the compare (-1.28 ns at slow), and the fold's
+counts and the PRBS clear stayed single-cycle (-1.23 to -0.08 ns). The level and tap sums are now
+accumulated directly, stage 1 only registers the sample bits, the fold's counts join a fold-edge
+group and the clear has its own word-rate register.
+
+### h1's sign flipped in tracking (T3)
+LMS clipped h1 only at +-63 and code 0 maps to sign 1, so tracking dithered across zero (59 sign-pin
+changes in the logic bench's case). In tracking the sign is now held and the magnitude stops at 0
+with STATUS bit 14; 0 changes in 16,000 words.
+
+### cal_fail kept through the recalibration (T5)
+The bits were cleared only by TRAIN, and the model's offsets did not move with the CTLE code, so no
+case could see it. Each slicer's bit is cleared as its calibration starts, and the model has a
+CTLE offset per code. A first version of the case read -0.99 LSB because E- sat exactly on a trim
+code and the walk's middle rounds down; E- now sits half an LSB off a code.
+
+### Long channel trained over-equalised (T11)
+The floor score kept rising with h0 past h1's zero crossing, so the search ran to code 15. It now
+stops at the first code with h1 at or below zero and keeps the one of that code and the one before
+with the smaller h1 (code 12 at typical, crossing at 11.9).
+
+### Search wrapped on a mode change
+The trial counter was compared for equality with a last code that moved under it. The search
+records its mode and restarts once the command in flight has answered.
+
+### OFS -32 drove -24 LSB
+Negating -32 in six bits gives 32, which lights three unary units. The most negative code now
+drives the largest magnitude (-31).
+
+### LMS fault caught by a lock time-out
+The LMS codes were checked only after DONE, so the planted sign fault failed on PRBS lock. h1 and
+dLev are now checked against the model as the LMS step ends.
+
+### Short channel over the slicer's range (T11)
+Codes 3 to 7 drove up to 872 mVppd into the slicers at slow_cold. The short mode now searches codes
+0 to 3 (at most 541 mVppd at slow_cold).
+
+### Phase deck blind to a whole-UI slip (T7)
+With each run's latency searched on its own, a sample 0.3 to 0.7 UI off read its neighbour bit
+cleanly, and a 20 ps delay error passed. Both runs are now compared at one pair of latencies tied
+by their read instants (66 errors in 132 bits for that error at typical).
+
+### Slicer load's pole counted twice
+The model's waveform already holds the slicer load's pole, so driving it through the buffer's
+resistor into the same load added 15 to 18 ps. The source is pre-emphasised by the pole fitted from
+an AC run of the load, and each run checks the delivered lag (0.1 to 0.3 ps).
+
+### Phase deck time
+At a 2 ps largest step one run took 555 s at typical, a 10 ps step stopped in the supply ramp, and
+no operating point is found. The deck runs 136 bits at a 4 ps step from the supply ramp, 3 ns
+before the lane's start.
+
+### Offset bench cost (T8)
+At 5 CPU minutes a sample the 20 samples could not run in CI. A per-transient retry at 2 ps, a
+32-clock lead and ramps of +-24 mV bring it to about 3.8. A 20-clock lead moved om's residual at
+100 C from -4.9 to -12.0 mV (self-heating still settling), three clocks a trim step read the DAC's
+sign step 8 to 16 mV early, and a 4 or 5 ps step stopped at the first clock edge.
+
+### No warning counted in idac_step (T2)
+The bench's clock tails used up ngspice's five warnings before the idac's printed, and the crossed
+runs masked every warning before 2 ns although the deck starts from an operating point. The deck
+lifts the cap and carries no npn of its own, the count is shared in benches/spicelib.py with known
+answers, and a deck that starts from an operating point masks nothing.
+
+### idac_step with every DAC
+Four idacs and two slicers found no operating point at any corner, and a 300 ps ramp start stopped
+at fast in the bias reference. The bench steps the h1 and error idacs alone at a 1 ps step.
