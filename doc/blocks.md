@@ -91,27 +91,38 @@ and vcc25 and vdd12 in rx_dfe. The ports of rx_lane and rx_logic are tabled in t
   the UIs that reach S2 and S6), a second retime_ff on 2 GHz I at the instant the 2 GHz
   demuxes take theirs (keeping S6's). SE word j is therefore the error decision on the UI
   that S6 carries in word j: E[j] pairs with D[8j+6]. The lane bench checks this pairing at
-  every corner with the error threshold at code 0 (se_pairing_errors).
+  every corner with the error threshold at code 0, where SE word j must equal received bit
+  8j+6 exactly (se_stretch_errors).
 
 ## Lane bench
 
 benches/lane.py is one script for two signoff benches. As bench `model` (`python3
 benches/lane.py --part model`) it characterises the blocks at the corner and runs the model,
 prints the model's figures and stops. As bench `lane` (`python3 benches/lane.py --channel
-long`) it goes on to the transistor lane. Under signoff it reads `$SIGNOFF_HEADER`,
-`$SIGNOFF_NETLIST` and works in `$SIGNOFF_DIR`. Outside signoff you give `--corner`, and it
-writes the same header and netlist into build/lane/CORNER_CHANNEL. Nothing is shared between
-benches or runs, and nothing is cached.
+long`) it goes on to the transistor lane. signoff/sweeps/lane_short.toml runs the same bench
+on the short channel as a longer sweep that no row reads. Under signoff the script reads
+`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and works in `$SIGNOFF_DIR`. Outside signoff you give
+`--corner`, and it writes the same header and netlist into build/lane/CORNER_CHANNEL.
+`--jobs N` sets how many ngspice runs characterisation starts at once (2 by default).
+Nothing is shared between benches or runs, and nothing is cached.
+
+The model's voltage budget carries the trimmed offset at the specification's 10 mV bound, and
+the slicer preamp's own .noise in quadrature with the front end's noise carried to the slicer.
+Bench `model` prints each term at each channel's best code (fe_noise_CH_mv,
+slicer_noise_CH_mv, sigma_noise_CH_mv, noise_CH_mv, offset_CH_mv, fe_offset_CH_mv,
+sensitivity_CH_mv, quantisation_CH_mv), and the long channel's again without the channel in
+the name.
 
 | step | what runs | where the result goes |
 |---|---|---|
 | characterise | model/characterise.py on the smallest circuit for each figure | blocks.npz, blocks.json |
 | model analysis | model/analysis.py: pulses per code, peak distortion, budget, bathtub | model_params.json, model_pulses.npz |
-| train | benches/train.py: the RTL in Icarus on the model, long channel, the trim code found at characterisation | codes.json |
+| train | benches/train.py: the RTL in Icarus on the model of the bench's channel in its mode, with the trim code found at characterisation. The 20 dB channel trains on its own model in long mode | codes.json |
 | listing guard | the PRBS deck's `listing e` | stops on any `{` in the expanded netlist |
 | expected VDD current | each 1.2 V cell of lane/ alone at its trained codes, with its own bias cell and operating point, summed | i_vdd_expected_ma, vdd/cells.txt |
-| PRBS run | the whole lane, about 200 UI from power-up, the only whole-lane deck of a corner | prbs.dat, prbs.log |
-| comparison | bits, eyes, pulse fit, currents | figures.txt, lane_result.npz |
+| phase deck | benches/phase.py in a thread of its own, beside the PRBS run | phase/, the phase_ figures |
+| PRBS run | the whole lane, 200 UI from power-up, the only whole-lane deck of a corner | prbs.dat, prbs.log |
+| comparison | bits, SE, eyes, pulse fit, currents, guards | figures.txt, lane_result.npz |
 
 Each step prints its start and its end with the elapsed seconds on stderr, and a long
 ngspice run prints a line every two minutes. Under `signoff sim` that stderr goes to the run
@@ -121,7 +132,8 @@ the folder's model/ and the comparison's at its top, where `make plots` reads th
 
 The PRBS deck is built as follows.
 
-- The trained codes drive the lane through 1 kohm from 0 or VDD, with force 0 and cal 0.
+- Every code net is driven through 1 kohm from 0 or VDD, with force 0 and cal 0. A code bit
+  that changes during the run takes a 40 ps edge.
 - The converters of the deserialiser load S0..S7, SE and CK2, on their own supplies.
 - The bench clock is placed so that a CK8 pin edge falls at the model's eye centre less the
   characterised CK8-to-decision delay (R2).
@@ -129,42 +141,87 @@ The PRBS deck is built as follows.
   characterisation (F7).
 - Every supply ramps from zero over 300 ps. The clock starts at 10 ns and data follow 0.5 ns
   later, so that the idacs' unit-sink gate lines and the bias line have settled. The power-up
-before the clock is
-  simulated but not written to prbs.dat.
-- H1 steps across the binary-to-unary carry nearest the trained code halfway through the
-  run (R8). The run ends on the code of that pair nearer the trained one.
+  before the clock is simulated but not written to prbs.dat.
 - `.option warn=1` makes ngspice print the npn13G2 safe-operating-area warnings.
+
+The run's first half holds the carry step (R8) and the SE stretch, and from UI 100 (counted
+from the data's start) every code is the trained one. The step never changes a sign. When a
+code of the binary-to-unary carry pair nearest the trained h1 lies within 3 codes of it, h1
+steps across that carry at UI 50, from the pair's farther code to its nearer one. Otherwise
+h1 holds its trained code and the error threshold (ETH) steps across its own carry at UI 95.
+ETH sits at code 0, with its trained sign kept, up to UI 90.
+
+| from UI | h1 (h1 step) | ETH (h1 step) | h1 (ETH step) | ETH (ETH step) |
+|---|---|---|---|---|
+| 0 | farther code of the pair | 0 | trained | 0 |
+| 50 | nearer code of the pair | 0 | trained | 0 |
+| 90 | nearer code of the pair | trained | trained | farther code of the pair |
+| 95 | nearer code of the pair | trained | trained | nearer code of the pair |
+| 100 | trained | trained | trained | trained |
+
+The SE stretch is the part of the run before UI 90. There, with the error threshold at zero,
+SE word j must equal received bit 8j+6 exactly. The eye, the SE pairing at the trained
+threshold, the model comparison, the currents and the energy come from the second half.
 
 The bench prints these figures.
 
 | figure | meaning |
 |---|---|
 | bit_errors, bits_compared, latency_bits | S0..S7 against the bits sent. Word bit 8j+k comes from Sk, all eight taken at one instant a 2 GHz period. Words count from the first the data can reach, 24 UI after the model's pulse peak. Every received bit is compared and only the fixed latency is searched |
-| se_pairing_errors, se_pairing_compared, se_threshold_mv, se_threshold_expected_mv | SE word j against the slicer input on the UI of bit 8j+6, at the threshold that best splits them, and that threshold beside the trained code times the characterised LSB |
+| se_stretch_compared, se_stretch_errors | words of the SE stretch (from 24 UI to UI 90), and those where SE differs from received bit 8j+6 (T6) |
+| se_stretch_least_shown | the fewest stretch words in which bit 8j+6 differs from bit 8j+6+k, over k = -8, -4, -2, -1, 1, 2, 4, 8, so the number of words that would show SE taken from a neighbour bit |
+| se_pairing_errors, se_pairing_compared, se_threshold_mv, se_threshold_expected_mv | SE word j against the slicer input on the UI of bit 8j+6 over the second half, at the threshold that best splits them, and that threshold beside the trained code times the characterised LSB |
 | pulse_peak_ps, pulse_peak_error_ps | the peak of the pulse fitted to the run, after launch, and its distance from the model's peak |
-| eye_height_mv, eye_width_ui | DFE-conditioned eye at the slicer input over the second half of the run, on the bit grid of the fitted pulse |
+| eye_height_mv, eye_width_ui | DFE-conditioned eye at the slicer input over the second half, on the bit grid of the fitted pulse |
 | eye_height_no_dfe_mv, dfe_decides | the same eye with no DFE term, and 1 when it is below 2 abs(h1) (F2) |
 | model_pattern_eye_mv, eye_height_error_pct | the model's pattern eye from its own pulse at the trained codes (F5), and its difference from the transistor eye |
 | sample_offset_ui, slicer_pin_to_decision_ps | the slicers' clock crossings in the PRBS run plus the slicer's own delay from its clock pins to its decision, against the transistor eye's centre (R2, F6). That delay is the characterised CK8-to-decision delay less the characterised CK8-to-slicer-clock delay |
 | soa_violations, soa_powerup_warnings | SOA warnings from the clock's start on, and before it |
-| i_vcc_GROUP_ma, i_vcc_ref_ma, i_vdd_ma, i_vdd_expected_ma, energy_pj_per_bit | mean supply currents over whole 2 GHz periods after 24 UI, the cells' expected VDD sum (F1) and the energy |
+| i_vcc_GROUP_ma, i_vcc_ref_ma, i_vdd_ma, i_vdd_expected_ma, energy_pj_per_bit | mean supply currents over whole 2 GHz periods from UI 104, the cells' expected VDD sum (F1) and the energy |
+| i_vdd_error_pct, i_vdd_least_dac_pct | the VDD current against the expected sum, and the share of that sum drawn by the idac that draws least |
+| level_shifters_checked, level_shifter_faults | the 13 level shifters' outputs after 24 UI against the rails their code bits ask for (T10) |
 | vb_drift_mv | the bias line's change from 24 UI after the data's start to the end of the run |
-| code_trim, code_ctle, code_h1, code_dlev, code_eth, code_offset_N, h1_before_code, h1_after_code | the codes used |
+| code_trim, code_ctle, code_h1, code_dlev, code_eth, code_offset_N | the trained codes |
+| step_on_eth, step_before_code, step_after_code, step_ui | the carry step: 1 when ETH takes it, its two codes and its UI |
+| h1_before_code, eth_before_code, h1_after_code, eth_after_code | h1 and ETH at the run's start and from UI 100 |
 | input_cm_v, ck_delay_ps, ck8_to_decision_ps | the coupling charge and the clock placement |
+| phase_early_errors, phase_late_errors, phase_bits_compared | the phase deck's errors early and late and the fewer bits compared of the two runs (rows phase_early, phase_late, phase_bits) |
+| phase_offset_ui, phase_model_eye_width_ui, phase_load_tau_ps, phase_read_skew_ui, phase_cpu_s | the phase deck's clock offset, the model eye width it comes from, the slicer load's pole, the read instants' skew against twice the offset, and the deck's own CPU seconds |
 
-The bench stops with an error, and exits non-zero, in each of these cases.
+The bench stops with an error, and exits non-zero, in each of these cases. The comparison
+raises its stops only after every figure is in.
 
 - A simulation fails, or a figure it needs is missing.
 - The expanded netlist carries a `{` (F1).
-- The lane draws less than half the expected VDD current.
+- The VDD current lies outside +-3 % of the cells' expected sum, or the idac that draws least
+  takes under 3 % of that sum, so that the guard could not see it unpowered (F1, T10).
+- A level shifter's output leaves the rail its code bit asks for by more than 10 % of VCC.
+- SE differs from bit 8j+6 in any word of the stretch, or the stretch cannot tell bit 8j+6
+  from one of its neighbours (T6).
 - The pulse fitted to the PRBS run peaks outside its window, or the window explains under
   80 % of the waveform (F13). The window comes from the model's pulse, never from an assumed
   channel delay.
 - Bits pass while the transistor eye or the model's pattern eye is closed (F13).
+- The phase deck fails (below).
 
 The transistor pulse is a least-squares fit of the slicer-input waveform on the bits sent,
 within a window around the model's pulse. It gives the bit grid of the transistor eye and
 the plots (`python3 benches/plot_lane.py --run NAME`), never the model's eye.
+
+### Phase deck
+
+benches/phase.py checks the placed sampling phase on transistors (T7). It drives rx_clk,
+rx_dfe and the two first-stage demux12 with the model's slicer-input waveform at the trained
+codes for the first 136 bits of the PRBS, each leg through the slicer buffer's own load
+resistor. That source is pre-emphasised by the single pole of the slicer load, fitted from
+an AC run of the five slicers and their wires, so that the slicer input carries the model's
+waveform. A run stops when the delivered input lags the model's waveform by more than
+0.05 UI. Two runs are clocked at the placed phase plus and minus (half the model eye
+width - 0.1 UI). DE and DO are read once a period, and both runs are compared with the bits
+sent at one pair of latencies tied by their read instants, so that a run reading its
+neighbour bit counts errors. The deck finds no operating point, so it starts from the supply ramp,
+3 ns sooner than the lane, at a 4 ps largest step. A finished lane run's folder can be
+rerun with `python3 benches/phase.py FOLDER --plot PNG`.
 
 ## Clock, demultiplexer and bias cells
 
@@ -290,14 +347,16 @@ node held at the same voltage, so no sink drain collapses and recharges at a cod
 
 A local reference (one bias unit, 100 uA) feeds a pmos mirror on VDD that copies md x ilsb
 into an nmos diode of md unit devices. An npn cascode with its base on VDD holds the
-switches under 0.5 V, and the sign pair steers the sum to ofsp or ofsn. The sign levels
-(VCC - 0.65 V on, VCC - 1.0 V off) keep every npn13G2 under 1.6 V of Vce at fast while the
-sign holds, and its base-collector junction at 0.35 V or less at slow_cold. A step that
-changes the sign took the off steering device to about 1.7 V for tens of picoseconds, which
-the sign stage of the review of the trained lane (T1) redesigns. Static current is about 100 uA
-plus md x ilsb
-plus the full scale (31, 63 or 127 x ilsb) from VDD, and 25 uA from VCC. The code current
-itself comes from VCC through the slicer's load.
+switches under 0.5 V, and the sign pair (QP on ofsp, QN on ofsn) steers the sum to one
+output. The sign pair's bases come from a small stage of their own. Two CMOS inverters
+buffer s, so the logic's net sees one small gate, and drive the bases of an npn steering
+pair with a 20 kohm rhigh tail of about 25 uA. Its collectors are gp and gn, each on 14 kohm
+from a node that 26 kohm drops from VCC, which puts the conducting side of the sign pair at
+VCC - 0.65 V and the other at VCC - 1.0 V. With s = 1 the steering pair pulls gn down, so QP
+conducts. The tail is a resistor because an npn tail would saturate at that level. Bench
+idac_step (under Block benches) holds the idacs' Vce through sign steps. Static current is
+about 100 uA plus md x ilsb plus the full scale (31, 63 or 127 x ilsb) from VDD, and 25 uA
+from VCC. The code current itself comes from VCC through the slicer's load.
 
 The diode is the only source of charge for the gate line that every unit shares, so md
 grows with the number of units it drives. The lane bench's clock starts at 10 ns after the
@@ -508,7 +567,7 @@ corner). The output stage drives 36 cmos_demux12 clock inputs and about 400 um o
 ## Block benches
 
 Each block bench is a plain ngspice deck in benches/. signoff runs those that carry rows
-(term, rl, ctle), and you can run any deck at a corner with
+(term, rl, ctle, idac_step), and you can run any deck at a corner with
 `python3 benches/run_block.py benches/DECK.sp CORNER`, which prints its `name = value` lines.
 Every deck drives its block through a real source impedance with real edges and loads it with
 its next stage (the real cell, or a stated equivalent).
@@ -527,12 +586,47 @@ its next stage (the real cell, or a stated equivalent).
 | fe_ac.sp | front end AC gain, bandwidth, input resistance, pad capacitance, trim switch overdrive |
 | fe_level_shift.sp | level_shift switching and static current into the largest trim gate |
 | fe_lin.sp | front-end compression at 800 mVppd |
-| idac_step.sp | idac code and sign steps on a clocked slicer: largest idac Vce, SOA warnings (T1) |
+| idac_step.sp | h1 and error idac sign steps under the slicers' preamps: largest idac Vce, SOA warnings (rows idac_sign_vce, idac_sign_warnings) |
 | retime_ff.sp | the error retime flip-flop at 2 GHz |
 | rl.sp | differential return loss at the pads, 0.1 to 8 GHz (row return_loss) |
 | sbuf.sp | slicer buffer into five slicers: gain, bandwidth, compression, tail Vce |
 | slicer_tcq.sp | slicer clock-to-output and sensitivity with its idacs, preamp tail Vce |
 | term.sp | termination trimmed at 25 C, held at 0 and 100 C (rows termination_cold, termination_hot) |
+
+### idac_step
+
+idac_step.sp steps an idac_h1 and the error idac through zero and full scale from their
+operating point, each on a clocked slicer whose preamp sees 600 mVppd of data. h1 runs -1,
+0, -1, +63, -63 and the error threshold 0, -1, 0, -127, +127, one step every 1.5 ns, and
+every code bit comes from the logic's 1 kohm driver with 40 ps edges. ngspice's warning cap
+is lifted, no warning is masked and the time step is 1 ps. The deck prints
+soa_idac_vce_max, the largest |Vce| of any npn13G2 in the two idacs, and
+benches/idac_step_post.py counts the SOA warnings in its log (soa_idac_warnings). Row
+idac_sign_vce allows 1.6 V and row idac_sign_warnings none. The offset idacs are left out,
+because with them beside these two no joint operating point is found at slow or fast.
+
+### Offset bench
+
+benches/offset.py is bench offset of signoff/lane.toml, run on 20 mismatch samples (rows
+offset_cold and offset_hot), and `make offset` runs it alone at typical. One deck holds the
+five slicers with their offset idacs and loads, the slicer buffer, both CTLE stages at code 8
+with cal set, and the clock path. A bench source injects the input at the slicer inputs
+through 10 kohm.
+
+| phase | what happens |
+|---|---|
+| lead | 32 clocks at zero input, so that the devices' self-heating has settled |
+| untrimmed ramps, 25 C | each slicer's trip points over +-64 mV ramps of 16 clocks (8 mV a clock), each ramp after a preset beyond its start |
+| trim, 25 C | the logic's five-step search on the simulated DAC, 4 clocks a trim step. Its decisions and the walk to the middle of the hysteresis band come from the trip points |
+| residual ramps, 0 and 100 C | the codes held, +-24 mV ramps of 6 clocks (8 mV a clock) after the same lead; a trip point beyond the ramp prints as 24 mV |
+
+A trim step is read in its fourth clock, because a sign step of the DAC is not settled
+after three. Each transient runs at a 3 ps largest step and is repeated at 2 ps only
+when it stops on its time step. The bench prints residual_cold_mv and residual_hot_mv (worst
+of the five slicers), each slicer's trim code, untrimmed offset and residuals,
+hysteresis_mv, resolution_mv, dac_settle_mv (the trim reading's change over its last clock),
+searches_out_of_range, max_step_ps (the finest step a transient needed), cpu_s,
+soa_warnings and soa_powerup_warnings.
 
 ## Scripts
 
@@ -542,17 +636,19 @@ its next stage (the real cell, or a stated equivalent).
 | benches/channel.py | channel loss and pulse check against an inverse FFT of S21; `--plot` writes the loss plot |
 | benches/deser.py | converters and CMOS deserialiser with PRBS7 at CML levels (bench deser) |
 | benches/dfe.py | the DFE deciding a closed eye (bench dfe) |
-| benches/offset.py | offset trim at 25 C and residual at 0 and 100 C over mismatch samples (bench offset) |
-| benches/logic.py | rx_logic in Icarus around the model (bench logic) |
+| benches/offset.py | offset trim at 25 C and residual at 0 and 100 C over 20 mismatch samples (bench offset) |
+| benches/idac_step_post.py | the SOA warning count of bench idac_step |
+| benches/logic.py | rx_logic in Icarus around the model file tests/cases/model_params_typical.json (bench logic, `make logic`). A case listed in tests/listed_misses.txt that fails prints as a miss, and one that passes counts as a failure until it is taken off the list |
 | benches/train.py | trains rx_logic on the model and writes the codes |
 | benches/phase.py | the clock-phase deck at the placed phase plus and minus a margin (T7) |
 | benches/crossed.py | each block's shortest bench at the crossed corners |
 | benches/plot_lane.py, plot_training.py | the eye, pulse and training plots |
 | benches/sources.py | transmitter, clock and reference sources; `--test` checks them in ngspice |
-| benches/spicelib.py | corner headers from the locked limits file, ngspice runs with one thread |
+| benches/spicelib.py | corner headers from the locked limits file, ngspice runs with one thread, the shared SOA warning count |
 | model/ | characterisation, pulses, peak distortion, budget and bathtub, the SS-LMS |
 | lane/gen_lane.py, gen_rx_deser.py | the hierarchy netlists |
 | channel/gen_channel.py | the RLGC ladders |
 | tests/unit/ | known-answer tests of the measurement code |
 | tests/review/ | one test a review finding, each reading only its own runs |
 | tests/run/ | tests that read the last whole signoff run (`make test-run`) |
+| rtl/timing.sh | the logic's timing estimate (`make timing`) |
