@@ -80,8 +80,9 @@ and DE/DO.
 ### rx_logic
 
 rx_logic (rtl/rx_logic.sv) has two clock domains: clk_host (125 MHz) for the registers and
-the sequencer, and CK250 from the deserialiser for the lane side. Every code output is
-registered, at 0 or VDD.
+the sequencer, and CK250 from the deserialiser for the lane side. The lane side advances once
+a 128-bit word. Its registers load on CK250 only with word_valid, so their paths have two
+CK250 cycles (rtl/timing_word_rate.sdc). Every code output is registered, at 0 or VDD.
 
 | port | direction | width | domain | meaning |
 |---|---|---|---|---|
@@ -102,8 +103,8 @@ registered, at 0 or VDD.
 | h1_s, h1_u, h1_b | out | 1, 7, 3 | ck250 | h1 DAC: sign, 7 unary, 3 binary bits |
 | eth_s, eth_u, eth_b | out | 1, 15, 3 | ck250 | error threshold DAC: sign, 15 unary, 3 binary bits |
 | prbs_lock | out | 1 | ck250 | PRBS checker locked |
-| prbs_err | out | 1 | ck250 | PRBS error in the current word |
-| word_valid | out | 1 | ck250 | 128-bit word valid (every second CK250 cycle) |
+| prbs_err | out | 1 | ck250 | 1 for a word with a PRBS error, held for the word's two CK250 cycles |
+| word_valid | out | 1 | ck250 | 128-bit word valid (every second CK250 cycle); the lane side loads only with it |
 | word | out | 128 | ck250 | received word |
 
 ## Registers
@@ -111,12 +112,13 @@ registered, at 0 or VDD.
 Registers are 16 bits wide on clk_host. A read returns the code in use, which is the
 sequencer's or, where OVERRIDE selects it, the written value. Codes are two's complement. The
 most negative code of H1, DLEV, ETH and OFS has no magnitude in its DAC's range and drives the
-largest magnitude instead (an OFS of -32 drives -31).
+largest magnitude instead. An OFS of -32 drives -31 and reads back -32. H1, DLEV and ETH read
+back the code they drive and set saturated.
 
 | address | register | field | bits | reset | access | meaning |
 |---|---|---|---|---|---|---|
 | 0x00 | CTRL | enable | 0 | 0 | rw | lane logic enabled; 0 returns the sequencer to IDLE |
-| | | mode_long | 1 | 0 | rw | long channel (CTLE search over codes 8 to 15; short: 0 to 7) |
+| | | mode_long | 1 | 0 | rw | long channel (CTLE search over codes 8 to 15; short: 0 to 3) |
 | | | train | 2 | 0 | w, reads 0 | start training |
 | | | lms_enable | 3 | 0 | rw | background LMS after DONE |
 | | | prbs_select_31 | 4 | 0 | rw | PRBS31 (0: PRBS7) |
@@ -135,11 +137,11 @@ largest magnitude instead (an OFS of -32 drives -31).
 | | | done | 4 | 0 | r | training done |
 | | | cal_failed | 5 | 0 | r | any slicer out of its trim range |
 | | | timed_out | 6 | 0 | r | a training step timed out |
-| | | saturated | 7 | 0 | r | an LMS code reached its rail, or an ETH override was clipped |
+| | | saturated | 7 | 0 | r | an LMS code or the error threshold reached its rail, or an override at the most negative code was clipped |
 | | | lane_clock_ok | 8 | 0 | r | CK250 present at the expected rate |
 | | | cal_fail | 13:9 | 0 | r | slicer out of range, one bit a slicer (E+, E-, O+, O-, error) |
 | | | h1_stopped | 14 | 0 | r | in tracking after DONE, h1 reached zero and stopped there, its sign held |
-| 0x0E | ERR_LO | count | 15:0 | 0 | r | PRBS error count, low half; latches the high half |
+| 0x0E | ERR_LO | count | 15:0 | 0 | r | PRBS error count, low half; latches the high half. The count can lag the words by one |
 | 0x0F | ERR_HI | count | 15:0 | 0 | r | high half as latched by the last ERR_LO read |
 | 0x10 | TIMEOUT | steps | 15:0 | 64 | rw | time-out of each training step in units of 256 clk_host cycles (64: 131 us) |
 | 0x11 | LMS_CFG | decimation | 3:0 | 4 | rw | log2 of the 128-bit words in each LMS update window |
@@ -153,20 +155,35 @@ runs these states, which STATUS reports:
 | state | code | what happens | ends |
 |---|---|---|---|
 | IDLE | 0 | nothing; codes hold | train |
-| WAIT_CLOCK | 1 | waits for CK250 at the expected rate | lane_clock_ok |
+| WAIT_CLOCK | 1 | waits for CK250 at the expected rate, and for the answer to any lane command still in flight | lane_clock_ok and the answer |
 | CALIBRATE | 2 | cal set, each slicer forced in turn; successive approximation of its offset code from the ones count, then a walk across the latch's hysteresis band to its middle | all five slicers |
-| CTLE_SEARCH | 3 | codes tried upwards in the mode's range, dLev and h1 trained at each; the search stops where h1 crosses zero and keeps the code with the smaller h1 (else the best score) | a code chosen |
+| CTLE_SEARCH | 3 | codes tried upwards in the mode's range (short 0 to 3, long 8 to 15), dLev and h1 trained from zero at each | the first code with h1 at or below zero, or the range's end |
 | RECALIBRATE | 4 | offset calibration again at the chosen code | all five slicers |
-| LMS | 5 | SS-LMS on h1 and dLev from zero until settled | settled |
+| LMS | 5 | SS-LMS on h1 and dLev from zero until settled; the logic bench compares both with the model as this step ends | settled |
 | PRBS_LOCK | 6 | waits for the PRBS checker when prbs_check is set | lock |
-| DONE | 7 | background LMS if lms_enable is set, with h1's sign held; a new CTLE code starts RECALIBRATE | - |
+| DONE | 7 | background LMS if lms_enable is set; a new CTLE code starts RECALIBRATE | - |
+
+The CTLE search stops at the first code whose h1 is at or below zero, so the CTLE never
+over-equalises. Of that code and the one before, it keeps the one with the smaller h1, and a
+tie goes to the lower code. Only when h1 never crosses zero in the mode's range does the
+score decide. The score is the sum of the two floors that the error threshold finds, twice
+the DFE's eye for a one. The highest score wins, and within two threshold codes of the best
+the smaller h1 wins.
+
+If mode_long changes while the sequencer is in CTLE_SEARCH, RECALIBRATE, LMS or PRBS_LOCK,
+the search restarts in the new mode once the lane command in flight has answered.
+
+In DONE, with lms_enable set, the LMS tracks with h1's sign held. A step that would take h1 across zero stops it at
+0 with its sign pin unchanged, and STATUS bit 14 (h1_stopped) is set.
 
 Each step has its own time-out (TIMEOUT x 256 clk_host cycles, 131 us by default). A step
 that times out sets timed_out and returns to IDLE. A slicer whose offset is beyond its trim
 range keeps its rail code, and after one time-out its cal_fail bit is set; training goes on.
 Each slicer's cal_fail bit is cleared when its own calibration starts. The logic bench
-(`make logic`) runs these sequences around the model, including a case where calibration
-cannot succeed.
+(`make logic`) runs these sequences around the model file tests/cases/model_params_typical.json,
+which `make model-params` writes, including a case where calibration cannot succeed. A case
+listed in tests/listed_misses.txt prints as a miss when it fails, and it must come off the
+list once it passes.
 
 ## Commands
 
@@ -176,25 +193,28 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | command | what it does | time |
 |---|---|---|
 | `make setup` | installs the Python packages of requirements.txt (every target does it first) | |
-| `make test` | known-answer tests, the logic's lint and LMS equality, the review tests; `TEST_JOBS=N` limits the parallel runs | about 30 CPU minutes |
+| `make test` | known-answer tests, the logic's lint, LMS equality, PRBS count and timing (no negative slack), the review tests; `TEST_JOBS=N` limits the parallel runs | about 30 CPU minutes |
 | `make model` | the model bench at typical: block characterisation, peak distortion, budget | about 3 CPU minutes |
-| `make lane` | the transistor lane at typical: characterisation, model, RTL training, PRBS7 run, comparison | about 25 minutes |
-| `make plots` | every plot in doc/img from the last `make lane` (or the run named by PLOT_DIR and PLOT_RUN) | a few minutes |
-| `make logic` | the logic bench around the model | about 3 minutes |
+| `make lane` | the transistor lane at typical: characterisation, model, RTL training, PRBS7 run with the phase deck beside it, comparison | about 25 minutes |
+| `make plots` | every plot in doc/img from one run: the last `make lane` by default, or the run folder PLOT_DIR named PLOT_RUN, at the corners PLOT_CORNERS | a few minutes |
+| `make logic` | the logic bench around the model file | about 3 minutes |
 | `make model-params` | the model file that the logic bench reads (tests/cases/model_params_typical.json) and the bathtub plot, from one model run at typical | about 3 CPU minutes |
 | `make build` | regenerates the channel and hierarchy netlists | |
 | `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 35 minutes (CI4) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
-| `make offset` | the offset bench's 20 mismatch samples at typical, as every signoff run judges them | about 100 CPU minutes (O3) |
-| `make timing` | the logic's timing before layout: Yosys on the kit's cells, OpenSTA at slow and fast | |
+| `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 4 CPU minutes a sample |
+| `make timing` | the logic's timing before layout: Yosys on sg13g2_stdcell, OpenSTA at the slow and fast Liberty with a 5 % derate and ideal clocks; prints the cell area and the worst setup and hold slack at each | |
+| `make lane-corners` | longer sweep: the lane bench at every corner, one after another, each result in doc/sweeps/ | |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
 
 `make model` and `make lane` run the bench through `signoff sim` and show the bench's log
 (build/signoff/lane.sim.BENCH/spec/BENCH/typical/command.log) as it is written. Set
 SIM_CORNER to run another corner. The project's tests are `make test` on any clone, and
 `make test-run` after a whole signoff run. CI (`.ci/run`) installs what it uses, rebuilds the
-generated netlists, runs `signoff run` on every configuration in signoff/, then
-`make test-run` and `make test`, and prints signoff/pending.
+generated netlists and starts `make test` beside `signoff run` on every configuration in
+signoff/. After the sign-off it runs `make test-run`, prints the output of `make test` and
+signoff/pending. signoff/sweeps/lane_short.toml, the lane on the short channel, is a longer
+sweep outside CI (`signoff run signoff/sweeps/lane_short.toml`).
 
 ## Sign-off
 
