@@ -121,7 +121,7 @@ the name.
 | listing guard | the PRBS deck's `listing e` | stops on any `{` in the expanded netlist |
 | expected VDD current | each 1.2 V cell of lane/ alone at its trained codes, with its own bias cell and operating point, summed | i_vdd_expected_ma, vdd/cells.txt |
 | phase deck | benches/phase.py in a thread of its own, beside the PRBS run | phase/, the phase_ figures |
-| PRBS run | the whole lane, 200 UI from power-up, the only whole-lane deck of a corner | prbs.dat, prbs.log |
+| PRBS run | the whole lane from power-up, 200 UI of data, the only whole-lane deck of a corner | prbs.dat, prbs.log |
 | comparison | bits, SE, eyes, pulse fit, currents, guards | figures.txt, lane_result.npz |
 
 Each step prints its start and its end with the elapsed seconds on stderr, and a long
@@ -168,7 +168,7 @@ The bench prints these figures.
 | figure | meaning |
 |---|---|
 | bit_errors, bits_compared, latency_bits | S0..S7 against the bits sent. Word bit 8j+k comes from Sk, all eight taken at one instant a 2 GHz period. Words count from the first the data can reach, 24 UI after the model's pulse peak. Every received bit is compared and only the fixed latency is searched |
-| se_stretch_compared, se_stretch_errors | words of the SE stretch (from 24 UI to UI 90), and those where SE differs from received bit 8j+6 (T6) |
+| se_stretch_compared, se_stretch_errors | words of the SE stretch (bit 8j+6 sent from UI 24 on and at the slicer before UI 90), and those where SE differs from received bit 8j+6 (T6) |
 | se_stretch_least_shown | the fewest stretch words in which bit 8j+6 differs from bit 8j+6+k, over k = -8, -4, -2, -1, 1, 2, 4, 8, so the number of words that would show SE taken from a neighbour bit |
 | se_pairing_errors, se_pairing_compared, se_threshold_mv, se_threshold_expected_mv | SE word j against the slicer input on the UI of bit 8j+6 over the second half, at the threshold that best splits them, and that threshold beside the trained code times the characterised LSB |
 | pulse_peak_ps, pulse_peak_error_ps | the peak of the pulse fitted to the run, after launch, and its distance from the model's peak |
@@ -640,7 +640,7 @@ soa_warnings and soa_powerup_warnings.
 | benches/idac_step_post.py | the SOA warning count of bench idac_step |
 | benches/logic.py | rx_logic in Icarus around the model file tests/cases/model_params_typical.json (bench logic, `make logic`). A case listed in tests/listed_misses.txt that fails prints as a miss, and one that passes counts as a failure until it is taken off the list |
 | benches/train.py | trains rx_logic on the model and writes the codes |
-| benches/phase.py | the clock-phase deck at the placed phase plus and minus a margin (T7) |
+| benches/phase.py | the phase deck at the placed phase plus and minus (half the model eye width - 0.1 UI), beside the lane bench's PRBS run or from a finished run's folder (T7) |
 | benches/crossed.py | each block's shortest bench at the crossed corners |
 | benches/plot_lane.py, plot_training.py | the eye, pulse and training plots |
 | benches/sources.py | transmitter, clock and reference sources; `--test` checks them in ngspice |
