@@ -149,7 +149,8 @@ from the data's start) every code is the trained one. The step never changes a s
 code of the binary-to-unary carry pair nearest the trained h1 lies within 3 codes of it, h1
 steps across that carry at UI 50, from the pair's farther code to its nearer one. Otherwise
 h1 holds its trained code and the error threshold (ETH) steps across its own carry at UI 95.
-ETH sits at code 0, with its trained sign kept, up to UI 90.
+ETH sits at code 0, with its trained sign kept, up to UI 90. These UIs are those of the
+default 200-UI run, and the phases are fixed fractions of `--bits`.
 
 | from UI | h1 (h1 step) | ETH (h1 step) | h1 (ETH step) | ETH (ETH step) |
 |---|---|---|---|---|
