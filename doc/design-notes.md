@@ -595,3 +595,26 @@ answers, and a deck that starts from an operating point masks nothing.
 ### idac_step with every DAC
 Four idacs and two slicers found no operating point at any corner, and a 300 ps ramp start stopped
 at fast in the bias reference. The bench steps the h1 and error idacs alone at a 1 ps step.
+
+### idac sign steering over 1.6 V, third and fourth tries (T1, open)
+The npn steering pair XQgs/XQgb reaches 1.80 to 2.03 V Vce on every sign change at every corner
+(bench idac_step). Fixed bases on the output pair with an npn cascode a side and the sign
+switched by lv nmos at the summing node met 1.22 to 1.30 V with no warning, and an sg13_hv_nmos
+steering pair gated 0 to vcc through an hv level shifter met 1.39 to 1.52 V at every corner with
+R8, F3 and F9 passing. Both lost the operating point of the R1 deck at slow (and the second the
+DAC-threshold deck at fast): the kit's npn self-heating node reads NaN on the first Newton step,
+and no keep-alive, nodeset or switch arrangement tried made every deck converge. The committed
+cell stays, and the lane changes no code's sign while data flow.
+
+### Gate edges of an hv nmos steering pair
+Gated from vdd, the hv nmos pair needed 0.83 to 0.96 V of Vgs at 25 uA, so ge sat at 0.24 to
+0.5 V and the off side stood 1.5 V above it; when both gates crossed low both sides rose toward
+vcc. Gating from vcc through a level shifter fixed that, but the shifter's outputs are briefly
+both low and ge collapsed until a 100 fF cmim held it. A .nodeset also acts as the initial
+condition of a uic transient, so nodesets broke the power-up decks.
+
+### Lane step across a sign (T3)
+The lane's R8 step took h1 from -1 to 0 at slow (46 SOA warnings in CI6), ran the second half off
+the trained code at typical and stepped 0 to 0 at fast, from a fallback to one code less and a
+mid-run step. The step now keeps the trained sign, moves to ETH when h1 is within three codes of
+zero, and sits in the first half only.
