@@ -209,90 +209,104 @@ and its row stays in signoff/pending.
        corner: bases switched rail to rail coupled through Cbc into the collectors (2.01 V
        Vce at fast, 1.98 V at slow_cold, 1.77 V at slow).
      - high
-     - Sign steering redesigned: fixed bases on the output pair, the sign steered in CMOS
-       at the summing node, and a keep-alive on every node so that no operating point is
-       lost.
-     - bench ``idac_step`` at every corner (largest idac Vce under 1.6 V, SOA warnings 0);
-       row soa; the offset bench's warnings (to be run)
+     - Not fixed. Two new sign stages met the bound in bench ``idac_step`` (CMOS switches
+       at the summing node, 1.22 to 1.30 V; an hv nmos steering pair gated from vcc, 1.39
+       to 1.52 V) but lost the R1 deck's operating point at slow, after two earlier tries
+       had lost other decks' operating points. The rows carry the four attempts as out of
+       reach and stand in signoff/pending. The lane changes no sign while data flow (T3).
+     - bench ``idac_step`` rows idac_sign_vce and idac_sign_warnings: missed, 1.80 to
+       2.03 V (run CI8); row soa met at every corner (run CI8); the offset bench's SOA
+       count printed (run CI8)
    * - T2
      - The project's own checks hid T1: ngspice's warning cap was used up by the bench's
        clock tails, a power-up mask dropped the idac's warnings, and no Vce figure had a
        bound.
      - medium
-     - Every bench that counts warnings lifts the cap; a bench that starts from an
-       operating point masks nothing; every Vce figure has a bound.
-     - bench ``idac_step``; known-answer case of the warning count on a deck whose device
-       must warn (to be run)
+     - idac_step lifts the cap, carries no npn of its own and masks nothing; the warning
+       count is shared in benches/spicelib.py; the crossed-corner runner masks nothing in
+       a deck that starts from an operating point; both idac figures have rows.
+     - tests/unit/test_soa_count.py (a 2 V deck counts 60 warnings, a quiet one 0, a
+       missing log or a reached cap fails); bench ``idac_step`` (run CI8)
    * - T3
      - Background LMS dithered h1 across zero and flipped its sign pin (74 times in 32 us
        in Icarus); the lane's R8 step degenerated with the trained codes.
      - high
-     - In tracking the sign is held and the magnitude stops at 0 with a STATUS flag; the
-       lane's R8 step crosses a carry in the first half and runs the trained code in the
-       second.
-     - bench ``logic``, case with the post-cursor near zero (no sign-pin change in
-       tracking); bench ``lane`` prints both halves' codes (to be run)
+     - In tracking the sign is held and the magnitude stops at 0 with STATUS bit 14; the
+       lane's carry step keeps the trained sign, moves to ETH where h1 is within three
+       codes of zero, and sits in the first half only.
+     - bench ``logic`` case tracking_holds_h1_sign (0 sign-pin changes in 16,000 words,
+       59 before the fix; run CI8); ``make -C rtl equal`` bit-equal with the held sign;
+       bench ``lane`` prints both halves' codes (run CI8)
    * - T4
      - The lane domain did not close at 250 MHz at slow: rx_lms stage 1 arrived 1.11 ns
        late, 109 failing endpoints.
      - high
-     - Lane domain restructured so that the 128-bit side advances once a word; until the
-       flow bench runs, a Yosys and OpenSTA estimate at the slow corner.
-     - ``make timing`` (to be run); the flow bench with no negative slack at slow and fast
-       (not built)
+     - Every word-rate register loads with word_valid and is timed as a two-cycle path;
+       above and below summed apart; a carry-save ones counter; the PRBS error count in
+       two registered halves.
+     - ``make timing`` (estimate before place and route): setup +0.210 ns at slow and
+       +2.350 ns at fast, hold +0.153 and +0.008 ns (run TM1; -2.830 ns at slow before);
+       tests/unit/test_timing.py; the flow bench (not built, signoff/pending)
    * - T5
      - cal_fail of the first calibration survived the recalibration at the chosen CTLE
        code; the model's offsets did not depend on the code, so no bench could see it.
      - medium
      - Each slicer's cal_fail is cleared when its calibration starts; the model's offsets
        depend on the CTLE code.
-     - bench ``logic``, case with code-dependent offsets, STATUS and residuals checked at
-       DONE (to be run)
+     - bench ``logic`` case recalibration_clears_cal_fail (STATUS 0x0117, every residual
+       within 0.7 LSB; 0x0537 before the fix; run CI8)
    * - T6
      - SE's pairing with the data bits was fitted with a free threshold and gated nothing:
        SE on bit 8j+7 or 8j+4 would pass.
      - medium
-     - A stretch of the lane run at ETH code 0, where SE must equal bit 8j+6; the bench
-       stops on any difference.
-     - unit cases with SE on 8j+5 and 8j+7 that must fail; bench ``lane`` at every corner
-       (to be run)
+     - ETH sits at code 0 up to UI 90 of the lane run, where SE word j must equal bit
+       8j+6; the bench stops on any difference or when no neighbour bit is shown.
+     - tests/unit/test_comparison.py (SE on 8j+5, 8j+7 and one word late stop the bench);
+       bench ``lane`` se_stretch_errors 0 at every corner (run CI8)
    * - T7
      - The R2/F6 figure could not see a wrong pin-to-decision delay: an error of 10 to
        20 ps printed 0.000 UI.
      - medium
-     - A phase deck inside the lane bench: clock path, slicers, DFE and the model's
+     - A phase deck beside the lane's PRBS run: clock path, slicers, DFE and the model's
        waveform at the slicer input, at the placed phase plus and minus (half the eye
-       width - 0.1 UI), both error-free.
-     - bench ``lane`` rows phase_early and phase_late at every corner (to be run)
+       width - 0.1 UI), both runs compared at one tied pair of latencies.
+     - rows phase_early, phase_late and phase_bits at every corner (run CI8);
+       tests/unit/test_phase.py; a 20 ps delay error gave 66 errors in 132 bits early
+       (run P1, schematic)
    * - T8
      - The locked offset rows could never leave signoff/pending: their bench ran only as a
        longer sweep outside CI.
      - medium
-     - The offset bench in signoff/lane.toml with its 20 samples.
-     - rows offset_cold and offset_hot in CI; CI time in README (to be run)
+     - The offset bench in signoff/lane.toml with its 20 samples, about a quarter cheaper a
+       sample.
+     - rows offset_cold and offset_hot over 20 samples (run CI8); CI time in README
    * - T9
      - The model's budget carried 3 mV of residual offset against the measured 6.1 and
        8.6 mV and left out the slicer's own input noise.
      - medium
-     - The budget carries the offset bench's bound and the slicer's .noise.
-     - bench ``model`` budget table (to be run)
+     - The budget carries the specification's 10 mV bound for the trimmed offset and the
+       slicer preamp's .noise in quadrature with the front end's.
+     - bench ``model`` budget terms (run CI8); tests/review/f5_model_known_answers.py case
+       budget
    * - T10
      - The F1 guard passed with a DAC unpowered, and the 13 level shifters were invisible
        to it.
      - medium
-     - A VDD band of +-3 % around the cells' expected sum, and each level shifter's output
-       checked against its bit.
-     - known-answer case with one DAC unpowered that must stop the bench; bench ``lane``
-       (to be run)
+     - A VDD band of +-3 % around the cells' expected sum, a stop when the smallest idac
+       draws under 3 % of it, and each level shifter's output checked against its bit.
+     - tests/unit/test_guards.py (any one of the ten DACs unpowered stops the bench);
+       bench ``lane`` (run CI8)
    * - T11
      - The CTLE search ran to the top code on both channels: the long channel was
        over-equalised, and the short channel's codes 4 to 7 drove up to 871 mVppd into the
        slicers at slow_cold.
      - high
-     - The search stops at the code where h1 crosses zero, so the DFE takes the rest; the
-       short channel's range is kept under 600 mVppd at the slicer.
-     - bench ``logic``, training within one code of the model's h1 zero crossing on both
-       channels; slicer input under 600 mVppd at every corner (to be run)
+     - The search stops at the first code with h1 at or below zero and keeps the one of
+       that code and the one before with the smaller h1; the short mode searches codes 0
+       to 3.
+     - bench ``logic`` cases train_short_channel and train_long_channel (within one code
+       of the model's crossing; run CI8); tests/review/f3_f4_gain_plan.py (at most 541
+       mVppd at slow_cold; run CI8)
    * - T12
      - A new user's commands failed or were silent: ``make model`` and ``make lane``
        printed nothing, ``make test`` failed on a fresh clone, ``make plots`` read a path
@@ -301,23 +315,24 @@ and its row stays in signoff/pending.
      - low
      - README as a user guide with ports, registers, training and results; runs defined in
        doc/runs.md; ``make model`` and ``make lane`` follow the bench's log; the tests of
-       the last signoff run moved to ``make test-run``; ``make plots`` from a named run.
-     - a fresh clone following the README exits 0 at every step: ``TEST_JOBS=1 make test``
-       on fresh clones of commits b514fae (19 passed, 0 failed, 1 listed miss; 34 minutes)
-       and 4c9d763 (24 passed, 0 failed; 26.5 minutes, 29 CPU minutes) exited 0; ``make
-       model`` followed its log and exited 0; ``make lane`` and ``make plots`` to be run
+       the last signoff run moved to ``make test-run``; ``make plots`` from a named run;
+       ``make model-params`` writes the logic bench's model file with its run.
+     - ``TEST_JOBS=1 make test`` on a fresh clone of 4c9d763 (24 passed, 0 failed; 26.5
+       minutes, 29 CPU minutes) and ``make model`` exited 0; ``make test`` in run CI8;
+       ``make plots`` from run CI8; ``make lane`` on a fresh clone not run
    * - T13
      - The lane on the 20 dB channel trained the RTL on the long channel's model, so its
        conditioned eye was 41 mV smaller than the eye without the DFE.
      - medium
-     - The logic trains on the model of the channel that the lane runs.
-     - the 20 dB lane prints the trained codes and both eyes; the conditioned eye within
-       one h1 LSB of the unconditioned one or larger (to be run)
+     - The 20 dB channel trains on its own model in long mode.
+     - run D1 (schematic, typical): h1 +6 in place of -6, 0 errors in 176 bits, eye 165.8
+       mV with the DFE and 154.8 mV without; tests/unit case of the 20 dB training model
    * - T14
      - The model could not follow the short channel at slow_cold: 357 mV on the
        transistors against 437 mV in the model, 22.5 % apart, because the slicers compress
        at the over-equalising codes.
      - medium
-     - T11's fix keeps the short channel's slicer input linear; model_agreement is held on
-       the short channel too.
-     - the short channel's lane at every corner with model_agreement printed (to be run)
+     - T11's range keeps the short channel's slicer input linear.
+     - run S1 (schematic, slow_cold, trained code 1): 0 errors in 176 bits, eye 275.1 mV
+       against the model's 307.0 mV, 11.6 % apart; the short channel joins CI with both
+       channel modes (later work)

@@ -25,6 +25,16 @@ and the date and the neighbouring runs place it. Times that were not recorded ar
 | CI5 | `.ci/run` on a fresh clone, no HOME | d56d069 | 8 cores | 2026-12-20 | | | stopped on the lane's DAC-threshold deck at fast (no operating point) |
 | CI6 | `.ci/run` on a fresh clone, no HOME | 0d91d7f | 8 cores, idle | 2026-12-20 | | | signoff/frontend.toml SIGNOFF OPEN; signoff/lane.toml's spec stage missed row soa at slow; stopped in its faults stage, so neither its verdict nor `make test` was reached. The source of most lane figures in the README |
 | CI7 | `.ci/run` | c372e90 | 8 cores | 2026-12-20 | | | started with row soa on signoff/pending; its result is not recorded |
+| TM1 | `make timing` | fb8c7a2 | 8 cores, other runs going | 2026-12-21 | | | the logic's timing estimate before place and route at the slow and fast Liberty (T4) |
+| LB1 | `python3 benches/logic.py` on a fresh clone | 5686159 | 8 cores, other runs going | 2026-12-21 | 6.8 min | | the logic bench with the cases of the trained lane's repairs: 0 failures, 14 cases, 0 unknown outputs |
+| P1 | `python3 benches/phase.py LANE_WORK --out DIR` on the work folders of a lane run at a809cb1 | 1d00621, 3454473 (slow) | 8 cores, load about 15 | 2026-12-21 | 5 to 6 min a corner | 8 to 12 CPU minutes a corner | the phase deck standalone at every corner, and once at typical with the characterised delay made 20 ps too long in a copy |
+| O4 | `signoff sim signoff/lane.toml offset --corner typical --samples 20 -j 3` on an archive of 4a9ce3d | 4a9ce3d | 8 cores, load 6 to 15 | 2026-12-21 | 52 min | 120 min | the cheaper offset bench's 20 samples: both rows met |
+| M1 | `signoff sim signoff/lane.toml model --corner CORNER --samples 0`, then `make model-params` at typical | d2a8bb8, 613e7ac | 8 cores, other runs going | 2026-12-21 | | | the model with the slicer's .noise and the offset bound at every corner (T9) |
+| L4 | `signoff sim signoff/lane.toml lane --corner typical` and `--corner slow`, `python3 benches/lane.py --corner fast` and `--corner slow_cold` | dd343a3 (typical), beea963 (slow), dd343a3's bench on 5c892ad (fast, slow_cold) | 8 cores, other runs going | 2026-12-21 | 17 to 31 min a corner | | the lane bench with the first-half carry step, the SE stretch and the VDD band, without the phase deck |
+| D1 | `python3 benches/lane.py --channel 20db --corner typical` | dd343a3's bench on dd3b94d | 8 cores, other runs going | 2026-12-21 | | | the 20 dB channel trained on its own model (T13) |
+| S1 | `signoff sim signoff/sweeps/lane_short.toml lane_short --corner slow_cold --samples 0 -j 1` | dd343a3's bench on dd3b94d | 8 cores, other runs going | 2026-12-21 | | | the short channel's lane at slow_cold with the short range 0 to 3 (T14) |
+| I1 | `signoff sim signoff/lane.toml idac_step --corner CORNER --samples 0` and `python3 benches/crossed.py --only idac_step --jobs 2` | d2a8bb8 | 8 cores, other runs going | 2026-12-21 | | | the idac's sign steps at every corner and every crossing, on the committed cell and on the sign stages tried for T1 |
+| CI8 | `.ci/run` on a fresh clone, empty HOME | 1644b0d | 8 cores, idle | 2026-12-21 | see README | see README | both configurations, `make test` beside the sign-off, `make test-run` |
 
 Runs made by the make targets are named after the target (for example "make lane") and are
 kept in build/signoff/ until the next run of the same bench. A figure from such a run is
