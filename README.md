@@ -200,9 +200,9 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make logic` | the logic bench around the model file | about 3 minutes |
 | `make model-params` | the model file that the logic bench reads (tests/cases/model_params_typical.json) and the bathtub plot, from one model run at typical | about 3 CPU minutes |
 | `make build` | regenerates the channel and hierarchy netlists | |
-| `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 35 minutes (CI4) |
+| `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 60 minutes (CI8) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
-| `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 4 CPU minutes a sample |
+| `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 6 CPU minutes a sample (CI8, 8 cores busy) |
 | `make timing` | the logic's timing before layout: Yosys on sg13g2_stdcell, OpenSTA at the slow and fast Liberty with a 5 % derate and ideal clocks; prints the cell area and the worst setup and hold slack at each | |
 | `make lane-corners` | longer sweep: the lane bench at every corner, one after another, each result in doc/sweeps/ | |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
@@ -231,71 +231,78 @@ Each run named here is defined in doc/runs.md. Figures are from ngspice on the t
 circuits (schematic, because nothing is drawn or extracted yet), from the model, or from the
 channel models alone, as the source column says. A transistor run proves no low error rate,
 so the bits simulated are given. A margin from the model is an estimate that assumes the
-front end's .noise carried to the slicer and 300 fs rms of clock jitter. No compliance with
-any standard is claimed, and the channels are the project's own models.
+front end's and the slicer preamp's .noise carried to the slicer, the trimmed offset at the
+specification's 10 mV bound and 300 fs rms of clock jitter. No compliance with any standard is
+claimed, and the channels are the project's own models.
 
 | what | typical | slow | slow_cold | fast | limit or target | source | run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at S0..S7, long channel | 0 | 0 | 0 | 0 | 0 | schematic | CI6, bench lane |
-| bits compared | 176 | 176 | 176 | 168 | >= 127 | schematic | CI6, bench lane |
-| DFE-conditioned eye height at the slicer input, long channel (mV) | 250 | 266 | 306 | 197 | >= 40 at the slow corners | schematic | CI6, bench lane |
-| DFE-conditioned eye width (UI) | 0.81 | 0.83 | 0.80 | 0.83 | >= 0.35 at the slow corners | schematic | CI6, bench lane |
-| eye height without the DFE term (mV) | 242 | 268 | 254 | 197 | printed (F2) | schematic | CI6, bench lane |
-| model pattern eye against the transistor eye (%) | 1.6 | 1.6 | 2.1 | 1.8 | <= 20 | model and schematic | CI6, bench lane |
-| npn13G2 SOA warnings with signal | 0 | 46 | 0 | 0 | 0 | schematic | CI6, bench lane (missed at slow, on signoff/pending) |
-| trained CTLE code | 15 | 15 | 15 | 15 | - | RTL on the model | CI6, bench lane |
-| trained h1 code | -6 | -1 | -15 | 0 | - | RTL on the model | CI6, bench lane |
-| trained dLev code | 57 | 55 | 68 | 45 | - | RTL on the model | CI6, bench lane |
-| trained error threshold code | 51 | 54 | 83 | 45 | - | RTL on the model | CI6, bench lane |
-| sample position against the transistor eye's centre (UI) | -0.014 | -0.010 | -0.014 | 0.000 | within 0.1 (R2) | schematic | CI6, bench lane |
-| lane energy, VCC and VDD (pJ/bit) | 10.53 | 9.68 | 9.32 | 11.69 | - | schematic | CI6, bench lane |
-| lane and deserialiser energy (pJ/bit) | 11.27 | | | | <= 12 (stretch 8) | schematic | CI6, goal energy_pj_per_bit |
-| VDD current against the cells' expected sum (mA) | 3.45 / 3.45 | 3.46 / 3.47 | 3.04 / 3.04 | 3.72 / 3.71 | guard (F1) | schematic | CI6, bench lane |
-| error slicer's switching level against its code's threshold (mV) | 181 / 150 | 200 / 173 | 269 / 237 | 136 / 128 | - (open, on signoff/pending) | schematic | CI6, bench lane |
-| timing margin at 1e-12, short channel (UI) | 0.77 | 0.78 | 0.77 | 0.79 | >= 0.2 | model estimate | CI6, bench model |
-| timing margin at 1e-12, long channel (UI) | 0.63 | 0.60 | 0.64 | 0.59 | - | model estimate | CI6, bench model |
-| error DAC headroom over dLev + abs(h1), short channel (mV) | 50 | 54 | 22 | 116 | >= 0 at the slow corners | model | CI6, bench model |
-| error DAC headroom, long channel (mV) | 178 | 207 | 101 | 214 | >= 0 at the slow corners | model | CI6, bench model |
-| DFE deciding a closed eye (h1 = 1.3 h0): errors in bits | | 0 in 134 | 0 in 134 | | 0, >= 127 bits | schematic | CI6, bench dfe |
-| same bench: eye without / with the DFE (mV) | | -129 / 197 | -128 / 199 | | - | schematic | CI6, bench dfe |
-| deserialiser PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic | CI6, bench deser |
-| deserialiser energy (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | - | schematic | CI6, bench deser |
-| termination after trim at 25 C, seen at 0 C (ohm) | 48.7 | 49.7 | 49.7 | 49.8 | 45 to 55 | schematic | CI6, bench term |
-| termination, seen at 100 C (ohm) | 51.4 | 52.9 | 52.9 | 51.6 | 45 to 55 | schematic | CI6, bench term |
-| return loss at the pad, 0.1 to 8 GHz (dB) | 16.6 | 16.2 | 17.9 | 14.8 | >= 8 | schematic | CI6, bench rl |
-| CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic | CI6, bench ctle |
-| slicer offset after trim, worst of five, 0 C / 100 C (mV) | 6.1 / 8.6 | | | | <= 10 | schematic, 20 samples | O3 (outside CI) |
+| PRBS7 errors at S0..S7, long channel | 0 | 0 | 0 | 0 | 0 | schematic | CI8, bench lane |
+| bits compared | 168 | 176 | 176 | 168 | >= 127 | schematic | CI8, bench lane |
+| DFE-conditioned eye height at the slicer input, long channel (mV) | 223 | 259 | 225 | 186 | >= 40 at the slow corners | schematic | CI8, bench lane |
+| DFE-conditioned eye width (UI) | 0.83 | 0.84 | 0.80 | 0.83 | >= 0.35 at the slow corners | schematic | CI8, bench lane |
+| eye height without the DFE term (mV) | 223 | 258 | 225 | 186 | printed (F2) | schematic | CI8, bench lane |
+| model pattern eye against the transistor eye (%) | 1.4 | 2.3 | 3.2 | 2.2 | <= 20 | model and schematic | CI8, bench lane |
+| npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | schematic | CI8, bench lane |
+| phase runs at the placed phase -/+ (half the eye width - 0.1 UI): errors in bits | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, >= 127 bits | schematic on the model's slicer input | CI8, bench lane (T7) |
+| offset applied to the phase runs (UI) | 0.314 | 0.306 | 0.306 | 0.314 | - | model | CI8, bench lane |
+| SE against bit 8j+6 at ETH code 0: errors in words | 0 in 8 | 0 in 8 | 0 in 8 | 0 in 8 | 0 | schematic | CI8, bench lane (T6) |
+| trained CTLE code | 12 | 14 | 9 | 14 | - | RTL on the model | CI8, bench lane |
+| trained h1 code | 0 | 3 | 0 | 0 | - | RTL on the model | CI8, bench lane |
+| trained dLev code | 49 | 52 | 50 | 43 | - | RTL on the model | CI8, bench lane |
+| trained error threshold code | 49 | 49 | 51 | 43 | - | RTL on the model | CI8, bench lane |
+| sample position against the transistor eye's centre (UI) | -0.006 | -0.018 | -0.022 | 0.000 | within 0.1 (R2) | schematic | CI8, bench lane |
+| lane energy, VCC and VDD (pJ/bit) | 10.52 | 9.69 | 9.30 | 11.69 | - | schematic | CI8, bench lane |
+| lane and deserialiser energy (pJ/bit) | 11.25 | | | | <= 12 (stretch 8) | schematic | CI8, goal energy_pj_per_bit |
+| VDD current against the cells' expected sum (mA) | 3.565 / 3.561 | 3.442 / 3.461 | 3.353 / 3.353 | 3.729 / 3.720 | within 3 % (T10) | schematic | CI8, bench lane |
+| error slicer's switching level against its code's threshold (mV) | 137 / 144 | 145 / 157 | 163 / 146 | 136 / 122 | - (open, on signoff/pending) | schematic | CI8, bench lane |
+| timing margin at 1e-12, short channel (UI) | 0.81 | 0.81 | 0.79 | 0.79 | >= 0.2 | model estimate | CI8, bench model |
+| timing margin at 1e-12, long channel (UI) | 0.59 | 0.56 | 0.61 | 0.53 | - | model estimate | CI8, bench model |
+| noise at the slicer, front end and slicer preamp, long channel (mV rms) | 2.01 | 1.97 | 2.11 | 1.98 | - | model (.noise) | CI8, bench model |
+| error DAC headroom over dLev + abs(h1), short channel (mV) | 167 | 173 | 99 | 194 | >= 0 at the slow corners | model | CI8, bench model |
+| error DAC headroom, long channel (mV) | 178 | 207 | 101 | 214 | >= 0 at the slow corners | model | CI8, bench model |
+| DFE deciding a closed eye (h1 = 1.3 h0): errors in bits | | 0 in 134 | 0 in 134 | | 0, >= 127 bits | schematic | CI8, bench dfe |
+| same bench: eye without / with the DFE (mV) | | -129 / 197 | -128 / 199 | | - | schematic | CI8, bench dfe |
+| deserialiser PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic | CI8, bench deser |
+| deserialiser energy (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | - | schematic | CI8, bench deser |
+| termination after trim at 25 C, lowest and highest of the four corners (ohm) | 48.7 to 49.8 at 0 C | 51.4 to 52.9 at 100 C | | | 45 to 55 | schematic | CI8, bench term |
+| return loss at the pad, 0.1 to 8 GHz (dB) | 16.6 | 16.2 | 17.9 | 14.8 | >= 8 | schematic | CI8, bench rl |
+| CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic | CI8, bench ctle |
+| largest idac Vce through sign steps (V) | 1.97 | 1.80 | 2.01 | 2.03 | <= 1.6 (missed, on signoff/pending) | schematic | CI8, bench idac_step |
+| SOA warnings in the same run | 622 | 466 | 1149 | 519 | 0 (missed, on signoff/pending) | schematic | CI8, bench idac_step |
 
 | what | figure | limit | source | run |
 |---|---|---|---|---|
-| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5 to 5.5 / 16 to 16.5 / 20 to 20.5 | channel model | CI6, bench channel |
-| logic bench: failures, cases, unknown outputs | 0, 10, 0 | 0, >= 6, 0 | RTL in Icarus on the model at typical | CI6, bench logic |
-| planted faults caught | 3 of 3 | every fault | schematic and RTL | CI4 |
-| CI time | 34.9 min on 8 cores, 174 CPU minutes | 30 min | - | CI4 |
+| slicer offset after trim, worst of five slicers over 20 samples, 0 C / 100 C | 6.8 / 9.3 mV (0.8 to 6.8 and 2.3 to 9.3 mV a sample) | <= 10 | schematic, fixed-seed mismatch at typical | CI8, bench offset |
+| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5 to 5.5 / 16 to 16.5 / 20 to 20.5 | channel model | CI8, bench channel |
+| logic bench: failures, cases, unknown outputs | 0, 14, 0 | 0, >= 6, 0 | RTL in Icarus on the model at typical | CI8, bench logic |
+| logic timing before place and route, worst setup / hold | slow +0.210 / +0.153 ns, fast +2.350 / +0.008 ns | >= 0 (estimate; the flow rows are on signoff/pending) | Yosys and OpenSTA, 5 % derate, ideal clocks | TM1, `make timing` |
+| short channel at slow_cold: errors, eye against the model | 0 in 176 bits, 275 mV against 307 mV (11.6 %) | <= 20 % | schematic | S1 (outside CI) |
+| 20 dB channel at typical: errors, eye with / without the DFE | 0 in 176 bits, 166 / 155 mV | stretch | schematic | D1 (outside CI) |
+| planted faults caught | 3 of 3 (mux-latch selects crossed by bench dfe, the CTLE's MSB plate by the error DAC's reach, the LMS's h1 step swapped by the logic bench's LMS check) | every fault | schematic and RTL | CI8 |
+| CI time | 60.8 min on 8 cores (the spec stage 49 min, the faults stage 11 min, `make test` beside them) | 30 min aim (missed, on signoff/pending) | - | CI8 |
 
-In run O3 the offset rows are met in all 20 samples (1.3 to 6.1 mV at 0 C, 2.7 to 8.6 mV at
-100 C). The offset bench is now part of signoff/lane.toml, and its rows leave signoff/pending
-once a whole `signoff run` shows them met. The latches' hysteresis in the bench's ramps is 2.8 to 10.7 mV, and the calibration
-trims to its middle. The faults caught in CI4 are the mux-latch selects crossed (33 errors at
-both slow corners of bench dfe), the CTLE's MSB plate on the wrong side (error DAC headroom
--268 mV at slow) and the LMS's h1 sign swapped (2 failures of bench logic). CI4 is the last
-whole run that reached its end. CI6 missed row soa at slow and was stopped in its faults
-stage, so its verdict and its `make test` are not recorded.
+The slicers' offset rows are met in all 20 samples of CI8, and the offset bench prints 0 to 212
+SOA warnings a sample, all at its trim steps, where the offset DACs change sign (the idacs' sign
+steering, signoff/pending). The lane changes no code's sign while data flow, so it prints none.
+The long channel's training now stops where h1 crosses zero, which is why the eyes with and
+without the DFE term agree; the DFE bench still shows the DFE deciding an eye that is closed
+without it.
 
 ## Plots
 
 `make plots` redraws every plot from one run and prints the run's name. By default it reads
-the last `make lane` at typical. After a whole signoff run you can redraw them from that run,
-for example `make plots PLOT_DIR=build/signoff/lane PLOT_RUN=NAME PLOT_CORNERS="typical
-slow_cold"`, and then name the run in doc/runs.md and in the table below.
+the last `make lane` at typical. The plots below were redrawn from run CI8 with `make plots
+PLOT_DIR=<CI8's build/signoff/lane> PLOT_RUN=CI8 PLOT_CORNERS="typical slow_cold"`.
 
 | plot | what | source | run |
 |---|---|---|---|
-| doc/img/channel_loss.png | loss of the three channels | channel models | bench channel |
-| doc/img/eye_typical.png, eye_slow_cold.png | DFE-conditioned eye at the slicer input, long channel | schematic | CI6, bench lane |
-| doc/img/pulse_typical.png, pulse_slow_cold.png | the model's pulse against a fit to the PRBS run | model and schematic | CI6, bench lane |
-| doc/img/bathtub_long_typical.png | bathtub of the long channel at each code | model estimate | `python3 -m model.analysis --corner typical --plot` |
-| doc/img/training_typical.png | rx_logic trained on the model at typical: h1, error threshold, CTLE code | RTL in Icarus on the model | model file tests/cases/model_params_typical.json |
+| doc/img/channel_loss.png | loss of the three channels | channel models | CI8, `make plots` |
+| doc/img/eye_typical.png, eye_slow_cold.png | DFE-conditioned eye at the slicer input, long channel | schematic | CI8, bench lane |
+| doc/img/pulse_typical.png, pulse_slow_cold.png | the model's pulse against a fit to the PRBS run | model and schematic | CI8, bench lane |
+| doc/img/bathtub_long_typical.png | bathtub of the long channel at each code | model estimate | CI8, bench lane at typical |
+| doc/img/training_typical.png | rx_logic trained on the model at typical: h1, error threshold, CTLE code | RTL in Icarus on the model | CI8's model at typical |
+| doc/img/phase_slow.png | the model's eye against sampling phase, with the two phase runs | schematic on the model's slicer input | P1 |
 
 ## Crossed corners
 
