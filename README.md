@@ -280,7 +280,7 @@ claimed, and the channels are the project's own models.
 | short channel at slow_cold: errors, eye against the model | 0 in 176 bits, 275 mV against 307 mV (11.6 %) | <= 20 % | schematic | S1 (outside CI) |
 | 20 dB channel at typical: errors, eye with / without the DFE | 0 in 176 bits, 166 / 155 mV | stretch | schematic | D1 (outside CI) |
 | planted faults caught | 3 of 3 (mux-latch selects crossed by bench dfe, the CTLE's MSB plate by the error DAC's reach, the LMS's h1 step swapped by the logic bench's LMS check) | every fault | schematic and RTL | CI8 |
-| CI time | 60.8 min on 8 cores (the spec stage 49 min, the faults stage 11 min, `make test` beside them) | 30 min aim (missed, on signoff/pending) | - | CI8 |
+| CI time | 60.8 min on 8 cores (the spec stage 49 min, the faults stage 11 min, `make test` beside them); about 380 CPU minutes estimated from the benches' own figures, so about 190 min on 2 cores | 30 min aim on 8 cores, CI's 120 min (both missed, on signoff/pending) | - | CI8 |
 
 The slicers' offset rows are met in all 20 samples of CI8, and the offset bench prints 0 to 212
 SOA warnings a sample, all at its trim steps, where the offset DACs change sign (the idacs' sign
