@@ -318,8 +318,8 @@ and its row stays in signoff/pending.
        the last signoff run moved to ``make test-run``; ``make plots`` from a named run;
        ``make model-params`` writes the logic bench's model file with its run.
      - ``TEST_JOBS=1 make test`` on a fresh clone of 4c9d763 (24 passed, 0 failed; 26.5
-       minutes, 29 CPU minutes) and ``make model`` exited 0; ``make test`` in run CI8;
-       ``make plots`` from run CI8; ``make lane`` on a fresh clone not run
+       minutes, 29 CPU minutes) and ``make model`` exited 0; ``make test`` in run CI8 (25 passed);
+       ``make plots`` from run CI8; ``make lane`` on a fresh clone with an empty HOME showed every step and exited 0 (run ML1)
    * - T13
      - The lane on the 20 dB channel trained the RTL on the long channel's model, so its
        conditioned eye was 41 mV smaller than the eye without the DFE.
