@@ -1,6 +1,7 @@
 ctle: CTLE boost per code
 .csparam vddv={vdd}
 .option warn=1
+.options maxwarns=1000000
 
 * supplies, one vcc source a block
 Vcc0 vcc0 0 {vcc}

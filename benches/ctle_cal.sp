@@ -1,6 +1,7 @@
 ctle_cal: CTLE1 calibration steering
 .csparam vddv={vdd}
 .option warn=1
+.options maxwarns=1000000
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Iref vcc iref 100u

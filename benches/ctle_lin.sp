@@ -1,6 +1,7 @@
 ctle_lin: CTLE linearity
 .csparam vddv={vdd}
 .option warn=1
+.options maxwarns=1000000
 Vcc1 vcc1 0 {vcc}
 Vcc2 vcc2 0 {vcc}
 Vcc3 vcc3 0 {vcc}

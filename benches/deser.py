@@ -154,7 +154,7 @@ def deck(hdr_lines, vcc, vdd, tstop, words, bits, t_clk0, t_data0, t_step):
     vec = ["v(ck250)", "v(xrx.c2g)"] + [f"v(d{i})" for i in range(64)] + \
         [f"v(e{j})" for j in range(8)] + ["i(Vccc)", "i(Vdd)", "i(Vccd)"]
     th = f"{vdd / 2:g}"
-    s += [".option warn=1",
+    s += [".option warn=1", ".options maxwarns=1000000",
           ".control",
           "set wr_singlescale",
           "set wr_vecnames",

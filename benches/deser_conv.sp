@@ -35,6 +35,7 @@ Xld yd ckl q0 q1 vddl 0 cmos_demux12
 Vckl ckl 0 0
 Xlk yk yk2 vddl 0 cmos_div2
 .option warn=1
+.options maxwarns=1000000
 .tran 1p 16n 0 2p
 * duty of yd over one 1 ns period; of yk over two 500 ps periods; delays from the inputs
 .meas tran d_r1 when v(yd)='vdd/2' rise=13

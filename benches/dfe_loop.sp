@@ -1,5 +1,6 @@
 dfe_loop: DFE loop
 .option warn=1
+.options maxwarns=1000000
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Iref vcc iref 100u

@@ -1,6 +1,7 @@
 fe_ac: front-end AC gain
 .csparam vddv={vdd}
 .option warn=1
+.options maxwarns=1000000
 Vccfe vccfe 0 {vcc}
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 retime_ff: error retime flip-flop
 .option warn=1
+.options maxwarns=1000000
 Vcc vcc 0 {vcc}
 Iref vcc iref 100u
 Rref vcc iref 1Meg

@@ -1,6 +1,7 @@
 sbuf: slicer buffer
 .csparam vccv={vcc}
 .option warn=1
+.options maxwarns=1000000
 
 * supplies and bias
 Vcc3 vcc3 0 {vcc}

@@ -1,5 +1,6 @@
 slicer_tcq: slicer clock-to-output and sensitivity
 .option warn=1
+.options maxwarns=1000000
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 * bench reference: 100 uA through its own 1 Mohm

@@ -71,6 +71,7 @@ def deck(corner, d, t_first, tstop, title="r1_dfe_loop"):
     body = f"""{title}
 {spicelib.header(corner)}{spicelib.cell_includes()}
 .option warn=1
+.options maxwarns=1000000
 Vcc vcc 0 {{vcc}}
 Vdd vdd 0 {{vdd}}
 Iref vcc iref 100u
