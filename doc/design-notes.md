@@ -618,3 +618,11 @@ The lane's R8 step took h1 from -1 to 0 at slow (46 SOA warnings in CI6), ran th
 the trained code at typical and stepped 0 to 0 at fast, from a fallback to one code less and a
 mid-run step. The step now keeps the trained sign, moves to ETH when h1 is within three codes of
 zero, and sits in the first half only.
+
+### Warning cap left in place in nine decks (T2)
+Nine block decks and the deserialiser bench set warn=1 without lifting ngspice's cap, so the
+crossed-corner runner and the deserialiser's own count read at most five warnings (deser
+printed 5 at every crossing). Every such deck now lifts the cap. The deserialiser bench then
+printed 133 warnings at typical, all within the first nanosecond of its supply ramp (the 4 GHz
+divider's followers and the bias reference, up to 1.83 V); splitting power-up from signal there
+is open (signoff/pending).
