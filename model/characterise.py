@@ -448,8 +448,9 @@ def ac_codes(ctx, trim_code, codes, tag, with_rin=False):
     folder = ctx.work / f"ac_{tag}"
     fe = [f"xafe.{n}" for n in chain.fe_out]
     c2 = [f"xafe.{n}" for n in chain.ctle2_out]
+    # ngspice 45 aborts a noise analysis under KLU
     deck += (".csparam vdd_value={vdd}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             "option numdgt=9\n")
+             "option numdgt=9\noption sparse\n")
     if with_rin:
         deck += (f"ac lin 1 {F_TRIM:g} {F_TRIM:g}\nlet rin_ohm = real({ZIN}) / 2\n"
                  f"print rin_ohm >> {values_path(ctx, f'ac_{tag}')}\ndestroy all\n")
@@ -667,6 +668,7 @@ def slicer_noise(ctx, op):
             + "Gip in_p sbp in_p sbp 0.01\nGin in_n sbn in_n sbn 0.01\n"
             + "Vvin vin 0 dc 0 ac 1\n"
             + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+            + "option sparse\n"
             + f"noise v({pins['ofsp']}, {pins['ofsn']}) vvin {lin}\nsetplot noise1\n"
             + f"wrdata {folder / 'noise.dat'} inoise_spectrum onoise_spectrum\n.endc\n.end\n")
     log = run_deck(deck, folder, "slicer_noise")
