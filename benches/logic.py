@@ -10,6 +10,7 @@ import sys
 import tempfile
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +18,7 @@ TESTS = ROOT / "tests/logic"
 PARAMS = ROOT / "tests/cases/model_params_typical.json"
 MISSES = ROOT / "tests/listed_misses.txt"
 TIMEOUT_S = 1800
+JOBS = 4
 
 
 def progress(message):
@@ -105,12 +107,37 @@ def known_answers():
     return int(summary.group(1)), int(summary.group(2))
 
 
-def run_child(command):
+def case_names():
+    """The cocotb cases of the lane-loop module, in file order."""
+    text = (TESTS / "test_lane_loop.py").read_text()
+    names = re.findall(r"^@cocotb\.test\([^)]*\)\s*\nasync def (\w+)", text, flags=re.M)
+    if not names:
+        raise SystemExit("no cocotb case found in test_lane_loop.py")
+    return names
+
+
+def run_case(work, name, params):
+    """Exit code of one case's child (its own build and folder); None when it timed out."""
+    folder = work / name
+    for stale in ("results.xml", "unknown_outputs.json"):
+        (folder / stale).unlink(missing_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    code = run_child([sys.executable, __file__, "--simulate", "--work", str(folder),
+                      "--params", str(params.resolve()), "--case", name],
+                     folder / "cocotb.log")
+    what = "timed out" if code is None else f"exit {code}"
+    progress(f"{name}: {what} after {time.time() - started:.0f} s")
+    return code
+
+
+def run_child(command, log):
     """Exit code of a child run in its own process group; None when it timed out.
 
     The simulator is a grandchild, so a time-out ends the whole group."""
-    child = subprocess.Popen(command, cwd=ROOT, start_new_session=True)
-    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(3))
+    with open(log, "w") as out:
+        child = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=out,
+                                 stderr=subprocess.STDOUT)
     try:
         return child.wait(timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:
@@ -128,6 +155,7 @@ def main():
     parser.add_argument("--work", type=Path)
     parser.add_argument("--simulate", action="store_true", help=argparse.SUPPRESS)
     args = parser.parse_args()
+    signal.signal(signal.SIGTERM, lambda number, frame: sys.exit(3))
 
     if args.work:
         work = args.work
@@ -153,26 +181,26 @@ def main():
     if checks is None:
         return 2
 
-    # Run the cases in a child, under a time limit
-    for stale in ("results.xml", "unknown_outputs.json"):
-        (work / stale).unlink(missing_ok=True)
-    progress(f"cocotb on Icarus in {work}, parameters {args.params}")
-    command = [sys.executable, __file__, "--simulate", "--work", str(work),
-               "--params", str(args.params.resolve())]
-    if args.case:
-        command += ["--case", args.case]
-    started = time.time()
-    returncode = run_child(command)
-    if returncode is None:
-        progress(f"timed out after {TIMEOUT_S} s")
-        return 2
-    progress(f"simulation exit {returncode} after {time.time() - started:.0f} s")
-    if returncode != 0:
+    # Run the cases, each in its own child under a time limit, a few at once
+    cases = [args.case] if args.case else case_names()
+    progress(f"cocotb on Icarus in {work}, parameters {args.params}, "
+             f"{len(cases)} cases, {JOBS} at once")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        codes = dict(zip(cases, pool.map(lambda name: run_case(work, name, args.params), cases)))
+    broken = [name for name, code in codes.items() if code != 0]
+    if broken:
+        progress("no result from " + ", ".join(broken))
         return 2
 
     # Cases and failures
+    names, failed = [], []
     try:
-        names, failed = results(work)
+        for name in cases:
+            got, bad = results(work / name)
+            if got != [name]:
+                raise RuntimeError(f"{name}: results file lists {got}")
+            names += got
+            failed += bad
     except (RuntimeError, ElementTree.ParseError) as error:
         progress(str(error))
         return 2
@@ -185,13 +213,16 @@ def main():
     for name in names:
         verdict = "miss" if name in misses else "FAIL" if name in failed else "pass"
         progress(f"{verdict}  {name}")
+    for name in failed:
+        tail = (work / name / "cocotb.log").read_text(errors="replace").splitlines()[-40:]
+        progress(f"{name}, end of its log:\n" + "\n".join(tail))
     for name in misses:
         progress(f"listed miss {name}: {listed[name]}")
     for name in stale:
         progress(f"listed miss {name} passes now: take it off tests/listed_misses.txt")
 
     # Unknown outputs from the reset case
-    unknown_file = work / "unknown_outputs.json"
+    unknown_file = work / "reset_outputs_known" / "unknown_outputs.json"
     if not args.case and not unknown_file.exists():
         progress("the reset case wrote no count of unknown outputs")
         return 2
