@@ -626,3 +626,14 @@ printed 5 at every crossing). Every such deck now lifts the cap. The deserialise
 printed 133 warnings at typical, all within the first nanosecond of its supply ramp (the 4 GHz
 divider's followers and the bias reference, up to 1.83 V); splitting power-up from signal there
 is open (signoff/pending).
+
+### Noise analysis aborted under KLU (CI time)
+With KLU as the linear solver in every deck, ngspice 45 printed "noise simulation(s) aborted" in
+the model's slicer-noise and AC decks, and `make test` failed in F5's characterisation. Those two
+decks set `option sparse` before their analyses; every other deck keeps KLU (same waveforms, 15 %
+less CPU on the phase deck).
+
+### Logic bench on the faults stage's path (CI time)
+The 14 cases ran one after another in one Icarus process, 7.7 minutes wall, in the spec stage and
+again for the planted LMS fault. Each case now runs in its own child, four at once (2.0 minutes);
+the planted fault still fails five cases.
