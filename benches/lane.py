@@ -23,21 +23,24 @@ UI = 62.5e-12
 GBPS = 16e9
 GROUPS = ["fe", "eq", "dfe", "clk", "dmx", "aux"]
 T_RAMP = 300e-12
-# clock start: the error DAC's current comes within 1 % of its final value 5.6 ns after the
-# supply ramp at typical and 8.4 ns at slow (its unit-sink gate line and the bias line's
-# ringing), so the clock starts at 10 ns and the eyes and bits are read from 12 ns
-T_CK = 10.0e-9
+# clock start: the h1 DAC's current comes within 1 % of its final value 7.1 ns after the
+# supply ramp at slow, so the clock starts at 7 ns and the first bits are compared from about
+# 9.2 ns. The error DAC (8.4 ns at slow) holds code 0 until the SE stretch ends at UI 90, and
+# the power-up's SOA warnings end before 1.6 ns at every corner.
+T_CK = 7.0e-9
 T_DATA = T_CK + 0.5e-9
+# Largest time step: against 2 ps the typical eye is 0.6 mV lower at 3 ps and 1.3 mV at 4 ps,
+# and a 5 ps step stopped on "timestep too small" in the CK2 converter.
+MAX_STEP = 3e-12
 MAXWARNS = 2000000
 SETTLE_UI = 24
 PIPELINE_UI = 24
-PRBS_BITS = 200
+# 127 compared bits need 16 words after the first that the data can reach (about 27 UI)
+PRBS_BITS = 168
 PULSE_PRE, PULSE_POST = 4, 12
-# the run's code phases, as fractions of its bits: the carry step, the end of the SE
-# stretch at ETH code 0 and the trained codes of the second half
-STEP_AT, SE_STRETCH_END, TRAINED_AT = 0.25, 0.45, 0.5
-# an ETH carry step takes the stretch's end and this fraction after it
-ETH_STEP_AT = 0.475
+# code phases in UI of a PRBS_BITS run, scaled to other lengths: the carry step, the end of
+# the SE stretch at ETH code 0, an ETH carry step and the trained codes
+STEP_UI, SE_STRETCH_END_UI, ETH_STEP_UI, TRAINED_UI = 50, 90, 95, 100
 VDD_BAND = 0.03
 # SE taken from these bits beside 8j+6 must show in the stretch: the retiming slips whole
 # 4 and 2 GHz periods (2, 4 and 8 UI), and a neighbour UI is the unit tests' case
@@ -337,15 +340,20 @@ def step_plan(h1, eth):
 
 
 def code_phases(codes, bits):
-    """(first UI, h1 code, eth code) of each phase of the run. The first half holds the
-    carry step and the SE stretch at ETH code 0, the second runs at the trained codes."""
+    """(first UI, h1 code, eth code) of each phase of the run. The first part holds the
+    carry step and the SE stretch at ETH code 0, the rest runs at the trained codes."""
     h1, eth = codes["h1"], codes["eth"]
     dac, before, after = step_plan(h1, eth)
-    step, stretch, trained = (int(f * bits) for f in (STEP_AT, SE_STRETCH_END, TRAINED_AT))
+    step, stretch, eth_step, trained = (phase_ui(u, bits) for u in
+                                        (STEP_UI, SE_STRETCH_END_UI, ETH_STEP_UI, TRAINED_UI))
     if dac == "h1":
         return [(0, before, 0), (step, after, 0), (stretch, after, eth), (trained, h1, eth)]
-    return [(0, h1, 0), (stretch, h1, before), (int(ETH_STEP_AT * bits), h1, after),
-            (trained, h1, eth)]
+    return [(0, h1, 0), (stretch, h1, before), (eth_step, h1, after), (trained, h1, eth)]
+
+
+def phase_ui(ui, bits):
+    """A code phase's first UI in a run of `bits`."""
+    return int(round(ui * bits / PRBS_BITS))
 
 
 def ramp(v, t=T_RAMP):
@@ -555,7 +563,7 @@ def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay,
 def prbs_control(work, tstop, save):
     # the power-up before the clock is simulated but not written
     return (f".options warn=1 maxwarns={MAXWARNS}\n"
-            f".tran 0.5p {tstop:.4e} {T_CK - 1e-9:.4e} 2p uic\n"
+            f".tran 0.5p {tstop:.4e} {T_CK - 1e-9:.4e} {MAX_STEP:.3g} uic\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"save {' '.join(save)}\nrun\nwrdata {work / 'prbs.dat'} {' '.join(save)}\n.endc\n")
 
@@ -602,7 +610,7 @@ def plan(a, work, blocks, codes, fig):
     ck_delay = clock_delay(t0, m_centre, blocks["ck8_to_decision_ps"] * 1e-12)
     fig["ck_delay_ps"] = ck_delay * 1e12
     return dict(work=work, blocks=blocks, codes=codes, bits=sources.prbs7(a.bits), t0=t0,
-                phases=phases, se_end=t0 + int(SE_STRETCH_END * a.bits) * UI,
+                phases=phases, se_end=t0 + phase_ui(SE_STRETCH_END_UI, a.bits) * UI,
                 trained=t0 + phases[-1][0] * UI, h1_v=h1_v,
                 pulse=pulse, window=pulse_window(pulse.t, pulse.p), m_height=m_height,
                 ck_delay=ck_delay)
@@ -659,7 +667,7 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
     tstop = run["t0"] + len(bits) * UI
     import phase
     phase_run = phase.start(header, netlist, vcc, vdd, codes, blocks, run, work / "phase")
-    with Step(f"PRBS run, {len(bits)} UI of the whole lane (13 to 20 CPU minutes)"):
+    with Step(f"PRBS run, {len(bits)} UI of the whole lane (7 to 10 CPU minutes)"):
         log = spicelib.run(text + prbs_control(work, tstop, save) + ".end\n", work, "prbs",
                            timeout=3 * 3600)
     with Step("comparison"):

@@ -30,10 +30,6 @@ BITS = 136
 TAIL_UI = 6
 # decisions are read from this many UI after the pulse's peak has reached the slicers
 SETTLE_UI = 4
-# The deck starts 3 ns (24 CK8 periods) sooner after the supply ramp than the lane. The h1
-# DAC is within 1 % 7.1 ns after the ramp at slow, and the first decision read here is
-# sampled near 7.8 ns.
-SHIFT = 24 * 2 * UI
 # data source grid
 STEP = 2e-12
 # buffer output resistance: the slicer buffer's own load resistor
@@ -144,14 +140,12 @@ def levels(codes):
 
 def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, v_src,
          tstop, out):
-    """The lane's start less SHIFT: supplies ramped, then the clock and the data. No
-    operating point of this deck is found (rx_clk's latches at a balanced clock)."""
+    """The lane's start: supplies ramped, then the clock and the data. No operating point
+    of this deck is found (rx_clk's latches at a balanced clock)."""
     supplies = ("".join(f"Vcc_{g} vcc_{g} 0 {ramp(vcc)}\n" for g in ["dfe", "clk", "dmx", "aux"])
                 + f"Vdd vdd12 0 {ramp(vdd)}\nVccref vcc_ref 0 {ramp(vcc)}\n"
                 + f"Iiref vcc_ref iref {ramp('100u')}\nRiref vcc_ref iref 1Meg\n"
                 + "Xbias iref vb vcc_aux 0 bias\n")
-    t_src = np.concatenate([[0.0], np.asarray(t_src[1:]) - SHIFT])
-
     # A behavioural source's pwl() sets no breakpoints, where a PWL source sets one at each
     # of its thousands of points.
     pairs = [f"{a:.5e},{b:.5g}" for a, b in zip(t_src, v_src)]
@@ -161,7 +155,7 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
             + source_legs(ramp(f"{cm:.4f}")))
     ports = {"vss": "0", "vcc_dfe": "vcc_dfe"}
     body = (supplies
-            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK - SHIFT + ck_delay, name="ck")
+            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK + ck_delay, name="ck")
             + "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
               "vcc_clk 0 rx_clk\n"
             + gen_lane.wrap("Xdfe " + " ".join(ports.get(p, p) for p in gen_lane.DFE_PORTS)
@@ -177,7 +171,7 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
             + dfe.code_sources(code_levels, vdd, ramp) + data
             + "* clock coupling capacitors hold clk_rx's input common mode from the start\n"
             + f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n")
-    start = f".tran 0.5p {tstop - SHIFT:.4e} {lane.T_CK - SHIFT - 1e-9:.4e} {TMAX:.3g} uic\n"
+    start = f".tran 0.5p {tstop:.4e} {lane.T_CK - 1e-9:.4e} {TMAX:.3g} uic\n"
     save = ["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)"]
     includes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk"))
     return (f"* phase deck\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
@@ -303,7 +297,7 @@ def one_phase(name, plan, work):
     if not re.search(r"^\s*\d+ : ", log, re.M) or lane.braced_nodes(log):
         raise PhaseError(f"{name}: expanded listing missing or with a renamed node")
     d = lane.read_dat(out)
-    t = d["time"] + SHIFT
+    t = d["time"]
     times, bits, least = reads(t, d["v(dep)"] - d["v(den)"], d["v(dop)"] - d["v(don)"],
                                plan["t_read"])
     lag, residual = input_fit(t, d["v(sbp)"] - d["v(sbn)"], np.interp(t, *plan["model"]),

@@ -61,13 +61,13 @@ def main():
         case(f"eth steps where h1 is {h1}", plan == ("eth", 47, 48), f"{plan}")
     case("eth keeps its sign", lane.step_plan(0, -45) == ("eth", -48, -47),
          f"{lane.step_plan(0, -45)}")
-    phases = lane.code_phases({"h1": -6, "eth": 51}, 200)
+    phases = lane.code_phases({"h1": -6, "eth": 51}, lane.PRBS_BITS)
     case("h1 phases", phases == [(0, -8, 0), (50, -7, 0), (90, -7, 51), (100, -6, 51)], f"{phases}")
-    phases = lane.code_phases({"h1": -1, "eth": 51}, 200)
+    phases = lane.code_phases({"h1": -1, "eth": 51}, lane.PRBS_BITS)
     case("eth phases", phases == [(0, -1, 0), (90, -1, 47), (95, -1, 48), (100, -1, 51)],
          f"{phases}")
     for h1, eth in [(-8, 51), (-1, 54), (0, 45), (-49, 60), (5, 83)]:
-        phases = lane.code_phases({"h1": h1, "eth": eth}, 200)
+        phases = lane.code_phases({"h1": h1, "eth": eth}, lane.PRBS_BITS)
         signs = {h1 >= 0} == {p[1] >= 0 for p in phases}
         first = [p for p in phases if p[0] < 100]
         carry = any(abs(a) // 8 != abs(b) // 8 and abs(abs(a) - abs(b)) == 1
