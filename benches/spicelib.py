@@ -37,7 +37,6 @@ def header(corner="typical"):
         f".lib {MODELS}/cornerDIO.lib {dio}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
-        ".option klu",
     ]
     for k, v in c.get("params", {}).items():
         lines.append(f".param {k}={v}")

@@ -627,11 +627,11 @@ printed 133 warnings at typical, all within the first nanosecond of its supply r
 divider's followers and the bias reference, up to 1.83 V); splitting power-up from signal there
 is open (signoff/pending).
 
-### Noise analysis aborted under KLU (CI time)
-With KLU as the linear solver in every deck, ngspice 45 printed "noise simulation(s) aborted" in
-the model's slicer-noise and AC decks, and `make test` failed in F5's characterisation. Those two
-decks set `option sparse` before their analyses; every other deck keeps KLU (same waveforms, 15 %
-less CPU on the phase deck).
+### KLU as the solver (CI time)
+KLU saved 15 % of the phase deck's CPU with the same waveforms, but ngspice 45 aborted the model's
+noise analyses under it and the offset bench's operating point failed in the npn13G2 thermal
+limiting. Every deck is back on ngspice's default solver, as the tool notes advise; the model's
+noise decks keep an explicit `option sparse`.
 
 ### Logic bench on the faults stage's path (CI time)
 The 14 cases ran one after another in one Icarus process, 7.7 minutes wall, in the spec stage and
