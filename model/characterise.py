@@ -26,9 +26,16 @@ F_POINTS = 512
 NOISE_EVERY = 8
 F_TRIM = 50e6                    # termination read at test, as the term bench does
 RIN_TARGET = 50.0
+# Every operating point of these decks fails its first Newton run at every corner and is
+# found by gmin stepping, so the decks skip that run (the AC deck at slow takes a third less
+# time, its responses within 1e-4 of before).
+NO_FIRST_NEWTON = "option noopiter\n"
 T_RAMP = 300e-12                 # power-up ramp of the timing decks
 T_CK = 1.5e-9                    # clock start, once the bias line has settled
 SETTLE_PERIODS = 8               # clock periods before the first probe
+# largest step of the timing decks: against 2 ps, 4 ps moves the typical CK8-to-decision
+# delay by 0.06 ps and the slicer's clock by 0.3 ps
+MAX_STEP = 4e-12
 DATA_EDGE = 20e-12               # 20-80 % of the bench data edges
 DATA_SWING = 0.15                # volts differential peak at CTLE2's input
 SOURCE_OHM = 100.0               # data source per leg, about CTLE1's output resistance
@@ -363,7 +370,7 @@ def operating(ctx):
             + slicer_load(nl) + static_clock()
             + "* clock receiver alone: its pins are AC coupled, so it sets their CM\n"
             + extract(nl, "rx_clk", [element(clk_rx)[0]], rx_nets, "k_")
-            + ".control\nlisting e\nop\n")
+            + f".control\nlisting e\n{NO_FIRST_NEWTON}op\n")
     probes = {"input_cm_v": ("rxp", "rxn"),
               "cm_fe_out_v": tuple("xafe." + n for n in chain.fe_out),
               "cm_ctle1_out_v": tuple("xafe." + n for n in chain.ctle1_out),
@@ -419,7 +426,7 @@ ZIN = "((v(rxp) - v(rxn)) / ((v(sp) - v(spc)) / 50))"
 
 def trim(ctx):
     deck = afe_deck(ctx, "termination trim at 25 C", afe_levels(0, 0))
-    deck += ".csparam vdd_value={vdd}\n.control\noption temp=25\n"
+    deck += f".csparam vdd_value={{vdd}}\n.control\noption temp=25\n{NO_FIRST_NEWTON}"
     old = afe_levels(0, 0)
     for k in range(16):
         new = afe_levels(k, 0)
@@ -457,7 +464,7 @@ def ac_codes(ctx, trim_code, codes, tag, with_rin=False):
     c2 = [f"xafe.{n}" for n in chain.ctle2_out]
     # ngspice 45 aborts a noise analysis under KLU
     deck += (".csparam vdd_value={vdd}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             "option numdgt=9\noption sparse\n")
+             f"option numdgt=9\noption sparse\n{NO_FIRST_NEWTON}")
     if with_rin:
         deck += (f"ac lin 1 {F_TRIM:g} {F_TRIM:g}\nlet rin_ohm = real({ZIN}) / 2\n"
                  f"print rin_ohm >> {values_path(ctx, f'ac_{tag}')}\ndestroy all\n")
@@ -577,7 +584,7 @@ def preamp_currents(ctx, op, group, slicer_cards, pins):
             + "* threshold nodes held at their own CM once it is known (bench)\n"
             + f"Rhold_p {p} hold_p 1e12\nVhold_p hold_p 0 0\n"
             + f"Rhold_n {n} hold_n 1e12\nVhold_n hold_n 0 0\n"
-            + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\nop\n"
+            + f".control\nlisting e\nset wr_singlescale\nset wr_vecnames\n{NO_FIRST_NEWTON}op\n"
             + f"let threshold_cm_v = (v({p}) + v({n})) / 2\nprint threshold_cm_v >> {path}\n"
             + "".join(f"let bias_{k} = v({v})\nprint bias_{k} >> {path}\n"
                       for k, v in BIAS_NODES.items())
@@ -613,7 +620,7 @@ def dac_currents(ctx, group, dac_cards, pins, code_nets, plan, cm, bias):
             + "* the bias line's nodes start where the slicer's deck found them: from other\n"
             + "* starting points ngspice can drive the reference into saturation and stop\n"
             + ".nodeset " + " ".join(f"v({k})={v:.5f}" for k, v in bias.items()) + "\n"
-            + ".csparam vdd_value={vdd}\n.control\nlisting e\n")
+            + f".csparam vdd_value={{vdd}}\n.control\nlisting e\n{NO_FIRST_NEWTON}")
     old = rest
     for k, (*_, levels) in enumerate(plan):
         deck += alter_levels(old, levels)
@@ -676,7 +683,7 @@ def slicer_noise(ctx, op):
             + "Gip in_p sbp in_p sbp 0.01\nGin in_n sbn in_n sbn 0.01\n"
             + "Vvin vin 0 dc 0 ac 1\n"
             + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-            + "option sparse\n"
+            + f"option sparse\n{NO_FIRST_NEWTON}"
             + f"noise v({pins['ofsp']}, {pins['ofsn']}) vvin {lin}\nsetplot noise1\n"
             + f"wrdata {folder / 'noise.dat'} inoise_spectrum onoise_spectrum\n.endc\n.end\n")
     log = run_deck(deck, folder, "slicer_noise")
@@ -720,8 +727,8 @@ def timing_deck(ctx, op, title, points, tstop, skew):
     ep = slicer_nets(nl, gen_lane.SLICERS[0])
     save = ["v(ck8p)", "v(ck8n)", f"v({ep['ckp']})", f"v({ep['ckn']})", "v(sbp)", "v(sbn)",
             f"v({ep['outp']})", f"v({ep['outn']})"]
-    text += (f".tran 0.5p {tstop:.5e} 0 2p uic\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             f"option numdgt=7\nsave {' '.join(save)}\nrun\n"
+    text += (f".tran 0.5p {tstop:.5e} 0 {MAX_STEP:.3g} uic\n.control\nset wr_singlescale\n"
+             f"set wr_vecnames\noption numdgt=7\nsave {' '.join(save)}\nrun\n"
              "wrdata {dat} " + " ".join(save) + "\n.endc\n.end\n")
     return text, save
 
