@@ -32,6 +32,10 @@ T_DATA = T_CK + 0.5e-9
 # Largest time step: against 2 ps the typical eye is 0.6 mV lower at 3 ps and 1.3 mV at 4 ps,
 # and a 5 ps step stopped on "timestep too small" in the CK2 converter.
 MAX_STEP = 3e-12
+# KLU in the PRBS run and the phase decks alone: they start from uic and run neither an
+# operating point nor a noise analysis, the two that fail under KLU. Their figures are the
+# same, and they take 25 to 29 % less CPU at typical.
+TRANSIENT_SOLVER = ".option klu\n"
 MAXWARNS = 2000000
 SETTLE_UI = 24
 PIPELINE_UI = 24
@@ -562,7 +566,7 @@ def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay,
 
 def prbs_control(work, tstop, save):
     # the power-up before the clock is simulated but not written
-    return (f".options warn=1 maxwarns={MAXWARNS}\n"
+    return (f".options warn=1 maxwarns={MAXWARNS}\n" + TRANSIENT_SOLVER +
             f".tran 0.5p {tstop:.4e} {T_CK - 1e-9:.4e} {MAX_STEP:.3g} uic\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"save {' '.join(save)}\nrun\nwrdata {work / 'prbs.dat'} {' '.join(save)}\n.endc\n")

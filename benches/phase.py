@@ -171,7 +171,8 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
             + dfe.code_sources(code_levels, vdd, ramp) + data
             + "* clock coupling capacitors hold clk_rx's input common mode from the start\n"
             + f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n")
-    start = f".tran 0.5p {tstop:.4e} {lane.T_CK - 1e-9:.4e} {TMAX:.3g} uic\n"
+    start = (lane.TRANSIENT_SOLVER
+             + f".tran 0.5p {tstop:.4e} {lane.T_CK - 1e-9:.4e} {TMAX:.3g} uic\n")
     save = ["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)"]
     includes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk"))
     return (f"* phase deck\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
