@@ -22,9 +22,11 @@ T_CK = 1.5e-9           # the bench clock starts once the bias line has settled
 T_STEADY = 6e-9         # the converted CK2 toggles steadily before this (3.7 ns at slow)
 T_WORD = 4e-9           # CK250 period
 T_TAIL = 0.5e-9         # simulated past the last sampling edge
-T_STEPS = [10e-12, 5e-12]  # maximum time step: 15 ps and more end in "timestep too small" in
-                           # the CK2 converter's followers, saturated while the CML clock
-                           # starts; the second is tried where the first fails that way
+# largest time step, the next tried where one ends in "timestep too small": from 15 ps on,
+# the CK2 converter's followers fail that way while the CML clock starts. At 12.5 ps the
+# figures at typical and slow_cold move by under 0.1 % against 10 ps, the CK2 duty by
+# under 0.15 point.
+T_STEPS = [12.5e-12, 10e-12, 5e-12]
 MIN_BITS = 127
 
 
@@ -154,7 +156,8 @@ def deck(hdr_lines, vcc, vdd, tstop, words, bits, t_clk0, t_data0, t_step):
     vec = ["v(ck250)", "v(xrx.c2g)"] + [f"v(d{i})" for i in range(64)] + \
         [f"v(e{j})" for j in range(8)] + ["i(Vccc)", "i(Vdd)", "i(Vccd)"]
     th = f"{vdd / 2:g}"
-    s += [".option warn=1", ".options maxwarns=1000000",
+    # KLU is safe here: the run solves no operating point, where it fails HBT circuits
+    s += [".option warn=1", ".options maxwarns=1000000", ".option klu",
           ".control",
           "set wr_singlescale",
           "set wr_vecnames",
@@ -197,6 +200,19 @@ def crossings(t, v, th, rising=True):
     a, b = v[:-1] - th, v[1:] - th
     idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
     return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
+
+
+def soa_split(log, deck_text, t_clock):
+    """SOA warnings of a run as (at power-up, with the clock running), split at t_clock.
+    A warning that cannot be read, a count at the deck's warning cap and a warning without
+    a time (an operating point's) raise."""
+    # take out the pause messages first: ngspice can write one into a warning's line
+    paused = re.sub(r"\d+: condition met: stop\s+when time > \S+\ndoAnalyses: pause requested\n"
+                    r"\n?(?:tran )?simulation interrupted\n", "", log)
+    warned = spicelib.soa_warnings(paused, spicelib.deck_maxwarns(deck_text))
+    if any(w[1] is None for w in warned):
+        raise RuntimeError("an SOA warning without a time: the run started from an operating point")
+    return [w for w in warned if w[1] < t_clock], [w for w in warned if w[1] >= t_clock]
 
 
 def main():
@@ -318,7 +334,10 @@ def main():
     i_vdd = -np.trapezoid(v("i(Vdd)")[m], t[m]) / span
     i_vccd = -np.trapezoid(v("i(Vccd)")[m], t[m]) / span
     energy = (vcc * i_vccc + vdd * i_vdd) / GBPS
-    soa = len(re.findall(r"exceeded", log))
+    try:
+        powerup, signal = soa_split(log, text, T_CK)
+    except RuntimeError as e:
+        raise BenchError(str(e)) from e
 
     print(f"bit_errors = {errors}")
     print(f"bits_compared = {compared}")
@@ -331,7 +350,9 @@ def main():
     print(f"hold_ns = {hold * 1e9:.4f}")
     print(f"ck2_duty_min_pct = {100 * min(duties):.3f}")
     print(f"ck2_duty_max_pct = {100 * max(duties):.3f}")
-    print(f"soa_warnings = {soa}")
+    print(f"soa_violations = {len(signal)}")
+    print(f"soa_powerup_warnings = {len(powerup)}")
+    print(f"soa_powerup_peak_v = {max([w[3] for w in powerup], default=0.0):.4f}")
     if compared < MIN_BITS:
         raise BenchError(f"{compared} bits compared, fewer than {MIN_BITS}")
     if not np.isfinite(setup) or not np.isfinite(hold):
