@@ -17,13 +17,22 @@ import spicelib  # noqa: E402
 
 UI = 62.5e-12
 T_CK = 0.3e-9
-# Where ngspice finds no operating point for the loop (slow, 100 C), the loop starts from a
-# supply ramp instead. The clock then starts at 1 ns and the data at 9 ns: the h1 DAC's
-# current comes within 1 % of its final value 7.1 ns after the ramp at slow, the slowest
-# corner for it.
+# ngspice finds no operating point for the loop at the slow corners by Newton, gmin or
+# source stepping, so its own transient operating point (optran) finds it: the supplies
+# step on at 0 with every source held at its value at time 0 (clock and data still), and
+# the transient runs at 10 ps steps for 9 ns, past the 7.1 ns in which the h1 DAC's current
+# comes within 1 % of its final value at slow. The loop's own transient starts there.
+OPTRAN_STEP = 10e-12
+OPTRAN_TIME = 9e-9
+# Where that fails too (the supply step can drive a self-heating npn13G2's temperature to
+# NaN), the loop starts from a supply ramp with the clock held until 8.4 ns and the data
+# from 9 ns. A still circuit takes the time step up to its largest at once.
 LOOP_RAMP = 0.37e-9
-T_CK_RAMP = 1e-9
+T_CK_RAMP = 8.4e-9
 T_DATA_RAMP = 9e-9
+# largest time step of the loop: DE and DO cross within 0.2 ps (mean) and 1.7 ps (worst) of
+# a 2 ps run's at slow, with the same decisions, for two thirds of its time points
+LOOP_STEP = 3e-12
 MAXWARNS = 200000
 
 # synthetic channel at the slicer input (mV): h1 larger than h0, so only the DFE decides
@@ -35,8 +44,9 @@ SEED = 0x5A
 # and slow_cold); the source's edge filter and 150 ohm delay the input about 16 ps
 SAMPLE_LEAD = 25e-12
 T_INPUT = 16e-12
-# run length: bits sent, UI of clock before the data, bits not compared, UI after the last
-N_BITS = 140
+# run length: bits sent (130 compared at a latency of 6 bits), UI of clock before the data,
+# bits not compared, UI after the last
+N_BITS = 136
 LEAD_UI = 8
 SETTLE_UI = 8
 TAIL_UI = 4
@@ -264,22 +274,64 @@ def code_levels(h1, eth):
     return lv
 
 
-def loop_deck(header, cells, vcc, vdd, bits, levels_mv, t0, h1, eth, work, t_ramp=None,
-              clock_cm=None):
-    """The loop from an operating point, or with t_ramp from a supply ramp (clock at
-    T_CK_RAMP, its coupling capacitors charged to clock_cm)."""
-    sup = str if t_ramp is None else (lambda v: f"PWL(0 0 {t_ramp:.4e} {v})")
-    t_ck = T_CK if t_ramp is None else T_CK_RAMP
-    start = ("* supplies at their values: from an operating point, every idac and bias has\n"
-             "* settled when the clock starts (after a 0.3 ns supply ramp at 0 C, the idacs'\n"
-             "* mirrors reached half their current only 6 ns later)\n" if t_ramp is None else
-             "* supplies ramped: no operating point was found, so the data start after the\n"
-             "* idacs have settled\n")
-    body = (start
-            + "".join(f"Vcc_{g} vcc_{g} 0 {sup(f'{vcc:g}')}\n" for g in ["dfe", "clk", "dmx", "aux"])
+def smooth_sources(netlist, t_end):
+    """The netlist with each PWL voltage source made a B source of the same points (a
+    repeated PWL written out to t_end). A PWL source sets a breakpoint at every corner, and
+    after each one ngspice cuts its step to a tenth of the 1 ps to the next corner. A B
+    source sets none, so the edge filters behind these sources set the step."""
+    out, lines, k = [], netlist.split("\n"), 0
+    while k < len(lines):
+        head = re.match(r"V(\w+) (\w+) (\w+) PWL\($", lines[k])
+        if not head:
+            out.append(lines[k])
+            k += 1
+            continue
+        body = []
+        k += 1
+        while k < len(lines) and lines[k].startswith("+"):
+            body.append(lines[k][1:])
+            k += 1
+        text, _, tail = " ".join(body).partition(")")
+        values = [float(x) for x in text.split()]
+        points = list(zip(values[0::2], values[1::2]))
+        if len(values) % 2 or len(points) < 2:
+            raise BenchError(f"PWL source V{head.group(1)} could not be read")
+        repeat = re.fullmatch(r"\s*(?:r=(\S+))?\s*", tail)
+        if not repeat:
+            raise BenchError(f"PWL source V{head.group(1)} has an option this bench does not write out")
+        if repeat.group(1):
+            t_from = float(repeat.group(1))
+            first = [i for i, (tp, _) in enumerate(points) if abs(tp - t_from) < 1e-18]
+            if not first:
+                raise BenchError(f"PWL source V{head.group(1)} repeats from a time it does not hold")
+            cycle = points[first[0]:]
+            period = cycle[-1][0] - cycle[0][0]
+            n = 1
+            while points[-1][0] < t_end:
+                points += [(tp + n * period, v) for tp, v in cycle[1:]]
+                n += 1
+        # pwl() extrapolates its last segment, so the last value is held past t_end
+        points.append((max(t_end, points[-1][0]) + 1e-9, points[-1][1]))
+        items = [f"{tp:.12g},{v:.6g}" for tp, v in points]
+        out.append(f"B{head.group(1)} {head.group(2)} {head.group(3)} V=pwl(time,")
+        out += ["+ " + ", ".join(items[i:i + 6]) + ("," if i + 6 < len(items) else "")
+                for i in range(0, len(items), 6)]
+        out.append("+ )")
+    return "\n".join(out)
+
+
+def loop_deck(header, cells, vcc, vdd, bits, levels_mv, t0, h1, eth, work, clock_cm, ramp=False):
+    """The loop from its transient operating point (the clock from T_CK), or with ramp from
+    a supply ramp (the clock from T_CK_RAMP). The clock's coupling capacitors are charged
+    to clock_cm, and the data start at t0."""
+    sup = (lambda v: f"PWL(0 0 {LOOP_RAMP:.4e} {v})") if ramp else str
+    tstop = t0 + (len(bits) + TAIL_UI) * UI
+    drive = smooth_sources(sources.clock_netlist("ck8p", "ck8n", delay=T_CK_RAMP if ramp else T_CK,
+                                                 name="ck")
+                           + data_netlist(levels_mv, t0, vcc, sup), tstop)
+    body = ("".join(f"Vcc_{g} vcc_{g} 0 {sup(f'{vcc:g}')}\n" for g in ["dfe", "clk", "dmx", "aux"])
             + f"Vdd vdd12 0 {sup(f'{vdd:g}')}\n"
             + f"Iiref vcc_aux iref {sup('100u')}\nRiref vcc_aux iref 1Meg\n"
-            + sources.clock_netlist("ck8p", "ck8n", delay=t_ck, name="ck")
             + "Xbias iref vb vcc_aux 0 bias\n"
             + "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
               "vcc_clk 0 rx_clk\n"
@@ -293,17 +345,16 @@ def loop_deck(header, cells, vcc, vdd, bits, levels_mv, t0, h1, eth, work, t_ram
             + "* CK2 loaded by its converter\n"
             + "Xcv_ck ck2p ck2n cvo_ck vcc_aux vdd12 0 cml2cmos_l\n"
             + code_sources(code_levels(h1, eth), vdd, sup)
-            + data_netlist(levels_mv, t0, vcc, sup))
+            + drive)
     save = ["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)"]
-    tstop = t0 + (len(bits) + TAIL_UI) * UI
     lanes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk"))
     return (f"dfe loop\n{header}{cells}{lanes}{body}"
             f".options warn=1 maxwarns={MAXWARNS}\n"
-            + ("" if t_ramp is None else
-               "* clock coupling capacitors hold clk_rx's input common mode from the start\n"
-               f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n")
-            + f".tran 0.5p {tstop:.4e} 0 2p{'' if t_ramp is None else ' uic'}\n"
+            "* clock coupling capacitors hold clk_rx's input common mode from the start\n"
+            f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n"
+            f".tran 0.5p {tstop:.4e} 0 {LOOP_STEP * 1e12:g}p{' uic' if ramp else ''}\n"
             ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+            + ("" if ramp else f"optran 0 0 0 {OPTRAN_STEP:g} {OPTRAN_TIME:g} 0\n") +
             f"save {' '.join(save)}\nrun\nwrdata {work / 'loop.dat'} {' '.join(save)}\n"
             ".endc\n.end\n")
 
@@ -395,25 +446,27 @@ def loop(a, work, header, cells, vcc, vdd, lsb, fig):
     fig["ck8_to_slicer_clock_ps"] = t_clock * 1e12
     fig["clock_cm_v"] = clock_cm
     fig["loop_from_ramp"] = 0
-    for t_ramp in (None, LOOP_RAMP):
-        t_ck = T_CK if t_ramp is None else T_CK_RAMP
-        t_edge = sources.clock_first_rise(t_ck)
-        lead = LEAD_UI if t_ramp is None else int(np.ceil((T_DATA_RAMP - t_edge) / UI))
+    for ramp in (False, True):
+        t_edge = sources.clock_first_rise(T_CK_RAMP if ramp else T_CK)
+        lead = int(np.ceil((T_DATA_RAMP - t_edge) / UI)) if ramp else LEAD_UI
         t0 = t_edge + lead * UI + t_clock - SAMPLE_LEAD - UI / 2 - T_INPUT
-        start = "an operating point" if t_ramp is None else "a supply ramp"
+        start = "a supply ramp" if ramp else "a transient operating point"
         print(f"loop: {N_BITS} bits from {start}, h0 {H0_MV:g} mV, h1 {H1_MV:g} mV "
               f"(code {h1}), dLev code {eth}", flush=True)
         try:
-            log = run(loop_deck(header, cells, vcc, vdd, bits, levels, t0, h1, eth, work, t_ramp,
-                                clock_cm), work / "loop", "loop")
-            break
-        except BenchError:
-            log_file = work / "loop" / "loop.log"
-            failed = log_file.read_text(errors="replace") if log_file.exists() else ""
-            if t_ramp is not None or "operating point could not be simulated" not in failed:
+            log = run(loop_deck(header, cells, vcc, vdd, bits, levels, t0, h1, eth, work, clock_cm,
+                                ramp), work / "loop", "loop")
+        except BenchError as e:
+            if ramp or "Transient op failed" not in str(e):
                 raise
-            print("loop: no operating point found; the loop starts from a supply ramp", flush=True)
+            print("loop: the transient operating point failed; the loop starts from a supply "
+                  "ramp", flush=True)
             fig["loop_from_ramp"] = 1
+            continue
+        if not ramp and "Transient op finished successfully" not in log:
+            raise BenchError("ngspice did not report the transient operating point as found")
+        break
+    t_ck = T_CK_RAMP if ramp else T_CK
     listed = [l.strip() for l in log.splitlines() if re.match(r"\s*\d+ : ", l)]
     if not listed:
         raise BenchError("the expanded listing was not printed")
