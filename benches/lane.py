@@ -671,7 +671,7 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
     tstop = run["t0"] + len(bits) * UI
     import phase
     phase_run = phase.start(header, netlist, vcc, vdd, codes, blocks, run, work / "phase")
-    with Step(f"PRBS run, {len(bits)} UI of the whole lane (7 to 10 CPU minutes)"):
+    with Step(f"PRBS run, {len(bits)} UI of the whole lane (8 to 11 CPU minutes)"):
         log = spicelib.run(text + prbs_control(work, tstop, save) + ".end\n", work, "prbs",
                            timeout=3 * 3600)
     with Step("comparison"):
