@@ -121,7 +121,7 @@ the name.
 | listing guard | the PRBS deck's `listing e` | stops on any `{` in the expanded netlist |
 | expected VDD current | each 1.2 V cell of lane/ alone at its trained codes, with its own bias cell and operating point, summed | i_vdd_expected_ma, vdd/cells.txt |
 | phase deck | benches/phase.py in a thread of its own, beside the PRBS run | phase/, the phase_ figures |
-| PRBS run | the whole lane from power-up, 200 UI of data, the only whole-lane deck of a corner | prbs.dat, prbs.log |
+| PRBS run | the whole lane from power-up, 168 UI of data, the only whole-lane deck of a corner | prbs.dat, prbs.log |
 | comparison | bits, SE, eyes, pulse fit, currents, guards | figures.txt, lane_result.npz |
 
 Each step prints its start and its end with the elapsed seconds on stderr, and a long
@@ -139,8 +139,9 @@ The PRBS deck is built as follows.
   characterised CK8-to-decision delay (R2).
 - The coupling capacitors start charged to the front end's input common mode from
   characterisation (F7).
-- Every supply ramps from zero over 300 ps. The clock starts at 10 ns and data follow 0.5 ns
-  later, so that the idacs' unit-sink gate lines and the bias line have settled. The power-up
+- Every supply ramps from zero over 300 ps. The clock starts at 7 ns and data follow 0.5 ns
+  later, so that the idacs' unit-sink gate lines and the bias line have settled (the h1 DAC is
+  within 1 % at 6.96 ns at slow, and the error DAC stays at code 0 until UI 90). The power-up
   before the clock is simulated but not written to prbs.dat.
 - `.option warn=1` makes ngspice print the npn13G2 safe-operating-area warnings.
 
@@ -360,7 +361,7 @@ about 100 uA plus md x ilsb plus the full scale (31, 63 or 127 x ilsb) from VDD,
 from VCC. The code current itself comes from VCC through the slicer's load.
 
 The diode is the only source of charge for the gate line that every unit shares, so md
-grows with the number of units it drives. The lane bench's clock starts at 10 ns after the
+grows with the number of units it drives. The lane bench's clock starts at 7 ns after the
 supply ramp to leave the DACs time to settle. No committed deck measures that settling time.
 
 ### mux_latch

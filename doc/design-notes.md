@@ -577,8 +577,8 @@ an AC run of the load, and each run checks the delivered lag (0.1 to 0.3 ps).
 
 ### Phase deck time
 At a 2 ps largest step one run took 555 s at typical, a 10 ps step stopped in the supply ramp, and
-no operating point is found. The deck runs 136 bits at a 4 ps step from the supply ramp, 3 ns
-before the lane's start.
+no operating point is found. The deck runs 136 bits at a 4 ps step from the supply ramp, from
+the lane's own start.
 
 ### Offset bench cost (T8)
 At 5 CPU minutes a sample the 20 samples could not run in CI. A per-transient retry at 2 ps, a
@@ -637,3 +637,28 @@ noise decks keep an explicit `option sparse`.
 The 14 cases ran one after another in one Icarus process, 7.7 minutes wall, in the spec stage and
 again for the planted LMS fault. Each case now runs in its own child, four at once (2.0 minutes);
 the planted fault still fails five cases.
+
+### PRBS run cost (CI time)
+A third of the PRBS run's 756 CPU seconds at typical went to the 9 ns before the clock, where the
+dividers ran free at 4.6 Newton iterations a 2 ps step. The clock now starts at 7 ns (the h1 DAC
+is within 1 % at 6.96 ns at slow), the run is 168 UI and its largest step 3 ps. A 4 ps step cost
+1.3 mV of eye at typical (model agreement 1.43 to 2.04 %), 3 ps costs 0.5 mV (1.67 %).
+
+### Operating points in characterisation (CI time)
+Every characterisation operating point failed ngspice's first Newton run before gmin stepping
+found it. `option noopiter` skips that run (slow AC deck 48.7 to 32.3 CPU s, responses within
+1e-4).
+
+### Default solver in the uic decks (CI time)
+The phase pair cost 575 CPU s at typical on the default solver against 410 under KLU, with the
+same figures. The PRBS run and the phase decks start with uic and run no operating point or
+noise analysis, the two cases where KLU fails, so those decks alone set KLU.
+
+### Offset bench cost, second look (CI time)
+A 16-clock lead moved sample 1's hot residual from 5.3 to 12.8 mV, because the latch pairs'
+self-heating (time constant about 5 ns) is still settling. Steps of 4 ps and more stop on "timestep
+too small" early in the run, `option temp` with `resume` applies no new temperature in ngspice 45,
+and no operating point is found under KLU or quickly under Sparse. The bench stays at 32 clocks of
+lead and a 3 ps step (about 4.5 CPU minutes a sample). Removing the CTLE code level shifters
+moved every slicer's offset by tens of mV, a new mismatch draw, so any bench change must keep
+the devices' order and count.
