@@ -22,11 +22,9 @@ T_CK = 1.5e-9           # the bench clock starts once the bias line has settled
 T_STEADY = 6e-9         # the converted CK2 toggles steadily before this (3.7 ns at slow)
 T_WORD = 4e-9           # CK250 period
 T_TAIL = 0.5e-9         # simulated past the last sampling edge
-# largest time step, the next tried where one ends in "timestep too small": from 15 ps on,
-# the CK2 converter's followers fail that way while the CML clock starts. At 12.5 ps the
-# figures at typical and slow_cold move by under 0.1 % against 10 ps, the CK2 duty by
-# under 0.15 point.
-T_STEPS = [12.5e-12, 10e-12, 5e-12]
+# largest time step, the next tried where one ends in "timestep too small": at 12.5 ps the
+# CK2 converter's followers fail that way at slow and fast while the CML clock starts
+T_STEPS = [10e-12, 5e-12]
 MIN_BITS = 127
 
 
