@@ -54,8 +54,8 @@ TAIL_UI = 4
 # idac npn13G2 devices: collector, base, emitter
 IDAC_NPN = {"qr": ("pref", "vb", "er"), "qd": ("vdd", "vdd", "idump"),
             "q2": ("sum", "vdd", "isum"), "qp": ("ofsp", "gp", "sum"),
-            "qn": ("ofsn", "gn", "sum"), "qgs": ("gn", "sbuf", "ge"),
-            "qgb": ("gp", "sneg", "ge")}
+            "qn": ("ofsn", "gn", "sum"), "qgs": ("gn", "bs", "ge"),
+            "qgb": ("gp", "bn", "ge")}
 
 
 class BenchError(RuntimeError):
@@ -102,7 +102,7 @@ def run(deck, work, name):
 
 # ---------------------------------------------------------------- thresholds
 NODES = ["ofsp", "ofsn", "vb", "vdd", "pref", "er", "idump", "sum", "isum", "gp", "gn", "ge",
-         "sbuf", "sneg"]
+         "sbuf", "sneg", "bs", "bn"]
 
 
 SPAN_V = 0.3          # input swept this far either side of the expected trip point

@@ -90,18 +90,31 @@ XQ2 sum vdd isum vss npn13G2 Nx=1
 * ---- sign pair
 XQP ofsp gp sum vss npn13G2 Nx=1
 XQN ofsn gn sum vss npn13G2 Nx=1
-* ---- sign levels, VCC-0.65 V on and VCC-1.0 V off
-* common drop 26 kohm: the off steering device under 1.6 V Vce at fast
+* ---- sign levels, VCC-0.6 V on and VCC-0.9 V off
+* common drop 26 kohm
 XRgc vcc gtop vss rhigh w=0.5u l=7.9u
-* side loads 14 kohm, 0.35 V swing
+* side loads 14 kohm, 0.3 V swing
 XRgp gtop gp vss rhigh w=0.5u l=4.2u
 XRgn gtop gn vss rhigh w=0.5u l=4.2u
-* steering pair: s high selects QP
-XQgs gn sbuf ge vss npn13G2 Nx=1
-XQgb gp sneg ge vss npn13G2 Nx=1
-* tail 20 kohm rhigh, about 25 uA (an npn tail would saturate here)
-XRge ge vss vss rhigh w=0.5u l=6.05u
-* s buffered, one small gate on the logic's net
+
+* ---- steering pair: s high selects QP
+* The bases swing 0.1 V either side of 0.55 VCC instead of rail to rail, so ge stays one Vbe
+* under them (0.6 to 0.8 V) and the off collector no more than 1.4 V above it. Each base's
+* divider filters the inverters' skew, so ge does not fall while the bases cross.
+XQgs gn bs ge vss npn13G2 Nx=1
+XQgb gp bn ge vss npn13G2 Nx=1
+* tail 33 kohm rhigh, about 22 uA
+XRge ge vss vss rhigh w=0.5u l=9.9u
+* base dividers: 0.51 VCC + 0.17 of the logic level, 10 kohm
+* At 30 kohm the bases made a sign change settle in 0.73 ns instead of 0.48 ns (2 %).
+XRs1 vcc bs vss rhigh w=0.5u l=5.93u
+XRs2 sbuf bs vss rhigh w=0.5u l=18.17u
+XRs3 bs vss vss rhigh w=0.5u l=9.37u
+XRn1 vcc bn vss rhigh w=0.5u l=5.93u
+XRn2 sneg bn vss rhigh w=0.5u l=18.17u
+XRn3 bn vss vss rhigh w=0.5u l=9.37u
+
+* ---- s buffered, one small gate on the logic's net
 XMi1n sneg s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMi1p sneg s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMi2n sbuf sneg vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -15,6 +15,12 @@ A_V = 0.060            # main cursor: in-band samples sit at +-(H1 - A) = +-40 m
 PREAMBLE = [1, 1, 1, 1, 0, 0, 0, 0]
 N_ALT = 24
 N_PRBS = 48
+# Where ngspice finds no operating point, the deck starts from a supply ramp. The clock then
+# starts at 1 ns and the data at 9 ns, after the h1 idacs' unit gate line has settled.
+T_RAMP = 0.37e-9
+T_CK_RAMP = 1e-9
+T_DATA_RAMP = 9e-9
+SETTLED_MV = 1.0
 
 
 def prbs7(n, seed=0x5A):
@@ -66,21 +72,42 @@ def idac_line(name, p, n, sign, code, ilsb, nu=7):
             + " ".join(lv(x) for x in b) + f" vb vcc vdd 0 idac ilsb={ilsb} nu={nu}")
 
 
-def deck(corner, d, t_first, tstop, title="r1_dfe_loop"):
+def supplies(ramp):
+    """Supplies, reference and clock sources at their values, or ramped from zero (the clock
+    sources then ride on vcc and start toggling at T_CK_RAMP)."""
+    if not ramp:
+        return """Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Iref vcc iref 100u
+Rref vcc iref 1Meg
+Xbias iref vb vcc 0 bias
+* bench clock CK8: H-level square wave, 15 ps edges, 50 ohm, npn followers (2 mA each) to L
+Vckp ckhp 0 PULSE({vcc-0.3} {vcc} 20p 15p 15p 47.5p 125p)
+Vckn ckhn 0 PULSE({vcc} {vcc-0.3} 20p 15p 15p 47.5p 125p)
+Vcm cm 0 {vcc-0.25}
+"""
+    r = f"{T_RAMP * 1e12:.0f}p"
+    d = f"{(T_CK_RAMP + 20e-12) * 1e12:.0f}p"
+    return f"""* supplies ramped from zero: no operating point was found
+Vcc vcc 0 PWL(0 0 {r} {{vcc}})
+Vdd vdd 0 PWL(0 0 {r} {{vdd}})
+Iref vcc iref PWL(0 0 {r} 100u)
+Rref vcc iref 1Meg
+Xbias iref vb vcc 0 bias
+* bench clock CK8: H-level square wave, 15 ps edges, 50 ohm, npn followers (2 mA each) to L
+Vckp ckhp vcc PULSE(-0.3 0 {d} 15p 15p 47.5p 125p)
+Vckn ckhn vcc PULSE(0 -0.3 {d} 15p 15p 47.5p 125p)
+Vcm cm 0 PWL(0 0 {r} {{vcc-0.25}})
+"""
+
+
+def deck(corner, d, t_first, tstop, title="r1_dfe_loop", ramp=False):
     x = [A_V * (2 * d[k] - 1) + H1_V * (2 * (d[k - 1] if k else 1) - 1) for k in range(len(d))]
     body = f"""{title}
 {spicelib.header(corner)}{spicelib.cell_includes()}
 .option warn=1
 .options maxwarns=1000000
-Vcc vcc 0 {{vcc}}
-Vdd vdd 0 {{vdd}}
-Iref vcc iref 100u
-Rref vcc iref 1Meg
-Xbias iref vb vcc 0 bias
-* bench clock CK8: H-level square wave, 15 ps edges, 50 ohm, npn followers (2 mA each) to L
-Vckp ckhp 0 PULSE({{vcc-0.3}} {{vcc}} 20p 15p 15p 47.5p 125p)
-Vckn ckhn 0 PULSE({{vcc}} {{vcc-0.3}} 20p 15p 15p 47.5p 125p)
-Rckp ckhp ckbp 50
+{supplies(ramp)}Rckp ckhp ckbp 50
 Rckn ckhn ckbn 50
 XQce1 vcc ckbp ckp 0 npn13G2 Nx=4
 XQce2 vcc ckbn ckn 0 npn13G2 Nx=4
@@ -92,7 +119,6 @@ XRct2 cet2 0 0 rsil w=4u l=27.5u
 Cw_ckp ckp 0 22.5f
 Cw_ckn ckn 0 22.5f
 * input: one-tap channel samples, CM VCC-0.25 V, 150 ohm a leg (slicer_buffer output)
-Vcm cm 0 {{vcc-0.25}}
 Vdp dp cm PWL({pwl(x, t_first, 1)})
 Vdn dn cm PWL({pwl(x, t_first, -1)})
 Rdp dp inp 150
@@ -155,7 +181,7 @@ XQdyt dye vb dyt 0 npn13G2 Nx=10 m=1
 XQdyt2 dye vb dyt 0 npn13G2 Nx=5 m=1
 XRdyt dyt 0 0 rsil w=4u l=36.6u
 .control
-tran 2p {tstop * 1e12:.0f}p
+tran 2p {tstop * 1e12:.0f}p{' uic' if ramp else ''}
 let ckd = v(ckp) - v(ckn)
 let de = v(dep) - v(den)
 let do = v(dop) - v(don)
@@ -163,7 +189,8 @@ let epd = v(ep) - v(en)
 let opd = v(op) - v(on)
 let omd = v(om) - v(omn)
 let mxo = v(xmo.mxp) - v(xmo.mxn)
-wrdata r1.txt ckd de do epd opd omd mxo
+let nd = v(xhep.nd)
+wrdata r1.txt ckd de do epd opd omd mxo nd
 .endc
 .end
 """
@@ -187,18 +214,38 @@ def run_corner(corner, folder, t_samp_ps=0.0):
     """t_samp_ps: the slicer's sampling instant against the clock crossing; the bench
     puts each UI's centre there (the lane does the same with its clock delay, R2)."""
     d = bits()
-    t_first = 30e-12 + t_samp_ps * 1e-12
-    tstop = t_first + len(d) * UI + 150e-12
-    spicelib.run(deck(corner, d, t_first, tstop), folder, "r1")
-    f = folder / "r1.txt"
+    ramp = False
+    for ramp in (False, True):
+        shift = T_DATA_RAMP if ramp else 0.0
+        t_first = shift + 30e-12 + t_samp_ps * 1e-12
+        tstop = t_first + len(d) * UI + 150e-12
+        f = folder / "r1.txt"
+        f.unlink(missing_ok=True)
+        try:
+            spicelib.run(deck(corner, d, t_first, tstop, ramp=ramp), folder, "r1")
+            break
+        except RuntimeError:
+            log = folder / "r1.log"
+            if ramp or "operating point could not be simulated" not in (
+                    log.read_text(errors="replace") if log.exists() else ""):
+                raise
+            print(f"{corner}: no operating point found; the deck starts from a supply ramp",
+                  flush=True)
+    print(f"figure r1_from_ramp_{corner} = {int(ramp)}")
     if not f.exists():
         raise RuntimeError(f"no waveform from {corner}")
     w = np.loadtxt(f)
     t = w[:, 0]
     ckd, de, do = w[:, 1], w[:, 3], w[:, 5]
-    epd, opd, omd, mxo = w[:, 7], w[:, 9], w[:, 11], w[:, 13]
+    epd, opd, omd, mxo, nd = w[:, 7], w[:, 9], w[:, 11], w[:, 13], w[:, 15]
+    # after a ramp, the h1 idac's unit gate line must have settled before the data start
+    drift = abs(np.interp(t_first, t, nd) - nd[-1]) * 1e3
+    print(f"figure h1_gate_drift_mv_{corner} = {drift:.2f}")
+    if ramp and drift > SETTLED_MV:
+        raise RuntimeError(f"h1 idac not settled at the data start ({drift:.2f} mV)")
     ck_up = crossings(t, ckd, True)
     ck_dn = crossings(t, ckd, False)
+    ck_up, ck_dn = ck_up[ck_up > shift], ck_dn[ck_dn > shift]
     if len(ck_up) < len(d) // 2 or len(ck_dn) < len(d) // 2:
         raise RuntimeError("clock edges missing")
     # UI k is decided at ck_up[k/2] (even) or ck_dn[(k-1)/2] (odd)
