@@ -351,14 +351,17 @@ A local reference (one bias unit, 100 uA) feeds a pmos mirror on VDD that copies
 into an nmos diode of md unit devices. An npn cascode with its base on VDD holds the
 switches under 0.5 V, and the sign pair (QP on ofsp, QN on ofsn) steers the sum to one
 output. The sign pair's bases come from a small stage of their own. Two CMOS inverters
-buffer s, so the logic's net sees one small gate, and drive the bases of an npn steering
-pair with a 20 kohm rhigh tail of about 25 uA. Its collectors are gp and gn, each on 14 kohm
-from a node that 26 kohm drops from VCC, which puts the conducting side of the sign pair at
-VCC - 0.65 V and the other at VCC - 1.0 V. With s = 1 the steering pair pulls gn down, so QP
-conducts. The tail is a resistor because an npn tail would saturate at that level. Bench
-idac_step (under Block benches) holds the idacs' Vce through sign steps. Static current is
-about 100 uA plus md x ilsb plus the full scale (31, 63 or 127 x ilsb) from VDD, and 25 uA
-from VCC. The code current itself comes from VCC through the slicer's load.
+buffer s, so the logic's net sees one small gate, and set the bases of an npn steering pair
+through 10 kohm dividers from VCC: each base sits at 0.51 VCC plus 0.17 of its inverter's
+level, so the bases swing 0.1 V either side of 0.55 VCC and never rail to rail (T1). The pair's
+33 kohm rhigh tail carries about 22 uA, and its emitter ge stays one Vbe under the bases
+(0.6 to 0.8 V). Its collectors are gp and gn, each on 14 kohm from a node that 26 kohm drops
+from VCC, which puts the conducting side of the sign pair at VCC - 0.6 V and the other at
+VCC - 0.9 V. With s = 1 the steering pair pulls gn down, so QP conducts. A sign change settles
+within 2 % in about 0.5 ns. Bench idac_step (under Block benches) holds every npn of the h1
+and error idacs under 1.6 V Vce through one-code and full-scale sign steps. Static current is
+about 100 uA plus md x ilsb plus the full scale (31, 63 or 127 x ilsb) from VDD, and about
+135 uA from VCC (dividers and tail). The code current itself comes from VCC through the slicer's load.
 
 The diode is the only source of charge for the gate line that every unit shares, so md
 grows with the number of units it drives. The lane bench's clock starts at 7 ns after the
