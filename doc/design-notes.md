@@ -596,7 +596,7 @@ answers, and a deck that starts from an operating point masks nothing.
 Four idacs and two slicers found no operating point at any corner, and a 300 ps ramp start stopped
 at fast in the bias reference. The bench steps the h1 and error idacs alone at a 1 ps step.
 
-### idac sign steering over 1.6 V, third and fourth tries (T1, open)
+### idac sign steering over 1.6 V, third and fourth tries (T1)
 The npn steering pair XQgs/XQgb reaches 1.80 to 2.03 V Vce on every sign change at every corner
 (bench idac_step). Fixed bases on the output pair with an npn cascode a side and the sign
 switched by lv nmos at the summing node met 1.22 to 1.30 V with no warning, and an sg13_hv_nmos
@@ -662,3 +662,34 @@ and no operating point is found under KLU or quickly under Sparse. The bench sta
 lead and a 3 ps step (about 4.5 CPU minutes a sample). Removing the CTLE code level shifters
 moved every slicer's offset by tens of mV, a new mismatch draw, so any bench change must keep
 the devices' order and count.
+
+### idac sign steering over 1.6 V, fixed (T1)
+The steering pair's bases swung rail to rail, so ge sat near 0.45 V and fell further while both
+bases were low, and the off collector reached 1.80 to 2.03 V. Each base now sits on a 10 kohm
+VCC divider that adds a sixth of the logic level, so the bases swing 0.1 V either side of
+0.55 VCC. Bench idac_step reads 1.36 to 1.52 V with no warning at every corner and crossing.
+
+### One fixed base over a resistor tail (T1)
+With one steering base fixed, ge followed the higher base, so the tail carried 24 uA with s high
+and 18.5 uA with s low, and the off device stood at up to 1.44 V. Both bases now move in opposite
+directions, so ge is the same for either sign.
+
+### An npn tail on vb (T1)
+An npn tail's 6.3 kohm emitter drop ran from 0.11 V (fast, 0 C) to 0.18 V (slow, 100 C), so the
+sign pair reached 1.52 V at slow and the steering device 1.50 V at fast. The tail is a resistor.
+
+### 30 kohm base dividers (T1)
+A sign change took 0.73 ns to settle within 2 % (0.46 to 0.52 ns for the old stage), and the
+offset bench read 52.8 mV of unsettled trim step. 10 kohm dividers settle in 0.48 ns, at 115 uA
+more from VCC an idac.
+
+### The fourth stage's NaN (T1)
+The NaN came from the first linear solve, not from one device's bias: every node read NaN in the
+first gmin step even with noopiter, and the npn's self-heating limiter was only the first model
+to read it. One idac at slow reproduced it only with the cmim on ge (55 mohm of series resistance
+on a node otherwise held by 58 kohm). The fifth stage has no capacitor and no nodeset.
+
+### R1 deck without an operating point (T1)
+With the new stage the R1 deck found no operating point at slow_cold. It now retries from a supply
+ramp and checks that the h1 idac's gate line drifts less than 1 mV from the data's start to the
+end.
