@@ -693,3 +693,24 @@ on a node otherwise held by 58 kohm). The fifth stage has no capacitor and no no
 With the new stage the R1 deck found no operating point at slow_cold. It now retries from a supply
 ramp and checks that the h1 idac's gate line drifts less than 1 mV from the data's start to the
 end.
+
+### DFE bench from a transient operating point (CI time)
+Newton, gmin and source stepping find no operating point of the DFE loop at either slow corner,
+and ngspice's default optran (100 ns steps) fails at once. The bench now starts from optran at
+10 ps steps over 9 ns with clock and data held (239 and 293 CPU s at slow and slow_cold, from
+399 and 435), and falls back to its supply ramp where that fails, as on the crossed-select
+fault's circuit. ngspice 45's optran ramp argument fails above 0, so the supplies step on.
+
+### B sources running away after the last bit (CI time)
+Clock and data as `pwl(time, ...)` B sources set no breakpoints, where every PWL corner cut the
+step to 0.1 ps. But pwl() extrapolates its last segment, and the data source ran to -15 V after
+the last bit (1 error and 2593 SOA warnings at slow). A held point past the run's end fixed it.
+
+### Deserialiser power-up warnings (T2)
+Split at the clock's start, the deserialiser bench prints 0 SOA warnings with the clock at every
+corner and 91 to 640 before it (peak 1.74 to 1.88 V). The divider's followers warn only under
+the bench's 300 ps supply ramp, because the bias line's 2 pF lags it (none with a 3 ns ramp).
+The bias reference warns because the bench's ideal 100 uA source lifts its node 0.1 V above VCC,
+which a reference fed from VCC cannot do. A 12.5 ps largest step stops in the CK2 converter's
+followers at slow and fast, so the bench stays at 10 ps. ngspice wrote its pause message into a
+warning line, so such messages are removed before the warnings are read.
