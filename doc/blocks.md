@@ -639,11 +639,11 @@ soa_warnings and soa_powerup_warnings.
 |---|---|
 | benches/lane.py | bench model (characterisation and model) and bench lane (the transistor lane) |
 | benches/channel.py | channel loss and pulse check against an inverse FFT of S21; `--plot` writes the loss plot |
-| benches/deser.py | converters and CMOS deserialiser with PRBS7 at CML levels (bench deser) |
-| benches/dfe.py | the DFE deciding a closed eye (bench dfe) |
+| benches/deser.py | converters and CMOS deserialiser with PRBS7 at CML levels (bench deser); npn SOA warnings counted with the clock (soa_violations) and before it (soa_powerup_warnings, soa_powerup_peak_v) |
+| benches/dfe.py | the DFE deciding a closed eye (bench dfe), started from ngspice's transient operating point (optran) or, where that fails, from a supply ramp (loop_from_ramp) |
 | benches/offset.py | offset trim at 25 C and residual at 0 and 100 C over 20 mismatch samples (bench offset) |
 | benches/idac_step_post.py | the SOA warning count of bench idac_step |
-| benches/logic.py | rx_logic in Icarus around the model file tests/cases/model_params_typical.json (bench logic, `make logic`). A case listed in tests/listed_misses.txt that fails prints as a miss, and one that passes counts as a failure until it is taken off the list |
+| benches/logic.py | rx_logic in Icarus around the model file tests/cases/model_params_typical.json (bench logic, `make logic`), each case in its own Icarus run, four at once. A case listed in tests/listed_misses.txt that fails prints as a miss, and one that passes counts as a failure until it is taken off the list |
 | benches/train.py | trains rx_logic on the model and writes the codes |
 | benches/phase.py | the phase deck at the placed phase plus and minus (half the model eye width - 0.1 UI), beside the lane bench's PRBS run or from a finished run's folder (T7) |
 | benches/crossed.py | each block's shortest bench at the crossed corners |
