@@ -554,10 +554,13 @@ def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay,
     levels = [(t0 + ui * UI, code_levels(dict(codes, h1=h1, eth=eth), signs))
               for ui, h1, eth in phases]
     path, sub = sources.channel_include(channel)
-    body = (supplies(vcc, vdd) +
-            sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx") +
+    # data and clock as B sources, without breakpoints
+    tstop = t0 + len(bits) * UI
+    drive = (sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx", smooth_until=tstop)
+             + sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck",
+                                     smooth_until=tstop))
+    body = (supplies(vcc, vdd) + drive +
             f".include {path}\nXch txop txon rxp rxn 0 {sub}\n" +
-            sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck") +
             code_sources(levels, vdd) + lane_instances() + s_loads() +
             coupling_charge(blocks["input_cm_v"], blocks["cm_clock_in_v"]))
     title = "* lane prbs\n" + f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
@@ -671,9 +674,10 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
     tstop = run["t0"] + len(bits) * UI
     import phase
     phase_run = phase.start(header, netlist, vcc, vdd, codes, blocks, run, work / "phase")
-    with Step(f"PRBS run, {len(bits)} UI of the whole lane (8 to 11 CPU minutes)"):
-        log = spicelib.run(text + prbs_control(work, tstop, save) + ".end\n", work, "prbs",
-                           timeout=3 * 3600)
+    with Step(f"PRBS run, {len(bits)} UI of the whole lane"):
+        log, cpu = phase.run_spice(text + prbs_control(work, tstop, save) + ".end\n", work,
+                                   "prbs", timeout=3 * 3600)
+        progress(f"PRBS run: {cpu:.0f} CPU s")
     with Step("comparison"):
         measure(run, read_dat(work / "prbs.dat"), log, fig)
     with Step("phase deck beside the PRBS run (T7)"):

@@ -146,8 +146,8 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
                 + f"Vdd vdd12 0 {ramp(vdd)}\nVccref vcc_ref 0 {ramp(vcc)}\n"
                 + f"Iiref vcc_ref iref {ramp('100u')}\nRiref vcc_ref iref 1Meg\n"
                 + "Xbias iref vb vcc_aux 0 bias\n")
-    # A behavioural source's pwl() sets no breakpoints, where a PWL source sets one at each
-    # of its thousands of points.
+    # The data and the clock are behavioural sources, whose pwl() sets no breakpoints, where
+    # a PWL source sets one at each of its points.
     pairs = [f"{a:.5e},{b:.5g}" for a, b in zip(t_src, v_src)]
     lines = [",".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
     data = ("* the model's slicer input, preemphasised for its own load\n"
@@ -155,7 +155,8 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
             + source_legs(ramp(f"{cm:.4f}")))
     ports = {"vss": "0", "vcc_dfe": "vcc_dfe"}
     body = (supplies
-            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK + ck_delay, name="ck")
+            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK + ck_delay, name="ck",
+                                    smooth_until=tstop)
             + "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
               "vcc_clk 0 rx_clk\n"
             + gen_lane.wrap("Xdfe " + " ".join(ports.get(p, p) for p in gen_lane.DFE_PORTS)

@@ -2,6 +2,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # Step response of two equal real poles: 1 - (1 + t/tau) exp(-t/tau). Its 20-80 % time is
@@ -55,12 +57,105 @@ def _pwl(points):
     return "\n".join(lines)
 
 
-def edge_filter(name, points, out, t2080, repeat=None):
+def written_out(points, repeat, t_end):
+    """The points with the part from `repeat` (a time among them) repeated up to t_end."""
+    times = [tp for tp, _ in points]
+    if any(not np.isfinite(x) for pair in points for x in pair) or len(points) < 2:
+        raise ValueError("PWL points must be two or more finite (t, v) pairs")
+    if any(b <= a for a, b in zip(times, times[1:])) or times[0] != 0.0:
+        raise ValueError("PWL times must start at 0 and rise")
+    if repeat is None:
+        return list(points)
+    first = [i for i, tp in enumerate(times) if tp == repeat]
+    if not first or times[-1] <= repeat:
+        raise ValueError(f"PWL repeats from {repeat:g} s, a time it does not hold")
+    cycle = points[first[0]:]
+    period = cycle[-1][0] - cycle[0][0]
+    out, n = list(points), 1
+    while out[-1][0] < t_end:
+        out += [(tp + n * period, v) for tp, v in cycle[1:]]
+        n += 1
+    return out
+
+
+def two_pole_points(points, tau, t_end, repeat=None, tol=0.25e-3, grid=0.1e-12):
+    """(t, v) of the PWL points through two equal poles tau, from rest at the first value,
+    to within tol between the returned points, up to t_end and held after.
+
+    Every PWL segment is a ramp of its change over its span; two poles turn a unit ramp
+    into r(t) = t - 2 tau + (t + 2 tau) exp(-t / tau), so each segment adds its change
+    times (r(t - t1) - r(t - t2)) / (t2 - t1), which is 1 within 1e-7 from 20 tau after t2."""
+    points = written_out(points, repeat, t_end)
+    t_pts = np.array([tp for tp, _ in points])
+    v_pts = np.array([v for _, v in points])
+
+    def ramp(x):
+        x = np.maximum(x, 0.0)
+        return x - 2 * tau + (x + 2 * tau) * np.exp(-x / tau)
+
+    # dense grid over every change and its settling
+    spans = [(a, b, dv) for a, b, dv in zip(t_pts[:-1], t_pts[1:], np.diff(v_pts)) if dv != 0]
+    settle = 20 * tau
+    pieces = [np.array([0.0, max(t_end, t_pts[-1])])]
+    pieces += [np.arange(a, b + settle, grid) for a, b, _ in spans]
+    pieces += [np.array([b, b + settle]) for a, b, _ in spans]
+    t = np.unique(np.concatenate(pieces))
+    t = t[t <= max(t_end, t_pts[-1]) + settle]
+    v = np.full_like(t, v_pts[0])
+    for a, b, dv in spans:
+        inside = (t > a) & (t < b + settle)
+        v[inside] += dv * (ramp(t[inside] - a) - ramp(t[inside] - b)) / (b - a)
+        v[t >= b + settle] += dv
+
+    # fewest points within tol of the dense grid, each change's start kept
+    starts = np.searchsorted(t, [a for a, _, _ in spans])
+    keep, anchor = [0], 0
+    while anchor < len(t) - 1:
+        later = starts[starts > anchor]
+        last = int(later[0]) if len(later) else len(t) - 1
+        step = 1
+        while anchor + 2 * step <= last:
+            end = anchor + 2 * step
+            line = np.interp(t[anchor:end + 1], [t[anchor], t[end]], [v[anchor], v[end]])
+            if np.max(np.abs(line - v[anchor:end + 1])) > tol:
+                break
+            step *= 2
+        end = min(anchor + step, last)
+        while end > anchor + 1:
+            line = np.interp(t[anchor:end + 1], [t[anchor], t[end]], [v[anchor], v[end]])
+            if np.max(np.abs(line - v[anchor:end + 1])) <= tol:
+                break
+            end -= 1
+        keep.append(end)
+        anchor = end
+    t, v = t[keep], v[keep]
+    # pwl() extrapolates its last segment, so a flat one is added past the end
+    return np.append(t, t[-1] + 1e-9), np.append(v, v[-1])
+
+
+def pwl_function(t, v):
+    """A B source's pwl() of the points, wrapped for ngspice."""
+    items = [f"{a:.12g},{b:.7g}" for a, b in zip(t, v)]
+    return ("pwl(time,\n" + ",\n".join("+ " + ", ".join(items[i:i + 6])
+                                         for i in range(0, len(items), 6)) + ")")
+
+
+def edge_filter(name, points, out, t2080, repeat=None, smooth_until=None):
     """A PWL source of the given (t, v) points shaped by two equal RC poles with a unity
     buffer between; the shaped voltage is at node `out` (against 0), unloaded (a buffer).
     The 50 % point of every step lies T50_PER_TAU * tau after the PWL step. With `repeat`
-    (a time among the points) the PWL repeats from there to its last point, endlessly."""
+    (a time among the points) the PWL repeats from there to its last point, endlessly.
+
+    With smooth_until (a time) the filter's output itself is a B source up to that time:
+    a PWL source sets a breakpoint at each of its points and ngspice cuts its step after
+    every one, while pwl() in a B source sets none. The filter is solved here in closed
+    form, because a B source's step between two time points moves the filtered edge by up
+    to half a time step (30 mV at the clock's crossing at a 3 ps step)."""
     tau = t2080 / T2080_PER_TAU
+    if smooth_until is not None:
+        t, v = two_pole_points(points, tau, smooth_until, repeat)
+        return (f"* {name}: two-pole edge, tau {tau*1e12:.3f} ps, {t2080*1e12:.1f} ps 20-80 %, "
+                f"{len(t)} points\nB{name}_o {out} 0 V={pwl_function(t, v)}\n")
     c = tau / 1e3
     rep = f" r={repeat:.12g}" if repeat is not None else ""
     return (f"* {name}: two-pole edge filter, tau {tau*1e12:.3f} ps, "
@@ -105,7 +200,8 @@ def _diff_driver(name, v, outp, outn, amp_leg, cap_pad, c_ac):
     return txt
 
 
-def tx_netlist(bits, outp, outn, ui=62.5e-12, t0=100e-12, name="tx", start_mid=True):
+def tx_netlist(bits, outp, outn, ui=62.5e-12, t0=100e-12, name="tx", start_mid=True,
+               smooth_until=None):
     """The bench transmitter: bits as NRZ with sharp steps, a two-pole filter (20 ps 20-80 %),
     1.6 Vppd open circuit behind 50 ohm per leg (800 mVppd into 100 ohm), 200 fF per leg at
     the TX pad, 100 nF AC coupling per leg to outp / outn. outp carries +.
@@ -123,7 +219,7 @@ def tx_netlist(bits, outp, outn, ui=62.5e-12, t0=100e-12, name="tx", start_mid=T
     head = (f"* {name}: bench transmitter, {len(bits)} bits, UI {ui*1e12:g} ps, first bit at "
             f"{t0*1e12:g} ps; {TX_VOC:g} Vppd open circuit, {RS:g} ohm per leg, "
             f"{C_PAD*1e15:g} fF pad, {C_AC_TX*1e9:g} nF AC coupling\n")
-    return (head + edge_filter(name, pts, f"{name}_v", TX_FILTER)
+    return (head + edge_filter(name, pts, f"{name}_v", TX_FILTER, smooth_until=smooth_until)
             + _diff_driver(name, f"{name}_v", outp, outn, TX_VOC / 2, C_PAD, C_AC_TX))
 
 
@@ -132,7 +228,8 @@ def clock_edge_times(freq=8e9, delay=0.0):
     return delay + 0.25 / freq, 1.0 / freq
 
 
-def clock_netlist(outp, outn, freq=8e9, delay=0.0, vppd=0.6, edge=CK_EDGE, name="ck"):
+def clock_netlist(outp, outn, freq=8e9, delay=0.0, vppd=0.6, edge=CK_EDGE, name="ck",
+                  smooth_until=None):
     """Bench clock: a square wave, vppd into a matched 100 ohm load (2 * vppd open circuit
     behind 50 ohm per leg), edges of `edge` 20-80 % from the same two-pole filter as the
     transmitter, AC coupled by 100 pF per leg.
@@ -153,7 +250,8 @@ def clock_netlist(outp, outn, freq=8e9, delay=0.0, vppd=0.6, edge=CK_EDGE, name=
     pts = _steps(lv, edges, t_start=0.0) + [(t_rise + per - STEP / 2, -0.5)]
     head = (f"* {name}: bench clock {freq/1e9:g} GHz, {vppd*1e3:g} mVppd into 100 ohm, "
             f"{edge*1e12:g} ps edges, delay {delay*1e12:g} ps, {C_AC_CK*1e12:g} pF AC coupling\n")
-    return (head + edge_filter(name, pts, f"{name}_v", edge, repeat=t_rise - STEP / 2)
+    return (head + edge_filter(name, pts, f"{name}_v", edge, repeat=t_rise - STEP / 2,
+                               smooth_until=smooth_until)
             + _diff_driver(name, f"{name}_v", outp, outn, vppd, 0.0, C_AC_CK))
 
 
@@ -184,7 +282,6 @@ def channel_include(kind):
 # ---------------------------------------------------------------- the sources' own checks
 
 def _self_test():
-    import numpy as np
     sys.path.insert(0, str(Path(__file__).resolve().parent))
     import spicelib
 
