@@ -240,12 +240,12 @@ def h1_lsb(work, header, cells, vdd, fig):
 
 
 # ---------------------------------------------------------------- the loop deciding
-def data_netlist(levels_mv, t0, vcc, sup=str):
+def data_netlist(levels_mv, t0, vcc, tstop, sup=str):
     """y_k at the slicer input: 20 ps edges, differential about VCC-0.25 V, 150 ohm a leg
-    (about the slicer buffer's output)."""
+    (about the slicer buffer's output). The edge is a B source without breakpoints to tstop."""
     lv = [0.0] + [v * 1e-3 for v in levels_mv]
     pts = sources._steps(lv, [t0 + k * UI for k in range(len(levels_mv))])
-    return (sources.edge_filter("dt", pts, "dt_v", 20e-12) +
+    return (sources.edge_filter("dt", pts, "dt_v", 20e-12, smooth_until=tstop) +
             f"Vdcm dcm 0 {sup(f'{vcc - 0.25:g}')}\n"
             "Edp dsp dcm dt_v 0 0.5\nEdn dsn dcm dt_v 0 -0.5\n"
             "Rdp dsp sbp 150\nRdn dsn sbn 150\n")
@@ -274,61 +274,15 @@ def code_levels(h1, eth):
     return lv
 
 
-def smooth_sources(netlist, t_end):
-    """The netlist with each PWL voltage source made a B source of the same points (a
-    repeated PWL written out to t_end). A PWL source sets a breakpoint at every corner, and
-    after each one ngspice cuts its step to a tenth of the 1 ps to the next corner. A B
-    source sets none, so the edge filters behind these sources set the step."""
-    out, lines, k = [], netlist.split("\n"), 0
-    while k < len(lines):
-        head = re.match(r"V(\w+) (\w+) (\w+) PWL\($", lines[k])
-        if not head:
-            out.append(lines[k])
-            k += 1
-            continue
-        body = []
-        k += 1
-        while k < len(lines) and lines[k].startswith("+"):
-            body.append(lines[k][1:])
-            k += 1
-        text, _, tail = " ".join(body).partition(")")
-        values = [float(x) for x in text.split()]
-        points = list(zip(values[0::2], values[1::2]))
-        if len(values) % 2 or len(points) < 2:
-            raise BenchError(f"PWL source V{head.group(1)} could not be read")
-        repeat = re.fullmatch(r"\s*(?:r=(\S+))?\s*", tail)
-        if not repeat:
-            raise BenchError(f"PWL source V{head.group(1)} has an option this bench does not write out")
-        if repeat.group(1):
-            t_from = float(repeat.group(1))
-            first = [i for i, (tp, _) in enumerate(points) if abs(tp - t_from) < 1e-18]
-            if not first:
-                raise BenchError(f"PWL source V{head.group(1)} repeats from a time it does not hold")
-            cycle = points[first[0]:]
-            period = cycle[-1][0] - cycle[0][0]
-            n = 1
-            while points[-1][0] < t_end:
-                points += [(tp + n * period, v) for tp, v in cycle[1:]]
-                n += 1
-        # pwl() extrapolates its last segment, so the last value is held past t_end
-        points.append((max(t_end, points[-1][0]) + 1e-9, points[-1][1]))
-        items = [f"{tp:.12g},{v:.6g}" for tp, v in points]
-        out.append(f"B{head.group(1)} {head.group(2)} {head.group(3)} V=pwl(time,")
-        out += ["+ " + ", ".join(items[i:i + 6]) + ("," if i + 6 < len(items) else "")
-                for i in range(0, len(items), 6)]
-        out.append("+ )")
-    return "\n".join(out)
-
-
 def loop_deck(header, cells, vcc, vdd, bits, levels_mv, t0, h1, eth, work, clock_cm, ramp=False):
     """The loop from its transient operating point (the clock from T_CK), or with ramp from
     a supply ramp (the clock from T_CK_RAMP). The clock's coupling capacitors are charged
     to clock_cm, and the data start at t0."""
     sup = (lambda v: f"PWL(0 0 {LOOP_RAMP:.4e} {v})") if ramp else str
     tstop = t0 + (len(bits) + TAIL_UI) * UI
-    drive = smooth_sources(sources.clock_netlist("ck8p", "ck8n", delay=T_CK_RAMP if ramp else T_CK,
-                                                 name="ck")
-                           + data_netlist(levels_mv, t0, vcc, sup), tstop)
+    drive = (sources.clock_netlist("ck8p", "ck8n", delay=T_CK_RAMP if ramp else T_CK, name="ck",
+                                   smooth_until=tstop)
+             + data_netlist(levels_mv, t0, vcc, tstop, sup))
     body = ("".join(f"Vcc_{g} vcc_{g} 0 {sup(f'{vcc:g}')}\n" for g in ["dfe", "clk", "dmx", "aux"])
             + f"Vdd vdd12 0 {sup(f'{vdd:g}')}\n"
             + f"Iiref vcc_aux iref {sup('100u')}\nRiref vcc_aux iref 1Meg\n"

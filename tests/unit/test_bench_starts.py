@@ -30,24 +30,6 @@ def main():
     op = "Instance: q.x1 Model: x1:npn |Vce|=1.7 has exceeded Vce_max=1.6\n"
     case("an operating point's warning raises", raises(lambda: deser.soa_split(op, DECK, 1e-9), RuntimeError))
 
-    # a repeated PWL becomes a B source written out past the end, its last value held
-    net = ("Vck_s ck_s 0 PWL(\n+ 0 0 1e-10 0 1.01e-10 1 2e-10 1 2.01e-10 0 3e-10 0 ) r=1e-10\n"
-           "Rck ck_s 0 1k\n")
-    text = dfe.smooth_sources(net, 1e-9)
-    body = text.split("V=pwl(time,")[1].split("+ )")[0].replace("\n+", " ")
-    points = [tuple(float(x) for x in item.split(",")) for item in body.split(", ")]
-    times = [p[0] for p in points]
-    case("PWL made a B source", text.startswith("Bck_s ck_s 0 V=pwl(time,") and "Rck ck_s 0 1k" in text)
-    case("times rise", all(b > a for a, b in zip(times, times[1:])))
-    rises = [a for (a, u), (_, w) in zip(points, points[1:]) if u == 0 and w == 1]
-    case("repeat every 200 ps", len(rises) >= 4 and all(abs(b - a - 2e-10) < 1e-15 for a, b in
-                                                        zip(rises, rises[1:])), f"rises {rises[:4]}")
-    case("written out past the end", times[-1] > 1e-9 and points[-1][1] == points[-2][1],
-         f"last point {points[-1]}")
-    case("a garbled PWL raises",
-         raises(lambda: dfe.smooth_sources("Vx x 0 PWL(\n+ 0 0 1e-10 ) td=1n\n", 1e-9), dfe.BenchError))
-    case("an odd point count raises",
-         raises(lambda: dfe.smooth_sources("Vx x 0 PWL(\n+ 0 0 1e-10 )\n", 1e-9), (dfe.BenchError, ValueError)))
     return finish()
 
 

@@ -714,3 +714,10 @@ The bias reference warns because the bench's ideal 100 uA source lifts its node 
 which a reference fed from VCC cannot do. A 12.5 ps largest step stops in the CK2 converter's
 followers at slow and fast, so the bench stays at 10 ps. ngspice wrote its pause message into a
 warning line, so such messages are removed before the warnings are read.
+
+### B-source edges moved by half a step (CI time)
+A B source feeding the two-pole RC edge filter ramps across a whole time step when an edge falls
+between two points, so the clock's crossing moved by up to half a step (30 mV at a 3 ps step,
+48 mV at 4 ps, against 3 mV for the PWL). ngspice's truncation check misses it because the filter
+capacitors' few fC are under chgtol. The filter's output is now solved in closed form and given to
+the B source (sources.two_pole_points), in the lane's PRBS run, its phase decks and the DFE bench.
