@@ -200,9 +200,9 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make logic` | the logic bench around the model file | about 3 minutes |
 | `make model-params` | the model file that the logic bench reads (tests/cases/model_params_typical.json) and the bathtub plot, from one model run at typical | about 3 CPU minutes |
 | `make build` | regenerates the channel and hierarchy netlists | |
-| `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 60 minutes (CI8) |
+| `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 47 minutes (CI9) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
-| `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 6 CPU minutes a sample (CI8, 8 cores busy) |
+| `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 6 CPU minutes a sample (CI9, 8 cores busy) |
 | `make timing` | the logic's timing before layout: Yosys on sg13g2_stdcell, OpenSTA at the slow and fast Liberty with a 5 % derate and ideal clocks; prints the cell area and the worst setup and hold slack at each | |
 | `make lane-corners` | longer sweep: the lane bench at every corner, one after another, each result in doc/sweeps/ | |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
@@ -237,71 +237,72 @@ claimed, and the channels are the project's own models.
 
 | what | typical | slow | slow_cold | fast | limit or target | source | run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at S0..S7, long channel | 0 | 0 | 0 | 0 | 0 | schematic | CI8, bench lane |
-| bits compared | 168 | 176 | 176 | 168 | >= 127 | schematic | CI8, bench lane |
-| DFE-conditioned eye height at the slicer input, long channel (mV) | 223 | 259 | 225 | 186 | >= 40 at the slow corners | schematic | CI8, bench lane |
-| DFE-conditioned eye width (UI) | 0.83 | 0.84 | 0.80 | 0.83 | >= 0.35 at the slow corners | schematic | CI8, bench lane |
-| eye height without the DFE term (mV) | 223 | 258 | 225 | 186 | printed (F2) | schematic | CI8, bench lane |
-| model pattern eye against the transistor eye (%) | 1.4 | 2.3 | 3.2 | 2.2 | <= 20 | model and schematic | CI8, bench lane |
-| npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | schematic | CI8, bench lane |
-| phase runs at the placed phase -/+ (half the eye width - 0.1 UI): errors in bits | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, >= 127 bits | schematic on the model's slicer input | CI8, bench lane (T7) |
-| offset applied to the phase runs (UI) | 0.314 | 0.306 | 0.306 | 0.314 | - | model | CI8, bench lane |
-| SE against bit 8j+6 at ETH code 0: errors in words | 0 in 8 | 0 in 8 | 0 in 8 | 0 in 8 | 0 | schematic | CI8, bench lane (T6) |
-| trained CTLE code | 12 | 14 | 9 | 14 | - | RTL on the model | CI8, bench lane |
-| trained h1 code | 0 | 3 | 0 | 0 | - | RTL on the model | CI8, bench lane |
-| trained dLev code | 49 | 52 | 50 | 43 | - | RTL on the model | CI8, bench lane |
-| trained error threshold code | 49 | 49 | 51 | 43 | - | RTL on the model | CI8, bench lane |
-| sample position against the transistor eye's centre (UI) | -0.006 | -0.018 | -0.022 | 0.000 | within 0.1 (R2) | schematic | CI8, bench lane |
-| lane energy, VCC and VDD (pJ/bit) | 10.52 | 9.69 | 9.30 | 11.69 | - | schematic | CI8, bench lane |
-| lane and deserialiser energy (pJ/bit) | 11.25 | | | | <= 12 (stretch 8) | schematic | CI8, goal energy_pj_per_bit |
-| VDD current against the cells' expected sum (mA) | 3.565 / 3.561 | 3.442 / 3.461 | 3.353 / 3.353 | 3.729 / 3.720 | within 3 % (T10) | schematic | CI8, bench lane |
-| error slicer's switching level against its code's threshold (mV) | 137 / 144 | 145 / 157 | 163 / 146 | 136 / 122 | - (open, on signoff/pending) | schematic | CI8, bench lane |
-| timing margin at 1e-12, short channel (UI) | 0.81 | 0.81 | 0.79 | 0.79 | >= 0.2 | model estimate | CI8, bench model |
-| timing margin at 1e-12, long channel (UI) | 0.59 | 0.56 | 0.61 | 0.53 | - | model estimate | CI8, bench model |
-| noise at the slicer, front end and slicer preamp, long channel (mV rms) | 2.01 | 1.97 | 2.11 | 1.98 | - | model (.noise) | CI8, bench model |
-| error DAC headroom over dLev + abs(h1), short channel (mV) | 167 | 173 | 99 | 194 | >= 0 at the slow corners | model | CI8, bench model |
-| error DAC headroom, long channel (mV) | 178 | 207 | 101 | 214 | >= 0 at the slow corners | model | CI8, bench model |
-| DFE deciding a closed eye (h1 = 1.3 h0): errors in bits | | 0 in 134 | 0 in 134 | | 0, >= 127 bits | schematic | CI8, bench dfe |
-| same bench: eye without / with the DFE (mV) | | -129 / 197 | -128 / 199 | | - | schematic | CI8, bench dfe |
-| deserialiser PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic | CI8, bench deser |
-| deserialiser energy (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | - | schematic | CI8, bench deser |
-| termination after trim at 25 C, lowest and highest of the four corners (ohm) | 48.7 to 49.8 at 0 C | 51.4 to 52.9 at 100 C | | | 45 to 55 | schematic | CI8, bench term |
-| return loss at the pad, 0.1 to 8 GHz (dB) | 16.6 | 16.2 | 17.9 | 14.8 | >= 8 | schematic | CI8, bench rl |
-| CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic | CI8, bench ctle |
-| largest idac Vce through sign steps (V) | 1.97 | 1.80 | 2.01 | 2.03 | <= 1.6 (missed, on signoff/pending) | schematic | CI8, bench idac_step |
-| SOA warnings in the same run | 622 | 466 | 1149 | 519 | 0 (missed, on signoff/pending) | schematic | CI8, bench idac_step |
+| PRBS7 errors at S0..S7, long channel | 0 | 0 | 0 | 0 | 0 | schematic | CI9, bench lane |
+| bits compared | 136 | 136 | 136 | 144 | >= 127 | schematic | CI9, bench lane |
+| DFE-conditioned eye height at the slicer input, long channel (mV) | 222 | 259 | 225 | 185 | >= 40 at the slow corners | schematic | CI9, bench lane |
+| DFE-conditioned eye width (UI) | 0.83 | 0.84 | 0.80 | 0.83 | >= 0.35 at the slow corners | schematic | CI9, bench lane |
+| eye height without the DFE term (mV) | 222 | 259 | 225 | 185 | printed (F2) | schematic | CI9, bench lane |
+| model pattern eye against the transistor eye (%) | 1.8 | 2.1 | 3.6 | 2.5 | <= 20 | model and schematic | CI9, bench lane |
+| npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | schematic | CI9, bench lane |
+| phase runs at the placed phase -/+ (half the eye width - 0.1 UI): errors in bits | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, >= 127 bits | schematic on the model's slicer input | CI9, bench lane (T7) |
+| offset applied to the phase runs (UI) | 0.314 | 0.306 | 0.306 | 0.314 | - | model | CI9, bench lane |
+| SE against bit 8j+6 at ETH code 0: errors in words | 0 in 8 | 0 in 8 | 0 in 8 | 0 in 8 | 0 | schematic | CI9, bench lane (T6) |
+| trained CTLE code | 12 | 14 | 9 | 14 | - | RTL on the model | CI9, bench lane |
+| trained h1 code | 0 | 3 | 0 | 0 | - | RTL on the model | CI9, bench lane |
+| trained dLev code | 49 | 52 | 50 | 43 | - | RTL on the model | CI9, bench lane |
+| trained error threshold code | 49 | 49 | 51 | 43 | - | RTL on the model | CI9, bench lane |
+| sample position against the transistor eye's centre (UI) | -0.009 | -0.020 | -0.024 | -0.004 | within 0.1 (R2) | schematic | CI9, bench lane |
+| lane energy, VCC and VDD (pJ/bit) | 10.70 | 9.84 | 9.43 | 11.94 | - | schematic | CI9, bench lane |
+| lane and deserialiser energy (pJ/bit) | 11.43 | | | | <= 12 (stretch 8) | schematic | CI9, goal energy_pj_per_bit |
+| VDD current against the cells' expected sum (mA) | 3.523 / 3.516 | 3.403 / 3.420 | 3.323 / 3.321 | 3.675 / 3.661 | within 3 % (T10) | schematic | CI9, bench lane |
+| error slicer's switching level against its code's threshold (mV) | 139 / 144 | 150 / 157 | 137 / 146 | 129 / 122 | - (open, on signoff/pending) | schematic | CI9, bench lane |
+| timing margin at 1e-12, short channel (UI) | 0.81 | 0.81 | 0.79 | 0.79 | >= 0.2 | model estimate | CI9, bench model |
+| timing margin at 1e-12, long channel (UI) | 0.59 | 0.56 | 0.61 | 0.53 | - | model estimate | CI9, bench model |
+| noise at the slicer, front end and slicer preamp, long channel (mV rms) | 2.01 | 1.97 | 2.11 | 1.98 | - | model (.noise) | CI9, bench model |
+| error DAC headroom over dLev + abs(h1), short channel (mV) | 167 | 173 | 99 | 194 | >= 0 at the slow corners | model | CI9, bench model |
+| error DAC headroom, long channel (mV) | 178 | 207 | 101 | 214 | >= 0 at the slow corners | model | CI9, bench model |
+| DFE deciding a closed eye (h1 = 1.3 h0): errors in bits | | 0 in 130 | 0 in 130 | | 0, >= 127 bits | schematic | CI9, bench dfe |
+| same bench: eye without / with the DFE (mV) | | -130 / 196 | -129 / 199 | | - | schematic | CI9, bench dfe |
+| deserialiser PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic | CI9, bench deser |
+| deserialiser npn SOA warnings with the clock / before it | 0 / 133 | 0 / 93 | 0 / 113 | 0 / 640 | - (power-up under the bench's 300 ps ramp, design notes) | schematic | CI9, bench deser |
+| deserialiser energy (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | - | schematic | CI9, bench deser |
+| termination after trim at 25 C, lowest and highest of the four corners (ohm) | 48.7 to 49.8 at 0 C | 51.4 to 52.9 at 100 C | | | 45 to 55 | schematic | CI9, bench term |
+| return loss at the pad, 0.1 to 8 GHz (dB) | 16.6 | 16.2 | 17.9 | 14.8 | >= 8 | schematic | CI9, bench rl |
+| CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic | CI9, bench ctle |
+| largest idac Vce through sign steps (V) | 1.43 | 1.36 | 1.39 | 1.52 | <= 1.6 (T1) | schematic | CI9, bench idac_step |
+| SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI9, bench idac_step |
 
 | what | figure | limit | source | run |
 |---|---|---|---|---|
-| slicer offset after trim, worst of five slicers over 20 samples, 0 C / 100 C | 6.8 / 9.3 mV (0.8 to 6.8 and 2.3 to 9.3 mV a sample) | <= 10 | schematic, fixed-seed mismatch at typical | CI8, bench offset |
-| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5 to 5.5 / 16 to 16.5 / 20 to 20.5 | channel model | CI8, bench channel |
-| logic bench: failures, cases, unknown outputs | 0, 14, 0 | 0, >= 6, 0 | RTL in Icarus on the model at typical | CI8, bench logic |
+| slicer offset after trim, worst of five slicers over 20 samples, 0 C / 100 C | 6.7 / 9.3 mV (1.4 to 6.7 and 2.8 to 9.3 mV a sample), 0 SOA warnings in every sample | <= 10 | schematic, fixed-seed mismatch at typical | CI9, bench offset |
+| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5 to 5.5 / 16 to 16.5 / 20 to 20.5 | channel model | CI9, bench channel |
+| logic bench: failures, cases, unknown outputs | 0, 14, 0 | 0, >= 6, 0 | RTL in Icarus on the model at typical | CI9, bench logic |
 | logic timing before place and route, worst setup / hold | slow +0.210 / +0.153 ns, fast +2.350 / +0.008 ns | >= 0 (estimate; the flow rows are on signoff/pending) | Yosys and OpenSTA, 5 % derate, ideal clocks | TM1, `make timing` |
 | short channel at slow_cold: errors, eye against the model | 0 in 176 bits, 275 mV against 307 mV (11.6 %) | <= 20 % | schematic | S1 (outside CI) |
 | 20 dB channel at typical: errors, eye with / without the DFE | 0 in 176 bits, 166 / 155 mV | stretch | schematic | D1 (outside CI) |
-| planted faults caught | 3 of 3 (mux-latch selects crossed by bench dfe, the CTLE's MSB plate by the error DAC's reach, the LMS's h1 step swapped by the logic bench's LMS check) | every fault | schematic and RTL | CI8 |
-| CI time | 60.8 min on 8 cores (the spec stage 49 min, the faults stage 11 min, `make test` beside them); about 380 CPU minutes estimated from the benches' own figures, so about 190 min on 2 cores | 30 min aim on 8 cores, CI's 120 min (both missed, on signoff/pending) | - | CI8 |
+| planted faults caught | 3 of 3 (mux-latch selects crossed by bench dfe, the CTLE's MSB plate by the error DAC's reach, the LMS's h1 step swapped by the logic bench's LMS check) | every fault | schematic and RTL | CI9 |
+| CI time | 47.1 min on 8 cores (the spec stage 39.5 min, the faults stage 7.2 min, `make test` beside them), 325 CPU minutes by the machine's CPU counter, so about 165 min on 2 cores | 30 min aim on 8 cores, CI's 120 min (both missed, on signoff/pending) | - | CI9 |
 
-The slicers' offset rows are met in all 20 samples of CI8, and the offset bench prints 0 to 212
-SOA warnings a sample, all at its trim steps, where the offset DACs change sign (the idacs' sign
-steering, signoff/pending). The lane changes no code's sign while data flow, so it prints none.
-The long channel's training now stops where h1 crosses zero, which is why the eyes with and
-without the DFE term agree; the DFE bench still shows the DFE deciding an eye that is closed
-without it.
+The slicers' offset rows are met in all 20 samples of CI9, with no SOA warning in any sample
+now that the idacs' sign stage keeps every npn under 1.6 V (T1). The long channel's training
+stops where h1 crosses zero, which is why the eyes with and without the DFE term agree; the
+DFE bench still shows the DFE deciding an eye that is closed without it. The lane runs 136 or
+144 compared bits from a clock that starts at 7 ns (CI8: 168 to 176 from 10 ns), because the
+bench's cost was cut for CI time.
 
 ## Plots
 
 `make plots` redraws every plot from one run and prints the run's name. By default it reads
-the last `make lane` at typical. The plots below were redrawn from run CI8 with `make plots
-PLOT_DIR=<CI8's build/signoff/lane> PLOT_RUN=CI8 PLOT_CORNERS="typical slow_cold"`.
+the last `make lane` at typical. The plots below were redrawn from run CI9 with `make plots
+PLOT_DIR=<CI9's build/signoff/lane> PLOT_RUN=CI9 PLOT_CORNERS="typical slow_cold"`.
 
 | plot | what | source | run |
 |---|---|---|---|
-| doc/img/channel_loss.png | loss of the three channels | channel models | CI8, `make plots` |
-| doc/img/eye_typical.png, eye_slow_cold.png | DFE-conditioned eye at the slicer input, long channel | schematic | CI8, bench lane |
-| doc/img/pulse_typical.png, pulse_slow_cold.png | the model's pulse against a fit to the PRBS run | model and schematic | CI8, bench lane |
-| doc/img/bathtub_long_typical.png | bathtub of the long channel at each code | model estimate | CI8, bench lane at typical |
-| doc/img/training_typical.png | rx_logic trained on the model at typical: h1, error threshold, CTLE code | RTL in Icarus on the model | CI8's model at typical |
+| doc/img/channel_loss.png | loss of the three channels | channel models | CI9, `make plots` |
+| doc/img/eye_typical.png, eye_slow_cold.png | DFE-conditioned eye at the slicer input, long channel | schematic | CI9, bench lane |
+| doc/img/pulse_typical.png, pulse_slow_cold.png | the model's pulse against a fit to the PRBS run | model and schematic | CI9, bench lane |
+| doc/img/bathtub_long_typical.png | bathtub of the long channel at each code | model estimate | CI9, bench lane at typical |
+| doc/img/training_typical.png | rx_logic trained on the model at typical: h1, error threshold, CTLE code | RTL in Icarus on the model | CI9's model at typical |
 | doc/img/phase_slow.png | the model's eye against sampling phase, with the two phase runs | schematic on the model's slicer input | P1 |
 
 ## Crossed corners
