@@ -209,14 +209,16 @@ and its row stays in signoff/pending.
        corner: bases switched rail to rail coupled through Cbc into the collectors (2.01 V
        Vce at fast, 1.98 V at slow_cold, 1.77 V at slow).
      - high
-     - Not fixed. Two new sign stages met the bound in bench ``idac_step`` (CMOS switches
-       at the summing node, 1.22 to 1.30 V; an hv nmos steering pair gated from vcc, 1.39
-       to 1.52 V) but lost the R1 deck's operating point at slow, after two earlier tries
-       had lost other decks' operating points. The rows carry the four attempts as out of
-       reach and stand in signoff/pending. The lane changes no sign while data flow (T3).
-     - bench ``idac_step`` rows idac_sign_vce and idac_sign_warnings: missed, 1.80 to
-       2.03 V (run CI8); row soa met at every corner (run CI8); the offset bench's SOA
-       count printed (run CI8)
+     - The steering pair's bases sit on 10 kohm dividers from VCC and swing 0.1 V either
+       side of 0.55 VCC, so ge stays one Vbe under them and the off collector stays under
+       1.5 V. The stage has no capacitor and no nodeset, and every node has a DC path. Four
+       earlier stages (npn cascodes, keep-alives, CMOS sign switches, an hv nmos pair) are in
+       the design notes; the R1 deck starts from a supply ramp where it finds no operating
+       point.
+     - bench ``idac_step`` rows idac_sign_vce and idac_sign_warnings met: 1.43 / 1.36 /
+       1.39 / 1.52 V, 0 warnings (run CI9); the three crossings 1.38 to 1.47 V (run X4);
+       R1, R8, F3 and F9 pass in ``make test`` (run CI9); the offset bench prints 0 SOA
+       warnings in every sample, and row soa holds at every corner (run CI9)
    * - T2
      - The project's own checks hid T1: ngspice's warning cap was used up by the bench's
        clock tails, a power-up mask dropped the idac's warnings, and no Vce figure had a
@@ -279,7 +281,8 @@ and its row stays in signoff/pending.
      - medium
      - The offset bench in signoff/lane.toml with its 20 samples, about a quarter cheaper a
        sample.
-     - rows offset_cold and offset_hot over 20 samples (run CI8); CI time in README
+     - rows offset_cold and offset_hot over 20 samples (runs CI8 and CI9); CI time in README
+       (47.1 minutes in run CI9, the 30-minute aim missed, on signoff/pending)
    * - T9
      - The model's budget carried 3 mV of residual offset against the measured 6.1 and
        8.6 mV and left out the slicer's own input noise.
@@ -318,8 +321,8 @@ and its row stays in signoff/pending.
        the last signoff run moved to ``make test-run``; ``make plots`` from a named run;
        ``make model-params`` writes the logic bench's model file with its run.
      - ``TEST_JOBS=1 make test`` on a fresh clone of 4c9d763 (24 passed, 0 failed; 26.5
-       minutes, 29 CPU minutes) and ``make model`` exited 0; ``make test`` in run CI8 (25 passed);
-       ``make plots`` from run CI8; ``make lane`` on a fresh clone with an empty HOME showed every step and exited 0 (run ML1)
+       minutes, 29 CPU minutes) and ``make model`` exited 0; ``make test`` in run CI9 (27 passed);
+       ``make plots`` from run CI9; ``make lane`` on a fresh clone with an empty HOME showed every step and exited 0 (run ML1)
    * - T13
      - The lane on the 20 dB channel trained the RTL on the long channel's model, so its
        conditioned eye was 41 mV smaller than the eye without the DFE.

@@ -721,3 +721,11 @@ between two points, so the clock's crossing moved by up to half a step (30 mV at
 48 mV at 4 ps, against 3 mV for the PWL). ngspice's truncation check misses it because the filter
 capacitors' few fC are under chgtol. The filter's output is now solved in closed form and given to
 the B source (sources.two_pole_points), in the lane's PRBS run, its phase decks and the DFE bench.
+
+### CI over its 30 minutes (CI time, open)
+CI took 60.8 minutes in run CI8 and 47.1 in run CI9 (325 CPU minutes) after this round's cuts:
+the lane's clock at 7 ns and its 3 ps step, B sources without breakpoints, the DFE bench from a
+transient operating point, the logic bench's cases in parallel. What CI must run is still about
+215 CPU minutes (the offset bench's 20 samples about 100, the lane's four corners about 80,
+`make test` about 40), so 30 minutes on 8 cores is out of reach without cutting what CI runs;
+the row stays on signoff/pending.
