@@ -339,3 +339,12 @@ and its row stays in signoff/pending.
      - run S1 (schematic, slow_cold, trained code 1): 0 errors in 176 bits, eye 275.1 mV
        against the model's 307.0 mV, 11.6 % apart; the short channel joins CI with both
        channel modes (later work)
+
+Crossed corners
+---------------
+
+The three crossings of the specification's ranges (run X4, doc/crossed-corners.md) leave open
+the CTLE's most boost (12.1 and 13.0 dB against 13 dB), the DFE bench's h1 code beyond the DAC
+at slow devices with fast resistors and capacitors, the dfe_loop deck's operating point at both
+0 C crossings, and SOA warnings in the div2, demux and deserialiser decks at those crossings.
+All stand on signoff/pending; idac_step passes at every crossing.

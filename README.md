@@ -309,19 +309,19 @@ PLOT_DIR=<CI9's build/signoff/lane> PLOT_RUN=CI9 PLOT_CORNERS="typical slow_cold
 
 Each block's shortest bench also ran at three crossings of the specification's ranges that no
 locked corner covers: fast devices at 100 C with low supplies, slow devices with fast resistors
-and capacitors at 0 C, and fast devices with slow resistors and capacitors at 0 C (runs X3 and
-X3b, schematic, outside CI; the generated table is doc/crossed-corners.md). Every bench passes
-at every crossing except these, which stand on signoff/pending:
+and capacitors at 0 C, and fast devices with slow resistors and capacitors at 0 C (run X4,
+schematic, outside CI; the generated table is doc/crossed-corners.md). Every bench passes at
+every crossing except these, which stand on signoff/pending:
 
 - The CTLE's most boost falls to 12.1 dB (fast, 100 C, low supplies) and 13.0 dB (slow devices,
   fast resistors and capacitors), under the 13 dB that the specification holds at the slow
   corner.
 - The DFE bench asks an h1 code of 72, beyond the DAC's 63, with slow devices and fast
-  resistors and capacitors, and prints 2060 SOA warnings from its supply ramp with fast devices
-  and slow resistors and capacitors, where the dfe_loop deck finds no operating point.
-- idac_step misses at every crossing once its warning cap is lifted and nothing is masked (run
-  I1: 1.77, 2.03 and 2.00 V, 310, 2867 and 574 warnings), as it does at every locked corner. The
-  generated table still shows X3's pass, made before the cap was lifted.
+  resistors and capacitors. The dfe_loop deck finds no operating point at both 0 C crossings.
+- The div2, demux and deserialiser decks print SOA warnings at the two 0 C crossings (328 to
+  3081 in div2, 133 in demux, 43 with the clock in the deserialiser bench). Run X3 masked them
+  before the warning cap was lifted everywhere (T2); they are not analysed yet.
+- idac_step passes at every crossing with the new sign stage (1.38 to 1.47 V, T1).
 
 ## Repository
 

@@ -21,69 +21,69 @@ bench ran, every locked row its figures answer held and no SOA warning was print
 | fe_level_shift | pass | pass | pass |
 | slicer_tcq | pass | pass | pass |
 | idac_step | pass | pass | pass |
-| dfe_loop | pass | pass | failed: ngspice failed on /tmp/x3/build/crossed/fast_slow_rc/dfe_loop/dfe_loop.sp (exit 1): Error: Transient op failed, timestep too small |
+| dfe_loop | pass | failed: Error: Transient op failed, timestep too small | failed: Error: Transient op failed, timestep too small |
 | retime_ff | pass | pass | pass |
 | clk_path | pass | pass | pass |
-| div2 | pass | pass | pass |
-| demux | pass | pass | pass |
+| div2 | pass | miss: 328 SOA warnings (q.xbias.xqref) | miss: 3081 SOA warnings (q.xbias.xqref, q.xbufb.xc.xqfn, q.xbufb.xc.xqfp, q.xcv.xqfn) |
+| demux | pass | pass | miss: 133 SOA warnings (q.xdre.xq1, q.xdre.xq2, q.xdro.xq1, q.xdro.xq2) |
 | deser_conv | pass | pass | pass |
 | deser_cmos | pass | pass | pass |
-| deser | pass | pass | pass |
-| dfe | pass | failed: exit 1: dfe bench failed: code 72 beyond the DAC's range | miss: 2020 SOA warnings () |
+| deser | pass | pass | miss: 43 SOA warnings () |
+| dfe | pass | failed: exit 1: dfe bench failed: code 72 beyond the DAC's range | pass |
 
 Figures of each run:
 
-- clk_path at fast_hot_low (27 s): cks_hi = 1.602, cks_lo = 1.356, ckm_hi = 1.624, ckm_lo = 1.357, ckh_hi = 2.378, ckh_lo = 2.104, i_rx = -0.001069, i_bufa = -0.003285, i_bufb = -0.002325, i_div2 = -0.00196, t_pin = 2.003e-09, t_cks = 2.023e-09, t_ckm = 2.019e-09, t20 = 2.014e-09
-- clk_path at fast_slow_rc (24 s): cks_hi = 1.777, cks_lo = 1.471, ckm_hi = 1.792, ckm_lo = 1.454, ckh_hi = 2.63, ckh_lo = 2.292, i_rx = -0.001058, i_bufa = -0.003273, i_bufb = -0.00232, i_div2 = -0.001944, t_pin = 2.003e-09, t_cks = 2.022e-09, t_ckm = 2.018e-09, t20 = 2.014e-09
-- clk_path at slow_cold_fast_rc (44 s): cks_hi = 1.493, cks_lo = 1.258, ckm_hi = 1.518, ckm_lo = 1.249, ckh_hi = 2.379, ckh_lo = 2.11, i_rx = -0.001057, i_bufa = -0.003247, i_bufb = -0.002294, i_div2 = -0.001932, t_pin = 2.003e-09, t_cks = 2.025e-09, t_ckm = 2.02e-09, t20 = 2.016e-09
-- ctle at fast_hot_low (34 s): g_nocal = -12.43, g_nocal4 = -4.458, g_cal = -72.16, g_cal4 = -37.09, gdc = -4.439, g8 = 7.661, cm_in_v = 1.833, cm_ctle1_out_v = 2.153, cm_ctle2_out_v = 2.152, cm_sbuf_out_v = 2.153, cm_ctle1_out_cal_v = 2.152, i_ctle1_ma = 3.932, i_ctle2_ma = 3.947, i_sbuf_ma = 3.917
-- ctle at fast_slow_rc (12 s): g_nocal = -9.298, g_nocal4 = 2.554, g_cal = -67.98, g_cal4 = -31.33, gdc = -3.437, g8 = 14, cm_in_v = 2.019, cm_ctle1_out_v = 2.36, cm_ctle2_out_v = 2.359, cm_sbuf_out_v = 2.359, cm_ctle1_out_cal_v = 2.358, i_ctle1_ma = 3.941, i_ctle2_ma = 3.957, i_sbuf_ma = 3.937
-- ctle at slow_cold_fast_rc (10 s): g_nocal = -12.9, g_nocal4 = -4.659, g_cal = -70.34, g_cal4 = -35.49, gdc = -4.347, g8 = 8.646, cm_in_v = 1.973, cm_ctle1_out_v = 2.156, cm_ctle2_out_v = 2.155, cm_sbuf_out_v = 2.156, cm_ctle1_out_cal_v = 2.155, i_ctle1_ma = 3.904, i_ctle2_ma = 3.914, i_sbuf_ma = 3.889
-- ctle_cal at fast_hot_low (2 s): fe_diff_off_db = -7.981, off1 = -10.13, off4 = -9.844, cal_switch_overdrive_v = 1.858, on1 = -69.85, on4 = -37.88, cm_cal_off_v = 1.833, cm_cal_on_v = 1.833, out_cm_cal_off_v = 2.153, out_cm_cal_on_v = 2.152, cal_rejection_db = 59.72, cal_rejection_4g_db = 28.03, vce_max_cal0_v = 1.28, vbc_max_cal0_v = 0.000598
+- clk_path at fast_hot_low (42 s): cks_hi = 1.602, cks_lo = 1.356, ckm_hi = 1.624, ckm_lo = 1.357, ckh_hi = 2.378, ckh_lo = 2.104, i_rx = -0.001069, i_bufa = -0.003285, i_bufb = -0.002325, i_div2 = -0.00196, t_pin = 2.003e-09, t_cks = 2.023e-09, t_ckm = 2.019e-09, t20 = 2.014e-09
+- clk_path at fast_slow_rc (31 s): cks_hi = 1.777, cks_lo = 1.471, ckm_hi = 1.792, ckm_lo = 1.454, ckh_hi = 2.63, ckh_lo = 2.292, i_rx = -0.001058, i_bufa = -0.003273, i_bufb = -0.00232, i_div2 = -0.001944, t_pin = 2.003e-09, t_cks = 2.022e-09, t_ckm = 2.018e-09, t20 = 2.014e-09
+- clk_path at slow_cold_fast_rc (75 s): cks_hi = 1.493, cks_lo = 1.258, ckm_hi = 1.518, ckm_lo = 1.249, ckh_hi = 2.379, ckh_lo = 2.11, i_rx = -0.001057, i_bufa = -0.003247, i_bufb = -0.002294, i_div2 = -0.001932, t_pin = 2.003e-09, t_cks = 2.025e-09, t_ckm = 2.02e-09, t20 = 2.016e-09
+- ctle at fast_hot_low (54 s): g_nocal = -12.43, g_nocal4 = -4.458, g_cal = -72.16, g_cal4 = -37.09, gdc = -4.439, g8 = 7.661, cm_in_v = 1.833, cm_ctle1_out_v = 2.153, cm_ctle2_out_v = 2.152, cm_sbuf_out_v = 2.153, cm_ctle1_out_cal_v = 2.152, i_ctle1_ma = 3.932, i_ctle2_ma = 3.947, i_sbuf_ma = 3.917
+- ctle at fast_slow_rc (16 s): g_nocal = -9.298, g_nocal4 = 2.554, g_cal = -67.98, g_cal4 = -31.33, gdc = -3.437, g8 = 14, cm_in_v = 2.019, cm_ctle1_out_v = 2.36, cm_ctle2_out_v = 2.359, cm_sbuf_out_v = 2.359, cm_ctle1_out_cal_v = 2.358, i_ctle1_ma = 3.941, i_ctle2_ma = 3.957, i_sbuf_ma = 3.937
+- ctle at slow_cold_fast_rc (14 s): g_nocal = -12.9, g_nocal4 = -4.659, g_cal = -70.34, g_cal4 = -35.49, gdc = -4.347, g8 = 8.646, cm_in_v = 1.973, cm_ctle1_out_v = 2.156, cm_ctle2_out_v = 2.155, cm_sbuf_out_v = 2.156, cm_ctle1_out_cal_v = 2.155, i_ctle1_ma = 3.904, i_ctle2_ma = 3.914, i_sbuf_ma = 3.889
+- ctle_cal at fast_hot_low (3 s): fe_diff_off_db = -7.981, off1 = -10.13, off4 = -9.844, cal_switch_overdrive_v = 1.858, on1 = -69.85, on4 = -37.88, cm_cal_off_v = 1.833, cm_cal_on_v = 1.833, out_cm_cal_off_v = 2.153, out_cm_cal_on_v = 2.152, cal_rejection_db = 59.72, cal_rejection_4g_db = 28.03, vce_max_cal0_v = 1.28, vbc_max_cal0_v = 0.000598
 - ctle_cal at fast_slow_rc (1 s): fe_diff_off_db = -5.869, off1 = -7.52, off4 = -7.166, cal_switch_overdrive_v = 2.019, on1 = -66.19, on4 = -34.25, cm_cal_off_v = 2.019, cm_cal_on_v = 2.02, out_cm_cal_off_v = 2.36, out_cm_cal_on_v = 2.358, cal_rejection_db = 58.67, cal_rejection_4g_db = 27.08, vce_max_cal0_v = 1.401, vbc_max_cal0_v = 0.0009474
 - ctle_cal at slow_cold_fast_rc (1 s): fe_diff_off_db = -8.598, off1 = -10.69, off4 = -10.32, cal_switch_overdrive_v = 1.641, on1 = -68.08, on4 = -36.4, cm_cal_off_v = 1.973, cm_cal_on_v = 1.973, out_cm_cal_off_v = 2.156, out_cm_cal_on_v = 2.155, cal_rejection_db = 57.39, cal_rejection_4g_db = 26.08, vce_max_cal0_v = 1.202, vbc_max_cal0_v = 0.0001193
-- demux at fast_hot_low (61 s): sp_hi = 2.397, sp_lo = 2.093, sn_hi = 2.39, sn_lo = 2.082, e0_hi = 2.386, e0_lo = 2.092, i_tree = -0.006037, s_swing_mv = 315.1, s_cm_v = 2.24, e_swing_mv = 294.4, e_cm_v = 2.239, i_demux_tree_ma = 6.037
-- demux at fast_slow_rc (43 s): sp_hi = 2.411, sp_lo = 2.278, sn_hi = 2.652, sn_lo = 2.588, e0_hi = 2.638, e0_lo = 2.283, i_tree = -0.006064, s_swing_mv = 374.8, s_cm_v = 2.465, e_swing_mv = 354.7, e_cm_v = 2.46, i_demux_tree_ma = 6.064
-- demux at slow_cold_fast_rc (72 s): sp_hi = 2.204, sp_lo = 2.084, sn_hi = 2.397, sn_lo = 2.338, e0_hi = 2.387, e0_lo = 2.101, i_tree = -0.005968, s_swing_mv = 313.2, s_cm_v = 2.241, e_swing_mv = 286.1, e_cm_v = 2.244, i_demux_tree_ma = 5.968
-- deser at fast_hot_low (448 s): max_step_ps = 5, ck2_steady_from_ns = 1.846, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.7432, i_vcc_conv_ma = 2.915, i_vdd_ma = 4.359, i_vcc_drivers_ma = 6.265, latency_bits = 8, setup_ns = 3.793, hold_ns = 0.1649, ck2_duty_min_pct = 51.79, ck2_duty_max_pct = 52.39, soa_warnings = 5
-- deser at fast_slow_rc (478 s): max_step_ps = 5, ck2_steady_from_ns = 1.84, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.8111, i_vcc_conv_ma = 2.636, i_vdd_ma = 4.808, i_vcc_drivers_ma = 6.309, latency_bits = 8, setup_ns = 3.822, hold_ns = 0.1341, ck2_duty_min_pct = 51.94, ck2_duty_max_pct = 54.16, soa_warnings = 5
-- deser at slow_cold_fast_rc (294 s): max_step_ps = 10, ck2_steady_from_ns = 3.448, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.642, i_vcc_conv_ma = 2.679, i_vdd_ma = 3.428, i_vcc_drivers_ma = 6.242, latency_bits = 24, setup_ns = 3.651, hold_ns = 0.2579, ck2_duty_min_pct = 46.84, ck2_duty_max_pct = 47.05, soa_warnings = 5
-- deser_cmos at fast_hot_low (46 s): ta1r1 = 8.264e-09, ta1r2 = 9.264e-09, per_a1_ns = 1, ta2r1 = 8.023e-09, ta2r2 = 1.002e-08, per_a2_ns = 2, ta3r1 = 5.307e-09, ta3r2 = 9.306e-09, per_a3_ns = 4, tb1r1 = 8.264e-09, tb1r2 = 9.264e-09, per_b1_ns = 1, tb2r1 = 7.023e-09, tb2r2 = 9.023e-09
-- deser_cmos at fast_slow_rc (44 s): ta1r1 = 8.2e-09, ta1r2 = 9.2e-09, per_a1_ns = 0.9999, ta2r1 = 7.91e-09, ta2r2 = 9.909e-09, per_a2_ns = 2, ta3r1 = 5.14e-09, ta3r2 = 9.138e-09, per_a3_ns = 3.998, tb1r1 = 8.2e-09, tb1r2 = 9.2e-09, per_b1_ns = 0.9999, tb2r1 = 6.91e-09, tb2r2 = 8.909e-09
-- deser_cmos at slow_cold_fast_rc (52 s): ta1r1 = 8.449e-09, ta1r2 = 9.449e-09, per_a1_ns = 1, ta2r1 = 8.329e-09, ta2r2 = 1.033e-08, per_a2_ns = 2, ta3r1 = 5.744e-09, ta3r2 = 9.743e-09, per_a3_ns = 3.999, tb1r1 = 8.449e-09, tb1r2 = 9.449e-09, per_b1_ns = 1, tb2r1 = 7.329e-09, tb2r2 = 9.329e-09
-- deser_conv at fast_hot_low (18 s): d_r1 = 1.224e-08, d_f1 = 1.275e-08, d_r2 = 1.324e-08, duty_data_pct = 51.06, k_r1 = 1.274e-08, k_f1 = 1.3e-08, k_r2 = 1.374e-08, duty_clk_pct = 51.86, tin_d = 1.213e-08, delay_data_ps = 112.3, tin_k = 1.262e-08, delay_clk_ps = 118.8, i_vcc = -0.000593, i_vdd = -0.0004977
-- deser_conv at fast_slow_rc (17 s): d_r1 = 1.222e-08, d_f1 = 1.273e-08, d_r2 = 1.322e-08, duty_data_pct = 51.18, k_r1 = 1.273e-08, k_f1 = 1.299e-08, k_r2 = 1.373e-08, duty_clk_pct = 52.26, tin_d = 1.213e-08, delay_data_ps = 94.38, tin_k = 1.262e-08, delay_clk_ps = 102.2, i_vcc = -0.0005424, i_vdd = -0.0005495
-- deser_conv at slow_cold_fast_rc (22 s): d_r1 = 1.232e-08, d_f1 = 1.281e-08, d_r2 = 1.332e-08, duty_data_pct = 48.76, k_r1 = 1.281e-08, k_f1 = 1.305e-08, k_r2 = 1.381e-08, duty_clk_pct = 47.78, tin_d = 1.213e-08, delay_data_ps = 198.5, tin_k = 1.262e-08, delay_clk_ps = 186, i_vcc = -0.0004915, i_vdd = -0.0003509
-- dfe at fast_hot_low (744 s): h1_trip_plus_mv = 168.9, h1_trip_minus_mv = -165.7, h1_lsb_mv = 2.836, h0_mv = 130, h1_mv = 169, h2_mv = 10, h1_code = 60, eth_code = 46, ck8_to_slicer_clock_ps = 15.34, clock_cm_v = 1.705, loop_from_ramp = 1, soa_violations = 0, soa_powerup_warnings = 602, eye_no_dfe_mv = -126.6
-- dfe at fast_slow_rc (836 s): h1_trip_plus_mv = 193.6, h1_trip_minus_mv = -190.3, h1_lsb_mv = 3.254, h0_mv = 130, h1_mv = 169, h2_mv = 10, h1_code = 52, eth_code = 40, ck8_to_slicer_clock_ps = 14.86, clock_cm_v = 1.888, loop_from_ramp = 1, soa_violations = 2020, soa_powerup_warnings = 4306, eye_no_dfe_mv = -126.1
-- dfe at slow_cold_fast_rc (4 s): failed: exit 1: dfe bench failed: code 72 beyond the DAC's range
-- dfe_loop at fast_hot_low (136 s): tk = 4.969e-09, vk = -0.2743, errors = 0, compared = 72
-- dfe_loop at fast_slow_rc (36 s): failed: ngspice failed on /tmp/x3/build/crossed/fast_slow_rc/dfe_loop/dfe_loop.sp (exit 1): Error: Transient op failed, timestep too small
-- dfe_loop at slow_cold_fast_rc (112 s): tk = 4.97e-09, vk = -0.2752, errors = 0, compared = 72
-- div2 at fast_hot_low (96 s): t4i_1 = 6.112e-09, t4i_5 = 7.112e-09, t4q_1 = 6.168e-09, t2i_1 = 6.032e-09, t2i_3 = 7.034e-09, t2q_1 = 6.139e-09, t4_first = 1.106e-09, t2_first = 9.51e-10, c4_hi = 1.631, c4_lo = 1.341, c2_hi = 1.615, c2_lo = 1.325, i_d4 = -0.001954, i_d2 = -0.001953
-- div2 at fast_slow_rc (77 s): t4i_1 = 6.112e-09, t4i_5 = 7.112e-09, t4q_1 = 6.168e-09, t2i_1 = 6.033e-09, t2i_3 = 7.032e-09, t2q_1 = 6.141e-09, t4_first = 9.402e-10, t2_first = 9.179e-10, c4_hi = 1.793, c4_lo = 1.41, c2_hi = 1.784, c2_lo = 1.41, i_d4 = -0.001956, i_d2 = -0.001957
-- div2 at slow_cold_fast_rc (75 s): t4i_1 = 6.24e-09, t4i_5 = 7.241e-09, t4q_1 = 6.296e-09, t2i_1 = 6.415e-09, t2i_3 = 7.415e-09, t2q_1 = 6.52e-09, t4_first = 1.002e-09, t2_first = 1.002e-09, c4_hi = 1.522, c4_lo = 1.246, c2_hi = 1.508, c2_lo = 1.212, i_d4 = -0.001944, i_d2 = -0.001943
+- demux at fast_hot_low (89 s): sp_hi = 2.397, sp_lo = 2.093, sn_hi = 2.39, sn_lo = 2.082, e0_hi = 2.386, e0_lo = 2.092, i_tree = -0.006037, s_swing_mv = 315.1, s_cm_v = 2.24, e_swing_mv = 294.4, e_cm_v = 2.239, i_demux_tree_ma = 6.037
+- demux at fast_slow_rc (54 s): sp_hi = 2.411, sp_lo = 2.278, sn_hi = 2.652, sn_lo = 2.588, e0_hi = 2.638, e0_lo = 2.283, i_tree = -0.006064, s_swing_mv = 374.8, s_cm_v = 2.465, e_swing_mv = 354.7, e_cm_v = 2.46, i_demux_tree_ma = 6.064
+- demux at slow_cold_fast_rc (104 s): sp_hi = 2.204, sp_lo = 2.084, sn_hi = 2.397, sn_lo = 2.338, e0_hi = 2.387, e0_lo = 2.101, i_tree = -0.005968, s_swing_mv = 313.2, s_cm_v = 2.241, e_swing_mv = 286.1, e_cm_v = 2.244, i_demux_tree_ma = 5.968
+- deser at fast_hot_low (443 s): max_step_ps = 5, ck2_steady_from_ns = 1.846, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.7432, i_vcc_conv_ma = 2.915, i_vdd_ma = 4.359, i_vcc_drivers_ma = 6.265, latency_bits = 8, setup_ns = 3.793, hold_ns = 0.1649, ck2_duty_min_pct = 51.79, ck2_duty_max_pct = 52.39, soa_violations = 0
+- deser at fast_slow_rc (239 s): max_step_ps = 10, ck2_steady_from_ns = 1.841, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.8116, i_vcc_conv_ma = 2.636, i_vdd_ma = 4.814, i_vcc_drivers_ma = 6.304, latency_bits = 8, setup_ns = 3.819, hold_ns = 0.1345, ck2_duty_min_pct = 51.7, ck2_duty_max_pct = 53.85, soa_violations = 43
+- deser at slow_cold_fast_rc (265 s): max_step_ps = 10, ck2_steady_from_ns = 3.448, bit_errors = 0, bits_compared = 144, energy_pj_per_bit = 0.642, i_vcc_conv_ma = 2.679, i_vdd_ma = 3.428, i_vcc_drivers_ma = 6.242, latency_bits = 24, setup_ns = 3.651, hold_ns = 0.2579, ck2_duty_min_pct = 46.84, ck2_duty_max_pct = 47.05, soa_violations = 0
+- deser_cmos at fast_hot_low (57 s): ta1r1 = 8.264e-09, ta1r2 = 9.264e-09, per_a1_ns = 1, ta2r1 = 8.023e-09, ta2r2 = 1.002e-08, per_a2_ns = 2, ta3r1 = 5.307e-09, ta3r2 = 9.306e-09, per_a3_ns = 4, tb1r1 = 8.264e-09, tb1r2 = 9.264e-09, per_b1_ns = 1, tb2r1 = 7.023e-09, tb2r2 = 9.023e-09
+- deser_cmos at fast_slow_rc (48 s): ta1r1 = 8.2e-09, ta1r2 = 9.2e-09, per_a1_ns = 0.9999, ta2r1 = 7.91e-09, ta2r2 = 9.909e-09, per_a2_ns = 2, ta3r1 = 5.14e-09, ta3r2 = 9.138e-09, per_a3_ns = 3.998, tb1r1 = 8.2e-09, tb1r2 = 9.2e-09, per_b1_ns = 0.9999, tb2r1 = 6.91e-09, tb2r2 = 8.909e-09
+- deser_cmos at slow_cold_fast_rc (65 s): ta1r1 = 8.449e-09, ta1r2 = 9.449e-09, per_a1_ns = 1, ta2r1 = 8.329e-09, ta2r2 = 1.033e-08, per_a2_ns = 2, ta3r1 = 5.744e-09, ta3r2 = 9.743e-09, per_a3_ns = 3.999, tb1r1 = 8.449e-09, tb1r2 = 9.449e-09, per_b1_ns = 1, tb2r1 = 7.329e-09, tb2r2 = 9.329e-09
+- deser_conv at fast_hot_low (21 s): d_r1 = 1.224e-08, d_f1 = 1.275e-08, d_r2 = 1.324e-08, duty_data_pct = 51.06, k_r1 = 1.274e-08, k_f1 = 1.3e-08, k_r2 = 1.374e-08, duty_clk_pct = 51.86, tin_d = 1.213e-08, delay_data_ps = 112.3, tin_k = 1.262e-08, delay_clk_ps = 118.8, i_vcc = -0.000593, i_vdd = -0.0004977
+- deser_conv at fast_slow_rc (20 s): d_r1 = 1.222e-08, d_f1 = 1.273e-08, d_r2 = 1.322e-08, duty_data_pct = 51.18, k_r1 = 1.273e-08, k_f1 = 1.299e-08, k_r2 = 1.373e-08, duty_clk_pct = 52.26, tin_d = 1.213e-08, delay_data_ps = 94.38, tin_k = 1.262e-08, delay_clk_ps = 102.2, i_vcc = -0.0005424, i_vdd = -0.0005495
+- deser_conv at slow_cold_fast_rc (23 s): d_r1 = 1.232e-08, d_f1 = 1.281e-08, d_r2 = 1.332e-08, duty_data_pct = 48.76, k_r1 = 1.281e-08, k_f1 = 1.305e-08, k_r2 = 1.381e-08, duty_clk_pct = 47.78, tin_d = 1.213e-08, delay_data_ps = 198.5, tin_k = 1.262e-08, delay_clk_ps = 186, i_vcc = -0.0004915, i_vdd = -0.0003509
+- dfe at fast_hot_low (325 s): h1_trip_plus_mv = 168.9, h1_trip_minus_mv = -165.6, h1_lsb_mv = 2.835, h0_mv = 130, h1_mv = 169, h2_mv = 10, h1_code = 60, eth_code = 46, ck8_to_slicer_clock_ps = 15.34, clock_cm_v = 1.705, loop_from_ramp = 1, soa_violations = 0, soa_powerup_warnings = 402, eye_no_dfe_mv = -127.1
+- dfe at fast_slow_rc (341 s): h1_trip_plus_mv = 193.6, h1_trip_minus_mv = -190.3, h1_lsb_mv = 3.253, h0_mv = 130, h1_mv = 169, h2_mv = 10, h1_code = 52, eth_code = 40, ck8_to_slicer_clock_ps = 14.86, clock_cm_v = 1.888, loop_from_ramp = 1, soa_violations = 0, soa_powerup_warnings = 3143, eye_no_dfe_mv = -126.7
+- dfe at slow_cold_fast_rc (9 s): failed: exit 1: dfe bench failed: code 72 beyond the DAC's range
+- dfe_loop at fast_hot_low (159 s): tk = 4.969e-09, vk = -0.2743, errors = 0, compared = 72
+- dfe_loop at fast_slow_rc (42 s): failed: Error: Transient op failed, timestep too small
+- dfe_loop at slow_cold_fast_rc (40 s): failed: Error: Transient op failed, timestep too small
+- div2 at fast_hot_low (130 s): t4i_1 = 6.112e-09, t4i_5 = 7.112e-09, t4q_1 = 6.168e-09, t2i_1 = 6.032e-09, t2i_3 = 7.034e-09, t2q_1 = 6.139e-09, t4_first = 1.106e-09, t2_first = 9.51e-10, c4_hi = 1.631, c4_lo = 1.341, c2_hi = 1.615, c2_lo = 1.325, i_d4 = -0.001954, i_d2 = -0.001953
+- div2 at fast_slow_rc (104 s): t4i_1 = 6.112e-09, t4i_5 = 7.112e-09, t4q_1 = 6.168e-09, t2i_1 = 6.033e-09, t2i_3 = 7.032e-09, t2q_1 = 6.141e-09, t4_first = 9.402e-10, t2_first = 9.179e-10, c4_hi = 1.793, c4_lo = 1.41, c2_hi = 1.784, c2_lo = 1.41, i_d4 = -0.001956, i_d2 = -0.001957
+- div2 at slow_cold_fast_rc (118 s): t4i_1 = 6.24e-09, t4i_5 = 7.241e-09, t4q_1 = 6.296e-09, t2i_1 = 6.415e-09, t2i_3 = 7.415e-09, t2q_1 = 6.52e-09, t4_first = 1.002e-09, t2_first = 1.002e-09, c4_hi = 1.522, c4_lo = 1.246, c2_hi = 1.508, c2_lo = 1.212, i_d4 = -0.001944, i_d2 = -0.001943
 - fe_level_shift at fast_hot_low (1 s): ls_y_high_v = 2.375, ls_y_low_v = 1.373e-07, ls_rise = 8.836e-10, ls_fall = 2.025e-09, icc_hi = -3.04e-09, icc_lo = -2.094e-10, idd_hi = -6.093e-09, idd_lo = -1.386e-09, ls_rise_ns = 0.8836, ls_fall_ns = 2.025, ls_icc_static_na = 3.04, ls_idd_static_na = 6.093
 - fe_level_shift at fast_slow_rc (1 s): ls_y_high_v = 2.625, ls_y_low_v = 1.105e-09, ls_rise = 5.772e-10, ls_fall = 1.465e-09, icc_hi = -4.443e-11, icc_lo = -1.321e-14, idd_hi = -1.455e-10, idd_lo = -7.458e-11, ls_rise_ns = 0.5772, ls_fall_ns = 1.465, ls_icc_static_na = 0.04443, ls_idd_static_na = 0.1455
 - fe_level_shift at slow_cold_fast_rc (1 s): ls_y_high_v = 2.375, ls_y_low_v = 9.578e-12, ls_rise = 9.301e-10, ls_fall = 1.983e-09, icc_hi = -8e-09, icc_lo = -1.951e-13, idd_hi = -4.221e-13, idd_lo = -3.673e-12, ls_rise_ns = 0.9301, ls_fall_ns = 1.983, ls_icc_static_na = 8, ls_idd_static_na = 0.003673
-- fe_lin at fast_hot_low (21 s): lpad_hi = 0.4073, lpad_lo = -0.4072, lout_hi = 0.2689, lout_lo = -0.2691, spad_hi = 0.05041, spad_lo = -0.0504, sout_hi = 0.03496, sout_lo = -0.035, fe_out_min_v = 1.685, fe_pad_vppd_large = 0.8144, fe_out_vppd_large = 0.538, fe_gain_large_db = -3.601, fe_gain_small_db = -3.173, fe_compression_db = -0.4282
-- fe_lin at fast_slow_rc (21 s): lpad_hi = 0.4044, lpad_lo = -0.4043, lout_hi = 0.4031, lout_lo = -0.4035, spad_hi = 0.04975, spad_lo = -0.04973, sout_hi = 0.05282, sout_lo = -0.05288, fe_out_min_v = 1.804, fe_pad_vppd_large = 0.8087, fe_out_vppd_large = 0.8066, fe_gain_large_db = -0.02239, fe_gain_small_db = 0.5275, fe_compression_db = -0.5498
-- fe_lin at slow_cold_fast_rc (12 s): lpad_hi = 0.4057, lpad_lo = -0.4056, lout_hi = 0.263, lout_lo = -0.2633, spad_hi = 0.0493, spad_lo = -0.04928, sout_hi = 0.03668, sout_lo = -0.03672, fe_out_min_v = 1.817, fe_pad_vppd_large = 0.8113, fe_out_vppd_large = 0.5262, fe_gain_large_db = -3.76, fe_gain_small_db = -2.562, fe_compression_db = -1.197
-- idac_step at fast_hot_low (30 s): gain = 0.8112, vo_before = -0.06999, vo_after = -0.07223, vo_max = -0.05574, vo_min = -0.08438, thr_before_mv = 86.29, thr_after_mv = 89.04, step_mv = 2.756, glitch_mv = 14.99, vgs = 1.397, vgb = 1.492, vp = 1.292, vn = 1.141, v2 = 0.753
-- idac_step at fast_slow_rc (30 s): gain = 0.8263, vo_before = -0.08401, vo_after = -0.08671, vo_max = -0.06969, vo_min = -0.09827, thr_before_mv = 101.7, thr_after_mv = 104.9, step_mv = 3.27, glitch_mv = 13.99, vgs = 1.534, vgb = 1.64, vp = 1.393, vn = 1.222, v2 = 0.8102
-- idac_step at slow_cold_fast_rc (27 s): gain = 0.8105, vo_before = -0.05848, vo_after = -0.06036, vo_max = -0.04339, vo_min = -0.07321, thr_before_mv = 72.15, thr_after_mv = 74.47, step_mv = 2.319, glitch_mv = 15.85, vgs = 1.625, vgb = 1.714, vp = 1.266, vn = 1.111, v2 = 0.8788
-- retime_ff at fast_hot_low (1 s): tc3 = 1.03e-09, tq3 = 1.049e-09, tcq_ps = 19.55, tck = 2.03e-09, qk = 0.2547, q_1 = 0.2548, q_2 = 0.2547, q_3 = -0.2551, q_4 = 0.2551, q_5 = 0.2547
-- retime_ff at fast_slow_rc (1 s): tc3 = 1.029e-09, tq3 = 1.051e-09, tcq_ps = 21.59, tck = 2.029e-09, qk = 0.3051, q_1 = 0.3052, q_2 = 0.3051, q_3 = -0.3055, q_4 = 0.3057, q_5 = 0.3051
-- retime_ff at slow_cold_fast_rc (1 s): tc3 = 1.03e-09, tq3 = 1.05e-09, tcq_ps = 19.91, tck = 2.03e-09, qk = 0.2496, q_1 = 0.2498, q_2 = 0.2496, q_3 = -0.2501, q_4 = 0.2502, q_5 = 0.2496
-- rl at fast_hot_low (5 s): rl1 = 32.75, rl8 = 15.07, trim_code = 3, input_cm_v = 1.833, temperature_c = 100, return_loss_db = 15.07, rl_at_1ghz_db = 32.75, rl_at_8ghz_db = 15.07
-- rl at fast_slow_rc (6 s): rl1 = 33.67, rl8 = 15.88, trim_code = 6, input_cm_v = 2.019, temperature_c = 0, return_loss_db = 15.88, rl_at_1ghz_db = 33.67, rl_at_8ghz_db = 15.88
+- fe_lin at fast_hot_low (27 s): lpad_hi = 0.4073, lpad_lo = -0.4072, lout_hi = 0.2689, lout_lo = -0.2691, spad_hi = 0.05041, spad_lo = -0.0504, sout_hi = 0.03496, sout_lo = -0.035, fe_out_min_v = 1.685, fe_pad_vppd_large = 0.8144, fe_out_vppd_large = 0.538, fe_gain_large_db = -3.601, fe_gain_small_db = -3.173, fe_compression_db = -0.4282
+- fe_lin at fast_slow_rc (28 s): lpad_hi = 0.4044, lpad_lo = -0.4043, lout_hi = 0.4031, lout_lo = -0.4035, spad_hi = 0.04975, spad_lo = -0.04973, sout_hi = 0.05282, sout_lo = -0.05288, fe_out_min_v = 1.804, fe_pad_vppd_large = 0.8087, fe_out_vppd_large = 0.8066, fe_gain_large_db = -0.02239, fe_gain_small_db = 0.5275, fe_compression_db = -0.5498
+- fe_lin at slow_cold_fast_rc (20 s): lpad_hi = 0.4057, lpad_lo = -0.4056, lout_hi = 0.263, lout_lo = -0.2633, spad_hi = 0.0493, spad_lo = -0.04928, sout_hi = 0.03668, sout_lo = -0.03672, fe_out_min_v = 1.817, fe_pad_vppd_large = 0.8113, fe_out_vppd_large = 0.5262, fe_gain_large_db = -3.76, fe_gain_small_db = -2.562, fe_compression_db = -1.197
+- idac_step at fast_hot_low (64 s): idac_vce_sign_max = 1.377, idac_vce_steer_max = 1.172, idac_vce_cascode_max = 0.7879, idac_vce_ref_max = 0.7763, soa_idac_vce_max = 1.377
+- idac_step at fast_slow_rc (61 s): idac_vce_sign_max = 1.474, idac_vce_steer_max = 1.375, idac_vce_cascode_max = 0.8616, idac_vce_ref_max = 0.8771, soa_idac_vce_max = 1.474
+- idac_step at slow_cold_fast_rc (51 s): idac_vce_sign_max = 1.377, idac_vce_steer_max = 1.404, idac_vce_cascode_max = 0.8622, idac_vce_ref_max = 0.8725, soa_idac_vce_max = 1.404
+- retime_ff at fast_hot_low (3 s): tc3 = 1.03e-09, tq3 = 1.049e-09, tcq_ps = 19.55, tck = 2.03e-09, qk = 0.2547, q_1 = 0.2548, q_2 = 0.2547, q_3 = -0.2551, q_4 = 0.2551, q_5 = 0.2547
+- retime_ff at fast_slow_rc (2 s): tc3 = 1.029e-09, tq3 = 1.051e-09, tcq_ps = 21.59, tck = 2.029e-09, qk = 0.3051, q_1 = 0.3052, q_2 = 0.3051, q_3 = -0.3055, q_4 = 0.3057, q_5 = 0.3051
+- retime_ff at slow_cold_fast_rc (2 s): tc3 = 1.03e-09, tq3 = 1.05e-09, tcq_ps = 19.91, tck = 2.03e-09, qk = 0.2496, q_1 = 0.2498, q_2 = 0.2496, q_3 = -0.2501, q_4 = 0.2502, q_5 = 0.2496
+- rl at fast_hot_low (8 s): rl1 = 32.75, rl8 = 15.07, trim_code = 3, input_cm_v = 1.833, temperature_c = 100, return_loss_db = 15.07, rl_at_1ghz_db = 32.75, rl_at_8ghz_db = 15.07
+- rl at fast_slow_rc (8 s): rl1 = 33.67, rl8 = 15.88, trim_code = 6, input_cm_v = 2.019, temperature_c = 0, return_loss_db = 15.88, rl_at_1ghz_db = 33.67, rl_at_8ghz_db = 15.88
 - rl at slow_cold_fast_rc (4 s): rl1 = 33.48, rl8 = 16.95, trim_code = 5, input_cm_v = 1.973, temperature_c = 0, return_loss_db = 16.95, rl_at_1ghz_db = 33.48, rl_at_8ghz_db = 16.95
-- sbuf at fast_hot_low (15 s): cm_out_v = 2.153, i_sbuf_ma = 3.916, dc_gain_db = 0.5584, gdb8 = -0.857, gdb12 = -1.97, gpk = 0.6535, bw3 = 1.383e+10, g8_db = -1.415, g12_db = -2.529, peak_db = 0.09508, bw3_ghz = 13.83, omax = 0.04835, omin = -0.04833, omax2 = 0.4259
-- sbuf at fast_slow_rc (13 s): cm_out_v = 2.359, i_sbuf_ma = 3.938, dc_gain_db = -2.609, gdb8 = -2.256, gdb12 = -2.418, gpk = -2.251, bw3 = 3.727e+10, g8_db = 0.3529, g12_db = 0.1919, peak_db = 0.3584, bw3_ghz = 37.27, omax = 0.03361, omin = -0.0336, omax2 = 0.3322
-- sbuf at slow_cold_fast_rc (10 s): cm_out_v = 2.156, i_sbuf_ma = 3.889, dc_gain_db = -1.045, gdb8 = -1.899, gdb12 = -2.703, gpk = -0.9522, bw3 = 1.882e+10, g8_db = -0.8536, g12_db = -1.658, peak_db = 0.09286, bw3_ghz = 18.82, omax = 0.04027, omin = -0.04025, omax2 = 0.3832
-- slicer_tcq at fast_hot_low (96 s): vce_t1 = 1.407, vce_t2 = 1.407, tail_vce_700 = 1.407, tc2 = 1.548e-10, tq2 = 1.627e-10, tc6 = 6.548e-10, tq6 = 6.63e-10, tcq_300_ps = 7.897, tcq_100_ps = 8.201, tck = 4.405e-09, odk = 0.2194, od_1 = 0.2191, od_2 = -0.2201, od_3 = 0.2201
-- slicer_tcq at fast_slow_rc (90 s): vce_t1 = 1.577, vce_t2 = 1.577, tail_vce_700 = 1.577, tc2 = 1.542e-10, tq2 = 1.615e-10, tc6 = 6.542e-10, tq6 = 6.616e-10, tcq_300_ps = 7.306, tcq_100_ps = 7.309, tck = 4.404e-09, odk = 0.2649, od_1 = 0.2636, od_2 = -0.2652, od_3 = 0.2651
-- slicer_tcq at slow_cold_fast_rc (70 s): vce_t1 = 1.327, vce_t2 = 1.326, tail_vce_700 = 1.327, tc2 = 1.551e-10, tq2 = 2.888e-10, tc6 = 6.551e-10, tq6 = 7.889e-10, tcq_300_ps = 133.7, tcq_100_ps = 133.8, tck = 4.405e-09, odk = 0.2264, od_1 = 0.2251, od_2 = -0.227, od_3 = 0.2265
-- term at fast_hot_low (5 s): rin_code0 = 55.92, rin_code1 = 53.51, rin_code2 = 51.39, rin_code3 = 49.49, rin_code4 = 47.82, rin_code5 = 46.29, rin_code6 = 44.92, rin_code7 = 43.67, rin_code8 = 42.54, rin_code9 = 41.49, rin_code10 = 40.53, rin_code11 = 39.64, rin_code12 = 38.83, rin_code13 = 38.06
-- term at fast_slow_rc (6 s): rin_code0 = 65.23, rin_code1 = 61.91, rin_code2 = 59.04, rin_code3 = 56.51, rin_code4 = 54.29, rin_code5 = 52.28, rin_code6 = 50.49, rin_code7 = 48.87, rin_code8 = 47.42, rin_code9 = 46.08, rin_code10 = 44.85, rin_code11 = 43.73, rin_code12 = 42.7, rin_code13 = 41.74
-- term at slow_cold_fast_rc (4 s): rin_code0 = 58.26, rin_code1 = 56.06, rin_code2 = 54.12, rin_code3 = 52.38, rin_code4 = 50.83, rin_code5 = 49.42, rin_code6 = 48.14, rin_code7 = 46.97, rin_code8 = 45.92, rin_code9 = 44.93, rin_code10 = 44.03, rin_code11 = 43.19, rin_code12 = 42.42, rin_code13 = 41.7
+- sbuf at fast_hot_low (22 s): cm_out_v = 2.153, i_sbuf_ma = 3.916, dc_gain_db = 0.5584, gdb8 = -0.857, gdb12 = -1.97, gpk = 0.6535, bw3 = 1.383e+10, g8_db = -1.415, g12_db = -2.529, peak_db = 0.09508, bw3_ghz = 13.83, omax = 0.04835, omin = -0.04833, omax2 = 0.4259
+- sbuf at fast_slow_rc (18 s): cm_out_v = 2.359, i_sbuf_ma = 3.938, dc_gain_db = -2.609, gdb8 = -2.256, gdb12 = -2.418, gpk = -2.251, bw3 = 3.727e+10, g8_db = 0.3529, g12_db = 0.1919, peak_db = 0.3584, bw3_ghz = 37.27, omax = 0.03361, omin = -0.0336, omax2 = 0.3322
+- sbuf at slow_cold_fast_rc (15 s): cm_out_v = 2.156, i_sbuf_ma = 3.889, dc_gain_db = -1.045, gdb8 = -1.899, gdb12 = -2.703, gpk = -0.9522, bw3 = 1.882e+10, g8_db = -0.8536, g12_db = -1.658, peak_db = 0.09286, bw3_ghz = 18.82, omax = 0.04027, omin = -0.04025, omax2 = 0.3832
+- slicer_tcq at fast_hot_low (131 s): vce_t1 = 1.407, vce_t2 = 1.407, tail_vce_700 = 1.407, tc2 = 1.548e-10, tq2 = 1.627e-10, tc6 = 6.548e-10, tq6 = 6.63e-10, tcq_300_ps = 7.897, tcq_100_ps = 8.201, tck = 4.405e-09, odk = 0.2194, od_1 = 0.2191, od_2 = -0.2201, od_3 = 0.2201
+- slicer_tcq at fast_slow_rc (121 s): vce_t1 = 1.577, vce_t2 = 1.577, tail_vce_700 = 1.577, tc2 = 1.542e-10, tq2 = 1.615e-10, tc6 = 6.542e-10, tq6 = 6.616e-10, tcq_300_ps = 7.307, tcq_100_ps = 7.309, tck = 4.404e-09, odk = 0.2649, od_1 = 0.2636, od_2 = -0.2652, od_3 = 0.2651
+- slicer_tcq at slow_cold_fast_rc (136 s): vce_t1 = 1.327, vce_t2 = 1.326, tail_vce_700 = 1.327, tc2 = 1.551e-10, tq2 = 2.888e-10, tc6 = 6.551e-10, tq6 = 7.889e-10, tcq_300_ps = 133.7, tcq_100_ps = 133.8, tck = 4.405e-09, odk = 0.2264, od_1 = 0.2251, od_2 = -0.227, od_3 = 0.2265
+- term at fast_hot_low (9 s): rin_code0 = 55.92, rin_code1 = 53.51, rin_code2 = 51.39, rin_code3 = 49.49, rin_code4 = 47.82, rin_code5 = 46.29, rin_code6 = 44.92, rin_code7 = 43.67, rin_code8 = 42.54, rin_code9 = 41.49, rin_code10 = 40.53, rin_code11 = 39.64, rin_code12 = 38.83, rin_code13 = 38.06
+- term at fast_slow_rc (9 s): rin_code0 = 65.23, rin_code1 = 61.91, rin_code2 = 59.04, rin_code3 = 56.51, rin_code4 = 54.29, rin_code5 = 52.28, rin_code6 = 50.49, rin_code7 = 48.87, rin_code8 = 47.42, rin_code9 = 46.08, rin_code10 = 44.85, rin_code11 = 43.73, rin_code12 = 42.7, rin_code13 = 41.74
+- term at slow_cold_fast_rc (5 s): rin_code0 = 58.26, rin_code1 = 56.06, rin_code2 = 54.12, rin_code3 = 52.38, rin_code4 = 50.83, rin_code5 = 49.42, rin_code6 = 48.14, rin_code7 = 46.97, rin_code8 = 45.92, rin_code9 = 44.93, rin_code10 = 44.03, rin_code11 = 43.19, rin_code12 = 42.42, rin_code13 = 41.7
