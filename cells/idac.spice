@@ -91,7 +91,7 @@ XQ2 sum vdd isum vss npn13G2 Nx=1
 XQP ofsp gp sum vss npn13G2 Nx=1
 XQN ofsn gn sum vss npn13G2 Nx=1
 * ---- sign levels, VCC-0.6 V on and VCC-0.9 V off
-* common drop 26 kohm
+* common drop 26 kohm: the off sign device's base 0.3 V under the on one's, both under 1.6 V Vce at fast
 XRgc vcc gtop vss rhigh w=0.5u l=7.9u
 * side loads 14 kohm, 0.3 V swing
 XRgp gtop gp vss rhigh w=0.5u l=4.2u
