@@ -3,7 +3,7 @@ PY ?= python3
 SIGNOFF ?= signoff
 CORNERS := typical slow slow_cold fast
 
-.PHONY: all setup build check-generated model lane lane-corners deser offset logic lint crossed test test-unit test-run signoff plots clean
+.PHONY: all setup build layout extract layout-plot check-generated model lane lane-corners deser offset logic lint crossed test test-unit test-run signoff plots clean
 
 all: build
 
@@ -27,6 +27,21 @@ $(SETUP): requirements.txt
 	@touch $@
 	@echo "[setup] done" >&2
 
+# The drawn front end: its GDS from the klayout.db script (build/layout, never committed),
+# its extracted netlist (build/extracted, from signoff extract: the front end that the
+# benches and tests simulate) and the layout plot in doc/img.
+LAYOUT_GDS := build/layout/fe_darlington.gds
+layout: $(LAYOUT_GDS)
+$(LAYOUT_GDS): layout/fe_darlington.py $(SETUP)
+	@mkdir -p build/layout
+	$(PY) layout/fe_darlington.py $@
+
+extract: $(LAYOUT_GDS)
+	$(SIGNOFF) extract signoff/frontend.toml fe_darlington
+
+layout-plot: $(LAYOUT_GDS)
+	$(PY) layout/plot_layout.py $(LAYOUT_GDS) doc/img/fe_layout.png
+
 # One bench at one corner through signoff sim, which keeps the bench's steps (its stderr) in
 # the run folder's command.log. Follow that log on the terminal until signoff sim exits, and
 # keep signoff sim's exit status.
@@ -45,33 +60,33 @@ define sim_follow
 endef
 
 # The model at typical (a few CPU minutes), then the lane at typical (about 25 minutes)
-model: $(SETUP)
+model: $(SETUP) $(LAYOUT_GDS)
 	$(call sim_follow,model)
 
-lane: $(SETUP)
+lane: $(SETUP) $(LAYOUT_GDS)
 	$(call sim_follow,lane)
 
 # The model file that the logic bench and the training plot read, and the long channel's
 # bathtub, from one model run at typical; the file names its command and commit.
 .PHONY: model-params
-model-params: $(SETUP)
+model-params: $(SETUP) $(LAYOUT_GDS)
 	$(SIGNOFF) sim signoff/lane.toml model --corner typical --samples 0 --out build/model-params
 	$(PY) -m model.freeze build/model-params tests/cases/model_params_typical.json \
 	  --plot doc/img/bathtub_long_typical.png
 
 # Longer sweep (not in CI): the lane at every corner, one after another; each result is
 # recorded in doc/sweeps/lane-CORNER.txt, failures too.
-lane-corners: $(SETUP)
+lane-corners: $(SETUP) $(LAYOUT_GDS)
 	mkdir -p doc/sweeps
 	for c in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/lane.toml lane --corner $$c --samples 0 > doc/sweeps/lane-$$c.txt 2>&1 || true; \
 	done
 
-deser:
+deser: $(LAYOUT_GDS)
 	$(SIGNOFF) sim signoff/lane.toml deser --corner typical --samples 0
 
 # The offset bench's 20 mismatch samples at typical, as every signoff run judges them
-offset: $(SETUP)
+offset: $(SETUP) $(LAYOUT_GDS)
 	$(SIGNOFF) sim signoff/lane.toml offset --corner typical
 
 # The logic: its bench around the model (cases, failures, unknown outputs) and its lint
@@ -88,22 +103,22 @@ timing:
 
 # Longer sweep (not in CI): each block's shortest bench at the crossed corners, recorded in
 # the crossed-corners guide under doc/
-crossed: $(SETUP)
+crossed: $(SETUP) extract
 	$(PY) benches/crossed.py --jobs 4
 
 # The project's own tests: known answers (tests/unit/), the logic's lint and LMS equality
 # (tests/logic/) and the review findings' tests (tests/review/). test-run holds the tests
 # that read the last whole signoff run (tests/run/), so it runs after `make signoff`.
-test: $(SETUP)
+test: $(SETUP) extract
 	$(PY) tests/run_tests.py
 
-test-run: $(SETUP)
+test-run: $(SETUP) extract
 	$(PY) tests/run_tests.py --only run
 
-test-unit: $(SETUP)
+test-unit: $(SETUP) extract
 	$(PY) tests/run_tests.py --only unit
 
-signoff:
+signoff: $(LAYOUT_GDS)
 	$(SIGNOFF) run signoff/lane.toml
 	$(SIGNOFF) run signoff/frontend.toml
 

@@ -56,7 +56,7 @@ def header(name):
 
 
 def cells_netlist():
-    return "".join(f.read_text() + "\n" for f in sorted((ROOT / "cells").glob("*.spice")))
+    return "".join(f.read_text() + "\n" for f in spicelib.cell_files())
 
 
 def soa_count(text, settle):

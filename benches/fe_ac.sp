@@ -134,14 +134,23 @@ alter va1 dc = $&vddv
 alter va2 dc = $&vddv
 alter va3 dc = $&vddv
 op
-let trim_sw_overdrive_min_v = min(min(@n.xfe.xm0.nsg13_hv_nmos[vgt], @n.xfe.xm1.nsg13_hv_nmos[vgt]), min(@n.xfe.xm2.nsg13_hv_nmos[vgt], @n.xfe.xm3.nsg13_hv_nmos[vgt]))
-print trim_sw_overdrive_min_v
+* gate to the higher of source and drain, from node voltages (the drawn switches are split by finger)
+let g0 = v(t0) - max(v(xfe.b0a), v(xfe.b0b))
+let g1 = v(t1) - max(v(xfe.b1a), v(xfe.b1b))
+let g2 = v(t2) - max(v(xfe.b2a), v(xfe.b2b))
+let g3 = v(t3) - max(v(xfe.b3a), v(xfe.b3b))
+let trim_sw_on_vgs_min_v = min(min(g0, g1), min(g2, g3))
+print trim_sw_on_vgs_min_v
 alter va0 dc = 0
 alter va1 dc = 0
 alter va2 dc = 0
 alter va3 dc = 0
 op
-let trim_sw_off_vgs_max_v = max(max(@n.xfe.xm0.nsg13_hv_nmos[vgs], @n.xfe.xm1.nsg13_hv_nmos[vgs]), max(@n.xfe.xm2.nsg13_hv_nmos[vgs], @n.xfe.xm3.nsg13_hv_nmos[vgs]))
+let g0 = v(t0) - min(v(xfe.b0a), v(xfe.b0b))
+let g1 = v(t1) - min(v(xfe.b1a), v(xfe.b1b))
+let g2 = v(t2) - min(v(xfe.b2a), v(xfe.b2b))
+let g3 = v(t3) - min(v(xfe.b3a), v(xfe.b3b))
+let trim_sw_off_vgs_max_v = max(max(g0, g1), max(g2, g3))
 print trim_sw_off_vgs_max_v
 .endc
 .end

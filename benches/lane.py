@@ -96,7 +96,7 @@ def setting(argv=None):
     work = Path(a.work) if a.work else ROOT / "build/lane" / f"{a.corner}_{a.channel}"
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
-    cells = "".join(f.read_text() + "\n" for f in sorted((ROOT / "cells").glob("*.spice")))
+    cells = "".join(f.read_text() + "\n" for f in spicelib.cell_files())
     (work / "cells.spice").write_text(cells)
     (work / "header.spice").write_text(spicelib.header(a.corner))
     return (a, work, float(corner["params"]["vcc"]), float(corner["vdd"]),

@@ -52,12 +52,30 @@ def spiceinit(folder):
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" + osdi + "\n")
 
 
-def cell_includes(names=None):
-    """.include lines for the leaf cells (all of cells/ by default)."""
+# Drawn cells: their extracted netlists (make extract) stand in for their schematics.
+DRAWN = {"fe_darlington": ROOT / "build" / "extracted" / "fe_darlington.spice"}
+
+
+def cell_files(names=None):
+    """The leaf cells' netlists (all of cells/ by default); a drawn cell's extracted netlist
+    in place of its schematic, which must exist."""
     files = sorted((ROOT / "cells").glob("*.spice"))
     if names is not None:
         files = [ROOT / "cells" / f"{n}.spice" for n in names]
-    return "".join(f".include {f}\n" for f in files)
+    out = []
+    for f in files:
+        drawn = DRAWN.get(Path(f).stem)
+        if drawn is not None:
+            if not drawn.is_file():
+                raise FileNotFoundError(f"{drawn} is missing: run make extract")
+            f = drawn
+        out.append(Path(f))
+    return out
+
+
+def cell_includes(names=None):
+    """.include lines for the leaf cells, as cell_files gives them."""
+    return "".join(f".include {f}\n" for f in cell_files(names))
 
 
 def run(deck_text, folder, name="run", timeout=3600, heartbeat=120):

@@ -61,13 +61,5 @@ XM3 b3a t3 b3b vss sg13_hv_nmos w=64u l=0.45u ng=8
 XRb3b b3b e2n vss rppd w=8u l=0.6u
 
 * wire loads
-* outputs to the cell edge, about 30 um each
-Cw_outp outp vss 4.5f
-Cw_outn outn vss 4.5f
-* emitters to the bridge, about 30 um each
-Cw_e2p e2p vss 4.5f
-Cw_e2n e2n vss 4.5f
-* bias line and cascode base across the cell, about 60 um each
-Cw_vb vb vss 9f
-Cw_vcas vcas vss 9f
+* drawn (layout/fe_darlington.py): the extracted netlist carries them
 .ends fe_darlington

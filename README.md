@@ -20,9 +20,11 @@ holds the registers. A Python model characterises the blocks in ngspice at each 
 runs peak-distortion analysis with a voltage and timing budget. The lane serves a short
 channel (5 dB at 8 GHz) and a long one (16 dB), selected by register.
 
-The front end is not drawn yet and the logic has not been through the OpenROAD flow. The
-temperature ramp and the datasheet are not built. signoff/pending lists everything that is
-open.
+The front end is drawn: layout/fe_darlington.py, a klayout.db script, places the kit's
+devices and wires them, and every row that names the front end runs on the netlist extracted
+from that layout. The other blocks are schematics. The logic has not been through the OpenROAD
+flow, and the temperature ramp and the datasheet are not built. signoff/pending lists
+everything that is open.
 
 ## Block diagram
 
@@ -200,6 +202,9 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make logic` | the logic bench around the model file | about 3 minutes |
 | `make model-params` | the model file that the logic bench reads (tests/cases/model_params_typical.json) and the bathtub plot, from one model run at typical | about 3 CPU minutes |
 | `make build` | regenerates the channel and hierarchy netlists | |
+| `make layout` | draws the front end: build/layout/fe_darlington.gds from layout/fe_darlington.py (the GDS is never committed) | seconds |
+| `make extract` | the front end's extracted netlist, build/extracted/fe_darlington.spice (`signoff extract`), which the tests and block decks simulate in place of its schematic | seconds |
+| `make layout-plot` | redraws doc/img/fe_layout.png from the GDS | seconds |
 | `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 47 minutes (CI9) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
 | `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 6 CPU minutes a sample (CI9, 8 cores busy) |
@@ -207,11 +212,12 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make lane-corners` | longer sweep: the lane bench at every corner, one after another, each result in doc/sweeps/ | |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
 
+Every target that simulates the front end draws it first; `make test` also extracts it.
 `make model` and `make lane` run the bench through `signoff sim` and show the bench's log
 (build/signoff/lane.sim.BENCH/spec/BENCH/typical/command.log) as it is written. Set
 SIM_CORNER to run another corner. The project's tests are `make test` on any clone, and
 `make test-run` after a whole signoff run. CI (`.ci/run`) installs what it uses, rebuilds the
-generated netlists and starts `make test` beside `signoff run` on every configuration in
+generated netlists, draws the front end and starts `make test` beside `signoff run` on every configuration in
 signoff/. After the sign-off it runs `make test-run`, prints the output of `make test` and
 signoff/pending. signoff/sweeps/lane_short.toml, the lane on the short channel, is a longer
 sweep outside CI (`signoff run signoff/sweeps/lane_short.toml`).
@@ -334,5 +340,6 @@ every crossing except these, which stand on signoff/pending:
 | model/ | block characterisation, pulses, peak distortion, budget and bathtub, the SS-LMS |
 | benches/ | block decks, the lane and model bench (lane.py), the DFE, deserialiser, offset and logic benches |
 | tests/ | unit/ (known answers), review/ (one test a review finding), run/ (tests of the last signoff run), logic/, faults/, cases/ |
+| layout/ | fe_darlington.py (the front end's layout script) and plot_layout.py |
 | signoff/ | lane.toml, frontend.toml, the locked limits, sweeps/ (longer runs), pending |
 | doc/ | blocks.md, runs.md, design_review.rst, design-notes.md, crossed-corners.md, img/ |

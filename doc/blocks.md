@@ -449,6 +449,45 @@ slow_cold, 8.5 mA at fast).
 | outp, outn | to CTLE1; CM 1.87 V slow to 2.03 V fast |
 | t0..t3 | hv code, 0 or VCC; 1 switches its bridge leg on |
 
+Layout. layout/fe_darlington.py draws the cell with the kit's PCells (npn13G2, rppd, rsil,
+cap_cmim, sg13_hv_nmos) and hand-placed wires; `make layout` writes the GDS to build/layout.
+The cell is 10,402 um^2 (about 128 x 81 um, signoff's area figure).
+
+| part | where | how |
+|---|---|---|
+| Q2, Q3, RE, RL | core, four columns p n n p | each device of a leg is two halves (npn13G2 Nx=4, rppd at half width) in the outer or inner columns, so both legs share one centroid; a column stacks RL, Q3, Q2, RE from the vcc rail down to the vss rail, and its DC current runs straight down it on Metal2 |
+| straps | Metal3, 1 um, between the rows | outn outp over Q3; c2p c2n vcas between Q3 and Q2; e1n e1p e2n e2p under Q2; vb over the vss rail |
+| Q1, RF, Qt1, Rt1 | one block beside the core for each leg, mirror images | RF above the follower Q1, inp on Metal2 from RF's lower bar down to Q1's base and on to the port at the cell's edge; the Nx=8 tail below Q1 and its rsil turned under it |
+| trim bridge | right of the right-hand block, between the e2 straps | e2p's strap turns 6.3 um down to the bus under the bridge and e2n's 6.3 um up to the bus over it; each leg is rppd, hv nmos, rppd in a column, sources and drains joined by Metal2 combs, gates by a contacted poly strap, t0..t3 on Metal2 to the bottom edge |
+| C1, Cc, R1, replica | under the vss rail | the two cap_cmim with their Metal5 plates on a bottom vss rail; c1 on TopMetal1 from both followers' collectors to C1 and R1; vcc and vcas come down on Metal4 |
+| substrate | every npn13G2's own ring, contacted on its bottom bar and tied to vss; the rails; a ring of substrate contacts round the bridge | the substrate under the output pair and cascodes carries their collectors' displacement current, which each device's own ring takes to vss |
+
+Ports are labelled on metal at the cell's edges: inp and inn (Metal2, left and right), outp
+and outn (Metal4, top), vcc and vss (Metal3 rails), vb (Metal3, left), t0..t3 (Metal2,
+bottom). The extracted netlist (capacitance only) carries 354 fF of wiring in all; on the
+signal nodes:
+
+| net | inp, inn | e1p, e1n | c2p, c2n | e2p, e2n | outp, outn | vcas | vb | c1 |
+|---|---|---|---|---|---|---|---|---|
+| extracted wiring (fF) | 4.7, 4.9 | 18.5, 17.8 | 21.1, 23.9 | 33.9, 35.9 | 28.1, 27.4 | 31.3 | 19.1 | 24.2 |
+| schematic's estimate (fF) | - | - | - | 4.5 | 4.5 | 9 | 9 | - |
+
+The long output and emitter straps put about six times the estimate on outp, outn and the
+emitters. With the trim code unchanged, the front end's bandwidth falls and its gain and
+input resistance stay within 0.01 dB and 0.01 ohm (benches/fe_ac.sp, run FA1):
+
+| corner | trim code | gain (dB) | Rin at 100 MHz (ohm) | bandwidth, schematic / extracted (GHz) |
+|---|---|---|---|---|
+| typical | 6 | -0.83 | 49.1 | 58.5 / 37.9 |
+| slow | 10 | -0.29 | 52.8 | 41.6 / 28.7 |
+| slow_cold | 10 | +0.53 | 49.5 | 42.0 / 28.6 |
+| fast | 2 | -2.98 | 49.6 | 101.2 / 64.5 |
+
+The input admittance at 1 GHz, written as a capacitance, is inductive in both (-104 fF in the
+schematic, -128 fF extracted, at typical): the shunt feedback's loop gain falls with frequency,
+so the input resistance rises, and the slower extracted loop makes it rise sooner. The pad
+leg's own 200 fF is unchanged.
+
 ### level_shift
 
 Turns a 1.2 V CMOS level (a, 0 / VDD) into a 0 / VCC level (y) for sg13_hv gates: the FE
@@ -588,7 +627,7 @@ its next stage (the real cell, or a stated equivalent).
 | deser_conv.sp | cml2cmos and cml2cmos_l: duty cycle and delay |
 | dfe_loop.sp | the half-rate loop-unrolled DFE at 16 Gb/s |
 | div2.sp | both dividers from power-up without reset, I/Q phase |
-| fe_ac.sp | front end AC gain, bandwidth, input resistance, pad capacitance, trim switch overdrive |
+| fe_ac.sp | front end AC gain, bandwidth, input resistance, pad capacitance, trim switches' gate voltages on and off |
 | fe_level_shift.sp | level_shift switching and static current into the largest trim gate |
 | fe_lin.sp | front-end compression at 800 mVppd |
 | idac_step.sp | h1 and error idac sign steps under the slicers' preamps: largest idac Vce, SOA warnings (rows idac_sign_vce, idac_sign_warnings) |

@@ -729,3 +729,24 @@ transient operating point, the logic bench's cases in parallel. What CI must run
 215 CPU minutes (the offset bench's 20 samples about 100, the lane's four corners about 80,
 `make test` about 40), so 30 minutes on 8 cores is out of reach without cutting what CI runs;
 the row stays on signoff/pending.
+
+## Front end drawn
+
+### Cascode nodes split by the common centroid
+The first complete layout did not match its schematic (signoff extract): 14 npn13G2 against 10.
+Each leg's output device and cascode are drawn as two Nx=4 halves in columns p n n p, and each
+column's c2 node ran straight up from Q2's collector to Q3's emitter, so the two halves of a leg
+had separate c2 nodes and LVS found four devices it could not merge. Two Metal3 straps, c2p and
+c2n, now join the columns between the Q2 and Q3 rows; the rows above moved up 3.2 um for them.
+
+### Tail resistor's far end beyond the rail
+In the same run the right-hand rsil tail resistor's vss end was open: its Metal1 drop reached
+y 3.5 at x 47.5 to 48.2, where the vss rail ended at x 47.0. The rail now runs to x 48.5.
+
+### Rule errors of the first draw
+The kit's deck (run_drc.py, maximal rules) found: a 0.05 um Metal1 gap where a column's ring tie
+ended short of the next ring's strip (M1.b); tie cuts under the vss rail that overlapped the
+rail's own Via1 arrays (V1.b); contact arrays overlapping at the corners of the bridge's guard
+ring (CntB); and thick-oxide boxes of neighbouring trim switches 0.7 um apart (TGO.e, 0.86 um).
+The ties end on the next strip, the rail's own cuts alone join the tie Metal2 to the rail, the
+ring's sides stop at its bars, and one thick-oxide box covers the four switches.
