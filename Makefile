@@ -66,6 +66,14 @@ model: $(SETUP) $(LAYOUT_GDS)
 lane: $(SETUP) $(LAYOUT_GDS)
 	$(call sim_follow,lane)
 
+# The long channel's model through the 0 to 100 C ramp at one corner (about 9 CPU minutes),
+# then its training trace into doc/img
+.PHONY: ramp
+ramp: $(SETUP) $(LAYOUT_GDS)
+	$(call sim_follow,ramp)
+	cp build/signoff/lane.sim.ramp/spec/ramp/$(SIM_CORNER)/ramp.png doc/img/ramp_$(SIM_CORNER).png
+	@echo "[ramp] wrote doc/img/ramp_$(SIM_CORNER).png" >&2
+
 # The model file that the logic bench and the training plot read, and the long channel's
 # bathtub, from one model run at typical; the file names its command and commit.
 .PHONY: model-params

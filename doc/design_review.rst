@@ -348,3 +348,13 @@ the CTLE's most boost (12.1 and 13.0 dB against 13 dB), the DFE bench's h1 code 
 at slow devices with fast resistors and capacitors, the dfe_loop deck's operating point at both
 0 C crossings, and SOA warnings in the div2, demux and deserialiser decks at those crossings.
 All stand on signoff/pending; idac_step passes at every crossing.
+
+The drawn front end
+-------------------
+
+From run CI10 on, the front end in every lane bench, block deck and test is the netlist that
+``signoff extract`` takes from layout/fe_darlington.py's GDS (capacitance only), with the other
+blocks as schematics. The rows above whose runs are named CI9 or earlier were met on the
+front end's schematic with estimated wire loads. The layout's own checks (DRC, LVS, the layout
+fault layout_e2_jog caught by LVS) are in signoff/frontend.toml, whose one row,
+return_loss_extracted, is judged on the extracted front end alone.

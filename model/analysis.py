@@ -32,14 +32,14 @@ def progress(text):
 
 
 # receiver's blocks on the model's grid
-def receiver(blocks, f):
+def receiver(blocks, f, codes=range(16)):
     """(zin_diff, {code: H_rx}) on f, H_rx = h_fe h_ctle[code] h_sb (slicer in / pad)."""
     fb = np.asarray(blocks["f"], float)
     zin = np.asarray(blocks["zin_diff"], complex)
     # zin holds its last value above the grid (the blocks pass nothing there anyway)
     z = np.exp(np.interp(f, fb, np.log(np.abs(zin))) + 1j * np.interp(f, fb, np.unwrap(np.angle(zin))))
     h_front = on_grid(fb, blocks["h_fe"], f) * on_grid(fb, blocks["h_sb"], f)
-    h_rx = {c: h_front * on_grid(fb, blocks["h_ctle"][c], f) for c in range(16)}
+    h_rx = {c: h_front * on_grid(fb, blocks["h_ctle"][c], f) for c in codes}
     return z, h_rx
 
 

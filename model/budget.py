@@ -57,9 +57,16 @@ def bathtub(phases, v_half, sigma_v, sigma_t=CLOCK_JITTER_RMS):
 def margin(phases, ber, centre, target=BER_TARGET):
     """Timing margin: the width of the phase span around `centre` where BER <= target,
     its edges interpolated in log BER. 0 when the centre itself misses the target."""
+    span = passing_span(phases, ber, centre, target)
+    return 0.0 if span is None else span[1] - span[0]
+
+
+def passing_span(phases, ber, centre, target=BER_TARGET):
+    """(first, last): the phase span around `centre` where BER <= target, its edges
+    interpolated in log BER. None when the centre itself misses the target."""
     i = int(np.argmin(np.abs(phases - centre)))
     if ber[i] > target:
-        return 0.0
+        return None
     log_ber = np.log10(np.maximum(ber, 1e-300))
     log_t = np.log10(target)
 
@@ -74,7 +81,7 @@ def margin(phases, ber, centre, target=BER_TARGET):
         hi += 1
     first = edge(lo, lo - 1) if lo > 0 else phases[0]
     last = edge(hi, hi + 1) if hi < len(phases) - 1 else phases[-1]
-    return last - first
+    return first, last
 
 
 def edge_jitter(phases, v_half, centre, sigma_v, sigma_t=CLOCK_JITTER_RMS):

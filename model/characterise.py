@@ -36,6 +36,10 @@ SETTLE_PERIODS = 8               # clock periods before the first probe
 # largest step of the timing decks: against 2 ps, 4 ps moves the typical CK8-to-decision
 # delay by 0.06 ps and the slicer's clock by 0.3 ps
 MAX_STEP = 4e-12
+# A timing deck that stops on its time step runs again at these largest steps in turn. At
+# 4 ps the fine decision scan stopped at typical from 50 C up, and at fast from 25 C up, on a
+# NaN in the self-heating of a mux-latch's tail npn, and at fast and 75 C also at 3 ps.
+RETRY_STEPS = (3e-12, 2e-12)
 DATA_EDGE = 20e-12               # 20-80 % of the bench data edges
 DATA_SWING = 0.15                # volts differential peak at CTLE2's input
 SOURCE_OHM = 100.0               # data source per leg, about CTLE1's output resistance
@@ -699,7 +703,7 @@ def slicer_noise(ctx, op):
 
 # ---------------------------------------------------------------- 5. timing
 
-def timing_deck(ctx, op, title, points, tstop, skew):
+def timing_deck(ctx, op, title, points, tstop, skew, max_step=MAX_STEP):
     """Power-up from zero; the bench clock into the clock receiver and both CK8 buffers with
     their wires (rx_clk without its dividers, which load only the mux-latch branch's far
     end); a data waveform (points: time, volts differential) behind SOURCE_OHM a leg into
@@ -727,7 +731,7 @@ def timing_deck(ctx, op, title, points, tstop, skew):
     ep = slicer_nets(nl, gen_lane.SLICERS[0])
     save = ["v(ck8p)", "v(ck8n)", f"v({ep['ckp']})", f"v({ep['ckn']})", "v(sbp)", "v(sbn)",
             f"v({ep['outp']})", f"v({ep['outn']})"]
-    text += (f".tran 0.5p {tstop:.5e} 0 {MAX_STEP:.3g} uic\n.control\nset wr_singlescale\n"
+    text += (f".tran 0.5p {tstop:.5e} 0 {max_step:.3g} uic\n.control\nset wr_singlescale\n"
              f"set wr_vecnames\noption numdgt=7\nsave {' '.join(save)}\nrun\n"
              "wrdata {dat} " + " ".join(save) + "\n.endc\n.end\n")
     return text, save
@@ -751,9 +755,18 @@ def crossings(t, v, rising=True):
 def timing_run(ctx, op, tag, points, tstop, skew):
     folder = ctx.work / tag
     folder.mkdir(parents=True, exist_ok=True)
-    text, save = timing_deck(ctx, op, tag, points, tstop, skew)
-    text = text.replace("{dat}", str(folder / f"{tag}.dat"))
-    run_deck(text, folder, tag)
+    steps = (MAX_STEP,) + RETRY_STEPS
+    for step, retry in zip(steps, steps[1:] + (None,)):
+        text, save = timing_deck(ctx, op, tag, points, tstop, skew, step)
+        text = text.replace("{dat}", str(folder / f"{tag}.dat"))
+        try:
+            run_deck(text, folder, tag)
+            break
+        except CharacteriseError as e:
+            if retry is None or "timestep too small" not in str(e).lower():
+                raise
+            say(f"{tag}: stopped on its time step at {step * 1e12:g} ps, again at "
+                f"{retry * 1e12:g} ps")
     d = read_real(folder / f"{tag}.dat")
     cols = {name: d[:, i + 1] for i, name in enumerate(save)}
     t = d[:, 0]
@@ -936,6 +949,7 @@ def decision_fine(ctx, op, coarse, skew=0.0):
     probes = extend(ctx, op, "decision_fine", probes, moved, skew)
     wrong, cross, _ = boundary(probes)
     out = {"ck8_to_decision_ps": cross * 1e12, "decision_scan_wrong": wrong,
+           **{f"decision_seed_{k}_ps": coarse[k] * 1e12 for k in ("offset", "cross", "path")},
            "ck8_pin_offset_ps": float(np.mean([p["pin"] for p in probes])) * 1e12,
            "slicer_clock_ps": float(np.mean([p["slicer_clock"] for p in probes])) * 1e12}
     out.update(read_sensitivity(wave, sens_edges, signs, cross))

@@ -8,7 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TIMEOUT_S = 1800
+# make test runs beside the sign-off in CI, where the R1 deck from its ramp at slow_cold
+# passed 30 minutes on a loaded machine (run CI10); the time-out only guards against a hang
+TIMEOUT_S = 3600
 GROUPS = {"unit": "tests/unit/test_*.py", "logic": "tests/logic/check_*.sh",
           "review": "tests/review/*.py", "run": "tests/run/*.py"}
 

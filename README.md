@@ -22,9 +22,13 @@ channel (5 dB at 8 GHz) and a long one (16 dB), selected by register.
 
 The front end is drawn: layout/fe_darlington.py, a klayout.db script, places the kit's
 devices and wires them, and every row that names the front end runs on the netlist extracted
-from that layout. The other blocks are schematics. The logic has not been through the OpenROAD
-flow, and the temperature ramp and the datasheet are not built. signoff/pending lists
-everything that is open.
+from that layout. The other blocks are schematics. The model also runs the long channel
+through a 0 to 100 C ramp with the adaptation tracking (bench ramp), and the lane bench runs
+the short and 20 dB channels as well as the long one. The logic has not been through the
+OpenROAD flow yet. signoff/pending lists everything that is open.
+The datasheet (doc/datasheet.md) gives you the supplies, ports, registers, modes and every
+sign-off row's figure in one place, and marks the figures still to come from the extracted
+front end.
 
 ## Block diagram
 
@@ -342,4 +346,4 @@ every crossing except these, which stand on signoff/pending:
 | tests/ | unit/ (known answers), review/ (one test a review finding), run/ (tests of the last signoff run), logic/, faults/, cases/ |
 | layout/ | fe_darlington.py (the front end's layout script) and plot_layout.py |
 | signoff/ | lane.toml, frontend.toml, the locked limits, sweeps/ (longer runs), pending |
-| doc/ | blocks.md, runs.md, design_review.rst, design-notes.md, crossed-corners.md, img/ |
+| doc/ | datasheet.md, blocks.md, runs.md, design_review.rst, design-notes.md, crossed-corners.md, img/ |

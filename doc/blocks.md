@@ -57,7 +57,7 @@ Supplies follow the ports in every cell. Currents are at typical, from the cells
 | slicer_buffer | inp inn outp outn vb | vcc vss | 4.0 mA (two 2 mA tails) |
 | slicer | inp inn ckp ckn outp outn ofsp ofsn vb | vcc vss | 2.9 mA |
 | mux_latch | ap an bp bn sp sn fa fb ckp ckn outp outn vb | vcc vdd vss | 2.0 mA, 0.8 mA more while a force is high |
-| idac, idac_h1, idac_ofs | ofsp ofsn s u0 .. uN b0 b1 b2 vb | vcc vdd vss | VDD about 100 uA + md x ilsb + full scale; VCC 25 uA |
+| idac, idac_h1, idac_ofs | ofsp ofsn s u0 .. uN b0 b1 b2 vb | vcc vdd vss | VDD about 100 uA + md x ilsb + full scale; VCC about 135 uA (sign stage dividers and tail) |
 | retime_ff | dp dn ckp ckn qp qn vb | vcc vss | 0.8 mA |
 | clk_rx | inp inn outp outn vb | vcc vss | 1.1 mA |
 | clk_buf | inp inn outp outn vb | vcc vss | 3.4 mA |

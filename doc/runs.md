@@ -38,6 +38,7 @@ and the date and the neighbouring runs place it. Times that were not recorded ar
 | ML1 | `make lane` on a fresh clone, empty HOME | fda2f92 | 8 cores, idle | 2026-12-21 | 17.5 min | | the README's lane command as a new user runs it: every step shown as it ran, exit 0, 0 errors in 168 bits at typical, the same figures as CI8 |
 | CI9 | `.ci/run` on a fresh clone, empty HOME | 72703a4 | 8 cores, idle | 2026-12-21 | 47.1 min | 325 min (the machine's CPU counter) | both configurations SIGNOFF OPEN (lane: 33 of 37 spec items met, the rest on signoff/pending; 3 of 3 faults caught); `make test` 27 passed, 0 failed; `make test-run` 1 listed miss |
 | X4 | `python3 benches/crossed.py --jobs 6` on a fresh clone | 0d7017e | 8 cores, idle | 2026-12-21 | 14 min | | the crossed corners with the idac's fifth sign stage and every deck's warning cap lifted |
+| FA1 | `python3 benches/run_block.py benches/fe_ac.sp CORNER` at every corner, on b61cde1 (front end extracted) and on 4ea3e06 with b61cde1's deck (front end schematic with its estimated wire loads) | b61cde1, 4ea3e06 | 8 cores, other runs going | 2026-12-21 | | | the front end's gain, input resistance and bandwidth, schematic against extracted |
 
 Runs made by the make targets are named after the target (for example "make lane") and are
 kept in build/signoff/ until the next run of the same bench. A figure from such a run is
