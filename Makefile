@@ -109,6 +109,12 @@ lint:
 timing:
 	$(MAKE) -C rtl timing
 
+# Longer sweep (not in CI yet): the logic through the stock OpenROAD flow at slow and fast,
+# bench flow of signoff/sweeps/flow.toml (about 95 CPU minutes, two cores)
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim signoff/sweeps/flow.toml flow --corner typical
+
 # Longer sweep (not in CI): each block's shortest bench at the crossed corners, recorded in
 # the crossed-corners guide under doc/
 crossed: $(SETUP) extract

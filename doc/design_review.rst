@@ -329,7 +329,9 @@ and its row stays in signoff/pending.
      - medium
      - The 20 dB channel trains on its own model in long mode.
      - run D1 (schematic, typical): h1 +6 in place of -6, 0 errors in 176 bits, eye 165.8
-       mV with the DFE and 154.8 mV without; tests/unit case of the 20 dB training model
+       mV with the DFE and 154.8 mV without; tests/unit case of the 20 dB training model;
+       bench ``lane_20db`` in CI (run CI11, front end extracted): h1 +6, 0 errors in 136
+       bits, eye 165.9 mV with the DFE and 165.2 mV without
    * - T14
      - The model could not follow the short channel at slow_cold: 357 mV on the
        transistors against 437 mV in the model, 22.5 % apart, because the slicers compress
@@ -337,8 +339,9 @@ and its row stays in signoff/pending.
      - medium
      - T11's range keeps the short channel's slicer input linear.
      - run S1 (schematic, slow_cold, trained code 1): 0 errors in 176 bits, eye 275.1 mV
-       against the model's 307.0 mV, 11.6 % apart; the short channel joins CI with both
-       channel modes (later work)
+       against the model's 307.0 mV, 11.6 % apart; bench ``lane_short`` in CI (run CI11,
+       front end extracted): model_agreement_short 5.4 / 7.2 / 11.7 / 3.4 % at typical /
+       slow / slow_cold / fast, 0 errors at every corner
 
 Crossed corners
 ---------------
@@ -352,9 +355,10 @@ All stand on signoff/pending; idac_step passes at every crossing.
 The drawn front end
 -------------------
 
-From run CI10 on, the front end in every lane bench, block deck and test is the netlist that
+From run CI11 on, the front end in every lane bench, block deck and test is the netlist that
 ``signoff extract`` takes from layout/fe_darlington.py's GDS (capacitance only), with the other
-blocks as schematics. The rows above whose runs are named CI9 or earlier were met on the
+blocks as schematics (run CI10, the first such run, failed only on time-outs of a loaded
+machine). The rows above whose runs are named CI9 or earlier were met on the
 front end's schematic with estimated wire loads. The layout's own checks (DRC, LVS, the layout
 fault layout_e2_jog caught by LVS) are in signoff/frontend.toml, whose one row,
 return_loss_extracted, is judged on the extracted front end alone.

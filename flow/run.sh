@@ -1,0 +1,24 @@
+#!/bin/sh
+# rx_logic through the stock OpenROAD flow
+set -eu
+cd "$(dirname "$0")/.."
+root=$(pwd)
+work="$root/build/flow"
+cores="${NUM_CORES:-2}"
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+# Start from an empty work folder
+rm -rf "$work"
+mkdir -p "$work"
+
+# Run every stage up to the final report
+# The flow's lvs target fails as installed, so it is not run.
+echo "flow: ORFS $FLOW_HOME, $cores cores, log $work/flow.log" >&2
+if ! make -f "$FLOW_HOME/Makefile" -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" NUM_CORES="$cores" > "$work/flow.log" 2>&1; then
+    tail -n 30 "$work/flow.log" >&2
+    echo "flow: the flow failed, see $work/flow.log" >&2
+    exit 1
+fi
+echo "flow: done" >&2

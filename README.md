@@ -24,8 +24,9 @@ The front end is drawn: layout/fe_darlington.py, a klayout.db script, places the
 devices and wires them, and every row that names the front end runs on the netlist extracted
 from that layout. The other blocks are schematics. The model also runs the long channel
 through a 0 to 100 C ramp with the adaptation tracking (bench ramp), and the lane bench runs
-the short and 20 dB channels as well as the long one. The logic has not been through the
-OpenROAD flow yet. signoff/pending lists everything that is open.
+the short and 20 dB channels as well as the long one. The logic goes through the kit's stock
+OpenROAD flow by flow/run.sh (`make flow`), which closes with no violation and no negative
+slack but is not in CI yet for CI's time. signoff/pending lists everything that is open.
 The datasheet (doc/datasheet.md) gives you the supplies, ports, registers, modes and every
 sign-off row's figure in one place, and marks the figures still to come from the extracted
 front end.
@@ -209,10 +210,12 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make layout` | draws the front end: build/layout/fe_darlington.gds from layout/fe_darlington.py (the GDS is never committed) | seconds |
 | `make extract` | the front end's extracted netlist, build/extracted/fe_darlington.spice (`signoff extract`), which the tests and block decks simulate in place of its schematic | seconds |
 | `make layout-plot` | redraws doc/img/fe_layout.png from the GDS | seconds |
-| `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 47 minutes (CI9) |
+| `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 86 minutes (CI11) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
 | `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 6 CPU minutes a sample (CI9, 8 cores busy) |
 | `make timing` | the logic's timing before layout: Yosys on sg13g2_stdcell, OpenSTA at the slow and fast Liberty with a 5 % derate and ideal clocks; prints the cell area and the worst setup and hold slack at each | |
+| `make ramp` | the ramp bench at SIM_CORNER (typical by default): the long channel's model through 0 to 100 C over 10 ms, codes tracking and frozen, and doc/img/ramp_CORNER.png | about 9 CPU minutes |
+| `make flow` | longer run, not in CI yet: the logic through the stock OpenROAD flow at slow and fast (flow/run.sh, bench flow of signoff/sweeps/flow.toml) | about 95 CPU minutes, two cores |
 | `make lane-corners` | longer sweep: the lane bench at every corner, one after another, each result in doc/sweeps/ | |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
 
@@ -223,8 +226,8 @@ SIM_CORNER to run another corner. The project's tests are `make test` on any clo
 `make test-run` after a whole signoff run. CI (`.ci/run`) installs what it uses, rebuilds the
 generated netlists, draws the front end and starts `make test` beside `signoff run` on every configuration in
 signoff/. After the sign-off it runs `make test-run`, prints the output of `make test` and
-signoff/pending. signoff/sweeps/lane_short.toml, the lane on the short channel, is a longer
-sweep outside CI (`signoff run signoff/sweeps/lane_short.toml`).
+signoff/pending. signoff/sweeps/flow.toml, the logic's flow, is a longer run outside CI
+(`make flow`).
 
 ## Sign-off
 
@@ -238,8 +241,9 @@ signoff/pending.
 ## Results
 
 Each run named here is defined in doc/runs.md. Figures are from ngspice on the transistor
-circuits (schematic, because nothing is drawn or extracted yet), from the model, or from the
-channel models alone, as the source column says. A transistor run proves no low error rate,
+circuits, from the model, or from the channel models alone, as the source column says. "FE
+extracted" marks a run with the front end's extracted netlist and the other blocks as
+schematics. A transistor run proves no low error rate,
 so the bits simulated are given. A margin from the model is an estimate that assumes the
 front end's and the slicer preamp's .noise carried to the slicer, the trimmed offset at the
 specification's 10 mV bound and 300 fs rms of clock jitter. No compliance with any standard is
@@ -247,72 +251,105 @@ claimed, and the channels are the project's own models.
 
 | what | typical | slow | slow_cold | fast | limit or target | source | run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at S0..S7, long channel | 0 | 0 | 0 | 0 | 0 | schematic | CI9, bench lane |
-| bits compared | 136 | 136 | 136 | 144 | >= 127 | schematic | CI9, bench lane |
-| DFE-conditioned eye height at the slicer input, long channel (mV) | 222 | 259 | 225 | 185 | >= 40 at the slow corners | schematic | CI9, bench lane |
-| DFE-conditioned eye width (UI) | 0.83 | 0.84 | 0.80 | 0.83 | >= 0.35 at the slow corners | schematic | CI9, bench lane |
-| eye height without the DFE term (mV) | 222 | 259 | 225 | 185 | printed (F2) | schematic | CI9, bench lane |
-| model pattern eye against the transistor eye (%) | 1.8 | 2.1 | 3.6 | 2.5 | <= 20 | model and schematic | CI9, bench lane |
-| npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | schematic | CI9, bench lane |
-| phase runs at the placed phase -/+ (half the eye width - 0.1 UI): errors in bits | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, >= 127 bits | schematic on the model's slicer input | CI9, bench lane (T7) |
-| offset applied to the phase runs (UI) | 0.314 | 0.306 | 0.306 | 0.314 | - | model | CI9, bench lane |
-| SE against bit 8j+6 at ETH code 0: errors in words | 0 in 8 | 0 in 8 | 0 in 8 | 0 in 8 | 0 | schematic | CI9, bench lane (T6) |
-| trained CTLE code | 12 | 14 | 9 | 14 | - | RTL on the model | CI9, bench lane |
-| trained h1 code | 0 | 3 | 0 | 0 | - | RTL on the model | CI9, bench lane |
-| trained dLev code | 49 | 52 | 50 | 43 | - | RTL on the model | CI9, bench lane |
-| trained error threshold code | 49 | 49 | 51 | 43 | - | RTL on the model | CI9, bench lane |
-| sample position against the transistor eye's centre (UI) | -0.009 | -0.020 | -0.024 | -0.004 | within 0.1 (R2) | schematic | CI9, bench lane |
-| lane energy, VCC and VDD (pJ/bit) | 10.70 | 9.84 | 9.43 | 11.94 | - | schematic | CI9, bench lane |
-| lane and deserialiser energy (pJ/bit) | 11.43 | | | | <= 12 (stretch 8) | schematic | CI9, goal energy_pj_per_bit |
-| VDD current against the cells' expected sum (mA) | 3.523 / 3.516 | 3.403 / 3.420 | 3.323 / 3.321 | 3.675 / 3.661 | within 3 % (T10) | schematic | CI9, bench lane |
-| error slicer's switching level against its code's threshold (mV) | 139 / 144 | 150 / 157 | 137 / 146 | 129 / 122 | - (open, on signoff/pending) | schematic | CI9, bench lane |
-| timing margin at 1e-12, short channel (UI) | 0.81 | 0.81 | 0.79 | 0.79 | >= 0.2 | model estimate | CI9, bench model |
-| timing margin at 1e-12, long channel (UI) | 0.59 | 0.56 | 0.61 | 0.53 | - | model estimate | CI9, bench model |
-| noise at the slicer, front end and slicer preamp, long channel (mV rms) | 2.01 | 1.97 | 2.11 | 1.98 | - | model (.noise) | CI9, bench model |
-| error DAC headroom over dLev + abs(h1), short channel (mV) | 167 | 173 | 99 | 194 | >= 0 at the slow corners | model | CI9, bench model |
-| error DAC headroom, long channel (mV) | 178 | 207 | 101 | 214 | >= 0 at the slow corners | model | CI9, bench model |
-| DFE deciding a closed eye (h1 = 1.3 h0): errors in bits | | 0 in 130 | 0 in 130 | | 0, >= 127 bits | schematic | CI9, bench dfe |
-| same bench: eye without / with the DFE (mV) | | -130 / 196 | -129 / 199 | | - | schematic | CI9, bench dfe |
-| deserialiser PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic | CI9, bench deser |
-| deserialiser npn SOA warnings with the clock / before it | 0 / 133 | 0 / 93 | 0 / 113 | 0 / 640 | - (power-up under the bench's 300 ps ramp, design notes) | schematic | CI9, bench deser |
-| deserialiser energy (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | - | schematic | CI9, bench deser |
-| termination after trim at 25 C, lowest and highest of the four corners (ohm) | 48.7 to 49.8 at 0 C | 51.4 to 52.9 at 100 C | | | 45 to 55 | schematic | CI9, bench term |
-| return loss at the pad, 0.1 to 8 GHz (dB) | 16.6 | 16.2 | 17.9 | 14.8 | >= 8 | schematic | CI9, bench rl |
-| CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic | CI9, bench ctle |
-| largest idac Vce through sign steps (V) | 1.43 | 1.36 | 1.39 | 1.52 | <= 1.6 (T1) | schematic | CI9, bench idac_step |
-| SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI9, bench idac_step |
+| PRBS7 errors at S0..S7, long channel | 0 | 0 | 0 | 0 | 0 | schematic, FE extracted | CI11, bench lane |
+| bits compared | 136 | 144 | 136 | 144 | >= 127 | schematic, FE extracted | CI11, bench lane |
+| DFE-conditioned eye height at the slicer input, long channel (mV) | 224 | 263 | 206 | 186 | >= 40 at the slow corners | schematic, FE extracted | CI11, bench lane |
+| DFE-conditioned eye width (UI) | 0.83 | 0.84 | 0.78 | 0.83 | >= 0.35 at the slow corners | schematic, FE extracted | CI11, bench lane |
+| eye height without the DFE term (mV) | 223 | 262 | 210 | 186 | printed (F2) | schematic, FE extracted | CI11, bench lane |
+| model pattern eye against the transistor eye (%) | 0.8 | 0.9 | 4.6 | 2.4 | <= 20 | model and schematic, FE extracted | CI11, bench lane |
+| npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | schematic, FE extracted | CI11, bench lane |
+| phase runs at the placed phase -/+ (half the eye width - 0.1 UI): errors in bits | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, >= 127 bits | schematic, FE extracted on the model's slicer input | CI11, bench lane (T7) |
+| offset applied to the phase runs (UI) | 0.314 | 0.306 | 0.314 | 0.314 | - | model | CI11, bench lane |
+| SE against bit 8j+6 at ETH code 0: errors in words | 0 in 8 | 0 in 8 | 0 in 8 | 0 in 8 | 0 | schematic, FE extracted | CI11, bench lane (T6) |
+| trained CTLE code | 12 | 14 | 8 | 14 | - | RTL on the model | CI11, bench lane |
+| trained h1 code | -2 | 1 | 2 | 0 | - | RTL on the model | CI11, bench lane |
+| trained dLev code | 48 | 52 | 48 | 43 | - | RTL on the model | CI11, bench lane |
+| trained error threshold code | 50 | 51 | 46 | 43 | - | RTL on the model | CI11, bench lane |
+| sample position against the transistor eye's centre (UI) | -0.008 | -0.019 | -0.038 | -0.011 | within 0.1 (R2) | schematic, FE extracted | CI11, bench lane |
+| lane energy, VCC and VDD (pJ/bit) | 10.70 | 9.84 | 9.43 | 11.94 | - | schematic, FE extracted | CI11, bench lane |
+| lane and deserialiser energy (pJ/bit) | 11.44 | | | | <= 12 (stretch 8) | schematic, FE extracted | CI11, goal energy_pj_per_bit |
+| VDD current against the cells' expected sum (mA) | 3.484 / 3.477 | 3.423 / 3.440 | 3.313 / 3.310 | 3.670 / 3.656 | within 3 % (T10) | schematic, FE extracted | CI11, bench lane |
+| error slicer's switching level against its code's threshold (mV) | 140 / 147 | 145 / 163 | 132 / 132 | 114 / 122 | - (open, on signoff/pending) | schematic, FE extracted | CI11, bench lane |
+| timing margin at 1e-12, short channel (UI) | 0.81 | 0.81 | 0.78 | 0.79 | >= 0.2 | model estimate | CI11, bench model |
+| timing margin at 1e-12, long channel (UI) | 0.59 | 0.56 | 0.61 | 0.53 | - | model estimate | CI11, bench model |
+| noise at the slicer, front end and slicer preamp, long channel (mV rms) | 2.01 | 1.97 | 2.12 | 1.98 | - | model (.noise) | CI11, bench model |
+| error DAC headroom over dLev + abs(h1), short channel (mV) | 166 | 171 | 94 | 193 | >= 0 at the slow corners | model | CI11, bench model |
+| error DAC headroom, long channel (mV) | 177 | 206 | 97 | 213 | >= 0 at the slow corners | model | CI11, bench model |
+| DFE deciding a closed eye (h1 = 1.3 h0): errors in bits | | 0 in 130 | 0 in 130 | | 0, >= 127 bits | schematic | CI11, bench dfe |
+| same bench: eye without / with the DFE (mV) | | -130 / 196 | -129 / 199 | | - | schematic | CI11, bench dfe |
+| deserialiser PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic | CI11, bench deser |
+| deserialiser npn SOA warnings with the clock / before it | 0 / 133 | 0 / 93 | 0 / 113 | 0 / 640 | - (power-up under the bench's 300 ps ramp, design notes) | schematic | CI11, bench deser |
+| deserialiser energy (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | - | schematic | CI11, bench deser |
+| termination after trim at 25 C, lowest and highest of the four corners (ohm) | 48.7 to 49.8 at 0 C | 51.4 to 52.9 at 100 C | | | 45 to 55 | schematic, FE extracted | CI11, bench term |
+| return loss at the pad, 0.1 to 8 GHz (dB) | 17.3 | 15.7 | 18.1 | 15.2 | >= 8 | schematic, FE extracted | CI11, bench rl (and frontend's return_loss_extracted) |
+| CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic, FE extracted | CI11, bench ctle |
+| largest idac Vce through sign steps (V) | 1.43 | 1.36 | 1.39 | 1.52 | <= 1.6 (T1) | schematic | CI11, bench idac_step |
+| SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI11, bench idac_step |
+| short channel in short mode: PRBS7 errors in bits | 0 in 136 | 0 in 136 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic, FE extracted | CI11, bench lane_short |
+| short channel: trained CTLE / h1 code | 2 / 2 | 2 / 0 | 1 / 0 | 3 / 1 | - | RTL on the model | CI11, bench lane_short |
+| short channel: DFE-conditioned eye (mV, UI) | 278, 0.91 | 323, 0.92 | 280, 0.92 | 253, 0.92 | - | schematic, FE extracted | CI11, bench lane_short |
+| short channel: model eye against the transistor eye (%) | 5.4 | 7.2 | 11.7 | 3.4 | <= 20 (T14) | model and schematic, FE extracted | CI11, bench lane_short |
+| short channel: npn13G2 SOA warnings with signal | 0 | 0 | 0 | 2 | 0 (open, on signoff/pending) | schematic, FE extracted | CI11, bench lane_short |
+| least timing margin at 1e-12 over the 0 to 100 C ramp, codes tracking / frozen (UI) | 0.36 / 0.23 | 0.38 / 0.25 | 0.38 / 0.25 | 0.33 / 0.22 | >= 0.2 / printed (stretch) | model estimate | CI11, bench ramp |
 
 | what | figure | limit | source | run |
 |---|---|---|---|---|
-| slicer offset after trim, worst of five slicers over 20 samples, 0 C / 100 C | 6.7 / 9.3 mV (1.4 to 6.7 and 2.8 to 9.3 mV a sample), 0 SOA warnings in every sample | <= 10 | schematic, fixed-seed mismatch at typical | CI9, bench offset |
-| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5 to 5.5 / 16 to 16.5 / 20 to 20.5 | channel model | CI9, bench channel |
-| logic bench: failures, cases, unknown outputs | 0, 14, 0 | 0, >= 6, 0 | RTL in Icarus on the model at typical | CI9, bench logic |
+| slicer offset after trim, worst of five slicers over 20 samples, 0 C / 100 C | 6.7 / 9.3 mV (1.4 to 6.7 and 2.8 to 9.3 mV a sample) | <= 10 | schematic, fixed-seed mismatch at typical | CI11, bench offset |
+| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5 to 5.5 / 16 to 16.5 / 20 to 20.5 | channel model | CI11, bench channel |
+| logic bench: failures, cases, unknown outputs | 0, 14, 0 | 0, >= 6, 0 | RTL in Icarus on the model at typical | CI11, bench logic |
 | logic timing before place and route, worst setup / hold | slow +0.210 / +0.153 ns, fast +2.350 / +0.008 ns | >= 0 (estimate; the flow rows are on signoff/pending) | Yosys and OpenSTA, 5 % derate, ideal clocks | TM1, `make timing` |
+| the logic through the stock OpenROAD flow: route violations, worst setup / hold slack | 0; slow +0.149 / +0.143 ns, fast +1.826 / +0.049 ns | 0, >= 0 (rows flow_*, outside CI yet, on signoff/pending) | ORFS on sg13g2_stdcell, 5 % derate, propagated clocks | FL1, `make flow` |
 | short channel at slow_cold: errors, eye against the model | 0 in 176 bits, 275 mV against 307 mV (11.6 %) | <= 20 % | schematic | S1 (outside CI) |
-| 20 dB channel at typical: errors, eye with / without the DFE | 0 in 176 bits, 166 / 155 mV | stretch | schematic | D1 (outside CI) |
-| planted faults caught | 3 of 3 (mux-latch selects crossed by bench dfe, the CTLE's MSB plate by the error DAC's reach, the LMS's h1 step swapped by the logic bench's LMS check) | every fault | schematic and RTL | CI9 |
-| CI time | 47.1 min on 8 cores (the spec stage 39.5 min, the faults stage 7.2 min, `make test` beside them), 325 CPU minutes by the machine's CPU counter, so about 165 min on 2 cores | 30 min aim on 8 cores, CI's 120 min (both missed, on signoff/pending) | - | CI9 |
+| 20 dB channel at typical: errors, eye with / without the DFE, trained CTLE / h1 code | 0 in 136 bits, 166 / 165 mV, 14 / +6 | stretch | schematic, FE extracted | CI11, bench lane_20db |
+| planted faults caught | 4 of 4: in lane, the mux-latch selects crossed (bench dfe), the CTLE's MSB plate (the error DAC's reach), the LMS's h1 step swapped (the logic bench's LMS check); in frontend, the e2p strap's jog drawn onto e2n (LVS) | every fault | schematic, RTL and layout | CI11 |
+| CI time | 86.3 min on 8 cores with a two-core flow run beside it for most of the run (frontend 0.4 min, lane's spec stage 77.8 min, its faults stage 7.2 min, `make test` beside them), 492 CPU minutes of user time | 30 min aim on 8 cores (missed, on signoff/pending); CI's 120 min | - | CI11 |
 
-The slicers' offset rows are met in all 20 samples of CI9, with no SOA warning in any sample
-now that the idacs' sign stage keeps every npn under 1.6 V (T1). The long channel's training
+The slicers' offset rows are met in all 20 samples of CI11, with no SOA warning after the
+bench's power-up in any sample now that the idacs' sign stage keeps every npn under 1.6 V (T1). The long channel's training
 stops where h1 crosses zero, which is why the eyes with and without the DFE term agree; the
 DFE bench still shows the DFE deciding an eye that is closed without it. The lane runs 136 or
 144 compared bits from a clock that starts at 7 ns (CI8: 168 to 176 from 10 ns), because the
 bench's cost was cut for CI time.
 
+## The drawn front end
+
+layout/fe_darlington.py draws fe_darlington with the kit's PCells and hand-placed wires (`make
+layout`; doc/blocks.md under fe_darlington gives the floorplan). Each leg's output device,
+cascode, emitter resistor and load are split in two and drawn in columns p n n p on a common
+centroid, the trim bridge sits between the emitter straps with equal wire to both, and every
+npn13G2 has its own substrate ring tied to vss. signoff/frontend.toml checks the layout: DRC
+with the kit's deck, LVS, extraction (capacitance only), return loss on the extracted netlist at
+every corner, and the planted layout fault (the e2p strap's jog drawn onto e2n), which LVS
+catches. In signoff/lane.toml the same cell has its layout key, so every lane row runs on the
+extracted front end with the other blocks as schematics.
+
+| what | schematic | extracted | source | run |
+|---|---|---|---|---|
+| area | - | 10,402 um^2 (128 x 81 um) | layout | CI11, frontend |
+| wiring capacitance, whole cell | 36 fF of estimates | 354 fF | extraction | CI11, frontend |
+| wiring on inp, inn / e2p, e2n / outp, outn (fF) | 0 / 4.5 / 4.5 | 4.7, 4.9 / 33.9, 35.9 / 28.1, 27.4 | extraction | `make extract` on b61cde1 |
+| front end bandwidth, typical / slow_cold (GHz) | 58.5 / 42.0 | 37.9 / 28.6 | schematic, extracted front end | FA1 |
+| return loss at the pad, typical / slow / slow_cold / fast (dB) | 16.6 / 16.2 / 17.9 / 14.8 | 17.3 / 15.7 / 18.1 / 15.2 | schematic, extracted front end | CI9, CI11 |
+| long channel's DFE-conditioned eye, typical / slow / slow_cold / fast (mV) | 222 / 259 / 225 / 185 | 224 / 263 / 206 / 186 | schematic, extracted front end | CI9, CI11 |
+
+The extra wiring on the output and emitter straps lowers the front end's own bandwidth, but it
+stays far above 8 GHz, and the input's wiring is small beside the pad's 200 fF.
+
 ## Plots
 
 `make plots` redraws every plot from one run and prints the run's name. By default it reads
-the last `make lane` at typical. The plots below were redrawn from run CI9 with `make plots
-PLOT_DIR=<CI9's build/signoff/lane> PLOT_RUN=CI9 PLOT_CORNERS="typical slow_cold"`.
+the last `make lane` at typical. The plots below were redrawn from run CI11 with `make plots
+PLOT_DIR=<CI11's build/signoff/lane> PLOT_RUN=CI11 PLOT_CORNERS="typical slow_cold"`.
 
 | plot | what | source | run |
 |---|---|---|---|
-| doc/img/channel_loss.png | loss of the three channels | channel models | CI9, `make plots` |
-| doc/img/eye_typical.png, eye_slow_cold.png | DFE-conditioned eye at the slicer input, long channel | schematic | CI9, bench lane |
-| doc/img/pulse_typical.png, pulse_slow_cold.png | the model's pulse against a fit to the PRBS run | model and schematic | CI9, bench lane |
-| doc/img/bathtub_long_typical.png | bathtub of the long channel at each code | model estimate | CI9, bench lane at typical |
-| doc/img/training_typical.png | rx_logic trained on the model at typical: h1, error threshold, CTLE code | RTL in Icarus on the model | CI9's model at typical |
+| doc/img/channel_loss.png | loss of the three channels | channel models | CI11, `make plots` |
+| doc/img/eye_typical.png, eye_slow_cold.png | DFE-conditioned eye at the slicer input, long channel | schematic, FE extracted | CI11, bench lane |
+| doc/img/pulse_typical.png, pulse_slow_cold.png | the model's pulse against a fit to the PRBS run | model and schematic, FE extracted | CI11, bench lane |
+| doc/img/bathtub_long_typical.png | bathtub of the long channel at each code | model estimate | CI11, bench lane at typical |
+| doc/img/training_typical.png | rx_logic trained on the model at typical: h1, error threshold, CTLE code | RTL in Icarus on the model | CI11's model at typical |
+| doc/img/ramp_typical.png | h1, dLev and the timing margin through the 0 to 100 C ramp, codes tracking and frozen | model estimate | CI11, bench ramp at typical |
+| doc/img/fe_layout.png | the front end's layout | layout/fe_darlington.py | `make layout-plot` on b61cde1 |
 | doc/img/phase_slow.png | the model's eye against sampling phase, with the two phase runs | schematic on the model's slicer input | P1 |
 
 ## Crossed corners
@@ -345,5 +382,6 @@ every crossing except these, which stand on signoff/pending:
 | benches/ | block decks, the lane and model bench (lane.py), the DFE, deserialiser, offset and logic benches |
 | tests/ | unit/ (known answers), review/ (one test a review finding), run/ (tests of the last signoff run), logic/, faults/, cases/ |
 | layout/ | fe_darlington.py (the front end's layout script) and plot_layout.py |
+| flow/ | the logic's stock OpenROAD flow: run.sh, its config.mk, SDC and Tcl hooks |
 | signoff/ | lane.toml, frontend.toml, the locked limits, sweeps/ (longer runs), pending |
 | doc/ | datasheet.md, blocks.md, runs.md, design_review.rst, design-notes.md, crossed-corners.md, img/ |

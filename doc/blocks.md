@@ -99,8 +99,9 @@ and vcc25 and vdd12 in rx_dfe. The ports of rx_lane and rx_logic are tabled in t
 benches/lane.py is one script for two signoff benches. As bench `model` (`python3
 benches/lane.py --part model`) it characterises the blocks at the corner and runs the model,
 prints the model's figures and stops. As bench `lane` (`python3 benches/lane.py --channel
-long`) it goes on to the transistor lane. signoff/sweeps/lane_short.toml runs the same bench
-on the short channel as a longer sweep that no row reads. Under signoff the script reads
+long`) it goes on to the transistor lane. Benches lane_short and lane_20db run the same script
+on the short channel (the logic in short mode, trained on that channel's model) and on the
+20 dB channel (long mode, trained on its own model). Under signoff the script reads
 `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and works in `$SIGNOFF_DIR`. Outside signoff you give
 `--corner`, and it writes the same header and netlist into build/lane/CORNER_CHANNEL.
 `--jobs N` sets how many ngspice runs characterisation starts at once (2 by default).

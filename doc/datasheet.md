@@ -20,9 +20,8 @@ is done.
 
 The IP is pre-silicon. Every figure comes from ngspice 45 on the kit's devices, from the
 Python model, or from the RTL in Icarus, as each table says. The front end is drawn and
-extracted, and every other block is a schematic with estimated wire loads. A figure followed by
-the name of run CI10 in brackets is still from the front end's schematic, as the notes under
-Performance explain.
+extracted, and every other block is a schematic with estimated wire loads. Each figure names
+the run that made it (the project's list of runs defines them).
 
 ```
  channel --> rx_lane ------ S0..S7, CK2 ------> rx_deser -- D[63:0], E[7:0], CK250 --> rx_logic --> word
@@ -48,7 +47,7 @@ fast). Currents are at typical unless a corner is named.
 | | | | rx_lane vcc_aux | bias, 13 level shifters | the 100 uA reference and its follower, shifters leakage only once settled |
 | | | | rx_dfe vcc25 | five slicers, two mux-latches, two retime flip-flops, ten idacs | 2.9, 2.0 (0.8 more while a force is high) and 0.8 mA each, idacs about 135 uA each |
 | | | | rx_deser vcc | followers of the ten converters | included in the deserialiser's energy |
-| VDD | 1.2 V | 1.14 to 1.26 V | rx_lane and rx_dfe vdd12 | idacs, level shifters, mux-latches | 3.523 mA [CI10] (3.403 [CI10] slow, 3.323 [CI10] slow_cold, 3.675 [CI10] fast), lane bench, run CI9 |
+| VDD | 1.2 V | 1.14 to 1.26 V | rx_lane and rx_dfe vdd12 | idacs, level shifters, mux-latches | 3.484 mA (3.423 slow, 3.313 slow_cold, 3.670 fast), lane bench, run CI11 |
 | | | | rx_deser vdd | converter amplifiers (200 uA tail each), CMOS 1:8 | included in the deserialiser's energy |
 | VSS | 0 V | | vss | ground and substrate | |
 | temperature | | 0 to 100 C junction | | | |
@@ -147,8 +146,8 @@ written code.
 
 | mode | CTRL.mode_long | channel | CTLE codes searched | trained CTLE code, typical / slow / slow_cold / fast |
 |---|---|---|---|---|
-| short | 0 | 5 dB at 8 GHz | 0 to 3 | [pending] |
-| long | 1 | 16 dB at 8 GHz | 8 to 15 | 12 / 14 / 9 / 14 [CI10] (run CI9, RTL on the model) |
+| short | 0 | 5 dB at 8 GHz | 0 to 3 | 2 / 2 / 1 / 3 (run CI11, RTL on the model) |
+| long | 1 | 16 dB at 8 GHz | 8 to 15 | 12 / 14 / 8 / 14 (run CI11, RTL on the model) |
 
 The 20 dB channel is a stretch case. It trains in long mode on its own model.
 
@@ -185,73 +184,60 @@ runs (doc/runs.md).
 
 | row | what | limit | typical | slow | slow_cold | fast | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_typical | PRBS7 errors, long channel (bits) | 0 | 0 [CI10] | - | - | - | schematic | CI9, bench lane |
-| prbs_corners | the same at every corner (bits) | 0 | 0 [CI10] | 0 [CI10] | 0 [CI10] | 0 [CI10] | schematic | CI9, bench lane |
-| prbs_bits | bits compared | >= 127 | 136 [CI10] | 136 [CI10] | 136 [CI10] | 144 [CI10] | schematic | CI9, bench lane |
-| eye_height | DFE-conditioned eye height at the slicer input (mV) | >= 40 | - | 259 [CI10] | 225 [CI10] | - | schematic | CI9, bench lane |
-| eye_width | DFE-conditioned eye width (UI) | >= 0.35 | - | 0.84 [CI10] | 0.80 [CI10] | - | schematic | CI9, bench lane |
-| model_agreement | model eye against the transistor eye (%) | <= 20 | 1.8 [CI10] | 2.1 [CI10] | 3.6 [CI10] | 2.5 [CI10] | model and schematic | CI9, bench lane |
-| soa | npn13G2 SOA warnings with signal | 0 | 0 [CI10] | 0 [CI10] | 0 [CI10] | 0 [CI10] | schematic | CI9, bench lane |
-| energy_lane (stretch) | lane energy (pJ/bit) | summed under Energy | 10.70 [CI10] | - | - | - | schematic | CI9, bench lane |
-| phase_early (project) | errors with CK8 early by half the eye width - 0.1 UI (bits) | 0 | 0 [CI10] | 0 [CI10] | 0 [CI10] | 0 [CI10] | schematic on the model's slicer input | CI9, bench lane |
-| phase_late (project) | the same, late (bits) | 0 | 0 [CI10] | 0 [CI10] | 0 [CI10] | 0 [CI10] | schematic on the model's slicer input | CI9, bench lane |
-| phase_bits (project) | bits compared, fewer of the two runs | >= 127 | 133 [CI10] | 133 [CI10] | 133 [CI10] | 133 [CI10] | schematic on the model's slicer input | CI9, bench lane |
-| prbs_20db (stretch) | PRBS7 errors, 20 dB channel (bits) | 0 | [pending] | - | - | - | | bench lane_20db |
-| prbs_20db_bits (stretch) | bits compared | >= 127 | [pending] | - | - | - | | bench lane_20db |
-| prbs_short (project) | PRBS7 errors, short channel in short mode (bits) | 0 | [pending] | [pending] | [pending] | [pending] | | bench lane_short |
-| prbs_short_bits (project) | bits compared | >= 127 | [pending] | [pending] | [pending] | [pending] | | bench lane_short |
-| model_agreement_short (project) | model eye against the transistor eye, short channel (%) | <= 20 | [pending] | [pending] | [pending] | [pending] | | bench lane_short |
-| soa_short (project) | npn13G2 SOA warnings, short channel | 0 | [pending] | [pending] | [pending] | [pending] | | bench lane_short |
-| dfe_errors (project) | PRBS7 errors through the DFE with h1 = 1.3 h0, eye closed without the DFE (bits) | 0 | - | 0 | 0 | - | schematic | CI9, bench dfe |
-| dfe_bits (project) | bits compared | >= 127 | - | 130 | 130 | - | schematic | CI9, bench dfe |
-| deser_errors | PRBS7 errors through converters and deserialiser (bits) | 0 | 0 | 0 | 0 | 0 | schematic | CI9, bench deser |
-| deser_bits | bits compared | >= 127 | 144 | 144 | 144 | 144 | schematic | CI9, bench deser |
-| energy_deser (stretch) | deserialiser energy (pJ/bit) | summed under Energy | 0.74 | - | - | - | schematic | CI9, bench deser |
-| termination_cold | termination after trim at 25 C, at 0 C (ohm) | 45 to 55 | within 48.7 to 49.8 [CI10] | within 48.7 to 49.8 [CI10] | within 48.7 to 49.8 [CI10] | within 48.7 to 49.8 [CI10] | schematic | CI9, bench term |
-| termination_hot | the same, at 100 C (ohm) | 45 to 55 | within 51.4 to 52.9 [CI10] | within 51.4 to 52.9 [CI10] | within 51.4 to 52.9 [CI10] | within 51.4 to 52.9 [CI10] | schematic | CI9, bench term |
-| return_loss | least differential return loss at the pad, 0.1 to 8 GHz (dB) | >= 8 | 16.6 [CI10] | 16.2 [CI10] | 17.9 [CI10] | 14.8 [CI10] | schematic | CI9, bench rl |
-| return_loss_extracted | the same, front-end configuration (dB) | >= 8 | 16.6 [CI10] | 16.2 [CI10] | 17.9 [CI10] | 14.8 [CI10] | schematic | CI9, bench rl |
-| ctle_boost_least | boost at 8 GHz over DC, both stages, least code (dB) | <= 3 | - | 2.2 [CI10] | 2.3 [CI10] | - | schematic | CI9, bench ctle |
-| ctle_boost_most | the same, most code (dB) | >= 13 | - | 13.6 [CI10] | 15.9 [CI10] | - | schematic | CI9, bench ctle |
-| offset_cold | slicer offset after trim at 25 C, at 0 C, worst of five slicers over 20 mismatch samples (mV) | <= 10 | 6.7 | - | - | - | schematic | CI9, bench offset |
-| offset_hot | the same, at 100 C (mV) | <= 10 | 9.3 | - | - | - | schematic | CI9, bench offset |
-| idac_sign_vce (project) | largest idac Vce through sign steps (V) | <= 1.6 | 1.43 | 1.36 | 1.39 | 1.52 | schematic | CI9, bench idac_step |
-| idac_sign_warnings (project) | SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI9, bench idac_step |
-| margin_short | timing margin at 1e-12, short channel (UI) | >= 0.2 | 0.81 [CI10] | 0.81 [CI10] | 0.79 [CI10] | 0.79 [CI10] | model estimate | CI9, bench model |
-| margin_ramp | least timing margin at 1e-12, long channel, 0 to 100 C ramp over 10 ms, LMS tracking (UI) | >= 0.2 | [pending] | [pending] | [pending] | [pending] | model estimate | bench ramp |
-| margin_ramp_frozen (stretch) | the same with the codes frozen after training (UI) | >= 0.2 | [pending] | [pending] | [pending] | [pending] | model estimate | bench ramp |
-| eth_reach_short (project) | error DAC full scale less dLev + abs(h1), short channel (mV) | >= 0 | - | 173 [CI10] | 99 [CI10] | - | model | CI9, bench model |
-| eth_reach_long (project) | the same, long channel (mV) | >= 0 | - | 207 [CI10] | 101 [CI10] | - | model | CI9, bench model |
-| channel_short_loss | short channel loss at 8 GHz (dB) | 5 to 5.5 | 5.25 | - | - | - | channel model | CI9, bench channel |
-| channel_long_loss | long channel loss at 8 GHz (dB) | 16 to 16.5 | 16.25 | - | - | - | channel model | CI9, bench channel |
-| channel_20db_loss | 20 dB channel loss at 8 GHz (dB) | 20 to 20.5 | 20.25 | - | - | - | channel model | CI9, bench channel |
-| channel_pulse | transient pulse against the inverse FFT of S21, of the peak (%) | <= 5 | met [CI10] | - | - | - | channel model | CI9, bench channel |
-| logic_failures | failed checks of the logic bench | 0 | 0 | - | - | - | RTL in Icarus on the model | CI9, bench logic |
-| logic_cases | cases run | >= 6 | 14 | - | - | - | RTL in Icarus on the model | CI9, bench logic |
-| logic_unknown | unknown outputs after reset | 0 | 0 | - | - | - | RTL in Icarus | CI9, bench logic |
-| flow_violations | detailed-route violations, stock OpenROAD flow | 0 | [pending] | - | - | - | OpenROAD flow | bench flow |
-| flow_setup_slack | worst setup slack at the slow and fast Liberty, 5 % derate (ns) | >= 0 | [pending] | - | - | - | OpenROAD flow | bench flow |
-| flow_hold_slack | worst hold slack, the same (ns) | >= 0 | [pending] | - | - | - | OpenROAD flow | bench flow |
+| prbs_typical | PRBS7 errors, long channel (bits) | 0 | 0 | - | - | - | extracted front end | CI11, bench lane |
+| prbs_corners | the same at every corner (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end | CI11, bench lane |
+| prbs_bits | bits compared | >= 127 | 136 | 144 | 136 | 144 | extracted front end | CI11, bench lane |
+| eye_height | DFE-conditioned eye height at the slicer input (mV) | >= 40 | - | 263 | 206 | - | extracted front end | CI11, bench lane |
+| eye_width | DFE-conditioned eye width (UI) | >= 0.35 | - | 0.84 | 0.78 | - | extracted front end | CI11, bench lane |
+| model_agreement | model eye against the transistor eye (%) | <= 20 | 0.8 | 0.9 | 4.6 | 2.4 | model and extracted front end | CI11, bench lane |
+| soa | npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | extracted front end | CI11, bench lane |
+| energy_lane (stretch) | lane energy (pJ/bit) | summed under Energy | 10.70 | - | - | - | extracted front end | CI11, bench lane |
+| phase_early (project) | errors with CK8 early by half the eye width - 0.1 UI (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end on the model's slicer input | CI11, bench lane |
+| phase_late (project) | the same, late (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end on the model's slicer input | CI11, bench lane |
+| phase_bits (project) | bits compared, fewer of the two runs | >= 127 | 133 | 133 | 133 | 133 | extracted front end on the model's slicer input | CI11, bench lane |
+| prbs_20db (stretch) | PRBS7 errors, 20 dB channel (bits) | 0 | 0 | - | - | - | extracted front end | CI11, bench lane_20db |
+| prbs_20db_bits (stretch) | bits compared | >= 127 | 136 | - | - | - | extracted front end | CI11, bench lane_20db |
+| prbs_short (project) | PRBS7 errors, short channel in short mode (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end | CI11, bench lane_short |
+| prbs_short_bits (project) | bits compared | >= 127 | 136 | 136 | 144 | 144 | extracted front end | CI11, bench lane_short |
+| model_agreement_short (project) | model eye against the transistor eye, short channel (%) | <= 20 | 5.4 | 7.2 | 11.7 | 3.4 | model and extracted front end | CI11, bench lane_short |
+| soa_short (project) | npn13G2 SOA warnings, short channel | 0 | 0 | 0 | 0 | 2 (missed) | extracted front end | CI11, bench lane_short |
+| dfe_errors (project) | PRBS7 errors through the DFE with h1 = 1.3 h0, eye closed without the DFE (bits) | 0 | - | 0 | 0 | - | schematic | CI11, bench dfe |
+| dfe_bits (project) | bits compared | >= 127 | - | 130 | 130 | - | schematic | CI11, bench dfe |
+| deser_errors | PRBS7 errors through converters and deserialiser (bits) | 0 | 0 | 0 | 0 | 0 | schematic | CI11, bench deser |
+| deser_bits | bits compared | >= 127 | 144 | 144 | 144 | 144 | schematic | CI11, bench deser |
+| energy_deser (stretch) | deserialiser energy (pJ/bit) | summed under Energy | 0.74 | - | - | - | schematic | CI11, bench deser |
+| termination_cold | termination after trim at 25 C, at 0 C (ohm) | 45 to 55 | 48.7 | 49.7 | 49.7 | 49.8 | extracted front end | CI11, bench term |
+| termination_hot | the same, at 100 C (ohm) | 45 to 55 | 51.4 | 52.9 | 52.9 | 51.6 | extracted front end | CI11, bench term |
+| return_loss | least differential return loss at the pad, 0.1 to 8 GHz (dB) | >= 8 | 17.3 | 15.7 | 18.1 | 15.2 | extracted front end | CI11, bench rl |
+| return_loss_extracted | the same, in the front end's own configuration (dB) | >= 8 | 17.3 | 15.7 | 18.1 | 15.2 | extracted front end | CI11, frontend, bench rl |
+| ctle_boost_least | boost at 8 GHz over DC, both stages, least code (dB) | <= 3 | - | 2.2 | 2.3 | - | extracted front end | CI11, bench ctle |
+| ctle_boost_most | the same, most code (dB) | >= 13 | - | 13.6 | 15.9 | - | extracted front end | CI11, bench ctle |
+| offset_cold | slicer offset after trim at 25 C, at 0 C, worst of five slicers over 20 mismatch samples (mV) | <= 10 | 6.7 | - | - | - | schematic | CI11, bench offset |
+| offset_hot | the same, at 100 C (mV) | <= 10 | 9.3 | - | - | - | schematic | CI11, bench offset |
+| idac_sign_vce (project) | largest idac Vce through sign steps (V) | <= 1.6 | 1.43 | 1.36 | 1.39 | 1.52 | schematic | CI11, bench idac_step |
+| idac_sign_warnings (project) | SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI11, bench idac_step |
+| margin_short | timing margin at 1e-12, short channel (UI) | >= 0.2 | 0.81 | 0.81 | 0.78 | 0.79 | model estimate on the extracted front end | CI11, bench model |
+| margin_ramp | least timing margin at 1e-12, long channel, 0 to 100 C ramp over 10 ms, LMS tracking (UI) | >= 0.2 | 0.36 | 0.38 | 0.38 | 0.33 | model estimate on the extracted front end | CI11, bench ramp |
+| margin_ramp_frozen (stretch) | the same with the codes frozen after training (UI) | >= 0.2 | 0.23 | 0.25 | 0.25 | 0.22 | model estimate on the extracted front end | CI11, bench ramp |
+| eth_reach_short (project) | error DAC full scale less dLev + abs(h1), short channel (mV) | >= 0 | - | 171 | 94 | - | model | CI11, bench model |
+| eth_reach_long (project) | the same, long channel (mV) | >= 0 | - | 206 | 97 | - | model | CI11, bench model |
+| channel_short_loss | short channel loss at 8 GHz (dB) | 5 to 5.5 | 5.25 | - | - | - | channel model | CI11, bench channel |
+| channel_long_loss | long channel loss at 8 GHz (dB) | 16 to 16.5 | 16.25 | - | - | - | channel model | CI11, bench channel |
+| channel_20db_loss | 20 dB channel loss at 8 GHz (dB) | 20 to 20.5 | 20.25 | - | - | - | channel model | CI11, bench channel |
+| channel_pulse | transient pulse against the inverse FFT of S21, of the peak (%) | <= 5 | 0.012 | - | - | - | channel model | CI11, bench channel |
+| logic_failures | failed checks of the logic bench | 0 | 0 | - | - | - | RTL in Icarus on the model | CI11, bench logic |
+| logic_cases | cases run | >= 6 | 14 | - | - | - | RTL in Icarus on the model | CI11, bench logic |
+| logic_unknown | unknown outputs after reset | 0 | 0 | - | - | - | RTL in Icarus | CI11, bench logic |
+| flow_violations | detailed-route violations, stock OpenROAD flow | 0 | 0 | - | - | - | OpenROAD flow | FL1, bench flow (outside CI) |
+| flow_setup_slack | worst setup slack at the slow and fast Liberty, 5 % derate (ns) | >= 0 | +0.149 (slow; fast +1.826) | - | - | - | OpenROAD flow | FL1, bench flow (outside CI) |
+| flow_hold_slack | worst hold slack, the same (ns) | >= 0 | +0.049 (fast; slow +0.143) | - | - | - | OpenROAD flow | FL1, bench flow (outside CI) |
 
-A figure followed by the name of run CI10 in brackets holds the figure of run CI9, which
-simulated the front end's schematic. Run CI10 simulates the extracted front end with every
-other block as a schematic, and its figure will replace it. The lane, termination, return-loss
-and CTLE rows then read "extracted front end" as their source. The model and phase rows keep
-theirs, with the model characterised on the extracted front end. The CI9 results quote the
-termination only as the range of the four corners, and channel_pulse only as met. Rows without
-that mark do not simulate the front end, and their circuits are unchanged since run CI9.
-
-Rows marked pending have no figure from a sign-off run yet.
-
-- The flow rows wait for the logic's OpenROAD flow script. The estimate before place and route
-  (run TM1, Yosys and OpenSTA, 5 % derate, ideal clocks) gives a worst setup slack of +0.210 ns
-  at slow and +2.350 ns at fast, and a worst hold slack of +0.153 ns and +0.008 ns.
-- The model's temperature ramp (bench ramp) is not built yet.
-- The short channel's rows wait for their first sign-off run of bench lane_short. Outside CI,
-  run S1 at slow_cold gave 0 errors in 176 bits and an eye of 275 mV against the model's 307 mV
-  (11.6 %).
-- The 20 dB rows wait for their first sign-off run of bench lane_20db. Outside CI, run D1 at
-  typical gave 0 errors in 176 bits, with an eye of 166 mV with the DFE and 155 mV without.
+Run CI11 simulated the extracted front end with every other block as a schematic; rows whose
+benches do not include the front end read "schematic". The model rows are characterised on the
+same circuits. soa_short is missed at fast (two warnings on CTLE2's tail, 0.2 mV over its
+1.6 V, just after the data start) and stands on the project's list of open items. The flow
+rows come from run FL1, the bench flow outside CI, because the flow does not fit in CI's time
+beside the rest yet; the three rows stay open in the sign-off until it does.
 
 A transistor run proves no low error rate, so each PRBS row gives the bits simulated. A margin
 from the model is an estimate that assumes the front end's and the slicer preamp's noise from
@@ -267,9 +253,9 @@ buffers included. The other corners are shown for reference.
 
 | bench | typical | slow | slow_cold | fast | source | run |
 |---|---|---|---|---|---|---|
-| lane, VCC and VDD (pJ/bit) | 10.70 [CI10] | 9.84 [CI10] | 9.43 [CI10] | 11.94 [CI10] | schematic | CI9, bench lane |
-| deserialiser (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | schematic | CI9, bench deser |
-| sum, goal energy_pj_per_bit (pJ/bit) | 11.43 [CI10] | - | - | - | schematic | CI9 |
+| lane, VCC and VDD (pJ/bit) | 10.70 | 9.84 | 9.43 | 11.94 | extracted front end | CI11, bench lane |
+| deserialiser (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | schematic | CI11, bench deser |
+| sum, goal energy_pj_per_bit (pJ/bit) | 11.44 | - | - | - | both benches | CI11 |
 
 | limit | value | at typical |
 |---|---|---|
@@ -280,13 +266,13 @@ buffers included. The other corners are shown for reference.
 
 | plot | what | source | run |
 |---|---|---|---|
-| doc/img/channel_loss.png | loss of the three channels | channel models | CI9, `make plots` |
-| doc/img/eye_typical.png | DFE-conditioned eye at the slicer input, long channel, typical | schematic | CI9, bench lane [CI10] |
-| doc/img/eye_slow_cold.png | the same at slow_cold | schematic | CI9, bench lane [CI10] |
-| doc/img/bathtub_long_typical.png | bathtub of the long channel at each code | model estimate | CI9, bench lane at typical [CI10] |
-| doc/img/training_typical.png | rx_logic trained on the model at typical: h1, error threshold, CTLE code | RTL in Icarus on the model | CI9's model at typical [CI10] |
+| doc/img/channel_loss.png | loss of the three channels | channel models | CI11, `make plots` |
+| doc/img/eye_typical.png | DFE-conditioned eye at the slicer input, long channel, typical | extracted front end | CI11, bench lane |
+| doc/img/eye_slow_cold.png | the same at slow_cold | extracted front end | CI11, bench lane |
+| doc/img/bathtub_long_typical.png | bathtub of the long channel at each code | model estimate | CI11, bench lane at typical |
+| doc/img/training_typical.png | rx_logic trained on the model at typical: h1, error threshold, CTLE code | RTL in Icarus on the model | CI11's model at typical |
 | doc/img/fe_layout.png | the front end's layout, 10,402 um^2 (about 128 x 81 um) | layout/fe_darlington.py, `make layout` | `make layout-plot` at commit b61cde1 |
-| doc/img/ramp_typical.png | timing margin through the 0 to 100 C ramp, tracking and frozen, being built | model estimate | [pending] |
+| doc/img/ramp_typical.png | h1, dLev and the timing margin through the 0 to 100 C ramp, tracking and frozen, typical | model estimate | CI11, bench ramp at typical |
 
 ![Channel loss](img/channel_loss.png)
 
@@ -299,3 +285,5 @@ buffers included. The other corners are shown for reference.
 ![Training at typical](img/training_typical.png)
 
 ![Front-end layout](img/fe_layout.png)
+
+![Timing margin through the temperature ramp, typical](img/ramp_typical.png)

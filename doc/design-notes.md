@@ -750,3 +750,45 @@ rail's own Via1 arrays (V1.b); contact arrays overlapping at the corners of the 
 ring (CntB); and thick-oxide boxes of neighbouring trim switches 0.7 um apart (TGO.e, 0.86 um).
 The ties end on the next strip, the rail's own cuts alone join the tie Metal2 to the rail, the
 ring's sides stop at its bars, and one thick-oxide box covers the four switches.
+
+## Temperature ramp
+
+### Timing decks stopped on their time step away from the corner's temperature
+The ramp's characterisation at 25 to 100 C stopped in the fine decision deck ("Timestep too
+small", after "temperature limiting function received NaN") in mux-latch O's Nx=1 tail unit,
+at typical from 50 C up and at fast from 25 C up; at fast and 75 C it stopped at 3 ps too. The
+device's voltages are ordinary in a 2 ps run, so this is a numerical stop of the npn's
+self-heating node at the timing decks' 4 ps largest step. The timing decks now step down to 3
+and then 2 ps when a run stops on its time step, and say so; a deck that runs through at 4 ps
+is unchanged (4 ps moves the CK8-to-decision delay by about 0.06 ps against 2 ps).
+
+### Fine decision scan moved by its own probes
+The first typical ramp gave a CK8-to-decision delay of 7.83 ps at 25 C where the model bench's
+full characterisation gives 6.96 ps. The reduced runs started their fine scan at the 0 C
+boundary instead of a coarse scan of their own, and a fine scan's result depends on its probe
+set by about a picosecond, which made a false 0.014 UI step between 0 C and the rest. The fine
+scan at 25 to 100 C now repeats the 0 C stimulus exactly, and gives 6.96 ps at 25 C.
+
+## Short channel
+
+### CTLE2's tail at 1.6 V at fast (open)
+The short channel's lane at fast printed two SOA warnings, 1.6001 and 1.6002 V Vce on CTLE2's
+tail Qt2, 0.24 ns after the data start (run SF1). CTLE2's input sits at CTLE1's output common
+mode, VCC - 0.25 V, so its tail's Vce rests near 1.4 V at fast (an estimate from that common
+mode and one Vbe, not a measured figure), and the short channel's larger swing at the CTLE's
+input carries it over. Not fixed yet; on signoff/pending.
+
+## Sign-off runs
+
+### Time-outs on a loaded machine (run CI10)
+Run CI10 failed only where five of the offset bench's samples passed signoff's 20-minute bench
+time-out and the R1 test passed the test runner's 30 minutes, while other simulations kept the
+machine's load between 20 and 31. Each sample takes about 6 CPU minutes; the bench's time-out
+is now 40 minutes and the runner's an hour, both only guards against a hang. Run CI11 passed.
+
+### The flow beside CI
+The logic's stock flow closes (run FL1) but costs about 95 CPU minutes, 52 minutes on two
+cores, most of it in detailed routing's pin access and repair passes (4,519 violations at the
+first pass, 0 after the fourth). CI took 86 minutes without it (run CI11), so the flow runs
+outside CI (`make flow`) until CI's time is cut or a run shows that both fit in CI's 120
+minutes.
