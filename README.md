@@ -327,7 +327,7 @@ extracted front end with the other blocks as schematics.
 |---|---|---|---|---|
 | area | - | 10,402 um^2 (128 x 81 um) | layout | CI11, frontend |
 | wiring capacitance, whole cell | 36 fF of estimates | 354 fF | extraction | CI11, frontend |
-| wiring on inp, inn / e2p, e2n / outp, outn (fF) | 0 / 4.5 / 4.5 | 4.7, 4.9 / 33.9, 35.9 / 28.1, 27.4 | extraction | `make extract` on b61cde1 |
+| wiring on inp, inn / e2p, e2n / outp, outn (fF) | 0 / 4.5 / 4.5 | 4.7, 4.9 / 33.9, 35.9 / 28.1, 27.4 | extraction | EX1 |
 | front end bandwidth, typical / slow_cold (GHz) | 58.5 / 42.0 | 37.9 / 28.6 | schematic, extracted front end | FA1 |
 | return loss at the pad, typical / slow / slow_cold / fast (dB) | 16.6 / 16.2 / 17.9 / 14.8 | 17.3 / 15.7 / 18.1 / 15.2 | schematic, extracted front end | CI9, CI11 |
 | long channel's DFE-conditioned eye, typical / slow / slow_cold / fast (mV) | 222 / 259 / 225 / 185 | 224 / 263 / 206 / 186 | schematic, extracted front end | CI9, CI11 |

@@ -452,7 +452,7 @@ slow_cold, 8.5 mA at fast).
 
 Layout. layout/fe_darlington.py draws the cell with the kit's PCells (npn13G2, rppd, rsil,
 cap_cmim, sg13_hv_nmos) and hand-placed wires; `make layout` writes the GDS to build/layout.
-The cell is 10,402 um^2 (about 128 x 81 um, signoff's area figure).
+The cell is 10,402 um^2 (about 128 x 81 um, signoff's area figure in run CI11).
 
 | part | where | how |
 |---|---|---|
@@ -465,8 +465,8 @@ The cell is 10,402 um^2 (about 128 x 81 um, signoff's area figure).
 
 Ports are labelled on metal at the cell's edges: inp and inn (Metal2, left and right), outp
 and outn (Metal4, top), vcc and vss (Metal3 rails), vb (Metal3, left), t0..t3 (Metal2,
-bottom). The extracted netlist (capacitance only) carries 354 fF of wiring in all; on the
-signal nodes:
+bottom). The extracted netlist (capacitance only) carries 354 fF of wiring in all (run CI11);
+on the signal nodes (run EX1):
 
 | net | inp, inn | e1p, e1n | c2p, c2n | e2p, e2n | outp, outn | vcas | vb | c1 |
 |---|---|---|---|---|---|---|---|---|

@@ -39,6 +39,7 @@ and the date and the neighbouring runs place it. Times that were not recorded ar
 | CI9 | `.ci/run` on a fresh clone, empty HOME | 72703a4 | 8 cores, idle | 2026-12-21 | 47.1 min | 325 min (the machine's CPU counter) | both configurations SIGNOFF OPEN (lane: 33 of 37 spec items met, the rest on signoff/pending; 3 of 3 faults caught); `make test` 27 passed, 0 failed; `make test-run` 1 listed miss |
 | X4 | `python3 benches/crossed.py --jobs 6` on a fresh clone | 0d7017e | 8 cores, idle | 2026-12-21 | 14 min | | the crossed corners with the idac's fifth sign stage and every deck's warning cap lifted |
 | FA1 | `python3 benches/run_block.py benches/fe_ac.sp CORNER` at every corner, on b61cde1 (front end extracted) and on 4ea3e06 with b61cde1's deck (front end schematic with its estimated wire loads) | b61cde1, 4ea3e06 | 8 cores, other runs going | 2026-12-21 | | | the front end's gain, input resistance and bandwidth, schematic against extracted |
+| EX1 | `make extract` on b61cde1, then the capacitors of build/extracted/fe_darlington.spice summed on each net | b61cde1 | 8 cores | 2026-12-21 | seconds | | the front end's wiring capacitance net by net (signoff's whole-cell figure is in CI11) |
 | CI10 | `.ci/run` on a fresh clone, empty HOME | b61cde1 | 8 cores, other runs going (load up to 31) | 2026-12-21 | 84.8 min | 337 min (user time) | frontend SIGNOFF PASS (DRC, LVS, extraction, return_loss_extracted at every corner, the layout fault caught); lane failed only where five offset samples and the R1 test ran past their time-outs on the loaded machine; every other lane row on the extracted front end met |
 | SF1 | `signoff sim signoff/lane.toml lane_short --corner CORNER --samples 0` at typical, slow_cold and fast, and `signoff sim signoff/lane.toml lane_20db --corner typical --samples 0` | b61cde1 with the two benches added to signoff/lane.toml | 8 cores, CI10 going | 2026-12-21 | | | the short and 20 dB channels' lanes on the extracted front end |
 | RA1 | `signoff sim signoff/lane.toml ramp --corner CORNER --samples 0` at typical, slow_cold and fast, and `make ramp` at typical | 5eaad3a's ramp bench in the working tree | 8 cores, other runs going | 2026-12-21 | | 427 to 553 CPU s a corner | the temperature ramp's first runs |
