@@ -357,8 +357,9 @@ PLOT_DIR=<CI11's build/signoff/lane> PLOT_RUN=CI11 PLOT_CORNERS="typical slow_co
 Each block's shortest bench also ran at three crossings of the specification's ranges that no
 locked corner covers: fast devices at 100 C with low supplies, slow devices with fast resistors
 and capacitors at 0 C, and fast devices with slow resistors and capacitors at 0 C (run X4,
-schematic, outside CI; the generated table is doc/crossed-corners.md). Every bench passes at
-every crossing except these, which stand on signoff/pending:
+schematic with the front end's schematic too, before it was drawn, outside CI; the generated
+table is doc/crossed-corners.md; `make crossed` now runs on the extracted front end). Every
+bench passes at every crossing except these, which stand on signoff/pending:
 
 - The CTLE's most boost falls to 12.1 dB (fast, 100 C, low supplies) and 13.0 dB (slow devices,
   fast resistors and capacitors), under the 13 dB that the specification holds at the slow
