@@ -45,6 +45,7 @@ and the date and the neighbouring runs place it. Times that were not recorded ar
 | RA1 | `signoff sim signoff/lane.toml ramp --corner CORNER --samples 0` at typical, slow_cold and fast, and `make ramp` at typical | 5eaad3a's ramp bench in the working tree | 8 cores, other runs going | 2026-12-21 | | 427 to 553 CPU s a corner | the temperature ramp's first runs |
 | CI11 | `.ci/run` on a fresh clone, empty HOME | 5eaad3a | 8 cores, a two-core flow run (FL1) beside it for most of the run | 2026-12-21 | 86.3 min | 492 min (user time) | frontend SIGNOFF PASS; lane SIGNOFF OPEN, 37 of 41 spec items met (open: the three flow rows, soa_short at fast), 3 of 3 faults caught; `make test` 28 passed, 0 failed; `make test-run` 1 listed miss. The source of the README's and the datasheet's figures |
 | FL1 | `NUM_CORES=2 signoff sim signoff/lane.toml flow --corner typical` with the flow bench in the working tree's signoff/lane.toml (now signoff/sweeps/flow.toml) | 5eaad3a with flow/ and benches/flow.py in the working tree | 8 cores, load 10 to 27 | 2026-12-21 | 52 min | 95 min | the logic through the stock OpenROAD flow at slow and fast: 0 route violations, setup +0.149 ns (slow), hold +0.049 ns (fast) |
+| CI12 | `.ci/run` on a fresh clone, empty HOME | 5b169ab | 8 cores, idle | 2026-12-21 | 75.5 min | 528 min (user time) | the final check of the drawn front end's landing: frontend SIGNOFF PASS; lane SIGNOFF OPEN, 37 of 41 spec items met (the flow rows and soa_short on signoff/pending), 3 of 3 faults caught; `make test` 29 passed, 0 failed; `make test-run` 1 listed miss |
 
 Runs made by the make targets are named after the target (for example "make lane") and are
 kept in build/signoff/ until the next run of the same bench. A figure from such a run is
