@@ -25,11 +25,10 @@ devices and wires them, and every row that names the front end runs on the netli
 from that layout. The other blocks are schematics. The model also runs the long channel
 through a 0 to 100 C ramp with the adaptation tracking (bench ramp), and the lane bench runs
 the short and 20 dB channels as well as the long one. The logic goes through the kit's stock
-OpenROAD flow by flow/run.sh (`make flow`), which closes with no violation and no negative
-slack but is not in CI yet for CI's time. signoff/pending lists everything that is open.
-The datasheet (doc/datasheet.md) gives you the supplies, ports, registers, modes and every
-sign-off row's figure in one place, and marks the figures still to come from the extracted
-front end.
+OpenROAD flow by flow/run.sh (`make flow`), and every `signoff run signoff/lane.toml` runs
+that flow as its bench flow. signoff/pending lists everything that is open. The datasheet
+(doc/datasheet.md) gives you the supplies, ports, registers, modes and every sign-off row's
+figure in one place.
 
 ## Block diagram
 
@@ -226,8 +225,8 @@ SIM_CORNER to run another corner. The project's tests are `make test` on any clo
 `make test-run` after a whole signoff run. CI (`.ci/run`) installs what it uses, rebuilds the
 generated netlists, draws the front end and starts `make test` beside `signoff run` on every configuration in
 signoff/. After the sign-off it runs `make test-run`, prints the output of `make test` and
-signoff/pending. signoff/sweeps/flow.toml, the logic's flow, is a longer run outside CI
-(`make flow`).
+signoff/pending, and its last lines give its own CPU time, user and system, for the script
+and for everything it ran.
 
 ## Sign-off
 
@@ -384,5 +383,5 @@ bench passes at every crossing except these, which stand on signoff/pending:
 | tests/ | unit/ (known answers), review/ (one test a review finding), run/ (tests of the last signoff run), logic/, faults/, cases/ |
 | layout/ | fe_darlington.py (the front end's layout script) and plot_layout.py |
 | flow/ | the logic's stock OpenROAD flow: run.sh, its config.mk, SDC and Tcl hooks |
-| signoff/ | lane.toml, frontend.toml, the locked limits, sweeps/ (longer runs), pending |
+| signoff/ | lane.toml, frontend.toml, the locked limits, pending |
 | doc/ | datasheet.md, blocks.md, runs.md, design_review.rst, design-notes.md, crossed-corners.md, img/ |
