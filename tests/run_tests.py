@@ -3,6 +3,7 @@ import argparse
 import os
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,6 +19,7 @@ GROUPS = {"unit": "tests/unit/test_*.py", "logic": "tests/logic/check_*.sh",
 DEFAULT_GROUPS = ("unit", "logic", "review")
 REVIEWED_GROUPS = ("review", "run")
 STARTED = time.monotonic()
+CPU_S = {}
 
 
 def progress(text):
@@ -37,24 +39,56 @@ def listed_misses():
     return out
 
 
+def execute(command):
+    """(exit status, stdout, stderr, wall s, CPU s, timed out) of one test; the CPU time is
+    the test's own with every process it waited for (user plus system)."""
+    started = time.monotonic()
+    p = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                         text=True)
+    streams = {}
+
+    # Read both pipes while the test runs, so that neither fills
+    def drain(name, pipe):
+        streams[name] = pipe.read()
+
+    readers = [threading.Thread(target=drain, args=(n, f)) for n, f in
+               (("out", p.stdout), ("err", p.stderr))]
+    for r in readers:
+        r.start()
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        p.kill()
+
+    timer = threading.Timer(TIMEOUT_S, expire)
+    timer.start()
+    _, status, usage = os.wait4(p.pid, 0)
+    timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
+    for r in readers:
+        r.join()
+    return (p.returncode, streams.get("out", ""), streams.get("err", ""),
+            time.monotonic() - started, usage.ru_utime + usage.ru_stime, expired.is_set())
+
+
 def run(script):
     """(script, status, why, output); status pass, miss, fail or error."""
     progress(f"{script.stem}: start")
     command = ["sh", str(script)] if script.suffix == ".sh" else [sys.executable, str(script)]
-    try:
-        p = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+    code, out, err, wall, cpu, expired = execute(command)
+    CPU_S[script.stem] = cpu
+    if expired:
         progress(f"{script.stem}: timed out")
         return script, "error", f"timed out after {TIMEOUT_S} s", ""
-    out = p.stdout
     result = [l for l in out.splitlines() if l.startswith("result:")]
-    if p.returncode != 0 and not (result and result[-1].startswith("result: fail")):
-        status, why = "error", f"exit {p.returncode}: {(p.stderr.strip() or out.strip())[-600:]}"
+    if code != 0 and not (result and result[-1].startswith("result: fail")):
+        status, why = "error", f"exit {code}: {(err.strip() or out.strip())[-600:]}"
     elif not result:
         status, why = "error", "no result line"
     else:
         r = result[-1][len("result:"):].strip()
-        if r == "pass" and p.returncode == 0:
+        if r == "pass" and code == 0:
             status, why = "pass", ""
         elif r.startswith("miss"):
             status, why = "miss", r[4:].strip()
@@ -62,7 +96,7 @@ def run(script):
             status, why = "fail", r[4:].strip()
         else:
             status, why = "error", f"unparsed result line: {r}"
-    progress(f"{script.stem}: {status}")
+    progress(f"{script.stem}: {status} ({wall:.1f} s wall, {cpu:.1f} s CPU)")
     return script, status, why, out
 
 
@@ -108,6 +142,8 @@ def main():
         totals["passed"] += passed
         totals["failed"] += failed
         totals["misses"] += len(misses)
+    print(f"CPU: {sum(CPU_S.values()) / 60:.1f} minutes in {len(CPU_S)} tests; the most: "
+          + ", ".join(f"{n} {c:.0f} s" for n, c in sorted(CPU_S.items(), key=lambda x: -x[1])[:8]))
     print(f"listed misses: {totals['misses']}")
     print(f"tests: {totals['passed']} passed, {totals['failed']} failed")
     return 1 if totals["failed"] else 0
