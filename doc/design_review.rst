@@ -73,7 +73,10 @@ and its row stays in signoff/pending.
      - hv switches on the CTLE emitters had 0.1 to 0.45 V of overdrive.
      - high
      - CS legs to bottom plates grounded by hv nmos at Vgs = VCC; RS fixed.
-     - tests/review/r9_ctle_overdrive.py; rows ctle_boost_least, ctle_boost_most
+     - bench ``ctle``, rows r9_switch_overdrive (slow_cold), r9_boost_rises,
+       ctle_boost_least and ctle_boost_most (slow, slow_cold);
+       tests/review/r9_ctle_overdrive.py (the bench's step figures on known code maps;
+       CTLE1 in calibration at fast and slow_cold)
    * - R10
      - With no lane clock no time-out fired and no register could be written.
      - high
@@ -138,8 +141,9 @@ and its row stays in signoff/pending.
      - The CTLE code map had a 7.7 dB hole between codes 7 and 8.
      - high
      - CS legs weighted 1, 2, 4, 7.5 units; the long codes run from under- to over-equalised.
-     - bench ``ctle`` (every code's boost); tests/review/r9_ctle_overdrive.py (no hole);
-       tests/review/f3_f4_gain_plan.py
+     - bench ``ctle`` (every code's boost), row f4_boost_hole (slow, slow_cold);
+       tests/review/r9_ctle_overdrive.py (the 7.7 dB hole read by the bench's post
+       script); tests/review/f3_f4_gain_plan.py
    * - F5
      - Row model_agreement compared the transistor lane with itself.
      - high

@@ -1,29 +1,91 @@
 #!/usr/bin/env python3
 """R9 CTLE overdrive"""
+import os
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+import ctle_post  # noqa: E402
 import spicelib  # noqa: E402
 
-DECK = ROOT / "benches/ctle.sp"
 CAL_DECK = ROOT / "benches/ctle_cal.sp"
 BUILD = ROOT / "build/ctle/review_r9"
-STEP_MAX_DB = 1.6
 VBC_SAT = 0.4
 
+# F4's hole: code 7 at 8.0 dB and code 8 at 15.7 dB (typical, first lane)
+HOLE = [8.0 * c / 7 for c in range(8)] + [15.7 + 0.25 * (c - 8) for c in range(8, 16)]
 
-def run(corner):
-    title, _, body = DECK.read_text().partition("\n")
-    text = title + "\n" + spicelib.header(corner) + spicelib.cell_includes() + body
-    m = spicelib.measures(spicelib.run(text, BUILD / corner, "ctle"))
-    need = ["switch_overdrive_min_v", "cs_switch_overdrive_min_v", "cal_switch_overdrive_v",
-            "boost_min_db", "boost_max_db"] + [f"boost_db_c{i}" for i in range(16)]
-    missing = [k for k in need if k not in m]
-    if missing:
-        raise RuntimeError(f"{corner}: measures missing from {DECK.name}: {missing}")
-    return m
+
+def boost_log(curve, order=None, extra=""):
+    """A ctle.sp log: one boost_db_cN line a code, in the given order of codes."""
+    order = range(len(curve)) if order is None else order
+    return ("ctle: CTLE boost per code\nboost_min_db = 0\n"
+            + "".join(f"boost_db_c{c} = {curve[c]:.4f}\n" for c in order) + extra)
+
+
+def known_answers():
+    """The step figures of the bench's post script on logs with known answers; each
+    case prints as it runs. Returns the failed cases' names."""
+    failed = []
+
+    def case(name, ok, detail=""):
+        print(f"case {name}: {'pass' if ok else 'FAIL'}{('  ' + detail) if detail else ''}",
+              flush=True)
+        if not ok:
+            failed.append(name)
+
+    def raises(text):
+        try:
+            ctle_post.boosts(text)
+        except RuntimeError:
+            return True
+        return False
+
+    # Read an even map and F4's hole, in code order and shuffled
+    even = [1.0 * c for c in range(16)]
+    least, most = ctle_post.steps(ctle_post.boosts(boost_log(even)))
+    case("even map steps 1 dB", abs(least - 1) < 1e-6 and abs(most - 1) < 1e-6,
+         f"{least:.3f} / {most:.3f}")
+    least, most = ctle_post.steps(ctle_post.boosts(boost_log(HOLE)))
+    case("F4 hole read as 7.7 dB", abs(most - 7.7) < 1e-3 and abs(least - 0.25) < 1e-3,
+         f"{least:.3f} / {most:.3f}")
+    shuffled = [8, 3, 15, 0, 7, 12, 1, 9, 4, 14, 2, 11, 6, 13, 5, 10]
+    again = ctle_post.steps(ctle_post.boosts(boost_log(HOLE, shuffled)))
+    case("codes read by number, not line order", again == (least, most))
+
+    # Read a map that falls at one code, and one that falls all the way
+    dip = list(even)
+    dip[5] = 3.5
+    least, most = ctle_post.steps(ctle_post.boosts(boost_log(dip)))
+    case("a dip gives a negative least step", abs(least + 0.5) < 1e-6 and abs(most - 2.5) < 1e-6,
+         f"{least:.3f} / {most:.3f}")
+    least, most = ctle_post.steps(ctle_post.boosts(boost_log(even[::-1])))
+    case("a falling map has both steps at -1 dB", abs(least + 1) < 1e-6 and abs(most + 1) < 1e-6)
+
+    # Refuse a missing, repeated, extra or garbled code
+    case("a missing code raises", raises(boost_log(even, [c for c in range(16) if c != 9])))
+    case("a repeated code raises", raises(boost_log(even, list(range(16)) + [4])))
+    case("a code beyond the map raises", raises(boost_log(even, extra="boost_db_c16 = 17\n")))
+    case("a garbled value raises", raises(boost_log(even).replace("c3 = 3.0000", "c3 = 3.0.0")))
+    case("nan raises", raises(boost_log(even).replace("c3 = 3.0000", "c3 = nan")))
+    case("an empty log raises", raises(""))
+
+    # Run the script as the bench runs it, and without its log
+    with tempfile.TemporaryDirectory() as tmp:
+        env = dict(os.environ, SIGNOFF_DIR=tmp)
+        script = [sys.executable, str(ROOT / "benches/ctle_post.py")]
+        Path(tmp, "run.log").write_text(boost_log(HOLE))
+        p = subprocess.run(script, env=env, capture_output=True, text=True)
+        case("the script prints both steps", p.returncode == 0
+             and "boost_step_most_db = 7.7000" in p.stdout and "boost_step_least_db = " in p.stdout,
+             p.stdout.strip().replace("\n", ", "))
+        Path(tmp, "run.log").unlink()
+        p = subprocess.run(script, env=env, capture_output=True, text=True)
+        case("the script fails without its log", p.returncode != 0 and not p.stdout.strip())
+    return failed
 
 
 def run_cal(corner):
@@ -51,10 +113,8 @@ def run_cal(corner):
 
 def main():
     misses = []
-    res = {}
+    failed = known_answers()
     try:
-        for corner in ("slow_cold", "slow"):
-            res[corner] = run(corner)
         cal = {c: run_cal(c) for c in ("fast", "slow_cold")}
     except Exception as e:  # ngspice failed or a measure is missing: the check can't run
         print(f"error: {e}")
@@ -70,31 +130,9 @@ def main():
                               f"{warnings[f'cal{n}']} SOA warnings")
             if corner == "slow_cold" and vbc >= VBC_SAT:
                 misses.append(f"cal = {n} at slow_cold: Vbc {vbc:.3f} V (saturation)")
-    sc = res["slow_cold"]
-    od = sc["switch_overdrive_min_v"]
-    print(f"figure ctle_switch_overdrive_min_v = {od:.3f}")
-    print(f"figure ctle_cs_switch_overdrive_min_v = {sc['cs_switch_overdrive_min_v']:.3f}")
-    print(f"figure ctle_cal_switch_overdrive_v = {sc['cal_switch_overdrive_v']:.3f}")
-    if od < 0.5:
-        misses.append(f"switch overdrive {od:.3f} V < 0.5 V at slow_cold")
-    for corner, m in res.items():
-        bmin, bmax = m["boost_min_db"], m["boost_max_db"]
-        print(f"figure ctle_boost_min_db_{corner} = {bmin:.2f}")
-        print(f"figure ctle_boost_max_db_{corner} = {bmax:.2f}")
-        if bmin > 3:
-            misses.append(f"boost_min {bmin:.2f} dB > 3 dB at {corner}")
-        if bmax < 13:
-            misses.append(f"boost_max {bmax:.2f} dB < 13 dB at {corner}")
-        curve = [m[f"boost_db_c{i}"] for i in range(16)]
-        steps = [b - a for a, b in zip(curve, curve[1:])]
-        print(f"figure ctle_boost_least_step_db_{corner} = {min(steps):.3f}")
-        print(f"figure ctle_boost_largest_step_db_{corner} = {max(steps):.3f}")
-        if min(steps) <= 0:
-            misses.append(f"boost does not rise with the code at {corner} "
-                          f"(least step {min(steps):.3f} dB)")
-        if max(steps) > STEP_MAX_DB:
-            misses.append(f"hole in the code map at {corner} "
-                          f"(largest step {max(steps):.3f} dB)")
+    if failed:
+        print(f"result: fail {len(failed)} known-answer cases: {', '.join(failed)}")
+        return 1
     if misses:
         print("result: miss " + "; ".join(misses))
     else:
