@@ -42,9 +42,19 @@ T_HOLD = 0.6e-9     # each code held this long; the DAC's units never switch off
 T_HOLD_NEAR_ZERO = 3e-9
 
 
+# Codes on the way up are never read, so each is held only T_PASS, up to the last
+# N_APPROACH below the top. Those hold T_HOLD, as every code on the way down: about three of
+# the npn13G2's 5 ns thermal time constants, so that the top code is read as after the whole
+# slow approach (passed at T_PASS up to the top, it read 0.3 mV low at typical).
+T_PASS = 0.1e-9
+N_APPROACH = 24
+
+
 def hold_times(order):
     """(start, length) of each code's hold."""
-    length = np.array([T_HOLD_NEAR_ZERO if abs(c) <= 2 else T_HOLD for c in order])
+    top = int(np.argmax(order))
+    length = np.array([T_PASS if 0 < k < top - N_APPROACH else
+                       T_HOLD_NEAR_ZERO if abs(c) <= 2 else T_HOLD for k, c in enumerate(order)])
     return np.concatenate([[0.0], np.cumsum(length)[:-1]]), length
 
 
