@@ -121,7 +121,8 @@ REPEAT_MV = 2.0
 FIT_MV = 20.0
 
 
-def threshold_deck(header, cells, use, vdd, codes, lsb_guess, t_ramp, t_set=T_SET, t_sweep=T_SWEEP):
+def threshold_deck(header, cells, use, vdd, codes, lsb_guess, t_ramp, t_set=T_SET, t_sweep=T_SWEEP,
+                   span=SPAN_V):
     """One slicer (master holding, so its track pair draws nothing from the threshold
     nodes) with the DAC. A slow transient from power-up: each code in turn settles, then the
     input ramps through its expected trip point (a DC operating point at full scale is not
@@ -135,8 +136,8 @@ def threshold_deck(header, cells, use, vdd, codes, lsb_guess, t_ramp, t_set=T_SE
         bits = idac_bits(c, nunary)
         for p in pins:
             code_pts[p] += [(t + 300e-12, code_pts[p][-1][1]), (t + 400e-12, bits.get(p, 0) * vdd)]
-        vin_pts += [(t + 200e-12, centre - SPAN_V), (t + t_set, centre - SPAN_V),
-                    (t + t_set + t_sweep, centre + SPAN_V)]
+        vin_pts += [(t + 200e-12, centre - span), (t + t_set, centre - span),
+                    (t + t_set + t_sweep, centre + span)]
         t += t_set + t_sweep
     pwl = lambda pts: " ".join(f"{a:.5e} {b:.5g}" for a, b in pts)
     # core nodes sit under xcore, except those the core shares with the units
@@ -167,14 +168,15 @@ def threshold_deck(header, cells, use, vdd, codes, lsb_guess, t_ramp, t_set=T_SE
             f"wrdata thr_{use}.txt v(vin) {save}\n.endc\n.end\n")
 
 
-def trip_points(work, header, cells, vdd, use, codes, guess, t_set=T_SET, t_sweep=T_SWEEP):
+def trip_points(work, header, cells, vdd, use, codes, guess, t_set=T_SET, t_sweep=T_SWEEP,
+                span=SPAN_V):
     """The slicer's trip point (mV) and the preamp's slope there at each code of one DAC use,
     and the idac's largest npn13G2 voltages over the inputs the slicer sees. A code given
     twice must trip at the same input both times."""
     soa = {"vce": 0.0, "vbe": 0.0, "vbc": -9.0, "vbc_at": ""}
     for k, t_ramp in enumerate(RAMPS):
         try:
-            run(threshold_deck(header, cells, use, vdd, codes, guess, t_ramp, t_set, t_sweep),
+            run(threshold_deck(header, cells, use, vdd, codes, guess, t_ramp, t_set, t_sweep, span),
                 work / "thr", f"thr_{use}")
             break
         except BenchError as e:

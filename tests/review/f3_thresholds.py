@@ -23,6 +23,13 @@ GUESS = {"ofs": 1.9e-3, "eth": 2.9e-3}
 NEED_MV = {"h1": 120.0, "eth": 325.0}
 SLOPE_RATIO_MIN = 0.95
 
+# Sweep each trip point over +-0.1 V in 2.67 ns, at the 75 mV/ns of the threshold deck's
+# default sweep over a third of its span, once the code has held 1.5 ns (about three times
+# the DAC's 0.48 ns sign settling).
+T_SET = 1.5e-9
+T_SWEEP = 8e-9 / 3
+SPAN_V = 0.1
+
 
 def corner_figures(corner):
     """Trip points of the offset and error-threshold DACs at one corner (schematic)."""
@@ -33,7 +40,7 @@ def corner_figures(corner):
     for use, codes in CODES.items():
         print(f"{corner}: {use} DAC at codes {codes}", flush=True)
         trip, slope, soa = dfe.trip_points(work, header, cells, float(c["vdd"]), use, codes,
-                                           GUESS[use])
+                                           GUESS[use], T_SET, T_SWEEP, SPAN_V)
         cs = np.array(sorted(trip))
         tr = np.array([trip[k] for k in cs])
         step = (trip[8] - trip[-8]) / 16
