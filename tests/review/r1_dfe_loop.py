@@ -15,8 +15,12 @@ A_V = 0.060            # main cursor: in-band samples sit at +-(H1 - A) = +-40 m
 PREAMBLE = [1, 1, 1, 1, 0, 0, 0, 0]
 N_ALT = 24
 N_PRBS = 48
-# Where ngspice finds no operating point, the deck starts from a supply ramp. The clock then
-# starts at 1 ns and the data at 9 ns, after the h1 idacs' unit gate line has settled.
+# Where ngspice finds no operating point, its transient operating point (optran, as the dfe
+# bench starts the loop) takes the supplies on at 0 with every source held at its value at
+# time 0, for 9 ns at 10 ps steps; the data then start as from an operating point. Where
+# that fails too, the deck starts from a supply ramp. The clock then starts at 1 ns and the
+# data at 9 ns, after the h1 idacs' unit gate line has settled.
+OPTRAN = "optran 0 0 0 10p 9n 0\n"
 T_RAMP = 0.37e-9
 T_CK_RAMP = 1e-9
 T_DATA_RAMP = 9e-9
@@ -101,7 +105,7 @@ Vcm cm 0 PWL(0 0 {r} {{vcc-0.25}})
 """
 
 
-def deck(corner, d, t_first, tstop, title="r1_dfe_loop", ramp=False):
+def deck(corner, d, t_first, tstop, title="r1_dfe_loop", ramp=False, optran=False):
     x = [A_V * (2 * d[k] - 1) + H1_V * (2 * (d[k - 1] if k else 1) - 1) for k in range(len(d))]
     body = f"""{title}
 {spicelib.header(corner)}{spicelib.cell_includes()}
@@ -181,7 +185,7 @@ XQdyt dye vb dyt 0 npn13G2 Nx=10 m=1
 XQdyt2 dye vb dyt 0 npn13G2 Nx=5 m=1
 XRdyt dyt 0 0 rsil w=4u l=36.6u
 .control
-tran 2p {tstop * 1e12:.0f}p{' uic' if ramp else ''}
+{OPTRAN if optran else ''}tran 2p {tstop * 1e12:.0f}p{' uic' if ramp else ''}
 let ckd = v(ckp) - v(ckn)
 let de = v(dep) - v(den)
 let do = v(dop) - v(don)
@@ -214,23 +218,28 @@ def run_corner(corner, folder, t_samp_ps=0.0):
     """t_samp_ps: the slicer's sampling instant against the clock crossing; the bench
     puts each UI's centre there (the lane does the same with its clock delay, R2)."""
     d = bits()
-    ramp = False
-    for ramp in (False, True):
+    failed = {"op": "operating point could not be simulated", "optran": "Transient op failed"}
+    for start in ("op", "optran", "ramp"):
+        ramp = start == "ramp"
         shift = T_DATA_RAMP if ramp else 0.0
         t_first = shift + 30e-12 + t_samp_ps * 1e-12
         tstop = t_first + len(d) * UI + 150e-12
         f = folder / "r1.txt"
         f.unlink(missing_ok=True)
         try:
-            spicelib.run(deck(corner, d, t_first, tstop, ramp=ramp), folder, "r1")
+            log = spicelib.run(deck(corner, d, t_first, tstop, ramp=ramp,
+                                    optran=start == "optran"), folder, "r1")
+            if start == "optran" and "Transient op finished successfully" not in log:
+                raise RuntimeError("ngspice did not report the transient operating point")
             break
-        except RuntimeError:
+        except RuntimeError as e:
             log = folder / "r1.log"
-            if ramp or "operating point could not be simulated" not in (
-                    log.read_text(errors="replace") if log.exists() else ""):
+            text = str(e) + (log.read_text(errors="replace") if log.exists() else "")
+            if ramp or failed[start] not in text:
                 raise
-            print(f"{corner}: no operating point found; the deck starts from a supply ramp",
-                  flush=True)
+            then = "its transient operating point" if start == "op" else "a supply ramp"
+            print(f"{corner}: no {start} found; the deck starts from {then}", flush=True)
+    print(f"figure r1_from_optran_{corner} = {int(start == 'optran')}")
     print(f"figure r1_from_ramp_{corner} = {int(ramp)}")
     if not f.exists():
         raise RuntimeError(f"no waveform from {corner}")
@@ -238,10 +247,11 @@ def run_corner(corner, folder, t_samp_ps=0.0):
     t = w[:, 0]
     ckd, de, do = w[:, 1], w[:, 3], w[:, 5]
     epd, opd, omd, mxo, nd = w[:, 7], w[:, 9], w[:, 11], w[:, 13], w[:, 15]
-    # after a ramp, the h1 idac's unit gate line must have settled before the data start
+    # after a ramp or a transient operating point, the h1 idac's unit gate line must have
+    # settled before the data start
     drift = abs(np.interp(t_first, t, nd) - nd[-1]) * 1e3
     print(f"figure h1_gate_drift_mv_{corner} = {drift:.2f}")
-    if ramp and drift > SETTLED_MV:
+    if start != "op" and drift > SETTLED_MV:
         raise RuntimeError(f"h1 idac not settled at the data start ({drift:.2f} mV)")
     ck_up = crossings(t, ckd, True)
     ck_dn = crossings(t, ckd, False)
