@@ -88,10 +88,16 @@ def main():
         misses.append(f"the error and h1 LSBs differ by {abs(ratio - 1) * 100:.1f} %")
 
     # a bench clock delayed by a known amount moves the decision instant by as much (F6)
-    log(f"decision scans with the clock source {SKEW * 1e12:.0f} ps late")
+    # Seed the late fine scan from the coarse scan of the characterisation, moved by the
+    # skew, in place of a coarse scan of its own. A decision that did not move lies 10 ps
+    # off the seed, past the scan's 9 ps half width: the scan then moves by its own width
+    # and finds it there, so the shift reads about 0 and misses.
+    log(f"fine decision scan with the clock source {SKEW * 1e12:.0f} ps late")
     op = {k: r[k] for k in ("cm_clock_in_v", "cm_ctle1_out_v")}
-    coarse = ch.decision_coarse(ctx, op, skew=SKEW)
-    late = ch.decision_fine(ctx, op, coarse, skew=SKEW)
+    seed = {"offset": r["decision_seed_offset_ps"] * 1e-12 + SKEW,
+            "cross": r["decision_seed_cross_ps"] * 1e-12 + SKEW,
+            "path": r["decision_seed_path_ps"] * 1e-12}
+    late = ch.decision_fine(ctx, op, seed, skew=SKEW)
     shift = late["ck8_to_decision_ps"] - r["ck8_to_decision_ps"]
     pin = late["ck8_pin_offset_ps"] - r["ck8_pin_offset_ps"]
     print(f"figure ck8_to_decision_ps = {r['ck8_to_decision_ps']:.2f}")
