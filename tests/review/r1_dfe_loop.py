@@ -25,6 +25,9 @@ T_RAMP = 0.37e-9
 T_CK_RAMP = 1e-9
 T_DATA_RAMP = 9e-9
 SETTLED_MV = 1.0
+# largest time step, as the dfe bench's loop (its DE and DO cross within 1.7 ps of a 2 ps
+# run's at slow, with the same decisions)
+MAX_STEP = "3p"
 
 
 def prbs7(n, seed=0x5A):
@@ -185,7 +188,7 @@ XQdyt dye vb dyt 0 npn13G2 Nx=10 m=1
 XQdyt2 dye vb dyt 0 npn13G2 Nx=5 m=1
 XRdyt dyt 0 0 rsil w=4u l=36.6u
 .control
-{OPTRAN if optran else ''}tran 2p {tstop * 1e12:.0f}p{' uic' if ramp else ''}
+{OPTRAN if optran else ''}tran 2p {tstop * 1e12:.0f}p 0 {MAX_STEP}{' uic' if ramp else ''}
 let ckd = v(ckp) - v(ckn)
 let de = v(dep) - v(den)
 let do = v(dop) - v(don)

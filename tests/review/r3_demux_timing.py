@@ -15,6 +15,9 @@ START = 1.0e-9          # data starts after the dividers run (supplies static fr
 N_UI = 48               # PRBS7 bits sent (6 words)
 SEED = 62               # PRBS7 start state: every sub-stream toggles >= 6 times
 TAIL = 1.0e-9           # pipeline latency to the last S update
+# Set the largest time step to 3 ps, as the DFE loop's: at 2 ps three fifths of the steps
+# sat at the limit.
+MAX_STEP = "3p"
 
 
 def prbs7(n, seed=0x7F):
@@ -198,7 +201,7 @@ def deck(corner, body_sources, tstop, datafile, cal=False):
             "* 1 Tohm from every node to ground (2 pA): without it the operating point's gmin\n"
             "* stepping reports a singular matrix at fast before it finds the same point\n"
             ".options rshunt=1e12\n.control\n"
-            f"tran 1p {tstop:.4e} 0 2p\n"
+            f"tran 1p {tstop:.4e} 0 {MAX_STEP}\n"
             "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"wrdata {datafile} {SAVE_CAL if cal else SAVE}\n.endc\n.end\n")
 
