@@ -792,3 +792,31 @@ cores, most of it in detailed routing's pin access and repair passes (4,519 viol
 first pass, 0 after the fourth). CI took 86 minutes without it (run CI11), so the flow runs
 outside CI (`make flow`) until CI's time is cut or a run shows that both fit in CI's 120
 minutes.
+
+## Review tests
+
+### A bench's deck simulated again
+The R9 test ran benches/ctle.sp at slow and slow_cold, as bench ctle does in every sign-off
+run. Its figures are now rows of that bench (r9_switch_overdrive, r9_boost_rises and
+f4_boost_hole), with the code map's steps read from the deck's log by benches/ctle_post.py. The
+test keeps that script's known answers and the calibration deck, which no bench runs, and went
+from 55 to 3 CPU seconds (runs TR1b and TR15).
+
+### Review decks cut to their case
+The R1 deck at slow_cold finds no operating point, so it started from a supply ramp 9 ns ahead
+of its 5 ns of data. It now starts from ngspice's transient operating point, as the dfe bench's
+loop does, and from the ramp only where that fails too. The R1 and R3 decks sat at their 2 ps
+largest step for about three fifths of their steps, so they now take the dfe bench's 3 ps. The
+R8 sweep held every code for 0.6 ns on its way up to code 127, though none of them is read.
+Passed at 0.1 ns all the way, code 127 read 0.3 mV low, so the last 24 codes below it still
+hold 0.6 ns. The F5 test's late decision scan starts from the characterisation's coarse scan
+moved by the known skew. Each figure of these tests stayed within its printed digit, or 0.1 ps
+and 0.1 mV (runs TR2, TR3, TR8, TR11, TR12, TR14 and TR15). The F3 threshold sweeps cover a
+third of their span at the same slope, and read each full scale 0.2 to 0.7 mV (0.2 %) higher
+than before (run TR5).
+
+Three attempts moved their figures and were undone (runs TR7, TR9, TR10 and TR13). A 100 MHz
+grid in the F3 and F4 gain-plan test kept every cursor within 0.1 mV but read the worst-pattern
+swings 6 to 7 mV low, because its 10 ns window cuts the pulse's tail. A 3 or a 4 ps largest
+step raised F9's hysteresis at slow from 8.8 to 9.5 mV, and 4 ps moved R6's extremes by up to 2
+mV for little time saved.
