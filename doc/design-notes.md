@@ -810,10 +810,11 @@ largest step for about three fifths of their steps, so they now take the dfe ben
 R8 sweep held every code for 0.6 ns on its way up to code 127, though none of them is read.
 Passed at 0.1 ns all the way, code 127 read 0.3 mV low, so the last 24 codes below it still
 hold 0.6 ns. The F5 test's late decision scan starts from the characterisation's coarse scan
-moved by the known skew. Each figure of these tests stayed within its printed digit, or 0.1 ps
-and 0.1 mV (runs TR2, TR3, TR8, TR11, TR12, TR14 and TR15). The F3 threshold sweeps cover a
+moved by the known skew. Each figure of these tests stayed within 0.3 ps or 0.1 mV of its
+earlier value (runs TR2, TR3, TR8, TR11, TR12, TR14 and TR15). The F3 threshold sweeps cover a
 third of their span at the same slope, and read each full scale 0.2 to 0.7 mV (0.2 %) higher
-than before (run TR5).
+than before (run TR5). In all, `make test` went from about 40 to 29 CPU minutes (runs TR1, TR1b
+and TR15), far over the 8 it aims at: the rest is in decks that no bench runs.
 
 Three attempts moved their figures and were undone (runs TR7, TR9, TR10 and TR13). A 100 MHz
 grid in the F3 and F4 gain-plan test kept every cursor within 0.1 mV but read the worst-pattern
