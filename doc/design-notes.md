@@ -817,8 +817,8 @@ than before (run TR5). In all, `make test` went from about 40 to 29 CPU minutes 
 and TR15), far over the 8 it aims at: the rest is in decks that no bench runs.
 
 Four attempts moved their figures and were undone (runs TR7, TR9, TR10, TR13 and TR16). A 100
-MHz grid in the F3 and F4 gain-plan test kept every cursor within 0.1 mV but read the worst-
-pattern swings 6 to 7 mV low, because its 10 ns window cuts the pulse's tail, and a sweep to 32
+MHz grid in the F3 and F4 gain-plan test kept every cursor within 0.1 mV but read the
+worst-pattern swings 6 to 7 mV low, because its 10 ns window cuts the pulse's tail, and a sweep to 32
 GHz in place of 40 moved those swings by up to 5 mV. A 3 or a 4 ps largest step raised F9's
 hysteresis at slow from 8.8 to 9.5 mV, and 4 ps moved R6's extremes by up to 2 mV for little
 time saved.
