@@ -11,7 +11,7 @@ import spicelib  # noqa: E402
 UI = 62.5e-12
 H1CODE = 40            # u0..u4 on: 40 LSB of the h1 idac (ilsb 3.7 uA)
 H1_V = 0.115           # nominal h1 at the slicer input for that code (40 x 2.9 mV)
-A_V = 0.060            # main cursor: in-band samples sit at +-(H1 - A) = +-40 mV
+A_V = 0.060            # main cursor: in-band samples sit at +-(H1 - A) = +-55 mV
 PREAMBLE = [1, 1, 1, 1, 0, 0, 0, 0]
 N_ALT = 24
 N_PRBS = 48
