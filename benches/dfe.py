@@ -81,7 +81,7 @@ def setting():
 
 
 def idac_bits(code, nunary):
-    """Signed code -> idac bit levels (benches/lane.py's encoding)."""
+    """Signed code -> idac bit levels (benches/lane_plan.py's encoding)."""
     mag = abs(int(code))
     if mag > 8 * nunary + 7:
         raise BenchError(f"code {code} beyond the DAC's range")

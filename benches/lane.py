@@ -16,39 +16,25 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "lane"))
 import gen_lane  # noqa: E402
+import lane_plan  # noqa: E402
 import sources  # noqa: E402
 import spicelib  # noqa: E402
+from lane_plan import PRBS_BITS, SETTLE_UI, T_CK, T_DATA, UI  # noqa: E402
+from model import measure as meter  # noqa: E402
 
-UI = 62.5e-12
 GBPS = 16e9
 GROUPS = ["fe", "eq", "dfe", "clk", "dmx", "aux"]
-T_RAMP = 300e-12
-# clock start: the h1 DAC's current comes within 1 % of its final value 7.1 ns after the
-# supply ramp at slow, so the clock starts at 7 ns and the first bits are compared from about
-# 9.2 ns. The error DAC (8.4 ns at slow) holds code 0 until the SE stretch ends at UI 90, and
-# the power-up's SOA warnings end before 1.6 ns at every corner.
-T_CK = 7.0e-9
-T_DATA = T_CK + 0.5e-9
 # Largest time step: against 2 ps the typical eye is 0.6 mV lower at 3 ps and 1.3 mV at 4 ps,
 # and a 5 ps step stopped on "timestep too small" in the CK2 converter.
 MAX_STEP = 3e-12
-# KLU in the PRBS run and the phase decks alone: they start from uic and run neither an
-# operating point nor a noise analysis, the two that fail under KLU. Their figures are the
-# same, and they take 25 to 29 % less CPU at typical.
-TRANSIENT_SOLVER = ".option klu\n"
 MAXWARNS = 2000000
-SETTLE_UI = 24
-PIPELINE_UI = 24
-# 127 compared bits need 16 words after the first that the data can reach (about 27 UI)
-PRBS_BITS = 168
-PULSE_PRE, PULSE_POST = 4, 12
-# code phases in UI of a PRBS_BITS run, scaled to other lengths: the carry step, the end of
-# the SE stretch at ETH code 0, an ETH carry step and the trained codes
-STEP_UI, SE_STRETCH_END_UI, ETH_STEP_UI, TRAINED_UI = 50, 90, 95, 100
 VDD_BAND = 0.03
 # SE taken from these bits beside 8j+6 must show in the stretch: the retiming slips whole
 # 4 and 2 GHz periods (2, 4 and 8 UI), and a neighbour UI is the unit tests' case
 SE_NEIGHBOURS = (-8, -4, -2, -1, 1, 2, 4, 8)
+# the phase pair runs on the long channel, where rows phase_early, phase_late and
+# phase_bits hold it
+PHASE_CHANNELS = ("long",)
 STARTED = time.monotonic()
 
 
@@ -104,273 +90,31 @@ def setting(argv=None):
 
 
 # measurement
-def compare(sent, rx_words):
-    """rx_words[j][k] is Sk at word j, received bit 8j+k. Returns (errors, compared, L) at
-    the one latency L (received n is sent n - L) with fewest errors. Every received bit is
-    compared at each latency tried; the order of S0..S7 is never searched."""
-    received = np.array([b for w in rx_words for b in w], int)
-    sent = np.asarray(sent, int)
-    if len(received) < 127:
-        raise BenchError(f"{len(received)} bits received, fewer than one PRBS7 period")
-    best = None
-    for latency in range(len(received) - len(sent), 1):
-        errors = int(np.sum(received != sent[np.arange(len(received)) - latency]))
-        if best is None or errors < best[0]:
-            best = (errors, len(received), latency)
-    if best is None:
-        raise BenchError(f"{len(received)} bits received, more than the {len(sent)} sent")
-    return best
-
-
-def conditioned_eye(t, v, bits, t_bit0, h1, skip, phases=64):
-    """Eye of v(t) carrying bits (bit k's UI starts at t_bit0 + kT), each sample less
-    h1 a(k-1): (phase fractions, height at each phase); bits before skip are left out."""
-    a = 2.0 * np.asarray(bits, float) - 1.0
-    frac = np.arange(phases) / phases
-    height = np.full(phases, -np.inf)
-    ks = np.arange(max(skip, 1), len(bits))
-    ks = ks[t_bit0 + (ks + 1) * UI <= t[-1]]
-    for i, f in enumerate(frac):
-        s = np.interp(t_bit0 + (ks + f) * UI, t, v) - h1 * a[ks - 1]
-        ones, zeros = s[a[ks] > 0], s[a[ks] < 0]
-        if len(ones) and len(zeros):
-            height[i] = ones.min() - zeros.max()
-    return frac, height
-
-
-def eye_summary(frac, height):
-    """(best height, centre as a UI fraction, open width in UI). The centre is the middle
-    of the open span around the best phase, so a flat-topped eye's centre is its middle."""
-    i = int(np.argmax(height))
-    n = len(height)
-    if height[i] <= 0:
-        return float(height[i]), float(frac[i]), 0.0
-    left = right = 0
-    while left < n - 1 and height[(i - left - 1) % n] > 0:
-        left += 1
-    while right < n - 1 - left and height[(i + right + 1) % n] > 0:
-        right += 1
-    width = (left + right + 1) / n
-    centre = (frac[i] + (right - left) / (2 * n)) % 1.0
-    return float(height[i]), float(centre), float(width)
-
-
-def fit_pulse(t, v, bits, t_bit0, window, skip, phases=32):
-    """The pulse behind v(t) by least squares on the bits sent: at each phase,
-    v(t_bit0 + kT + tau) = c + sum_n p(nT + tau) a(k-n), over the window (lo, hi) of
-    delays after launch. Returns (delay axis, pulse)."""
-    a = 2.0 * np.asarray(bits, float) - 1.0
-    lo, hi = window
-    n0, n1 = int(np.floor(lo / UI)), int(np.ceil(hi / UI))
-    taps = np.arange(n0, n1 + 1)
-    ks = np.arange(max(skip, n1), len(bits) + min(n0, 0))
-    ks = ks[t_bit0 + (ks + 1) * UI <= t[-1]]
-    if len(ks) < 2 * len(taps):
-        raise BenchError(f"pulse fit: {len(ks)} samples for {len(taps)} taps")
-    rows = np.column_stack([np.ones(len(ks))] + [a[ks - n] for n in taps])
-    delay, pulse, residual, spread = [], [], 0.0, 0.0
-    for f in np.arange(phases) / phases:
-        y = np.interp(t_bit0 + (ks + f) * UI, t, v)
-        coef = np.linalg.lstsq(rows, y, rcond=None)[0]
-        delay.extend((taps + f) * UI)
-        pulse.extend(coef[1:])
-        residual += np.sum((y - rows @ coef) ** 2)
-        spread += np.sum((y - y.mean()) ** 2)
-    # a window that misses the pulse leaves the waveform unexplained
-    if residual > 0.2 * spread:
-        raise BenchError(f"pulse fit explains {100 * (1 - residual / spread):.0f} % of the "
-                         f"waveform: the pulse lies outside its window {lo * 1e12:.0f}.."
-                         f"{hi * 1e12:.0f} ps")
-    order = np.argsort(delay)
-    return np.asarray(delay)[order], np.asarray(pulse)[order]
-
-
-def check_window(delay, pulse, window, what):
-    """A pulse whose peak lies outside its window, or on its edge, stops the bench."""
-    lo, hi = window
-    inside = (delay >= lo) & (delay <= hi)
-    if not inside.any():
-        raise BenchError(f"{what}: no sample inside its window {lo * 1e12:.0f}..{hi * 1e12:.0f} ps")
-    peak = float(delay[int(np.argmax(np.abs(pulse)))])
-    if not lo + UI <= peak <= hi - UI:
-        raise BenchError(f"{what}: peak at {peak * 1e12:.1f} ps lies outside its window "
-                         f"{lo * 1e12:.0f}..{hi * 1e12:.0f} ps")
-    return peak
-
-
-def pulse_window(delay, pulse):
-    """The window of a pulse, from its own peak: PULSE_PRE UI before, PULSE_POST after."""
-    peak = float(delay[int(np.argmax(np.abs(pulse)))])
-    return peak - PULSE_PRE * UI, peak + PULSE_POST * UI
-
-
-def cursors(delay, pulse, t_centre, pre=1, post=8):
-    """h_-pre .. h_post: the pulse at t_centre + nT."""
-    n = np.arange(-pre, post + 1)
-    return n, np.interp(t_centre + n * UI, delay, pulse, left=np.nan, right=np.nan)
-
-
-def split_threshold(pairs):
-    """(wrong decisions, threshold) of (level, decided above) pairs at the threshold that
-    best splits them: the middle of the gap with fewest decisions on the wrong side."""
-    pts = sorted(pairs)
-    if len(pts) < 4:
-        raise BenchError(f"{len(pts)} SE samples, too few to pair")
-    best = None
-    for i in range(len(pts) + 1):
-        wrong = sum(1 for _, up in pts[:i] if up) + sum(1 for _, up in pts[i:] if not up)
-        lo = pts[i - 1][0] if i > 0 else pts[0][0] - 0.01
-        hi = pts[i][0] if i < len(pts) else pts[-1][0] + 0.01
-        if best is None or wrong < best[0]:
-            best = (wrong, 0.5 * (lo + hi))
-    return best
-
-
-def rising_crossings(t, v, t_from):
-    """Instants where v crosses zero going up after t_from (linear interpolation)."""
-    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) & (t[:-1] >= t_from))[0]
-    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
-
-
-def sample_offset_ui(clock_rises, decision_delay, t_bit0, eye_centre):
-    """Where the slicer decides against the transistor eye's centre, in UI (R2): the
-    clock's rising crossings at the pins in the run, plus the characterised delay from
-    those pins to the decision, as a phase of the bit grid, less the eye centre's phase."""
-    phase = np.mod((np.asarray(clock_rises) + decision_delay - t_bit0) / UI, 1.0)
-    mean = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi) % 1.0
-    return float((mean - eye_centre + 0.5) % 1.0 - 0.5)
-
-
-def braced_nodes(listing):
-    """Lines of an expanded listing with a `{` (a node renamed after a parameter, F1)."""
-    return [l.strip() for l in listing.splitlines()
-            if re.match(r"\s*\d+ : ", l) and "{" in l]
-
-
-def mean_current(t, i, t_from, period=8 * UI):
-    """Mean of a source's delivered current over whole periods after t_from."""
-    n = np.floor((t[-1] - t_from) / period)
-    if n < 1:
-        raise BenchError("less than one 2 GHz period to average the supply currents over")
-    w = (t >= t_from) & (t <= t_from + n * period)
-    return float(-np.trapezoid(i[w], t[w]) / (t[w][-1] - t[w][0]))
-
-
-def s_sample(t, streams, t_from, period=8 * UI):
-    """One instant a 2 GHz period, farthest from every stream's transitions after t_from,
-    as the deserialiser's one clock takes S0..S7."""
-    phases = []
-    for v in streams:
-        idx = np.nonzero(np.diff(np.sign(v)) != 0)[0]
-        phases.extend(np.mod(t[idx[t[idx] > t_from]], period))
-    if len(phases) < 8:
-        raise BenchError("S0..S7 hardly switch: no data reached the demultiplexer outputs")
-    grid = np.linspace(0, period, 200, endpoint=False)
-    ph = np.array(phases)
-    dist = np.array([np.min(np.abs((ph - g + period / 2) % period - period / 2)) for g in grid])
-    return float(grid[int(np.argmax(dist))]), float(dist.max())
-
-
 def soa_warnings(log, t_signal):
-    """(with signal, at power-up, cap reached) from ngspice's warn=1 lines."""
-    times = [float(m.group(1)) for m in
-             re.finditer(r"Time:\s*([-+0-9.eE]+)\s*\|V\w+\|=\S+\s+has exceeded", log)]
-    count = len(re.findall(r"has exceeded\s+V\w*_max", log))
-    if count != len(times):
-        raise BenchError("an SOA warning line could not be read")
+    """(with signal, before it, cap reached) from ngspice's warn=1 lines. A warning of an
+    operating point carries no time and stands at t = 0."""
+    times = []
+    for line in re.findall(r"^.*has exceeded.*$", log, re.M):
+        m = re.search(r"(?:Time:\s*([-+0-9.eE]+)\s*)?\|V\w+\|=\S+\s+has exceeded\s+V\w*_max", line)
+        if not m:
+            raise BenchError(f"an SOA warning line could not be read: {line.strip()}")
+        times.append(float(m.group(1)) if m.group(1) else 0.0)
     with_signal = sum(1 for x in times if x >= t_signal)
-    capped = count >= MAXWARNS
+    capped = len(times) >= MAXWARNS
     if capped and with_signal == 0:
         raise BenchError(f"ngspice's warning cap ({MAXWARNS}) was reached during power-up")
-    return with_signal, count - with_signal, capped
+    return with_signal, len(times) - with_signal, capped
 
 
 # codes
-def idac_bits(code, units, sign=None):
-    """Signed code to idac bit levels: sign, thermometer u, three binary b. sign sets the
-    sign bit of code 0 (1 by default, as the logic drives it)."""
-    magnitude = abs(int(code))
-    if magnitude > 8 * units + 7:
-        raise BenchError(f"code {code} beyond the DAC's range")
-    out = {"s": (1 if sign is None else sign) if code == 0 else int(code > 0)}
-    for i in range(3):
-        out[f"b{i}"] = (magnitude >> i) & 1
-    for i in range(units):
-        out[f"u{i}"] = 1 if (magnitude >> 3) > i else 0
-    return out
-
-
-def code_levels(codes, signs=None):
-    """Every code port of the lane to 0 or 1; signs gives the sign bit of an h1 or eth
-    code 0."""
-    signs = signs or {}
-    levels = {}
-    for i in range(4):
-        levels[f"t{i}"] = (codes["trim"] >> i) & 1
-        levels[f"c{i}"] = (codes["ctle"] >> i) & 1
-    levels["cal"] = 0
-    for i, o in enumerate(codes["offsets"]):
-        for b, v in idac_bits(o, 3).items():
-            levels[f"o{i}{b}"] = v
-    for b, v in idac_bits(codes["h1"], 7, signs.get("h1")).items():
-        levels[f"h1{b}"] = v
-    for b, v in idac_bits(codes["eth"], 15, signs.get("eth")).items():
-        levels[f"et{b}"] = v
-    for f in gen_lane.FORCE:
-        levels[f] = 0
-    return levels
-
-
-def carry_pair(code, units):
-    """(before, after) codes across the binary-to-unary carry nearest the code, in its
-    sign: after is the one of the pair nearer the code."""
-    sign = -1 if code < 0 else 1
-    magnitude = abs(code)
-    carry = min(8 * units, max(8, 8 * round(magnitude / 8)))
-    pair = (carry - 1, carry)
-    after = min(pair, key=lambda m: abs(m - magnitude))
-    before = pair[0] if after == pair[1] else pair[1]
-    return sign * before, sign * after
-
-
-def step_plan(h1, eth):
-    """The run's carry step (R8) as (DAC, before, after): h1 across its carry nearest the
-    trained code when one of the pair lies within three codes of it, else the error
-    threshold across its own. Neither crosses zero, so no sign changes."""
-    before, after = carry_pair(h1, 7)
-    if min(abs(before - h1), abs(after - h1)) <= 3:
-        return "h1", before, after
-    return ("eth",) + carry_pair(eth, 15)
-
-
-def code_phases(codes, bits):
-    """(first UI, h1 code, eth code) of each phase of the run. The first part holds the
-    carry step and the SE stretch at ETH code 0, the rest runs at the trained codes."""
-    h1, eth = codes["h1"], codes["eth"]
-    dac, before, after = step_plan(h1, eth)
-    step, stretch, eth_step, trained = (phase_ui(u, bits) for u in
-                                        (STEP_UI, SE_STRETCH_END_UI, ETH_STEP_UI, TRAINED_UI))
-    if dac == "h1":
-        return [(0, before, 0), (step, after, 0), (stretch, after, eth), (trained, h1, eth)]
-    return [(0, h1, 0), (stretch, h1, before), (eth_step, h1, after), (trained, h1, eth)]
-
-
-def phase_ui(ui, bits):
-    """A code phase's first UI in a run of `bits`."""
-    return int(round(ui * bits / PRBS_BITS))
-
-
-def ramp(v, t=T_RAMP):
-    return f"PWL(0 0 {t:.4e} {v})"
-
-
-def code_sources(phases, vdd):
+def code_sources(phases, vdd, ramped=False):
     """The logic's drivers: each code net through 1 kohm from 0 or VDD. phases lists
-    (instant, levels) from 0; a bit that changes takes a 40 ps edge at its instant."""
+    (instant, levels) from 0; a bit that changes takes a 40 ps edge at its instant. ramped
+    brings each level up from 0 with the supplies (the power-up)."""
     s = "* code nets from the logic's drivers, 1 kohm\n"
     first = phases[0][1]
     for net, v in first.items():
-        points = f"0 0 {T_RAMP:.4e} {v * vdd}"
+        points = f"0 0 {lane_plan.T_RAMP:.4e} {v * vdd}" if ramped else f"0 {v * vdd}"
         for t, levels in phases[1:]:
             if levels[net] != v:
                 points += f" {t:.4e} {v * vdd} {t + 40e-12:.4e} {levels[net] * vdd}"
@@ -381,15 +125,17 @@ def code_sources(phases, vdd):
 
 
 # deck parts
-def supplies(vcc, vdd):
-    s = "* supplies by group, ramped from 0\n"
+def supplies(vcc, vdd, ramped=False):
+    """The supplies by group, ramped from 0 over T_RAMP for the power-up."""
+    level = lane_plan.ramp if ramped else str
+    s = "* supplies by group\n"
     for g in GROUPS:
-        s += f"Vcc_{g} vcc_{g} 0 {ramp(vcc)}\n"
-    s += f"Vdd vdd_lane 0 {ramp(vdd)}\n"
-    s += f"Vccload vcc_load 0 {ramp(vcc)}\nVddload vdd_load 0 {ramp(vdd)}\n"
-    s += f"Vccref vcc_ref 0 {ramp(vcc)}\n"
+        s += f"Vcc_{g} vcc_{g} 0 {level(vcc)}\n"
+    s += f"Vdd vdd_lane 0 {level(vdd)}\n"
+    s += f"Vccload vcc_load 0 {level(vcc)}\nVddload vdd_load 0 {level(vdd)}\n"
+    s += f"Vccref vcc_ref 0 {level(vcc)}\n"
     s += ("* reference, 100 uA Norton source of 1 Mohm\n"
-          f"Iiref vcc_ref iref {ramp('100u')}\nRiref vcc_ref iref 1Meg\n")
+          f"Iiref vcc_ref iref {level('100u')}\nRiref vcc_ref iref 1Meg\n")
     return s
 
 
@@ -423,13 +169,6 @@ def hierarchy():
 def deck(title, header, netlist, body, control):
     return (f"* {title}\n.include {Path(header).resolve()}\n"
             f".include {Path(netlist).resolve()}\n" + hierarchy() + body + control + ".end\n")
-
-
-def read_dat(path):
-    with open(path) as f:
-        names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {n: data[:, i] for i, n in enumerate(names)}
 
 
 # model steps
@@ -542,85 +281,44 @@ def listing_guard(work, text):
     log = spicelib.run(text + control + ".end\n", work, "listing")
     if not re.search(r"^\s*\d+ : ", log, re.M):
         raise BenchError("the expanded listing was not printed")
-    bad = braced_nodes(log)
+    bad = spicelib.braced_nodes(log)
     if bad:
         raise BenchError(f"{len(bad)} expanded lines carry a renamed node, first: {bad[0]}")
 
 
 # the PRBS run
-def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay, phases):
-    t0 = T_DATA
+def prbs_deck(header, netlist, vcc, vdd, codes, blocks, channel, bits, ck_delay, phases,
+              powerup=False):
+    """The whole lane without an analysis. With powerup it powers up first: the supplies
+    and the codes ramp from 0 with the coupling charged, and the clock and the data start
+    T_POWERUP later."""
+    start = lane_plan.T_POWERUP if powerup else 0.0
+    t0 = start + T_DATA
     signs = {k: int(codes[k] >= 0) for k in ("h1", "eth")}
-    levels = [(t0 + ui * UI, code_levels(dict(codes, h1=h1, eth=eth), signs))
+    levels = [(t0 + ui * UI, lane_plan.code_levels(dict(codes, h1=h1, eth=eth), signs))
               for ui, h1, eth in phases]
     path, sub = sources.channel_include(channel)
     # data and clock as B sources, without breakpoints
     tstop = t0 + len(bits) * UI
     drive = (sources.tx_netlist(bits, "txop", "txon", ui=UI, t0=t0, name="tx", smooth_until=tstop)
-             + sources.clock_netlist("ck8p", "ck8n", delay=T_CK + ck_delay, name="ck",
+             + sources.clock_netlist("ck8p", "ck8n", delay=start + T_CK + ck_delay, name="ck",
                                      smooth_until=tstop))
-    body = (supplies(vcc, vdd) + drive +
+    body = (supplies(vcc, vdd, powerup) + drive +
             f".include {path}\nXch txop txon rxp rxn 0 {sub}\n" +
-            code_sources(levels, vdd) + lane_instances() + s_loads() +
-            coupling_charge(blocks["input_cm_v"], blocks["cm_clock_in_v"]))
+            code_sources(levels, vdd, powerup) + lane_instances() + s_loads())
+    if powerup:
+        body += coupling_charge(blocks["input_cm_v"], blocks["cm_clock_in_v"])
     title = "* lane prbs\n" + f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
     return title + hierarchy() + body
 
 
 def prbs_control(work, tstop, save):
     # the power-up before the clock is simulated but not written
-    return (f".options warn=1 maxwarns={MAXWARNS}\n" + TRANSIENT_SOLVER +
-            f".tran 0.5p {tstop:.4e} {T_CK - 1e-9:.4e} {MAX_STEP:.3g} uic\n"
+    t_from = lane_plan.T_POWERUP + T_CK - 1e-9
+    return (f".options warn=1 maxwarns={MAXWARNS}\n" + spicelib.TRANSIENT_SOLVER +
+            f".tran 0.5p {tstop:.4e} {t_from:.4e} {MAX_STEP:.3g} uic\n"
             ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"save {' '.join(save)}\nrun\nwrdata {work / 'prbs.dat'} {' '.join(save)}\n.endc\n")
-
-
-def clock_delay(t0, eye_centre_delay, decision_delay):
-    """Bench clock delay that puts a CK8 pin's rising crossing at a bit's eye centre less
-    the CK8-to-decision delay (R2)."""
-    first = sources.clock_first_rise(T_CK)
-    return (t0 + eye_centre_delay - decision_delay - first) % UI
-
-
-def plan(a, work, blocks, codes, fig):
-    """The run's plan: the model's pulse and eye at the trained codes (F5), the code
-    phases (R8, the SE stretch), the bits and the clock's place (R2)."""
-    from model import analysis
-    for k in ["trim", "ctle", "h1", "dlev", "eth"]:
-        fig[f"code_{k}"] = codes[k]
-    for i, o in enumerate(codes["offsets"]):
-        fig[f"code_offset_{i}"] = o
-    fig["training_words"] = codes.get("training_words", float("nan"))
-    fig["input_cm_v"] = blocks["input_cm_v"]
-    fig["clock_cm_v"] = blocks["cm_clock_in_v"]
-
-    # code phases
-    phases = code_phases(codes, a.bits)
-    dac, before, after = step_plan(codes["h1"], codes["eth"])
-    step_ui = phases[1][0] if dac == "h1" else phases[2][0]
-    fig["h1_before_code"], fig["eth_before_code"] = phases[0][1:]
-    fig["h1_after_code"], fig["eth_after_code"] = phases[-1][1:]
-    fig["step_on_eth"] = int(dac == "eth")
-    fig["step_before_code"], fig["step_after_code"], fig["step_ui"] = before, after, step_ui
-    progress("code phases: " + "; ".join(f"UI {ui} h1 {h1} eth {eth}" for ui, h1, eth in phases)
-             + f" ({dac} carry {before} to {after} at UI {step_ui})")
-
-    # model pulse and eye
-    pulse = analysis.load_pulse(work / "model" / "model_pulses.npz", a.channel, codes["ctle"])
-    h1_v = codes["h1"] * blocks["lsb_h1_mv"] * 1e-3
-    fig["h1_mv"] = h1_v * 1e3
-    m_height, _, m_centre = analysis.pattern_eye(pulse, h1_mv=h1_v * 1e3)
-    fig["model_pattern_eye_mv"] = m_height
-
-    # clock place
-    t0 = T_DATA
-    ck_delay = clock_delay(t0, m_centre, blocks["ck8_to_decision_ps"] * 1e-12)
-    fig["ck_delay_ps"] = ck_delay * 1e12
-    return dict(work=work, blocks=blocks, codes=codes, bits=sources.prbs7(a.bits), t0=t0,
-                phases=phases, se_end=t0 + phase_ui(SE_STRETCH_END_UI, a.bits) * UI,
-                trained=t0 + phases[-1][0] * UI, h1_v=h1_v,
-                pulse=pulse, window=pulse_window(pulse.t, pulse.p), m_height=m_height,
-                ck_delay=ck_delay)
 
 
 def training_params(params, channel):
@@ -648,17 +346,43 @@ def level_shifters():
     return found
 
 
+def start_phase(a, work, header, netlist):
+    """The phase pair (benches/phase.py) on this run's folder, in a process of its own
+    beside the PRBS run."""
+    cmd = [sys.executable, str(HERE / "phase.py"), str(work), "--channel", a.channel,
+           "--bits", str(a.bits), "--header", str(header), "--netlist", str(netlist),
+           "--out", str(work / "phase")]
+    return subprocess.Popen(cmd, cwd=ROOT, text=True, stdout=subprocess.PIPE)
+
+
+def phase_figures(p):
+    """The phase pair's printed figures; a pair that failed stops the bench."""
+    out, _ = p.communicate()
+    if p.returncode != 0:
+        raise BenchError(f"the phase pair failed (exit {p.returncode}): {out[-400:]}")
+    found = {m.group(1): float(m.group(2)) for m in
+             re.finditer(r"^(phase_\w+) = ([-+0-9.eE]+|nan|inf)$", out, re.M)}
+    if not found:
+        raise BenchError("the phase pair printed no figure")
+    return found
+
+
 def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
     mode = "long" if a.channel == "20db" else a.channel
     params = training_params(work / "model" / "model_params.json", a.channel)
     codes = train(work, params, mode, int(blocks["trim_code"]))
-    run = plan(a, work, blocks, codes, fig)
-    run.update(vcc=vcc, vdd=vdd, shifters=level_shifters(), levels=code_levels(codes))
+    run = lane_plan.plan(a.channel, a.bits, work, blocks, codes, fig, progress)
+    run.update(vcc=vcc, vdd=vdd, shifters=level_shifters(), levels=lane_plan.code_levels(codes))
+    # the PRBS run holds its own power-up: a held start from its end state stops in the
+    # transient's operating point under KLU (design notes)
+    for k in ("t0", "se_end", "trained"):
+        run[k] += lane_plan.T_POWERUP
+    run["t_clock"] = lane_plan.T_POWERUP + T_CK
 
     # decks and guards
     bits = run["bits"]
     text = prbs_deck(header, netlist, vcc, vdd, codes, blocks, a.channel, bits,
-                     run["ck_delay"], run["phases"])
+                     run["ck_delay"], run["phases"], powerup=True)
     with Step("listing guard"):
         listing_guard(work / "listing", text)
     with Step("expected VDD current"):
@@ -672,16 +396,34 @@ def run_lane(a, work, vcc, vdd, header, netlist, blocks, fig):
              "v(cksn)", "v(vb)"] + streams + currents +
             [f"v({node})" for _, node in run["shifters"]])
     tstop = run["t0"] + len(bits) * UI
-    import phase
-    phase_run = phase.start(header, netlist, vcc, vdd, codes, blocks, run, work / "phase")
-    with Step(f"PRBS run, {len(bits)} UI of the whole lane"):
-        log, cpu = phase.run_spice(text + prbs_control(work, tstop, save) + ".end\n", work,
-                                   "prbs", timeout=3 * 3600)
-        progress(f"PRBS run: {cpu:.0f} CPU s")
-    with Step("comparison"):
-        measure(run, read_dat(work / "prbs.dat"), log, fig)
-    with Step("phase deck beside the PRBS run (T7)"):
-        fig.update(phase_run.result())
+    pair = start_phase(a, work, header, netlist) if a.channel in PHASE_CHANNELS else None
+    try:
+        with Step(f"PRBS run, {len(bits)} UI of the whole lane"):
+            log, cpu = spicelib.run_timed(text + prbs_control(work, tstop, save) + ".end\n",
+                                          work, "prbs", timeout=3 * 3600)
+            fig["prbs_cpu_s"] = cpu
+            progress(f"PRBS run: {cpu:.0f} CPU s")
+    except BaseException:
+        if pair is not None:
+            pair.kill()
+            pair.wait()
+        raise
+
+    # figures of both, then every stop
+    stops = []
+    try:
+        with Step("comparison"):
+            measure(run, spicelib.read_dat(work / "prbs.dat"), log, fig)
+    except RuntimeError as e:
+        stops.append(str(e))
+    if pair is not None:
+        try:
+            with Step("phase pair beside the PRBS run (T7)"):
+                fig.update(phase_figures(pair))
+        except RuntimeError as e:
+            stops.append(str(e))
+    if stops:
+        raise BenchError("; ".join(stops))
 
 
 def se_stretch(se_bits, received, stretch):
@@ -744,35 +486,36 @@ def measure(run, d, log, fig):
     stops = []
 
     # SOA with signal
-    fig["soa_violations"], fig["soa_powerup_warnings"], capped = soa_warnings(log, T_CK)
+    # SOA with signal
+    fig["soa_violations"], fig["soa_powerup_warnings"], capped = soa_warnings(
+        log, run.get("t_clock", 0.0))
     fig["soa_warnings_capped"] = int(capped)
 
     # bits at S0..S7, from the first word the data can have reached through the model's
     # delay and the demultiplexer, so that every latency compares the same words
     streams = [d[f"v(s{k}p)"] - d[f"v(s{k}n)"] for k in range(8)]
-    instant, distance = s_sample(t, streams, t_settle)
+    instant, distance = meter.s_sample(t, streams, t_settle)
     fig["s_sample_distance_ps"] = distance * 1e12
-    t_words = max(t_settle, t0 + pulse.t_peak + PIPELINE_UI * UI)
-    times = np.arange(instant, t[-1] - 10e-12, 8 * UI)
-    times = times[times > t_words]
+    times = meter.word_times(instant, lane_plan.first_word_time(t0, pulse.t_peak), t[-1])
     words = [[1 if np.interp(tj, t, s) > 0 else 0 for s in streams] for tj in times]
-    errors, compared, latency = compare(bits, words)
+    errors, compared, latency = meter.compare(bits, words)
     fig["bit_errors"], fig["bits_compared"], fig["latency_bits"] = errors, compared, latency
 
     # transistor pulse, fitted in the model's window (F5, F13)
     v_sb = d["v(sbp)"] - d["v(sbn)"]
-    delay_t, pulse_t = fit_pulse(t, v_sb, bits, t0, window, skip=SETTLE_UI)
-    peak = check_window(delay_t, pulse_t, window, "transistor pulse")
+    delay_t, pulse_t = meter.fit_pulse(t, v_sb, bits, t0, window, skip=SETTLE_UI)
+    peak = meter.check_window(delay_t, pulse_t, window, "transistor pulse")
     fig["pulse_peak_ps"] = peak * 1e12
     fig["pulse_peak_error_ps"] = (peak - pulse.t_peak) * 1e12
 
     # eyes at the slicer input over the trained codes, on the bit grid of this run's pulse
     grid = t0 + peak - UI / 2
     skip = trained + 2
-    e_h, e_centre, e_w = eye_summary(*conditioned_eye(t, v_sb, bits, grid, h1_v, skip=skip))
+    e_h, e_centre, e_w = meter.eye_summary(
+        *meter.conditioned_eye(t, v_sb, bits, grid, h1_v, skip=skip))
     fig["eye_height_mv"], fig["eye_width_ui"] = e_h * 1e3, e_w
-    fig["eye_height_no_dfe_mv"] = eye_summary(
-        *conditioned_eye(t, v_sb, bits, grid, 0.0, skip=skip))[0] * 1e3
+    fig["eye_height_no_dfe_mv"] = meter.eye_summary(
+        *meter.conditioned_eye(t, v_sb, bits, grid, 0.0, skip=skip))[0] * 1e3
     fig["dfe_decides"] = int(fig["eye_height_no_dfe_mv"] < 2 * abs(fig["h1_mv"]))
 
     # SE stretch at ETH code 0: SE word j equals data bit 8j+6 (T6)
@@ -801,7 +544,7 @@ def measure(run, d, log, fig):
     pairs = [(np.interp(grid + (n + e_centre) * UI, t, v_sb), se_bits[j] > 0)
              for j, n in enumerate(sent_index)
              if trained + 2 <= n < len(bits) and grid + n * UI >= run["trained"] + 2 * UI]
-    se_errors, se_threshold = split_threshold(pairs)
+    se_errors, se_threshold = meter.split_threshold(pairs)
     fig["se_pairing_errors"], fig["se_pairing_compared"] = se_errors, len(pairs)
     fig["se_threshold_mv"] = se_threshold * 1e3
     fig["se_threshold_expected_mv"] = codes["eth"] * blocks["lsb_eth_mv"]
@@ -810,18 +553,18 @@ def measure(run, d, log, fig):
     # the slicers' own clock pins in this run, plus the slicer's characterised delay from
     # its pins to its decision (CK8 to decision less CK8 to the slicer's clock)
     pin_delay = (blocks["ck8_to_decision_ps"] - blocks["slicer_clock_ps"]) * 1e-12
-    rises = rising_crossings(t, d["v(cksp)"] - d["v(cksn)"], t_settle)
+    rises = meter.rising_crossings(t, d["v(cksp)"] - d["v(cksn)"], t_settle)
     fig["slicer_pin_to_decision_ps"] = pin_delay * 1e12
-    fig["sample_offset_ui"] = sample_offset_ui(rises, pin_delay, grid, e_centre)
+    fig["sample_offset_ui"] = meter.sample_offset_ui(rises, pin_delay, grid, e_centre)
 
     # supplies and energy at the trained codes
     t_codes = run["trained"] + 4 * UI
     power = 0.0
     for g in GROUPS:
-        fig[f"i_vcc_{g}_ma"] = mean_current(t, d[f"i(vcc_{g})"], t_codes) * 1e3
+        fig[f"i_vcc_{g}_ma"] = meter.mean_current(t, d[f"i(vcc_{g})"], t_codes) * 1e3
         power += fig[f"i_vcc_{g}_ma"] * 1e-3 * vcc
-    fig["i_vcc_ref_ma"] = mean_current(t, d["i(vccref)"], t_codes) * 1e3
-    fig["i_vdd_ma"] = mean_current(t, d["i(vdd)"], t_codes) * 1e3
+    fig["i_vcc_ref_ma"] = meter.mean_current(t, d["i(vccref)"], t_codes) * 1e3
+    fig["i_vdd_ma"] = meter.mean_current(t, d["i(vdd)"], t_codes) * 1e3
     fig["i_vdd_expected_ma"] = i_expected * 1e3
     fig["vb_drift_mv"] = (d["v(vb)"][-1] - np.interp(t_settle, t, d["v(vb)"])) * 1e3
     power += fig["i_vcc_ref_ma"] * 1e-3 * vcc + fig["i_vdd_ma"] * 1e-3 * vdd

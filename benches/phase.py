@@ -1,12 +1,9 @@
 """Sampling phase deck"""
 import argparse
 import json
-import os
 import re
-import subprocess
 import sys
 import time
-import types
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,11 +16,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "lane"))
 import dfe  # noqa: E402
 import gen_lane  # noqa: E402
-import lane  # noqa: E402
+import lane_plan  # noqa: E402
 import sources  # noqa: E402
 import spicelib  # noqa: E402
+from lane_plan import PRBS_BITS, T_CK, UI  # noqa: E402
+from model import measure  # noqa: E402
 
-UI = lane.UI
 # the check's guard band inside the model's eye, each side
 GUARD_UI = 0.1
 BITS = 136
@@ -42,7 +40,6 @@ LAG_LIMIT_UI = 0.05
 # the load's single pole is fitted up to here
 F_FIT = 16e9
 STARTED = time.monotonic()
-POOL = ThreadPoolExecutor(max_workers=1)
 
 
 class PhaseError(RuntimeError):
@@ -67,8 +64,14 @@ def offsets(pulse, h1_mv):
 
 
 def clock_delays(ck_delay, offset_ui):
-    """Bench CK8 source delays (after lane.T_CK) of the early and late runs."""
+    """Bench CK8 source delays (after T_CK) of the early and late runs."""
     return {"early": ck_delay - offset_ui * UI, "late": ck_delay + offset_ui * UI}
+
+
+def run_bits(t_peak):
+    """Bits of each run: BITS, moved as the lane's code phases by a pulse that peaks later
+    than the layout's ARRIVAL_UI (B12)."""
+    return BITS + lane_plan.arrival_shift(t_peak)
 
 
 def waveform(pulse, bits, t0, t_end, step=STEP):
@@ -126,37 +129,39 @@ def load_pole(header, netlist, work, cm):
 
 
 # deck
-def ramp(value):
-    return f"PWL(0 0 {lane.T_RAMP:.4e} {value})"
-
-
 def levels(codes):
-    out = {n: v for n, v in lane.code_levels(codes).items()
+    out = {n: v for n, v in lane_plan.code_levels(codes).items()
            if n in gen_lane.DFE_CODES}
     if sorted(out) != sorted(gen_lane.DFE_CODES):
         raise PhaseError("code levels do not cover rx_dfe's code ports")
     return out
 
 
-def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, v_src,
-         tstop, out):
-    """The lane's start: supplies ramped, then the clock and the data. No operating point
-    of this deck is found (rx_clk's latches at a balanced clock)."""
-    supplies = ("".join(f"Vcc_{g} vcc_{g} 0 {ramp(vcc)}\n" for g in ["dfe", "clk", "dmx", "aux"])
-                + f"Vdd vdd12 0 {ramp(vdd)}\nVccref vcc_ref 0 {ramp(vcc)}\n"
-                + f"Iiref vcc_ref iref {ramp('100u')}\nRiref vcc_ref iref 1Meg\n"
+def circuit(header, netlist, vcc, vdd, code_levels, cm, clock_cm, ck_delay, t_src, v_src,
+            tstop, powerup=False):
+    """The lane's clock path, slicers, DFE and first demultiplexer stage on the model's
+    slicer input, without an analysis. The power-up's deck ramps the supplies and the codes
+    from 0, starts with the clock's coupling charged and holds the clock and the data until
+    T_POWERUP, after its end; the runs' clocks differ only after T_CK, so one power-up
+    serves both."""
+    start = lane_plan.T_POWERUP if powerup else 0.0
+    level = lane_plan.ramp if powerup else str
+    supplies = ("".join(f"Vcc_{g} vcc_{g} 0 {level(vcc)}\n" for g in ["dfe", "clk", "dmx", "aux"])
+                + f"Vdd vdd12 0 {level(vdd)}\nVccref vcc_ref 0 {level(vcc)}\n"
+                + f"Iiref vcc_ref iref {level('100u')}\nRiref vcc_ref iref 1Meg\n"
                 + "Xbias iref vb vcc_aux 0 bias\n")
     # The data and the clock are behavioural sources, whose pwl() sets no breakpoints, where
     # a PWL source sets one at each of its points.
-    pairs = [f"{a:.5e},{b:.5g}" for a, b in zip(t_src, v_src)]
+    times = np.concatenate([[0.0], np.asarray(t_src[1:]) + start])
+    pairs = [f"{a:.5e},{b:.5g}" for a, b in zip(times, v_src)]
     lines = [",".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
     data = ("* the model's slicer input, preemphasised for its own load\n"
             + "Bdt dt_v 0 V=pwl(time,\n+ " + ",\n+ ".join(lines) + ")\n"
-            + source_legs(ramp(f"{cm:.4f}")))
+            + source_legs(level(f"{cm:.4f}")))
     ports = {"vss": "0", "vcc_dfe": "vcc_dfe"}
     body = (supplies
-            + sources.clock_netlist("ck8p", "ck8n", delay=lane.T_CK + ck_delay, name="ck",
-                                    smooth_until=tstop)
+            + sources.clock_netlist("ck8p", "ck8n", delay=start + T_CK + ck_delay, name="ck",
+                                    smooth_until=start + tstop)
             + "Xclk ck8p ck8n cksp cksn ckmp ckmn c4ip c4in c4qp c4qn ck2p ck2n c2qp c2qn vb "
               "vcc_clk 0 rx_clk\n"
             + gen_lane.wrap("Xdfe " + " ".join(ports.get(p, p) for p in gen_lane.DFE_PORTS)
@@ -169,53 +174,25 @@ def deck(header, netlist, vcc, vdd, code_levels, clock_cm, cm, ck_delay, t_src, 
             + "* SE and CK2 on their converters\n"
             + "Xcv_e sep sen cvo_e vcc_aux vdd12 0 cml2cmos\n"
             + "Xcv_ck ck2p ck2n cvo_ck vcc_aux vdd12 0 cml2cmos_l\n"
-            + dfe.code_sources(code_levels, vdd, ramp) + data
-            + "* clock coupling capacitors hold clk_rx's input common mode from the start\n"
-            + f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n")
-    start = (lane.TRANSIENT_SOLVER
-             + f".tran 0.5p {tstop:.4e} {lane.T_CK - 1e-9:.4e} {TMAX:.3g} uic\n")
-    save = ["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)"]
+            + dfe.code_sources(code_levels, vdd, level) + data)
+    if powerup:
+        body += ("* clock coupling capacitors hold clk_rx's input common mode from the start\n"
+                 + f".ic v(ck_padp)={-clock_cm:.4f} v(ck_padn)={-clock_cm:.4f}\n")
     includes = "".join(f".include {ROOT / 'lane' / n}.spice\n" for n in ("rx_dfe", "rx_clk"))
     return (f"* phase deck\n.include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
-            + includes + body + start
+            + includes + body)
+
+
+def deck(circuit_text, voltages, tstop, out):
+    """The transient from the power-up's end state."""
+    save = ["v(sbp)", "v(sbn)", "v(dep)", "v(den)", "v(dop)", "v(don)"]
+    return (circuit_text + spicelib.initial_conditions(voltages) + spicelib.TRANSIENT_SOLVER
+            + f".tran 0.5p {tstop:.4e} 0 {TMAX:.3g}\n"
             + ".control\nlisting e\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
             f"save {' '.join(save)}\nrun\nwrdata {out} {' '.join(save)}\n.endc\n.end\n")
 
 
 # measurement
-def run_spice(text, folder, name, timeout=2 * 3600, heartbeat=120):
-    """spicelib.run with the run's own CPU seconds: (log, CPU s). ngspice's analysis time
-    is wall time, and the lane's other runs share the process's child times."""
-    folder = Path(folder)
-    spicelib.spiceinit(folder)
-    (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    start = time.monotonic()
-    with open(folder / f"{name}.log", "w") as out:
-        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                             stdout=out, stderr=subprocess.STDOUT)
-        beat = start
-        while True:
-            pid, status, usage = os.wait4(p.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - start > timeout:
-                p.kill()
-                os.wait4(p.pid, 0)
-                raise PhaseError(f"ngspice timed out after {timeout} s on {name}")
-            if time.monotonic() - beat > heartbeat:
-                beat = time.monotonic()
-                progress(f"{name} running, {beat - start:.0f} s")
-            time.sleep(0.5)
-    p.returncode = os.waitstatus_to_exitcode(status)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    bad = spicelib.failed_line(log)
-    if p.returncode != 0 or bad:
-        raise PhaseError(f"ngspice failed on {folder / name}.sp (exit {p.returncode}): "
-                         f"{bad or log[-400:]}")
-    return log, usage.ru_utime + usage.ru_stime
-
-
 def input_fit(t, delivered, model, t_from, span=10e-12):
     """(lag in s, rms residual in V) of the delivered slicer input against the model's
     waveform after t_from, the lag searched over +-span at 0.1 ps."""
@@ -293,12 +270,12 @@ def one_phase(name, plan, work):
     out = Path(work) / name / f"{name}.dat"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.unlink(missing_ok=True)
-    text = deck(*plan["deck_args"], plan["delays"][name], plan["t_src"], plan["v_src"],
-                plan["tstop"], out)
-    log, cpu = run_spice(text, out.parent, name)
-    if not re.search(r"^\s*\d+ : ", log, re.M) or lane.braced_nodes(log):
+    text = deck(circuit(*plan["circuit_args"], plan["delays"][name], plan["t_src"],
+                        plan["v_src"], plan["tstop"]), plan["voltages"], plan["tstop"], out)
+    log, cpu = spicelib.run_timed(text, out.parent, name)
+    if not re.search(r"^\s*\d+ : ", log, re.M) or spicelib.braced_nodes(log):
         raise PhaseError(f"{name}: expanded listing missing or with a renamed node")
-    d = lane.read_dat(out)
+    d = spicelib.read_dat(out)
     t = d["time"]
     times, bits, least = reads(t, d["v(dep)"] - d["v(den)"], d["v(dop)"] - d["v(don)"],
                                plan["t_read"])
@@ -314,9 +291,10 @@ def run(header, netlist, vcc, vdd, codes, blocks, lane_run, work):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     pulse, t0 = lane_run["pulse"], lane_run["t0"]
-    bits = list(lane_run["bits"][:BITS])
-    if len(bits) < BITS:
-        raise PhaseError(f"{len(bits)} bits planned, {BITS} needed")
+    n_bits = run_bits(pulse.t_peak)
+    bits = list(lane_run["bits"][:n_bits])
+    if len(bits) < n_bits:
+        raise PhaseError(f"{len(bits)} bits planned, {n_bits} needed")
     h1_mv = lane_run["h1_v"] * 1e3
     width, offset = offsets(pulse, h1_mv)
     progress(f"model eye {width:.3f} UI wide, runs at {-offset:+.3f} and {offset:+.3f} UI "
@@ -326,24 +304,32 @@ def run(header, netlist, vcc, vdd, codes, blocks, lane_run, work):
     cm = float(blocks["cm_slicer_in_v"])
     tau, gain = load_pole(header, netlist, work / "load", cm)
     progress(f"slicer load: tau {tau * 1e12:.2f} ps, DC gain {gain:.4f}")
-    tstop = t0 + (BITS + TAIL_UI) * UI
+    tstop = t0 + (n_bits + TAIL_UI) * UI
     t_model, v_model = waveform(pulse, bits, t0, tstop + STEP)
     v_src = preemphasis(t_model, v_model, tau, gain)
     keep = t_model >= t0 - UI
     t_src, v_src = np.concatenate([[0.0], t_model[keep]]), np.concatenate([[0.0], v_src[keep]])
 
-    plan = {"deck_args": (header, netlist, vcc, vdd, levels(codes),
-                          float(blocks["cm_clock_in_v"]), cm),
+    plan = {"circuit_args": (header, netlist, vcc, vdd, levels(codes), cm,
+                             float(blocks["cm_clock_in_v"])),
             "delays": clock_delays(lane_run["ck_delay"], offset), "t_src": t_src,
             "v_src": v_src, "tstop": tstop, "bits": bits, "model": (t_model, v_model),
             "t_read": t0 + pulse.t_peak + SETTLE_UI * UI}
     fig = {"phase_offset_ui": offset, "phase_model_eye_width_ui": width,
-           "phase_load_tau_ps": tau * 1e12, "phase_cpu_s": 0.0}
+           "phase_load_tau_ps": tau * 1e12, "phase_bits_run": n_bits}
+
+    # one power-up for both runs
+    still = circuit(*plan["circuit_args"], lane_run["ck_delay"], t_src, v_src, tstop,
+                    powerup=True)
+    plan["voltages"], _, fig["phase_powerup_cpu_s"] = spicelib.end_state(
+        still, work, "powerup", lane_plan.T_POWERUP, TMAX)
+    fig["phase_cpu_s"] = fig["phase_powerup_cpu_s"]
+    progress(f"power-up: {len(plan['voltages'])} nodes, {fig['phase_powerup_cpu_s']:.0f} CPU s")
     # both runs at once, so that the pair takes one run's time beside the PRBS run
     decided, running = {}, {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         for name in ("early", "late"):
-            progress(f"{name} run: {BITS} bits, CK8 at {plan['delays'][name] * 1e12:.2f} ps")
+            progress(f"{name} run: {n_bits} bits, CK8 at {plan['delays'][name] * 1e12:.2f} ps")
             running[name] = pool.submit(one_phase, name, plan, work)
     for name in ("early", "late"):
         decided[name], r = running[name].result()
@@ -368,23 +354,20 @@ def run(header, netlist, vcc, vdd, codes, blocks, lane_run, work):
     return fig
 
 
-def start(header, netlist, vcc, vdd, codes, blocks, lane_run, work):
-    """run() in a thread of its own; the future's result is its figures."""
-    return POOL.submit(run, header, netlist, vcc, vdd, codes, blocks, lane_run, work)
-
-
 def plot(lane_run, h1_mv, offset, fig, path, title):
     """The model's DFE-conditioned eye height against the sampling phase, with the placed
     phase and the two runs' phases and results."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    pulse, t0, bits = lane_run["pulse"], lane_run["t0"], lane_run["bits"][:BITS]
-    t, v = waveform(pulse, bits, t0, t0 + (BITS + TAIL_UI) * UI, 0.5e-12)
+    pulse, t0 = lane_run["pulse"], lane_run["t0"]
+    n_bits = run_bits(pulse.t_peak)
+    bits = lane_run["bits"][:n_bits]
+    t, v = waveform(pulse, bits, t0, t0 + (n_bits + TAIL_UI) * UI, 0.5e-12)
     from model import analysis
     _, _, centre = analysis.pattern_eye(pulse, h1_mv=h1_mv)
     grid = t0 + pulse.t_peak - UI / 2
-    frac, height = lane.conditioned_eye(t, v, bits, grid, h1_mv * 1e-3, skip=SETTLE_UI,
+    frac, height = measure.conditioned_eye(t, v, bits, grid, h1_mv * 1e-3, skip=SETTLE_UI,
                                         phases=128)
     x = ((grid - t0 - centre) / UI + frac + 0.5) % 1.0 - 0.5
     order = np.argsort(x)
@@ -417,6 +400,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("lane_work", help="work folder of a lane run that got past training")
     ap.add_argument("--channel", default="long", choices=["short", "long", "20db"])
+    ap.add_argument("--bits", type=int, default=PRBS_BITS, help="the lane run's base length")
+    ap.add_argument("--header", default=None, help="corner header (the lane folder's by default)")
+    ap.add_argument("--netlist", default=None, help="cells (the lane folder's by default)")
     ap.add_argument("--out", default=None)
     ap.add_argument("--plot", default=None, help="PNG of the model eye and the two runs")
     ap.add_argument("--title", default="", help="the plot's title")
@@ -424,11 +410,10 @@ def main(argv=None):
     folder = Path(a.lane_work).resolve()
     blocks = load_blocks(folder / "characterise")
     codes = json.loads((folder / "codes.json").read_text())
-    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header = Path(a.header) if a.header else folder / "header.spice"
+    netlist = Path(a.netlist) if a.netlist else folder / "cells.spice"
     vcc, vdd = float(blocks["vcc"]), float(blocks["vdd"])
-    fig = {}
-    lane_run = lane.plan(types.SimpleNamespace(channel=a.channel, bits=lane.PRBS_BITS),
-                         folder, blocks, codes, fig)
+    lane_run = lane_plan.plan(a.channel, a.bits, folder, blocks, codes, {}, progress)
     out = Path(a.out).resolve() if a.out else ROOT / "build/phase" / blocks["corner"]
     progress(f"corner {blocks['corner']}, lane run {folder}, folder {out}")
     fig = run(header, netlist, vcc, vdd, codes, blocks, lane_run, out)
@@ -442,6 +427,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PhaseError, RuntimeError, OSError, KeyError, ValueError) as e:
+    except (RuntimeError, OSError, KeyError, ValueError) as e:
         print(f"phase deck failed: {type(e).__name__}: {e}", file=sys.stderr)
         sys.exit(1)

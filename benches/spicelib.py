@@ -7,6 +7,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
@@ -110,6 +112,124 @@ def run(deck_text, folder, name="run", timeout=3600, heartbeat=120):
         raise RuntimeError(f"ngspice failed on {deck} (exit {p.returncode}): "
                            f"{bad or log[-400:]}")
     return log
+
+
+def run_timed(deck_text, folder, name="run", timeout=2 * 3600, heartbeat=120):
+    """run() with the run's own CPU seconds: (log, CPU s). ngspice's analysis time is wall
+    time, and a bench's other runs share the process's child times."""
+    folder = Path(folder)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck_text)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    start = time.monotonic()
+    with open(folder / f"{name}.log", "w") as out:
+        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                             stdout=out, stderr=subprocess.STDOUT)
+        beat = start
+        while True:
+            pid, status, usage = os.wait4(p.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > timeout:
+                p.kill()
+                os.wait4(p.pid, 0)
+                raise RuntimeError(f"ngspice timed out after {timeout} s on {folder / name}.sp")
+            if time.monotonic() - beat > heartbeat:
+                beat = time.monotonic()
+                print(f"[ngspice] {name} running, {beat - start:.0f} s", file=sys.stderr,
+                      flush=True)
+            time.sleep(0.5)
+    code = os.waitstatus_to_exitcode(status)
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    bad = failed_line(log)
+    if code != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {folder / name}.sp (exit {code}): "
+                           f"{bad or log[-400:]}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+# KLU in the lane's transient runs, where it takes 25 to 29 % less CPU than the default
+# solver for the same waveforms. It fails npn13G2 operating points and .noise, so those runs
+# start from uic or from an operating point with every node held by .ic.
+TRANSIENT_SOLVER = ".option klu\n"
+
+
+def end_state(deck_text, folder, name, t_end, max_step, timeout=3600):
+    """The node voltages at the end of a uic transient to t_end under KLU, with the run's
+    log and CPU seconds: ({node: V}, log, CPU s). deck_text holds no analysis and no .end;
+    nodes inside devices and branch currents are left out."""
+    raw = Path(folder) / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    control = (TRANSIENT_SOLVER
+               + f".tran 0.5p {t_end:.4e} {t_end - 2 * max_step:.4e} {max_step:.3g} uic\n"
+               + ".control\nrun\nset filetype=ascii\n"
+               f"write {raw} all\n.endc\n.end\n")
+    log, cpu = run_timed(deck_text + control, folder, name, timeout=timeout)
+    if not raw.is_file():
+        raise RuntimeError(f"{raw} was not written")
+    return raw_voltages(raw.read_text(errors="replace")), log, cpu
+
+
+def raw_voltages(text):
+    """{node: V} at the last point of an ASCII raw file: every voltage vector but those
+    inside devices (named with #)."""
+    lines = text.splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise RuntimeError("the raw file has no variables or values section")
+    if points < 1:
+        raise RuntimeError("the raw file holds no point")
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) < 3:
+            raise RuntimeError(f"unread raw variable line: {line!r}")
+        names.append((words[1], words[2]))
+    numbers = " ".join(lines[values:]).split()
+    if len(numbers) != points * (count + 1):
+        raise RuntimeError(f"the raw file holds {len(numbers)} numbers for {points} points of "
+                           f"{count} vectors")
+    last = numbers[(points - 1) * (count + 1) + 1:]
+    out = {}
+    for (vector, kind), value in zip(names, last):
+        if kind == "voltage" and "#" not in vector:
+            node = vector[2:-1] if vector.lower().startswith("v(") else vector
+            out[node] = float(value)
+    if not out:
+        raise RuntimeError("the raw file holds no node voltage")
+    return out
+
+
+def initial_conditions(voltages, per_line=8):
+    """.ic lines that start a transient (without uic) at the given node voltages: ngspice
+    holds every node at its value through the transient's operating point, which then
+    solves only the devices' inner nodes. A uic start leaves those at 0 and stops on its
+    first time step. KLU makes no matrix element for an .ic on a node that only the kit's
+    compiled resistors reach, so each node also gets 1e-21 F to ground, which stamps one."""
+    items = sorted((n, v) for n, v in voltages.items() if n != "0")
+    lines = [".ic " + " ".join(f"v({n})={v:.9g}" for n, v in items[i:i + per_line]) + "\n"
+             for i in range(0, len(items), per_line)]
+    return "".join(lines) + "".join(f"Cic{i} {n} 0 1e-21\n" for i, (n, _) in enumerate(items))
+
+
+def read_dat(path):
+    """The vectors of a wrdata file written with wr_vecnames and wr_singlescale."""
+    with open(path) as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise RuntimeError(f"{path}: {data.shape[1]} columns under {len(names)} names")
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def braced_nodes(listing):
+    """Lines of an expanded listing with a `{` (a node renamed after a parameter, F1)."""
+    return [l.strip() for l in listing.splitlines()
+            if re.match(r"\s*\d+ : ", l) and "{" in l]
 
 
 def failed_line(log):

@@ -8,10 +8,12 @@ import numpy as np
 
 from known import case, finish, raises
 import lane
+import lane_plan
+from model import measure
 import sources
 
-UI = lane.UI
-T0 = lane.T_DATA
+UI = lane_plan.UI
+T0 = lane_plan.T_DATA
 LAG = 300e-12                 # channel and blocks, the pulse peaks at LAG + 50 ps
 LATENCY = 20                  # S0..S7 word j carries sent bits 8j - LATENCY ..
 DECIDE = 12e-12               # slicer clock pin to decision
@@ -19,7 +21,7 @@ SE_THRESHOLD = 0.15           # the error slicer's threshold, 150 mV
 SE_END = T0 + 90 * UI         # ETH at code 0 up to here
 TRAINED = T0 + 100 * UI
 CODES = {"trim": 6, "ctle": 15, "h1": -6, "dlev": 57, "eth": 75, "offsets": [1, -2, 3, 0, -1]}
-LEVELS = lane.code_levels(CODES)
+LEVELS = lane_plan.code_levels(CODES)
 CELLS = {"Xrx_dfe_dac_oop": 0.2e-3, "Xrx_dfe_dac_eth": 0.6e-3, "Xrx_afe_ls_t0": 2e-11}
 
 
@@ -81,7 +83,7 @@ def plan(bits, work):
     model = SimpleNamespace(t=axis, p=pulse(axis), t_peak=float(axis[np.argmax(pulse(axis))]))
     blocks = {"lsb_eth_mv": 2.0, "ck8_to_decision_ps": 40.0, "slicer_clock_ps": 40.0 - DECIDE * 1e12}
     return dict(work=Path(work), vcc=2.5, vdd=1.2, blocks=blocks, bits=bits, t0=T0,
-                codes=CODES, h1_v=0.0, window=lane.pulse_window(model.t, model.p),
+                codes=CODES, h1_v=0.0, window=measure.pulse_window(model.t, model.p),
                 pulse=model, m_height=300.0, i_expected=3e-3, i_cells=CELLS,
                 se_end=SE_END, trained=TRAINED, shifters=lane.level_shifters(), levels=LEVELS)
 
@@ -94,7 +96,7 @@ def main():
         case("no errors", fig["bit_errors"] == 0 and fig["bits_compared"] >= 127,
              f"{fig['bit_errors']} in {fig['bits_compared']}")
         # word j is sampled 8j + 8 UI after the first bit, the first after the pipeline
-        first = int(np.floor((lane.PIPELINE_UI * UI + LAG + 50e-12 - 8 * UI) / (8 * UI))) + 1
+        first = int(np.floor((lane_plan.PIPELINE_UI * UI + LAG + 50e-12 - 8 * UI) / (8 * UI))) + 1
         want = LATENCY - 8 * first
         case("latency found", fig["latency_bits"] == want, f"{fig['latency_bits']}, {want} expected")
         case("SE stretch at ETH code 0", fig["se_stretch_errors"] == 0 and

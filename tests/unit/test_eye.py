@@ -4,10 +4,11 @@ import sys
 import numpy as np
 
 from known import case, finish
-import lane
+import lane_plan
+from model import measure
 import sources
 
-UI = lane.UI
+UI = lane_plan.UI
 
 
 def waveform(bits, t_bit0, amplitude, floor, h1):
@@ -26,7 +27,7 @@ def main():
     amplitude, floor, h1, t_bit0 = 0.2, 0.1, 0.06, 1.3e-9
     t, v = waveform(bits, t_bit0, amplitude, floor, h1)
 
-    height, centre, width = lane.eye_summary(*lane.conditioned_eye(t, v, bits, t_bit0, h1, skip=8, phases=256))
+    height, centre, width = measure.eye_summary(*measure.conditioned_eye(t, v, bits, t_bit0, h1, skip=8, phases=256))
     want_width = 1 - 2 * np.arcsin(floor / amplitude) / np.pi
     case("conditioned height", abs(height - 2 * (amplitude - floor)) < 1e-3,
          f"{height * 1e3:.2f} mV, {2 * (amplitude - floor) * 1e3:.0f} expected")
@@ -35,23 +36,23 @@ def main():
     case("centre", abs(centre - 0.5) < 2 / 256, f"{centre:.4f} UI")
 
     # without the DFE the tap closes the eye by 2 h1
-    height, _, _ = lane.eye_summary(*lane.conditioned_eye(t, v, bits, t_bit0, 0.0, skip=8, phases=256))
+    height, _, _ = measure.eye_summary(*measure.conditioned_eye(t, v, bits, t_bit0, 0.0, skip=8, phases=256))
     want = 2 * (amplitude - floor) - 2 * h1
     case("no-DFE height", abs(height - want) < 1e-3, f"{height * 1e3:.2f} mV, {want * 1e3:.0f} expected")
 
     # the wrong sign of h1 closes it by 4 h1
-    height, _, _ = lane.eye_summary(*lane.conditioned_eye(t, v, bits, t_bit0, -h1, skip=8, phases=256))
+    height, _, _ = measure.eye_summary(*measure.conditioned_eye(t, v, bits, t_bit0, -h1, skip=8, phases=256))
     want = 2 * (amplitude - floor) - 4 * h1
     case("h1 sign flipped", abs(height - want) < 1e-3, f"{height * 1e3:.2f} mV, {want * 1e3:.0f} expected")
 
     # a grid started 0.1 UI early moves the centre by 0.1 UI, not the width
-    height, centre, width = lane.eye_summary(*lane.conditioned_eye(t, v, bits, t_bit0 - 0.1 * UI, h1, skip=8, phases=256))
+    height, centre, width = measure.eye_summary(*measure.conditioned_eye(t, v, bits, t_bit0 - 0.1 * UI, h1, skip=8, phases=256))
     case("centre follows the grid", abs(centre - 0.6) < 2 / 256 and abs(width - want_width) < 2 / 256,
          f"centre {centre:.4f}, width {width:.4f}")
 
     # a closed eye has no width
     t, v = waveform(bits, t_bit0, amplitude, 0.25, h1)
-    height, _, width = lane.eye_summary(*lane.conditioned_eye(t, v, bits, t_bit0, h1, skip=8))
+    height, _, width = measure.eye_summary(*measure.conditioned_eye(t, v, bits, t_bit0, h1, skip=8))
     case("closed eye", height < 0 and width == 0.0, f"{height * 1e3:.1f} mV, {width} UI")
     return finish()
 

@@ -4,13 +4,13 @@ import sys
 import numpy as np
 
 from known import case, finish, raises
-import lane
+import lane_plan
 import phase
 import sources
 from model import analysis
 from model.pulse import Pulse
 
-UI = lane.UI
+UI = lane_plan.UI
 T_PEAK = 200e-12
 DECISION = 7e-12
 TCQ = 30e-12
@@ -29,7 +29,7 @@ def decide(t_wave, v_wave, delay, t0, n_bits):
     """Ideal slicers behind the rx_clk pins: E decides on CK8's rising crossings, O on its
     falling ones, each DECISION after the crossing; DE and DO hold a decision for two UI
     from TCQ after it. Returns (t, de, do)."""
-    first = sources.clock_first_rise(lane.T_CK + delay)
+    first = sources.clock_first_rise(lane_plan.T_CK + delay)
     t = np.arange(t0 - 4 * UI, t0 + (n_bits + 6) * UI, 0.5e-12)
     streams = []
     for shift in (0.0, UI):
@@ -43,13 +43,13 @@ def decide(t_wave, v_wave, delay, t0, n_bits):
 
 def phase_runs(shift):
     """Early and late runs of the ideal slicers when the characterised CK8-to-decision
-    delay is off by shift: figures through lane.clock_delay and phase's own plan."""
+    delay is off by shift: figures through lane_plan.clock_delay and phase's own plan."""
     pl = pulse()
     bits = sources.prbs7(phase.BITS)
-    t0 = lane.T_DATA
+    t0 = lane_plan.T_DATA
     width, offset = phase.offsets(pl, 0.0)
     _, _, centre = analysis.pattern_eye(pl)
-    placed = lane.clock_delay(t0, centre, DECISION + shift)
+    placed = lane_plan.clock_delay(t0, centre, DECISION + shift)
     delays = phase.clock_delays(placed, offset)
     t_wave, v_wave = phase.waveform(pl, bits, t0, t0 + (phase.BITS + 8) * UI)
     decided, where = {}, {}
@@ -58,7 +58,7 @@ def phase_runs(shift):
         times, got, _ = phase.reads(t, de, do, t0 + T_PEAK + phase.SETTLE_UI * UI)
         decided[name] = (times, got)
         # where the ideal slicer samples, against the eye centre, in UI
-        sample = sources.clock_first_rise(lane.T_CK + delays[name]) + DECISION
+        sample = sources.clock_first_rise(lane_plan.T_CK + delays[name]) + DECISION
         where[name] = ((sample - t0 - centre) / UI + 0.5) % 1.0 - 0.5
     early, late, skew = phase.paired(bits, t0, decided["early"], decided["late"], offset)
     return dict(width=width, offset=offset, early=early, late=late, skew=skew, where=where)
@@ -96,7 +96,7 @@ def main():
              r["early"][0] == 0 and r["late"][0] == 0, f"early {r['early']}, late {r['late']}")
 
     # reads: a stuck or inverted DE shows, missing decisions raise
-    pl, bits, t0 = pulse(), sources.prbs7(phase.BITS), lane.T_DATA
+    pl, bits, t0 = pulse(), sources.prbs7(phase.BITS), lane_plan.T_DATA
     t_wave, v_wave = phase.waveform(pl, bits, t0, t0 + (phase.BITS + 8) * UI)
     t, de, do = decide(t_wave, v_wave, 0.0, t0, phase.BITS)
     t_from = t0 + T_PEAK + phase.SETTLE_UI * UI

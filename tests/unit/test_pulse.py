@@ -4,10 +4,11 @@ import sys
 import numpy as np
 
 from known import case, finish, raises
-import lane
+import lane_plan
+from model import measure
 import sources
 
-UI = lane.UI
+UI = lane_plan.UI
 
 
 def pulse(delay, lag):
@@ -29,11 +30,11 @@ def fitted_cursors(bits, t_bit0, lag):
     t, v = line(bits, t_bit0, lag, 0.012)
     axis = np.arange(0, lag + 2e-9, UI / 32)
     truth = pulse(axis, lag)
-    window = lane.pulse_window(axis, truth)
-    lane.check_window(axis, truth, window, "model pulse")
-    delay, fit = lane.fit_pulse(t, v, bits, t_bit0, window, skip=24)
-    peak = lane.check_window(delay, fit, window, "fitted pulse")
-    n, h = lane.cursors(delay, fit, lag + 50e-12)
+    window = measure.pulse_window(axis, truth)
+    measure.check_window(axis, truth, window, "model pulse")
+    delay, fit = measure.fit_pulse(t, v, bits, t_bit0, window, skip=24)
+    peak = measure.check_window(delay, fit, window, "fitted pulse")
+    n, h = measure.cursors(delay, fit, lag + 50e-12)
     return delay, fit, truth, axis, peak - lag, h
 
 
@@ -58,12 +59,12 @@ def main():
     # a window that rests on the first channel's delay misses the later pulse
     t, v = line(bits, t_bit0, 1.65e-9, 0.0)
     axis = np.arange(0, 2e-9, UI / 32)
-    window = lane.pulse_window(axis, pulse(axis, 150e-12))
+    window = measure.pulse_window(axis, pulse(axis, 150e-12))
     case("pulse outside its window raises",
-         raises(lambda: lane.fit_pulse(t, v, bits, t_bit0, window, skip=40), lane.BenchError))
+         raises(lambda: measure.fit_pulse(t, v, bits, t_bit0, window, skip=40), measure.MeasureError))
     case("peak on the window's edge raises",
-         raises(lambda: lane.check_window(axis, pulse(axis, 150e-12), (50e-12, 250e-12), "pulse"),
-                lane.BenchError))
+         raises(lambda: measure.check_window(axis, pulse(axis, 150e-12), (50e-12, 250e-12), "pulse"),
+                measure.MeasureError))
     return finish()
 
 

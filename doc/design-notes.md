@@ -119,6 +119,34 @@ To shorten the run, a 5 ps maximum step was tried in place of 2 ps. The typical 
 "timestep too small" at 27.6 ns in the CK2 converter's follower. The step stays 2 ps (20 to 25
 CPU minutes a corner).
 
+### Whole lane from an operating point (CI time, open)
+The PRBS run and each phase run simulated their own 7 ns power-up before the clock. An
+operating point of the whole lane under the default solver failed at typical: Newton,
+dynamic and true gmin stepping and source stepping in 3 CPU minutes, then ngspice's own
+transient operating point ran past 5 CPU minutes and was stopped. That transient operating
+point at 10 ps steps over 8 ns found a point in 110 CPU s, but with the 100 nF and 100 pF
+couplings uncharged (the front end's input at 0.63 V, 4 SOA warnings at 2.49 V). With 1 pF
+couplings in its deck the front end settled, but clk_rx's common mode, on 0.9 pF through its
+5 kohm divider, reached 0.83 of 1.79 V and left 2 warnings of 1.66 V at t = 0. Holding the
+couplings by sources, and the phase pair's circuit even without them, drove a self-heating
+npn13G2 to a NaN temperature and the transient operating point stopped.
+
+A run started with uic from a power-up's node voltages stopped on its first time step (the
+devices' inner nodes at 0), and under KLU an .ic on a node that only the kit's compiled
+resistors reach has no matrix element (the run stops out of memory), so each .ic node now
+carries 1e-21 F. Without uic, ngspice holds every node at its .ic through the transient's
+operating point and solves only the inner nodes: the phase pair's circuit converges under
+KLU, and both phase runs now start from one shared power-up. For the whole lane that held
+point had not converged after 2.5 CPU minutes and was stopped, so the PRBS run keeps its own
+power-up and its clock at 7.2 ns.
+
+### Fixed run length on a board channel (B12)
+The PRBS run was 168 UI whatever the channel, so a channel of 1.35 ns more delay left 120
+bits at S0..S7. The run's length and its code phases now follow the model pulse's peak:
+past 8 UI they move by the rest, and the run never holds fewer than 17 words after the
+first the data can reach. The phase runs grow alike (known-answer test: the long channel
+delayed by 1 and 2 ns gives 136 bits compared, and 131 in the phase pair).
+
 ## Channels and sources
 
 ### Negative mutual capacitance
