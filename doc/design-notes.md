@@ -136,14 +136,17 @@ devices' inner nodes at 0), and under KLU an .ic on a node that only the kit's c
 resistors reach has no matrix element (the run stops out of memory), so each .ic node now
 carries 1e-21 F. Without uic, ngspice holds every node at its .ic through the transient's
 operating point and solves only the inner nodes: the phase pair's circuit converges under
-KLU, and both phase runs now start from one shared power-up. For the whole lane that held
-point had not converged after 2.5 CPU minutes and was stopped, so the PRBS run keeps its own
-power-up and its clock at 7.2 ns.
+KLU, and both phase runs now start from one shared power-up: the pair took 369 CPU s at
+typical (80 for the power-up, 144 and 145 for the runs) against 431 before, with the same
+figures (runs L5 and L6). For the whole lane that held point had not converged after 2.5 CPU
+minutes and was stopped, so the PRBS run keeps its own power-up and its clock at 7.2 ns
+(476 CPU s at typical against 514 before, for a deck 0.2 ns longer: no saving is claimed
+there).
 
 ### Fixed run length on a board channel (B12)
 The PRBS run was 168 UI whatever the channel, so a channel of 1.35 ns more delay left 120
 bits at S0..S7. The run's length and its code phases now follow the model pulse's peak:
-past 8 UI they move by the rest, and the run never holds fewer than 17 words after the
+past 8 UI they move by the rest, and the run always leaves room for 16 words after the
 first the data can reach. The phase runs grow alike (known-answer test: the long channel
 delayed by 1 and 2 ns gives 136 bits compared, and 131 in the phase pair).
 
