@@ -109,11 +109,10 @@ lint:
 timing:
 	$(MAKE) -C rtl timing
 
-# Longer sweep (not in CI yet): the logic through the stock OpenROAD flow at slow and fast,
-# bench flow of signoff/sweeps/flow.toml (about 95 CPU minutes, two cores)
+# The logic through the stock OpenROAD flow at slow and fast, bench flow of signoff/lane.toml
 .PHONY: flow
 flow:
-	$(SIGNOFF) sim signoff/sweeps/flow.toml flow --corner typical
+	$(SIGNOFF) sim signoff/lane.toml flow --corner typical
 
 # Longer sweep (not in CI): each block's shortest bench at the crossed corners, recorded in
 # the crossed-corners guide under doc/

@@ -180,6 +180,8 @@ def main():
     print(f"route_violations = {values['route_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.4f}")
+    print(f"wall_s = {wall:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
     return 0
 
 

@@ -4,7 +4,9 @@ set -eu
 cd "$(dirname "$0")/.."
 root=$(pwd)
 work="$root/build/flow"
-cores="${NUM_CORES:-2}"
+
+# Take every core the process may use unless NUM_CORES says otherwise
+cores="${NUM_CORES:-$(nproc)}"
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
