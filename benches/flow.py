@@ -141,10 +141,17 @@ def stages(work):
     return sorted({path.name.split(".")[0] for path in folder.glob("*.log")})
 
 
-def run_flow():
-    """Runs flow/run.sh and prints each stage as it starts; wall and CPU seconds."""
-    started = time.monotonic()
-    process = subprocess.Popen(["sh", str(RUN)], cwd=ROOT)
+def children_cpu():
+    """User and system seconds of the children that have ended so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_flow(run=RUN, work=WORK):
+    """Runs the flow script and prints each stage as it starts; wall and CPU seconds of this
+    run alone."""
+    started, cpu_before = time.monotonic(), children_cpu()
+    process = subprocess.Popen(["sh", str(run)], cwd=ROOT)
     seen, last_news = set(), started
     while True:
         try:
@@ -152,7 +159,7 @@ def run_flow():
             break
         except subprocess.TimeoutExpired:
             pass
-        for name in stages(WORK):
+        for name in stages(work):
             if name not in seen:
                 seen.add(name)
                 last_news = time.monotonic()
@@ -160,11 +167,9 @@ def run_flow():
         if time.monotonic() - last_news > QUIET_S:
             last_news = time.monotonic()
             progress(f"still running after {last_news - started:.0f} s")
-    wall = time.monotonic() - started
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    wall, cpu = time.monotonic() - started, children_cpu() - cpu_before
     if code != 0:
-        raise FlowError(f"flow/run.sh exited {code} after {wall:.0f} s")
+        raise FlowError(f"{Path(run).name} exited {code} after {wall:.0f} s")
     return wall, cpu
 
 

@@ -109,6 +109,15 @@ def main():
                                                          '"detailedroute__route__drc_errors": 2',
                                                          '"detailedroute__route__drc_errors": 0')})),
                     flow.FlowError))
+
+        # Time a run of known load, twice so that the first run's CPU can't count again
+        for attempt in ("first", "second"):
+            wall, cpu = flow.run_flow(CASES / "busy.sh", scratch / "busy")
+            case(f"CPU seconds of a known load, {attempt} run", 0.55 < cpu < 0.9, f"{cpu:.2f} s")
+            case(f"wall seconds of a known load, {attempt} run",
+                 1.15 < wall < 10 and wall - cpu > 0.45, f"{wall:.2f} s")
+        case("failing flow script fails",
+             raises(lambda: flow.run_flow(CASES / "fails.sh", scratch / "fails"), flow.FlowError))
     return finish()
 
 

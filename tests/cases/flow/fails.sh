@@ -1,0 +1,3 @@
+#!/bin/sh
+# A flow stand-in that fails
+exit 3
