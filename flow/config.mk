@@ -50,5 +50,9 @@ export HOLD_SLACK_MARGIN = 0.05
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(LOGIC_ROOT)/flow/fill.tcl
 
+# Reports
+# The clock skew report costs time at each stage's metrics and no figure reads it.
+export REPORT_CLOCK_SKEW = 0
+
 # Slack at each corner in the final report
 export POST_FINAL_REPORT_TCL = $(LOGIC_ROOT)/flow/corner_slack.tcl

@@ -789,6 +789,30 @@ is now 40 minutes and the runner's an hour, both only guards against a hang. Run
 ### The flow beside CI
 The logic's stock flow closes (run FL1) but costs about 95 CPU minutes, 52 minutes on two
 cores, most of it in detailed routing's pin access and repair passes (4,519 violations at the
-first pass, 0 after the fourth). CI took 86 minutes without it (run CI11), so the flow runs
-outside CI (`make flow`) until CI's time is cut or a run shows that both fit in CI's 120
-minutes.
+first pass, 0 after the fourth). CI took 86 minutes without it (run CI11), so the flow ran
+outside CI until CI's time was cut. It is now the bench flow of the lane configuration.
+
+## Logic flow
+
+### Placement density and routing time (runs FL3, FL4)
+A lower utilisation and density were meant to leave the router room. At 30 % and 0.45 (FL3)
+the first detailed-routing pass still left 4,308 violations (4,519 at 45 % and 0.60), while
+global routing filled only 26 % of Metal2 and 22 % of Metal3, so these violations do not come
+from congestion. FL3 then failed after routing. The longer wires gave one antenna net, and its
+diode found no free site because the fill is placed before detailed routing (DPL-0036). At
+55 % and 0.70 (FL4) the first pass took 27 CPU minutes against 17 at 0.45, and the run was
+stopped there. In FL5 (45 %, 0.60) the first four passes took 21.6, 16.5, 15.8 and 5.1 CPU
+minutes for 4,519, 1,879, 1,725 and 44 violations left, so the second and third passes cost
+nearly as much as the first whatever the count. The density stays at 45 % and 0.60, and the
+flow costs about 80 CPU minutes on a loaded machine (FL5), 65 of them in detailed routing.
+
+### Pin access in malloc (runs FL4, FL5)
+Pin access runs twice, in global and in detailed routing, at 7 to 9 CPU minutes each. perf
+showed about 40 % of its time in glibc's malloc and free. flow/run.sh now preloads jemalloc
+where the machine has it, which cut pin access to 4.3 and 5.2 CPU minutes (FL5) with the same
+routing and slack as FL1.
+
+### No room for antenna diodes after routing (open)
+The fill placed before detailed routing takes every free site, so the stock antenna repair
+after routing can't place a diode and stops the flow. The logic at 45 % and 0.60 has no
+antenna net after routing, but a change to the logic may bring one.
