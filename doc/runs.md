@@ -46,6 +46,22 @@ and the date and the neighbouring runs place it. Times that were not recorded ar
 | CI11 | `.ci/run` on a fresh clone, empty HOME | 5eaad3a | 8 cores, a two-core flow run (FL1) beside it for most of the run | 2026-12-21 | 86.3 min | 492 min (user time) | frontend SIGNOFF PASS; lane SIGNOFF OPEN, 37 of 41 spec items met (open: the three flow rows, soa_short at fast), 3 of 3 faults caught; `make test` 28 passed, 0 failed; `make test-run` 1 listed miss. The source of the README's and the datasheet's figures |
 | FL1 | `NUM_CORES=2 signoff sim signoff/lane.toml flow --corner typical` with the flow bench in the working tree's signoff/lane.toml (now signoff/sweeps/flow.toml) | 5eaad3a with flow/ and benches/flow.py in the working tree | 8 cores, load 10 to 27 | 2026-12-21 | 52 min | 95 min | the logic through the stock OpenROAD flow at slow and fast: 0 route violations, setup +0.149 ns (slow), hold +0.049 ns (fast) |
 | CI12 | `.ci/run` on a fresh clone, empty HOME | 5b169ab | 8 cores, idle | 2026-12-21 | 75.5 min | 528 min (user time) | the final check of the drawn front end's landing: frontend SIGNOFF PASS; lane SIGNOFF OPEN, 37 of 41 spec items met (the flow rows and soa_short on signoff/pending), 3 of 3 faults caught; `make test` 29 passed, 0 failed; `make test-run` 1 listed miss |
+| CI13 | `.ci/run` on a fresh clone, empty HOME | 16e8806 | 8 cores, idle | 2026-12-21 | 55.9 min | 324 min (user time) | frontend SIGNOFF PASS; lane SIGNOFF OPEN, 37 of 41 spec items met, 3 of 3 faults caught; `make test` 29 passed; the benches' own CPU lines give where its time went (CI time notes) |
+| FL2 | `NUM_CORES=8 signoff sim signoff/sweeps/flow.toml flow --corner typical` | 16e8806 | 8 cores, idle | 2026-12-21 | 14.4 min | 62.6 min | the flow alone, the same figures as FL1 |
+| FL3 | `NUM_CORES=3 signoff sim signoff/lane.toml flow --corner typical` | 3c51b15 with 30 % utilisation and 0.45 density | 8 cores, load 10 to 14 | 2026-12-21 | 41.6 min | 76.5 min | 4,308 violations after the first routing pass, 0 after routing, then one antenna net with no site for its diode (DPL-0036): failed |
+| FL4 | as FL3 | 3c51b15 with 55 % and 0.70 | 8 cores, load about 8 | 2026-12-21 | 25 min, stopped | about 53 min | stopped after the first routing pass: 4,908 violations, 26.9 CPU minutes for that pass |
+| FL5 | as FL3 | 659b347 with the flow/ of ecad2c5 (45 %, 0.60, jemalloc) | 8 cores, load 6 to 11 | 2026-12-21 | 37.7 min | 80.5 min | 0 route violations, 0 antenna nets, setup +0.149 ns (slow), hold +0.049 ns (fast); detailed routing 65.3 CPU minutes of it |
+| L5 | `signoff sim signoff/lane.toml lane --corner typical --samples 0` | 486c3dd | 8 cores, load 8 to 15 | 2026-12-21 | 17.3 min | 19.8 min | the lane before the benches' split: PRBS run 514 CPU s, phase pair 431 CPU s |
+| L6 | as L5 | 071961e | 8 cores, load 8 to 15 | 2026-12-21 | 12.0 min | 17.6 min | the lane after it: PRBS run 476 CPU s, phase pair 369 CPU s (one shared 80 s power-up); figures as in CI11 |
+| L7 | `signoff sim signoff/lane.toml lane_short --corner fast --samples 0` | 071961e | 8 cores, load 8 to 15 | 2026-12-21 | 17.4 min | 12.5 min | short channel at fast without the phase pair: 0 errors in 144 bits, 0 SOA warnings with signal |
+| L8 | `signoff sim signoff/lane.toml lane_20db --corner typical --samples 0` | 071961e | 8 cores, load 8 to 15 | 2026-12-21 | 16.8 min | 12.2 min | 20 dB channel without the phase pair: 0 errors in 136 bits |
+| L9 | `signoff sim signoff/lane.toml lane --corner slow_cold --samples 0` | 071961e | 8 cores, load 8 to 15 | 2026-12-21 | 15.7 min | 18.4 min | the long channel at slow_cold: figures as in CI11 |
+| TR1 | `TEST_JOBS=2 /usr/bin/time -v make test` | b99979e, R8 and R9 tests edited during the run | 8 cores, other runs going | 2026-12-21 | 25.3 min | 38.2 min | the review tests' cost before their cuts (R1 479, R3 357, F3/F4 279, F9 276, F5 236, R6 183 CPU s) |
+| TR1b | the R8 and R9 tests alone | 486c3dd | 8 cores, other runs going | 2026-12-21 | | 134 and 55 s | TR1's baseline for the two tests it ran edited: about 39.6 CPU minutes in all |
+| TR15 | `TEST_JOBS=1 /usr/bin/time -v make test` | a0f7aee | 8 cores, other runs going | 2026-12-21 | 26.1 min | 29.2 min | 29 passed, 0 failed after the review tests' cuts |
+| TR2 to TR16 | single review tests and `signoff sim signoff/lane.toml ctle --corner slow_cold` and `slow` (TR4, TR6) | b99979e to a0f7aee | 8 cores, other runs going | 2026-12-21 | | | each cut's figures against the old deck's (design notes, Review tests); TR7, TR9, TR10, TR13 and TR16 moved their figures and were undone |
+| CTD | a short deck of the front end, both CTLE stages, the buffer and the five slicers on the short channel at fast (not committed) | 486c3dd, and 486c3dd with the CTLE tails' drop and bypass (design notes, not in the tree) | 8 cores, other runs going | 2026-12-21 | about 35 s a code | | CTLE2's tails at 1.582 V (codes 0, 3) and 1.615 V (code 15), and 1.445 and 1.472 V with the tails' 77 ohm drop |
+| CT0 to CT15 | bench ctle at fast, slow and slow_cold, lane_short at fast and slow_cold, lane at slow_cold, the offset bench with two samples, and `benches/crossed.py --only ctle`, on the CTLE with its tails' drop and bypass | 486c3dd with that change (design notes, not in the tree) | 8 cores, other runs going | 2026-12-21 | | | the drop holds CTLE2's tails at 1.47 V and keeps the boost, but moves the offset bench's draws so that sample 1 misses offset_hot (24 mV, run CT11; the old circuit with dummy devices CT14 the same) |
 
 Runs made by the make targets are named after the target (for example "make lane") and are
 kept in build/signoff/ until the next run of the same bench. A figure from such a run is
