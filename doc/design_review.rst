@@ -3,7 +3,9 @@ Design review
 
 This table keeps the findings of the design review of the architecture (R1 to R12), the
 cases of the second review of the plan (C1 to C3), the findings of the review of the first
-lane (F1 to F13) and those of the review of the trained lane (T1 to T14). Each row gives the failing case, its severity, the fix or the reason for
+lane (F1 to F13), those of the review of the trained lane (T1 to T14) and those of the
+review of the drawn front end and the built specification (B1 to B12, of which only B12 is
+repaired yet, so only B12 has a row). Each row gives the failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Severity is *high* where the lane would fail a row
 of the specification or lose data, *medium* where a figure would be wrong or a margin thin,
 and *low* where only a bench or a document was wrong. Results are in README, with the run
@@ -346,6 +348,18 @@ and its row stays in signoff/pending.
        against the model's 307.0 mV, 11.6 % apart; bench ``lane_short`` in CI (run CI11,
        front end extracted): model_agreement_short 5.4 / 7.2 / 11.7 / 3.4 % at typical /
        slow / slow_cold / fast, 0 errors at every corner
+
+   * - B12
+     - The lane bench's PRBS run was fixed at 168 UI after a 7 ns clock start, so a 16 dB
+       board channel with about 1.35 ns of delay left 120 bits at S0..S7 and the bench
+       stopped: the lane was never judged on that channel.
+     - medium
+     - The run's length and its code phases follow the peak of the model's pulse through the
+       channel (benches/lane_plan.py), so at least 127 bits are compared whatever the
+       channel's delay; the phase decks likewise.
+     - tests/unit/test_run_length.py (the long channel delayed by 1 and by 2 ns: 136 bits
+       compared, the phase pair 131; the old fixed lengths fall short); runs L6 to L9; bench
+       ``lane`` in CI (run CI14)
 
 Crossed corners
 ---------------
