@@ -15,6 +15,7 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "lane"))
 import gen_lane  # noqa: E402
+import sources  # noqa: E402
 import spicelib  # noqa: E402
 
 # timing
@@ -125,7 +126,28 @@ def schedule(n_lead=N_LEAD, n_ramp=N_RAMP):
     return trim, hold
 
 
-def netlist(vcc, vdd):
+def clock_points(t_end):
+    """One leg of the bench clock about its common mode (V): -0.3 V until T_CK, then 25 ps
+    edges and 37.5 ps flats a period, held at its low level past t_end."""
+    pts = [(0.0, -0.3), (T_CK, -0.3)]
+    a = T_CK
+    while a < t_end:
+        pts += [(a + 25e-12, 0.3), (a + 62.5e-12, 0.3), (a + 87.5e-12, -0.3), (a + PER, -0.3)]
+        a += PER
+    return pts + [(a + 1e-9, -0.3)]
+
+
+def pwl_source(name, plus, minus, pts, sign=1.0):
+    """A B source with pwl(time, ...) of the points. It sets no breakpoints, where a PWL or
+    PULSE source cuts the time step at every corner of every clock edge."""
+    t = np.array([p[0] for p in pts], dtype=float)
+    v = sign * np.array([p[1] for p in pts], dtype=float)
+    if len(t) < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise BenchError(f"source {name}: points are not a waveform")
+    return f"B{name} {plus} {minus} V={sources.pwl_function(t, v)}"
+
+
+def netlist(vcc, vdd, t_end):
     s = []
     s.append("* supplies and reference, ramped from 0 at power-up")
     s.append(f"Vcc vcc 0 {ramp(vcc)}")
@@ -174,8 +196,8 @@ def netlist(vcc, vdd):
 
     s.append("* clock: bench source, 50 ohm a leg, DC at clk_rx's common mode")
     s.append(f"Vckcm ckcm 0 {ramp(f'{0.72 * vcc:.4f}')}")
-    s.append(f"Vckp cksrcp ckcm PULSE(-0.3 0.3 {T_CK:.4e} 25p 25p 37.5p 125p)")
-    s.append(f"Vckn cksrcn ckcm PULSE(0.3 -0.3 {T_CK:.4e} 25p 25p 37.5p 125p)")
+    s.append(pwl_source("ckp", "cksrcp", "ckcm", clock_points(t_end)))
+    s.append(pwl_source("ckn", "cksrcn", "ckcm", clock_points(t_end), -1.0))
     s.append("Rckp cksrcp ck8p 50")
     s.append("Rckn cksrcn ck8n 50")
     s.append("Xckrx ck8p ck8n ckhp ckhn vb vcc 0 clk_rx")
@@ -223,8 +245,9 @@ def netlist(vcc, vdd):
     return "\n".join(s) + "\n"
 
 
-def pwl_inj(pts, sign):
-    return " ".join(f"{t:.5e} {sign * v * LEG_PER_MV:.4f}" for t, v in [(0.0, 0.0)] + pts)
+def inj_points(pts):
+    """An injection program in leg volts, from zero at t = 0 and held after its end."""
+    return [(0.0, 0.0)] + [(t, v * LEG_PER_MV) for t, v in pts] + [(pts[-1][0] + 1e-9, 0.0)]
 
 
 def saved():
@@ -236,11 +259,12 @@ def saved():
 
 
 def deck(hdr, vcc, vdd, trim, hold):
+    t_end = max(tk(trim["end"]), tk(hold["end"]))
     text = ["offset bench: slicer trim at 25 C, residual at 0 and 100 C", hdr,
-            netlist(vcc, vdd),
+            netlist(vcc, vdd, t_end),
             "* injection programs, untrimmed and residual ramps: the gains pick one",
-            wrap(f"Vprog_t prog_t 0 PWL({pwl_inj(trim['inj'], 1)})").rstrip("\n"),
-            wrap(f"Vprog_h prog_h 0 PWL({pwl_inj(hold['inj'], 1)})").rstrip("\n"),
+            pwl_source("prog_t", "prog_t", "0", inj_points(trim["inj"])),
+            pwl_source("prog_h", "prog_h", "0", inj_points(hold["inj"])),
             "Rprog_t prog_t 0 1k",
             "Rprog_h prog_h 0 1k",
             "Einjp_t injp injp_h prog_t 0 1",

@@ -72,6 +72,44 @@ def main():
     case("trip beyond the ramp is a bound on its side", side == 1 and outside[0] >= 1,
          f"side {side}, {outside[0]} ramps out")
 
+    # the clock's B-source trapezoid against the PULSE it stands for: crossings, period, end
+    pts = offset.clock_points(2e-9)
+    times = np.array([q[0] for q in pts])
+    volts = np.array([q[1] for q in pts])
+    grid = np.arange(0.0, 2.2e-9, 0.05e-12)
+    ck = np.interp(grid, times, volts)
+    rise = grid[1:][(ck[:-1] < 0) & (ck[1:] >= 0)]
+    fall = grid[1:][(ck[:-1] >= 0) & (ck[1:] < 0)]
+    case("clock's first rising crossing at T0", abs(rise[0] - offset.T0) < 0.1e-12,
+         f"{1e12 * rise[0]:.2f} ps")
+    case("clock falls half a period after it rises", abs(fall[0] - rise[0] - offset.PER / 2) < 0.1e-12,
+         f"{1e12 * (fall[0] - rise[0]):.2f} ps")
+    case("clock period", np.allclose(np.diff(rise), offset.PER, atol=0.1e-12),
+         f"{1e12 * np.mean(np.diff(rise)):.2f} ps")
+    case("clock held low past its end", volts[-1] == volts[-2] == -0.3 and times[-1] > 2e-9)
+    phase = np.mod(grid - offset.T_CK, offset.PER)
+    shape = np.interp(phase, [0, 25e-12, 62.5e-12, 87.5e-12, offset.PER], [-0.3, 0.3, 0.3, -0.3, -0.3])
+    pulse = np.where(grid < offset.T_CK, -0.3, shape)
+    keep = grid < 2e-9
+    case("clock follows PULSE(-0.3 0.3 T_CK 25p 25p 37.5p 125p)",
+         np.max(np.abs(ck[keep] - pulse[keep])) < 1e-9, f"{np.max(np.abs(ck[keep] - pulse[keep])):.2e} V")
+
+    inj = offset.inj_points(hold["inj"])
+    case("injection program in leg volts, held at zero after it",
+         inj[0] == (0.0, 0.0) and inj[-1][1] == 0.0 and inj[-1][0] > inj[-2][0]
+         and abs(min(v for _, v in inj) + offset.PRESET * x * offset.LEG_PER_MV) < 1e-12,
+         f"{min(v for _, v in inj):.4f} V")
+    line = offset.pwl_source("ckn", "cksrcn", "ckcm", [(0.0, -0.3), (1e-9, 0.3)], -1.0)
+    case("B source names its nodes and negates the other leg",
+         line.startswith("Bckn cksrcn ckcm V=pwl(time,") and "0,0.3" in line and "1e-09,-0.3" in line,
+         line.replace("\n", " "))
+    case("points out of order raise",
+         raises(lambda: offset.pwl_source("x", "a", "0", [(1e-9, 0.0), (0.5e-9, 1.0)]), offset.BenchError))
+    case("no points raise", raises(lambda: offset.pwl_source("x", "a", "0", []), offset.BenchError))
+    case("a value that is not a number raises",
+         raises(lambda: offset.pwl_source("x", "a", "0", [(0.0, 0.0), (1e-9, float("nan"))]),
+                offset.BenchError))
+
     bits = offset.set_code(2, -21)
     case("offset code -21", "alter ec_o2s gain = 0" in bits and "alter ec_o2u1 gain = 1" in bits
          and "alter ec_o2u2 gain = 0" in bits and "alter ec_o2b0 gain = 1" in bits
