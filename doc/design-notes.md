@@ -503,6 +503,43 @@ At fast CTLE1's tails reached 1.62 V and the mux-latches' XQE3 and XQE4 1.69 and
 trim transient with cal set. No fix is recorded, and the offset bench has run only at typical
 since.
 
+### Operating point in place of the lead (CI time)
+An operating point of the bench's deck at full supplies took 116 CPU s (true gmin stepping, after
+dynamic gmin stepping failed) from nodesets of a 3 ns settling run, and failed after 340 CPU s
+from zero, where the 4 ns lead costs about 40. A settling run with the clock held at zero
+differential stopped on "timestep too small" at 40 and 100 ps steps, and at 20 ps at 0 C, so a
+static state settled over 25 ns costs more than the lead. Starting every node from the settling
+run's last state failed at the first time point. The bench keeps its lead.
+
+### Thermal nodes started hot (CI time)
+Thermal nodes started from an extrapolation of a 3 ns settling run, with an 8-clock lead, gave
+sample 1's op slicer -15.8 mV at 100 C (against -9.3 mV) and down trip points above the up ones:
+the static state misses the clocked heating by up to 20 %, and the rest still settles in the
+ramps. Not kept.
+
+### Residual at a settled lead (open)
+An 80-clock lead (heating about 89 % settled) moved sample 1's op slicer from trim code 18 to 17
+and its 100 C residual from -9.3 to -11.2 mV, over the 10 mV limit, while the untrimmed offsets
+moved by 0.7 mV at most. The offset rows are met at the bench's 32-clock lead, where the heating
+is about 65 % settled, and not yet in a settled state.
+
+### One DAC reading in place of the search (CI time)
+The trim code computed on a line through code 0 and one reading at the search's first code
+matched 13 of the 15 codes of three samples. At code 16 the two unary units give 2.1 mV a code
+against 2.0 mV at codes 18 to 24 (sample 1, op), which moves a code whose band edge lies near a
+code, so the bench still reads the DAC at the five codes of the search.
+
+### Clock edges as breakpoints (CI time)
+The PULSE clock cut the time step at each of its four corners a period. The clock and the
+injection programs are now B sources with pwl(), which set no breakpoints: 3713 points against
+4506 in the untrimmed ramps and 2796 against 3362 at 0 C, about a fifth less CPU a transient.
+Samples 1 to 3 keep their trim codes, their untrimmed offsets within 0.05 mV and their residuals
+within 0.17 mV, and all 20 samples meet both rows (run O7). Four of the 20 retried a 100 C run
+at 2 ps. A 4 ps step ran through at 0 C but turned om's hysteresis from +4.8 to -3.4 mV for 9 %
+less CPU, so the step stays at 3 ps. The bench still costs about 5.6 CPU minutes a sample on a
+busy machine, far from the 1-minute aim, because the lead, which no tried start replaces, and the
+ramps set its length.
+
 ## Crossed corners
 
 ### Runs X1 to X3b
