@@ -199,9 +199,9 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | command | what it does | time |
 |---|---|---|
 | `make setup` | installs the Python packages of requirements.txt (every target does it first) | |
-| `make test` | known-answer tests, the logic's lint, LMS equality, PRBS count and timing (no negative slack), the review tests; `TEST_JOBS=N` limits the parallel runs | about 30 CPU minutes |
+| `make test` | known-answer tests, the logic's lint, LMS equality, PRBS count and timing (no negative slack), the review tests, each with its wall and CPU time and the CPU total; `TEST_JOBS=N` limits the parallel runs | about 29 CPU minutes (TR15, a loaded machine) |
 | `make model` | the model bench at typical: block characterisation, peak distortion, budget | about 3 CPU minutes |
-| `make lane` | the transistor lane at typical: characterisation, model, RTL training, PRBS7 run with the phase deck beside it, comparison | about 25 minutes |
+| `make lane` | the transistor lane at typical: characterisation, model, RTL training, PRBS7 run with the phase pair beside it, comparison | about 12 minutes, 18 CPU minutes (L6) |
 | `make plots` | every plot in doc/img from one run: the last `make lane` by default, or the run folder PLOT_DIR named PLOT_RUN, at the corners PLOT_CORNERS | a few minutes |
 | `make logic` | the logic bench around the model file | about 3 minutes |
 | `make model-params` | the model file that the logic bench reads (tests/cases/model_params_typical.json) and the bathtub plot, from one model run at typical | about 3 CPU minutes |
@@ -211,10 +211,10 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make layout-plot` | redraws doc/img/fe_layout.png from the GDS | seconds |
 | `make signoff` | `signoff run` on both configurations; it takes all 8 cores | about 86 minutes (CI11) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
-| `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 6 CPU minutes a sample (CI9, 8 cores busy) |
+| `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 5.6 CPU minutes a sample (O7, 8 cores busy) |
 | `make timing` | the logic's timing before layout: Yosys on sg13g2_stdcell, OpenSTA at the slow and fast Liberty with a 5 % derate and ideal clocks; prints the cell area and the worst setup and hold slack at each | |
 | `make ramp` | the ramp bench at SIM_CORNER (typical by default): the long channel's model through 0 to 100 C over 10 ms, codes tracking and frozen, and doc/img/ramp_CORNER.png | about 9 CPU minutes |
-| `make flow` | longer run, not in CI yet: the logic through the stock OpenROAD flow at slow and fast (flow/run.sh, bench flow of signoff/sweeps/flow.toml) | about 95 CPU minutes, two cores |
+| `make flow` | the logic through the stock OpenROAD flow at slow and fast (flow/run.sh, bench flow of signoff/lane.toml, part of every sign-off run), on every core unless NUM_CORES says otherwise | about 63 CPU minutes idle (FL2), 80 on a loaded machine (FL5) |
 | `make lane-corners` | longer sweep: the lane bench at every corner, one after another, each result in doc/sweeps/ | |
 | `make crossed` | longer sweep: each block's shortest bench at the crossed corners | |
 

@@ -62,6 +62,10 @@ and the date and the neighbouring runs place it. Times that were not recorded ar
 | TR2 to TR16 | single review tests and `signoff sim signoff/lane.toml ctle --corner slow_cold` and `slow` (TR4, TR6) | b99979e to a0f7aee | 8 cores, other runs going | 2026-12-21 | | | each cut's figures against the old deck's (design notes, Review tests); TR7, TR9, TR10, TR13 and TR16 moved their figures and were undone |
 | CTD | a short deck of the front end, both CTLE stages, the buffer and the five slicers on the short channel at fast (not committed) | 486c3dd, and 486c3dd with the CTLE tails' drop and bypass (design notes, not in the tree) | 8 cores, other runs going | 2026-12-21 | about 35 s a code | | CTLE2's tails at 1.582 V (codes 0, 3) and 1.615 V (code 15), and 1.445 and 1.472 V with the tails' 77 ohm drop |
 | CT0 to CT15 | bench ctle at fast, slow and slow_cold, lane_short at fast and slow_cold, lane at slow_cold, the offset bench with two samples, and `benches/crossed.py --only ctle`, on the CTLE with its tails' drop and bypass | 486c3dd with that change (design notes, not in the tree) | 8 cores, other runs going | 2026-12-21 | | | the drop holds CTLE2's tails at 1.47 V and keeps the boost, but moves the offset bench's draws so that sample 1 misses offset_hot (24 mV, run CT11; the old circuit with dummy devices CT14 the same) |
+| O5 | `signoff sim signoff/lane.toml offset --corner typical --samples 3 -j 2` | 486c3dd | 8 cores, load about 12 | 2026-12-21 | 19.4 min | 21.9 min | the offset bench's baseline for samples 1 to 3 (410, 485 and 412 CPU s) |
+| O6 | `python3 benches/offset.py --lead 80` on sample 1's header and netlist | 486c3dd | 8 cores, other runs going | 2026-12-21 | 9.7 min | 9.5 min | sample 1 with the latches' heating about 89 % settled: slicer O+ trims to 17, its 100 C residual -11.2 mV |
+| O7 | `signoff sim signoff/lane.toml offset --corner typical -j 2` | 45c2303 | 8 cores, load 6 to 12 | 2026-12-21 | 57.8 min | 112.5 min | the offset bench with B-source clock and injection, 20 samples: offset_cold 1.42 to 6.74 mV, offset_hot 2.84 to 9.50 mV, 0 SOA warnings; samples 1 to 3 as O5 within 0.17 mV |
+| O8 to O11 | the offset deck from an operating point, from a held settling run, with thermal nodes started hot, and one 0 C transient with three sources (scratch scripts, not committed) | 45c2303 | 8 cores, other runs going | 2026-12-21 | | | each start and source against the 32-clock lead (design notes, Offset bench) |
 
 Runs made by the make targets are named after the target (for example "make lane") and are
 kept in build/signoff/ until the next run of the same bench. A figure from such a run is
