@@ -891,6 +891,16 @@ showed about 40 % of its time in glibc's malloc and free. flow/run.sh now preloa
 where the machine has it, which cut pin access to 4.3 and 5.2 CPU minutes (FL5) with the same
 routing and slack as FL1.
 
+### Metal2 shorts beside the pins (run FL6)
+The first detailed-routing pass left 4,519 violations, 1,652 shorts and 1,338 spacing faults of
+them on Metal2, while global routing had filled Metal2 and Metal3 to 34 and 29 % and Metal4 and
+Metal5 to 3 and 0.7 %. The congestion that mattered was beside the pins, which the global
+router does not see. Metal2 and Metal3 now keep 55 % of their tracks from it (30 % before):
+the first pass leaves 2,865 violations, the passes take 12.7, 11.7, 10.3 and 2.9 CPU minutes,
+0 are left after the fourth, and detailed routing costs 43 CPU minutes against 65 (FL5). Setup
+slack at slow is +0.172 ns and hold slack at fast +0.045 ns. Metal2 alone at 50 % left 981
+violations after the third pass and was stopped.
+
 ### No room for antenna diodes after routing (open)
 The fill placed before detailed routing takes every free site, so the stock antenna repair
 after routing can't place a diode and stops the flow. The logic at 45 % and 0.60 has no
