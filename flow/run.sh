@@ -6,7 +6,8 @@ root=$(pwd)
 work="$root/build/flow"
 
 # Take every core the process may use unless NUM_CORES says otherwise
-cores="${NUM_CORES:-$(nproc)}"
+# nproc reads OMP_NUM_THREADS, which signoff sets to 1 for a bench, so it is asked without it.
+cores="${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}"
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 

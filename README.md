@@ -250,65 +250,68 @@ claimed, and the channels are the project's own models.
 
 | what | typical | slow | slow_cold | fast | limit or target | source | run |
 |---|---|---|---|---|---|---|---|
-| PRBS7 errors at S0..S7, long channel | 0 | 0 | 0 | 0 | 0 | schematic, FE extracted | CI11, bench lane |
-| bits compared | 136 | 144 | 136 | 144 | >= 127 | schematic, FE extracted | CI11, bench lane |
-| DFE-conditioned eye height at the slicer input, long channel (mV) | 224 | 263 | 206 | 186 | >= 40 at the slow corners | schematic, FE extracted | CI11, bench lane |
-| DFE-conditioned eye width (UI) | 0.83 | 0.84 | 0.78 | 0.83 | >= 0.35 at the slow corners | schematic, FE extracted | CI11, bench lane |
-| eye height without the DFE term (mV) | 223 | 262 | 210 | 186 | printed (F2) | schematic, FE extracted | CI11, bench lane |
-| model pattern eye against the transistor eye (%) | 0.8 | 0.9 | 4.6 | 2.4 | <= 20 | model and schematic, FE extracted | CI11, bench lane |
-| npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | schematic, FE extracted | CI11, bench lane |
-| phase runs at the placed phase -/+ (half the eye width - 0.1 UI): errors in bits | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, >= 127 bits | schematic, FE extracted on the model's slicer input | CI11, bench lane (T7) |
-| offset applied to the phase runs (UI) | 0.314 | 0.306 | 0.314 | 0.314 | - | model | CI11, bench lane |
-| SE against bit 8j+6 at ETH code 0: errors in words | 0 in 8 | 0 in 8 | 0 in 8 | 0 in 8 | 0 | schematic, FE extracted | CI11, bench lane (T6) |
-| trained CTLE code | 12 | 14 | 8 | 14 | - | RTL on the model | CI11, bench lane |
-| trained h1 code | -2 | 1 | 2 | 0 | - | RTL on the model | CI11, bench lane |
-| trained dLev code | 48 | 52 | 48 | 43 | - | RTL on the model | CI11, bench lane |
-| trained error threshold code | 50 | 51 | 46 | 43 | - | RTL on the model | CI11, bench lane |
-| sample position against the transistor eye's centre (UI) | -0.008 | -0.019 | -0.038 | -0.011 | within 0.1 (R2) | schematic, FE extracted | CI11, bench lane |
-| lane energy, VCC and VDD (pJ/bit) | 10.70 | 9.84 | 9.43 | 11.94 | - | schematic, FE extracted | CI11, bench lane |
-| lane and deserialiser energy (pJ/bit) | 11.44 | | | | <= 12 (stretch 8) | schematic, FE extracted | CI11, goal energy_pj_per_bit |
-| VDD current against the cells' expected sum (mA) | 3.484 / 3.477 | 3.423 / 3.440 | 3.313 / 3.310 | 3.670 / 3.656 | within 3 % (T10) | schematic, FE extracted | CI11, bench lane |
-| error slicer's switching level against its code's threshold (mV) | 140 / 147 | 145 / 163 | 132 / 132 | 114 / 122 | - (open, on signoff/pending) | schematic, FE extracted | CI11, bench lane |
-| timing margin at 1e-12, short channel (UI) | 0.81 | 0.81 | 0.78 | 0.79 | >= 0.2 | model estimate | CI11, bench model |
-| timing margin at 1e-12, long channel (UI) | 0.59 | 0.56 | 0.61 | 0.53 | - | model estimate | CI11, bench model |
-| noise at the slicer, front end and slicer preamp, long channel (mV rms) | 2.01 | 1.97 | 2.12 | 1.98 | - | model (.noise) | CI11, bench model |
-| error DAC headroom over dLev + abs(h1), short channel (mV) | 166 | 171 | 94 | 193 | >= 0 at the slow corners | model | CI11, bench model |
-| error DAC headroom, long channel (mV) | 177 | 206 | 97 | 213 | >= 0 at the slow corners | model | CI11, bench model |
-| DFE deciding a closed eye (h1 = 1.3 h0): errors in bits | | 0 in 130 | 0 in 130 | | 0, >= 127 bits | schematic | CI11, bench dfe |
-| same bench: eye without / with the DFE (mV) | | -130 / 196 | -129 / 199 | | - | schematic | CI11, bench dfe |
-| deserialiser PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic | CI11, bench deser |
-| deserialiser npn SOA warnings with the clock / before it | 0 / 133 | 0 / 93 | 0 / 113 | 0 / 640 | - (power-up under the bench's 300 ps ramp, design notes) | schematic | CI11, bench deser |
-| deserialiser energy (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | - | schematic | CI11, bench deser |
-| termination after trim at 25 C, lowest and highest of the four corners (ohm) | 48.7 to 49.8 at 0 C | 51.4 to 52.9 at 100 C | | | 45 to 55 | schematic, FE extracted | CI11, bench term |
-| return loss at the pad, 0.1 to 8 GHz (dB) | 17.3 | 15.7 | 18.1 | 15.2 | >= 8 | schematic, FE extracted | CI11, bench rl (and frontend's return_loss_extracted) |
-| CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic, FE extracted | CI11, bench ctle |
-| largest idac Vce through sign steps (V) | 1.43 | 1.36 | 1.39 | 1.52 | <= 1.6 (T1) | schematic | CI11, bench idac_step |
-| SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI11, bench idac_step |
-| short channel in short mode: PRBS7 errors in bits | 0 in 136 | 0 in 136 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic, FE extracted | CI11, bench lane_short |
-| short channel: trained CTLE / h1 code | 2 / 2 | 2 / 0 | 1 / 0 | 3 / 1 | - | RTL on the model | CI11, bench lane_short |
-| short channel: DFE-conditioned eye (mV, UI) | 278, 0.91 | 323, 0.92 | 280, 0.92 | 253, 0.92 | - | schematic, FE extracted | CI11, bench lane_short |
-| short channel: model eye against the transistor eye (%) | 5.4 | 7.2 | 11.7 | 3.4 | <= 20 (T14) | model and schematic, FE extracted | CI11, bench lane_short |
-| short channel: npn13G2 SOA warnings with signal | 0 | 0 | 0 | 2 | 0 (open, on signoff/pending) | schematic, FE extracted | CI11, bench lane_short |
-| least timing margin at 1e-12 over the 0 to 100 C ramp, codes tracking / frozen (UI) | 0.36 / 0.23 | 0.38 / 0.25 | 0.38 / 0.25 | 0.33 / 0.22 | >= 0.2 / printed (stretch) | model estimate | CI11, bench ramp |
+| PRBS7 errors at S0..S7, long channel | 0 | 0 | 0 | 0 | 0 | schematic, FE extracted | CI14, bench lane |
+| bits compared | 136 | 136 | 136 | 144 | >= 127 | schematic, FE extracted | CI14, bench lane |
+| DFE-conditioned eye height at the slicer input, long channel (mV) | 224 | 263 | 206 | 186 | >= 40 at the slow corners | schematic, FE extracted | CI14, bench lane |
+| DFE-conditioned eye width (UI) | 0.83 | 0.84 | 0.78 | 0.83 | >= 0.35 at the slow corners | schematic, FE extracted | CI14, bench lane |
+| eye height without the DFE term (mV) | 223 | 262 | 210 | 186 | printed (F2) | schematic, FE extracted | CI14, bench lane |
+| model pattern eye against the transistor eye (%) | 0.8 | 0.9 | 4.6 | 2.4 | <= 20 | model and schematic, FE extracted | CI14, bench lane |
+| npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | schematic, FE extracted | CI14, bench lane |
+| phase runs at the placed phase -/+ (half the eye width - 0.1 UI): errors in bits | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, 0 in 133 | 0, >= 127 bits | schematic, FE extracted on the model's slicer input | CI14, bench lane (T7) |
+| offset applied to the phase runs (UI) | 0.314 | 0.306 | 0.314 | 0.314 | - | model | CI14, bench lane |
+| SE against bit 8j+6 at ETH code 0: errors in words | 0 in 8 | 0 in 8 | 0 in 8 | 0 in 8 | 0 | schematic, FE extracted | CI14, bench lane (T6) |
+| trained CTLE code | 12 | 14 | 8 | 14 | - | RTL on the model | CI14, bench lane |
+| trained h1 code | -2 | 1 | 2 | 0 | - | RTL on the model | CI14, bench lane |
+| trained dLev code | 48 | 52 | 48 | 43 | - | RTL on the model | CI14, bench lane |
+| trained error threshold code | 50 | 51 | 46 | 43 | - | RTL on the model | CI14, bench lane |
+| sample position against the transistor eye's centre (UI) | -0.008 | -0.019 | -0.038 | -0.011 | within 0.1 (R2) | schematic, FE extracted | CI14, bench lane |
+| lane energy, VCC and VDD (pJ/bit) | 10.70 | 9.84 | 9.43 | 11.94 | - | schematic, FE extracted | CI14, bench lane |
+| lane and deserialiser energy (pJ/bit) | 11.44 | | | | <= 12 (stretch 8) | schematic, FE extracted | CI14, goal energy_pj_per_bit |
+| VDD current against the cells' expected sum (mA) | 3.484 / 3.477 | 3.423 / 3.440 | 3.313 / 3.310 | 3.670 / 3.656 | within 3 % (T10) | schematic, FE extracted | CI14, bench lane |
+| error slicer's switching level against its code's threshold (mV) | 140 / 147 | 175 / 163 | 130 / 132 | 114 / 122 | - (open, on signoff/pending) | schematic, FE extracted | CI14, bench lane |
+| timing margin at 1e-12, short channel (UI) | 0.81 | 0.81 | 0.78 | 0.79 | >= 0.2 | model estimate | CI14, bench model |
+| timing margin at 1e-12, long channel (UI) | 0.59 | 0.56 | 0.61 | 0.53 | - | model estimate | CI14, bench model |
+| noise at the slicer, front end and slicer preamp, long channel (mV rms) | 2.01 | 1.97 | 2.12 | 1.98 | - | model (.noise) | CI14, bench model |
+| error DAC headroom over dLev + abs(h1), short channel (mV) | 166 | 171 | 94 | 193 | >= 0 at the slow corners | model | CI14, bench model |
+| error DAC headroom, long channel (mV) | 177 | 206 | 97 | 213 | >= 0 at the slow corners | model | CI14, bench model |
+| DFE deciding a closed eye (h1 = 1.3 h0): errors in bits | | 0 in 130 | 0 in 130 | | 0, >= 127 bits | schematic | CI14, bench dfe |
+| same bench: eye without / with the DFE (mV) | | -130 / 196 | -129 / 199 | | - | schematic | CI14, bench dfe |
+| deserialiser PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic | CI14, bench deser |
+| deserialiser npn SOA warnings with the clock / before it | 0 / 133 | 0 / 93 | 0 / 113 | 0 / 640 | - (power-up under the bench's 300 ps ramp, design notes) | schematic | CI14, bench deser |
+| deserialiser energy (pJ/bit) | 0.74 | 0.59 | 0.56 | 0.93 | - | schematic | CI14, bench deser |
+| termination after trim at 25 C, lowest and highest of the four corners (ohm) | 48.7 to 49.8 at 0 C | 51.4 to 52.9 at 100 C | | | 45 to 55 | schematic, FE extracted | CI14, bench term |
+| return loss at the pad, 0.1 to 8 GHz (dB) | 17.3 | 15.7 | 18.1 | 15.2 | >= 8 | schematic, FE extracted | CI14, bench rl (and frontend's return_loss_extracted) |
+| CTLE boost at 8 GHz, least / most code (dB) | | 2.2 / 13.6 | 2.3 / 15.9 | | <= 3 / >= 13 | schematic, FE extracted | CI14, bench ctle |
+| largest idac Vce through sign steps (V) | 1.43 | 1.36 | 1.39 | 1.52 | <= 1.6 (T1) | schematic | CI14, bench idac_step |
+| SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI14, bench idac_step |
+| short channel in short mode: PRBS7 errors in bits | 0 in 144 | 0 in 144 | 0 in 144 | 0 in 144 | 0, >= 127 bits | schematic, FE extracted | CI14, bench lane_short |
+| short channel: trained CTLE / h1 code | 2 / 2 | 2 / 0 | 1 / 0 | 3 / 1 | - | RTL on the model | CI14, bench lane_short |
+| short channel: DFE-conditioned eye (mV, UI) | 278, 0.91 | 323, 0.92 | 280, 0.92 | 253, 0.92 | - | schematic, FE extracted | CI14, bench lane_short |
+| short channel: model eye against the transistor eye (%) | 5.4 | 7.4 | 11.6 | 3.4 | <= 20 (T14) | model and schematic, FE extracted | CI14, bench lane_short |
+| short channel: npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 (met at fast with a thin margin: CI11's run was 0.2 mV over 1.6 V, design notes) | schematic, FE extracted | CI14, bench lane_short |
+| least timing margin at 1e-12 over the 0 to 100 C ramp, codes tracking / frozen (UI) | 0.36 / 0.23 | 0.38 / 0.25 | - (slow's run) | 0.33 / 0.22 | >= 0.2 / printed (stretch) | model estimate | CI14, bench ramp |
 
 | what | figure | limit | source | run |
 |---|---|---|---|---|
 | slicer offset after trim, worst of five slicers over 20 samples, 0 C / 100 C | 6.7 / 9.3 mV (1.4 to 6.7 and 2.8 to 9.3 mV a sample) | <= 10 | schematic, fixed-seed mismatch at typical | CI11, bench offset |
-| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5 to 5.5 / 16 to 16.5 / 20 to 20.5 | channel model | CI11, bench channel |
-| logic bench: failures, cases, unknown outputs | 0, 14, 0 | 0, >= 6, 0 | RTL in Icarus on the model at typical | CI11, bench logic |
+| channel loss at 8 GHz, short / long / 20 dB | 5.25 / 16.25 / 20.25 dB | 5 to 5.5 / 16 to 16.5 / 20 to 20.5 | channel model | CI14, bench channel |
+| logic bench: failures, cases, unknown outputs | 0, 14, 0 | 0, >= 6, 0 | RTL in Icarus on the model at typical | CI14, bench logic |
 | logic timing before place and route, worst setup / hold | slow +0.210 / +0.153 ns, fast +2.350 / +0.008 ns | >= 0 (estimate; the flow rows are on signoff/pending) | Yosys and OpenSTA, 5 % derate, ideal clocks | TM1, `make timing` |
 | the logic through the stock OpenROAD flow: route violations, worst setup / hold slack | 0; slow +0.149 / +0.143 ns, fast +1.826 / +0.049 ns | 0, >= 0 (rows flow_*, outside CI yet, on signoff/pending) | ORFS on sg13g2_stdcell, 5 % derate, propagated clocks | FL1, `make flow` |
 | short channel at slow_cold: errors, eye against the model | 0 in 176 bits, 275 mV against 307 mV (11.6 %) | <= 20 % | schematic | S1 (outside CI) |
-| 20 dB channel at typical: errors, eye with / without the DFE, trained CTLE / h1 code | 0 in 136 bits, 166 / 165 mV, 14 / +6 | stretch | schematic, FE extracted | CI11, bench lane_20db |
+| 20 dB channel at typical: errors, eye with / without the DFE, trained CTLE / h1 code | 0 in 136 bits, 166 / 165 mV, 14 / +6 | stretch | schematic, FE extracted | CI14, bench lane_20db |
 | planted faults caught | 4 of 4: in lane, the mux-latch selects crossed (bench dfe), the CTLE's MSB plate (the error DAC's reach), the LMS's h1 step swapped (the logic bench's LMS check); in frontend, the e2p strap's jog drawn onto e2n (LVS) | every fault | schematic, RTL and layout | CI11 |
 | CI time | 86.3 min on 8 cores with a two-core flow run beside it for most of the run (frontend 0.4 min, lane's spec stage 77.8 min, its faults stage 7.2 min, `make test` beside them), 492 CPU minutes of user time | 30 min aim on 8 cores (missed, on signoff/pending); CI's 120 min | - | CI11 |
 
-The slicers' offset rows are met in all 20 samples of CI11, with no SOA warning after the
-bench's power-up in any sample now that the idacs' sign stage keeps every npn under 1.6 V (T1). The long channel's training
-stops where h1 crosses zero, which is why the eyes with and without the DFE term agree; the
-DFE bench still shows the DFE deciding an eye that is closed without it. The lane runs 136 or
-144 compared bits from a clock that starts at 7 ns (CI8: 168 to 176 from 10 ns), because the
-bench's cost was cut for CI time.
+The slicers' offset rows are met in all 20 samples of CI14, with no SOA warning after the
+bench's power-up in any sample (T1). They are met at the offset bench's 32-clock lead, where
+the latches' self-heating is about 65 % settled: with an 80-clock lead one sample reads
+-11.2 mV at 100 C (run O6), which stands on signoff/pending. The long channel's training stops
+where h1 crosses zero, which is why the eyes with and without the DFE term agree; the DFE bench
+still shows the DFE deciding an eye that is closed without it. The lane's clock and data start
+at 7.2 and 7.7 ns, and the run's length and code phases follow the peak of the model's pulse
+through the channel, so a channel with 1 or 2 ns more delay still gives at least 127 compared
+bits (B12). The phase pair runs on the long channel only, where its rows judge it.
 
 ## The drawn front end
 

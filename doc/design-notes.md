@@ -855,7 +855,7 @@ then gives slicer O+ 58.6 mV untrimmed, beyond the trim's reach, and 24 mV at 10
 The old circuit with eight dummy devices of the same kinds draws the same (run CT14). The
 trim's range must first cover that spread. The lane bench's clock and data start 0.2 ns later
 with the new run plan (7.2 and 7.7 ns), and with it the short channel at fast printed no warning (run L7),
-so the row is met by under 1 mV.
+so the row is met with a thin margin (CI11's warnings were 0.1 and 0.2 mV over 1.6 V).
 
 ## Sign-off runs
 
