@@ -234,8 +234,8 @@ runs (doc/runs.md).
 
 Run CI14 simulated the extracted front end with every other block as a schematic; rows whose
 benches do not include the front end read "schematic". The model rows are characterised on the
-same circuits. soa_short is met at fast with a thin margin (CTLE2's tails came within 0.2 mV of
-1.6 V just after the data start in CI11, design notes). The flow rows come from the bench flow inside CI14's
+same circuits. soa_short is met at fast with a thin margin (in CI11 CTLE2's tails passed 1.6 V by
+0.2 mV just after the data start, design notes). The flow rows come from the bench flow inside CI14's
 sign-off. The offset rows are met at the offset bench's 32-clock lead, where the latches' heating
 is about 65 % settled, and the project's list of open items records that one sample misses
 offset_hot at an 80-clock lead (run O6).
