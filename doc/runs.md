@@ -67,6 +67,7 @@ and the date and the neighbouring runs place it. Times that were not recorded ar
 | O7 | `signoff sim signoff/lane.toml offset --corner typical -j 2` | 45c2303 | 8 cores, load 6 to 12 | 2026-12-21 | 57.8 min | 112.5 min | the offset bench with B-source clock and injection, 20 samples: offset_cold 1.42 to 6.74 mV, offset_hot 2.84 to 9.50 mV, 0 SOA warnings; samples 1 to 3 as O5 within 0.17 mV |
 | O8 to O11 | the offset deck from an operating point, from a held settling run, with thermal nodes started hot, and one 0 C transient with three sources (scratch scripts, not committed) | 45c2303 | 8 cores, other runs going | 2026-12-21 | | | each start and source against the 32-clock lead (design notes, Offset bench) |
 | FL6 | ORFS from the floorplan on FL5's synthesis, `make route`, then the remaining stages, NUM_CORES=3, jemalloc, in a scratch copy with Metal2 and Metal3 at 55 % | ecad2c5 with flow/fastroute.tcl as committed after it | 8 cores, load about 5 | 2026-12-21 | 22 min | 56 min | 0 route violations, 0 antenna nets, setup +0.172 ns (slow), hold +0.045 ns (fast); detailed routing 43 CPU minutes; Metal2 alone at 50 % was stopped after the third pass with 981 violations |
+| FL7 | `signoff sim signoff/lane.toml flow --corner typical` (the bench's own core choice: 8 threads) | 40aab09 with flow/run.sh's nproc without OMP_NUM_THREADS (committed after it) | 8 cores, CI14's flow and faults beside it | 2026-12-21 | 15.0 min | 60.9 min | 0 route violations, setup +0.172 ns (slow), hold +0.045 ns (fast); the first routing pass left 2,865 violations, as CI14's one-thread flow did |
 
 Runs made by the make targets are named after the target (for example "make lane") and are
 kept in build/signoff/ until the next run of the same bench. A figure from such a run is
