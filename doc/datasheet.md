@@ -184,53 +184,56 @@ runs (doc/runs.md).
 
 | row | what | limit | typical | slow | slow_cold | fast | source | run |
 |---|---|---|---|---|---|---|---|---|
-| prbs_typical | PRBS7 errors, long channel (bits) | 0 | 0 | - | - | - | extracted front end | CI11, bench lane |
-| prbs_corners | the same at every corner (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end | CI11, bench lane |
-| prbs_bits | bits compared | >= 127 | 136 | 144 | 136 | 144 | extracted front end | CI11, bench lane |
-| eye_height | DFE-conditioned eye height at the slicer input (mV) | >= 40 | - | 263 | 206 | - | extracted front end | CI11, bench lane |
-| eye_width | DFE-conditioned eye width (UI) | >= 0.35 | - | 0.84 | 0.78 | - | extracted front end | CI11, bench lane |
-| model_agreement | model eye against the transistor eye (%) | <= 20 | 0.8 | 0.9 | 4.6 | 2.4 | model and extracted front end | CI11, bench lane |
-| soa | npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | extracted front end | CI11, bench lane |
-| energy_lane (stretch) | lane energy (pJ/bit) | summed under Energy | 10.70 | - | - | - | extracted front end | CI11, bench lane |
-| phase_early (project) | errors with CK8 early by half the eye width - 0.1 UI (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end on the model's slicer input | CI11, bench lane |
-| phase_late (project) | the same, late (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end on the model's slicer input | CI11, bench lane |
-| phase_bits (project) | bits compared, fewer of the two runs | >= 127 | 133 | 133 | 133 | 133 | extracted front end on the model's slicer input | CI11, bench lane |
-| prbs_20db (stretch) | PRBS7 errors, 20 dB channel (bits) | 0 | 0 | - | - | - | extracted front end | CI11, bench lane_20db |
-| prbs_20db_bits (stretch) | bits compared | >= 127 | 136 | - | - | - | extracted front end | CI11, bench lane_20db |
-| prbs_short (project) | PRBS7 errors, short channel in short mode (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end | CI11, bench lane_short |
-| prbs_short_bits (project) | bits compared | >= 127 | 136 | 136 | 144 | 144 | extracted front end | CI11, bench lane_short |
-| model_agreement_short (project) | model eye against the transistor eye, short channel (%) | <= 20 | 5.4 | 7.2 | 11.7 | 3.4 | model and extracted front end | CI11, bench lane_short |
-| soa_short (project) | npn13G2 SOA warnings, short channel | 0 | 0 | 0 | 0 | 2 (missed) | extracted front end | CI11, bench lane_short |
-| dfe_errors (project) | PRBS7 errors through the DFE with h1 = 1.3 h0, eye closed without the DFE (bits) | 0 | - | 0 | 0 | - | schematic | CI11, bench dfe |
-| dfe_bits (project) | bits compared | >= 127 | - | 130 | 130 | - | schematic | CI11, bench dfe |
-| deser_errors | PRBS7 errors through converters and deserialiser (bits) | 0 | 0 | 0 | 0 | 0 | schematic | CI11, bench deser |
-| deser_bits | bits compared | >= 127 | 144 | 144 | 144 | 144 | schematic | CI11, bench deser |
-| energy_deser (stretch) | deserialiser energy (pJ/bit) | summed under Energy | 0.74 | - | - | - | schematic | CI11, bench deser |
-| termination_cold | termination after trim at 25 C, at 0 C (ohm) | 45 to 55 | 48.7 | 49.7 | 49.7 | 49.8 | extracted front end | CI11, bench term |
-| termination_hot | the same, at 100 C (ohm) | 45 to 55 | 51.4 | 52.9 | 52.9 | 51.6 | extracted front end | CI11, bench term |
-| return_loss | least differential return loss at the pad, 0.1 to 8 GHz (dB) | >= 8 | 17.3 | 15.7 | 18.1 | 15.2 | extracted front end | CI11, bench rl |
-| return_loss_extracted | the same, in the front end's own configuration (dB) | >= 8 | 17.3 | 15.7 | 18.1 | 15.2 | extracted front end | CI11, frontend, bench rl |
-| ctle_boost_least | boost at 8 GHz over DC, both stages, least code (dB) | <= 3 | - | 2.2 | 2.3 | - | extracted front end | CI11, bench ctle |
-| ctle_boost_most | the same, most code (dB) | >= 13 | - | 13.6 | 15.9 | - | extracted front end | CI11, bench ctle |
-| offset_cold | slicer offset after trim at 25 C, at 0 C, worst of five slicers over 20 mismatch samples (mV) | <= 10 | 6.7 | - | - | - | schematic | CI11, bench offset |
-| offset_hot | the same, at 100 C (mV) | <= 10 | 9.3 | - | - | - | schematic | CI11, bench offset |
-| idac_sign_vce (project) | largest idac Vce through sign steps (V) | <= 1.6 | 1.43 | 1.36 | 1.39 | 1.52 | schematic | CI11, bench idac_step |
-| idac_sign_warnings (project) | SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI11, bench idac_step |
-| margin_short | timing margin at 1e-12, short channel (UI) | >= 0.2 | 0.81 | 0.81 | 0.78 | 0.79 | model estimate on the extracted front end | CI11, bench model |
-| margin_ramp | least timing margin at 1e-12, long channel, 0 to 100 C ramp over 10 ms, LMS tracking (UI) | >= 0.2 | 0.36 | 0.38 | 0.38 | 0.33 | model estimate on the extracted front end | CI11, bench ramp |
-| margin_ramp_frozen (stretch) | the same with the codes frozen after training (UI) | >= 0.2 | 0.23 | 0.25 | 0.25 | 0.22 | model estimate on the extracted front end | CI11, bench ramp |
-| eth_reach_short (project) | error DAC full scale less dLev + abs(h1), short channel (mV) | >= 0 | - | 171 | 94 | - | model | CI11, bench model |
-| eth_reach_long (project) | the same, long channel (mV) | >= 0 | - | 206 | 97 | - | model | CI11, bench model |
-| channel_short_loss | short channel loss at 8 GHz (dB) | 5 to 5.5 | 5.25 | - | - | - | channel model | CI11, bench channel |
-| channel_long_loss | long channel loss at 8 GHz (dB) | 16 to 16.5 | 16.25 | - | - | - | channel model | CI11, bench channel |
-| channel_20db_loss | 20 dB channel loss at 8 GHz (dB) | 20 to 20.5 | 20.25 | - | - | - | channel model | CI11, bench channel |
-| channel_pulse | transient pulse against the inverse FFT of S21, of the peak (%) | <= 5 | 0.012 | - | - | - | channel model | CI11, bench channel |
-| logic_failures | failed checks of the logic bench | 0 | 0 | - | - | - | RTL in Icarus on the model | CI11, bench logic |
-| logic_cases | cases run | >= 6 | 14 | - | - | - | RTL in Icarus on the model | CI11, bench logic |
-| logic_unknown | unknown outputs after reset | 0 | 0 | - | - | - | RTL in Icarus | CI11, bench logic |
-| flow_violations | detailed-route violations, stock OpenROAD flow | 0 | 0 | - | - | - | OpenROAD flow | FL1, bench flow (outside CI) |
-| flow_setup_slack | worst setup slack at the slow and fast Liberty, 5 % derate (ns) | >= 0 | +0.149 (slow; fast +1.826) | - | - | - | OpenROAD flow | FL1, bench flow (outside CI) |
-| flow_hold_slack | worst hold slack, the same (ns) | >= 0 | +0.049 (fast; slow +0.143) | - | - | - | OpenROAD flow | FL1, bench flow (outside CI) |
+| prbs_typical | PRBS7 errors, long channel (bits) | 0 | 0 | - | - | - | extracted front end | CI14, bench lane |
+| prbs_corners | the same at every corner (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end | CI14, bench lane |
+| prbs_bits | bits compared | >= 127 | 136 | 136 | 136 | 144 | extracted front end | CI14, bench lane |
+| eye_height | DFE-conditioned eye height at the slicer input (mV) | >= 40 | - | 263 | 206 | - | extracted front end | CI14, bench lane |
+| eye_width | DFE-conditioned eye width (UI) | >= 0.35 | - | 0.84 | 0.78 | - | extracted front end | CI14, bench lane |
+| model_agreement | model eye against the transistor eye (%) | <= 20 | 0.8 | 0.9 | 4.6 | 2.4 | model and extracted front end | CI14, bench lane |
+| soa | npn13G2 SOA warnings with signal | 0 | 0 | 0 | 0 | 0 | extracted front end | CI14, bench lane |
+| energy_lane (stretch) | lane energy (pJ/bit) | summed under Energy | 10.70 | - | - | - | extracted front end | CI14, bench lane |
+| phase_early (project) | errors with CK8 early by half the eye width - 0.1 UI (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end on the model's slicer input | CI14, bench lane |
+| phase_late (project) | the same, late (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end on the model's slicer input | CI14, bench lane |
+| phase_bits (project) | bits compared, fewer of the two runs | >= 127 | 133 | 133 | 133 | 133 | extracted front end on the model's slicer input | CI14, bench lane |
+| prbs_20db (stretch) | PRBS7 errors, 20 dB channel (bits) | 0 | 0 | - | - | - | extracted front end | CI14, bench lane_20db |
+| prbs_20db_bits (stretch) | bits compared | >= 127 | 136 | - | - | - | extracted front end | CI14, bench lane_20db |
+| prbs_short (project) | PRBS7 errors, short channel in short mode (bits) | 0 | 0 | 0 | 0 | 0 | extracted front end | CI14, bench lane_short |
+| prbs_short_bits (project) | bits compared | >= 127 | 144 | 144 | 144 | 144 | extracted front end | CI14, bench lane_short |
+| model_agreement_short (project) | model eye against the transistor eye, short channel (%) | <= 20 | 5.4 | 7.4 | 11.6 | 3.4 | model and extracted front end | CI14, bench lane_short |
+| soa_short (project) | npn13G2 SOA warnings, short channel | 0 | 0 | 0 | 0 | 0 | extracted front end | CI14, bench lane_short |
+| dfe_errors (project) | PRBS7 errors through the DFE with h1 = 1.3 h0, eye closed without the DFE (bits) | 0 | - | 0 | 0 | - | schematic | CI14, bench dfe |
+| dfe_bits (project) | bits compared | >= 127 | - | 130 | 130 | - | schematic | CI14, bench dfe |
+| deser_errors | PRBS7 errors through converters and deserialiser (bits) | 0 | 0 | 0 | 0 | 0 | schematic | CI14, bench deser |
+| deser_bits | bits compared | >= 127 | 144 | 144 | 144 | 144 | schematic | CI14, bench deser |
+| energy_deser (stretch) | deserialiser energy (pJ/bit) | summed under Energy | 0.74 | - | - | - | schematic | CI14, bench deser |
+| termination_cold | termination after trim at 25 C, at 0 C (ohm) | 45 to 55 | 48.7 | 49.7 | 49.7 | 49.8 | extracted front end | CI14, bench term |
+| termination_hot | the same, at 100 C (ohm) | 45 to 55 | 51.4 | 52.9 | 52.9 | 51.6 | extracted front end | CI14, bench term |
+| return_loss | least differential return loss at the pad, 0.1 to 8 GHz (dB) | >= 8 | 17.3 | 15.7 | 18.1 | 15.2 | extracted front end | CI14, bench rl |
+| return_loss_extracted | the same, in the front end's own configuration (dB) | >= 8 | 17.3 | 15.7 | 18.1 | 15.2 | extracted front end | CI14, frontend, bench rl |
+| ctle_boost_least | boost at 8 GHz over DC, both stages, least code (dB) | <= 3 | - | 2.2 | 2.3 | - | extracted front end | CI14, bench ctle |
+| ctle_boost_most | the same, most code (dB) | >= 13 | - | 13.6 | 15.9 | - | extracted front end | CI14, bench ctle |
+| offset_cold | slicer offset after trim at 25 C, at 0 C, worst of five slicers over 20 mismatch samples (mV) | <= 10 | 6.7 | - | - | - | schematic | CI14, bench offset |
+| offset_hot | the same, at 100 C (mV) | <= 10 | 9.3 | - | - | - | schematic | CI14, bench offset |
+| idac_sign_vce (project) | largest idac Vce through sign steps (V) | <= 1.6 | 1.43 | 1.36 | 1.39 | 1.52 | schematic | CI14, bench idac_step |
+| idac_sign_warnings (project) | SOA warnings in the same run | 0 | 0 | 0 | 0 | 0 | schematic | CI14, bench idac_step |
+| r9_switch_overdrive (project) | least gate overdrive of the CTLE's hv switches that are on, code 15, cal on and off (V) | >= 0.5 | - | - | 0.945 | - | extracted front end | CI14, bench ctle |
+| r9_boost_rises (project) | least rise of the 8 GHz boost from one code to the next (dB) | >= 0 | - | 0.418 | 0.460 | - | extracted front end | CI14, bench ctle |
+| f4_boost_hole (project) | largest rise of the 8 GHz boost from one code to the next (dB) | <= 1.6 | - | 1.266 | 1.580 | - | extracted front end | CI14, bench ctle |
+| margin_short | timing margin at 1e-12, short channel (UI) | >= 0.2 | 0.81 | 0.81 | 0.78 | 0.79 | model estimate on the extracted front end | CI14, bench model |
+| margin_ramp | least timing margin at 1e-12, long channel, 0 to 100 C ramp over 10 ms, LMS tracking (UI) | >= 0.2 | 0.36 | 0.38 | - (slow's run) | 0.33 | model estimate on the extracted front end | CI14, bench ramp |
+| margin_ramp_frozen (stretch) | the same with the codes frozen after training (UI) | >= 0.2 | 0.23 | 0.25 | - (slow's run) | 0.22 | model estimate on the extracted front end | CI14, bench ramp |
+| eth_reach_short (project) | error DAC full scale less dLev + abs(h1), short channel (mV) | >= 0 | - | 171 | 94 | - | model | CI14, bench model |
+| eth_reach_long (project) | the same, long channel (mV) | >= 0 | - | 206 | 97 | - | model | CI14, bench model |
+| channel_short_loss | short channel loss at 8 GHz (dB) | 5 to 5.5 | 5.25 | - | - | - | channel model | CI14, bench channel |
+| channel_long_loss | long channel loss at 8 GHz (dB) | 16 to 16.5 | 16.25 | - | - | - | channel model | CI14, bench channel |
+| channel_20db_loss | 20 dB channel loss at 8 GHz (dB) | 20 to 20.5 | 20.25 | - | - | - | channel model | CI14, bench channel |
+| channel_pulse | transient pulse against the inverse FFT of S21, of the peak (%) | <= 5 | 0.012 | - | - | - | channel model | CI14, bench channel |
+| logic_failures | failed checks of the logic bench | 0 | 0 | - | - | - | RTL in Icarus on the model | CI14, bench logic |
+| logic_cases | cases run | >= 6 | 14 | - | - | - | RTL in Icarus on the model | CI14, bench logic |
+| logic_unknown | unknown outputs after reset | 0 | 0 | - | - | - | RTL in Icarus | CI14, bench logic |
+| flow_violations | detailed-route violations, stock OpenROAD flow | 0 | 0 | - | - | - | OpenROAD flow | CI14, bench flow |
+| flow_setup_slack | worst setup slack at the slow and fast Liberty, 5 % derate (ns) | >= 0 | +0.172 (slow; fast +1.856) | - | - | - | OpenROAD flow | CI14, bench flow |
+| flow_hold_slack | worst hold slack, the same (ns) | >= 0 | +0.045 (fast; slow +0.111) | - | - | - | OpenROAD flow | CI14, bench flow |
 
 Run CI14 simulated the extracted front end with every other block as a schematic; rows whose
 benches do not include the front end read "schematic". The model rows are characterised on the
