@@ -798,6 +798,14 @@ transient operating point, the logic bench's cases in parallel. What CI must run
 `make test` about 40), so 30 minutes on 8 cores is out of reach without cutting what CI runs;
 the row stays on signoff/pending.
 
+### CI over 240 CPU minutes (CI time, open)
+Run CI14, the first with the flow inside the sign-off, took 449 CPU minutes (92.7 minutes on 8
+cores), about 225 minutes on two cores against CI's 120. This round's cuts (the phase pair off
+the short and 20 dB lanes, the ramp at three corners, the offset bench's B sources, shorter
+review decks, the flow's routing adjustment and jemalloc) did not offset the flow. The offset
+bench's 20 samples (126 CPU minutes) are the largest part, and no start tried for it or for the
+lane's PRBS run held the figures (sections above). On signoff/pending as ci_time.
+
 ## Front end drawn
 
 ### Cascode nodes split by the common centroid
@@ -900,6 +908,12 @@ the first pass leaves 2,865 violations, the passes take 12.7, 11.7, 10.3 and 2.9
 0 are left after the fourth, and detailed routing costs 43 CPU minutes against 65 (FL5). Setup
 slack at slow is +0.172 ns and hold slack at fast +0.045 ns. Metal2 alone at 50 % left 981
 violations after the third pass and was stopped.
+
+### The flow on one thread in the sign-off (run CI14)
+In CI14 the flow's detailed routing ran on one thread and the lane's spec stage took 86 minutes.
+signoff sets OMP_NUM_THREADS to 1 for a bench, and nproc honours it, so flow/run.sh asked for
+one core. It now asks nproc without that variable: the bench then took 15 minutes on 8 threads
+with the same routing and slack (run FL7). One thread cost 47 CPU minutes against 61 on eight.
 
 ### No room for antenna diodes after routing (open)
 The fill placed before detailed routing takes every free site, so the stock antenna repair
