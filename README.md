@@ -66,7 +66,7 @@ and DE/DO.
 | port | direction | width | domain | meaning |
 |---|---|---|---|---|
 | rxp, rxn | in | 2 | pad | channel input, AC coupled at the bench |
-| ck8p, ck8n | in | 2 | 8 GHz CML | half-rate clock from the bench, 50 ohm per leg |
+| ck8p, ck8n | in | 2 | 8 GHz CML | half-rate clock from the bench, 50 ohm per leg, AC coupled by 100 pF per leg |
 | iref | in | 1 | DC | 100 uA reference current |
 | t0..t3 | in | 4 | static, 0 or VDD | termination trim code (TERM_TRIM) |
 | c0..c3 | in | 4 | static, 0 or VDD | CTLE boost code |

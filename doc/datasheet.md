@@ -10,13 +10,20 @@ boost code follow, then a half-rate loop-unrolled one-tap DFE with one error sli
 channel (5 dB at 8 GHz) and a long one (16 dB), selected by register.
 
 You supply the 8 GHz half-rate clock CK8 and a 100 uA reference current. The lane has no clock
-recovery. The benches place CK8 so that its edge falls at the model's eye centre less the
-characterised clock-to-decision delay. The phase rows below show the DFE error-free on the
-model's slicer input with the clock moved from there by plus and minus (half the eye width -
-0.1 UI). After reset you start training by register. rx_logic calibrates the five slicer
-offsets with the CTLE input steered off, searches the CTLE code in the mode's range, trains h1
-and the data level dLev by sign-sign LMS, and can track them in the background once training
-is done.
+recovery, so you place CK8: the slicers decide one CK8-to-decision delay after the rising
+crossing at the CK8 pins. The benches place that crossing at the model's eye centre less the
+delay. The phase rows below show the DFE error-free on the model's slicer input with the clock
+moved from there by plus and minus (half the eye width - 0.1 UI).
+
+CK8 is AC coupled. clk_rx terminates it in 50 ohm per leg to a node that its 7 k / 18 k divider
+(about 5 kohm) biases, with 0.9 pF there, so after power-up the pins settle in about
+5 kohm x (0.9 pF + 2 C), C being the coupling of each leg: 1 us with the 100 pF of every figure
+here, 1 ms with 100 nF. Until then clk_rx's pair is off and there is no CK250.
+
+After reset, once the clock has settled, you start training by register. rx_logic calibrates
+the five slicer offsets with the CTLE input steered off, searches the CTLE code in the mode's
+range, trains h1 and the data level dLev by sign-sign LMS, and can track them in the
+background once training is done.
 
 The IP is pre-silicon. Every figure comes from ngspice 45 on the kit's devices, from the
 Python model, or from the RTL in Icarus, as each table says. The front end is drawn and
@@ -66,7 +73,7 @@ sample j, and E[j] is the error decision on the UI of D[8j+6].
 | ports | direction | level | meaning |
 |---|---|---|---|
 | rxp, rxn | in | pad | channel input, AC coupled at the far end |
-| ck8p, ck8n | in | 8 GHz CML | CK8, 50 ohm per leg, AC coupled |
+| ck8p, ck8n | in | 8 GHz CML | CK8, 50 ohm per leg, AC coupled: every figure with 100 pF per leg, which settles in about 5 kohm x 2 C (1 us) after power-up |
 | iref | in | DC | 100 uA reference |
 | t0..t3, c0..c3, cal | in | static, 0 or VDD | termination trim, CTLE code and CTLE calibration steering from rx_logic |
 | s0p/s0n..s7p/s7n, ck2p/ck2n | out | 2 GHz CML | S0..S7 and CK2 to rx_deser |
@@ -153,10 +160,12 @@ The 20 dB channel is a stretch case. It trains in long mode on its own model.
 
 To train the lane, follow these steps.
 
-1. Write TERM_TRIM with the code found at test.
-2. Write CTRL with enable, train and mode_long for your channel. Set lms_enable for background
+1. Wait for the clock: poll STATUS until lane_clock_ok is set, or raise TIMEOUT above the
+   clock's start-up.
+2. Write TERM_TRIM with the code found at test.
+3. Write CTRL with enable, train and mode_long for your channel. Set lms_enable for background
    tracking, and set prbs_check if the far end sends PRBS7 or PRBS31 (prbs_select_31).
-3. Poll STATUS until done is set (state 7). Check cal_failed and timed_out.
+4. Poll STATUS until done is set (state 7). Check cal_failed and timed_out.
 
 The sequencer runs these states.
 
