@@ -209,7 +209,7 @@ image. From a fresh clone, run these in order; each command prints its steps as 
 | `make layout` | draws the front end: build/layout/fe_darlington.gds from layout/fe_darlington.py (the GDS is never committed) | seconds |
 | `make extract` | the front end's extracted netlist, build/extracted/fe_darlington.spice (`signoff extract`), which the tests and block decks simulate in place of its schematic | seconds |
 | `make layout-plot` | redraws doc/img/fe_layout.png from the GDS | seconds |
-| `make signoff` | `signoff run` on both configurations; it takes every core | about 93 minutes and 449 CPU minutes on 8 cores (CI14, `.ci/run` with `make test` beside it) |
+| `make signoff` | `signoff run` on both configurations; it takes every core | about 63 minutes and 451 CPU minutes on 8 cores (CI15, `.ci/run` with `make test` beside it) |
 | `make test-run` | the tests that read the last whole signoff run (tests/run/); run it after `make signoff` | |
 | `make offset` | `signoff sim` of bench offset of signoff/lane.toml: its 20 mismatch samples at typical, as every signoff run judges them | about 5.6 CPU minutes a sample (O7, 8 cores busy) |
 | `make timing` | the logic's timing before layout: Yosys on sg13g2_stdcell, OpenSTA at the slow and fast Liberty with a 5 % derate and ideal clocks; prints the cell area and the worst setup and hold slack at each | |
@@ -301,7 +301,7 @@ claimed, and the channels are the project's own models.
 | short channel at slow_cold: errors, eye against the model | 0 in 176 bits, 275 mV against 307 mV (11.6 %) | <= 20 % | schematic | S1 (outside CI) |
 | 20 dB channel at typical: errors, eye with / without the DFE, trained CTLE / h1 code | 0 in 136 bits, 166 / 165 mV, 14 / +6 | stretch | schematic, FE extracted | CI14, bench lane_20db |
 | planted faults caught | 4 of 4: in lane, the mux-latch selects crossed (bench dfe), the CTLE's MSB plate (the error DAC's reach), the LMS's h1 step swapped (the logic bench's LMS check); in frontend, the e2p strap's jog drawn onto e2n (LVS) | every fault | schematic, RTL and layout | CI14 |
-| CI time | 92.7 min on 8 cores (frontend 0.4 min, lane's spec stage 86.2 min with the flow on one thread, its faults stage 5.7 min, `make test` beside them), 449.4 CPU minutes (445.8 user, 3.5 system, from `time` around `.ci/run`); about 225 min on two cores, CPU-bound | 30 min aim on 8 cores, 240 CPU minutes for two cores (both missed, on signoff/pending); CI's 120 min | - | CI14 |
+| CI time | 62.8 min on 8 cores (frontend 0.4 min, lane's spec stage 55.4 min with the flow on every core, its faults stage 6.1 min, `make test` beside them), 451.2 CPU minutes (447.2 user, 4.0 system, from `time` around `.ci/run`); about 226 min on two cores, CPU-bound | 30 min aim on 8 cores, 240 CPU minutes for two cores (both missed, on signoff/pending); CI's 120 min | - | CI15 |
 
 The slicers' offset rows are met in all 20 samples of CI14, with no SOA warning after the
 bench's power-up in any sample (T1). They are met at the offset bench's 32-clock lead, where

@@ -10,10 +10,19 @@ boost code follow, then a half-rate loop-unrolled one-tap DFE with one error sli
 channel (5 dB at 8 GHz) and a long one (16 dB), selected by register.
 
 You supply the 8 GHz half-rate clock CK8 and a 100 uA reference current. The lane has no clock
-recovery, so you place CK8: the slicers decide one CK8-to-decision delay after the rising
+recovery, so you place CK8: the E slicers decide one CK8-to-decision delay after the rising
 crossing at the CK8 pins. The benches place that crossing at the model's eye centre less the
 delay. The phase rows below show the DFE error-free on the model's slicer input with the clock
 moved from there by plus and minus (half the eye width - 0.1 UI).
+
+| CK8 pin to decision (ps) | typical | slow | slow_cold | fast | source | run |
+|---|---|---|---|---|---|---|
+| at the corner's temperature | 6.96 | 10.66 | 8.82 | 5.52 | schematic clock path and E slicer | CI15, bench model |
+| at 0, 25, 50, 75 and 100 C | 6.63 to 8.93 | 8.82 to 10.66 | - | 5.16 to 7.94 | the same | CI15, bench ramp |
+
+The delay holds for the bench clock that characterised it: an 8 GHz square wave of 600 mVppd
+into 100 ohm (50 ohm per leg), 15 ps edges (20 to 80 %), AC coupled by 100 pF per leg. Another
+waveform, a sine or slower edges, needs its own characterisation.
 
 CK8 is AC coupled. clk_rx terminates it in 50 ohm per leg to a node that its 7 k / 18 k divider
 (about 5 kohm) biases, with 0.9 pF there, so after power-up the pins settle in about

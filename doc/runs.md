@@ -69,6 +69,7 @@ and the date and the neighbouring runs place it. Times that were not recorded ar
 | FL6 | ORFS from the floorplan on FL5's synthesis, `make route`, then the remaining stages, NUM_CORES=3, jemalloc, in a scratch copy with Metal2 and Metal3 at 55 % | ecad2c5 with flow/fastroute.tcl as committed after it | 8 cores, load about 5 | 2026-12-21 | 22 min | 56 min | 0 route violations, 0 antenna nets, setup +0.172 ns (slow), hold +0.045 ns (fast); detailed routing 43 CPU minutes; Metal2 alone at 50 % was stopped after the third pass with 981 violations |
 | FL7 | `signoff sim signoff/lane.toml flow --corner typical` (the bench's own core choice: 8 threads) | 40aab09 with flow/run.sh's nproc without OMP_NUM_THREADS (committed after it) | 8 cores, CI14's flow and faults beside it | 2026-12-21 | 15.0 min | 60.9 min | 0 route violations, setup +0.172 ns (slow), hold +0.045 ns (fast); the first routing pass left 2,865 violations, as CI14's one-thread flow did |
 | CI14 | `/usr/bin/time -v env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone, shared/ beside it | 6a64747 | 8 cores, FL7 beside it for its last 15 minutes | 2026-12-21 | 92.7 min | 449.4 min (445.8 user, 3.5 system) | frontend SIGNOFF PASS; lane SIGNOFF PASS, 44 of 44 spec items met, the flow rows among them, 3 of 3 faults caught; `make test` 31 passed, 0 failed (34.7 CPU minutes); `make test-run` 1 listed miss (R11 energy), as before. The flow ran on one thread, because nproc read signoff's OMP_NUM_THREADS=1 (fixed after it, FL7). The source of the README's and the datasheet's figures. The commits after it change flow/run.sh's core count and the documents only |
+| CI15 | `/usr/bin/time -v env HOME=<empty folder> CI=true bash .ci/run` on a fresh clone, shared/ beside it | c2e40c9 | 8 cores, idle | 2026-12-22 | 62.8 min | 451.2 min (447.2 user, 4.0 system) | frontend SIGNOFF PASS; lane SIGNOFF PASS, 44 of 44 spec items met (spec stage 55.4 min), 3 of 3 faults caught (6.1 min); `make test` 31 passed, 0 failed; `make test-run` 1 listed miss (R11 energy), as before. The flow on every core (23.5 min, 67.6 CPU min). The source of the datasheet's CK8-to-decision delays (benches model and ramp). The commits after it change the documents only |
 
 Runs made by the make targets are named after the target (for example "make lane") and are
 kept in build/signoff/ until the next run of the same bench. A figure from such a run is
